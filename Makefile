@@ -1,0 +1,105 @@
+# ============================================================================
+# Makefile : dependencies, characterisation and unit tests
+# ============================================================================
+# make deps     Debian packages the project uses
+# make          characterise CELLS into build/lib/tt/
+# make test     build and run the unit tests
+
+CELLS     ?= inv_1 bufinv_8 a21oi_1
+LIBRARY   := sky130_fd_sc_hd
+BUILD     := build
+JOBS      ?= $(shell nproc)
+ROUNDS    := 4
+
+AE        := $(BUILD)/cmake/approxeffort
+WORK      := $(BUILD)/work
+RUN       := $(MAKE) --no-print-directory -f mk/runs.mk BUILD=$(BUILD)
+
+full      = $(LIBRARY)__$(1)
+FULL      := $(foreach cell,$(CELLS),$(call full,$(cell)))
+TAU_CELL  := $(call full,inv_1)
+
+.PHONY: all deps build test clean-runs reports
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: $(BUILD)/lib/tt/approxeffort_tt.lib
+
+# ----------------------------------------------------------------------------
+# packages and build
+# ----------------------------------------------------------------------------
+
+deps:
+	@bash mk/deps.sh
+
+build: deps
+	@cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	@cmake --build $(BUILD)/cmake -j $(JOBS)
+
+$(AE): build
+
+test: build
+	@cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+
+# ----------------------------------------------------------------------------
+# device bench and factor table
+# ----------------------------------------------------------------------------
+
+$(WORK)/factors.json: reports/factor_table.json decks/vth.sp | build
+	@$(AE) vth
+	@$(RUN) RUNS="$$(cat $(WORK)/vth.runs)"
+	@$(AE) factors reports/factor_table.json
+
+# ----------------------------------------------------------------------------
+# one cell: recognition, pin capacitance, nominal sweep, design, fit
+# ----------------------------------------------------------------------------
+
+$(WORK)/%/recognition.json: decks/truth.sp | build
+	@$(AE) truth $*
+	@$(RUN) RUNS="$$(cat $(WORK)/$*/truth.runs)"
+	@$(AE) recognise $*
+
+$(WORK)/%/pincap.done: $(WORK)/%/recognition.json decks/pincap.sp
+	@$(AE) pincap $*
+	@$(RUN) RUNS="$$(cat $(WORK)/$*/pincap.runs)"
+	@touch $@
+
+# The index gains points until the interpolation error is within its share,
+# for at most ROUNDS rounds of runs.
+$(WORK)/%/sweep.done: $(WORK)/%/recognition.json $(WORK)/factors.json decks/arc.sp
+	@for round in $$(seq 1 $(ROUNDS)); do \
+	  $(AE) sweep $* && exit 0; status=$$?; [ $$status -eq 3 ] || exit $$status; \
+	  $(RUN) RUNS="$$(cat $(WORK)/$*/sweep.runs)" || exit 1; \
+	done; $(AE) sweep $* || { echo "$*: index not settled after $(ROUNDS) rounds"; exit 1; }
+	@touch $@
+
+$(WORK)/%/design.done: $(WORK)/%/sweep.done
+	@$(AE) design $*
+	@$(RUN) RUNS="$$(cat $(WORK)/$*/design.runs)"
+	@touch $@
+
+$(BUILD)/model/%.json: $(WORK)/%/design.done $(WORK)/%/pincap.done
+	@$(AE) fit $* > /dev/null
+
+# tau comes from inv_1, so every other fit waits for it
+$(foreach cell,$(filter-out $(TAU_CELL),$(FULL)),$(eval $(BUILD)/model/$(cell).json: $(BUILD)/model/$(TAU_CELL).json))
+
+$(BUILD)/cells/tt/%.lib: $(BUILD)/model/%.json
+	@$(AE) liberty $*
+
+$(BUILD)/lib/tt/approxeffort_tt.lib: $(foreach cell,$(FULL),$(BUILD)/cells/tt/$(cell).lib)
+	@mkdir -p $(@D)
+	@$(AE) merge $@ approxeffort_tt_x0_0_0_0 $^
+	@echo "library $@"
+
+# ----------------------------------------------------------------------------
+# committed samples and reports
+# ----------------------------------------------------------------------------
+
+reports: all
+	@mkdir -p liberty/tt
+	@for cell in $(FULL); do cp $(BUILD)/cells/tt/$$cell.lib liberty/tt/$$cell.lib; \
+	  cp $(BUILD)/reports/$$cell.txt reports/$$cell.txt; done
+
+clean-runs:
+	rm -rf $(BUILD)/decks $(BUILD)/runs $(BUILD)/work $(BUILD)/model $(BUILD)/cells $(BUILD)/lib

@@ -1,0 +1,33 @@
+// ============================================================================
+// table.hpp : two-axis timing tables with Liberty interpolation
+// ============================================================================
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace approxeffort {
+
+struct Grid {
+    std::vector<double> slews_ns, loads_pf;
+};
+
+bool operator==(const Grid& left, const Grid& right);
+bool operator!=(const Grid& left, const Grid& right);
+
+// Throws unless the axis is finite, strictly increasing and has 2 or more points.
+void validate_axis(const std::vector<double>& axis, const std::string& name);
+void validate_grid(const Grid& grid);
+
+struct Table2 {
+    Grid grid;
+    std::vector<std::vector<double>> values;  // [slew][load]
+
+    // Bilinear inside the grid, linear extrapolation from the edge interval
+    // outside it, as OpenSTA does.
+    double at(double slew_ns, double load_pf) const;
+
+    void validate() const;
+};
+
+}  // namespace approxeffort

@@ -1,0 +1,210 @@
+// ============================================================================
+// arc_deck.cpp : arc bench decks over factor points, slews, loads
+// ============================================================================
+#include "spice/arc_deck.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace approxeffort {
+
+namespace {
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+std::string node(const std::string& port) { return lower(port); }
+
+}  // namespace
+
+DeviceSetting device_setting(const FactorTable& table, const FactorPoint& point, Polarity polarity) {
+    if (!(table.vth_n > 0.0) || !(table.vth_p < 0.0))
+        throw std::runtime_error("factor table needs Vth,n > 0 and Vth,p < 0");
+    DeviceSetting setting;
+    if (polarity == Polarity::n) {
+        setting.delvto_shift = point.coded[0] * table.range * table.vth_n;
+        setting.mulu0 = 1.0 - point.coded[2] * table.range;
+    } else {
+        // A negative delvto makes the pfet threshold more negative, which is slow.
+        setting.delvto_shift = -point.coded[1] * table.range * std::fabs(table.vth_p);
+        setting.mulu0 = 1.0 - point.coded[3] * table.range;
+    }
+    return setting;
+}
+
+std::string format_number(double value) {
+    if (!std::isfinite(value)) throw std::runtime_error("non-finite number in a deck");
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.10g", value);
+    return buffer;
+}
+
+PassWindow pass_window(double slew_ns, double load_pf, const Conditions& conditions) {
+    if (!(slew_ns > 0.0) || !(load_pf > 0.0)) throw std::runtime_error("slew and load must be positive");
+    const double span = conditions.slew_upper - conditions.slew_lower;
+    PassWindow window{};
+    window.lead_s = 20e-12;
+    window.ramp_s = slew_ns * 1e-9 / span;
+    // Settling allows 100 kohm on the load, about six time constants of the
+    // stacked pull-up of a21oi_1, so the second edge starts from the rail.
+    const double load_f = load_pf * 1e-12;
+    window.settle_s = 300e-12 + 100e3 * load_f;
+    // The deck's tolerances (reltol 1e-5, chgtol 1e-17) set the step on the
+    // edges; 50 ps only bounds it on the flat parts of the window.
+    window.max_step_s = 50e-12;
+    return window;
+}
+
+std::string device_path(const Device& device) {
+    return "@m.xdut." + lower(device.name) + ".m" + lower(device.model);
+}
+
+std::string fill_template(const std::string& template_text, const std::map<std::string, std::string>& values) {
+    std::string text = template_text;
+    for (const auto& [key, value] : values) {
+        const std::string marker = "{{" + key + "}}";
+        const auto first = text.find(marker);
+        if (first == std::string::npos) throw std::runtime_error("deck template has no " + marker);
+        for (auto at = first; at != std::string::npos; at = text.find(marker, at + value.size()))
+            text.replace(at, marker.size(), value);
+    }
+    const auto left = text.find("{{");
+    if (left != std::string::npos)
+        throw std::runtime_error("deck template key left unfilled: " + text.substr(left, text.find("}}", left) - left + 2));
+    return text;
+}
+
+std::string write_arc_deck(const std::string& template_text, const Subcircuit& cell, const ArcBench& bench,
+                           const FactorTable& factors, const DeckContext& context, const Conditions& conditions) {
+    if (bench.points.empty() || bench.slews_ns.empty() || bench.loads_pf.empty())
+        throw std::runtime_error("arc bench " + bench.label + " has no points, slews or loads");
+    const double vdd = conditions.vdd;
+
+    // sources and instance
+    std::ostringstream sources;
+    sources << "vpwr vpwr 0 " << format_number(vdd) << "\n"
+            << "vpb vpb 0 " << format_number(vdd) << "\n"
+            << "vgnd vgnd 0 0\n"
+            << "vnb vnb 0 0\n"
+            << "vin " << node(bench.related_pin) << " 0 pwl(0 0 1e-9 0)\n";
+    std::set<std::string> driven{bench.related_pin};
+    for (const auto& [pin, level] : bench.side) {
+        sources << "vside_" << node(pin) << " " << node(pin) << " 0 " << (level ? format_number(vdd) : "0") << "\n";
+        driven.insert(pin);
+    }
+    std::ostringstream instance;
+    instance << "xdut";
+    for (const auto& port : cell.ports) instance << " " << node(port);
+    instance << " " << cell.name << "\n";
+    instance << "cload " << node(bench.output) << " 0 1e-15";
+
+    // nominal device values
+    std::ostringstream nominals;
+    for (const auto& device : cell.devices) {
+        const std::string path = device_path(device);
+        const std::string id = lower(device.name);
+        nominals << "let nom_" << id << " = " << path << "[delvto]\n"
+                 << "let nmu_" << id << " = " << path << "[mulu0]\n"
+                 << "echo \"NOM " << id << " " << (device.polarity == Polarity::n ? "n" : "p")
+                 << " delvto=$&nom_" << id << " mulu0=$&nmu_" << id << "\"\n";
+    }
+
+    // passes
+    const std::string in = node(bench.related_pin);
+    const std::string out = node(bench.output);
+    const double mid = conditions.delay_threshold * vdd;
+    const double low = conditions.slew_lower * vdd;
+    const double high = conditions.slew_upper * vdd;
+    const double first_rail = bench.positive ? vdd : 0.0;
+    const double second_rail = bench.positive ? 0.0 : vdd;
+    std::ostringstream passes;
+    int pass = 0;
+    for (std::size_t p = 0; p < bench.points.size(); ++p) {
+        const FactorPoint& point = bench.points[p];
+        passes << "* design point " << p << " coded";
+        for (double x : point.coded) passes << " " << format_number(x);
+        passes << "\n";
+        std::ostringstream readback;
+        readback << "echo \"RB point=" << p;
+        for (const auto& device : cell.devices) {
+            const DeviceSetting setting = device_setting(factors, point, device.polarity);
+            const std::string path = device_path(device);
+            const std::string id = lower(device.name);
+            passes << "alter " << path << "[delvto] = nom_" << id << " + " << format_number(setting.delvto_shift) << "\n"
+                   << "alter " << path << "[mulu0] = " << format_number(setting.mulu0) << "\n"
+                   << "let rbd_" << id << " = " << path << "[delvto]\n"
+                   << "let rbm_" << id << " = " << path << "[mulu0]\n";
+            readback << " " << id << "=$&rbd_" << id << ",$&rbm_" << id;
+        }
+        passes << readback.str() << "\"\n";
+
+        for (double slew : bench.slews_ns) {
+            for (double load : bench.loads_pf) {
+                const PassWindow window = pass_window(slew, load, conditions);
+                const std::string v = format_number(vdd);
+                passes << "alter vin pwl = [ 0 0 " << format_number(window.rise_start()) << " 0 "
+                       << format_number(window.rise_end()) << " " << v << " "
+                       << format_number(window.fall_start()) << " " << v << " "
+                       << format_number(window.fall_end()) << " 0 " << format_number(window.stop()) << " 0 ]\n"
+                       << "alter @cload[capacitance] = " << format_number(load * 1e-12) << "\n"
+                       << "tran " << format_number(window.max_step_s) << " " << format_number(window.stop()) << "\n"
+                       << "let np = length(time)\n"
+                       << "let tend = time[np-1]\n"
+                       << "meas tran vs0 find v(" << out << ") at=" << format_number(window.rise_start()) << "\n"
+                       << "meas tran vs1 find v(" << out << ") at=" << format_number(window.fall_start()) << "\n"
+                       << "meas tran vs2 find v(" << out << ") at=" << format_number(window.stop() - window.max_step_s) << "\n"
+                       << "meas tran ti1 when v(" << in << ")=" << format_number(mid) << " rise=1\n"
+                       << "meas tran to1 when v(" << out << ")=" << format_number(mid) << " cross=1\n"
+                       << "meas tran ti2 when v(" << in << ")=" << format_number(mid) << " fall=1\n"
+                       << "meas tran to2 when v(" << out << ")=" << format_number(mid) << " cross=2\n"
+                       << "meas tran lo1 when v(" << out << ")=" << format_number(low) << " cross=1\n"
+                       << "meas tran hi1 when v(" << out << ")=" << format_number(high) << " cross=1\n"
+                       << "meas tran lo2 when v(" << out << ")=" << format_number(low) << " cross=2\n"
+                       << "meas tran hi2 when v(" << out << ")=" << format_number(high) << " cross=2\n"
+                       << "let dl1 = to1 - ti1\n"
+                       << "let dl2 = to2 - ti2\n"
+                       << "let tr1 = abs(hi1 - lo1)\n"
+                       << "let tr2 = abs(hi2 - lo2)\n"
+                       << "let rbc = @cload[capacitance]\n"
+                       << "let rbw = @vin[pwl]\n"
+                       << "let rbr = rbw[4] - rbw[2]\n"
+                       << "let rbf = rbw[8] - rbw[6]\n"
+                       << "echo \"ROW pass=" << pass << " point=" << p << " slew_ns=" << format_number(slew)
+                       << " load_pf=" << format_number(load) << " tstop=" << format_number(window.stop())
+                       << " first_rail=" << format_number(first_rail) << " second_rail=" << format_number(second_rail)
+                       << " np=$&np tend=$&tend vs0=$&vs0 vs1=$&vs1 vs2=$&vs2"
+                       << " ti1=$&ti1 to1=$&to1 ti2=$&ti2 to2=$&to2 lo1=$&lo1 hi1=$&hi1 lo2=$&lo2 hi2=$&hi2"
+                       << " dl1=$&dl1 dl2=$&dl2 tr1=$&tr1 tr2=$&tr2"
+                       << " rb_load=$&rbc rb_rise=$&rbr rb_fall=$&rbf\"\n"
+                       << "destroy all\n";
+                ++pass;
+            }
+        }
+    }
+
+    std::ostringstream title;
+    title << bench.cell << " " << bench.label;
+    std::ostringstream provenance;
+    provenance << "* ngspice " << context.ngspice << ", kit models and netlist sha256 " << context.kit_digest;
+
+    return fill_template(template_text, {
+        {"TITLE", title.str()},
+        {"PROVENANCE", provenance.str()},
+        {"MODELS", ".lib \"" + context.models_lib + "\" " + context.section},
+        {"NETLIST", ".include \"" + context.netlist + "\""},
+        {"TEMP", format_number(conditions.temperature)},
+        {"SOURCES", sources.str()},
+        {"INSTANCE", instance.str()},
+        {"NOMINALS", nominals.str()},
+        {"PASSES", passes.str()},
+        {"PASS_COUNT", std::to_string(pass)},
+    });
+}
+
+}  // namespace approxeffort

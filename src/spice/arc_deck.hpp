@@ -1,0 +1,89 @@
+// ============================================================================
+// arc_deck.hpp : arc bench decks over factor points, slews, loads
+// ============================================================================
+#pragma once
+
+#include <array>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cell/netlist.hpp"
+
+namespace approxeffort {
+
+// factor table
+// x1 delvto nfet, x2 delvto pfet, x3 mulu0 nfet, x4 mulu0 pfet; coded +1 is slow.
+struct FactorTable {
+    double vth_n = 0.0;       // volts, positive
+    double vth_p = 0.0;       // volts, negative
+    double range = 0.10;      // share of Vth and of u0 at coded 1
+    std::string run;          // deck hash of the device bench that measured them
+};
+
+struct FactorPoint {
+    std::array<double, 4> coded{};
+};
+
+struct DeviceSetting {
+    double delvto_shift = 0.0;
+    double mulu0 = 1.0;
+};
+
+DeviceSetting device_setting(const FactorTable& table, const FactorPoint& point, Polarity polarity);
+
+// Thresholds and supply of the library the tables are written for.
+struct Conditions {
+    double vdd = 1.8;
+    double temperature = 25.0;
+    double delay_threshold = 0.5;
+    double slew_lower = 0.2;
+    double slew_upper = 0.8;
+};
+
+// One deck: one timing group and one side state.
+struct ArcBench {
+    std::string cell;
+    std::string label;
+    std::string related_pin;
+    std::string output;
+    bool positive = false;
+    std::map<std::string, bool> side;
+    std::vector<FactorPoint> points;
+    std::vector<double> slews_ns;
+    std::vector<double> loads_pf;
+};
+
+// Paths and provenance written into the deck.
+struct DeckContext {
+    std::string models_lib;
+    std::string section = "tt";
+    std::string netlist;
+    std::string ngspice;
+    std::string kit_digest;
+};
+
+// window of one pass
+struct PassWindow {
+    double lead_s, ramp_s, settle_s, max_step_s;
+    double rise_start() const { return lead_s; }
+    double rise_end() const { return lead_s + ramp_s; }
+    double fall_start() const { return rise_end() + settle_s; }
+    double fall_end() const { return fall_start() + ramp_s; }
+    double stop() const { return fall_end() + settle_s; }
+};
+
+PassWindow pass_window(double slew_ns, double load_pf, const Conditions& conditions);
+
+// SPICE path of the BSIM4 device inside the kit's device subcircuit
+std::string device_path(const Device& device);
+
+std::string write_arc_deck(const std::string& template_text, const Subcircuit& cell, const ArcBench& bench,
+                           const FactorTable& factors, const DeckContext& context, const Conditions& conditions);
+
+// Replaces every {{KEY}}; a key left in the text, or one not used, throws.
+std::string fill_template(const std::string& template_text, const std::map<std::string, std::string>& values);
+
+std::string format_number(double value);
+
+}  // namespace approxeffort
