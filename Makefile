@@ -21,7 +21,6 @@ TAU_CELL  := $(call full,inv_1)
 
 .PHONY: all deps build test clean-runs reports
 .DELETE_ON_ERROR:
-.SECONDARY:
 
 all: $(BUILD)/lib/tt/approxeffort_tt.lib
 
@@ -53,39 +52,41 @@ $(WORK)/factors.json: reports/factor_table.json decks/vth.sp | build
 # ----------------------------------------------------------------------------
 # one cell: recognition, pin capacitance, nominal sweep, design, fit
 # ----------------------------------------------------------------------------
-
-$(WORK)/%/recognition.json: decks/truth.sp | build
-	@$(AE) truth $*
-	@$(RUN) RUNS="$$(cat $(WORK)/$*/truth.runs)"
-	@$(AE) recognise $*
-
-$(WORK)/%/pincap.done: $(WORK)/%/recognition.json decks/pincap.sp
-	@$(AE) pincap $*
-	@$(RUN) RUNS="$$(cat $(WORK)/$*/pincap.runs)"
-	@touch $@
+# tau comes from inv_1, so every other fit waits for it.
 
 # The index gains points until the interpolation error is within its share,
 # for at most ROUNDS rounds of runs.
-$(WORK)/%/sweep.done: $(WORK)/%/recognition.json $(WORK)/factors.json decks/arc.sp
-	@for round in $$(seq 1 $(ROUNDS)); do \
-	  $(AE) sweep $* && exit 0; status=$$?; [ $$status -eq 3 ] || exit $$status; \
-	  $(RUN) RUNS="$$(cat $(WORK)/$*/sweep.runs)" || exit 1; \
-	done; $(AE) sweep $* || { echo "$*: index not settled after $(ROUNDS) rounds"; exit 1; }
-	@touch $@
+define cell_rules
+$(WORK)/$(1)/recognition.json: decks/truth.sp | build
+	@$(AE) truth $(1)
+	@$(RUN) RUNS="$$$$(cat $(WORK)/$(1)/truth.runs)"
+	@$(AE) recognise $(1)
 
-$(WORK)/%/design.done: $(WORK)/%/sweep.done
-	@$(AE) design $*
-	@$(RUN) RUNS="$$(cat $(WORK)/$*/design.runs)"
-	@touch $@
+$(WORK)/$(1)/pincap.done: $(WORK)/$(1)/recognition.json decks/pincap.sp
+	@$(AE) pincap $(1)
+	@$(RUN) RUNS="$$$$(cat $(WORK)/$(1)/pincap.runs)"
+	@touch $$@
 
-$(BUILD)/model/%.json: $(WORK)/%/design.done $(WORK)/%/pincap.done
-	@$(AE) fit $* > /dev/null
+$(WORK)/$(1)/sweep.done: $(WORK)/$(1)/recognition.json $(WORK)/factors.json decks/arc.sp
+	@for round in $$$$(seq 1 $(ROUNDS)); do \
+	  $(AE) sweep $(1) && exit 0; status=$$$$?; [ $$$$status -eq 3 ] || exit $$$$status; \
+	  $(RUN) RUNS="$$$$(cat $(WORK)/$(1)/sweep.runs)" || exit 1; \
+	done; $(AE) sweep $(1) || { echo "$(1): index not settled after $(ROUNDS) rounds"; exit 1; }
+	@touch $$@
 
-# tau comes from inv_1, so every other fit waits for it
-$(foreach cell,$(filter-out $(TAU_CELL),$(FULL)),$(eval $(BUILD)/model/$(cell).json: $(BUILD)/model/$(TAU_CELL).json))
+$(WORK)/$(1)/design.done: $(WORK)/$(1)/sweep.done
+	@$(AE) design $(1)
+	@$(RUN) RUNS="$$$$(cat $(WORK)/$(1)/design.runs)"
+	@touch $$@
 
-$(BUILD)/cells/tt/%.lib: $(BUILD)/model/%.json
-	@$(AE) liberty $*
+$(BUILD)/model/$(1).json: $(WORK)/$(1)/design.done $(WORK)/$(1)/pincap.done $(if $(filter-out $(TAU_CELL),$(1)),$(BUILD)/model/$(TAU_CELL).json)
+	@$(AE) fit $(1) > /dev/null
+
+$(BUILD)/cells/tt/$(1).lib: $(BUILD)/model/$(1).json
+	@$(AE) liberty $(1)
+endef
+
+$(foreach cell,$(sort $(FULL) $(TAU_CELL)),$(eval $(call cell_rules,$(cell))))
 
 $(BUILD)/lib/tt/approxeffort_tt.lib: $(foreach cell,$(FULL),$(BUILD)/cells/tt/$(cell).lib)
 	@mkdir -p $(@D)

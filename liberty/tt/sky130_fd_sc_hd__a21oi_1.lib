@@ -1,0 +1,398 @@
+/*
+ * Generated file: approxeffort liberty, do not edit.
+ * Command: approxeffort liberty sky130_fd_sc_hd__a21oi_1
+ * Corner tt, factor point x = (0, 0, 0, 0): nominal delvto and mulu0, 25 C, 1.8 V.
+ * Tables: nominal sweep, 25 ngspice decks, run digest d75b7e21225dff05da6cf2224a08832a73813fa46e00db7e0da5b0f457eca68b.
+ * Simulator ngspice-45, kit models and netlist sha256 70fc1e3b241467e3e1dc87e5835469b5fba71debd2b218587012f5fd786e2b6e.
+ * Header attributes and index points from the kit tt Liberty; every table value from the runs above.
+ */
+library ("approxeffort_tt_x0_0_0_0") {
+    define ("driver_model", "library", "string");
+    capacitive_load_unit (1, "pf");
+    voltage_map ("VSS", 0);
+    voltage_map ("KAPWR", 1.8);
+    voltage_map ("LOWLVPWR", 1.8);
+    voltage_map ("VGND", 0);
+    voltage_map ("VNB", 0);
+    voltage_map ("VPB", 1.8);
+    voltage_map ("VPWR", 1.8);
+    voltage_map ("VPWRIN", 1.8);
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    slew_derate_from_library : 1;
+    nom_process : 1;
+    nom_temperature : 25;
+    nom_voltage : 1.8;
+    default_max_transition : 1.5;
+    default_input_pin_cap : 0;
+    default_output_pin_cap : 0;
+    default_inout_pin_cap : 0;
+    default_fanout_load : 1;
+    default_cell_leakage_power : 0;
+    default_leakage_power_density : 0;
+    default_operating_conditions : "tt_025C_1v80";
+    driver_model : "ramp";
+    in_place_swap_mode : "match_footprint";
+
+    operating_conditions ("tt_025C_1v80") {
+        process : 1;
+        temperature : 25;
+        voltage : 1.8;
+        tree_type : "balanced_tree";
+    }
+
+    lu_table_template ("delay_template_16x12") {
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+    }
+
+    lu_table_template ("delay_template_13x12") {
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+    }
+
+    lu_table_template ("delay_template_17x17") {
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17");
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+    }
+
+    lu_table_template ("driver_waveform_template") {
+        index_1 ("1, 2");
+        index_2 ("1, 2");
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+    }
+
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1.5");
+        index_2 ("0, 0.5, 1");
+        values ("0, 0.0083333333, 0.016666667", \
+            "0, 0.019208818, 0.038417635", \
+            "0, 0.04427744, 0.088554881", \
+            "0, 0.10206207, 0.20412415", \
+            "0, 0.23525901, 0.47051801", \
+            "0, 0.41666667, 0.83333333", \
+            "0, 0.54228568, 1.0845714", \
+            "0, 1.25, 2.5");
+        driver_waveform_name : "ramp";
+    }
+
+    cell ("sky130_fd_sc_hd__a21oi_1") {
+        area : 5.0048;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A1") {
+            direction : "input";
+            capacitance : 0.00202065833333;
+            rise_capacitance : 0.00202047777778;
+            fall_capacitance : 0.00202083888889;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("A2") {
+            direction : "input";
+            capacitance : 0.00197183888889;
+            rise_capacitance : 0.00198585;
+            fall_capacitance : 0.00195782777778;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("B1") {
+            direction : "input";
+            capacitance : 0.00205648888889;
+            rise_capacitance : 0.00205658888889;
+            fall_capacitance : 0.00205638888889;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!((A1&A2) | B1)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                related_pin : "A1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_template_16x12") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
+                    index_2 ("0.0005, 0.00115039, 0.001898585, 0.00264678, 0.004368215, 0.00608965, 0.010050275, 0.0140109, 0.02312345, 0.032236, 0.05320185, 0.0741677");
+                    values ("0.0475825, 0.0589132, 0.0713141, 0.0833774, 0.110452, 0.137079, 0.197741, 0.258035, 0.396459, 0.534484, 0.851789, 1.16898", \
+                        "0.0520564, 0.063168, 0.0755686, 0.0877533, 0.115121, 0.142073, 0.203097, 0.263645, 0.402343, 0.540534, 0.857932, 1.17522", \
+                        "0.0580243, 0.0689301, 0.0811914, 0.0933056, 0.12072, 0.147759, 0.209108, 0.269788, 0.408698, 0.546999, 0.864622, 1.18204", \
+                        "0.0640692, 0.0748148, 0.0869508, 0.0989785, 0.126294, 0.153366, 0.214751, 0.275652, 0.41484, 0.553232, 0.871, 1.18838", \
+                        "0.0774612, 0.0883234, 0.100324, 0.112217, 0.139286, 0.166242, 0.227637, 0.288688, 0.428072, 0.566638, 0.884739, 1.20231", \
+                        "0.0886838, 0.10109, 0.113597, 0.125448, 0.152435, 0.179171, 0.240582, 0.301559, 0.441045, 0.579702, 0.898009, 1.21573", \
+                        "0.100326, 0.113814, 0.12776, 0.140536, 0.167561, 0.194316, 0.255456, 0.31646, 0.455802, 0.594772, 0.913171, 1.23099", \
+                        "0.111006, 0.125659, 0.140552, 0.15425, 0.182724, 0.209441, 0.27051, 0.3314, 0.470942, 0.609784, 0.9283, 1.24617", \
+                        "0.130051, 0.14715, 0.164095, 0.179343, 0.210952, 0.239622, 0.300766, 0.361616, 0.501032, 0.639788, 0.958521, 1.27651", \
+                        "0.149243, 0.169099, 0.188467, 0.205614, 0.240408, 0.271537, 0.33569, 0.396501, 0.535841, 0.674708, 0.993426, 1.31152", \
+                        "0.166436, 0.18887, 0.210579, 0.229651, 0.267713, 0.301211, 0.369638, 0.431412, 0.570722, 0.709712, 1.0284, 1.34662", \
+                        "0.197153, 0.224107, 0.250122, 0.272768, 0.317335, 0.355574, 0.431786, 0.499408, 0.640849, 0.779841, 1.09856, 1.4168", \
+                        "0.229165, 0.260404, 0.290637, 0.316946, 0.3684, 0.412078, 0.497198, 0.571171, 0.721453, 0.8607, 1.17969, 1.49797", \
+                        "0.25929, 0.294074, 0.327857, 0.35736, 0.414987, 0.463708, 0.557593, 0.63771, 0.798114, 0.941464, 1.26078, 1.57914", \
+                        "0.288366, 0.326164, 0.363014, 0.395265, 0.458432, 0.511825, 0.61403, 0.700351, 0.870528, 1.02089, 1.34184, 1.66032", \
+                        "0.316744, 0.357186, 0.396708, 0.431405, 0.499521, 0.557151, 0.667228, 0.759556, 0.9395, 1.09673, 1.42281, 1.74161");
+                }
+                rise_transition ("delay_template_16x12") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
+                    index_2 ("0.0005, 0.00115039, 0.001898585, 0.00264678, 0.004368215, 0.00608965, 0.010050275, 0.0140109, 0.02312345, 0.032236, 0.05320185, 0.0741677");
+                    values ("0.0329298, 0.0465518, 0.0621339, 0.0777661, 0.113668, 0.149463, 0.231806, 0.314155, 0.503345, 0.692989, 1.128, 1.56312", \
+                        "0.0330026, 0.0465688, 0.0621936, 0.077752, 0.113623, 0.149452, 0.231827, 0.314236, 0.503661, 0.69286, 1.12822, 1.56339", \
+                        "0.0330527, 0.0466052, 0.0621753, 0.0777567, 0.11361, 0.149468, 0.231778, 0.314153, 0.503534, 0.692648, 1.12824, 1.5632", \
+                        "0.0333164, 0.0467114, 0.0622398, 0.0778047, 0.113618, 0.149464, 0.231851, 0.31411, 0.503419, 0.692899, 1.12787, 1.56334", \
+                        "0.0361201, 0.0483331, 0.0628954, 0.0780711, 0.113694, 0.149429, 0.231879, 0.314087, 0.503591, 0.692864, 1.12782, 1.56329", \
+                        "0.0406525, 0.0518982, 0.065687, 0.0800808, 0.114097, 0.149553, 0.231822, 0.314088, 0.503604, 0.693053, 1.12816, 1.56328", \
+                        "0.0459155, 0.057102, 0.069984, 0.083688, 0.116563, 0.150464, 0.231838, 0.314063, 0.503277, 0.692983, 1.12816, 1.5632", \
+                        "0.0506425, 0.062439, 0.075321, 0.088136, 0.119842, 0.152916, 0.232214, 0.314078, 0.503326, 0.692915, 1.12806, 1.56333", \
+                        "0.060345, 0.072457, 0.085837, 0.099205, 0.128464, 0.159828, 0.235867, 0.315171, 0.503561, 0.692565, 1.12812, 1.56336", \
+                        "0.071324, 0.083884, 0.09771, 0.111222, 0.141209, 0.170239, 0.243032, 0.319593, 0.503872, 0.692757, 1.12811, 1.56334", \
+                        "0.081854, 0.094863, 0.109312, 0.123121, 0.153728, 0.182912, 0.252209, 0.3263, 0.506083, 0.692956, 1.12819, 1.56327", \
+                        "0.101613, 0.115976, 0.131386, 0.146162, 0.177675, 0.208491, 0.275555, 0.344603, 0.516721, 0.697312, 1.12824, 1.56337", \
+                        "0.122178, 0.137967, 0.155001, 0.170778, 0.204598, 0.236091, 0.305491, 0.371569, 0.534624, 0.709241, 1.12942, 1.56333", \
+                        "0.140938, 0.158065, 0.176658, 0.193382, 0.229984, 0.263019, 0.334553, 0.40196, 0.558099, 0.725882, 1.13618, 1.56354", \
+                        "0.158145, 0.176699, 0.196558, 0.214923, 0.25293, 0.288413, 0.36233, 0.431334, 0.584466, 0.746082, 1.1472, 1.56773", \
+                        "0.174328, 0.193743, 0.214784, 0.234667, 0.27543, 0.312071, 0.389076, 0.458965, 0.614457, 0.77086, 1.16175, 1.57501");
+                }
+                cell_fall ("delay_template_16x12") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
+                    index_2 ("0.0005, 0.00115039, 0.001898585, 0.00264678, 0.004368215, 0.00608965, 0.010050275, 0.0140109, 0.02312345, 0.032236, 0.05320185, 0.0741677");
+                    values ("0.0225574, 0.0267539, 0.0313141, 0.0357164, 0.0455333, 0.0551249, 0.0768293, 0.0983137, 0.147442, 0.196402, 0.308829, 0.421136", \
+                        "0.0267433, 0.0309439, 0.0355262, 0.0399498, 0.0498005, 0.0594131, 0.0811449, 0.102643, 0.151786, 0.200753, 0.313189, 0.425499", \
+                        "0.0321207, 0.0361329, 0.0406523, 0.045062, 0.0549257, 0.0645559, 0.0863146, 0.107828, 0.15699, 0.205966, 0.318408, 0.430723", \
+                        "0.0368618, 0.0414339, 0.0460013, 0.0503317, 0.0601473, 0.0697786, 0.0915521, 0.113077, 0.162249, 0.211229, 0.323681, 0.435999", \
+                        "0.0449402, 0.0507504, 0.0566047, 0.0618575, 0.0724772, 0.0820191, 0.103755, 0.125281, 0.174463, 0.223451, 0.335909, 0.448227", \
+                        "0.0507862, 0.0576278, 0.0645339, 0.0707317, 0.0832358, 0.0941121, 0.116093, 0.137588, 0.18675, 0.235729, 0.34818, 0.460502", \
+                        "0.0558858, 0.063755, 0.0717177, 0.0788706, 0.0932895, 0.105809, 0.130336, 0.151873, 0.200979, 0.249933, 0.362359, 0.474671", \
+                        "0.0598113, 0.0685955, 0.0774952, 0.0855013, 0.101639, 0.115638, 0.142998, 0.166228, 0.215273, 0.264193, 0.376574, 0.488867", \
+                        "0.0653144, 0.0757046, 0.0862527, 0.0957555, 0.114926, 0.131551, 0.163952, 0.191347, 0.244016, 0.292831, 0.405093, 0.517329", \
+                        "0.0690818, 0.081073, 0.0932689, 0.10427, 0.126479, 0.145743, 0.183249, 0.21488, 0.275318, 0.326021, 0.438102, 0.550231", \
+                        "0.0710143, 0.0844271, 0.0980852, 0.110418, 0.135332, 0.156952, 0.199034, 0.234485, 0.302015, 0.358213, 0.471224, 0.583248", \
+                        "0.0712483, 0.087141, 0.103368, 0.118023, 0.147687, 0.173448, 0.223587, 0.26577, 0.345916, 0.412316, 0.537772, 0.649512", \
+                        "0.0676153, 0.0859557, 0.104715, 0.121687, 0.156065, 0.185947, 0.244156, 0.293114, 0.385999, 0.46274, 0.607068, 0.726291", \
+                        "0.0612444, 0.0817319, 0.10273, 0.121733, 0.160277, 0.19382, 0.259193, 0.314193, 0.418474, 0.504516, 0.665868, 0.798609", \
+                        "0.052946, 0.075372, 0.098371, 0.11922, 0.161534, 0.198377, 0.270264, 0.330757, 0.445467, 0.540012, 0.717008, 0.862248", \
+                        "0.043184, 0.067408, 0.092244, 0.114771, 0.160531, 0.200415, 0.278293, 0.343874, 0.468232, 0.570691, 0.762286, 0.919184");
+                }
+                fall_transition ("delay_template_16x12") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
+                    index_2 ("0.0005, 0.00115039, 0.001898585, 0.00264678, 0.004368215, 0.00608965, 0.010050275, 0.0140109, 0.02312345, 0.032236, 0.05320185, 0.0741677");
+                    values ("0.0171511, 0.0218843, 0.0272809, 0.0326261, 0.0449429, 0.0572263, 0.0855164, 0.113902, 0.179191, 0.244446, 0.394351, 0.544707", \
+                        "0.016818, 0.0216784, 0.0271732, 0.0325839, 0.0449072, 0.0572007, 0.0855451, 0.113825, 0.179094, 0.244475, 0.394456, 0.544831", \
+                        "0.018002, 0.0223146, 0.0273833, 0.0325785, 0.0448143, 0.0571709, 0.0855606, 0.113907, 0.179197, 0.244496, 0.394332, 0.544737", \
+                        "0.0205427, 0.0243697, 0.0290191, 0.0338046, 0.0453265, 0.0572431, 0.0854999, 0.113878, 0.179174, 0.244328, 0.39435, 0.544731", \
+                        "0.0255933, 0.0304778, 0.0354073, 0.0396012, 0.0496127, 0.0602549, 0.0863727, 0.113932, 0.179197, 0.244362, 0.394424, 0.544876", \
+                        "0.0303254, 0.0358197, 0.0413063, 0.046367, 0.056431, 0.0660284, 0.0900915, 0.115964, 0.17918, 0.244386, 0.394354, 0.544714", \
+                        "0.0354561, 0.0416216, 0.0477674, 0.0533231, 0.0646068, 0.0744939, 0.0966028, 0.120642, 0.180656, 0.244488, 0.394365, 0.544698", \
+                        "0.0402929, 0.0470951, 0.0538534, 0.0598881, 0.0720725, 0.0829125, 0.104651, 0.127152, 0.184223, 0.245664, 0.394521, 0.54476", \
+                        "0.0491559, 0.0571964, 0.0650947, 0.0720561, 0.0860301, 0.0982024, 0.122298, 0.143692, 0.195208, 0.252786, 0.395043, 0.544853", \
+                        "0.0584013, 0.06776, 0.0768186, 0.0848768, 0.100699, 0.114333, 0.141157, 0.164565, 0.213261, 0.266089, 0.400348, 0.545287", \
+                        "0.0668608, 0.0774627, 0.0877029, 0.0966089, 0.114183, 0.129266, 0.158567, 0.183766, 0.233769, 0.283167, 0.410354, 0.549326", \
+                        "0.0823082, 0.0950407, 0.107352, 0.118065, 0.138904, 0.156603, 0.190504, 0.219313, 0.275605, 0.324494, 0.439242, 0.568288", \
+                        "0.0983952, 0.113382, 0.127653, 0.140221, 0.164536, 0.184938, 0.223678, 0.256219, 0.319147, 0.37283, 0.483539, 0.601315", \
+                        "0.113209, 0.130171, 0.146499, 0.160561, 0.188058, 0.210836, 0.254497, 0.290329, 0.359657, 0.417536, 0.532733, 0.643386", \
+                        "0.127034, 0.145848, 0.163965, 0.179614, 0.209917, 0.235245, 0.283037, 0.3224, 0.397202, 0.459793, 0.582065, 0.690893", \
+                        "0.140175, 0.16069, 0.180369, 0.197381, 0.23046, 0.257935, 0.309749, 0.352504, 0.432738, 0.499377, 0.6287, 0.740433");
+                }
+            }
+            timing () {
+                related_pin : "A2";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_template_13x12") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_2 ("0.0005, 0.00115039, 0.001898585, 0.00264678, 0.004368215, 0.00608965, 0.010050275, 0.0140109, 0.02312345, 0.032236, 0.05320185, 0.0741677");
+                    values ("0.0648217, 0.0752993, 0.087118, 0.0988024, 0.125401, 0.151798, 0.212201, 0.272401, 0.410611, 0.548653, 0.865999, 1.18319", \
+                        "0.0699268, 0.0804802, 0.0923926, 0.104155, 0.130903, 0.157408, 0.217958, 0.278247, 0.416563, 0.554632, 0.872067, 1.18927", \
+                        "0.0822322, 0.0927429, 0.104641, 0.116417, 0.143244, 0.169845, 0.230589, 0.291016, 0.429523, 0.567765, 0.88526, 1.20258", \
+                        "0.0960065, 0.106463, 0.118317, 0.130058, 0.156844, 0.18344, 0.244241, 0.304732, 0.443378, 0.581684, 0.899345, 1.21668", \
+                        "0.109447, 0.119968, 0.131802, 0.143519, 0.170261, 0.196828, 0.25762, 0.318127, 0.456822, 0.595152, 0.912945, 1.23033", \
+                        "0.135926, 0.148307, 0.161593, 0.174133, 0.200981, 0.227525, 0.288265, 0.348774, 0.487534, 0.625963, 0.943828, 1.26134", \
+                        "0.159166, 0.173027, 0.187717, 0.201497, 0.230959, 0.258085, 0.318859, 0.379377, 0.518136, 0.65662, 0.974563, 1.29212", \
+                        "0.183132, 0.198777, 0.215126, 0.230305, 0.262343, 0.291818, 0.354029, 0.41459, 0.553431, 0.691919, 1.0099, 1.32756", \
+                        "0.204851, 0.222253, 0.240291, 0.25687, 0.29152, 0.323008, 0.388892, 0.449754, 0.588675, 0.727213, 1.04529, 1.36294", \
+                        "0.243606, 0.264287, 0.285568, 0.304963, 0.344782, 0.380347, 0.45317, 0.518918, 0.659115, 0.797791, 1.11598, 1.43373", \
+                        "0.283346, 0.307356, 0.332008, 0.354373, 0.399977, 0.440123, 0.520902, 0.592513, 0.740056, 0.879021, 1.19747, 1.51531", \
+                        "0.319959, 0.346792, 0.374416, 0.399454, 0.450422, 0.494973, 0.583524, 0.660905, 0.817984, 0.959991, 1.27883, 1.5968", \
+                        "0.387965, 0.419421, 0.451928, 0.481526, 0.541705, 0.594274, 0.697556, 0.786113, 0.961751, 1.11679, 1.44127, 1.75967");
+                }
+                rise_transition ("delay_template_13x12") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_2 ("0.0005, 0.00115039, 0.001898585, 0.00264678, 0.004368215, 0.00608965, 0.010050275, 0.0140109, 0.02312345, 0.032236, 0.05320185, 0.0741677");
+                    values ("0.0463861, 0.0600962, 0.0758872, 0.0915355, 0.127611, 0.16341, 0.245959, 0.328451, 0.518069, 0.70763, 1.1428, 1.57818", \
+                        "0.0463961, 0.0601075, 0.0758866, 0.0915957, 0.127572, 0.163408, 0.246092, 0.328531, 0.517848, 0.707201, 1.14277, 1.57828", \
+                        "0.0464485, 0.0601672, 0.0759082, 0.091509, 0.127596, 0.16342, 0.246087, 0.328553, 0.51808, 0.707443, 1.1429, 1.57815", \
+                        "0.047304, 0.0604863, 0.0760423, 0.0915919, 0.127606, 0.163436, 0.246111, 0.328486, 0.517866, 0.707219, 1.14286, 1.57822", \
+                        "0.0502205, 0.0628287, 0.0775227, 0.0924917, 0.127669, 0.163552, 0.246005, 0.328554, 0.51809, 0.707218, 1.14277, 1.57839", \
+                        "0.0594279, 0.071202, 0.08477, 0.098663, 0.131739, 0.165762, 0.246205, 0.328572, 0.517985, 0.707239, 1.14272, 1.57824", \
+                        "0.068334, 0.080782, 0.094674, 0.107818, 0.138884, 0.17143, 0.249135, 0.329139, 0.517957, 0.707203, 1.14292, 1.57825", \
+                        "0.078818, 0.091728, 0.105783, 0.119525, 0.149807, 0.180436, 0.25494, 0.332851, 0.518202, 0.707683, 1.14286, 1.57823", \
+                        "0.089041, 0.102287, 0.117, 0.130946, 0.162112, 0.191777, 0.263496, 0.338867, 0.520184, 0.707697, 1.14274, 1.57842", \
+                        "0.108494, 0.123142, 0.138811, 0.153615, 0.185715, 0.216628, 0.28455, 0.355752, 0.529399, 0.711264, 1.14287, 1.57827", \
+                        "0.129184, 0.145353, 0.162415, 0.178198, 0.212387, 0.244131, 0.313622, 0.380983, 0.546223, 0.722349, 1.14415, 1.57821", \
+                        "0.148303, 0.165745, 0.183859, 0.20112, 0.237314, 0.270563, 0.342381, 0.410989, 0.568519, 0.737929, 1.15016, 1.57863", \
+                        "0.181306, 0.201623, 0.223118, 0.242746, 0.283567, 0.320214, 0.39621, 0.467771, 0.623058, 0.781896, 1.17438, 1.58916");
+                }
+                cell_fall ("delay_template_13x12") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_2 ("0.0005, 0.00115039, 0.001898585, 0.00264678, 0.004368215, 0.00608965, 0.010050275, 0.0140109, 0.02312345, 0.032236, 0.05320185, 0.0741677");
+                    values ("0.0257451, 0.0299199, 0.0344666, 0.0388615, 0.0486663, 0.0582517, 0.0799496, 0.101431, 0.150555, 0.199513, 0.31194, 0.424247", \
+                        "0.0298328, 0.0340164, 0.0385788, 0.0429838, 0.0528108, 0.0624084, 0.0841221, 0.10561, 0.154743, 0.203705, 0.316136, 0.428441", \
+                        "0.0384935, 0.0429226, 0.0475775, 0.0519744, 0.0618215, 0.0714539, 0.093219, 0.114737, 0.163903, 0.212883, 0.32533, 0.437646", \
+                        "0.0462994, 0.0513616, 0.0566297, 0.061542, 0.0720153, 0.0817596, 0.103599, 0.125168, 0.174393, 0.223399, 0.335879, 0.448208", \
+                        "0.0524719, 0.0582418, 0.0641694, 0.0696152, 0.081047, 0.0915552, 0.1139, 0.135533, 0.184839, 0.233885, 0.346406, 0.458758", \
+                        "0.0626375, 0.0699846, 0.0774751, 0.0842637, 0.0981421, 0.110489, 0.135852, 0.158954, 0.208757, 0.257937, 0.370599, 0.483016", \
+                        "0.0693138, 0.0780656, 0.0869835, 0.0950384, 0.111387, 0.125713, 0.154355, 0.179721, 0.232374, 0.281816, 0.394684, 0.507193", \
+                        "0.0743546, 0.0845596, 0.094956, 0.104343, 0.123333, 0.139875, 0.172442, 0.200591, 0.257499, 0.309053, 0.422302, 0.534968", \
+                        "0.0774547, 0.0889807, 0.100732, 0.111336, 0.13276, 0.151373, 0.187773, 0.218815, 0.280154, 0.334665, 0.449788, 0.562618", \
+                        "0.0797281, 0.0936442, 0.107825, 0.120622, 0.146446, 0.168822, 0.212336, 0.249022, 0.319654, 0.380276, 0.503692, 0.617642", \
+                        "0.0780898, 0.094421, 0.111081, 0.126121, 0.156452, 0.182691, 0.233583, 0.276279, 0.357494, 0.425591, 0.559932, 0.680018", \
+                        "0.0734491, 0.0919441, 0.110835, 0.127886, 0.162272, 0.192011, 0.249618, 0.297817, 0.389025, 0.464657, 0.610435, 0.737807", \
+                        "0.058439, 0.080712, 0.103501, 0.124092, 0.165652, 0.201596, 0.271155, 0.329247, 0.438653, 0.528529, 0.69775, 0.840348");
+                }
+                fall_transition ("delay_template_13x12") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
+                    index_2 ("0.0005, 0.00115039, 0.001898585, 0.00264678, 0.004368215, 0.00608965, 0.010050275, 0.0140109, 0.02312345, 0.032236, 0.05320185, 0.0741677");
+                    values ("0.0170963, 0.0218436, 0.0272442, 0.0326205, 0.0449283, 0.0572023, 0.0855316, 0.113916, 0.179171, 0.244364, 0.39444, 0.544627", \
+                        "0.0169655, 0.0217572, 0.0271948, 0.0325715, 0.044898, 0.0572275, 0.0855284, 0.11382, 0.179028, 0.244275, 0.394405, 0.544879", \
+                        "0.0188513, 0.0231315, 0.0281853, 0.0332942, 0.0451853, 0.0572604, 0.0855541, 0.113917, 0.179179, 0.244444, 0.394376, 0.544713", \
+                        "0.0226473, 0.0269911, 0.0318325, 0.0364613, 0.047503, 0.0590013, 0.0861446, 0.114016, 0.179183, 0.24449, 0.394478, 0.54472", \
+                        "0.0265097, 0.0310494, 0.0360341, 0.0408282, 0.0515376, 0.0622314, 0.0882409, 0.115183, 0.179191, 0.244406, 0.394627, 0.544857", \
+                        "0.0351648, 0.0403478, 0.0458934, 0.0510845, 0.0622293, 0.0730182, 0.0969352, 0.121765, 0.182366, 0.245463, 0.394711, 0.544731", \
+                        "0.0431375, 0.0490372, 0.05521, 0.0608501, 0.0729056, 0.0841628, 0.108404, 0.132042, 0.189024, 0.249721, 0.395247, 0.544843", \
+                        "0.0516696, 0.0584266, 0.0652769, 0.0715865, 0.0847683, 0.0967561, 0.121872, 0.145956, 0.200097, 0.257439, 0.39859, 0.545607", \
+                        "0.0597237, 0.0671407, 0.0747724, 0.0816653, 0.0958838, 0.108691, 0.135243, 0.159458, 0.213708, 0.268245, 0.40445, 0.548319", \
+                        "0.0747358, 0.0834213, 0.092359, 0.100397, 0.116755, 0.131105, 0.160298, 0.186489, 0.241937, 0.295193, 0.422126, 0.559695", \
+                        "0.0905686, 0.100587, 0.111027, 0.12029, 0.138846, 0.155122, 0.187315, 0.215306, 0.274246, 0.328681, 0.450404, 0.580187", \
+                        "0.105409, 0.116632, 0.128241, 0.138753, 0.159484, 0.177338, 0.212705, 0.24289, 0.305065, 0.361203, 0.483658, 0.606761", \
+                        "0.132869, 0.146655, 0.160256, 0.172702, 0.197358, 0.218456, 0.259541, 0.293987, 0.362749, 0.423283, 0.550071, 0.67179");
+                }
+            }
+            timing () {
+                related_pin : "B1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_template_17x17") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
+                    index_2 ("0.0005, 0.000825195, 0.00115039, 0.0015244875, 0.001898585, 0.00264678, 0.0035074975, 0.004368215, 0.00608965, 0.0080699625, 0.010050275, 0.0140109, 0.018567175, 0.02312345, 0.032236, 0.05320185, 0.0741677");
+                    values ("0.0531104, 0.058552, 0.0639086, 0.0699969, 0.076023, 0.0879223, 0.101449, 0.114856, 0.141452, 0.171834, 0.202088, 0.262382, 0.331562, 0.400643, 0.538693, 0.855953, 1.17311", \
+                        "0.0566446, 0.0620462, 0.0673829, 0.0734652, 0.0794979, 0.0914433, 0.105043, 0.11854, 0.145305, 0.175853, 0.20624, 0.26675, 0.336097, 0.405316, 0.543525, 0.860954, 1.17822", \
+                        "0.062042, 0.0673793, 0.072665, 0.0787002, 0.0846941, 0.0965911, 0.110176, 0.123662, 0.15046, 0.181075, 0.21154, 0.27217, 0.341649, 0.410947, 0.549268, 0.866939, 1.18423", \
+                        "0.0679559, 0.073244, 0.0784881, 0.0844833, 0.0904384, 0.102279, 0.115807, 0.129265, 0.156036, 0.186651, 0.217131, 0.277825, 0.347374, 0.41673, 0.555186, 0.872918, 1.1903", \
+                        "0.0823745, 0.0875674, 0.092734, 0.0986459, 0.104535, 0.116261, 0.129689, 0.143064, 0.169709, 0.20025, 0.2307, 0.291396, 0.360994, 0.430427, 0.568988, 0.886951, 1.20454", \
+                        "0.0971825, 0.102577, 0.107514, 0.113328, 0.119153, 0.130788, 0.144126, 0.157429, 0.183966, 0.214408, 0.244791, 0.305418, 0.374987, 0.444424, 0.583039, 0.901184, 1.21881", \
+                        "0.112085, 0.118273, 0.124118, 0.130467, 0.136446, 0.147852, 0.161095, 0.174328, 0.200747, 0.231087, 0.261386, 0.321921, 0.391418, 0.46082, 0.599438, 0.917593, 1.23531", \
+                        "0.125484, 0.132365, 0.138868, 0.145927, 0.152609, 0.165106, 0.178287, 0.191435, 0.217746, 0.247991, 0.27822, 0.33863, 0.408055, 0.477421, 0.615979, 0.934192, 1.25194", \
+                        "0.149197, 0.157335, 0.165006, 0.173323, 0.181198, 0.195876, 0.211371, 0.225729, 0.252143, 0.282209, 0.312297, 0.372497, 0.441752, 0.511005, 0.649418, 0.967506, 1.28529", \
+                        "0.173192, 0.182576, 0.1914, 0.200991, 0.210072, 0.226981, 0.244798, 0.261262, 0.291203, 0.322067, 0.351991, 0.411954, 0.481021, 0.550125, 0.688367, 1.00624, 1.32398", \
+                        "0.194816, 0.205297, 0.215159, 0.225873, 0.236007, 0.254929, 0.274826, 0.293194, 0.326536, 0.360839, 0.391992, 0.451709, 0.520572, 0.589536, 0.727567, 1.04522, 1.36282", \
+                        "0.214797, 0.226247, 0.237044, 0.248777, 0.259886, 0.280557, 0.302378, 0.322491, 0.358976, 0.396444, 0.43043, 0.491674, 0.560348, 0.62916, 0.766961, 1.08441, 1.40187", \
+                        "0.233559, 0.245884, 0.257509, 0.270158, 0.282148, 0.304486, 0.328011, 0.34977, 0.389176, 0.429588, 0.466221, 0.531566, 0.60028, 0.668939, 0.806584, 1.12367, 1.44104", \
+                        "0.273589, 0.287623, 0.300917, 0.315399, 0.329153, 0.354836, 0.381948, 0.407007, 0.45247, 0.499066, 0.54124, 0.616252, 0.692057, 0.76113, 0.898269, 1.21466, 1.53167", \
+                        "0.310555, 0.326027, 0.340713, 0.356729, 0.371976, 0.400512, 0.430713, 0.45868, 0.509435, 0.561479, 0.608607, 0.692308, 0.776684, 0.852352, 0.990387, 1.30611, 1.62271", \
+                        "0.345502, 0.362221, 0.378074, 0.395415, 0.411976, 0.442971, 0.475854, 0.506359, 0.561885, 0.618863, 0.670434, 0.762106, 0.854429, 0.936986, 1.08286, 1.39793, 1.71403", \
+                        "0.379012, 0.396796, 0.413697, 0.432202, 0.449857, 0.483082, 0.518388, 0.551161, 0.610947, 0.672389, 0.728094, 0.82712, 0.926776, 1.01581, 1.17282, 1.48998, 1.80567");
+                }
+                rise_transition ("delay_template_17x17") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
+                    index_2 ("0.0005, 0.000825195, 0.00115039, 0.0015244875, 0.001898585, 0.00264678, 0.0035074975, 0.004368215, 0.00608965, 0.0080699625, 0.010050275, 0.0140109, 0.018567175, 0.02312345, 0.032236, 0.05320185, 0.0741677");
+                    values ("0.0463418, 0.0532556, 0.0600877, 0.0680076, 0.0758565, 0.0915892, 0.109516, 0.127564, 0.163539, 0.20484, 0.246122, 0.328432, 0.423288, 0.517937, 0.70749, 1.14286, 1.57829", \
+                        "0.0463051, 0.0532252, 0.0600758, 0.0679896, 0.0758428, 0.0915249, 0.109517, 0.127592, 0.163446, 0.204835, 0.246081, 0.328566, 0.423398, 0.517802, 0.707521, 1.14291, 1.57817", \
+                        "0.0462033, 0.0531632, 0.0600236, 0.0679587, 0.0758609, 0.0915094, 0.109608, 0.127605, 0.163433, 0.204842, 0.246114, 0.328524, 0.423106, 0.517828, 0.707462, 1.14278, 1.57829", \
+                        "0.0459771, 0.0529941, 0.0599155, 0.0678923, 0.0758067, 0.0915541, 0.109599, 0.127488, 0.163411, 0.204833, 0.246085, 0.328524, 0.423295, 0.518055, 0.707261, 1.14277, 1.57818", \
+                        "0.0483105, 0.0545761, 0.0609234, 0.068334, 0.075871, 0.0912317, 0.109482, 0.127539, 0.163454, 0.204827, 0.24612, 0.328574, 0.423101, 0.517748, 0.707658, 1.14286, 1.57815", \
+                        "0.0533538, 0.0588959, 0.0648528, 0.0717064, 0.0787525, 0.0929992, 0.110086, 0.127612, 0.163344, 0.204701, 0.246099, 0.328553, 0.423284, 0.518152, 0.707395, 1.14284, 1.57814", \
+                        "0.060826, 0.0659895, 0.0711994, 0.0775928, 0.084086, 0.097352, 0.113294, 0.129929, 0.163966, 0.204727, 0.246092, 0.328555, 0.423148, 0.517826, 0.70713, 1.14285, 1.57833", \
+                        "0.0666661, 0.073436, 0.079012, 0.084924, 0.090846, 0.103297, 0.118455, 0.134028, 0.166666, 0.205711, 0.245944, 0.328587, 0.423402, 0.518054, 0.707622, 1.14283, 1.57827", \
+                        "0.077004, 0.084376, 0.091423, 0.098865, 0.106018, 0.118217, 0.131665, 0.145898, 0.175714, 0.21207, 0.24984, 0.329021, 0.423373, 0.517891, 0.707648, 1.14289, 1.57842", \
+                        "0.088494, 0.096667, 0.104253, 0.112558, 0.120308, 0.134745, 0.150072, 0.163256, 0.190474, 0.224131, 0.259496, 0.334221, 0.424252, 0.517933, 0.707328, 1.14285, 1.57813", \
+                        "0.099154, 0.108197, 0.11659, 0.125551, 0.133802, 0.149472, 0.16574, 0.181209, 0.208133, 0.23944, 0.272445, 0.34341, 0.429756, 0.51969, 0.707703, 1.14275, 1.57825", \
+                        "0.108912, 0.118797, 0.127936, 0.137636, 0.1466, 0.163252, 0.180938, 0.196887, 0.22643, 0.256394, 0.288255, 0.355536, 0.438524, 0.525656, 0.707684, 1.14292, 1.57827", \
+                        "0.117885, 0.128709, 0.138443, 0.148889, 0.158706, 0.176605, 0.195173, 0.212288, 0.243236, 0.275576, 0.305642, 0.36943, 0.449229, 0.533842, 0.711463, 1.14284, 1.57823", \
+                        "0.136864, 0.149135, 0.160312, 0.172597, 0.183579, 0.204127, 0.225522, 0.244797, 0.279418, 0.315436, 0.348331, 0.408047, 0.481818, 0.559922, 0.72702, 1.14342, 1.57822", \
+                        "0.153596, 0.167297, 0.180229, 0.193334, 0.205962, 0.229055, 0.252691, 0.27424, 0.312695, 0.351738, 0.387235, 0.451647, 0.520453, 0.593443, 0.751409, 1.15062, 1.57818", \
+                        "0.168865, 0.184089, 0.197979, 0.212804, 0.226241, 0.251354, 0.277674, 0.301078, 0.343165, 0.385651, 0.423794, 0.491918, 0.562462, 0.632399, 0.781999, 1.1656, 1.58099", \
+                        "0.183616, 0.199741, 0.214329, 0.230247, 0.245291, 0.272439, 0.300522, 0.32619, 0.371442, 0.417059, 0.457808, 0.530618, 0.605449, 0.674223, 0.817478, 1.18611, 1.59003");
+                }
+                cell_fall ("delay_template_17x17") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
+                    index_2 ("0.0005, 0.000825195, 0.00115039, 0.0015244875, 0.001898585, 0.00264678, 0.0035074975, 0.004368215, 0.00608965, 0.0080699625, 0.010050275, 0.0140109, 0.018567175, 0.02312345, 0.032236, 0.05320185, 0.0741677");
+                    values ("0.0116931, 0.0129059, 0.0140768, 0.0153873, 0.0166706, 0.0191873, 0.0220384, 0.0248636, 0.0304721, 0.036889, 0.0432874, 0.0560574, 0.0707287, 0.085389, 0.1147, 0.182104, 0.249504", \
+                        "0.0159509, 0.017461, 0.0188116, 0.0201696, 0.021472, 0.0240255, 0.0269111, 0.029763, 0.0354069, 0.0418547, 0.0482734, 0.0610711, 0.0757589, 0.0904312, 0.119755, 0.187178, 0.254575", \
+                        "0.0190715, 0.02107, 0.0228606, 0.0247245, 0.0264279, 0.0294829, 0.0325576, 0.0354165, 0.0410776, 0.0475378, 0.0539654, 0.066782, 0.0814828, 0.096164, 0.125497, 0.192929, 0.260335", \
+                        "0.0212503, 0.0236596, 0.0258174, 0.0280681, 0.030124, 0.0338079, 0.0375379, 0.0408843, 0.046783, 0.0532449, 0.059675, 0.0724933, 0.0872009, 0.101886, 0.131226, 0.198663, 0.266074", \
+                        "0.0244402, 0.0276291, 0.0304913, 0.033478, 0.036211, 0.0411069, 0.0460563, 0.0504844, 0.058266, 0.066025, 0.0729224, 0.0857265, 0.100424, 0.115102, 0.144437, 0.211874, 0.279282", \
+                        "0.0262256, 0.0300597, 0.033504, 0.0371038, 0.0403998, 0.0463067, 0.0522794, 0.057621, 0.0669913, 0.076303, 0.0845579, 0.0989653, 0.113717, 0.128375, 0.157688, 0.225103, 0.292504", \
+                        "0.0272766, 0.0317575, 0.0357839, 0.0399973, 0.0438567, 0.0507793, 0.0577824, 0.064045, 0.0750241, 0.0859162, 0.0955522, 0.112325, 0.128915, 0.143756, 0.173023, 0.240395, 0.307767", \
+                        "0.0276119, 0.0326693, 0.037221, 0.0419804, 0.0463425, 0.0541691, 0.0620912, 0.0691799, 0.0816028, 0.0939197, 0.104801, 0.123711, 0.142369, 0.158845, 0.18841, 0.255713, 0.32305", \
+                        "0.0268593, 0.0329438, 0.0384171, 0.0441406, 0.0493861, 0.0588097, 0.0683523, 0.0768905, 0.091865, 0.106705, 0.119801, 0.142514, 0.164859, 0.18454, 0.21868, 0.286466, 0.353715", \
+                        "0.0244286, 0.0315428, 0.0379403, 0.0446401, 0.0507816, 0.0618099, 0.0729782, 0.0829792, 0.10052, 0.117901, 0.133235, 0.159797, 0.185892, 0.208821, 0.248509, 0.32208, 0.389189", \
+                        "0.0208694, 0.0289197, 0.0361544, 0.0437233, 0.0506633, 0.0631263, 0.0757506, 0.0870604, 0.106892, 0.126549, 0.143892, 0.173922, 0.203386, 0.229248, 0.273934, 0.356417, 0.424791", \
+                        "0.0165326, 0.0254181, 0.0334122, 0.0417759, 0.0494383, 0.0632215, 0.077179, 0.0896854, 0.11162, 0.133364, 0.152544, 0.18575, 0.21831, 0.246874, 0.296166, 0.386942, 0.460473", \
+                        "0.0115762, 0.02122, 0.0299219, 0.0390252, 0.0473764, 0.0623808, 0.0775856, 0.091201, 0.115086, 0.138765, 0.159658, 0.195818, 0.231267, 0.262338, 0.31593, 0.414454, 0.494121", \
+                        "-0.0015238, 0.0097196, 0.0198595, 0.0305013, 0.040271, 0.0578072, 0.0756016, 0.0915387, 0.119506, 0.147235, 0.171705, 0.214051, 0.255546, 0.291899, 0.354507, 0.469312, 0.561855", \
+                        "-0.0163059, -0.0036605, 0.0077702, 0.0197701, 0.0307794, 0.0505772, 0.0706797, 0.0886931, 0.120302, 0.151671, 0.179341, 0.227233, 0.274148, 0.315246, 0.385968, 0.515455, 0.619595", \
+                        "-0.032173, -0.01831, -0.005744, 0.007449, 0.019585, 0.041435, 0.063637, 0.083538, 0.118497, 0.153171, 0.183774, 0.236751, 0.288649, 0.334098, 0.412281, 0.555254, 0.670065", \
+                        "-0.048909, -0.033955, -0.020387, -0.006052, 0.007083, 0.030835, 0.05498, 0.076616, 0.114665, 0.152423, 0.185755, 0.243461, 0.299992, 0.349488, 0.434613, 0.590178, 0.714938");
+                }
+                fall_transition ("delay_template_17x17") {
+                    index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
+                    index_2 ("0.0005, 0.000825195, 0.00115039, 0.0015244875, 0.001898585, 0.00264678, 0.0035074975, 0.004368215, 0.00608965, 0.0080699625, 0.010050275, 0.0140109, 0.018567175, 0.02312345, 0.032236, 0.05320185, 0.0741677");
+                    values ("0.00828588, 0.00990996, 0.0114964, 0.0132687, 0.0149931, 0.0183451, 0.0221123, 0.025826, 0.0331812, 0.041585, 0.0499706, 0.0667568, 0.0860526, 0.105373, 0.143784, 0.232633, 0.321333", \
+                        "0.0102823, 0.0114275, 0.0126682, 0.0141487, 0.0156418, 0.0186744, 0.0222159, 0.0258254, 0.0331747, 0.0415821, 0.0499615, 0.0667206, 0.0859874, 0.105348, 0.143914, 0.23262, 0.321384", \
+                        "0.0145887, 0.0155128, 0.0163699, 0.0173301, 0.0184712, 0.0209561, 0.0239827, 0.0271588, 0.0337718, 0.0417458, 0.0499659, 0.0667383, 0.0860569, 0.10525, 0.143944, 0.232361, 0.321118", \
+                        "0.018148, 0.0191341, 0.0201412, 0.0212777, 0.0223878, 0.0244127, 0.0269811, 0.0297477, 0.0356946, 0.0430245, 0.0507202, 0.0668429, 0.0860253, 0.105334, 0.143871, 0.232569, 0.321324", \
+                        "0.025354, 0.0265141, 0.027669, 0.0289879, 0.0302789, 0.0327884, 0.0354951, 0.03808, 0.0428813, 0.0489218, 0.0555409, 0.0697621, 0.0873232, 0.105742, 0.143907, 0.232556, 0.321413", \
+                        "0.0316913, 0.0330299, 0.0343532, 0.0358386, 0.0372989, 0.0400944, 0.0431999, 0.0460831, 0.0515343, 0.0572088, 0.0627978, 0.0754489, 0.0915404, 0.10846, 0.144596, 0.232603, 0.321359", \
+                        "0.0383436, 0.0398531, 0.0413376, 0.0430169, 0.044673, 0.0478073, 0.051247, 0.0545279, 0.060606, 0.0669114, 0.0728956, 0.084054, 0.0984739, 0.114119, 0.147927, 0.232784, 0.32128", \
+                        "0.0445123, 0.0461524, 0.0478238, 0.0496709, 0.0514953, 0.0549844, 0.0587584, 0.0623446, 0.068943, 0.07588, 0.0823002, 0.0940664, 0.107018, 0.121392, 0.153288, 0.234274, 0.321146", \
+                        "0.055824, 0.0577567, 0.059666, 0.061839, 0.0639516, 0.0680626, 0.072458, 0.0766101, 0.0842806, 0.0923411, 0.099803, 0.113224, 0.127125, 0.139733, 0.167513, 0.24166, 0.323691", \
+                        "0.0677087, 0.0698823, 0.0721267, 0.0745954, 0.0770528, 0.0816981, 0.0868122, 0.091559, 0.100358, 0.109429, 0.117831, 0.133126, 0.148772, 0.162764, 0.188641, 0.255741, 0.332408", \
+                        "0.0787653, 0.0812093, 0.0836692, 0.0864151, 0.0891353, 0.0943731, 0.0999988, 0.105323, 0.11512, 0.125282, 0.134548, 0.151406, 0.16853, 0.184302, 0.211872, 0.273928, 0.345201", \
+                        "0.089227, 0.0918742, 0.0945314, 0.0975467, 0.100573, 0.106235, 0.112477, 0.118305, 0.128963, 0.140082, 0.150296, 0.1685, 0.18719, 0.20393, 0.234187, 0.294576, 0.361595", \
+                        "0.0992019, 0.10205, 0.104932, 0.108215, 0.111422, 0.117607, 0.124292, 0.130578, 0.142173, 0.15407, 0.165055, 0.184759, 0.204666, 0.222926, 0.255122, 0.317231, 0.38034", \
+                        "0.120867, 0.124054, 0.127364, 0.131109, 0.134872, 0.141987, 0.149738, 0.157039, 0.170364, 0.184316, 0.196885, 0.219505, 0.242626, 0.262949, 0.299927, 0.370022, 0.429322", \
+                        "0.141057, 0.144676, 0.148358, 0.152633, 0.156643, 0.164755, 0.173423, 0.181547, 0.196586, 0.211988, 0.226352, 0.251613, 0.277294, 0.300364, 0.340651, 0.418657, 0.483399", \
+                        "0.160319, 0.164249, 0.16826, 0.172895, 0.177424, 0.186172, 0.195727, 0.204636, 0.221248, 0.238248, 0.253874, 0.28168, 0.309764, 0.334704, 0.379217, 0.463964, 0.533666", \
+                        "0.178733, 0.182889, 0.187308, 0.192243, 0.197095, 0.206675, 0.217083, 0.226748, 0.244688, 0.26327, 0.280019, 0.310231, 0.340241, 0.367421, 0.415229, 0.506509, 0.581899");
+                }
+            }
+        }
+    }
+}

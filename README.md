@@ -1,0 +1,16 @@
+# approxeffort
+
+approxeffort characterises sky130_fd_sc_hd combinational cells from the project's own ngspice runs of the kit's SPICE netlists and writes Liberty that OpenSTA and Yosys read. Process variation is carried by the BSIM4 instance parameters delvto and mulu0, applied apart to nfets and pfets, and logical-effort parameters are fitted to the runs. The design and its figures are described in doc/approxeffort.rst.
+
+## Commands
+
+On a fresh machine, from the project's root and as root:
+
+    make
+    make test
+
+`make` installs the Debian packages the project uses (`make deps`), builds the program, and characterises the default cells (inv_1, bufinv_8, a21oi_1) into build/lib/tt/approxeffort_tt.lib. `make test` builds and runs the unit tests.
+
+## Tools the project needs
+
+The flow calls ngspice, OpenSTA (`sta`) and Yosys, which come with the machine, as does the sign-off command `signoff`. The project's sign-off is `signoff run signoff/approxeffort.toml` for the library just built and `signoff run signoff/library.toml` for the committed samples in liberty/tt/. Only a run whose last line is SIGNOFF PASS is signed off. Items not yet met are listed in signoff/pending.
