@@ -104,3 +104,9 @@ reports: all
 
 clean-runs:
 	rm -rf $(BUILD)/decks $(BUILD)/runs $(BUILD)/work $(BUILD)/model $(BUILD)/cells $(BUILD)/lib
+
+# ----------------------------------------------------------------------------
+# second computations of the reported figures
+# ----------------------------------------------------------------------------
+
+include mk/second.mk

@@ -1,5 +1,4 @@
-* approxeffort arc bench {{TITLE}}
-{{PROVENANCE}}
+* approxeffort arc bench {{TITLE}}, {{PROVENANCE}}
 * ============================================================================
 * arc.sp : both output edges over factor points, slews and loads
 * ============================================================================

@@ -1,5 +1,4 @@
-* approxeffort pin capacitance {{TITLE}}
-{{PROVENANCE}}
+* approxeffort pin capacitance {{TITLE}}, {{PROVENANCE}}
 * ============================================================================
 * pincap.sp : input pin charge over swing, rise and fall
 * ============================================================================

@@ -1,5 +1,4 @@
-* approxeffort device bench {{TITLE}}
-{{PROVENANCE}}
+* approxeffort device bench {{TITLE}}, {{PROVENANCE}}
 * ============================================================================
 * vth.sp : constant-current threshold of each device type
 * ============================================================================

@@ -3,6 +3,7 @@
 # ============================================================================
 # make -f mk/runs.mk RUNS="HASH ..." runs build/decks/HASH.sp in build/runs/HASH/.
 # A results file without its completion line is removed first, so it is rerun.
+# ngspice's output is line-buffered so its messages stay next to their pass.
 
 BUILD       ?= build
 RUNS        ?=
@@ -20,7 +21,7 @@ all: $(results)
 $(BUILD)/runs/%/results.txt: $(BUILD)/decks/%.sp
 	@mkdir -p $(@D)
 	@echo "deck $* started"
-	@cd $(@D) && OMP_NUM_THREADS=1 $(SPICE_LAUNCH) $(NGSPICE) -b ../../decks/$*.sp > results.partial 2>&1 \
+	@cd $(@D) && OMP_NUM_THREADS=1 $(SPICE_LAUNCH) stdbuf -oL -eL $(NGSPICE) -b ../../decks/$*.sp > results.partial 2>&1 \
 	  || { echo "deck $* failed: ngspice exit status $$?"; grep -i 'error' results.partial | head -5; exit 1; }
 	@grep -q '^approxeffort-complete' $(@D)/results.partial \
 	  || { echo "deck $* failed: no completion line"; tail -5 $(@D)/results.partial; exit 1; }

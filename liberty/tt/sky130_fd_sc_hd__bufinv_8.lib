@@ -1,10 +1,11 @@
 /*
- * Generated file: approxeffort liberty, do not edit.
+ * Generated file, do not edit: written by approxeffort liberty under make, copied here by make reports.
  * Command: approxeffort liberty sky130_fd_sc_hd__bufinv_8
  * Corner tt, factor point x = (0, 0, 0, 0): nominal delvto and mulu0, 25 C, 1.8 V.
- * Tables: nominal sweep, 2 ngspice decks, run digest 427936f2a87f9314b76140edd1837a28bdd4f7df53f0d28c7bd2e6aded7b7931.
+ * Tables: nominal sweep, 2 ngspice decks, run digest bd5f2276403bf94b12bf4067478616fbc33db4cb4d64882be4c2faabbb7df316.
  * Simulator ngspice-45, kit models and netlist sha256 70fc1e3b241467e3e1dc87e5835469b5fba71debd2b218587012f5fd786e2b6e.
- * Header attributes and index points from the kit tt Liberty; every table value from the runs above.
+ * Header attributes and starting index points from the kit tt Liberty, with index points added where
+ * the nominal sweep showed interpolation error over its share; every table value from the runs above.
  */
 library ("approxeffort_tt_x0_0_0_0") {
     define ("driver_model", "library", "string");

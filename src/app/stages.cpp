@@ -10,6 +10,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -181,6 +182,26 @@ Grid design_grid(const Grid& index) {
         return std::vector<double>{axis.front(), axis[axis.size() / 2], axis.back()};
     };
     return {three(index.slews_ns), three(index.loads_pf)};
+}
+
+const char* edge_of(const std::string& table) { return table.find("rise") != std::string::npos ? "rise" : "fall"; }
+
+const char* quantity_of(const std::string& table) {
+    return table.find("transition") != std::string::npos ? "transition" : "delay";
+}
+
+// keys of signoff/pending rows that start with prefix
+std::set<std::string> pending_keys(const std::string& path, const std::string& prefix) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::set<std::string> keys;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string key;
+        if (words >> key && key.rfind(prefix, 0) == 0) keys.insert(key);
+    }
+    return keys;
 }
 
 json table_json(const Table2& table) { return {{"grid", grid_json(table.grid)}, {"values_ns", table.values}}; }
@@ -373,7 +394,7 @@ bool stage_sweep(const Workspace& ws, const std::string& cell, int max_rounds) {
                                                                     {"cell_fall", &slowest.fall.delay},
                                                                     {"fall_transition", &slowest.fall.transition}};
             for (const auto& [name, table] : tables) {
-                const InterpolationCheck check = check_interpolation(index, *table);
+                const InterpolationCheck check = check_interpolation(index, *table, interpolation_target);
                 if (check.worst_share > worst) {
                     worst = check.worst_share;
                     worst_table = std::string(name) + " at " + format("%.6g", check.worst_slew_ns) + " ns, " +
@@ -396,7 +417,7 @@ bool stage_sweep(const Workspace& ws, const std::string& cell, int max_rounds) {
             } else {
                 state_of_group["settled"] = true;
                 state_of_group["worst_share"] = worst;
-                state_of_group["within_share"] = worst <= 0.30;
+                state_of_group["within_share"] = worst <= interpolation_share;
             }
         }
     }
@@ -608,14 +629,12 @@ void stage_fit(const Workspace& ws, const std::string& cell, const std::string& 
                     char line[256];
                     if (fit.single_line && fit.figures)
                         std::snprintf(line, sizeof line, "  %-26s %-5s %-11s line     %8.4f %8.4f %8.4f %8.5f %8.3f\n",
-                                      group_label(group).c_str(), name[0] == 'c' ? name + 5 : name,
-                                      name[0] == 'c' ? "delay" : "transition", fit.g, fit.p,
+                                      group_label(group).c_str(), edge_of(name), quantity_of(name), fit.g, fit.p,
                                       fit.figures->residual_rms, fit.figures->r2,
                                       fit.worst_share);
                     else
                         std::snprintf(line, sizeof line, "  %-26s %-5s %-11s %zu segs  g %.4f..%.4f  p %.4f..%.4f\n",
-                                      group_label(group).c_str(), name[0] == 'c' ? name + 5 : name,
-                                      name[0] == 'c' ? "delay" : "transition", fit.segments.size(),
+                                      group_label(group).c_str(), edge_of(name), quantity_of(name), fit.segments.size(),
                                       fit.segments.front().g, fit.segments.back().g, fit.segments.front().p,
                                       fit.segments.back().p);
                     report << line;
@@ -730,12 +749,21 @@ void stage_liberty(const Workspace& ws, const std::string& cell, const std::stri
         const Table2 table = table_from(value);
         return Table{table.grid.slews_ns, table.grid.loads_pf, table.values};
     };
+    const auto misses = pending_keys(ws.root + "/signoff/pending", "miss:" + cell + ":");
+    std::vector<std::string> left_out;
     for (const auto& output : recognition.ports.outputs) {
         OutputPin pin;
         pin.name = output;
         pin.function = recognition.functions.at(output);
         for (const auto& group : model.at("groups")) {
             if (group.at("output").get<std::string>() != output) continue;
+            const std::string key = "miss:" + cell + ":" + group.at("related_pin").get<std::string>() + "-" + output +
+                                    ":" + group.at("timing_sense").get<std::string>();
+            const double worst = group.at("interpolation_rounds").back().at("worst_share").get<double>();
+            if (interpolation_use(key.substr(5), worst, misses.count(key) > 0) == GroupUse::leave_out) {
+                left_out.push_back(key);
+                continue;
+            }
             TimingArc arc;
             arc.related_pin = group.at("related_pin").get<std::string>();
             arc.timing_sense = group.at("timing_sense").get<std::string>();
@@ -747,17 +775,21 @@ void stage_liberty(const Workspace& ws, const std::string& cell, const std::stri
         }
         cell_model.outputs.push_back(pin);
     }
+    for (const auto& key : misses)
+        if (std::find(left_out.begin(), left_out.end(), key) == left_out.end())
+            throw std::runtime_error("signoff/pending row " + key + " names no timing group of " + cell);
     LibraryInfo info;
     info.library_name = "approxeffort_" + corner + "_x0_0_0_0";
     info.comments = {
-        "Generated file: approxeffort liberty, do not edit.",
+        "Generated file, do not edit: written by approxeffort liberty under make, copied here by make reports.",
         "Command: " + command,
         "Corner " + corner + ", factor point x = (0, 0, 0, 0): nominal delvto and mulu0, 25 C, 1.8 V.",
         "Tables: nominal sweep, " + std::to_string(model.at("sweep_decks").get<int>()) + " ngspice decks, run digest " +
             model.at("sweep_run").get<std::string>() + ".",
         "Simulator " + ws.deck_context().ngspice + ", kit models and netlist sha256 " + ws.deck_context().kit_digest +
             ".",
-        "Header attributes and index points from the kit tt Liberty; every table value from the runs above.",
+        "Header attributes and starting index points from the kit tt Liberty, with index points added where",
+        "the nominal sweep showed interpolation error over its share; every table value from the runs above.",
     };
     const std::string text = write_library(header, info, {cell_model});
     write_text(ws.build + "/cells/" + corner + "/" + cell + ".lib", text);

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <functional>
+#include <string>
 #include <vector>
 
 #include "fit/table.hpp"
@@ -55,5 +56,24 @@ using RefinedSweep = std::function<std::vector<Table2>(const Grid& index)>;
 // points. The sweep is called once more after the last round to measure the
 // error on the final index.
 Refinement refine_index(const Grid& start, int max_rounds, const RefinedSweep& sweep, double share = 0.30);
+
+}  // namespace approxeffort
+
+namespace approxeffort {
+
+// share of the bound allowed to Liberty interpolation between index points
+constexpr double interpolation_share = 0.30;
+
+// Middles are refined to this share, because points between the middles and
+// the index points measured up to 1.08 times the middle's error.
+constexpr double interpolation_target = 0.27;
+
+enum class GroupUse { write, leave_out };
+
+// A group whose worst share exceeds the limit is left out only when the
+// pending list names it; unlisted it throws, and a listed group that meets
+// the limit throws too, because its row must go.
+GroupUse interpolation_use(const std::string& group, double worst_share, bool listed_as_miss,
+                           double limit = interpolation_share);
 
 }  // namespace approxeffort

@@ -23,6 +23,36 @@ std::string node(const std::string& port) { return lower(port); }
 
 }  // namespace
 
+std::vector<std::string> gate_only_ports(const Subcircuit& cell) {
+    std::vector<std::string> inputs;
+    for (const auto& port : cell.ports) {
+        bool gate = false, channel = false;
+        for (const auto& device : cell.devices) {
+            gate = gate || device.gate == port;
+            channel = channel || device.drain == port || device.source == port;
+        }
+        if (gate && !channel) inputs.push_back(port);
+    }
+    return inputs;
+}
+
+void check_drive(const Subcircuit& cell, const std::string& related_pin, const std::map<std::string, bool>& side,
+                 const std::string& output) {
+    const auto inputs = gate_only_ports(cell);
+    auto is_input = [&](const std::string& pin) { return std::find(inputs.begin(), inputs.end(), pin) != inputs.end(); };
+    if (!is_input(related_pin)) throw std::runtime_error(cell.name + ": " + related_pin + " is no input of the cell");
+    if (std::find(cell.ports.begin(), cell.ports.end(), output) == cell.ports.end() || is_input(output))
+        throw std::runtime_error(cell.name + ": " + output + " is no output of the cell");
+    for (const auto& [pin, level] : side) {
+        (void)level;
+        if (!is_input(pin) || pin == related_pin)
+            throw std::runtime_error(cell.name + ": side input " + pin + " is no other input of the cell");
+    }
+    for (const auto& pin : inputs)
+        if (pin != related_pin && !side.count(pin))
+            throw std::runtime_error(cell.name + ": input " + pin + " is left undriven");
+}
+
 DeviceSetting device_setting(const FactorTable& table, const FactorPoint& point, Polarity polarity) {
     if (!(table.vth_n > 0.0) || !(table.vth_p < 0.0))
         throw std::runtime_error("factor table needs Vth,n > 0 and Vth,p < 0");
@@ -93,11 +123,9 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
             << "vgnd vgnd 0 0\n"
             << "vnb vnb 0 0\n"
             << "vin " << node(bench.related_pin) << " 0 pwl(0 0 1e-9 0)\n";
-    std::set<std::string> driven{bench.related_pin};
-    for (const auto& [pin, level] : bench.side) {
+    for (const auto& [pin, level] : bench.side)
         sources << "vside_" << node(pin) << " " << node(pin) << " 0 " << (level ? format_number(vdd) : "0") << "\n";
-        driven.insert(pin);
-    }
+    check_drive(cell, bench.related_pin, bench.side, bench.output);
     std::ostringstream instance;
     instance << "xdut";
     for (const auto& port : cell.ports) instance << " " << node(port);
@@ -191,7 +219,7 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
     std::ostringstream title;
     title << bench.cell << " " << bench.label;
     std::ostringstream provenance;
-    provenance << "* ngspice " << context.ngspice << ", kit models and netlist sha256 " << context.kit_digest;
+    provenance << context.ngspice << ", kit models and netlist sha256 " << context.kit_digest;
 
     return fill_template(template_text, {
         {"TITLE", title.str()},

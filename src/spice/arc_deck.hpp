@@ -75,6 +75,14 @@ struct PassWindow {
 
 PassWindow pass_window(double slew_ns, double load_pf, const Conditions& conditions);
 
+// ports that reach only gates
+std::vector<std::string> gate_only_ports(const Subcircuit& cell);
+
+// Throws unless the related pin and every side pin are inputs, every other
+// input is in the side state, and the output is an output port.
+void check_drive(const Subcircuit& cell, const std::string& related_pin, const std::map<std::string, bool>& side,
+                 const std::string& output);
+
 // SPICE path of the BSIM4 device inside the kit's device subcircuit
 std::string device_path(const Device& device);
 

@@ -74,17 +74,19 @@ void collect(const fs::path& file, const std::string& section, std::vector<std::
     static const std::regex include_line(R"re(^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?\s*(\S*))re", std::regex::icase);
     const std::string wanted = lower(section);
     bool inside = section.empty();
+    bool opened = section.empty();
     std::string line;
     while (std::getline(in, line)) {
-        const std::string low = lower(line);
         if (!section.empty()) {
             std::smatch open;
             static const std::regex lib_open(R"(^\s*\.lib\s+(\S+)\s*$)", std::regex::icase);
             if (std::regex_match(line, open, lib_open)) {
                 inside = lower(open[1]) == wanted;
+                opened = opened || inside;
                 continue;
             }
-            if (low.rfind(".endl", 0) == 0) {
+            static const std::regex lib_close(R"(^\s*\.endl\b.*)", std::regex::icase);
+            if (std::regex_match(line, lib_close)) {
                 inside = false;
                 continue;
             }
@@ -99,6 +101,7 @@ void collect(const fs::path& file, const std::string& section, std::vector<std::
         else
             collect(target, "", out, depth + 1);
     }
+    if (!opened) throw std::runtime_error("model file " + file.string() + " has no section " + section);
 }
 
 }  // namespace

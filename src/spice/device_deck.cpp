@@ -40,7 +40,7 @@ std::string write_vth_deck(const std::string& template_text, const ThresholdBenc
     const double nfet_current = bench.current_per_square * bench.nfet_width_um / bench.nfet_length_um;
     const double pfet_current = bench.current_per_square * bench.pfet_width_um / bench.pfet_length_um;
     std::ostringstream provenance;
-    provenance << "* ngspice " << context.ngspice << ", kit models sha256 " << context.kit_digest;
+    provenance << context.ngspice << ", kit models sha256 " << context.kit_digest;
     // Drain current flows out of the positive terminal of the nfet's drain source.
     return fill_template(template_text, {
         {"TITLE", "nfet_01v8 and pfet_01v8_hvt thresholds"},
@@ -63,15 +63,23 @@ FactorTable read_vth_results(std::istream& in, const std::string& source) {
     bool complete = false;
     std::string line;
     while (std::getline(in, line)) {
-        if (line.rfind("approxeffort-complete", 0) == 0) complete = true;
+        if (line.rfind("approxeffort-complete", 0) == 0) {
+            const auto passes = field_number(parse_fields(line), "passes");
+            if (!passes || *passes != 2.0) throw std::runtime_error(source + ": completion line does not match the bench");
+            complete = true;
+        }
         if (line.rfind("VTH ", 0) != 0) continue;
         const auto fields = parse_fields(line);
         const auto device = fields.find("device");
         const auto value = field_number(fields, "vth");
         if (device == fields.end() || !value)
             throw std::runtime_error(source + ": threshold measure failed: " + line);
-        if (device->second == "nfet_01v8") vth_n = value;
-        if (device->second == "pfet_01v8_hvt") vth_p = value;
+        std::optional<double>* slot = device->second == "nfet_01v8"       ? &vth_n
+                                      : device->second == "pfet_01v8_hvt" ? &vth_p
+                                                                          : nullptr;
+        if (!slot) throw std::runtime_error(source + ": threshold of an unknown device: " + line);
+        if (*slot) throw std::runtime_error(source + ": threshold of " + device->second + " given twice");
+        *slot = value;
     }
     if (!complete) throw std::runtime_error(source + ": no completion line; the device bench must be rerun");
     if (!vth_n || !vth_p) throw std::runtime_error(source + ": a device threshold is missing");
@@ -133,7 +141,7 @@ std::string write_pincap_deck(const std::string& template_text, const Subcircuit
         ++pass;
     }
     std::ostringstream provenance;
-    provenance << "* ngspice " << context.ngspice << ", kit models and netlist sha256 " << context.kit_digest;
+    provenance << context.ngspice << ", kit models and netlist sha256 " << context.kit_digest;
     return fill_template(template_text, {
         {"TITLE", bench.cell},
         {"PROVENANCE", provenance.str()},
@@ -176,6 +184,12 @@ std::map<std::string, PinCapacitance> read_pincap_results(std::istream& in, cons
         std::string context = messages.empty() ? std::string() : " (" + messages.back() + ")";
         messages.clear();
         if (pin == fields.end()) throw std::runtime_error(source + ": garbled pin capacitance line: " + line);
+        if (result.count(pin->second)) throw std::runtime_error(source + ": pin " + pin->second + " measured twice");
+        const auto pass = field_number(fields, "pass");
+        const std::size_t index = result.size();
+        if (!pass || *pass != static_cast<double>(index) || index >= bench.cases.size() ||
+            bench.cases[index].pin != pin->second)
+            throw std::runtime_error(source + ": pin capacitance pass out of order or not in the bench: " + line);
         if (!points || *points < 2 || !end || !stop || std::fabs(*end - *stop) > 1e-5 * *stop)
             throw std::runtime_error(source + ": transient of pin " + pin->second + " incomplete" + context);
         if (!charge_rise || !charge_fall || *charge_rise == 0.0 || *charge_fall == 0.0)

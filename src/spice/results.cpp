@@ -142,7 +142,8 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
         const auto point = number(fields, "point");
         const auto slew = number(fields, "slew_ns");
         const auto load = number(fields, "load_pf");
-        if (!pass || !point || !slew || !load)
+        auto whole = [](const std::optional<double>& value) { return value && *value == std::floor(*value) && *value >= 0; };
+        if (!whole(pass) || !whole(point) || !slew || !load)
             throw std::runtime_error(source + ":" + std::to_string(line_number) + ": garbled pass line: " + line);
         row.pass = static_cast<int>(*pass);
         row.point = static_cast<int>(*point);
@@ -169,7 +170,7 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
         const auto end = number(fields, "tend");
         const auto stop = number(fields, "tstop");
         // ngspice echoes six significant digits, so values compare to 1e-5.
-        if (!points || !end || !stop || *points < 2 || !close(*end, *stop, 0.0, 1e-5))
+        if (!points || *points != std::floor(*points) || !end || !stop || *points < 2 || !close(*end, *stop, 0.0, 1e-5))
             fail("transient incomplete: " + show(points) + " points, ended at " + show(end) + " s of " +
                  show(stop) + " s");
 

@@ -1,6 +1,7 @@
 // ============================================================================
 // test_cell_kit.cpp : kit paths and cell names
 // ============================================================================
+#include "kit_root.hpp"
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -18,7 +19,7 @@ namespace {
 std::string pdk_root()
 {
     const char* root = std::getenv("PDK_ROOT");
-    return root ? root : "/opt/pdk";
+    return require_pdk_root(root);
 }
 
 void expect_throw_with(const std::function<void()>& action, const std::string& part)

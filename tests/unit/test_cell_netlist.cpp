@@ -1,6 +1,7 @@
 // ============================================================================
 // test_cell_netlist.cpp : subcircuit reading from kit SPICE
 // ============================================================================
+#include "kit_root.hpp"
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -19,7 +20,7 @@ namespace {
 std::string kit_netlist()
 {
     const char* root = std::getenv("PDK_ROOT");
-    return kit_paths(root ? root : "/opt/pdk", "sky130_fd_sc_hd").netlist;
+    return kit_paths(require_pdk_root(root), "sky130_fd_sc_hd").netlist;
 }
 
 Subcircuit parse_text(const std::string& text, const std::string& cell = "cell")

@@ -1,6 +1,7 @@
 // ============================================================================
 // test_cell_recognise.cpp : port classes, arcs, side states and JSON
 // ============================================================================
+#include "kit_root.hpp"
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -23,7 +24,7 @@ const KitPaths& kit()
 {
     static const KitPaths paths = [] {
         const char* root = std::getenv("PDK_ROOT");
-        return kit_paths(root ? root : "/opt/pdk", "sky130_fd_sc_hd");
+        return kit_paths(require_pdk_root(root), "sky130_fd_sc_hd");
     }();
     return paths;
 }

@@ -1,6 +1,7 @@
 // ============================================================================
 // test_cell_truth.cpp : truth deck text and ngspice result reading
 // ============================================================================
+#include "kit_root.hpp"
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -20,7 +21,7 @@ namespace {
 std::string pdk_root()
 {
     const char* root = std::getenv("PDK_ROOT");
-    return root ? root : "/opt/pdk";
+    return require_pdk_root(root);
 }
 
 std::string read_text(const std::string& path)

@@ -1,6 +1,7 @@
 // ============================================================================
 // test_liberty_header.cpp : kit header and cell index reader tests
 // ============================================================================
+#include "kit_root.hpp"
 #include "liberty/header.hpp"
 #include "liberty/parser.hpp"
 
@@ -21,7 +22,7 @@ namespace {
 
 std::string kit_liberty() {
     const char* root = std::getenv("PDK_ROOT");
-    const std::string path = std::string(root != nullptr ? root : "/opt/pdk") +
+    const std::string path = std::string(require_pdk_root(root)) +
                              "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
     if (!std::filesystem::exists(path)) {
         throw std::runtime_error("kit Liberty file is missing: " + path);

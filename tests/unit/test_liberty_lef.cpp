@@ -1,6 +1,7 @@
 // ============================================================================
 // test_liberty_lef.cpp : LEF cell area reader tests
 // ============================================================================
+#include "kit_root.hpp"
 #include "liberty/lef.hpp"
 
 #include <gtest/gtest.h>
@@ -17,7 +18,7 @@ namespace {
 std::string kit_lef() {
     const char* root = std::getenv("PDK_ROOT");
     const std::string path =
-        std::string(root != nullptr ? root : "/opt/pdk") + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
+        std::string(require_pdk_root(root)) + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
     if (!std::filesystem::exists(path)) {
         throw std::runtime_error("kit LEF file is missing: " + path);
     }

@@ -1,0 +1,195 @@
+.. ============================================================================
+.. approxeffort.rst : characteriser datasheet
+.. ============================================================================
+
+===========================================
+approxeffort characteriser, tt datasheet
+===========================================
+
+1. Design
+=========
+
+approxeffort characterises combinational cells of sky130_fd_sc_hd from its own ngspice runs of the kit's plain SPICE netlists, loaded through ``libs.tech/combined/sky130.lib.spice`` section tt at 25 C and 1.8 V. It recognises each cell's function and timing groups from a DC truth table, sweeps every side state over the index grid at nominal, adds index points where Liberty interpolation would miss, fits logical-effort parameters, and writes one Liberty file per cell and a merged library that OpenSTA and Yosys read. Process variation enters through the BSIM4 instance parameters delvto and mulu0, applied apart to nfets and pfets. Phase 1 runs the nominal point and the eight axial points of the factor design. The method follows the thesis "Circuit Extraction and Simulation in the presence of Random and Systematic Process Variations" (sections 3.1 and 5.2).
+
+The flow for one cell is given in the following table. Every step after recognition reads the results of the one before it, and make runs one ngspice process per deck.
+
+======  =========================  ==================================  ==========================================
+step    command                    deck                                output
+======  =========================  ==================================  ==========================================
+1       approxeffort truth         decks/truth.sp                      DC truth table
+2       approxeffort recognise     none                                function, timing groups, side states
+3       approxeffort vth, factors  decks/vth.sp                        factor table check
+4       approxeffort pincap        decks/pincap.sp                     input pin capacitance, rise and fall
+5       approxeffort sweep         decks/arc.sp, nominal point         nominal tables and index points
+6       approxeffort design        decks/arc.sp, axial design          factor effects
+7       approxeffort fit           none                                build/model/CELL.json, report
+8       approxeffort liberty       none                                build/cells/tt/CELL.lib
+9       approxeffort merge         none                                build/lib/tt/approxeffort_tt.lib
+======  =========================  ==================================  ==========================================
+
+2. Process factors
+==================
+
+Four coded factors shift every device of one polarity in the cell. Coded +1 is always the slow direction. The factor is added to the delvto value that each device holds at nominal, because the kit already sets delvto on the pfets (-14 mV on pfet_01v8_hvt). The kit sets no mulu0, which ngspice reads back as 0 and BSIM4 takes as 1, so mulu0 is written as the factor value itself.
+
+The factor mapping is given in the following table.
+
+======  ===============  ============  ========================  ========================
+factor  parameter        devices       coded +1                  coded -1
+======  ===============  ============  ========================  ========================
+x1      delvto           every nfet    +0.10 Vth,n (+68.08 mV)   -0.10 Vth,n
+x2      delvto           every pfet    -0.10 abs(Vth,p) (-87.17  +0.10 abs(Vth,p)
+                                       mV)
+x3      mulu0            every nfet    0.90                      1.10
+x4      mulu0            every pfet    0.90                      1.10
+======  ===============  ============  ========================  ========================
+
+Vth,n and Vth,p are measured by decks/vth.sp with the constant-current method at a drain current of 100 nA times W/L and an absolute drain voltage of 0.1 V. The committed factor table, reports/factor_table.json, was written by ``approxeffort factors --write`` from device bench run bf779228c93616fdcd12346c2706a2ebddbf623622934235cd9f881e8d724b7d. Each flow runs the bench again and stops when the committed table and the new run differ by more than 0.1 mV.
+
+The measured thresholds are given in the following table.
+
+==================  ======  ======  ===========  ============
+device              W um    L um    current nA   Vth V
+==================  ======  ======  ===========  ============
+nfet_01v8           0.65    0.15    433.3        0.680761
+pfet_01v8_hvt       1.00    0.15    666.7        -0.871725
+==================  ======  ======  ===========  ============
+
+3. Recognition
+==============
+
+The cell's subcircuit is read from ``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``. Ports that reach only gates are inputs, VPWR, VGND, VPB and VNB are supplies, and the other ports are outputs. decks/truth.sp runs one operating point per input vector, and an output reads 1 above 0.9 V and 0 below it. A reading within 0.2 V of 0.9 V, a missing vector or a missing completion line stops recognition. The function is the minimal sum of products of the output or of its complement, whichever has fewer literals. A side state is an assignment of the other inputs at which the Boolean difference is 1, and it is tagged by the sense it gives. An arc with states of both senses becomes one positive_unate and one negative_unate timing group.
+
+The counts from real truth-table runs are given in the following table. The unit tests hold each count (suite CellRecognise).
+
+===========  ====  =============  ===========  ================================
+cell         arcs  timing groups  side states  function
+===========  ====  =============  ===========  ================================
+inv_1        1     1              1            ``!A``
+bufinv_8     1     1              1            ``!A``
+a21oi_1      3     3              5            ``!((A1&A2) | B1)``
+nand3b_4     3     3              3            from its truth table
+mux2i_1      3     4              6            ``(!A0&!S) | (!A1&S)``
+o2bb2ai_2    4     4              12           ``(A1_N&A2_N) | (!B1&!B2)``
+fa_1         6     9              18           from its truth table
+===========  ====  =============  ===========  ================================
+
+4. Arc bench
+============
+
+One deck is written from decks/arc.sp for each timing group and side state. Its control script loads the models once, reads each device's nominal delvto and mulu0, and then runs one block of literal alter lines per design point, followed by one pass per slew and load. Each pass alters the input source's pwl and the load capacitor and runs one transient that carries a rising and a falling input edge, so both output edges are measured. The input is a linear ramp from rail to rail over slew/0.6, which is the kit's normalized driver waveform between its 20% and 80% thresholds. Delay is taken from 50% of the input to 50% of the output and transition from 20% to 80% of the output.
+
+Each pass writes one row with the design point, slew and load asked for, the values that the devices and sources hold after the alters, the plot's length and last time, the output voltage before each edge and at the end, and the measurements. The reader marks a row as failed, with ngspice's messages since the previous row, when the plot is incomplete, a read-back value differs from the design table, the output is not within 0.5% of its rail before an edge, a measure fails, or a trigger or target time is 0. A failed row is kept and never given a value, and a failed row at a point that the fit needs stops the flow with the deck and the row. The results file is the deck's ngspice output, named by the SHA-256 of the deck text, and its last line is the completion line. A results file without that line is removed and rerun by mk/runs.mk, and the reader refuses it.
+
+The window of one pass is set by the following rule. The lead before the rising edge is 20 ps. The settling time after each ramp is 300 ps plus 100 kohm times the load, about six time constants of the stacked pull-up of a21oi_1, and the reader checks the settled rail on every pass. The step is left to ngspice's truncation-error control with reltol 1e-5 and chgtol 1e-17 and a 50 ps print step. This rule was chosen from two probes of inv_1 and bufinv_8 against a fixed 0.25 ps step, run while this phase was built, at slews of 10, 53, 282 and 1500 ps. The fixed-step probe used loads of 0.5, 25.4 and 180 fF, and the tolerance probe added 2.5 fF. Their decks are not in the repository, and the time-step study of phase 2 replaces them (signoff/pending row unbuilt:study:time_step).
+
+The probes' worst errors are given in the following table, as a share of the bound of 5% or 2 ps. With tolerance control, the 16 bufinv_8 transients of the probe took 6.4 s of CPU after the model load, against 46 s at a fixed 1 ps step.
+
+=================================================  =========  ==========
+step control                                       inv_1      bufinv_8
+=================================================  =========  ==========
+fixed 2 ps maximum step                            0.095      0.068
+fixed 1 ps maximum step                            0.012      0.021
+reltol 1e-5, chgtol 1e-17, 50 ps print step        0.067      0.035
+=================================================  =========  ==========
+
+5. Nominal sweep and index points
+=================================
+
+Every side state of every timing group is run at nominal over a refined grid that holds each index point and the arithmetic middle of each index segment, in both axes. Within each timing group the slowest state is taken at each table entry and output edge by delay, and the transition comes from the same state. States of the other sense never enter a group. The Liberty interpolation of the index values is compared with the simulated middles, and where the error exceeds 0.27 of the bound the index gains that middle. The new middles are then run, for at most three rounds of added points. The index starts from the kit tt Liberty's own index of the cell, and only its index values are read.
+
+The middles are refined to 0.27 rather than to the share of 0.30, because a review probe of inv_1 measured errors up to 1.08 times the middle's error at a quarter and three quarters of a segment (doc/design_review.rst, finding P3). Each group is still judged at 0.30. A group over 0.30 stops the Liberty step unless signoff/pending lists it as miss:CELL:PIN-OUTPUT:SENSE with its figure, and then it is left out of the library.
+
+The index points of the CI sample are given in the following table. The figures are from the nominal sweep of the CI sample built by ``make CELLS="inv_1 bufinv_8 a21oi_1"`` at the commit that added this table, and each cell's report in reports/ lists the added points.
+
+=========  ===================  ==========  ======  ================  ===================
+cell       group                kit index   rounds  worst share, kit  worst share, written
+=========  ===================  ==========  ======  ================  ===================
+inv_1      A to Y, negative     7 x 7       3       3.295             0.262 (18 x 23)
+bufinv_8   A to Y, negative     7 x 7       1       0.555             0.257 (10 x 7)
+a21oi_1    A1 to Y, negative    7 x 7       2       1.315             0.227 (17 x 13)
+a21oi_1    A2 to Y, negative    7 x 7       2       1.189             0.222 (14 x 12)
+a21oi_1    B1 to Y, negative    7 x 7       2       2.546             0.260 (18 x 18)
+=========  ===================  ==========  ======  ================  ===================
+
+6. Logical effort
+=================
+
+Delay is modelled as D = tau (g h + p), where h is the load over the input pin's capacitance. The capacitance type carries its unit, so a pF figure and an fF figure cannot be mixed. tau is the least-squares slope of the mean of the rise and fall delay of inv_1 against h at the smallest slew, so that the inverter's mean g is 1. For each timing group, output edge and slew, g and p are fitted as one line where every load lies within 0.15 of the bound, and otherwise each load segment gets its own g and p through its two end points. Output transition uses the same form. Pin capacitance is the charge delivered by the input source over the swing, on a 10 ps ramp with the first side state of the pin's first timing group.
+
+The figures of the CI sample are given in the following table, from the same run as section 5. The reports in reports/ give g and p for every group and edge at the smallest slew.
+
+=========  ======================  =============================================
+cell       figure                  value
+=========  ======================  =============================================
+inv_1      tau                     10.888 ps
+inv_1      A capacitance           2.057 fF rise, 2.056 fF fall
+a21oi_1    A1, A2, B1 capacitance  2.02, 1.99, 2.06 fF rise
+=========  ======================  =============================================
+
+At the smallest slew every delay fit of the sample needs load segments. The transition fits of inv_1 and the fall transitions of a21oi_1's A1 and A2 are single lines with R^2 above 0.9999.
+
+7. Factor effects
+=================
+
+The axial design runs the nominal point and each factor at +1 and -1 on a grid of the first, middle and last index point of each axis, for every state that is slowest at any entry. The effect of a factor is half the difference between its +1 and -1 runs. The effects at the middle entry of each group are given in the following table, in ps, from the same run as section 5.
+
+=========  =================  =========  ==========  =========  ======  ======  ======  ======
+cell       group and edge     slew ns    load pF     nominal    x1      x2      x3      x4
+=========  =================  =========  ==========  =========  ======  ======  ======  ======
+inv_1      A, rise delay      0.374      0.00654     213.1      -0.9    26.0    -0.1    7.9
+inv_1      A, fall delay      0.374      0.00654     100.9      24.1    -0.8    4.9     0.0
+bufinv_8   A, rise delay      0.282      0.0217      272.5      5.4     23.8    2.3     9.6
+bufinv_8   A, fall delay      0.282      0.0217      195.2      22.0    7.8     5.9     4.6
+a21oi_1    A1, rise delay     0.202      0.00807     240.1      0.3     31.6    0.1     13.0
+a21oi_1    A1, fall delay     0.202      0.00807     130.0      15.6    -1.0    5.2     0.0
+a21oi_1    B1, rise delay     0.282      0.00807     282.2      -0.7    32.9    0.0     12.9
+a21oi_1    B1, fall delay     0.282      0.00807     106.7      18.4    -0.3    4.3     0.1
+=========  =================  =========  ==========  =========  ======  ======  ======  ======
+
+Each output edge responds to the factors of the network that drives it, and every effect of a driving factor is positive, as coded +1 is slow. bufinv_8 responds to both polarities on each edge because its three stages alternate.
+
+8. Liberty
+==========
+
+The header is built from the kit tt Liberty's units, thresholds, slew derate, operating conditions, voltage map, default attributes and normalized driver waveform. Area comes from the kit LEF. Each per-cell file in build/cells/tt/ is a whole library named approxeffort_tt_x0_0_0_0, whose header comments give the command, the factor point, the digest of the nominal sweep decks, the ngspice release and the digest of the kit's model files and netlist. make merges them into build/lib/tt/approxeffort_tt.lib. ``make reports`` copies the per-cell files to liberty/tt/ and the reports to reports/.
+
+9. Sign-off and checks
+======================
+
+signoff/approxeffort.toml judges the library built by CI, with a [[rebuilt]] entry that holds liberty/tt/ equal to build/cells/tt/, and signoff/library.toml judges liberty/tt/. Both include the locked limits of kind models, kit sky130hd, corner tt. Only a run whose last line is SIGNOFF PASS is signed off.
+
+The results of both runs on the CI sample are given in the following table.
+
+==========================  ===================================================
+figure                      value
+==========================  ===================================================
+verdict, approxeffort.toml  SIGNOFF PASS (lock, rebuilt, liberty, logic, arcs, reference)
+verdict, library.toml       SIGNOFF PASS (lock, liberty, logic, arcs, reference)
+arcs items                  45 of 45 within 5% or 2 ps, on and between grid points
+kit median error            6.62% (limit 25%)
+==========================  ===================================================
+
+The figures in reports/ that signoff does not simulate again (the thresholds, tau, g and p and the factor effects) are each compared at one point with a second simulation by ``make check-second`` (doc/second_checks.rst). Parts of later phases are listed in signoff/pending under the project's own keys.
+
+10. Rules for later phases
+==========================
+
+The second review of the plan raised three cases that this phase's runs confirm (doc/design_review.rst section 2). The parts they concern are not built yet, and each stands in signoff/pending. The rules below bind those parts when they are built.
+
+The rules are given in the following table.
+
+=========================================  =============================================================  ===================================
+part                                       rule                                                           pending row
+=========================================  =============================================================  ===================================
+slow 3-sigma library (phase 3)             The slow point is chosen for each timing group, edge and       unbuilt:slow3s:gradient_point
+                                           entry along the fitted delay gradient on the 3-sigma sphere,
+                                           played back there, and gated against the direct mean plus
+                                           3 sigma. x = (0.5, 0.5, 0.5, 0.5) measured 1.72 to 2.47 sigma.
+reconvergent circuit (phase 7)             inv_1's output is loaded until the two branch arrivals lie     unbuilt:chain:balanced_reconvergent
+                                           within one sigma, and Clark's max and min are compared with
+                                           each sample's later and earlier arrival at A1 and A2.
+committed slow3s files (phase 3)           CI plays back every committed slow3s file against direct       unbuilt:ci:slow3s_committed_playback
+                                           ngspice at the current slow point, at a short fixed list of
+                                           entries for each timing group and edge.
+=========================================  =============================================================  ===================================

@@ -1,0 +1,146 @@
+.. ============================================================================
+.. design_review.rst : review findings and what covers them
+.. ============================================================================
+
+=======================
+Design review findings
+=======================
+
+1. Architecture review
+======================
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding is listed in the following table with its failing case, its severity, the fix now in the architecture, and the test or run that covers it. A finding whose part belongs to a later phase names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - mux2i_1 S to Y has one state of each sense. Taking the slowest over both senses put 83.5 ps into the negative_unate cell_fall, where its own states give about 38 ps.
+     - high
+     - Side states are tagged by sense, a binate arc becomes two groups, and the slowest state is taken within one group only.
+     - Unit tests CellRecognise.MuxSelectIsBinate (4 groups, 6 states, senses split), FitStates.TwoStatesSlowestPerEntry and TwoStatesReversedOrder. mux2i_1 in the CI sample is phase 4: row unbuilt:cell:mux2i_1.
+   * - R2
+     - On a rising input of nand3b_4 with A_N low, Y rises after the earlier of B and C. Clark's max gave 217 ps where ngspice gave 164 ps.
+     - high
+     - The reconvergent circuit is bufinv_8 and inv_1 into a21oi_1 A1 and A2, with the max on Y fall and the min on Y rise.
+     - Phase 7: rows unbuilt:spread:chain and unbuilt:chain:balanced_reconvergent.
+   * - R3
+     - The all-slow corner x = (+1, +1, +1, +1) is 6 sigma from nominal. bufinv_8 fall at 20 fF and 50 ps rose 23.3 ps against a 3-sigma spread of 11.2 ps.
+     - medium
+     - The slow point moved to x = (0.5, 0.5, 0.5, 0.5). Section 2 below shows that this point is itself short of 3 sigma.
+     - Phase 3: rows unbuilt:liberty:slow3s and unbuilt:slow3s:gradient_point.
+   * - R4
+     - The two-level factorial has rank 11 for 15 terms, the axial design has 9 runs for 15 terms, the centre run of a Box-Wilson design has leverage 1, and a load segment has no residual degrees of freedom.
+     - medium
+     - Each design is fitted with the terms it can estimate, a fit below full rank is refused, a leverage-1 run is not predictable, and segments carry no figures.
+     - Unit tests FitLogicalEffort.RankDeficientDesignThrows, LeverageOneRunIsNotPredictable, LeverageToleranceEdge and SqrtDelayGivesExactSegments. Response surfaces are phase 2: row unbuilt:fit:response_surfaces.
+   * - R5
+     - tau comes from inv_1 through the same h code, so h in mixed units scales tau by 1/1000 and p by 1000 while g and every delay stay the same.
+     - medium
+     - Capacitance carries its unit in its type, and tau and p are computed a second time in SI units without the product's h code.
+     - Unit test FitLogicalEffort.UnitsMixWithoutScaleError. ``make check-second`` checks tau (10.888 ps against 10.880 ps) and g and p of a21oi_1 A1 fall (doc/second_checks.rst). The planted fault is phase 3: row unbuilt:fault:h_mixed_units.
+   * - R6
+     - A pass whose operating point fails leaves an empty plot and a measure of 0, a later pass succeeds, and ngspice exits 0. compose reads "0 1 -1" as one subtraction.
+     - high
+     - Each pass reports its plot length and last time, the values its devices and sources hold and its settled rails. The reader refuses a mismatch or a time of 0 and keeps the failed row with ngspice's messages. Design values are literal alter lines.
+     - Integration test SpicePlanted.AbortedPassRefusedOthersKept (a planted ln(-1) element fails one pass of a real inv_1 deck) and SpicePlanted.MessagesFollowTheirPass. Unit tests SpiceResults.ZeroTriggerRefused, ZeroTargetRefused, OnePlotPointRefused, LoadReadBackJustOutsideRefused, SettleJustOutsideRefused and SpiceDeck.AlterLinesCarryLiteralNumbers. A truncated results file is rerun: SpiceRuns.TruncatedResultsRemovedAndRerun, SpiceResults.MissingCompletionThrows.
+   * - R7
+     - signoff applies no delvto or mulu0 shift, so every slow3s arcs item fails, and a 'tool:' row under a configuration's name puts an accuracy check on the pending list.
+     - high
+     - slow3s is no signoff corner. Playback and the project's own read stand in, under a 'tool:' row with the project's own key.
+     - Row own:slow3s:signoff_corner. .ci/run fails when a row under a configuration's name covers arcs, reference or liberty, or when an own gate row is not an unbuilt part.
+   * - R8
+     - At a 2 ps step the CI sample's 15,400 transients and the Monte Carlo came to about 7,470 CPU seconds, over the 60-minute CI on 2 cores.
+     - high
+     - Transients are windowed, the experiment runs on a sub-grid, and CI prints and enforces a budget for each stage.
+     - .ci/run prints elapsed and CPU time for each stage and fails on an overrun. The stage times measured on 2 cores are given in doc/approxeffort.rst section 9. The time-step study is phase 2: row unbuilt:study:time_step.
+   * - R9
+     - inv_1 fall at 1.5 ns between 1.3 and 3.6 fF is 7.5 ps direct against 3.9 ps on the straight line, 1.8 times the bound.
+     - high
+     - The bound is shared out, interpolation error is measured at every segment middle of the nominal sweep, and the index gains points where it misses its share of 0.30.
+     - Unit tests FitIndexPoints.JustPastShareAddsPoint and JustUnderShareAddsNothing. The CI sample's first rounds measured shares of 0.555 to 3.295, and the written indexes 0.222 to 0.262 (doc/approxeffort.rst section 5). signoff's between-point arcs items pass.
+   * - R10
+     - The sample sigma of 100 direct runs has a standard error of 7.1%, so a perfect method fails a 10% bound with 16% probability for each circuit.
+     - medium
+     - The chained surrogate on the same draws serves as a control variate, and the raw figure, the estimate and the standard error are printed.
+     - Phase 7: rows unbuilt:spread:chain and unbuilt:gate:chains.
+   * - R11
+     - The seven cells have 21 arcs, 25 timing groups and 46 side states, and fa_1 alone costs about 10,600 CPU seconds.
+     - medium
+     - Counts are generated from recognition per group and state, and fa_1 has its own phase.
+     - Unit tests CellRecognise.A21oiArcsAndStates, MuxSelectIsBinate, Nand3bCounts, O2bb2aiCounts and FullAdderCounts hold every count of the table in doc/approxeffort.rst section 3. fa_1 is phase 5: row unbuilt:cell:fa_1.
+
+2. Second review of the plan
+============================
+
+Three cases were raised by reading the plan. Each was checked against this phase's runs, and all three hold. The figures come from the axial design of the CI sample (reports/), using each factor's half difference as its sensitivity and a sigma of 1/3 in coded units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case, as measured
+     - Severity
+     - Rule for the part
+     - Status
+   * - 1
+     - The slow point x = (0.5, 0.5, 0.5, 0.5) moves inv_1 fall delay at 374 ps and 6.5 fF by 14.1 ps, against a sigma of 8.2 ps, so it is 1.7 sigma slow, not 3. The other delays of the sample lie between 1.72 and 2.47 sigma.
+     - high
+     - The slow point is chosen for each timing group, edge and entry along the fitted delay gradient on the 3-sigma sphere, played back there, and gated against the direct mean plus 3 sigma.
+     - Not built yet (phase 3): row unbuilt:slow3s:gradient_point.
+   * - 2
+     - With a21oi_1's pins as loads and a 53 ps input, bufinv_8 rises in 147.6 ps and inv_1 in 48.3 ps. The gap of 99 ps is many times either branch's sigma (3% to 6% of its delay), so Clark's max always equals the bufinv_8 branch.
+     - high
+     - inv_1's output is loaded until the two mean arrivals lie within one sigma, and Clark's max and min are compared with each sample's later and earlier arrival at A1 and A2.
+     - Not built yet (phase 7): row unbuilt:chain:balanced_reconvergent.
+   * - 3
+     - CI rebuilds only the CI sample, and tt tables do not move when the factor table or slow point changes, so committed slow3s files of other cells could keep old factors.
+     - medium
+     - CI plays back every committed slow3s file against direct ngspice at the current slow point, at a short fixed list of entries for each timing group and edge.
+     - Not built yet (phase 3): row unbuilt:ci:slow3s_committed_playback.
+
+3. Review of the phase 1 design
+===============================
+
+The design as built in phase 1 departs from the architecture in its time-step control, its transient windows, its index points per timing group and the grid of its axial design (doc/approxeffort.rst sections 4 to 7). It was reviewed by a reviewer with only the requirements and doc/approxeffort.rst.
+
+Its findings are listed in the following table with the fix made in this phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A copy of inv_1's sweep state marked as missing its interpolation share (0.45) still gave a full A to Y group in the written Liberty, and the report only printed the figure.
+     - medium
+     - A group over its share of 0.30 stops the Liberty step unless signoff/pending lists it as miss:CELL:PIN-OUTPUT:SENSE with its figure, and then it is left out. A listed group that meets its share stops the step too, so its row must go.
+     - Unit tests FitGroupUse.JustPastShareUnlistedThrows, JustPastShareListedIsLeftOut, JustUnderShareIsWritten and ListedGroupThatMeetsShareThrows.
+   * - P2
+     - A row ``*:arcs:sky130_fd_sc_hd__inv_1/* tool: ...`` let a 20% error on inv_1 cell_fall give SIGNOFF OPEN, which .ci/run accepted, and the pending guard matched configuration names only literally.
+     - medium
+     - .ci/run fails on any verdict but SIGNOFF PASS. The guard matches each row's name against both configurations with signoff's * rule and refuses arcs, reference and liberty rows whatever their reason, own gate rows that are not unbuilt parts, and unbuilt cells whose Liberty is committed.
+     - The guard was run on the committed list (passes) and on the list with each of a wildcard arcs row, an approx* reference row, an own gate row and an unbuilt row for inv_1 added (each fails).
+   * - P3
+     - Between inv_1's index points at 1.29 to 1.5 ns and 3.57 to 5.05 fF, the cell_fall error was 0.296 of the bound at the middle but 0.319 at three quarters of the slew segment and 0.318 at a quarter of the load segment.
+     - low
+     - The middles are refined to 0.27 of the bound, 0.30 divided by the measured ratio of 1.08, while the group is still judged at 0.30.
+     - Unit test FitGroupUse.TargetSitsBelowShare. The written indexes of the CI sample (doc/approxeffort.rst section 5).
+   * - P4
+     - The stage times on 2 cores were missing from the datasheet, doc/second_checks.rst did not exist, and the committed Liberty headers said that every index point came from the kit.
+     - low
+     - The stage times are in doc/approxeffort.rst section 9, the second computations are described in doc/second_checks.rst, and the headers name the added points.
+     - This document and the committed files.
+
+The reviewer also saw that a failure in the last pass of a deck makes ngspice exit 1, so mk/runs.mk stops with the exit status and no failed row is read. That run is still refused loudly, so it was left as it is. The points found sound were the time-step control (worst 0.066 of the bound on a21oi_1 against a 0.25 ps step), the settle check, the middle as the worst point in two other cells, the axial states, the transition state, the function string, the pin capacitance state, the unset mulu0 and the path sums through inv_1 into a21oi_1.

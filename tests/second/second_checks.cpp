@@ -1,0 +1,78 @@
+// ============================================================================
+// second_checks.cpp : own ngspice runs against the reported figures
+// ============================================================================
+#include "second_lib.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <future>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace second_checks;
+
+int main(int argc, char** argv) {
+    if (argc > 3) {
+        std::cerr << "usage: second_checks [project root [build folder]]\n";
+        return 2;
+    }
+    Inputs inputs;
+    inputs.root = argc >= 2 ? argv[1] : ".";
+    const std::string build = argc == 3 ? argv[2] : inputs.root + "/build";
+    inputs.work = build + "/second";
+    const char* kit = std::getenv("PDK_ROOT");
+    if (kit == nullptr || *kit == '\0') {
+        std::cerr << "second_checks: PDK_ROOT is not set\n";
+        return 1;
+    }
+    inputs.kit = kit;
+
+    try {
+        for (const std::string file : {"/sky130A/libs.tech/combined/sky130.lib.spice",
+                                       "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"})
+            if (!std::ifstream(inputs.kit + file)) throw std::runtime_error("kit file missing: " + inputs.kit + file);
+        if (std::system(("mkdir -p '" + inputs.work + "'").c_str()) != 0)
+            throw std::runtime_error("cannot create " + inputs.work);
+        inputs.factors = load_json(inputs.root + "/reports/factor_table.json");
+        inputs.inverter = load_json(build + "/model/sky130_fd_sc_hd__inv_1.json");
+        inputs.gate = load_json(build + "/model/sky130_fd_sc_hd__a21oi_1.json");
+    } catch (const std::exception& error) {
+        std::cerr << "second_checks: " << error.what() << "\n";
+        return 1;
+    }
+
+    // The three ngspice sessions are independent, so they run side by side.
+    auto guarded = [&](const std::string& id, const std::string& figure,
+                       std::function<std::vector<Row>(const Inputs&)> check) {
+        try {
+            return check(inputs);
+        } catch (const std::exception& error) {
+            return std::vector<Row>{failed_row(id, figure, error.what())};
+        }
+    };
+    auto threshold = std::async(std::launch::async, guarded, "1", "threshold voltages", check_threshold);
+    auto inverter = std::async(std::launch::async, guarded, "2", "inv_1 bench", check_inverter);
+    auto effort = std::async(std::launch::async, guarded, "4", "a21oi_1 logical effort", check_effort);
+
+    std::vector<Row> rows = threshold.get();
+    for (auto* part : {&inverter, &effort}) {
+        const std::vector<Row> more = part->get();
+        rows.insert(rows.end(), more.begin(), more.end());
+    }
+    std::sort(rows.begin(), rows.end(), [](const Row& a, const Row& b) { return a.id < b.id; });
+
+    std::printf("%-4s %-34s %-4s %12s %12s %12s %10s  %s\n", "id", "figure", "unit", "flow", "second",
+                "difference", "limit", "result");
+    int failures = 0;
+    for (const Row& row : rows) {
+        print(row);
+        if (!row.pass) ++failures;
+    }
+    std::printf("second checks: %zu rows, %d failed\n", rows.size(), failures);
+    return failures == 0 ? 0 : 1;
+}

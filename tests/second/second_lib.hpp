@@ -1,0 +1,681 @@
+// ============================================================================
+// second_lib.hpp : decks, readers and limits of the second checks
+// ============================================================================
+#pragma once
+
+#include <nlohmann/json.hpp>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace second_checks {
+
+using nlohmann::json;
+
+// ----------------------------------------------------------------------------
+// method constants
+// ----------------------------------------------------------------------------
+
+inline constexpr double supply_volts     = 1.8;
+inline constexpr double ramp_per_slew    = 1.0 / 0.6;
+inline constexpr double drain_volts      = 0.1;
+inline constexpr double current_per_wl   = 100e-9;
+inline constexpr double nfet_width_um    = 0.65;
+inline constexpr double nfet_length_um   = 0.15;
+inline constexpr double pfet_width_um    = 1.0;
+inline constexpr double pfet_length_um   = 0.15;
+inline constexpr double tau_slew_s       = 0.01e-9;
+inline constexpr double tau_load_low_f   = 9.52062e-15;
+inline constexpr double tau_load_high_f  = 67.8883e-15;
+inline constexpr double charge_ramp_s    = 1e-9;
+inline constexpr double charge_load_f    = 0.5e-15;
+inline constexpr double time_step_s      = 1e-12;
+inline constexpr double edge_start_s     = 50e-12;
+inline constexpr double settled_fraction = 0.01;
+
+inline const std::string nfet_model = "msky130_fd_pr__nfet_01v8";
+inline const std::string pfet_model = "msky130_fd_pr__pfet_01v8_hvt";
+
+// ----------------------------------------------------------------------------
+// limits
+// ----------------------------------------------------------------------------
+
+inline constexpr double current_limit     = 0.02;
+inline constexpr double figure_limit      = 0.10;
+inline constexpr double g_limit           = 0.02;
+inline constexpr double p_limit_floor     = 0.05;
+inline constexpr double p_limit_fraction  = 0.02;
+inline constexpr double edges_apart_limit = 0.20;
+inline constexpr double shift_tolerance_v = 1e-6;
+
+// ----------------------------------------------------------------------------
+// files and JSON
+// ----------------------------------------------------------------------------
+
+inline std::string read_file(const std::string& path) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+inline void write_file(const std::string& path, const std::string& text) {
+    std::ofstream out(path, std::ios::binary);
+    if (!out) throw std::runtime_error("cannot write " + path);
+    out << text;
+    if (!out) throw std::runtime_error("write failed on " + path);
+}
+
+inline json load_json(const std::string& path) {
+    try {
+        return json::parse(read_file(path));
+    } catch (const json::exception& error) {
+        throw std::runtime_error(path + " is not valid JSON: " + error.what());
+    }
+}
+
+inline const json& member(const json& node, const std::string& key, const std::string& where) {
+    if (!node.is_object() || !node.contains(key)) throw std::runtime_error(where + " lacks \"" + key + "\"");
+    return node.at(key);
+}
+
+inline double number(const json& node, const std::string& key, const std::string& where) {
+    const json& value = member(node, key, where);
+    if (!value.is_number()) throw std::runtime_error(where + "." + key + " is not a number");
+    const double result = value.get<double>();
+    if (!std::isfinite(result)) throw std::runtime_error(where + "." + key + " is not finite");
+    return result;
+}
+
+inline std::string text_of(const json& node, const std::string& key, const std::string& where) {
+    const json& value = member(node, key, where);
+    if (!value.is_string()) throw std::runtime_error(where + "." + key + " is not a string");
+    return value.get<std::string>();
+}
+
+inline const json& array_of(const json& node, const std::string& key, const std::string& where) {
+    const json& value = member(node, key, where);
+    if (!value.is_array() || value.empty()) throw std::runtime_error(where + "." + key + " is not a non-empty array");
+    return value;
+}
+
+// ----------------------------------------------------------------------------
+// decks
+// ----------------------------------------------------------------------------
+
+inline std::string si(double value) {
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.10g", value);
+    return buffer;
+}
+
+inline std::string fill(std::string text, const std::map<std::string, std::string>& values, const std::string& name) {
+    for (const auto& [key, value] : values) {
+        const std::string mark = "{{" + key + "}}";
+        std::size_t at = text.find(mark);
+        if (at == std::string::npos) throw std::runtime_error(name + " has no " + mark);
+        for (; at != std::string::npos; at = text.find(mark, at + value.size())) text.replace(at, mark.size(), value);
+    }
+    const std::size_t open = text.find("{{");
+    if (open != std::string::npos)
+        throw std::runtime_error(name + " keeps an unfilled mark " + text.substr(open, text.find("}}", open) - open + 2));
+    return text;
+}
+
+// One transient run with a single input edge from the settled state. The
+// edge direction is forced in both measurements, so an output that moves the
+// wrong way leaves the delay undefined and the check fails.
+struct EdgeRun {
+    std::string label;
+    bool input_rises;
+    double ramp_s;
+    double load_f;
+    std::string setup;
+    std::string readback;
+};
+
+inline double edge_stop(const EdgeRun& run) {
+    return edge_start_s + run.ramp_s + 1e-9 + run.load_f * 80e-12 / 1e-15;
+}
+
+inline std::string edge_deck(const EdgeRun& run) {
+    const double first = run.input_rises ? 0.0 : supply_volts;
+    const double second = supply_volts - first;
+    const double stop = edge_stop(run);
+    const double half = supply_volts / 2;
+    std::ostringstream deck;
+    deck << "* " << run.label << "\n"
+         << run.setup
+         << "alter vin pwl = [ 0 " << si(first) << " " << si(edge_start_s) << " " << si(first) << " "
+         << si(edge_start_s + run.ramp_s) << " " << si(second) << " ]\n"
+         << "alter @cload[capacitance] = " << si(run.load_f) << "\n"
+         << "tran " << si(time_step_s) << " " << si(stop) << " 0 " << si(time_step_s) << "\n"
+         << "meas tran t_in when v(a)=" << si(half) << (run.input_rises ? " rise=1" : " fall=1") << "\n"
+         << "meas tran t_out when v(y)=" << si(half) << (run.input_rises ? " fall=1" : " rise=1") << "\n"
+         << "meas tran v_end find v(y) at=" << si(stop - 2 * time_step_s) << "\n"
+         << "let delay = t_out - t_in\n"
+         << "echo \"SECOND " << run.label << " delay=$&delay end=$&v_end" << run.readback << "\"\n"
+         << "destroy all\n\n";
+    return deck.str();
+}
+
+inline std::string charge_deck(const std::string& label, bool input_rises) {
+    const double first = input_rises ? 0.0 : supply_volts;
+    const double second = supply_volts - first;
+    const double stop = edge_start_s + charge_ramp_s + 3e-9;
+    std::ostringstream deck;
+    deck << "* " << label << "\n"
+         << "alter vin pwl = [ 0 " << si(first) << " " << si(edge_start_s) << " " << si(first) << " "
+         << si(edge_start_s + charge_ramp_s) << " " << si(second) << " ]\n"
+         << "alter @cload[capacitance] = " << si(charge_load_f) << "\n"
+         << "tran " << si(time_step_s) << " " << si(stop) << " 0 " << si(time_step_s) << "\n"
+         << "meas tran q_source integ i(vin) from=0 to=" << si(stop) << "\n"
+         << "meas tran v_end find v(y) at=" << si(stop - 2 * time_step_s) << "\n"
+         << "echo \"SECOND " << label << " charge=$&q_source end=$&v_end\"\n"
+         << "destroy all\n\n";
+    return deck.str();
+}
+
+// ----------------------------------------------------------------------------
+// ngspice sessions
+// ----------------------------------------------------------------------------
+
+using Values = std::map<std::string, double>;
+
+inline double parse_number(const std::string& token, const std::string& where) {
+    if (token.empty()) throw std::runtime_error(where + " has no value, so its measurement failed");
+    char* end = nullptr;
+    const double value = std::strtod(token.c_str(), &end);
+    if (end != token.c_str() + token.size() || !std::isfinite(value))
+        throw std::runtime_error(where + ": unparsed number \"" + token + "\"");
+    return value;
+}
+
+// Lines "SECOND label key=value ..." become entries "label.key".
+inline Values parse_log(const std::string& text, const std::string& log_path) {
+    Values values;
+    bool complete = false;
+    std::istringstream log(text);
+    for (std::string line; std::getline(log, line);) {
+        if (line.rfind("SECOND ", 0) != 0) continue;
+        std::istringstream fields(line.substr(7));
+        std::string label;
+        fields >> label;
+        if (label == "complete") {
+            complete = true;
+            continue;
+        }
+        for (std::string field; fields >> field;) {
+            const std::size_t equals = field.find('=');
+            if (equals == std::string::npos) throw std::runtime_error(log_path + ": garbled field \"" + field + "\"");
+            const std::string key = label + "." + field.substr(0, equals);
+            values[key] = parse_number(field.substr(equals + 1), log_path + " " + key);
+        }
+    }
+    if (!complete) throw std::runtime_error(log_path + " has no completion line");
+    return values;
+}
+
+inline Values run_session(const std::string& work, const std::string& name, const std::string& deck) {
+    const std::string deck_path = work + "/" + name + ".sp";
+    const std::string log_path = work + "/" + name + ".log";
+    write_file(deck_path, deck);
+    std::remove(log_path.c_str());
+
+    const std::string command = "ngspice -b '" + deck_path + "' > '" + log_path + "' 2>&1";
+    const int status = std::system(command.c_str());
+    if (status != 0) throw std::runtime_error("ngspice failed on " + deck_path + ", see " + log_path);
+    return parse_log(read_file(log_path), log_path);
+}
+
+inline double value_of(const Values& values, const std::string& key, const std::string& session) {
+    const auto found = values.find(key);
+    if (found == values.end()) throw std::runtime_error(session + " gave no " + key);
+    return found->second;
+}
+
+inline void require_settled(const Values& values, const std::string& label, bool output_rises,
+                            const std::string& session) {
+    const double end = value_of(values, label + ".end", session);
+    const double target = output_rises ? supply_volts : 0.0;
+    if (std::fabs(end - target) > settled_fraction * supply_volts)
+        throw std::runtime_error(session + " " + label + ": output ends at " + si(end) + " V, not settled");
+}
+
+inline double delay_of(const Values& values, const std::string& label, bool output_rises,
+                       const std::string& session) {
+    require_settled(values, label, output_rises, session);
+    const double delay = value_of(values, label + ".delay", session);
+    if (delay <= 0) throw std::runtime_error(session + " " + label + ": delay " + si(delay) + " s is not positive");
+    return delay;
+}
+
+// ----------------------------------------------------------------------------
+// result rows
+// ----------------------------------------------------------------------------
+
+struct Row {
+    std::string id;
+    std::string figure;
+    std::string unit;
+    double flow = 0;
+    double second = 0;
+    std::string difference;
+    std::string limit;
+    bool pass = false;
+    std::string failure;
+};
+
+inline std::string percent(double value) {
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%+.3f%%", 100 * value);
+    return buffer;
+}
+
+inline Row figure_row(const std::string& id, const std::string& figure, const std::string& unit, double flow,
+                      double second) {
+    Row row;
+    row.id = id;
+    row.figure = figure;
+    row.unit = unit;
+    row.flow = flow;
+    row.second = second;
+    return row;
+}
+
+inline Row relative_row(const std::string& id, const std::string& figure, const std::string& unit, double flow,
+                        double second, double limit) {
+    Row row = figure_row(id, figure, unit, flow, second);
+    const double difference = (second - flow) / std::fabs(flow);
+    row.difference = percent(difference);
+    row.limit = percent(limit).substr(1);
+    row.pass = std::isfinite(difference) && std::fabs(difference) <= limit;
+    return row;
+}
+
+// intercept p, an absolute floor plus a fraction of the flow's value
+inline Row intercept_row(const std::string& id, const std::string& figure, double flow, double second) {
+    Row row = figure_row(id, figure, "", flow, second);
+    const double limit = p_limit_floor + p_limit_fraction * std::fabs(flow);
+    char text[40];
+    std::snprintf(text, sizeof text, "%+.4f", second - flow);
+    row.difference = text;
+    std::snprintf(text, sizeof text, "%.4f", limit);
+    row.limit = text;
+    row.pass = std::fabs(second - flow) <= limit;
+    return row;
+}
+
+// The distance is taken relative to the fall g, because that is the figure a
+// swapped edge in the g check would be compared with.
+inline Row apart_row(const std::string& id, const std::string& figure, double fall_g, double rise_g) {
+    Row row = figure_row(id, figure, "", fall_g, rise_g);
+    const double apart = std::fabs(rise_g - fall_g) / std::fabs(fall_g);
+    row.difference = percent(apart);
+    row.limit = "> " + percent(edges_apart_limit).substr(1);
+    row.pass = apart > edges_apart_limit;
+    return row;
+}
+
+inline Row effect_row(const std::string& id, const std::string& figure, double flow, double second) {
+    Row row = relative_row(id, figure, "ps", flow, second, figure_limit);
+    if ((flow > 0) != (second > 0)) {
+        row.pass = false;
+        row.difference += " sign";
+    }
+    return row;
+}
+
+inline Row failed_row(const std::string& id, const std::string& figure, const std::string& message) {
+    Row row = figure_row(id, figure, "", 0, 0);
+    row.failure = message;
+    return row;
+}
+
+inline void print(const Row& row) {
+    if (!row.failure.empty()) {
+        std::printf("%-4s %-34s FAIL  %s\n", row.id.c_str(), row.figure.c_str(), row.failure.c_str());
+        return;
+    }
+    std::printf("%-4s %-34s %-4s %12.6g %12.6g %12s %10s  %s\n", row.id.c_str(), row.figure.c_str(),
+                row.unit.c_str(), row.flow, row.second, row.difference.c_str(), row.limit.c_str(),
+                row.pass ? "PASS" : "FAIL");
+}
+
+// ----------------------------------------------------------------------------
+// inputs of the flow
+// ----------------------------------------------------------------------------
+
+struct Inputs {
+    std::string root;
+    std::string work;
+    std::string kit;
+    json factors;
+    json inverter;
+    json gate;
+};
+
+inline double mean_pin(const json& model, const std::string& pin, const std::string& where) {
+    const json& entry = member(member(model, "pins", where), pin, where + ".pins");
+    const std::string at = where + ".pins." + pin;
+    const double rise = number(entry, "rise_pf", at);
+    const double fall = number(entry, "fall_pf", at);
+    if (rise <= 0 || fall <= 0) throw std::runtime_error(at + " has a capacitance that is not positive");
+    return 0.5 * (rise + fall) * 1e-12;
+}
+
+inline const json& only_group(const json& model, const std::string& related, const std::string& where) {
+    const json* found = nullptr;
+    for (const json& group : array_of(model, "groups", where)) {
+        if (text_of(group, "related_pin", where + ".groups") != related) continue;
+        if (found) throw std::runtime_error(where + " has more than one group from " + related);
+        found = &group;
+    }
+    if (!found) throw std::runtime_error(where + " has no group from " + related);
+    return *found;
+}
+
+inline const json& only_effect(const json& group, const std::string& edge, const std::string& where) {
+    const json* found = nullptr;
+    for (const json& entry : array_of(group, "factor_effects", where)) {
+        if (text_of(entry, "edge", where) != edge || text_of(entry, "quantity", where) != "delay") continue;
+        if (found) throw std::runtime_error(where + " has more than one " + edge + " delay effect");
+        found = &entry;
+    }
+    if (!found) throw std::runtime_error(where + " has no " + edge + " delay effect");
+    return *found;
+}
+
+// ----------------------------------------------------------------------------
+// check 1 : threshold voltages
+// ----------------------------------------------------------------------------
+
+inline std::vector<Row> threshold_rows(const Values& values) {
+    const double target_n = current_per_wl * nfet_width_um / nfet_length_um;
+    const double target_p = current_per_wl * pfet_width_um / pfet_length_um;
+    return {relative_row("1a", "nfet drain current at Vth,n", "nA", target_n * 1e9,
+                         value_of(values, "device.drain_n", "device") * 1e9, current_limit),
+            relative_row("1b", "pfet drain current at Vth,p", "nA", target_p * 1e9,
+                         value_of(values, "device.drain_p", "device") * 1e9, current_limit)};
+}
+
+inline std::vector<Row> check_threshold(const Inputs& inputs) {
+    const std::string where = "reports/factor_table.json";
+    const double vth_n = number(inputs.factors, "vth_n_volts", where);
+    const double vth_p = number(inputs.factors, "vth_p_volts", where);
+
+    const std::string deck = fill(read_file(inputs.root + "/tests/second/device.sp"),
+                                  {{"PDK_ROOT", inputs.kit},
+                                   {"VGS_N", si(vth_n)},
+                                   {"VDS", si(drain_volts)},
+                                   {"W_N", si(nfet_width_um)},
+                                   {"L_N", si(nfet_length_um)},
+                                   {"VG_P", si(supply_volts + vth_p)},
+                                   {"VD_P", si(supply_volts - drain_volts)},
+                                   {"W_P", si(pfet_width_um)},
+                                   {"L_P", si(pfet_length_um)}},
+                                  "device.sp");
+    return threshold_rows(run_session(inputs.work, "device", deck));
+}
+
+// ----------------------------------------------------------------------------
+// checks 2, 3 and 5 : inv_1 input capacitance, tau and factor effects
+// ----------------------------------------------------------------------------
+
+struct FactorCase {
+    std::string id;
+    std::string figure;
+    std::string edge;
+    std::size_t factor;
+    bool nfet;
+};
+
+inline const std::vector<FactorCase> factor_cases = {
+    {"5a", "x1 effect on inv_1 fall delay", "fall", 0, true},
+    {"5b", "x2 effect on inv_1 rise delay", "rise", 1, false},
+};
+
+inline std::string shift_setup(bool nfet, double shift) {
+    const std::string device = nfet ? "@m.xdut.x0." + nfet_model : "@m.xdut.x1." + pfet_model;
+    const std::string nominal = nfet ? "nom_n" : "nom_p";
+    return "alter " + device + "[delvto] = " + nominal + " + " + si(shift) + "\n" +
+           "let shift = " + device + "[delvto] - " + nominal + "\n";
+}
+
+// input capacitance in farads from the two slow-ramp charges
+inline double input_capacitance(const Values& values) {
+    const double rise = -value_of(values, "charge_rise.charge", "inv_1") / supply_volts;
+    const double fall = value_of(values, "charge_fall.charge", "inv_1") / supply_volts;
+    if (rise <= 0 || fall <= 0)
+        throw std::runtime_error("input charge has the wrong sign (rise " + si(rise) + " F, fall " + si(fall) + " F)");
+    require_settled(values, "charge_rise", false, "inv_1");
+    require_settled(values, "charge_fall", true, "inv_1");
+    return 0.5 * (rise + fall);
+}
+
+// tau in seconds from the two loads, mean of rise and fall delay
+inline double tau_of(const Values& values, double input_f) {
+    if (input_f <= 0) throw std::runtime_error("no input capacitance from check 2");
+    auto mean_delay = [&](const std::string& name) {
+        return 0.5 * (delay_of(values, "tau_" + name + "_fall", false, "inv_1") +
+                      delay_of(values, "tau_" + name + "_rise", true, "inv_1"));
+    };
+    const double low = mean_delay("low");
+    const double high = mean_delay("high");
+    return (high - low) / ((tau_load_high_f - tau_load_low_f) / input_f);
+}
+
+inline double reported_effect(const json& group, const FactorCase& item, const std::string& where) {
+    const json& entry = only_effect(group, item.edge, where);
+    const json& effects = array_of(entry, "effect_ps", where + " factor_effects");
+    if (effects.size() != 4 || !effects.at(item.factor).is_number())
+        throw std::runtime_error(where + " effect_ps is not four numbers");
+    return effects.at(item.factor).get<double>();
+}
+
+// effect in ps, half the delay change from -1 to +1
+inline double factor_effect(const Values& values, const FactorCase& item,
+                            const std::map<std::string, double>& intended) {
+    double delay[2];
+    int index = 0;
+    for (const std::string level : {"plus", "minus"}) {
+        const std::string label = "factor_" + item.id + "_" + level;
+        const double shift = value_of(values, label + ".shift", "inv_1");
+        if (std::fabs(shift - intended.at(label)) > shift_tolerance_v)
+            throw std::runtime_error(label + ": delvto moved by " + si(shift) + " V, not " +
+                                     si(intended.at(label)) + " V");
+        delay[index++] = delay_of(values, label, item.edge == "rise", "inv_1");
+    }
+    return 0.5 * (delay[0] - delay[1]) * 1e12;
+}
+
+inline std::vector<Row> check_inverter(const Inputs& inputs) {
+    const std::string where = "build/model/sky130_fd_sc_hd__inv_1.json";
+    const json& group = only_group(inputs.inverter, "A", where);
+    const double range = number(inputs.factors, "range", "reports/factor_table.json");
+    const double vth_n = number(inputs.factors, "vth_n_volts", "reports/factor_table.json");
+    const double vth_p = number(inputs.factors, "vth_p_volts", "reports/factor_table.json");
+
+    // runs of the deck
+    std::string runs = "* input charge, slow ramp\n" + charge_deck("charge_rise", true) +
+                       charge_deck("charge_fall", false);
+    const double tau_ramp = tau_slew_s * ramp_per_slew;
+    runs += "* tau loads at the smallest slew\n";
+    for (const auto& [name, load] : {std::pair{"low", tau_load_low_f}, std::pair{"high", tau_load_high_f}}) {
+        runs += edge_deck({std::string("tau_") + name + "_fall", true, tau_ramp, load, "", ""});
+        runs += edge_deck({std::string("tau_") + name + "_rise", false, tau_ramp, load, "", ""});
+    }
+
+    // Each shift is read back from the device, and the nominal is restored
+    // after the pair so that later runs start from the kit values.
+    std::map<std::string, double> intended;
+    for (const FactorCase& item : factor_cases) {
+        const json& entry = only_effect(group, item.edge, where);
+        const double ramp = number(entry, "slew_ns", where) * 1e-9 * ramp_per_slew;
+        const double load = number(entry, "load_pf", where) * 1e-12;
+        const double step = item.nfet ? range * vth_n : -range * std::fabs(vth_p);
+        const bool input_rises = item.edge == "fall";
+        runs += "* factor " + std::to_string(item.factor + 1) + " on the " + item.edge + " delay\n";
+        for (const auto& [level, sign] : {std::pair{"plus", 1.0}, std::pair{"minus", -1.0}}) {
+            const std::string label = "factor_" + item.id + "_" + level;
+            intended[label] = sign * step;
+            runs += edge_deck({label, input_rises, ramp, load, shift_setup(item.nfet, sign * step),
+                               " shift=$&shift"});
+        }
+        runs += shift_setup(item.nfet, 0.0) + "\n";
+    }
+
+    const std::string deck = fill(read_file(inputs.root + "/tests/second/inv_1.sp"),
+                                  {{"PDK_ROOT", inputs.kit}, {"RUNS", runs}}, "inv_1.sp");
+    std::vector<Row> rows;
+    Values values;
+    try {
+        values = run_session(inputs.work, "inv_1", deck);
+    } catch (const std::exception& error) {
+        for (const auto& [id, figure] : {std::pair{"2", "inv_1 input capacitance"}, std::pair{"3", "tau"}})
+            rows.push_back(failed_row(id, figure, error.what()));
+        for (const FactorCase& item : factor_cases) rows.push_back(failed_row(item.id, item.figure, error.what()));
+        return rows;
+    }
+
+    // check 2 : input capacitance
+    double input_f = 0;
+    try {
+        input_f = input_capacitance(values);
+        rows.push_back(relative_row("2", "inv_1 input capacitance", "fF", mean_pin(inputs.inverter, "A", where) * 1e15,
+                                    input_f * 1e15, figure_limit));
+    } catch (const std::exception& error) {
+        rows.push_back(failed_row("2", "inv_1 input capacitance", error.what()));
+    }
+
+    // check 3 : tau
+    try {
+        const double tau = tau_of(values, input_f);
+        rows.push_back(relative_row("3", "tau", "ps", number(inputs.inverter, "tau_s", where) * 1e12, tau * 1e12,
+                                    figure_limit));
+    } catch (const std::exception& error) {
+        rows.push_back(failed_row("3", "tau", error.what()));
+    }
+
+    // check 5 : factor effects
+    for (const FactorCase& item : factor_cases) {
+        try {
+            const double flow = reported_effect(group, item, where);
+            rows.push_back(effect_row(item.id, item.figure, flow, factor_effect(values, item, intended)));
+        } catch (const std::exception& error) {
+            rows.push_back(failed_row(item.id, item.figure, error.what()));
+        }
+    }
+    return rows;
+}
+
+// ----------------------------------------------------------------------------
+// check 4 : logical effort of a21oi_1 A1 to Y
+// ----------------------------------------------------------------------------
+
+inline const json& smallest_slew_entry(const json& group, const std::string& quantity, const std::string& where) {
+    const json& slews = array_of(member(group, "index", where), "slews_ns", where + ".index");
+    double smallest = slews.at(0).get<double>();
+    for (const json& slew : slews) smallest = std::min(smallest, slew.get<double>());
+
+    const json* found = nullptr;
+    for (const json& entry : array_of(member(group, "effort", where), quantity, where + ".effort")) {
+        if (std::fabs(number(entry, "slew_ns", where) - smallest) > 1e-9 * smallest) continue;
+        if (found) throw std::runtime_error(where + " has two " + quantity + " fits at " + si(smallest) + " ns");
+        found = &entry;
+    }
+    if (!found) throw std::runtime_error(where + " has no " + quantity + " fit at " + si(smallest) + " ns");
+    return *found;
+}
+
+// The fit must be per segment, because only a segment passes exactly through
+// the two simulated points that this check repeats.
+inline const json& segment_between(const json& entry, double low, double high, const std::string& where) {
+    if (!member(entry, "single_line", where).is_boolean() || entry.at("single_line").get<bool>())
+        throw std::runtime_error(where + " fit is not per segment, so no two-point comparison applies");
+    for (const json& segment : array_of(entry, "segments", where)) {
+        if (std::fabs(number(segment, "low_pf", where) - low) <= 1e-9 * low &&
+            std::fabs(number(segment, "high_pf", where) - high) <= 1e-9 * high)
+            return segment;
+    }
+    throw std::runtime_error(where + " has no segment from " + si(low) + " to " + si(high) + " pF");
+}
+
+// index of the widest interval between adjacent loads, the first on a tie
+inline std::size_t widest_segment(const json& loads) {
+    std::size_t widest = 0;
+    for (std::size_t k = 1; k + 1 < loads.size(); ++k)
+        if (loads.at(k + 1).get<double>() - loads.at(k).get<double>() >
+            loads.at(widest + 1).get<double>() - loads.at(widest).get<double>())
+            widest = k;
+    return widest;
+}
+
+struct TwoPointEffort {
+    double g = 0;
+    double p = 0;
+};
+
+inline TwoPointEffort two_point_effort(double low_delay_s, double high_delay_s, double low_pf, double high_pf,
+                                       double tau_s, double input_f) {
+    const double low_h = low_pf * 1e-12 / input_f;
+    const double high_h = high_pf * 1e-12 / input_f;
+    TwoPointEffort fit;
+    fit.g = (high_delay_s - low_delay_s) / (tau_s * (high_h - low_h));
+    fit.p = low_delay_s / tau_s - fit.g * low_h;
+    return fit;
+}
+
+inline std::vector<Row> effort_rows(const std::string& span, double flow_fall_g, double flow_fall_p,
+                                    double flow_rise_g, const TwoPointEffort& second) {
+    return {relative_row("4a", "a21oi_1 A1 fall g" + span, "", flow_fall_g, second.g, g_limit),
+            intercept_row("4b", "a21oi_1 A1 fall p" + span, flow_fall_p, second.p),
+            apart_row("4c", "a21oi_1 A1 g, fall then rise", flow_fall_g, flow_rise_g)};
+}
+
+inline std::vector<Row> check_effort(const Inputs& inputs) {
+    const std::string where = "build/model/sky130_fd_sc_hd__a21oi_1.json";
+    const json& group = only_group(inputs.gate, "A1", where);
+    if (text_of(group, "output", where) != "Y") throw std::runtime_error(where + " A1 group does not drive Y");
+    const json& fall = smallest_slew_entry(group, "cell_fall", where);
+    const json& rise = smallest_slew_entry(group, "cell_rise", where);
+    const double slew = number(fall, "slew_ns", where) * 1e-9;
+
+    // widest segment, for the most delay difference
+    const json& loads = array_of(member(group, "index", where), "loads_pf", where + ".index");
+    const std::size_t widest = widest_segment(loads);
+    const double low_pf = loads.at(widest).get<double>();
+    const double high_pf = loads.at(widest + 1).get<double>();
+    const json& fall_segment = segment_between(fall, low_pf, high_pf, where + " cell_fall");
+    const json& rise_segment = segment_between(rise, low_pf, high_pf, where + " cell_rise");
+
+    const double ramp = slew * ramp_per_slew;
+    const std::string runs = edge_deck({"effort_low", true, ramp, low_pf * 1e-12, "", ""}) +
+                             edge_deck({"effort_high", true, ramp, high_pf * 1e-12, "", ""});
+    const std::string deck = fill(read_file(inputs.root + "/tests/second/a21oi_1.sp"),
+                                  {{"PDK_ROOT", inputs.kit}, {"RUNS", runs}}, "a21oi_1.sp");
+    const Values values = run_session(inputs.work, "a21oi_1", deck);
+
+    const double tau = number(inputs.gate, "tau_s", where);
+    const double input = mean_pin(inputs.gate, "A1", where);
+    const double low = delay_of(values, "effort_low", false, "a21oi_1");
+    const double high = delay_of(values, "effort_high", false, "a21oi_1");
+    const TwoPointEffort second = two_point_effort(low, high, low_pf, high_pf, tau, input);
+
+    char span[40];
+    std::snprintf(span, sizeof span, " %.3g-%.3g fF", low_pf * 1e3, high_pf * 1e3);
+    return effort_rows(span, number(fall_segment, "g", where), number(fall_segment, "p", where),
+                       number(rise_segment, "g", where), second);
+}
+
+}  // namespace second_checks

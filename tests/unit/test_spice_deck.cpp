@@ -1,0 +1,340 @@
+// ============================================================================
+// test_spice_deck.cpp : arc deck writing, device settings, templates
+// ============================================================================
+#include "kit_root.hpp"
+#include <gtest/gtest.h>
+
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <functional>
+#include <limits>
+#include <stdexcept>
+#include <string>
+
+#include "cell/kit.hpp"
+#include "cell/netlist.hpp"
+#include "spice/arc_deck.hpp"
+#include "spice/cache.hpp"
+
+using namespace approxeffort;
+
+namespace {
+
+FactorTable factors() {
+    FactorTable table;
+    table.vth_n = 0.7;
+    table.vth_p = -0.9;
+    table.range = 0.1;
+    return table;
+}
+
+FactorPoint coded(double x1, double x2, double x3, double x4) { return FactorPoint{{x1, x2, x3, x4}}; }
+
+void expect_throw_with(const std::function<void()>& action, const std::string& part) {
+    try {
+        action();
+        FAIL() << "expected an exception naming '" << part << "'";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+    }
+}
+
+std::size_t count(const std::string& text, const std::string& part) {
+    std::size_t found = 0;
+    for (auto at = text.find(part); at != std::string::npos; at = text.find(part, at + part.size())) ++found;
+    return found;
+}
+
+std::string lower_name(const Device& device) {
+    std::string name = device.name;
+    for (char& c : name) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return name;
+}
+
+std::string kit_netlist() {
+    const char* root = std::getenv("PDK_ROOT");
+    return kit_paths(require_pdk_root(root), "sky130_fd_sc_hd").netlist;
+}
+
+Subcircuit a21oi_1() {
+    const std::string netlist = kit_netlist();
+    if (!std::filesystem::exists(netlist)) throw std::runtime_error("kit netlist missing: " + netlist);
+    return read_subcircuit(netlist, "sky130_fd_sc_hd__a21oi_1");
+}
+
+// A1 to Y with A2 high and B1 low, two points, two slews, two loads
+ArcBench a1_bench() {
+    ArcBench bench;
+    bench.cell = "sky130_fd_sc_hd__a21oi_1";
+    bench.label = "a1->y";
+    bench.related_pin = "A1";
+    bench.output = "Y";
+    bench.positive = false;
+    bench.side = {{"A2", true}, {"B1", false}};
+    bench.points = {coded(1, 1, 1, 1), coded(-1, -1, -1, -1)};
+    bench.slews_ns = {0.01, 0.5};
+    bench.loads_pf = {0.0005, 0.1};
+    return bench;
+}
+
+DeckContext context() {
+    DeckContext deck;
+    deck.models_lib = "models/combined.lib.spice";
+    deck.section = "tt";
+    deck.netlist = "cells/cells.spice";
+    deck.ngspice = "ngspice-45";
+    deck.kit_digest = "0123abcd";
+    return deck;
+}
+
+std::string arc_template() { return read_text(std::string(PROJECT_ROOT) + "/decks/arc.sp"); }
+
+}  // namespace
+
+// ============================================================================
+// device settings
+// ============================================================================
+
+TEST(SpiceDeck, NfetThresholdFollowsX1) {
+    const DeviceSetting slow = device_setting(factors(), coded(1, 0, 0, 0), Polarity::n);
+    const DeviceSetting fast = device_setting(factors(), coded(-1, 0, 0, 0), Polarity::n);
+    EXPECT_NEAR(slow.delvto_shift, 0.07, 1e-12);
+    EXPECT_NEAR(fast.delvto_shift, -0.07, 1e-12);
+    EXPECT_DOUBLE_EQ(slow.mulu0, 1.0);
+    EXPECT_DOUBLE_EQ(fast.mulu0, 1.0);
+}
+
+TEST(SpiceDeck, PfetThresholdFollowsX2) {
+    const DeviceSetting slow = device_setting(factors(), coded(0, 1, 0, 0), Polarity::p);
+    const DeviceSetting fast = device_setting(factors(), coded(0, -1, 0, 0), Polarity::p);
+    EXPECT_NEAR(slow.delvto_shift, -0.09, 1e-12);
+    EXPECT_NEAR(fast.delvto_shift, 0.09, 1e-12);
+    EXPECT_DOUBLE_EQ(slow.mulu0, 1.0);
+    EXPECT_DOUBLE_EQ(fast.mulu0, 1.0);
+}
+
+TEST(SpiceDeck, NfetMobilityFollowsX3) {
+    EXPECT_NEAR(device_setting(factors(), coded(0, 0, 1, 0), Polarity::n).mulu0, 0.9, 1e-12);
+    EXPECT_NEAR(device_setting(factors(), coded(0, 0, -1, 0), Polarity::n).mulu0, 1.1, 1e-12);
+    EXPECT_DOUBLE_EQ(device_setting(factors(), coded(0, 0, 1, 0), Polarity::n).delvto_shift, 0.0);
+}
+
+TEST(SpiceDeck, PfetMobilityFollowsX4) {
+    EXPECT_NEAR(device_setting(factors(), coded(0, 0, 0, 1), Polarity::p).mulu0, 0.9, 1e-12);
+    EXPECT_NEAR(device_setting(factors(), coded(0, 0, 0, -1), Polarity::p).mulu0, 1.1, 1e-12);
+    EXPECT_DOUBLE_EQ(device_setting(factors(), coded(0, 0, 0, 1), Polarity::p).delvto_shift, 0.0);
+}
+
+TEST(SpiceDeck, EachPolarityIgnoresTheOtherFactors) {
+    // A swapped mapping would move the nfet on x2 or x4, or the pfet on x1 or x3.
+    const DeviceSetting n = device_setting(factors(), coded(0, 1, 0, 1), Polarity::n);
+    EXPECT_DOUBLE_EQ(n.delvto_shift, 0.0);
+    EXPECT_DOUBLE_EQ(n.mulu0, 1.0);
+    const DeviceSetting p = device_setting(factors(), coded(1, 0, 1, 0), Polarity::p);
+    EXPECT_DOUBLE_EQ(p.delvto_shift, 0.0);
+    EXPECT_DOUBLE_EQ(p.mulu0, 1.0);
+}
+
+TEST(SpiceDeck, ShiftScalesWithOwnThresholdAndRange) {
+    FactorTable table = factors();
+    table.range = 0.05;
+    EXPECT_NEAR(device_setting(table, coded(0.5, 0.5, 0, 0), Polarity::n).delvto_shift, 0.5 * 0.05 * 0.7, 1e-12);
+    EXPECT_NEAR(device_setting(table, coded(0.5, 0.5, 0, 0), Polarity::p).delvto_shift, -0.5 * 0.05 * 0.9, 1e-12);
+}
+
+TEST(SpiceDeck, ZeroNfetThresholdThrows) {
+    FactorTable table = factors();
+    table.vth_n = 0.0;
+    expect_throw_with([&] { device_setting(table, coded(1, 0, 0, 0), Polarity::n); }, "Vth");
+}
+
+TEST(SpiceDeck, ZeroPfetThresholdThrows) {
+    FactorTable table = factors();
+    table.vth_p = 0.0;
+    expect_throw_with([&] { device_setting(table, coded(0, 1, 0, 0), Polarity::p); }, "Vth");
+}
+
+TEST(SpiceDeck, PositivePfetThresholdThrows) {
+    FactorTable table = factors();
+    table.vth_p = 0.9;
+    EXPECT_THROW(device_setting(table, coded(0, 1, 0, 0), Polarity::p), std::runtime_error);
+}
+
+// ============================================================================
+// device paths
+// ============================================================================
+
+TEST(SpiceDeck, DevicePathIsLowerCase) {
+    Device device;
+    device.name = "X0";
+    device.model = "sky130_fd_pr__nfet_01v8";
+    EXPECT_EQ(device_path(device), "@m.xdut.x0.msky130_fd_pr__nfet_01v8");
+}
+
+TEST(SpiceDeck, DevicePathLowersTheModel) {
+    Device device;
+    device.name = "X12";
+    device.model = "SKY130_FD_PR__PFET_01V8_HVT";
+    device.polarity = Polarity::p;
+    EXPECT_EQ(device_path(device), "@m.xdut.x12.msky130_fd_pr__pfet_01v8_hvt");
+}
+
+// ============================================================================
+// arc deck of a21oi_1
+// ============================================================================
+
+TEST(SpiceDeck, OneAlterBlockPerPointAndDevice) {
+    const Subcircuit cell = a21oi_1();
+    ASSERT_EQ(cell.devices.size(), 6u);
+    const ArcBench bench = a1_bench();
+    const std::string deck = write_arc_deck(arc_template(), cell, bench, factors(), context(), Conditions{});
+    for (const Device& device : cell.devices) {
+        const std::string path = device_path(device);
+        EXPECT_EQ(count(deck, "alter " + path + "[delvto] = "), bench.points.size()) << path;
+        EXPECT_EQ(count(deck, "alter " + path + "[mulu0] = "), bench.points.size()) << path;
+        EXPECT_EQ(count(deck, "let nom_" + lower_name(device) + " = " + path + "[delvto]\n"), 1u) << path;
+    }
+    EXPECT_EQ(count(deck, "echo \"RB point="), bench.points.size());
+    EXPECT_EQ(count(deck, "echo \"NOM "), cell.devices.size());
+}
+
+TEST(SpiceDeck, AlterLinesCarryLiteralNumbers) {
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), context(), Conditions{});
+    // X0 is an nfet and X1 a pfet of the kit's a21oi_1.
+    EXPECT_NE(deck.find("alter @m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto] = nom_x0 + 0.07\n"), std::string::npos);
+    EXPECT_NE(deck.find("alter @m.xdut.x0.msky130_fd_pr__nfet_01v8[mulu0] = 0.9\n"), std::string::npos);
+    EXPECT_NE(deck.find("alter @m.xdut.x1.msky130_fd_pr__pfet_01v8_hvt[delvto] = nom_x1 + -0.09\n"),
+              std::string::npos);
+    EXPECT_NE(deck.find("alter @m.xdut.x1.msky130_fd_pr__pfet_01v8_hvt[mulu0] = 1.1\n"), std::string::npos);
+    EXPECT_NE(deck.find("alter @m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto] = nom_x0 + -0.07\n"), std::string::npos);
+    EXPECT_NE(deck.find("alter @m.xdut.x1.msky130_fd_pr__pfet_01v8_hvt[delvto] = nom_x1 + 0.09\n"),
+              std::string::npos);
+    EXPECT_NE(deck.find("alter @cload[capacitance] = 1e-13\n"), std::string::npos);
+    EXPECT_EQ(deck.find("compose"), std::string::npos);
+}
+
+TEST(SpiceDeck, ConditionsAndProvenanceInDeck) {
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), context(), Conditions{});
+    EXPECT_NE(deck.find("\n.temp 25\n"), std::string::npos);
+    EXPECT_NE(deck.find("num_threads=1"), std::string::npos);
+    EXPECT_NE(deck.find(".lib \"models/combined.lib.spice\" tt\n"), std::string::npos);
+    EXPECT_NE(deck.find(".include \"cells/cells.spice\"\n"), std::string::npos);
+    EXPECT_NE(deck.find("ngspice-45"), std::string::npos);
+    EXPECT_NE(deck.find("0123abcd"), std::string::npos);
+    EXPECT_EQ(deck.find("{{"), std::string::npos);
+}
+
+TEST(SpiceDeck, EveryInputDriven) {
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), context(), Conditions{});
+    EXPECT_NE(deck.find("\nvin a1 0 pwl("), std::string::npos);
+    EXPECT_NE(deck.find("\nvside_a2 a2 0 1.8\n"), std::string::npos);
+    EXPECT_NE(deck.find("\nvside_b1 b1 0 0\n"), std::string::npos);
+    EXPECT_NE(deck.find("\nvpwr vpwr 0 1.8\n"), std::string::npos);
+    EXPECT_NE(deck.find("\nvpb vpb 0 1.8\n"), std::string::npos);
+    EXPECT_NE(deck.find("\nvgnd vgnd 0 0\n"), std::string::npos);
+    EXPECT_NE(deck.find("\nvnb vnb 0 0\n"), std::string::npos);
+    EXPECT_NE(deck.find("\nxdut a1 a2 b1 vgnd vnb vpb vpwr y sky130_fd_sc_hd__a21oi_1\n"), std::string::npos);
+    EXPECT_NE(deck.find("\ncload y 0 "), std::string::npos);
+}
+
+TEST(SpiceDeck, UndrivenSideInputThrows) {
+    ArcBench bench = a1_bench();
+    bench.side.erase("B1");
+    expect_throw_with([&] { write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}); },
+                      "B1");
+}
+
+TEST(SpiceDeck, SideInputNotOnCellThrows) {
+    ArcBench bench = a1_bench();
+    bench.side["C1"] = true;
+    expect_throw_with([&] { write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}); },
+                      "C1");
+}
+
+TEST(SpiceDeck, CompletionLineCountsEveryPass) {
+    const ArcBench bench = a1_bench();
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    EXPECT_NE(deck.find("echo \"approxeffort-complete passes=8\"\nquit\n"), std::string::npos);
+    EXPECT_EQ(count(deck, "\ntran "), 8u);
+    EXPECT_EQ(count(deck, "echo \"ROW pass="), 8u);
+    EXPECT_NE(deck.find("echo \"ROW pass=7 point=1 slew_ns=0.5 load_pf=0.1 "), std::string::npos);
+}
+
+TEST(SpiceDeck, PositiveBenchSwapsTheRails) {
+    ArcBench bench = a1_bench();
+    const std::string negative = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    EXPECT_NE(negative.find(" first_rail=0 second_rail=1.8 "), std::string::npos);
+    bench.positive = true;
+    const std::string positive = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    EXPECT_NE(positive.find(" first_rail=1.8 second_rail=0 "), std::string::npos);
+}
+
+TEST(SpiceDeck, EmptyBenchThrows) {
+    const Subcircuit cell = a21oi_1();
+    ArcBench no_points = a1_bench();
+    no_points.points.clear();
+    ArcBench no_slews = a1_bench();
+    no_slews.slews_ns.clear();
+    ArcBench no_loads = a1_bench();
+    no_loads.loads_pf.clear();
+    for (const ArcBench& bench : {no_points, no_slews, no_loads})
+        expect_throw_with([&] { write_arc_deck(arc_template(), cell, bench, factors(), context(), Conditions{}); },
+                          "no points, slews or loads");
+}
+
+// ============================================================================
+// templates
+// ============================================================================
+
+TEST(SpiceDeck, TemplateFillsEveryOccurrence) {
+    EXPECT_EQ(fill_template("{{A}} and {{B}} then {{A}}", {{"A", "x"}, {"B", "{y}"}}), "x and {y} then x");
+}
+
+TEST(SpiceDeck, UnfilledKeyThrows) {
+    expect_throw_with([] { fill_template("{{A}} {{B}}", {{"A", "1"}}); }, "{{B}}");
+}
+
+TEST(SpiceDeck, KeyMissingFromTemplateThrows) {
+    expect_throw_with([] { fill_template("{{A}}", {{"A", "1"}, {"C", "2"}}); }, "{{C}}");
+}
+
+TEST(SpiceDeck, NonFiniteNumberThrows) {
+    EXPECT_EQ(format_number(1e-13), "1e-13");
+    EXPECT_EQ(format_number(0.030571175), "0.030571175");
+    EXPECT_THROW(format_number(std::nan("")), std::runtime_error);
+    EXPECT_THROW(format_number(std::numeric_limits<double>::infinity()), std::runtime_error);
+}
+
+// ============================================================================
+// pass window
+// ============================================================================
+
+TEST(SpiceDeck, WindowOfSlowSlewAndLoad) {
+    // 0.6 ns between 20% and 80% is a 1 ns ramp; 0.01 pF settles over 300 ps + 1 ns.
+    const PassWindow window = pass_window(0.6, 0.01, Conditions{});
+    EXPECT_NEAR(window.lead_s, 20e-12, 1e-20);
+    EXPECT_NEAR(window.ramp_s, 1e-9, 1e-20);
+    EXPECT_NEAR(window.settle_s, 1.3e-9, 1e-20);
+    EXPECT_NEAR(window.max_step_s, 50e-12, 1e-20);
+    EXPECT_NEAR(window.rise_start(), 0.02e-9, 1e-20);
+    EXPECT_NEAR(window.rise_end(), 1.02e-9, 1e-20);
+    EXPECT_NEAR(window.fall_start(), 2.32e-9, 1e-20);
+    EXPECT_NEAR(window.fall_end(), 3.32e-9, 1e-20);
+    EXPECT_NEAR(window.stop(), 4.62e-9, 1e-20);
+}
+
+TEST(SpiceDeck, WindowRampFollowsSlewThresholds) {
+    Conditions conditions;
+    conditions.slew_lower = 0.1;
+    conditions.slew_upper = 0.9;
+    EXPECT_NEAR(pass_window(0.6, 0.01, conditions).ramp_s, 0.75e-9, 1e-20);
+}
+
+TEST(SpiceDeck, WindowNeedsPositiveSlewAndLoad) {
+    EXPECT_THROW(pass_window(0.0, 0.01, Conditions{}), std::runtime_error);
+    EXPECT_THROW(pass_window(0.6, 0.0, Conditions{}), std::runtime_error);
+    EXPECT_THROW(pass_window(-0.6, 0.01, Conditions{}), std::runtime_error);
+    EXPECT_NO_THROW(pass_window(1e-6, 1e-6, Conditions{}));
+}

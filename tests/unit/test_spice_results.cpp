@@ -1,0 +1,490 @@
+// ============================================================================
+// test_spice_results.cpp : arc results reading and pass refusals
+// ============================================================================
+#include <gtest/gtest.h>
+
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "cell/netlist.hpp"
+#include "spice/arc_deck.hpp"
+#include "spice/results.hpp"
+
+using namespace approxeffort;
+
+namespace {
+
+std::string number(double value) {
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.10g", value);
+    return buffer;
+}
+
+Subcircuit inverter() {
+    Subcircuit cell;
+    cell.name = "sky130_fd_sc_hd__inv_1";
+    cell.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    Device n;
+    n.name = "X0";
+    n.model = "sky130_fd_pr__nfet_01v8";
+    n.polarity = Polarity::n;
+    Device p;
+    p.name = "X1";
+    p.model = "sky130_fd_pr__pfet_01v8_hvt";
+    p.polarity = Polarity::p;
+    cell.devices = {n, p};
+    return cell;
+}
+
+FactorTable factors() {
+    FactorTable table;
+    table.vth_n = 0.7;
+    table.vth_p = -0.9;
+    return table;
+}
+
+// one design point with the nfet slow and the pfet fast, one slew, two loads
+ArcBench bench(bool positive) {
+    ArcBench arc;
+    arc.cell = "sky130_fd_sc_hd__inv_1";
+    arc.label = "a->y";
+    arc.related_pin = "A";
+    arc.output = "Y";
+    arc.positive = positive;
+    arc.points = {FactorPoint{{1, -1, 1, -1}}};
+    arc.slews_ns = {0.03};
+    arc.loads_pf = {0.0005, 0.01};
+    return arc;
+}
+
+// nominal delvto of the pfet as the kit sets it
+const double pfet_nominal = -0.014;
+
+std::string nominal_lines(const std::string& pfet_mulu0 = "0") {
+    return "NOM x0 n delvto=0 mulu0=0\nNOM x1 p delvto=" + number(pfet_nominal) + " mulu0=" + pfet_mulu0 + "\n";
+}
+
+// x0 at +0.07 V and mulu0 0.9, x1 at nominal - (-0.09) and mulu0 1.1
+std::map<std::string, std::string> readback_fields() {
+    return {{"x0", number(0.07) + "," + number(0.9)}, {"x1", number(pfet_nominal + 0.09) + "," + number(1.1)}};
+}
+
+std::string readback_line(const std::map<std::string, std::string>& fields, int point = 0) {
+    std::string line = "RB point=" + std::to_string(point);
+    for (const auto& [key, value] : fields) line += " " + key + "=" + value;
+    return line + "\n";
+}
+
+// A settled pass with the input at mid-rail at 70 ps and 500 ps.
+std::map<std::string, std::string> good_row(int pass, bool positive, double load_pf, double first_delay = 30e-12,
+                                            double second_delay = 55e-12) {
+    const Conditions conditions;
+    const PassWindow window = pass_window(0.03, load_pf, conditions);
+    const double first_rail = positive ? 1.8 : 0.0;
+    const double second_rail = positive ? 0.0 : 1.8;
+    const double ti1 = 70e-12;
+    const double ti2 = 500e-12;
+    return {
+        {"pass", std::to_string(pass)},
+        {"point", "0"},
+        {"slew_ns", "0.03"},
+        {"load_pf", number(load_pf)},
+        {"tstop", number(window.stop())},
+        {"first_rail", number(first_rail)},
+        {"second_rail", number(second_rail)},
+        {"np", "305"},
+        {"tend", number(window.stop())},
+        {"vs0", number(second_rail)},
+        {"vs1", number(first_rail)},
+        {"vs2", number(second_rail)},
+        {"ti1", number(ti1)},
+        {"to1", number(ti1 + first_delay)},
+        {"ti2", number(ti2)},
+        {"to2", number(ti2 + second_delay)},
+        {"lo1", number(ti1 + first_delay - 10e-12)},
+        {"hi1", number(ti1 + first_delay + 10e-12)},
+        {"lo2", number(ti2 + second_delay - 20e-12)},
+        {"hi2", number(ti2 + second_delay + 20e-12)},
+        {"dl1", number(first_delay)},
+        {"dl2", number(second_delay)},
+        {"tr1", "2e-11"},
+        {"tr2", "4e-11"},
+        {"rb_load", number(load_pf * 1e-12)},
+        {"rb_rise", number(window.ramp_s)},
+        {"rb_fall", number(window.ramp_s)},
+    };
+}
+
+std::string row_line(const std::map<std::string, std::string>& fields) {
+    static const char* order[] = {"pass", "point", "slew_ns", "load_pf", "tstop", "first_rail", "second_rail",
+                                  "np", "tend", "vs0", "vs1", "vs2", "ti1", "to1", "ti2", "to2", "lo1", "hi1",
+                                  "lo2", "hi2", "dl1", "dl2", "tr1", "tr2", "rb_load", "rb_rise", "rb_fall"};
+    std::string line = "ROW";
+    for (const char* key : order) {
+        const auto found = fields.find(key);
+        if (found != fields.end()) line += std::string(" ") + key + "=" + found->second;
+    }
+    return line + "\n";
+}
+
+const std::string complete = "approxeffort-complete passes=2\n";
+
+// Results of the two-load bench with the second pass given by its fields.
+std::string two_passes(bool positive, const std::map<std::string, std::string>& second,
+                       const std::string& before_second = "") {
+    return nominal_lines() + readback_line(readback_fields()) + row_line(good_row(0, positive, 0.0005)) +
+           before_second + row_line(second) + complete;
+}
+
+ArcResults read(const std::string& text, bool positive = false) {
+    std::istringstream in(text);
+    return read_arc_results(in, "case.txt", inverter(), bench(positive), factors(), Conditions{});
+}
+
+// The second pass of a negative bench, with one field changed.
+ArcRow second_with(const std::string& key, const std::string& value, const std::string& before_second = "") {
+    auto fields = good_row(1, false, 0.01);
+    fields[key] = value;
+    const ArcResults results = read(two_passes(false, fields, before_second));
+    EXPECT_EQ(results.rows.size(), 2u);
+    EXPECT_TRUE(results.rows.at(0).ok) << results.rows.at(0).failure;
+    return results.rows.at(1);
+}
+
+ArcRow second_without(const std::string& key) {
+    auto fields = good_row(1, false, 0.01);
+    fields.erase(key);
+    return read(two_passes(false, fields)).rows.at(1);
+}
+
+void expect_refused(const ArcRow& row, const std::string& reason) {
+    EXPECT_FALSE(row.ok);
+    EXPECT_NE(row.failure.find(reason), std::string::npos) << row.failure;
+}
+
+void expect_throw_with(const std::function<void()>& action, const std::string& part) {
+    try {
+        action();
+        FAIL() << "expected an exception naming '" << part << "'";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+    }
+}
+
+}  // namespace
+
+// ============================================================================
+// good passes and edge mapping
+// ============================================================================
+
+TEST(SpiceResults, NegativeBenchFirstEdgeFalls) {
+    const ArcResults results = read(two_passes(false, good_row(1, false, 0.01, 40e-12, 25e-12)));
+    ASSERT_EQ(results.rows.size(), 2u);
+    EXPECT_EQ(results.failed(), 0);
+    const ArcRow& row = results.rows[1];
+    EXPECT_TRUE(row.ok) << row.failure;
+    EXPECT_EQ(row.pass, 1);
+    EXPECT_EQ(row.point, 0);
+    EXPECT_DOUBLE_EQ(row.slew_ns, 0.03);
+    EXPECT_DOUBLE_EQ(row.load_pf, 0.01);
+    EXPECT_NEAR(row.fall_delay_s, 40e-12, 1e-18);
+    EXPECT_NEAR(row.rise_delay_s, 25e-12, 1e-18);
+    EXPECT_NEAR(row.fall_transition_s, 20e-12, 1e-18);
+    EXPECT_NEAR(row.rise_transition_s, 40e-12, 1e-18);
+}
+
+TEST(SpiceResults, NegativeBenchOtherOrder) {
+    const ArcRow row = read(two_passes(false, good_row(1, false, 0.01, 25e-12, 40e-12))).rows.at(1);
+    ASSERT_TRUE(row.ok) << row.failure;
+    EXPECT_NEAR(row.fall_delay_s, 25e-12, 1e-18);
+    EXPECT_NEAR(row.rise_delay_s, 40e-12, 1e-18);
+}
+
+TEST(SpiceResults, PositiveBenchFirstEdgeRises) {
+    const ArcRow row = read(two_passes(true, good_row(1, true, 0.01, 40e-12, 25e-12)), true).rows.at(1);
+    ASSERT_TRUE(row.ok) << row.failure;
+    EXPECT_NEAR(row.rise_delay_s, 40e-12, 1e-18);
+    EXPECT_NEAR(row.fall_delay_s, 25e-12, 1e-18);
+    EXPECT_NEAR(row.rise_transition_s, 20e-12, 1e-18);
+    EXPECT_NEAR(row.fall_transition_s, 40e-12, 1e-18);
+}
+
+TEST(SpiceResults, PositiveBenchOtherOrder) {
+    const ArcRow row = read(two_passes(true, good_row(1, true, 0.01, 25e-12, 40e-12)), true).rows.at(1);
+    ASSERT_TRUE(row.ok) << row.failure;
+    EXPECT_NEAR(row.rise_delay_s, 25e-12, 1e-18);
+    EXPECT_NEAR(row.fall_delay_s, 40e-12, 1e-18);
+}
+
+TEST(SpiceResults, NoiseLinesBetweenRowsIgnored) {
+    const ArcRow row = second_with("np", "305", "No. of Data Rows : 305\nvs0                 =  1.800000e+00\n");
+    EXPECT_TRUE(row.ok) << row.failure;
+    EXPECT_TRUE(row.messages.empty());
+}
+
+// ============================================================================
+// refused passes
+// ============================================================================
+
+TEST(SpiceResults, OnePlotPointRefused) {
+    const ArcRow row = second_with("np", "1", "Error: transient aborted\n");
+    expect_refused(row, "transient incomplete");
+    ASSERT_EQ(row.messages.size(), 1u);
+    EXPECT_EQ(row.messages[0], "Error: transient aborted");
+}
+
+TEST(SpiceResults, TwoPlotPointsAccepted) {
+    EXPECT_TRUE(second_with("np", "2").ok);
+}
+
+TEST(SpiceResults, ShortPlotRefused) {
+    const double stop = pass_window(0.03, 0.01, Conditions{}).stop();
+    expect_refused(second_with("tend", number(stop * (1 - 1.1e-5))), "transient incomplete");
+    EXPECT_TRUE(second_with("tend", number(stop * (1 - 0.9e-5))).ok);
+}
+
+TEST(SpiceResults, MissingPlotFieldsRefused) {
+    expect_refused(second_without("np"), "transient incomplete");
+    expect_refused(second_without("tend"), "transient incomplete");
+}
+
+TEST(SpiceResults, LoadReadBackJustOutsideRefused) {
+    expect_refused(second_with("rb_load", number(0.01e-12 * (1 + 1.1e-5))), "load read back");
+    expect_refused(second_with("rb_load", number(0.01e-12 * (1 - 1.1e-5))), "load read back");
+}
+
+TEST(SpiceResults, LoadReadBackJustInsideAccepted) {
+    EXPECT_TRUE(second_with("rb_load", number(0.01e-12 * (1 + 0.9e-5))).ok);
+    EXPECT_TRUE(second_with("rb_load", number(0.01e-12 * (1 - 0.9e-5))).ok);
+}
+
+TEST(SpiceResults, RampReadBackRefused) {
+    const double ramp = 0.03e-9 / 0.6;
+    expect_refused(second_with("rb_rise", number(ramp * (1 + 1.1e-5))), "input ramp");
+    expect_refused(second_with("rb_fall", number(ramp * (1 - 1.1e-5))), "input ramp");
+    EXPECT_TRUE(second_with("rb_fall", number(ramp * (1 - 0.9e-5))).ok);
+}
+
+TEST(SpiceResults, GarbledReadBackRefused) {
+    expect_refused(second_with("rb_load", "$&rbc"), "load read back");
+    expect_refused(second_without("rb_rise"), "input ramp");
+}
+
+TEST(SpiceResults, NfetThresholdReadBackTolerance) {
+    // target 0.07 V; the bound is 1e-7 V plus 1e-5 of the value, 0.8 uV
+    auto fields = readback_fields();
+    fields["x0"] = number(0.07 + 0.85e-6) + ",0.9";
+    auto text = nominal_lines() + readback_line(fields) + row_line(good_row(0, false, 0.0005)) +
+                row_line(good_row(1, false, 0.01)) + complete;
+    const ArcResults outside = read(text);
+    expect_refused(outside.rows.at(0), "device x0");
+    expect_refused(outside.rows.at(1), "device x0");
+
+    fields["x0"] = number(0.07 - 0.75e-6) + ",0.9";
+    text = nominal_lines() + readback_line(fields) + row_line(good_row(0, false, 0.0005)) +
+           row_line(good_row(1, false, 0.01)) + complete;
+    EXPECT_EQ(read(text).failed(), 0);
+}
+
+TEST(SpiceResults, PfetThresholdAddsToNominal) {
+    // A read-back of the bare shift, without the kit's nominal, is refused.
+    auto fields = readback_fields();
+    fields["x1"] = number(0.09) + ",1.1";
+    const ArcResults results = read(nominal_lines() + readback_line(fields) + row_line(good_row(0, false, 0.0005)) +
+                                    row_line(good_row(1, false, 0.01)) + complete);
+    expect_refused(results.rows.at(0), "device x1");
+}
+
+TEST(SpiceResults, MobilityReadBackRefused) {
+    auto fields = readback_fields();
+    fields["x1"] = number(pfet_nominal + 0.09) + ",0.9";
+    const ArcResults results = read(nominal_lines() + readback_line(fields) + row_line(good_row(0, false, 0.0005)) +
+                                    row_line(good_row(1, false, 0.01)) + complete);
+    expect_refused(results.rows.at(0), "device x1");
+}
+
+TEST(SpiceResults, MissingDeviceReadBackRefused) {
+    auto fields = readback_fields();
+    fields.erase("x1");
+    const ArcResults results = read(nominal_lines() + readback_line(fields) + row_line(good_row(0, false, 0.0005)) +
+                                    row_line(good_row(1, false, 0.01)) + complete);
+    expect_refused(results.rows.at(0), "device x1 has no nominal or read-back value");
+}
+
+TEST(SpiceResults, GarbledDeviceReadBackRefused) {
+    auto fields = readback_fields();
+    fields["x0"] = "$&rbd_x0,$&rbm_x0";
+    const ArcResults results = read(nominal_lines() + readback_line(fields) + row_line(good_row(0, false, 0.0005)) +
+                                    row_line(good_row(1, false, 0.01)) + complete);
+    expect_refused(results.rows.at(0), "device x0");
+}
+
+TEST(SpiceResults, MissingPointReadBackRefused) {
+    const ArcResults results = read(nominal_lines() + row_line(good_row(0, false, 0.0005)) +
+                                    row_line(good_row(1, false, 0.01)) + complete);
+    expect_refused(results.rows.at(0), "no device read-back for design point 0");
+    expect_refused(results.rows.at(1), "no device read-back for design point 0");
+}
+
+TEST(SpiceResults, SettleJustInsideAccepted) {
+    // 0.5% of 1.8 V is 9 mV
+    EXPECT_TRUE(second_with("vs0", "1.7911").ok);
+    EXPECT_TRUE(second_with("vs1", "0.0089").ok);
+    EXPECT_TRUE(second_with("vs2", "1.7911").ok);
+}
+
+TEST(SpiceResults, SettleJustOutsideRefused) {
+    expect_refused(second_with("vs0", "1.7909"), "not settled");
+    expect_refused(second_with("vs1", "0.0091"), "not settled");
+    expect_refused(second_with("vs1", "-0.0091"), "not settled");
+    expect_refused(second_with("vs2", "1.7909"), "not settled");
+}
+
+TEST(SpiceResults, SettleOnPositiveBench) {
+    auto fields = good_row(1, true, 0.01);
+    fields["vs1"] = "1.7909";
+    expect_refused(read(two_passes(true, fields), true).rows.at(1), "not settled");
+    fields["vs1"] = "1.7911";
+    EXPECT_TRUE(read(two_passes(true, fields), true).rows.at(1).ok);
+}
+
+TEST(SpiceResults, FailedMeasureRefusedWithMessage) {
+    const std::string message = "Error: measure  to2  :  out of interval";
+    const ArcRow row = second_with("to2", "", message + "\n");
+    expect_refused(row, "measure to2 failed");
+    ASSERT_EQ(row.messages.size(), 1u);
+    EXPECT_EQ(row.messages[0], message);
+    EXPECT_EQ(row.fall_delay_s, 0.0);
+    EXPECT_EQ(row.rise_delay_s, 0.0);
+}
+
+TEST(SpiceResults, UnexpandedMeasureRefused) {
+    expect_refused(second_with("hi1", "$&hi1"), "measure hi1 failed");
+    expect_refused(second_without("dl2"), "measure dl2 failed");
+}
+
+TEST(SpiceResults, ZeroTriggerRefused) {
+    expect_refused(second_with("ti1", "0"), "measure ti1 gave a time of 0");
+}
+
+TEST(SpiceResults, ZeroTargetRefused) {
+    expect_refused(second_with("to2", "0"), "measure to2 gave a time of 0");
+}
+
+TEST(SpiceResults, MessagesStayWithTheirRow) {
+    auto second = good_row(1, false, 0.01);
+    second["to1"] = "";
+    const std::string text = nominal_lines() + readback_line(readback_fields()) + "Warning: first pass note\n" +
+                             row_line(good_row(0, false, 0.0005)) + "doAnalyses: TRAN:  Timestep too small\n" +
+                             "run simulation(s) aborted\n" + row_line(second) + complete;
+    const ArcResults results = read(text);
+    ASSERT_EQ(results.rows.size(), 2u);
+    EXPECT_TRUE(results.rows[0].ok);
+    EXPECT_EQ(results.rows[0].messages, std::vector<std::string>{"Warning: first pass note"});
+    EXPECT_FALSE(results.rows[1].ok);
+    EXPECT_EQ(results.rows[1].messages,
+              (std::vector<std::string>{"doAnalyses: TRAN:  Timestep too small", "run simulation(s) aborted"}));
+    EXPECT_EQ(results.failed(), 1);
+}
+
+// ============================================================================
+// files that are refused whole
+// ============================================================================
+
+TEST(SpiceResults, MissingCompletionThrows) {
+    std::string text = two_passes(false, good_row(1, false, 0.01));
+    text.erase(text.find("approxeffort-complete"));
+    expect_throw_with([&] { read(text); }, "truncated");
+    expect_throw_with([&] { read(text); }, "rerun");
+}
+
+TEST(SpiceResults, WrongCompletionCountThrows) {
+    std::string text = two_passes(false, good_row(1, false, 0.01));
+    text.replace(text.find("passes=2"), 8, "passes=3");
+    expect_throw_with([&] { read(text); }, "completion line");
+}
+
+TEST(SpiceResults, MissingPassThrows) {
+    const std::string text =
+        nominal_lines() + readback_line(readback_fields()) + row_line(good_row(0, false, 0.0005)) + complete;
+    expect_throw_with([&] { read(text); }, "1 passes, bench has 2");
+}
+
+TEST(SpiceResults, SwappedPassesThrow) {
+    const std::string text = nominal_lines() + readback_line(readback_fields()) + row_line(good_row(1, false, 0.01)) +
+                             row_line(good_row(0, false, 0.0005)) + complete;
+    expect_throw_with([&] { read(text); }, "out of order");
+}
+
+TEST(SpiceResults, RowWithWrongLoadThrows) {
+    const std::string text = nominal_lines() + readback_line(readback_fields()) +
+                             row_line(good_row(0, false, 0.0005)) + row_line(good_row(1, false, 0.02)) + complete;
+    expect_throw_with([&] { read(text); }, "out of order");
+}
+
+TEST(SpiceResults, ExtraPassThrows) {
+    auto third = good_row(2, false, 0.01);
+    const std::string text = nominal_lines() + readback_line(readback_fields()) +
+                             row_line(good_row(0, false, 0.0005)) + row_line(good_row(1, false, 0.01)) +
+                             row_line(third) + complete;
+    expect_throw_with([&] { read(text); }, "out of order");
+}
+
+TEST(SpiceResults, GarbledRowThrows) {
+    auto second = good_row(1, false, 0.01);
+    second["pass"] = "one";
+    expect_throw_with([&] { read(two_passes(false, second)); }, "garbled pass line");
+    second = good_row(1, false, 0.01);
+    second.erase("load_pf");
+    expect_throw_with([&] { read(two_passes(false, second)); }, "garbled pass line");
+}
+
+TEST(SpiceResults, UnsetNominalMobilityAccepted) {
+    const std::string text = nominal_lines("0") + readback_line(readback_fields()) +
+                             row_line(good_row(0, false, 0.0005)) + row_line(good_row(1, false, 0.01)) + complete;
+    EXPECT_EQ(read(text).failed(), 0);
+}
+
+TEST(SpiceResults, UnitNominalMobilityAccepted) {
+    const std::string text = nominal_lines("1") + readback_line(readback_fields()) +
+                             row_line(good_row(0, false, 0.0005)) + row_line(good_row(1, false, 0.01)) + complete;
+    EXPECT_EQ(read(text).failed(), 0);
+}
+
+TEST(SpiceResults, OtherNominalMobilityThrows) {
+    const std::string text = nominal_lines("0.5") + readback_line(readback_fields()) +
+                             row_line(good_row(0, false, 0.0005)) + row_line(good_row(1, false, 0.01)) + complete;
+    expect_throw_with([&] { read(text); }, "nominal mulu0");
+}
+
+TEST(SpiceResults, MissingNominalThrows) {
+    const std::string text = "NOM x0 n delvto=0 mulu0=0\n" + readback_line(readback_fields()) +
+                             row_line(good_row(0, false, 0.0005)) + row_line(good_row(1, false, 0.01)) + complete;
+    expect_throw_with([&] { read(text); }, "no nominal value for device X1");
+}
+
+TEST(SpiceResults, GarbledNominalThrows) {
+    const std::string text = "NOM x0 n delvto=$&nom_x0 mulu0=0\nNOM x1 p delvto=-0.014 mulu0=0\n" +
+                             readback_line(readback_fields()) + row_line(good_row(0, false, 0.0005)) +
+                             row_line(good_row(1, false, 0.01)) + complete;
+    expect_throw_with([&] { read(text); }, "nominal value unreadable");
+}
+
+TEST(SpiceResults, GarbledReadBackPointThrows) {
+    std::string line = readback_line(readback_fields());
+    line.replace(line.find("point=0"), 7, "point=?");
+    const std::string text = nominal_lines() + line + row_line(good_row(0, false, 0.0005)) +
+                             row_line(good_row(1, false, 0.01)) + complete;
+    expect_throw_with([&] { read(text); }, "garbled read-back line");
+}
+
+TEST(SpiceResults, MissingFileThrows) {
+    expect_throw_with(
+        [] { read_arc_results_file("no/such/results.txt", inverter(), bench(false), factors(), Conditions{}); },
+        "cannot read results file");
+}

@@ -1,0 +1,87 @@
+// ============================================================================
+// test_spice_runs.cpp : make file that runs decks and reruns truncations
+// ============================================================================
+#include <gtest/gtest.h>
+
+#include <chrono>
+#include <cstdlib>
+#include <filesystem>
+#include <string>
+#include <unistd.h>
+
+#include "spice/cache.hpp"
+
+using namespace approxeffort;
+namespace fs = std::filesystem;
+
+namespace {
+
+// A build folder holding one deck from tests/cases/spice under its hash.
+class RunFolder {
+public:
+    RunFolder(const std::string& name, const std::string& case_deck) {
+        root_ = fs::temp_directory_path() / ("approxeffort-runs-" + std::to_string(getpid()) + "-" + name);
+        fs::remove_all(root_);
+        const std::string text = read_text(std::string(PROJECT_ROOT) + "/tests/cases/spice/" + case_deck);
+        hash_ = sha256_hex(text);
+        write_text(deck().string(), text);
+        // The deck is older than any results file, so make would keep a stale one.
+        fs::last_write_time(deck(), fs::file_time_type::clock::now() - std::chrono::hours(1));
+    }
+    ~RunFolder() { fs::remove_all(root_); }
+
+    fs::path deck() const { return root_ / "decks" / (hash_ + ".sp"); }
+    fs::path results() const { return root_ / "runs" / hash_ / "results.txt"; }
+
+    int make() const {
+        const std::string command = "cd '" + std::string(PROJECT_ROOT) + "' && make -s -f mk/runs.mk BUILD='" +
+                                    root_.string() + "' RUNS=" + hash_ + " > '" + root_.string() + "/make.log' 2>&1";
+        return std::system(command.c_str());
+    }
+
+    std::string log() const { return read_text((root_ / "make.log").string()); }
+
+private:
+    fs::path root_;
+    std::string hash_;
+};
+
+}  // namespace
+
+TEST(SpiceRuns, FreshDeckRuns) {
+    const RunFolder run("fresh", "rc_complete.sp");
+    ASSERT_EQ(run.make(), 0) << run.log();
+    ASSERT_TRUE(fs::exists(run.results())) << run.log();
+    EXPECT_NE(read_text(run.results().string()).find("\napproxeffort-complete passes=1"), std::string::npos);
+}
+
+TEST(SpiceRuns, TruncatedResultsRemovedAndRerun) {
+    const RunFolder run("truncated", "rc_complete.sp");
+    write_text(run.results().string(), "partial output of an earlier run\n");
+    ASSERT_EQ(run.make(), 0) << run.log();
+    const std::string text = read_text(run.results().string());
+    EXPECT_EQ(text.find("partial output"), std::string::npos);
+    EXPECT_NE(text.find("\napproxeffort-complete passes=1"), std::string::npos);
+}
+
+TEST(SpiceRuns, CompleteResultsKept) {
+    const RunFolder run("complete", "rc_complete.sp");
+    const std::string kept = "earlier run\napproxeffort-complete passes=1\n";
+    write_text(run.results().string(), kept);
+    ASSERT_EQ(run.make(), 0) << run.log();
+    EXPECT_EQ(read_text(run.results().string()), kept);
+}
+
+TEST(SpiceRuns, DeckWithoutCompletionFails) {
+    const RunFolder run("silent", "rc_silent.sp");
+    EXPECT_NE(run.make(), 0);
+    EXPECT_FALSE(fs::exists(run.results()));
+    EXPECT_NE(run.log().find("no completion line"), std::string::npos) << run.log();
+}
+
+TEST(SpiceRuns, TruncatedResultsOfSilentDeckNotKept) {
+    const RunFolder run("silent-truncated", "rc_silent.sp");
+    write_text(run.results().string(), "partial output of an earlier run\n");
+    EXPECT_NE(run.make(), 0);
+    EXPECT_FALSE(fs::exists(run.results()));
+}
