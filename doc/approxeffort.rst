@@ -170,6 +170,18 @@ arcs items                  45 of 45 within 5% or 2 ps, on and between grid poin
 kit median error            6.62% (limit 25%)
 ==========================  ===================================================
 
+CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of the commit that added this table, pinned to 2 cores with an empty HOME. The budgets are those of the architecture for 2 cores.
+
+==================================================  ==========  =========  ========
+stage                                               elapsed s   CPU s      budget s
+==================================================  ==========  =========  ========
+deps, build, unit tests (388 tests)                 182         357        480
+nominal sweep, design, fit, Liberty for the sample  415         797        1200
+second computations of the reported figures         26          38         720
+both signoff runs                                   13          18         480
+pending list                                        0           0          60
+==================================================  ==========  =========  ========
+
 The figures in reports/ that signoff does not simulate again (the thresholds, tau, g and p and the factor effects) are each compared at one point with a second simulation by ``make check-second`` (doc/second_checks.rst). Parts of later phases are listed in signoff/pending under the project's own keys.
 
 10. Rules for later phases

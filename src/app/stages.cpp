@@ -270,11 +270,7 @@ void stage_factors(const Workspace& ws, const std::string& committed, bool write
     }
     const FactorTable table = factor_table_from_json(ws.read_json(committed));
     // The committed table sets the deck values; a fresh measurement must agree with it.
-    if (std::fabs(table.vth_n - measured.vth_n) > 1e-4 || std::fabs(table.vth_p - measured.vth_p) > 1e-4)
-        throw std::runtime_error("committed factor table (Vth,n " + format("%.6f", table.vth_n) + ", Vth,p " +
-                                 format("%.6f", table.vth_p) + ") differs from this run (" +
-                                 format("%.6f", measured.vth_n) + ", " + format("%.6f", measured.vth_p) +
-                                 "); rerun approxeffort factors --write");
+    check_factor_table(table, measured);
     ws.write_json(ws.build + "/work/factors.json", factor_table_to_json(table));
     std::cout << "Vth,n " << format("%.4f", table.vth_n) << " V, Vth,p " << format("%.4f", table.vth_p)
               << " V (run " << table.run << ")\n";

@@ -1,6 +1,7 @@
 // ============================================================================
 // arc_deck.cpp : arc bench decks over factor points, slews, loads
 // ============================================================================
+#include "common/text.hpp"
 #include "spice/arc_deck.hpp"
 
 #include <algorithm>
@@ -14,12 +15,7 @@ namespace approxeffort {
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
-std::string node(const std::string& port) { return lower(port); }
+std::string node(const std::string& port) { return lower_case(port); }
 
 }  // namespace
 
@@ -91,8 +87,17 @@ PassWindow pass_window(double slew_ns, double load_pf, const Conditions& conditi
     return window;
 }
 
+std::map<std::string, std::string> deck_header(const DeckContext& context, const Conditions& conditions,
+                                               const std::string& title) {
+    return {{"TITLE", title},
+            {"PROVENANCE", context.ngspice + ", kit models and netlist sha256 " + context.kit_digest},
+            {"MODELS", ".lib \"" + context.models_lib + "\" " + context.section},
+            {"NETLIST", ".include \"" + context.netlist + "\""},
+            {"TEMP", format_number(conditions.temperature)}};
+}
+
 std::string device_path(const Device& device) {
-    return "@m.xdut." + lower(device.name) + ".m" + lower(device.model);
+    return "@m.xdut." + lower_case(device.name) + ".m" + lower_case(device.model);
 }
 
 std::string fill_template(const std::string& template_text, const std::map<std::string, std::string>& values) {
@@ -136,7 +141,7 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
     std::ostringstream nominals;
     for (const auto& device : cell.devices) {
         const std::string path = device_path(device);
-        const std::string id = lower(device.name);
+        const std::string id = lower_case(device.name);
         nominals << "let nom_" << id << " = " << path << "[delvto]\n"
                  << "let nmu_" << id << " = " << path << "[mulu0]\n"
                  << "echo \"NOM " << id << " " << (device.polarity == Polarity::n ? "n" : "p")
@@ -163,7 +168,7 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
         for (const auto& device : cell.devices) {
             const DeviceSetting setting = device_setting(factors, point, device.polarity);
             const std::string path = device_path(device);
-            const std::string id = lower(device.name);
+            const std::string id = lower_case(device.name);
             passes << "alter " << path << "[delvto] = nom_" << id << " + " << format_number(setting.delvto_shift) << "\n"
                    << "alter " << path << "[mulu0] = " << format_number(setting.mulu0) << "\n"
                    << "let rbd_" << id << " = " << path << "[delvto]\n"
@@ -218,21 +223,13 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
 
     std::ostringstream title;
     title << bench.cell << " " << bench.label;
-    std::ostringstream provenance;
-    provenance << context.ngspice << ", kit models and netlist sha256 " << context.kit_digest;
-
-    return fill_template(template_text, {
-        {"TITLE", title.str()},
-        {"PROVENANCE", provenance.str()},
-        {"MODELS", ".lib \"" + context.models_lib + "\" " + context.section},
-        {"NETLIST", ".include \"" + context.netlist + "\""},
-        {"TEMP", format_number(conditions.temperature)},
-        {"SOURCES", sources.str()},
-        {"INSTANCE", instance.str()},
-        {"NOMINALS", nominals.str()},
-        {"PASSES", passes.str()},
-        {"PASS_COUNT", std::to_string(pass)},
-    });
+    auto fields = deck_header(context, conditions, title.str());
+    fields.insert({{"SOURCES", sources.str()},
+                   {"INSTANCE", instance.str()},
+                   {"NOMINALS", nominals.str()},
+                   {"PASSES", passes.str()},
+                   {"PASS_COUNT", std::to_string(pass)}});
+    return fill_template(template_text, fields);
 }
 
 }  // namespace approxeffort

@@ -83,6 +83,10 @@ std::vector<std::string> gate_only_ports(const Subcircuit& cell);
 void check_drive(const Subcircuit& cell, const std::string& related_pin, const std::map<std::string, bool>& side,
                  const std::string& output);
 
+// title, provenance, model, netlist and temperature fields of a cell deck
+std::map<std::string, std::string> deck_header(const DeckContext& context, const Conditions& conditions,
+                                               const std::string& title);
+
 // SPICE path of the BSIM4 device inside the kit's device subcircuit
 std::string device_path(const Device& device);
 

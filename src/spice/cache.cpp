@@ -1,6 +1,7 @@
 // ============================================================================
 // cache.cpp : deck hashing and kit provenance
 // ============================================================================
+#include "common/text.hpp"
 #include "spice/cache.hpp"
 
 #include <openssl/evp.h>
@@ -61,18 +62,13 @@ std::string sha256_file(const std::string& path) { return sha256_hex(read_text(p
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
 void collect(const fs::path& file, const std::string& section, std::vector<std::string>& out, int depth) {
     if (depth > 8) throw std::runtime_error("model include depth exceeds 8 at " + file.string());
     std::ifstream in(file);
     if (!in) throw std::runtime_error("cannot read model file " + file.string());
     out.push_back(fs::weakly_canonical(file).string());
     static const std::regex include_line(R"re(^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?\s*(\S*))re", std::regex::icase);
-    const std::string wanted = lower(section);
+    const std::string wanted = lower_case(section);
     bool inside = section.empty();
     bool opened = section.empty();
     std::string line;
@@ -81,7 +77,7 @@ void collect(const fs::path& file, const std::string& section, std::vector<std::
             std::smatch open;
             static const std::regex lib_open(R"(^\s*\.lib\s+(\S+)\s*$)", std::regex::icase);
             if (std::regex_match(line, open, lib_open)) {
-                inside = lower(open[1]) == wanted;
+                inside = lower_case(open[1]) == wanted;
                 opened = opened || inside;
                 continue;
             }
@@ -95,7 +91,7 @@ void collect(const fs::path& file, const std::string& section, std::vector<std::
         std::smatch match;
         if (!std::regex_search(line, match, include_line)) continue;
         const fs::path target = file.parent_path() / match[2].str();
-        const std::string kind = lower(match[1]);
+        const std::string kind = lower_case(match[1]);
         if (kind == "lib")
             collect(target, match[3].str(), out, depth + 1);
         else

@@ -1,10 +1,12 @@
 // ============================================================================
 // device_deck.cpp : threshold and pin capacitance benches
 // ============================================================================
+#include "common/text.hpp"
 #include "spice/device_deck.hpp"
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <optional>
 #include <sstream>
 #include <stdexcept>
@@ -12,28 +14,6 @@
 #include "spice/results.hpp"
 
 namespace approxeffort {
-
-namespace {
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
-std::optional<double> field_number(const std::map<std::string, std::string>& fields, const std::string& key) {
-    const auto found = fields.find(key);
-    if (found == fields.end() || found->second.empty()) return std::nullopt;
-    try {
-        std::size_t used = 0;
-        const double value = std::stod(found->second, &used);
-        if (used != found->second.size() || !std::isfinite(value)) return std::nullopt;
-        return value;
-    } catch (const std::exception&) {
-        return std::nullopt;
-    }
-}
-
-}  // namespace
 
 std::string write_vth_deck(const std::string& template_text, const ThresholdBench& bench, const DeckContext& context,
                            const Conditions& conditions) {
@@ -91,6 +71,20 @@ FactorTable read_vth_results(std::istream& in, const std::string& source) {
     return table;
 }
 
+void check_factor_table(const FactorTable& committed, const FactorTable& measured, double tolerance_volts) {
+    for (const double value : {committed.vth_n, committed.vth_p, measured.vth_n, measured.vth_p})
+        if (!std::isfinite(value)) throw std::runtime_error("factor table holds a threshold that is not a number");
+    if (std::fabs(committed.vth_n - measured.vth_n) <= tolerance_volts &&
+        std::fabs(committed.vth_p - measured.vth_p) <= tolerance_volts)
+        return;
+    char text[256];
+    std::snprintf(text, sizeof text,
+                  "committed factor table (Vth,n %.6f V, Vth,p %.6f V) differs from the device bench (%.6f V, %.6f V) by "
+                  "more than %.1f mV; rerun approxeffort factors --write",
+                  committed.vth_n, committed.vth_p, measured.vth_n, measured.vth_p, tolerance_volts * 1e3);
+    throw std::runtime_error(text);
+}
+
 std::string write_pincap_deck(const std::string& template_text, const Subcircuit& cell, const PinCapBench& bench,
                               const DeckContext& context, const Conditions& conditions) {
     if (bench.cases.empty()) throw std::runtime_error("pin capacitance bench of " + bench.cell + " has no pins");
@@ -102,12 +96,12 @@ std::string write_pincap_deck(const std::string& template_text, const Subcircuit
             << "vpb vpb 0 " << v << "\n"
             << "vgnd vgnd 0 0\n"
             << "vnb vnb 0 0\n";
-    for (const auto& pin : bench.inputs) sources << "vp_" << lower(pin) << " " << lower(pin) << " 0 pwl(0 0 1e-9 0)\n";
+    for (const auto& pin : bench.inputs) sources << "vp_" << lower_case(pin) << " " << lower_case(pin) << " 0 pwl(0 0 1e-9 0)\n";
     std::ostringstream instance;
     instance << "xdut";
-    for (const auto& port : cell.ports) instance << " " << lower(port);
+    for (const auto& port : cell.ports) instance << " " << lower_case(port);
     instance << " " << cell.name << "\n";
-    instance << "cload " << lower(bench.output) << " 0 " << format_number(bench.load_pf * 1e-12);
+    instance << "cload " << lower_case(bench.output) << " 0 " << format_number(bench.load_pf * 1e-12);
 
     const PassWindow window = pass_window(bench.slew_ns, bench.load_pf, conditions);
     std::ostringstream passes;
@@ -115,7 +109,7 @@ std::string write_pincap_deck(const std::string& template_text, const Subcircuit
     for (const auto& pin_case : bench.cases) {
         for (const auto& pin : bench.inputs) {
             if (pin == pin_case.pin) {
-                passes << "alter vp_" << lower(pin) << " pwl = [ 0 0 " << format_number(window.rise_start()) << " 0 "
+                passes << "alter vp_" << lower_case(pin) << " pwl = [ 0 0 " << format_number(window.rise_start()) << " 0 "
                        << format_number(window.rise_end()) << " " << v << " " << format_number(window.fall_start())
                        << " " << v << " " << format_number(window.fall_end()) << " 0 "
                        << format_number(window.stop()) << " 0 ]\n";
@@ -125,10 +119,10 @@ std::string write_pincap_deck(const std::string& template_text, const Subcircuit
             if (level == pin_case.side.end())
                 throw std::runtime_error("pin capacitance case " + pin_case.pin + " leaves input " + pin + " undriven");
             const std::string value = level->second ? v : "0";
-            passes << "alter vp_" << lower(pin) << " pwl = [ 0 " << value << " " << format_number(window.stop())
+            passes << "alter vp_" << lower_case(pin) << " pwl = [ 0 " << value << " " << format_number(window.stop())
                    << " " << value << " ]\n";
         }
-        const std::string source = "vp_" + lower(pin_case.pin);
+        const std::string source = "vp_" + lower_case(pin_case.pin);
         passes << "tran " << format_number(window.max_step_s) << " " << format_number(window.stop()) << "\n"
                << "let np = length(time)\n"
                << "let tend = time[np-1]\n"
@@ -140,19 +134,12 @@ std::string write_pincap_deck(const std::string& template_text, const Subcircuit
                << "destroy all\n";
         ++pass;
     }
-    std::ostringstream provenance;
-    provenance << context.ngspice << ", kit models and netlist sha256 " << context.kit_digest;
-    return fill_template(template_text, {
-        {"TITLE", bench.cell},
-        {"PROVENANCE", provenance.str()},
-        {"MODELS", ".lib \"" + context.models_lib + "\" " + context.section},
-        {"NETLIST", ".include \"" + context.netlist + "\""},
-        {"TEMP", format_number(conditions.temperature)},
-        {"SOURCES", sources.str()},
-        {"INSTANCE", instance.str()},
-        {"PASSES", passes.str()},
-        {"PASS_COUNT", std::to_string(pass)},
-    });
+    auto fields = deck_header(context, conditions, bench.cell);
+    fields.insert({{"SOURCES", sources.str()},
+                   {"INSTANCE", instance.str()},
+                   {"PASSES", passes.str()},
+                   {"PASS_COUNT", std::to_string(pass)}});
+    return fill_template(template_text, fields);
 }
 
 std::map<std::string, PinCapacitance> read_pincap_results(std::istream& in, const std::string& source,
@@ -170,7 +157,7 @@ std::map<std::string, PinCapacitance> read_pincap_results(std::istream& in, cons
             continue;
         }
         if (line.rfind("PINCAP ", 0) != 0) {
-            const std::string low = lower(line);
+            const std::string low = lower_case(line);
             if (low.find("error") != std::string::npos || low.find("abort") != std::string::npos) messages.push_back(line);
             continue;
         }

@@ -27,6 +27,10 @@ std::string write_vth_deck(const std::string& template_text, const ThresholdBenc
 // Vth,n and Vth,p in volts; throws on a missing or unreadable line.
 FactorTable read_vth_results(std::istream& in, const std::string& source);
 
+// Throws when the committed table and a fresh device bench differ by more
+// than the tolerance on either threshold.
+void check_factor_table(const FactorTable& committed, const FactorTable& measured, double tolerance_volts = 1e-4);
+
 // pin capacitance bench
 struct PinCase {
     std::string pin;

@@ -1,6 +1,7 @@
 // ============================================================================
 // results.cpp : arc bench results reader with pass checks
 // ============================================================================
+#include "common/text.hpp"
 #include "spice/results.hpp"
 
 #include <algorithm>
@@ -16,26 +17,8 @@ namespace approxeffort {
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
-std::optional<double> number(const std::map<std::string, std::string>& fields, const std::string& key) {
-    const auto found = fields.find(key);
-    if (found == fields.end() || found->second.empty()) return std::nullopt;
-    try {
-        std::size_t used = 0;
-        const double value = std::stod(found->second, &used);
-        if (used != found->second.size() || !std::isfinite(value)) return std::nullopt;
-        return value;
-    } catch (const std::exception&) {
-        return std::nullopt;
-    }
-}
-
 bool is_message(const std::string& line) {
-    const std::string low = lower(line);
+    const std::string low = lower_case(line);
     return low.find("error") != std::string::npos || low.find("warning") != std::string::npos ||
            low.find("abort") != std::string::npos || low.find("failed") != std::string::npos ||
            low.find("too small") != std::string::npos;
@@ -61,6 +44,19 @@ struct Nominal {
 
 int ArcResults::failed() const {
     return static_cast<int>(std::count_if(rows.begin(), rows.end(), [](const ArcRow& row) { return !row.ok; }));
+}
+
+std::optional<double> field_number(const std::map<std::string, std::string>& fields, const std::string& key) {
+    const auto found = fields.find(key);
+    if (found == fields.end() || found->second.empty()) return std::nullopt;
+    try {
+        std::size_t used = 0;
+        const double value = std::stod(found->second, &used);
+        if (used != found->second.size() || !std::isfinite(value)) return std::nullopt;
+        return value;
+    } catch (const std::exception&) {
+        return std::nullopt;
+    }
 }
 
 std::map<std::string, std::string> parse_fields(const std::string& line) {
@@ -93,7 +89,7 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
         ++line_number;
         if (line.rfind("approxeffort-complete", 0) == 0) {
             const auto fields = parse_fields(line);
-            const auto passes = number(fields, "passes");
+            const auto passes = field_number(fields, "passes");
             if (!passes || static_cast<std::size_t>(*passes) != expected)
                 throw std::runtime_error(source + ": completion line names " + line + ", bench has " +
                                          std::to_string(expected) + " passes");
@@ -105,8 +101,8 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
             std::string tag, id, polarity;
             words >> tag >> id >> polarity;
             const auto fields = parse_fields(line);
-            const auto delvto = number(fields, "delvto");
-            const auto mulu0 = number(fields, "mulu0");
+            const auto delvto = field_number(fields, "delvto");
+            const auto mulu0 = field_number(fields, "mulu0");
             if (!delvto || !mulu0)
                 throw std::runtime_error(source + ":" + std::to_string(line_number) + ": nominal value unreadable: " + line);
             nominal[id] = {*delvto, *mulu0};
@@ -114,7 +110,7 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
         }
         if (line.rfind("RB ", 0) == 0) {
             const auto fields = parse_fields(line);
-            const auto point = number(fields, "point");
+            const auto point = field_number(fields, "point");
             if (!point) throw std::runtime_error(source + ":" + std::to_string(line_number) + ": garbled read-back line");
             auto& values = readback[static_cast<int>(*point)];
             for (const auto& [key, value] : fields) {
@@ -138,10 +134,10 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
         // one pass
         const auto fields = parse_fields(line);
         ArcRow row;
-        const auto pass = number(fields, "pass");
-        const auto point = number(fields, "point");
-        const auto slew = number(fields, "slew_ns");
-        const auto load = number(fields, "load_pf");
+        const auto pass = field_number(fields, "pass");
+        const auto point = field_number(fields, "point");
+        const auto slew = field_number(fields, "slew_ns");
+        const auto load = field_number(fields, "load_pf");
         auto whole = [](const std::optional<double>& value) { return value && *value == std::floor(*value) && *value >= 0; };
         if (!whole(pass) || !whole(point) || !slew || !load)
             throw std::runtime_error(source + ":" + std::to_string(line_number) + ": garbled pass line: " + line);
@@ -166,18 +162,18 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
         };
 
         // plot test
-        const auto points = number(fields, "np");
-        const auto end = number(fields, "tend");
-        const auto stop = number(fields, "tstop");
+        const auto points = field_number(fields, "np");
+        const auto end = field_number(fields, "tend");
+        const auto stop = field_number(fields, "tstop");
         // ngspice echoes six significant digits, so values compare to 1e-5.
         if (!points || *points != std::floor(*points) || !end || !stop || *points < 2 || !close(*end, *stop, 0.0, 1e-5))
             fail("transient incomplete: " + show(points) + " points, ended at " + show(end) + " s of " +
                  show(stop) + " s");
 
         // read-back against the design table
-        const auto rb_load = number(fields, "rb_load");
-        const auto rb_rise = number(fields, "rb_rise");
-        const auto rb_fall = number(fields, "rb_fall");
+        const auto rb_load = field_number(fields, "rb_load");
+        const auto rb_rise = field_number(fields, "rb_rise");
+        const auto rb_fall = field_number(fields, "rb_fall");
         const double ramp = row.slew_ns * 1e-9 / (conditions.slew_upper - conditions.slew_lower);
         if (!rb_load || !close(*rb_load, row.load_pf * 1e-12, 0.0, 1e-5))
             fail("load read back differs from the design table");
@@ -188,7 +184,7 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
             fail("no device read-back for design point " + std::to_string(row.point));
         } else {
             for (const auto& device : cell.devices) {
-                const std::string id = lower(device.name);
+                const std::string id = lower_case(device.name);
                 const auto nom = nominal.find(id);
                 const auto value = held->second.find(id);
                 if (nom == nominal.end() || value == held->second.end()) {
@@ -205,11 +201,11 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
         }
 
         // settled rails
-        const auto first_rail = number(fields, "first_rail");
-        const auto second_rail = number(fields, "second_rail");
-        const auto vs0 = number(fields, "vs0");
-        const auto vs1 = number(fields, "vs1");
-        const auto vs2 = number(fields, "vs2");
+        const auto first_rail = field_number(fields, "first_rail");
+        const auto second_rail = field_number(fields, "second_rail");
+        const auto vs0 = field_number(fields, "vs0");
+        const auto vs1 = field_number(fields, "vs1");
+        const auto vs2 = field_number(fields, "vs2");
         const double settle = 0.005 * vdd;
         if (!first_rail || !second_rail || !vs0 || !vs1 || !vs2 || !close(*vs0, *second_rail, settle, 0.0) ||
             !close(*vs1, *first_rail, settle, 0.0) || !close(*vs2, *second_rail, settle, 0.0))
@@ -219,7 +215,7 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
         const char* names[] = {"ti1", "to1", "ti2", "to2", "lo1", "hi1", "lo2", "hi2", "dl1", "dl2", "tr1", "tr2"};
         std::map<std::string, double> times;
         for (const char* name : names) {
-            const auto value = number(fields, name);
+            const auto value = field_number(fields, name);
             if (!value) {
                 fail(std::string("measure ") + name + " failed");
                 continue;
@@ -253,7 +249,7 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
         throw std::runtime_error(source + ": " + std::to_string(results.rows.size()) + " passes, bench has " +
                                  std::to_string(expected));
     for (const auto& device : cell.devices) {
-        const auto nom = nominal.find(lower(device.name));
+        const auto nom = nominal.find(lower_case(device.name));
         if (nom == nominal.end()) throw std::runtime_error(source + ": no nominal value for device " + device.name);
         // The kit's device subcircuits set no mulu0; ngspice reads an unset one as 0
         // and BSIM4 then uses 1, so the factor is the value itself.

@@ -5,6 +5,7 @@
 
 #include <istream>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -45,5 +46,8 @@ ArcResults read_arc_results_file(const std::string& path, const Subcircuit& cell
 
 // key=value fields of a ROW, RB or NOM line
 std::map<std::string, std::string> parse_fields(const std::string& line);
+
+// the field as a finite number, or nothing when it is absent or garbled
+std::optional<double> field_number(const std::map<std::string, std::string>& fields, const std::string& key);
 
 }  // namespace approxeffort

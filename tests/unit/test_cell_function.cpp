@@ -3,6 +3,8 @@
 // ============================================================================
 #include <gtest/gtest.h>
 
+#include "test_support.hpp"
+
 #include <cctype>
 #include <functional>
 #include <map>
@@ -107,16 +109,6 @@ int literal_count(const std::string& text)
         count += starts;
     }
     return count;
-}
-
-void expect_throw_with(const std::function<void()>& action, const std::string& part)
-{
-    try {
-        action();
-        FAIL() << "expected an exception naming '" << part << "'";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
 }
 
 }  // namespace

@@ -1,7 +1,7 @@
 // ============================================================================
 // test_cell_kit.cpp : kit paths and cell names
 // ============================================================================
-#include "kit_root.hpp"
+#include "test_support.hpp"
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -20,16 +20,6 @@ std::string pdk_root()
 {
     const char* root = std::getenv("PDK_ROOT");
     return require_pdk_root(root);
-}
-
-void expect_throw_with(const std::function<void()>& action, const std::string& part)
-{
-    try {
-        action();
-        FAIL() << "expected an exception naming '" << part << "'";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
 }
 
 }  // namespace

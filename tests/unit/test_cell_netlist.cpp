@@ -1,7 +1,7 @@
 // ============================================================================
 // test_cell_netlist.cpp : subcircuit reading from kit SPICE
 // ============================================================================
-#include "kit_root.hpp"
+#include "test_support.hpp"
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -27,16 +27,6 @@ Subcircuit parse_text(const std::string& text, const std::string& cell = "cell")
 {
     std::istringstream in(text);
     return parse_subcircuit(in, cell, "case.spice");
-}
-
-void expect_throw_with(const std::function<void()>& action, const std::string& part)
-{
-    try {
-        action();
-        FAIL() << "expected an exception naming '" << part << "'";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
 }
 
 const std::string header = ".subckt cell A VGND VNB VPB VPWR Y\n";

@@ -1,7 +1,7 @@
 // ============================================================================
 // test_cell_recognise.cpp : port classes, arcs, side states and JSON
 // ============================================================================
-#include "kit_root.hpp"
+#include "test_support.hpp"
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -65,16 +65,6 @@ void expect_counts(const Recognition& recognition, int arcs, int groups, int sta
     EXPECT_EQ(recognition.arcs, arcs) << recognition.cell;
     EXPECT_EQ(static_cast<int>(recognition.groups.size()), groups) << recognition.cell;
     EXPECT_EQ(state_count(recognition), states) << recognition.cell;
-}
-
-void expect_throw_with(const std::function<void()>& action, const std::string& part)
-{
-    try {
-        action();
-        FAIL() << "expected an exception naming '" << part << "'";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
 }
 
 Subcircuit made_up(const std::vector<std::string>& ports, const std::vector<Device>& devices)

@@ -1,7 +1,7 @@
 // ============================================================================
 // test_cell_truth.cpp : truth deck text and ngspice result reading
 // ============================================================================
-#include "kit_root.hpp"
+#include "test_support.hpp"
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -37,16 +37,6 @@ std::string read_text(const std::string& path)
 std::string truth_template()
 {
     return read_text(std::string(PROJECT_ROOT) + "/decks/truth.sp");
-}
-
-void expect_throw_with(const std::function<void()>& action, const std::string& part)
-{
-    try {
-        action();
-        FAIL() << "expected an exception naming '" << part << "'";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
 }
 
 std::size_t occurrences(const std::string& text, const std::string& part)

@@ -1,7 +1,7 @@
 // ============================================================================
 // test_liberty_header.cpp : kit header and cell index reader tests
 // ============================================================================
-#include "kit_root.hpp"
+#include "test_support.hpp"
 #include "liberty/header.hpp"
 #include "liberty/parser.hpp"
 

@@ -1,7 +1,7 @@
 // ============================================================================
 // test_liberty_lef.cpp : LEF cell area reader tests
 // ============================================================================
-#include "kit_root.hpp"
+#include "test_support.hpp"
 #include "liberty/lef.hpp"
 
 #include <gtest/gtest.h>

@@ -1,7 +1,7 @@
 // ============================================================================
 // test_liberty_merge.cpp : per-cell library merge tests
 // ============================================================================
-#include "kit_root.hpp"
+#include "test_support.hpp"
 #include "liberty/header.hpp"
 #include "liberty/merge.hpp"
 #include "liberty/parser.hpp"

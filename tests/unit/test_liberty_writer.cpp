@@ -1,7 +1,7 @@
 // ============================================================================
 // test_liberty_writer.cpp : Liberty writer and tool acceptance tests
 // ============================================================================
-#include "kit_root.hpp"
+#include "test_support.hpp"
 #include "liberty/header.hpp"
 #include "liberty/merge.hpp"
 #include "liberty/parser.hpp"

@@ -1,7 +1,7 @@
 // ============================================================================
 // test_spice_cache.cpp : digests, model file lists, kit provenance
 // ============================================================================
-#include "kit_root.hpp"
+#include "test_support.hpp"
 #include <gtest/gtest.h>
 
 #include <algorithm>

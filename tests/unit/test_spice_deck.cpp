@@ -1,7 +1,7 @@
 // ============================================================================
 // test_spice_deck.cpp : arc deck writing, device settings, templates
 // ============================================================================
-#include "kit_root.hpp"
+#include "test_support.hpp"
 #include <gtest/gtest.h>
 
 #include <cctype>
@@ -31,15 +31,6 @@ FactorTable factors() {
 }
 
 FactorPoint coded(double x1, double x2, double x3, double x4) { return FactorPoint{{x1, x2, x3, x4}}; }
-
-void expect_throw_with(const std::function<void()>& action, const std::string& part) {
-    try {
-        action();
-        FAIL() << "expected an exception naming '" << part << "'";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
-}
 
 std::size_t count(const std::string& text, const std::string& part) {
     std::size_t found = 0;

@@ -3,6 +3,9 @@
 // ============================================================================
 #include <gtest/gtest.h>
 
+#include "test_support.hpp"
+
+#include <cmath>
 #include <functional>
 #include <sstream>
 #include <stdexcept>
@@ -13,15 +16,6 @@
 using namespace approxeffort;
 
 namespace {
-
-void expect_throw_with(const std::function<void()>& action, const std::string& part) {
-    try {
-        action();
-        FAIL() << "expected an exception naming '" << part << "'";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
-}
 
 // ============================================================================
 // threshold results
@@ -230,4 +224,40 @@ TEST(SpiceDevice, PinCapacitanceWrongCountThrows) {
     std::string text = good_pincap();
     text.replace(text.find("passes=3"), 8, "passes=2");
     expect_throw_with([&] { read_pincap(text); }, "completion line");
+}
+
+// ============================================================================
+// committed factor table against a fresh device bench
+// ============================================================================
+
+namespace {
+
+FactorTable thresholds(double vth_n, double vth_p) {
+    FactorTable table;
+    table.vth_n = vth_n;
+    table.vth_p = vth_p;
+    return table;
+}
+
+}  // namespace
+
+TEST(SpiceDevice, FactorTableJustInsideAccepted) {
+    EXPECT_NO_THROW(check_factor_table(thresholds(0.680761, -0.871725), thresholds(0.680761 + 0.99e-4, -0.871725)));
+    EXPECT_NO_THROW(check_factor_table(thresholds(0.680761, -0.871725), thresholds(0.680761, -0.871725 - 0.99e-4)));
+}
+
+TEST(SpiceDevice, FactorTableJustPastRefusedEitherThreshold) {
+    expect_throw_with([] { check_factor_table(thresholds(0.680761, -0.871725), thresholds(0.680761 + 1.01e-4, -0.871725)); },
+                      "differs from the device bench");
+    expect_throw_with([] { check_factor_table(thresholds(0.680761, -0.871725), thresholds(0.680761, -0.871725 + 1.01e-4)); },
+                      "differs from the device bench");
+}
+
+TEST(SpiceDevice, FactorTableDifferenceInBothOrders) {
+    EXPECT_THROW(check_factor_table(thresholds(0.70, -0.87), thresholds(0.68, -0.87)), std::runtime_error);
+    EXPECT_THROW(check_factor_table(thresholds(0.68, -0.87), thresholds(0.70, -0.87)), std::runtime_error);
+}
+
+TEST(SpiceDevice, FactorTableGarbledThresholdRefused) {
+    EXPECT_THROW(check_factor_table(thresholds(std::nan(""), -0.87), thresholds(0.68, -0.87)), std::runtime_error);
 }

@@ -1,7 +1,7 @@
 // ============================================================================
 // test_spice_planted.cpp : real ngspice run with one aborted pass
 // ============================================================================
-#include "kit_root.hpp"
+#include "test_support.hpp"
 #include <gtest/gtest.h>
 
 #include <algorithm>

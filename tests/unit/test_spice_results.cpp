@@ -3,6 +3,8 @@
 // ============================================================================
 #include <gtest/gtest.h>
 
+#include "test_support.hpp"
+
 #include <cstdio>
 #include <functional>
 #include <map>
@@ -165,15 +167,6 @@ ArcRow second_without(const std::string& key) {
 void expect_refused(const ArcRow& row, const std::string& reason) {
     EXPECT_FALSE(row.ok);
     EXPECT_NE(row.failure.find(reason), std::string::npos) << row.failure;
-}
-
-void expect_throw_with(const std::function<void()>& action, const std::string& part) {
-    try {
-        action();
-        FAIL() << "expected an exception naming '" << part << "'";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
 }
 
 }  // namespace

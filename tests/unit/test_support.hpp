@@ -1,0 +1,26 @@
+// ============================================================================
+// test_support.hpp : kit location and exception checks for the tests
+// ============================================================================
+#pragma once
+
+#include <functional>
+#include <stdexcept>
+#include <string>
+
+#include <gtest/gtest.h>
+
+// A test that needs the kit fails when PDK_ROOT is unset; it never guesses.
+inline const char* require_pdk_root(const char* root) {
+    if (root == nullptr || *root == '\0') throw std::runtime_error("PDK_ROOT is not set; the kit tests need it");
+    return root;
+}
+
+// The action must throw a runtime_error whose message holds part.
+inline void expect_throw_with(const std::function<void()>& action, const std::string& part) {
+    try {
+        action();
+        FAIL() << "expected an exception naming '" << part << "'";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+    }
+}
