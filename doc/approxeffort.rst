@@ -9,7 +9,7 @@ approxeffort characteriser, tt datasheet
 1. Design
 =========
 
-approxeffort characterises combinational cells of sky130_fd_sc_hd from its own ngspice runs of the kit's plain SPICE netlists, loaded through ``libs.tech/combined/sky130.lib.spice`` section tt at 25 C and 1.8 V. It recognises each cell's function and timing groups from a DC truth table, sweeps every side state over the index grid at nominal, adds index points where Liberty interpolation would miss, fits logical-effort parameters, and writes one Liberty file per cell and a merged library that OpenSTA and Yosys read. Process variation enters through the BSIM4 instance parameters delvto and mulu0, applied apart to nfets and pfets. Phase 1 runs the nominal point and the eight axial points of the factor design. The method follows the thesis "Circuit Extraction and Simulation in the presence of Random and Systematic Process Variations" (sections 3.1 and 5.2).
+approxeffort characterises combinational cells of sky130_fd_sc_hd from its own ngspice runs of the kit's plain SPICE netlists, loaded through ``libs.tech/combined/sky130.lib.spice`` section tt at 25 C and 1.8 V. It recognises each cell's function and timing groups from a DC truth table, sweeps every side state over the index grid at nominal, adds index points where Liberty interpolation would miss, fits logical-effort parameters, and writes one Liberty file per cell and a merged library that OpenSTA and Yosys read. Process variation enters through the BSIM4 instance parameters delvto and mulu0, applied apart to nfets and pfets. Phase 1 runs the nominal point and the eight axial points of the factor design. The method follows the thesis "Circuit Extraction and Simulation in the presence of Random and Systematic Process Variations" (sections 3.1.2 on designs of experiments, 3.3.3 on the delvto and mulu0 instance parameters, and 5.2 on the plus or minus 10% range).
 
 The flow for one cell is given in the following table. Every step after recognition reads the results of the one before it, and make runs one ngspice process per deck.
 
@@ -79,7 +79,7 @@ fa_1         6     9              18           from its truth table
 
 One deck is written from decks/arc.sp for each timing group and side state. Its control script loads the models once, reads each device's nominal delvto and mulu0, and then runs one block of literal alter lines per design point, followed by one pass per slew and load. Each pass alters the input source's pwl and the load capacitor and runs one transient that carries a rising and a falling input edge, so both output edges are measured. The input is a linear ramp from rail to rail over slew/0.6, which is the kit's normalized driver waveform between its 20% and 80% thresholds. Delay is taken from 50% of the input to 50% of the output and transition from 20% to 80% of the output.
 
-Each pass writes one row with the design point, slew and load asked for, the values that the devices and sources hold after the alters, the plot's length and last time, the output voltage before each edge and at the end, and the measurements. The reader marks a row as failed, with ngspice's messages since the previous row, when the plot is incomplete, a read-back value differs from the design table, the output is not within 0.5% of its rail before an edge, a measure fails, or a trigger or target time is 0. A failed row is kept and never given a value, and a failed row at a point that the fit needs stops the flow with the deck and the row. The results file is the deck's ngspice output, named by the SHA-256 of the deck text, and its last line is the completion line. A results file without that line is removed and rerun by mk/runs.mk, and the reader refuses it.
+Each pass writes one row with the design point, slew and load asked for, the values that the devices and sources hold after the alters, the plot's length and last time, the output voltage before each edge and at the end, and the measurements. The reader marks a row as failed, with ngspice's messages since the previous row, when the plot is incomplete, a read-back value differs from the design table, the output is not within 0.5% of its rail before an edge, a measure fails, or a trigger or target time is 0. A failed row is kept and never given a value, and a failed row at a point that the fit needs stops the flow with the deck and the row. The results file is the deck's ngspice output, named by the SHA-256 of the deck text, and it ends with the completion line, followed only by ngspice's closing banner. A results file that does not end so is removed and rerun by mk/runs.mk, and the reader refuses a file without the completion line. The deck's title line holds the ngspice release and the SHA-256 of the kit's model files and netlist, so a change to any of them gives a new hash.
 
 The window of one pass is set by the following rule. The lead before the rising edge is 20 ps. The settling time after each ramp is 300 ps plus 100 kohm times the load, about six time constants of the stacked pull-up of a21oi_1, and the reader checks the settled rail on every pass. The step is left to ngspice's truncation-error control with reltol 1e-5 and chgtol 1e-17 and a 50 ps print step. This rule was chosen from two probes of inv_1 and bufinv_8 against a fixed 0.25 ps step, run while this phase was built, at slews of 10, 53, 282 and 1500 ps. The fixed-step probe used loads of 0.5, 25.4 and 180 fF, and the tolerance probe added 2.5 fF. Their decks are not in the repository, and the time-step study of phase 2 replaces them (signoff/pending row unbuilt:study:time_step).
 
@@ -123,7 +123,7 @@ The figures of the CI sample are given in the following table, from the same run
 cell       figure                  value
 =========  ======================  =============================================
 inv_1      tau                     10.888 ps
-inv_1      A capacitance           2.057 fF rise, 2.056 fF fall
+inv_1      A capacitance           2.056 fF rise and fall
 a21oi_1    A1, A2, B1 capacitance  2.02, 1.99, 2.06 fF rise
 =========  ======================  =============================================
 
@@ -170,7 +170,7 @@ arcs items                  45 of 45 within 5% or 2 ps, on and between grid poin
 kit median error            6.62% (limit 25%)
 ==========================  ===================================================
 
-CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of the commit that added this table, pinned to 2 cores with an empty HOME. The budgets are those of the architecture for 2 cores.
+CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit 9d51d5a, pinned to 2 cores with an empty HOME. The budgets are those of the architecture for 2 cores.
 
 ==================================================  ==========  =========  ========
 stage                                               elapsed s   CPU s      budget s
@@ -191,17 +191,19 @@ The second review of the plan raised three cases that this phase's runs confirm 
 
 The rules are given in the following table.
 
-=========================================  =============================================================  ===================================
-part                                       rule                                                           pending row
-=========================================  =============================================================  ===================================
-slow 3-sigma library (phase 3)             The slow point is chosen for each timing group, edge and       unbuilt:slow3s:gradient_point
-                                           entry along the fitted delay gradient on the 3-sigma sphere,
-                                           played back there, and gated against the direct mean plus
-                                           3 sigma. x = (0.5, 0.5, 0.5, 0.5) measured 1.72 to 2.47 sigma.
-reconvergent circuit (phase 7)             inv_1's output is loaded until the two branch arrivals lie     unbuilt:chain:balanced_reconvergent
-                                           within one sigma, and Clark's max and min are compared with
-                                           each sample's later and earlier arrival at A1 and A2.
-committed slow3s files (phase 3)           CI plays back every committed slow3s file against direct       unbuilt:ci:slow3s_committed_playback
-                                           ngspice at the current slow point, at a short fixed list of
-                                           entries for each timing group and edge.
-=========================================  =============================================================  ===================================
+.. list-table::
+   :header-rows: 1
+   :widths: 20 55 25
+
+   * - Part
+     - Rule
+     - Pending row
+   * - slow 3-sigma library (phase 3)
+     - The slow point is chosen for each timing group, edge and entry along the fitted delay gradient on the 3-sigma sphere, played back there, and gated against the direct mean plus 3 sigma. x = (0.5, 0.5, 0.5, 0.5) measured 1.72 to 2.47 sigma.
+     - unbuilt:slow3s:gradient_point
+   * - reconvergent circuit (phase 7)
+     - inv_1's output is loaded until the two branch arrivals lie within one sigma, and Clark's max and min are compared with each sample's later and earlier arrival at A1 and A2.
+     - unbuilt:chain:balanced_reconvergent
+   * - committed slow3s files (phase 3)
+     - CI plays back every committed slow3s file against direct ngspice at the current slow point, at a short fixed list of entries for each timing group and edge.
+     - unbuilt:ci:slow3s_committed_playback

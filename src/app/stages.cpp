@@ -576,7 +576,10 @@ void stage_fit(const Workspace& ws, const std::string& cell, const std::string& 
 
     // logical effort
     report << "Logical effort at nominal, smallest slew; D = tau (g h + p), h = load / input capacitance\n";
-    report << "  group                      edge  quantity    form      g        p        RMS ps   R^2      worst/bound\n";
+    report << "  Line fits give residual RMS, R^2, adjusted R^2, R^2 press (PRESS by leaving each load out), F and the\n"
+           << "  95% critical F; a fit by load segments is exact through its two loads and has no figures.\n";
+    report << "  group                      edge  quantity    form      g        p        RMS ps   R^2      adj R^2  "
+              "R^2 prs  F          F crit   worst/bound\n";
     for (std::size_t g = 0; g < recognition.groups.size(); ++g) {
         const TimingGroup& group = recognition.groups[g];
         const Grid& index = indexes[g];
@@ -612,6 +615,10 @@ void stage_fit(const Workspace& ws, const std::string& cell, const std::string& 
                     if (fit.figures) {
                         fit_json["residual_rms_ps"] = fit.figures->residual_rms;
                         fit_json["r2"] = fit.figures->r2;
+                        fit_json["adjusted_r2"] = fit.figures->adjusted_r2;
+                        fit_json["r2_press"] = fit.figures->r2_press ? json(*fit.figures->r2_press) : json(nullptr);
+                        fit_json["f_value"] = fit.figures->f_value;
+                        fit_json["f_critical"] = fit.figures->f_critical;
                     }
                 } else {
                     for (const auto& segment : fit.segments)
@@ -624,10 +631,12 @@ void stage_fit(const Workspace& ws, const std::string& cell, const std::string& 
                 if (i == 0) {
                     char line[256];
                     if (fit.single_line && fit.figures)
-                        std::snprintf(line, sizeof line, "  %-26s %-5s %-11s line     %8.4f %8.4f %8.4f %8.5f %8.3f\n",
+                        std::snprintf(line, sizeof line,
+                                      "  %-26s %-5s %-11s line     %8.4f %8.4f %8.4f %8.5f %8.5f %8s %10.4g %8.3f %8.3f\n",
                                       group_label(group).c_str(), edge_of(name), quantity_of(name), fit.g, fit.p,
-                                      fit.figures->residual_rms, fit.figures->r2,
-                                      fit.worst_share);
+                                      fit.figures->residual_rms, fit.figures->r2, fit.figures->adjusted_r2,
+                                      fit.figures->r2_press ? format("%.5f", *fit.figures->r2_press).c_str() : "none",
+                                      fit.figures->f_value, fit.figures->f_critical, fit.worst_share);
                     else
                         std::snprintf(line, sizeof line, "  %-26s %-5s %-11s %zu segs  g %.4f..%.4f  p %.4f..%.4f\n",
                                       group_label(group).c_str(), edge_of(name), quantity_of(name), fit.segments.size(),
@@ -643,7 +652,8 @@ void stage_fit(const Workspace& ws, const std::string& cell, const std::string& 
     report << "\n";
 
     // index points
-    report << "Index points (Liberty interpolation error at every segment middle, share 0.30 of the bound)\n";
+    report << "Index points (Liberty interpolation error at every segment middle, refined to 0.27 and judged at 0.30\n"
+           << "of the bound)\n";
     for (std::size_t g = 0; g < recognition.groups.size(); ++g) {
         const json& rounds = sweep.at("groups").at(g).at("rounds");
         const Grid kit = grid_from(sweep.at("groups").at(g).at("kit_index"));

@@ -72,6 +72,21 @@ TEST(SpiceRuns, CompleteResultsKept) {
     EXPECT_EQ(read_text(run.results().string()), kept);
 }
 
+TEST(SpiceRuns, BannerAfterCompletionKept) {
+    const RunFolder run("banner", "rc_complete.sp");
+    const std::string kept = "earlier run\napproxeffort-complete passes=1\nngspice-45 done\n";
+    write_text(run.results().string(), kept);
+    ASSERT_EQ(run.make(), 0) << run.log();
+    EXPECT_EQ(read_text(run.results().string()), kept);
+}
+
+TEST(SpiceRuns, OutputAfterCompletionRerun) {
+    const RunFolder run("trailing", "rc_complete.sp");
+    write_text(run.results().string(), "earlier run\napproxeffort-complete passes=1\nROW pass=7 written late\n");
+    ASSERT_EQ(run.make(), 0) << run.log();
+    EXPECT_EQ(read_text(run.results().string()).find("written late"), std::string::npos);
+}
+
 TEST(SpiceRuns, DeckWithoutCompletionFails) {
     const RunFolder run("silent", "rc_silent.sp");
     EXPECT_NE(run.make(), 0);
