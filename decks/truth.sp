@@ -17,7 +17,9 @@
 {{INSTANCE}}
 
 .control
+set noaskquit
 {{VECTORS}}
+quit
 .endc
 
 .end

@@ -127,7 +127,7 @@ TEST(CellTruth, DeckForA21oi)
     EXPECT_EQ(occurrences(deck, "destroy all\nop\n"), 8u);
     EXPECT_EQ(occurrences(deck, "alter Vport_A1 dc = 1.8\nalter Vport_A2 dc = 1.8\nalter Vport_B1 dc = 0\n"), 1u);
     EXPECT_EQ(occurrences(deck, "echo \"TRUTH vector=110 Y=$&truth_0\"\n"), 1u);
-    EXPECT_EQ(occurrences(deck, "echo approxeffort-complete\n.endc\n"), 1u);
+    EXPECT_EQ(occurrences(deck, "echo approxeffort-complete\nquit\n.endc\n"), 1u);
     EXPECT_EQ(deck.find("{{"), std::string::npos);
 }
 
