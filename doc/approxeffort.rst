@@ -170,15 +170,15 @@ arcs items                  45 of 45 within 5% or 2 ps, on and between grid poin
 kit median error            6.62% (limit 25%)
 ==========================  ===================================================
 
-CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit 9d51d5a, pinned to 2 cores with an empty HOME. The budgets are those of the architecture for 2 cores.
+CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit d6c4097, pinned to 2 cores with an empty HOME. The budgets are those of the architecture for 2 cores.
 
 ==================================================  ==========  =========  ========
 stage                                               elapsed s   CPU s      budget s
 ==================================================  ==========  =========  ========
-deps, build, unit tests (388 tests)                 182         357        480
-nominal sweep, design, fit, Liberty for the sample  415         797        1200
-second computations of the reported figures         26          38         720
-both signoff runs                                   13          18         480
+deps, build, unit tests (394 tests)                 164         321        480
+nominal sweep, design, fit, Liberty for the sample  392         754        1200
+second computations of the reported figures         29          43         720
+both signoff runs                                   15          19         480
 pending list                                        0           0          60
 ==================================================  ==========  =========  ========
 
