@@ -1,6 +1,7 @@
 // ============================================================================
 // netlist.cpp : transistor subcircuit read from the kit SPICE
 // ============================================================================
+#include "common/text.hpp"
 #include "cell/netlist.hpp"
 
 #include <algorithm>
@@ -22,13 +23,6 @@ struct LogicalLine {
     int number = 0;  // first physical line
     std::string text;
 };
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
 
 std::vector<std::string> split(const std::string& text)
 {
@@ -88,7 +82,7 @@ bool spice_number(const std::string& text, double& value)
     if (end == text.c_str() || errno == ERANGE)
         return false;
 
-    const std::string suffix = lower(std::string(end));
+    const std::string suffix = lower_case(std::string(end));
     static const std::vector<std::pair<std::string, double>> scales = {
         {"", 1.0},   {"t", 1e12}, {"g", 1e9},   {"meg", 1e6}, {"k", 1e3},
         {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9},  {"p", 1e-12}, {"f", 1e-15}};
@@ -122,7 +116,7 @@ Device parse_device(const LogicalLine& line, const std::string& source)
     std::smatch match;
     if (!std::regex_match(device.model, match, fet_model))
         throw std::runtime_error(where(source, line) + ": model '" + device.model + "' is not a kit nfet or pfet");
-    device.polarity = lower(match[2].str()) == "n" ? Polarity::n : Polarity::p;
+    device.polarity = lower_case(match[2].str()) == "n" ? Polarity::n : Polarity::p;
 
     bool have_width = false;
     bool have_length = false;
@@ -130,7 +124,7 @@ Device parse_device(const LogicalLine& line, const std::string& source)
         const auto equals = words[index].find('=');
         if (equals == std::string::npos)
             throw std::runtime_error(where(source, line) + ": expected name=value, got '" + words[index] + "'");
-        const std::string key = lower(words[index].substr(0, equals));
+        const std::string key = lower_case(words[index].substr(0, equals));
         const std::string text = words[index].substr(equals + 1);
         double value = 0.0;
         if (!spice_number(text, value))
@@ -162,7 +156,7 @@ Subcircuit parse_subcircuit(std::istream& in, const std::string& cell, const std
     std::size_t index = 0;
     for (; index < lines.size(); ++index) {
         const auto words = split(lines[index].text);
-        if (words.size() >= 2 && lower(words[0]) == ".subckt" && words[1] == cell)
+        if (words.size() >= 2 && lower_case(words[0]) == ".subckt" && words[1] == cell)
             break;
     }
     if (index == lines.size())
@@ -188,7 +182,7 @@ Subcircuit parse_subcircuit(std::istream& in, const std::string& cell, const std
     std::set<std::string> seen_devices;
     for (++index; index < lines.size(); ++index) {
         const LogicalLine& line = lines[index];
-        const std::string keyword = lower(split(line.text)[0]);
+        const std::string keyword = lower_case(split(line.text)[0]);
         if (keyword == ".ends") {
             ended = true;
             break;
@@ -199,7 +193,7 @@ Subcircuit parse_subcircuit(std::istream& in, const std::string& cell, const std
         if (keyword[0] == '.')
             throw std::runtime_error(where(source_name, line) + ": unsupported statement inside a cell");
         Device device = parse_device(line, source_name);
-        if (!seen_devices.insert(lower(device.name)).second)
+        if (!seen_devices.insert(lower_case(device.name)).second)
             throw std::runtime_error(where(source_name, line) + ": device name used twice");
         subcircuit.devices.push_back(device);
     }

@@ -1,6 +1,7 @@
 // ============================================================================
 // header.cpp : copy header attributes and table indexes from the kit
 // ============================================================================
+#include "common/text.hpp"
 #include "liberty/header.hpp"
 
 #include "liberty/parser.hpp"
@@ -12,12 +13,6 @@
 namespace approxeffort {
 
 namespace {
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
 
 double number_attribute(const LibertyGroup& group, const std::string& name) {
     return parse_liberty_number(simple_value(group, name), name);
@@ -55,7 +50,7 @@ CapacitiveLoadUnit read_capacitive_unit(const LibertyGroup& library) {
     }
     CapacitiveLoadUnit unit;
     unit.value = parse_liberty_number(args[0], "capacitive_load_unit");
-    unit.unit = lower(args[1]);
+    unit.unit = lower_case(args[1]);
     capacitive_unit_in_pf(unit);
     return unit;
 }
@@ -75,7 +70,7 @@ void check_index(const std::vector<double>& index, const std::string& what) {
 // ----------------------------------------------------------------------------
 
 double time_unit_in_ns(const std::string& time_unit) {
-    const std::string text = lower(time_unit);
+    const std::string text = lower_case(time_unit);
     std::size_t split = 0;
     while (split < text.size() && (std::isdigit(static_cast<unsigned char>(text[split])) || text[split] == '.')) {
         ++split;
@@ -106,7 +101,7 @@ double capacitive_unit_in_pf(const CapacitiveLoadUnit& unit) {
     if (!(unit.value > 0.0)) {
         throw std::runtime_error("capacitive_load_unit value must be positive");
     }
-    const std::string name = lower(unit.unit);
+    const std::string name = lower_case(unit.unit);
     if (name == "pf") {
         return unit.value;
     }
