@@ -3,6 +3,8 @@
 # ============================================================================
 # make deps     Debian packages the project uses
 # make          characterise CELLS into build/lib/tt/
+# make models   nominal sweep, design, shift check and fit of CELLS
+# make gate     unseen-point gate of CELLS
 # make test     build and run the unit tests
 
 CELLS     ?= inv_1 bufinv_8 a21oi_1
@@ -10,6 +12,12 @@ LIBRARY   := sky130_fd_sc_hd
 BUILD     := build
 JOBS      ?= $(shell nproc)
 ROUNDS    := 4
+DESIGN    ?= on-cube
+
+# Decks run on every core unless -j is given.
+ifeq ($(findstring -j,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(JOBS)
+endif
 
 AE        := $(BUILD)/cmake/approxeffort
 WORK      := $(BUILD)/work
@@ -19,10 +27,14 @@ full      = $(LIBRARY)__$(1)
 FULL      := $(foreach cell,$(CELLS),$(call full,$(cell)))
 TAU_CELL  := $(call full,inv_1)
 
-.PHONY: all deps build test clean-runs reports
+.PHONY: all models gate deps build test clean-runs reports
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/lib/tt/approxeffort_tt.lib
+
+models: $(foreach cell,$(FULL),$(BUILD)/model/$(cell).json)
+
+gate: $(foreach cell,$(FULL),$(WORK)/$(cell)/unseen.json)
 
 # ----------------------------------------------------------------------------
 # packages and build
@@ -74,23 +86,34 @@ $(WORK)/$(1)/sweep.done: $(WORK)/$(1)/recognition.json $(WORK)/factors.json deck
 	done; $(AE) sweep $(1) || { echo "$(1): index not settled after $(ROUNDS) rounds"; exit 1; }
 	@touch $$@
 
-$(WORK)/$(1)/design.done: $(WORK)/$(1)/sweep.done
-	@$(AE) design $(1)
-	@$(RUN) RUNS="$$$$(cat $(WORK)/$(1)/design.runs)"
+# The design runs on the sub-grid, and the shift check adds sub-grid points
+# for at most two rounds.
+$(WORK)/$(1)/surface.done: $(WORK)/$(1)/sweep.done reports/time_step.json
+	@for round in $$$$(seq 1 $(ROUNDS)); do \
+	  $(AE) surface $(1) --design $(DESIGN) && exit 0; status=$$$$?; [ $$$$status -eq 3 ] || exit $$$$status; \
+	  $(RUN) RUNS="$$$$(cat $(WORK)/$(1)/surface.runs)" || exit 1; \
+	done; $(AE) surface $(1) --design $(DESIGN) || { echo "$(1): sub-grid not settled after $(ROUNDS) rounds"; exit 1; }
 	@touch $$@
 
-$(BUILD)/model/$(1).json: $(WORK)/$(1)/design.done $(WORK)/$(1)/pincap.done $(if $(filter-out $(TAU_CELL),$(1)),$(BUILD)/model/$(TAU_CELL).json)
-	@$(AE) fit $(1) > /dev/null
+$(BUILD)/model/$(1).json: $(WORK)/$(1)/surface.done $(WORK)/$(1)/pincap.done $(if $(filter-out $(TAU_CELL),$(1)),$(BUILD)/model/$(TAU_CELL).json)
+	@$(AE) fit $(1) --design $(DESIGN) > /dev/null
 
-$(BUILD)/cells/tt/$(1).lib: $(BUILD)/model/$(1).json
+$(WORK)/$(1)/unseen.json: $(BUILD)/model/$(1).json
+	@$(AE) unseen $(1) > /dev/null; status=$$$$?; [ $$$$status -eq 3 ] || exit $$$$status; \
+	  $(RUN) RUNS="$$$$(cat $(WORK)/$(1)/unseen.runs)" || exit 1; \
+	  $(AE) unseen $(1)
+
+# A cell that misses a share or a gate is left out; its .left_out file says why.
+$(BUILD)/cells/tt/$(1).done: $(WORK)/$(1)/unseen.json signoff/pending
 	@$(AE) liberty $(1)
+	@touch $$@
 endef
 
 $(foreach cell,$(sort $(FULL) $(TAU_CELL)),$(eval $(call cell_rules,$(cell))))
 
-$(BUILD)/lib/tt/approxeffort_tt.lib: $(foreach cell,$(FULL),$(BUILD)/cells/tt/$(cell).lib)
+$(BUILD)/lib/tt/approxeffort_tt.lib: $(foreach cell,$(FULL),$(BUILD)/cells/tt/$(cell).done)
 	@mkdir -p $(@D)
-	@$(AE) merge $@ approxeffort_tt_x0_0_0_0 $^
+	@$(AE) merge $@ approxeffort_tt_x0_0_0_0 $(foreach cell,$(FULL),$$([ -f $(BUILD)/cells/tt/$(cell).lib ] && echo $(BUILD)/cells/tt/$(cell).lib))
 	@echo "library $@"
 
 # ----------------------------------------------------------------------------
@@ -99,8 +122,11 @@ $(BUILD)/lib/tt/approxeffort_tt.lib: $(foreach cell,$(FULL),$(BUILD)/cells/tt/$(
 
 reports: all
 	@mkdir -p liberty/tt
-	@for cell in $(FULL); do cp $(BUILD)/cells/tt/$$cell.lib liberty/tt/$$cell.lib; \
-	  cp $(BUILD)/reports/$$cell.txt reports/$$cell.txt; done
+	@for cell in $(FULL); do \
+	  if [ -f $(BUILD)/cells/tt/$$cell.lib ]; then cp $(BUILD)/cells/tt/$$cell.lib liberty/tt/$$cell.lib; \
+	  else rm -f liberty/tt/$$cell.lib; fi; \
+	  cp $(BUILD)/reports/$$cell.txt reports/$$cell.txt; \
+	  cp $(BUILD)/reports/$$cell.unseen.txt reports/$$cell.unseen.txt; done
 
 clean-runs:
 	rm -rf $(BUILD)/decks $(BUILD)/runs $(BUILD)/work $(BUILD)/model $(BUILD)/cells $(BUILD)/lib
@@ -110,3 +136,4 @@ clean-runs:
 # ----------------------------------------------------------------------------
 
 include mk/second.mk
+include mk/study.mk

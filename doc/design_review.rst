@@ -126,7 +126,7 @@ Its findings are listed in the following table with the fix made in this phase.
      - A copy of inv_1's sweep state marked as missing its interpolation share (0.45) still gave a full A to Y group in the written Liberty, and the report only printed the figure.
      - medium
      - A group over its share of 0.30 stops the Liberty step unless signoff/pending lists it as miss:CELL:PIN-OUTPUT:SENSE with its figure, and then it is left out. A listed group that meets its share stops the step too, so its row must go.
-     - Unit tests FitGroupUse.JustPastShareUnlistedThrows, JustPastShareListedIsLeftOut, JustUnderShareIsWritten and ListedGroupThatMeetsShareThrows.
+     - Unit tests FitGroupFigures.InterpolationJustPastMissesAlone, InterpolationAtLimitPasses, ListedMissIsLeftOut, UnlistedMissThrowsNamingFigure and ListedGroupMeetingEveryLimitThrows. Since phase 2 the whole cell is left out (section 4, S4).
    * - P2
      - A row ``*:arcs:sky130_fd_sc_hd__inv_1/* tool: ...`` let a 20% error on inv_1 cell_fall give SIGNOFF OPEN, which .ci/run accepted, and the pending guard matched configuration names only literally.
      - medium
@@ -136,7 +136,7 @@ Its findings are listed in the following table with the fix made in this phase.
      - Between inv_1's index points at 1.29 to 1.5 ns and 3.57 to 5.05 fF, the cell_fall error was 0.296 of the bound at the middle but 0.319 at three quarters of the slew segment and 0.318 at a quarter of the load segment.
      - low
      - The middles are refined to 0.27 of the bound, 0.30 divided by the measured ratio of 1.08, while the group is still judged at 0.30.
-     - Unit test FitGroupUse.TargetSitsBelowShare. The written indexes of the CI sample (doc/approxeffort.rst section 5).
+     - Unit test FitGroupFigures.TargetSitsBelowShare. The written indexes of the CI sample (doc/approxeffort.rst section 5).
    * - P4
      - The stage times on 2 cores were missing from the datasheet, doc/second_checks.rst did not exist, and the committed Liberty headers said that every index point came from the kit.
      - low
@@ -144,3 +144,50 @@ Its findings are listed in the following table with the fix made in this phase.
      - This document and the committed files.
 
 The reviewer also saw that a failure in the last pass of a deck makes ngspice exit 1, so mk/runs.mk stops with the exit status and no failed row is read. That run is still refused loudly, so it was left as it is. The points found sound were the time-step control (worst 0.066 of the bound on a21oi_1 against a 0.25 ps step), the settle check, the middle as the worst point in two other cells, the axial states, the transition state, the function string, the pin capacitance state, the unset mulu0 and the path sums through inv_1 into a21oi_1.
+
+4. Second round of the architecture review
+==========================================
+
+A second reviewer read the requirements, the sections of the architecture changed for phases 2 and 3, and the phase 1 datasheet. Its findings are listed in the following table with the fix taken into the architecture and what covers each one in this project. Parts of phase 3 name their row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - inv_1 at 374 ps and 6.5 fF has its slow rise point near (0, 0.96, 0, 0.29) and its fall point near (0.98, 0, 0.20, 0), so an 18 x 23 slow3s file stands for 828 points that no library name can carry, and the model file that holds them is not committed.
+     - serious
+     - Every entry's coded point goes into a committed liberty/slow3s/CELL.points.json with the digests of the factor table and model, and CI plays every committed file back at its recorded points.
+     - Not built yet (phase 3): rows unbuilt:liberty:slow3s and unbuilt:ci:slow3s_committed_playback.
+   * - S2
+     - Playback simulates the point that the product chose, so a wrong choice passes. A factor-of-2 error in the sigma convention puts 113.2 ps into inv_1 fall where 125.5 ps belongs, 12.3 ps short against a 6.3 ps bound, and passes playback, read and slow-not-faster.
+     - serious
+     - A slow3s sigma check runs nominal and the eight axial points directly at two entries per group and edge and holds the slow3s entry to nominal plus the root sum of squares of the half differences.
+     - Not built yet (phase 3): row unbuilt:gate:slow3s_sigma.
+   * - S3
+     - A shift is a difference of two runs, so the compared figure can carry 4 x 0.067 = 0.27 of the bound from the time step alone against a shift-check threshold of 0.20, and refinement need not converge.
+     - serious
+     - The time-step study measures a single run and a shift against a 0.25 ps reference, and the shift-check threshold is 0.20 plus the measured shift error.
+     - ``make study-timestep`` (reports/time_step.txt). The surface step reads the figure from reports/time_step.json. Unit tests FitTimeStep.* and FitShiftCheck.* (a sample just past the threshold on each side of the bound).
+   * - S4
+     - With a21oi_1 B1 to Y left out and the cell kept, OpenSTA builds no arc from B1 and abc reads B1 as a pin that Y does not depend on, with no warning.
+     - serious
+     - A group that misses any share or gate takes its whole cell out of that corner's library, listed by name with the group and its figures. The arc-coverage check is phase 3.
+     - Unit tests FitGroupFigures.* (each figure just past its limit, listed and unlisted). The Liberty step reads the gate's verdict. Arc coverage: row unbuilt:check:arc_coverage.
+   * - S5
+     - The gate's positions lay on the four edges of a 4 x 4 sub-grid and in the last cell, so the interior nodes that feed eight of the nine cells were never tested away from the design points.
+     - serious
+     - One position inside every sub-grid cell, away from its middles, with one Latin-hypercube point in turn.
+     - Unit tests FitUnseen.* (36 interior positions on a 7 x 7 sub-grid, none on a refined point). The CI gate (reports/CELL.unseen.txt).
+   * - S6
+     - A probe of inv_1 measured the shift interpolation alone at 1.17 of the bound on every other kit index point (fall, 1.22 ns, 2.0 fF) and at 0.42 to 0.46 on the kit's 7 x 7 index.
+     - serious
+     - The sub-grid starts from the kit's whole 7 x 7 index and the shift check refines it. This project also interpolates the shift by monotone cubic (section 5, D1).
+     - The shift check of every CI run (reports/CELL.txt, rounds and added points).
+
+The smaller points were folded into the architecture. The phase 2 cost is restated at the measured rate, and the phase 4 sample is costed in phase 2b (issue of phase 2b). abc cannot map a one-cell library, so mapping runs on merged corner libraries (row unbuilt:check:mapping). The refined index would cost 7.5 times the sub-grid's runs.

@@ -22,12 +22,23 @@ $(foreach file,$(results),$(if $(wildcard $(file)),$(if $(shell $(call completed
 .PHONY: all
 all: $(results)
 
+# A deck that reached its completion line is finished whatever ngspice's exit
+# status, because a failed pass is already written as its own row. The status
+# is kept in exit.txt next to the results.
 $(BUILD)/runs/%/results.txt: $(BUILD)/decks/%.sp
 	@mkdir -p $(@D)
+	@rm -f $(@D)/exit.txt
 	@echo "deck $* started"
-	@cd $(@D) && OMP_NUM_THREADS=1 $(SPICE_LAUNCH) stdbuf -oL -eL $(NGSPICE) -b ../../decks/$*.sp > results.partial 2>&1 \
-	  || { echo "deck $* failed: ngspice exit status $$?"; grep -i 'error' results.partial | head -5; exit 1; }
-	@$(call completed,$(@D)/results.partial) \
-	  || { echo "deck $* failed: no completion line"; tail -5 $(@D)/results.partial; exit 1; }
+	@cd $(@D) && { OMP_NUM_THREADS=1 $(SPICE_LAUNCH) stdbuf -oL -eL $(NGSPICE) -b ../../decks/$*.sp > results.partial 2>&1; \
+	  echo $$? > exit.partial; }
+	@status=$$(cat $(@D)/exit.partial); \
+	if $(call completed,$(@D)/results.partial); then \
+	  [ "$$status" = 0 ] || echo "deck $* note: ngspice exit status $$status after the completion line"; \
+	elif [ "$$status" != 0 ]; then \
+	  echo "deck $* failed: ngspice exit status $$status"; grep -i 'error' $(@D)/results.partial | head -5; exit 1; \
+	else \
+	  echo "deck $* failed: no completion line"; tail -5 $(@D)/results.partial; exit 1; \
+	fi
+	@mv $(@D)/exit.partial $(@D)/exit.txt
 	@mv $(@D)/results.partial $@
 	@echo "deck $* done ($$(ls $(BUILD)/runs/*/results.txt | wc -l) decks done)"

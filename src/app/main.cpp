@@ -9,6 +9,7 @@
 
 #include "app/stages.hpp"
 #include "cell/kit.hpp"
+#include "doe/designs.hpp"
 
 using namespace approxeffort;
 
@@ -23,10 +24,16 @@ const char* usage =
     "  factors --write FILE  write FILE from the device bench\n"
     "  pincap CELL         write the pin capacitance deck\n"
     "  sweep CELL          write nominal sweep decks; exit 0 once the index is settled, 3 while runs remain\n"
-    "  design CELL         write the axial design decks\n"
-    "  fit CELL            fit logical effort and write the model and report\n"
+    "  surface CELL [--design NAME]  design runs on the sub-grid and the shift check;\n"
+    "                      exit 0 once every sub-grid is settled, 3 while runs remain\n"
+    "  fit CELL [--design NAME]  fit logical effort and response surfaces, write the model and report\n"
+    "  unseen CELL         unseen-point gate; exit 0 once every run is read, 3 while runs remain\n"
+    "  predict CELL --point x1,x2,x3,x4 [--slew NS --load PF]\n"
+    "                      delay and transition from build/model/CELL.json alone\n"
     "  liberty CELL        write build/cells/tt/CELL.lib\n"
-    "  merge OUT NAME LIB...  merge per-cell libraries\n";
+    "  merge OUT NAME LIB...  merge per-cell libraries\n"
+    "  timestep CELL       write the time-step study decks\n"
+    "  timestep-report CELL...  write the time-step study report\n";
 
 std::string joined_command(int argc, char** argv) {
     std::string text = "approxeffort";
@@ -54,12 +61,31 @@ int main(int argc, char** argv) {
             std::cerr << usage;
             return 2;
         }
-        if (pdk_root.empty()) throw std::runtime_error("PDK_ROOT is not set and --pdk-root was not given");
         const std::string command = args[at];
         const std::vector<std::string> rest(args.begin() + static_cast<long>(at) + 1, args.end());
+        // predict reads the model file alone, so it needs no kit
+        if (command == "predict") {
+            if (rest.empty()) throw std::runtime_error("predict takes a cell name and --point");
+            Workspace model_only;
+            model_only.root = root;
+            model_only.build = build;
+            stage_predict(model_only, full_cell_name(rest[0]), std::vector<std::string>(rest.begin() + 1, rest.end()));
+            return 0;
+        }
+        if (pdk_root.empty()) throw std::runtime_error("PDK_ROOT is not set and --pdk-root was not given");
         const Workspace ws = open_workspace(root, build, pdk_root, library);
         auto cell_arg = [&]() {
             if (rest.size() != 1) throw std::runtime_error(command + " takes one cell name");
+            return full_cell_name(rest[0]);
+        };
+        // CELL [--design NAME]
+        auto design_arg = [&]() {
+            if (rest.size() == 1) return default_design;
+            if (rest.size() == 3 && rest[1] == "--design") return make_design(rest[2]).name;
+            throw std::runtime_error(command + " takes one cell name and --design NAME");
+        };
+        auto design_cell = [&]() {
+            if (rest.empty()) throw std::runtime_error(command + " takes one cell name");
             return full_cell_name(rest[0]);
         };
         if (command == "truth") stage_truth(ws, cell_arg());
@@ -71,13 +97,20 @@ int main(int argc, char** argv) {
             else throw std::runtime_error("factors takes FILE or --write FILE");
         } else if (command == "pincap") stage_pincap(ws, cell_arg());
         else if (command == "sweep") return stage_sweep(ws, cell_arg(), 3) ? 0 : 3;
-        else if (command == "design") stage_design(ws, cell_arg());
-        else if (command == "fit") stage_fit(ws, cell_arg(), full_cell_name("inv_1"));
+        else if (command == "surface") return stage_surface(ws, design_cell(), design_arg(), 2) ? 0 : 3;
+        else if (command == "fit") stage_fit(ws, design_cell(), full_cell_name("inv_1"), design_arg());
+        else if (command == "unseen") return stage_unseen(ws, cell_arg()) ? 0 : 3;
         else if (command == "liberty") stage_liberty(ws, cell_arg(), "tt", joined_command(argc, argv));
         else if (command == "merge") {
             if (rest.size() < 3) throw std::runtime_error("merge takes OUT NAME LIB...");
             stage_merge(rest[0], rest[1], std::vector<std::string>(rest.begin() + 2, rest.end()),
                         joined_command(argc, argv));
+        } else if (command == "timestep") stage_timestep(ws, cell_arg());
+        else if (command == "timestep-report") {
+            if (rest.empty()) throw std::runtime_error("timestep-report takes one or more cells");
+            std::vector<std::string> cells;
+            for (const auto& name : rest) cells.push_back(full_cell_name(name));
+            stage_timestep_report(ws, cells);
         } else {
             std::cerr << usage;
             return 2;

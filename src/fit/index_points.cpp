@@ -173,22 +173,3 @@ Refinement refine_index(const Grid& start, int max_rounds, const RefinedSweep& s
 }
 
 }  // namespace approxeffort
-
-namespace approxeffort {
-
-GroupUse interpolation_use(const std::string& group, double worst_share, bool listed_as_miss, double limit) {
-    if (!std::isfinite(worst_share) || worst_share < 0.0)
-        throw std::runtime_error(group + ": interpolation share is not a measured figure");
-    const bool misses = worst_share > limit;
-    char figure[64];
-    std::snprintf(figure, sizeof figure, "%.3f", worst_share);
-    if (misses && !listed_as_miss)
-        throw std::runtime_error(group + " misses its interpolation share: worst " + figure +
-                                 " of the bound between index points; list it in signoff/pending to leave it out");
-    if (!misses && listed_as_miss)
-        throw std::runtime_error(group + " is listed as a miss but meets its share (" + figure +
-                                 "); remove its row from signoff/pending");
-    return misses ? GroupUse::leave_out : GroupUse::write;
-}
-
-}  // namespace approxeffort

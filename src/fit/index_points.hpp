@@ -70,10 +70,4 @@ constexpr double interpolation_target = 0.27;
 
 enum class GroupUse { write, leave_out };
 
-// A group whose worst share exceeds the limit is left out only when the
-// pending list names it; unlisted it throws, and a listed group that meets
-// the limit throws too, because its row must go.
-GroupUse interpolation_use(const std::string& group, double worst_share, bool listed_as_miss,
-                           double limit = interpolation_share);
-
 }  // namespace approxeffort

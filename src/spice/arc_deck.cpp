@@ -119,6 +119,8 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
                            const FactorTable& factors, const DeckContext& context, const Conditions& conditions) {
     if (bench.points.empty() || bench.slews_ns.empty() || bench.loads_pf.empty())
         throw std::runtime_error("arc bench " + bench.label + " has no points, slews or loads");
+    if (bench.max_step_s && !(std::isfinite(*bench.max_step_s) && *bench.max_step_s > 0.0))
+        throw std::runtime_error("arc bench " + bench.label + " has a maximum step that is not a positive time");
     const double vdd = conditions.vdd;
 
     // sources and instance
@@ -179,7 +181,10 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
 
         for (double slew : bench.slews_ns) {
             for (double load : bench.loads_pf) {
-                const PassWindow window = pass_window(slew, load, conditions);
+                PassWindow window = pass_window(slew, load, conditions);
+                // Without tmax, ngspice bounds its step by the smaller of tstep
+                // and a fiftieth of the stop time, so tstep alone sets it.
+                if (bench.max_step_s) window.max_step_s = *bench.max_step_s;
                 const std::string v = format_number(vdd);
                 passes << "alter vin pwl = [ 0 0 " << format_number(window.rise_start()) << " 0 "
                        << format_number(window.rise_end()) << " " << v << " "

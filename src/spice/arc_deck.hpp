@@ -5,6 +5,7 @@
 
 #include <array>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -52,6 +53,8 @@ struct ArcBench {
     std::vector<FactorPoint> points;
     std::vector<double> slews_ns;
     std::vector<double> loads_pf;
+    // Overrides the window's maximum step in every pass when set.
+    std::optional<double> max_step_s;
 };
 
 // Paths and provenance written into the deck.

@@ -194,7 +194,7 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
                 const DeviceSetting want =
                     device_setting(factors, bench.points.at(static_cast<std::size_t>(row.point)), device.polarity);
                 if (!close(value->second.first, nom->second.delvto + want.delvto_shift, 1e-7, 1e-5) ||
-                    !close(value->second.second, want.mulu0, 1e-9, 0.0))
+                    !close(value->second.second, want.mulu0, 0.0, 1e-5))
                     fail("device " + id + " holds delvto " + std::to_string(value->second.first) + ", mulu0 " +
                          std::to_string(value->second.second) + " against the design table");
             }

@@ -329,3 +329,49 @@ TEST(SpiceDeck, WindowNeedsPositiveSlewAndLoad) {
     EXPECT_THROW(pass_window(-0.6, 0.01, Conditions{}), std::runtime_error);
     EXPECT_NO_THROW(pass_window(1e-6, 1e-6, Conditions{}));
 }
+
+// ============================================================================
+// maximum step override
+// ============================================================================
+
+// Every cached results file is named by the SHA-256 of its deck, so a bench
+// without the override must keep the text that the cache was built from. The
+// hash changes with decks/arc.sp on purpose, and must then be written anew.
+TEST(SpiceDeck, UnsetMaxStepKeepsTheDeckText) {
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), context(), Conditions{});
+    EXPECT_EQ(sha256_hex(deck), "0c8c84905b7f20554eab9ab77da210adaa921ce22e163dc3966aa2762f161e45");
+    EXPECT_EQ(count(deck, "\ntran 5e-11 "), 8u);
+}
+
+TEST(SpiceDeck, MaxStepOfTheWindowGivesTheSameText) {
+    ArcBench bench = a1_bench();
+    const std::string unset = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    bench.max_step_s = 50e-12;
+    EXPECT_EQ(write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}), unset);
+}
+
+TEST(SpiceDeck, SetMaxStepInEveryTran) {
+    ArcBench bench = a1_bench();
+    bench.max_step_s = 0.25e-12;
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    EXPECT_EQ(count(deck, "\ntran "), 8u);
+    EXPECT_EQ(count(deck, "\ntran 2.5e-13 "), 8u);
+    EXPECT_EQ(count(deck, "5e-11"), 0u);
+
+    // The last settle sample sits one step before the stop time.
+    const PassWindow window = pass_window(0.5, 0.1, Conditions{});
+    EXPECT_NE(deck.find("\ntran 2.5e-13 " + format_number(window.stop()) + "\n"), std::string::npos);
+    EXPECT_NE(deck.find(" at=" + format_number(window.stop() - 0.25e-12) + "\n"), std::string::npos);
+}
+
+TEST(SpiceDeck, NonPositiveMaxStepThrows) {
+    for (double step : {0.0, -0.25e-12, std::nan(""), std::numeric_limits<double>::infinity()}) {
+        ArcBench bench = a1_bench();
+        bench.max_step_s = step;
+        expect_throw_with([&] { write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}); },
+                          "maximum step");
+    }
+    ArcBench bench = a1_bench();
+    bench.max_step_s = 1e-15;
+    EXPECT_NO_THROW(write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}));
+}

@@ -284,6 +284,20 @@ TEST(SpiceResults, NfetThresholdReadBackTolerance) {
     EXPECT_EQ(read(text).failed(), 0);
 }
 
+TEST(SpiceResults, MobilityReadBackTolerance) {
+    // target 0.9; ngspice echoes six significant digits, so the bound is 1e-5 of the value, 9 ppm
+    auto fields = readback_fields();
+    fields["x0"] = "0.07," + number(0.9 * (1 + 1.1e-5));
+    auto text = nominal_lines() + readback_line(fields) + row_line(good_row(0, false, 0.0005)) +
+                row_line(good_row(1, false, 0.01)) + complete;
+    expect_refused(read(text).rows.at(0), "device x0");
+
+    fields["x0"] = "0.07," + number(0.9 * (1 - 0.9e-5));
+    text = nominal_lines() + readback_line(fields) + row_line(good_row(0, false, 0.0005)) +
+           row_line(good_row(1, false, 0.01)) + complete;
+    EXPECT_EQ(read(text).failed(), 0);
+}
+
 TEST(SpiceResults, PfetThresholdAddsToNominal) {
     // A read-back of the bare shift, without the kit's nominal, is refused.
     auto fields = readback_fields();
@@ -383,6 +397,30 @@ TEST(SpiceResults, MessagesStayWithTheirRow) {
     EXPECT_EQ(results.rows[1].messages,
               (std::vector<std::string>{"doAnalyses: TRAN:  Timestep too small", "run simulation(s) aborted"}));
     EXPECT_EQ(results.failed(), 1);
+}
+
+TEST(SpiceResults, AbortedLastPassReadAsFailedRow) {
+    // ngspice 45 output of an aborted last pass, whose errors come ahead of its row
+    auto last = good_row(1, false, 0.01);
+    for (const char* key : {"np", "tend", "vs0", "vs1", "vs2"}) last[key] = "";
+    for (const char* key : {"ti1", "to1", "ti2", "to2", "lo1", "hi1", "lo2", "hi2", "dl1", "dl2", "tr1", "tr2"})
+        last[key] = "0";
+    const std::string messages = "Error: Transient op failed, timestep too small\n"
+                                 "No. of Data Rows : 0\n"
+                                 "tran simulation(s) aborted\n"
+                                 "Error: RHS \"length(time)\" invalid\n"
+                                 "Error: &np: no such variable.\n";
+    const ArcResults results = read(two_passes(false, last, messages) + "ngspice-45 done\n");
+    ASSERT_EQ(results.rows.size(), 2u);
+    EXPECT_EQ(results.failed(), 1);
+    EXPECT_TRUE(results.rows[0].ok) << results.rows[0].failure;
+    EXPECT_TRUE(results.rows[0].messages.empty());
+    const ArcRow& row = results.rows[1];
+    expect_refused(row, "transient incomplete");
+    EXPECT_EQ(row.messages, (std::vector<std::string>{"Error: Transient op failed, timestep too small",
+                                                      "tran simulation(s) aborted",
+                                                      "Error: RHS \"length(time)\" invalid",
+                                                      "Error: &np: no such variable."}));
 }
 
 // ============================================================================

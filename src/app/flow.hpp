@@ -1,0 +1,124 @@
+// ============================================================================
+// flow.hpp : helpers shared by the flow steps
+// ============================================================================
+#pragma once
+
+#include <array>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "app/workspace.hpp"
+#include "cell/recognise.hpp"
+#include "fit/states.hpp"
+#include "fit/table.hpp"
+#include "spice/arc_deck.hpp"
+#include "spice/device_deck.hpp"
+
+namespace approxeffort {
+
+// labels
+std::string group_label(const TimingGroup& group);
+std::string state_label(const SideState& state);
+
+// stage state
+Recognition load_recognition(const Workspace& ws, const std::string& cell);
+FactorTable load_factors(const Workspace& ws);
+ArcBench make_bench(const std::string& cell, const TimingGroup& group, const SideState& state);
+PinCapBench pincap_bench(const Workspace& ws, const std::string& cell, const Recognition& recognition);
+
+// grids and tables in json
+nlohmann::json grid_json(const Grid& grid);
+Grid grid_from(const nlohmann::json& value);
+nlohmann::json table_json(const Table2& table);
+Table2 table_from(const nlohmann::json& value);
+
+// tables
+std::size_t position(const std::vector<double>& axis, double value);
+Table2 empty_table(const Grid& grid);
+StateResult empty_state(const Grid& grid, const std::string& label);
+Table2 pick(const Table2& refined, const Grid& index);
+Grid refined_grid(const Grid& index);
+
+// Fills one state's tables, in ns, from every deck of the list that belongs to
+// the group and state; design_point below 0 takes every point. A failed row
+// at a needed point stops with the deck and the row.
+void fill_state(const Workspace& ws, const Subcircuit& sub, const ArcBench& base, const FactorTable& factors,
+                const nlohmann::json& decks, int group_index, int state_index, StateResult& state, int design_point);
+
+// tables of every state of a group on its settled index, nominal point
+std::vector<StateResult> nominal_states(const Workspace& ws, const Subcircuit& sub, const std::string& cell,
+                                        const TimingGroup& group, std::size_t g, const nlohmann::json& sweep,
+                                        const FactorTable& factors, Grid& index);
+
+// text
+std::string format(const char* pattern, double value);
+const char* edge_of(const std::string& table);
+const char* quantity_of(const std::string& table);
+
+// keys of signoff/pending rows that start with prefix
+std::set<std::string> pending_keys(const std::string& path, const std::string& prefix);
+
+}  // namespace approxeffort
+
+namespace approxeffort {
+
+// four figures of one pass, ns
+struct Figures {
+    double rise_delay = 0, rise_transition = 0, fall_delay = 0, fall_transition = 0;
+    double of(int table) const;   // 0 cell_rise, 1 rise_transition, 2 cell_fall, 3 fall_transition
+};
+
+inline const char* table_names[4] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+
+// Every pass of a set of decks of one state, looked up by factor point, slew
+// and load. A failed or missing pass throws when it is asked for, with its
+// deck and the simulator's messages.
+class RunValues {
+public:
+    void add_deck(const Workspace& ws, const Subcircuit& sub, const ArcBench& base, const FactorTable& factors,
+                  const nlohmann::json& deck);
+    const Figures& at(const std::array<double, 4>& x, double slew_ns, double load_pf) const;
+
+private:
+    struct Entry {
+        bool ok = false;
+        Figures figures;
+        std::string failure;
+    };
+    std::map<std::string, Entry> entries_;
+    std::string label_;
+};
+
+// Slowest state at one place: the state of greatest delay on each output
+// edge, with that state's transition. Ties keep the earlier state.
+Figures slowest_of(const std::vector<RunValues>& states, const std::array<double, 4>& x, double slew_ns,
+                   double load_pf);
+
+// deck records of a stage file
+nlohmann::json deck_record(const std::string& hash, std::size_t group, int state, const std::string& kind,
+                           const std::vector<std::array<double, 4>>& points, const std::vector<double>& slews_ns,
+                           const std::vector<double>& loads_pf);
+
+// Bench of a recorded deck.
+ArcBench recorded_bench(const ArcBench& base, const nlohmann::json& deck);
+
+}  // namespace approxeffort
+
+namespace approxeffort {
+
+// surface stage state of one cell and design
+std::string surface_path(const Workspace& ws, const std::string& cell, const std::string& design);
+
+// the time-step study's worst shift share, from reports/time_step.json
+double time_step_shift_share(const Workspace& ws);
+
+// runs of the given states of one group, from every recorded deck of the group
+std::vector<RunValues> state_runs(const Workspace& ws, const Subcircuit& sub, const std::string& cell,
+                                  const TimingGroup& group, std::size_t g, const std::vector<int>& states,
+                                  const FactorTable& factors, const nlohmann::json& decks);
+
+}  // namespace approxeffort

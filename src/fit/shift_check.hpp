@@ -1,0 +1,46 @@
+// ============================================================================
+// shift_check.hpp : process shift interpolation check on the sub-grid
+// ============================================================================
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "fit/table.hpp"
+
+namespace approxeffort {
+
+// A middle lies on a slew segment at a node load, or on a load segment at a
+// node slew.
+struct ShiftMiddle {
+    double slew_ns, load_pf;
+    bool slew_middle;
+};
+
+// every segment middle of the sub-grid in both axes, sorted by slew then load
+std::vector<ShiftMiddle> shift_middles(const Grid& sub_grid);
+
+// One direct run at a factor point and a middle. nominal_ns is the direct run
+// at x = 0 at the same middle, and node_shift holds D(x) - D(0) at the nodes
+// of the sub-grid for that factor point.
+struct ShiftSample {
+    std::string label;
+    ShiftMiddle middle;
+    const Table2* node_shift;
+    double direct_ns, nominal_ns;
+};
+
+struct ShiftCheck {
+    double worst_share = 0;
+    std::string worst_at;
+    std::vector<double> added_slews_ns, added_loads_pf;
+    int samples = 0;
+};
+
+// Compares the shift interpolated by shift_at (monotone cubic) with the
+// direct one at every sample. The share is taken of the bound at the direct
+// value, and a middle whose share is over the threshold adds its coordinate
+// in the axis of its segment.
+ShiftCheck check_shift(const Grid& sub_grid, const std::vector<ShiftSample>& samples, double threshold);
+
+}  // namespace approxeffort

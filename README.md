@@ -9,7 +9,17 @@ On a fresh machine, from the project's root and as root:
     make
     make test
 
-`make` installs the Debian packages the project uses (`make deps`), builds the program, and characterises the default cells (inv_1, bufinv_8, a21oi_1) into build/lib/tt/approxeffort_tt.lib. `make test` builds and runs the unit tests.
+`make` installs the Debian packages the project uses (`make deps`), builds the program, and characterises the default cells (inv_1, bufinv_8, a21oi_1) into build/lib/tt/approxeffort_tt.lib, running decks on every core (`JOBS=N` sets the count). It runs the nominal sweep, the on-cube design on each cell's sub-grid with its shift check, the response-surface fit and the unseen-point gate before it writes Liberty. `make test` builds and runs the unit tests.
+
+Other targets and commands:
+
+| command | what it does |
+|---|---|
+| `make models` | sweep, design, shift check and fit, up to build/model/CELL.json |
+| `make gate` | the unseen-point gate; reports in build/reports/CELL.unseen.txt |
+| `make study-timestep` | the time-step study; writes reports/time_step.txt and .json |
+| `make DESIGN=NAME` | another design: full3, full2, axial, circumscribed, inscribed, on-cube |
+| `build/cmake/approxeffort predict CELL --point x1,x2,x3,x4 [--slew NS --load PF]` | delay and transition at a factor point from the model file alone |
 
 ## Tools the project needs
 
