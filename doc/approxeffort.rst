@@ -9,23 +9,26 @@ approxeffort characteriser, tt datasheet
 1. Design
 =========
 
-approxeffort characterises combinational cells of sky130_fd_sc_hd from its own ngspice runs of the kit's plain SPICE netlists, loaded through ``libs.tech/combined/sky130.lib.spice`` section tt at 25 C and 1.8 V. It recognises each cell's function and timing groups from a DC truth table, sweeps every side state over the index grid at nominal, adds index points where Liberty interpolation would miss, fits logical-effort parameters, and writes one Liberty file per cell and a merged library that OpenSTA and Yosys read. Process variation enters through the BSIM4 instance parameters delvto and mulu0, applied apart to nfets and pfets. Phase 1 runs the nominal point and the eight axial points of the factor design. The method follows the thesis "Circuit Extraction and Simulation in the presence of Random and Systematic Process Variations" (sections 3.1.2 on designs of experiments, 3.3.3 on the delvto and mulu0 instance parameters, and 5.2 on the plus or minus 10% range).
+approxeffort characterises combinational cells of sky130_fd_sc_hd from its own ngspice runs of the kit's plain SPICE netlists, loaded through ``libs.tech/combined/sky130.lib.spice`` section tt at 25 C and 1.8 V. It recognises each cell's function and timing groups from a DC truth table, sweeps every side state over the index grid at nominal, adds index points where Liberty interpolation would miss, fits logical-effort parameters, and writes one Liberty file per cell and a merged library that OpenSTA and Yosys read. Process variation enters through the BSIM4 instance parameters delvto and mulu0, applied apart to nfets and pfets. The surrogate of each timing group is the nominal sweep plus a process shift, fitted as response surfaces of the logical-effort parameters over a designed experiment on a sub-grid and checked against direct runs at factor points and table positions away from every point the fit used. The method follows the thesis "Circuit Extraction and Simulation in the presence of Random and Systematic Process Variations" (sections 3.1.2 on designs of experiments, 3.3.3 on the delvto and mulu0 instance parameters, 4.2 on the fit figures and 5.2 on the plus or minus 10% range).
 
-The flow for one cell is given in the following table. Every step after recognition reads the results of the one before it, and make runs one ngspice process per deck.
+The flow for one cell is given in the following table. Every step after recognition reads the results of the one before it, and make runs one ngspice process per deck on every core.
 
-======  =========================  ==================================  ==========================================
-step    command                    deck                                output
-======  =========================  ==================================  ==========================================
-1       approxeffort truth         decks/truth.sp                      DC truth table
-2       approxeffort recognise     none                                function, timing groups, side states
-3       approxeffort vth, factors  decks/vth.sp                        factor table check
-4       approxeffort pincap        decks/pincap.sp                     input pin capacitance, rise and fall
-5       approxeffort sweep         decks/arc.sp, nominal point         nominal tables and index points
-6       approxeffort design        decks/arc.sp, axial design          factor effects
-7       approxeffort fit           none                                build/model/CELL.json, report
-8       approxeffort liberty       none                                build/cells/tt/CELL.lib
-9       approxeffort merge         none                                build/lib/tt/approxeffort_tt.lib
-======  =========================  ==================================  ==========================================
+======  ==========================  ==================================  ==========================================
+step    command                     deck                                output
+======  ==========================  ==================================  ==========================================
+1       approxeffort truth          decks/truth.sp                      DC truth table
+2       approxeffort recognise      none                                function, timing groups, side states
+3       approxeffort vth, factors   decks/vth.sp                        factor table check
+4       approxeffort pincap         decks/pincap.sp                     input pin capacitance, rise and fall
+5       approxeffort sweep          decks/arc.sp, nominal point         nominal tables and index points
+6       approxeffort surface        decks/arc.sp, design and axial      design runs on the sub-grid, shift check
+7       approxeffort fit            none                                build/model/CELL.json, report
+8       approxeffort unseen         decks/arc.sp, unseen points         gate verdict, build/reports/CELL.unseen.txt
+9       approxeffort liberty        none                                build/cells/tt/CELL.lib
+10      approxeffort merge          none                                build/lib/tt/approxeffort_tt.lib
+======  ==========================  ==================================  ==========================================
+
+Each step has its own source file in src/app/ (stage_recognise.cpp, stage_device.cpp, stage_pincap.cpp, stage_sweep.cpp, stage_design.cpp, stage_fit.cpp, stage_unseen.cpp, stage_liberty.cpp), and the method's code lies in src/doe/ and src/fit/. ``approxeffort predict`` prints delay and transition at any factor point from the model file alone, and ``approxeffort timestep`` writes the decks of the time-step study (section 5).
 
 2. Process factors
 ==================
@@ -81,17 +84,28 @@ One deck is written from decks/arc.sp for each timing group and side state. Its 
 
 Each pass writes one row with the design point, slew and load asked for, the values that the devices and sources hold after the alters, the plot's length and last time, the output voltage before each edge and at the end, and the measurements. The reader marks a row as failed, with ngspice's messages since the previous row, when the plot is incomplete, a read-back value differs from the design table, the output is not within 0.5% of its rail before an edge, a measure fails, or a trigger or target time is 0. A failed row is kept and never given a value, and a failed row at a point that the fit needs stops the flow with the deck and the row. The results file is the deck's ngspice output, named by the SHA-256 of the deck text, and it ends with the completion line, followed only by ngspice's closing banner. A results file that does not end so is removed and rerun by mk/runs.mk, and the reader refuses a file without the completion line. The deck's title line holds the ngspice release and the SHA-256 of the kit's model files and netlist, so a change to any of them gives a new hash.
 
-The window of one pass is set by the following rule. The lead before the rising edge is 20 ps. The settling time after each ramp is 300 ps plus 100 kohm times the load, about six time constants of the stacked pull-up of a21oi_1, and the reader checks the settled rail on every pass. The step is left to ngspice's truncation-error control with reltol 1e-5 and chgtol 1e-17 and a 50 ps print step. This rule was chosen from two probes of inv_1 and bufinv_8 against a fixed 0.25 ps step, run while this phase was built, at slews of 10, 53, 282 and 1500 ps. The fixed-step probe used loads of 0.5, 25.4 and 180 fF, and the tolerance probe added 2.5 fF. Their decks are not in the repository, and the time-step study of phase 2 replaces them (signoff/pending row unbuilt:study:time_step).
+The window of one pass is set by the following rule. The lead before the rising edge is 20 ps. The settling time after each ramp is 300 ps plus 100 kohm times the load, about six time constants of the stacked pull-up of a21oi_1, and the reader checks the settled rail on every pass. The step is left to ngspice's truncation-error control with reltol 1e-5 and chgtol 1e-17, and the maximum step is 50 ps below 0.5 ns of slew and 25 ps from 0.5 ns up, as the time-step study of section 5 requires. ngspice exits 0 after its quit whatever failed before it, and mk/runs.mk keeps a results file that ends with the completion line even after a non-zero exit, printing the status as a note, so a failed pass in the last position of a deck is read as a failed row like any other (planted cases in tests/cases/spice/, suites SpiceRuns and SpicePlantedLast).
 
-The probes' worst errors are given in the following table, as a share of the bound of 5% or 2 ps. With tolerance control, the 16 bufinv_8 transients of the probe took 6.4 s of CPU after the model load, against 46 s at a fixed 1 ps step.
+5. Time-step study
+==================
 
-=================================================  =========  ==========
-step control                                       inv_1      bufinv_8
-=================================================  =========  ==========
-fixed 2 ps maximum step                            0.095      0.068
-fixed 1 ps maximum step                            0.012      0.021
-reltol 1e-5, chgtol 1e-17, 50 ps print step        0.067      0.035
-=================================================  =========  ==========
+The study compares the flow's step control with a fixed 0.25 ps maximum step on the same deck text. For each cell of the CI sample, each timing group and each side state that the nominal sweep found slowest at any entry, it runs the kit's seven slews at the smallest, middle and largest load of the kit index, at the nominal point, at x1 = +1 and at x2 = +1. A single share is the error of one figure of one run over the bound at the reference. A shift share is the error of T(x) - T(0) against the same difference at the reference, over the bound at the reference at x. ``make study-timestep`` writes the decks from decks/arc.sp, runs them and writes reports/time_step.txt and reports/time_step.json. The shift check of section 9 reads its threshold from the json file.
+
+The first run, with a 50 ps maximum step at every slew, gave 0.1022 of the bound at 0.65 ns (inv_1 rise transition at 9.5 fF, x1 = +1, 208.8 ps against 207.7 ps), which is over the time-step share of 0.10. The maximum step was therefore tightened to 25 ps from 0.5 ns of slew, and the study was run again. The worst shares of both runs are given in the following table. The first run is 5d330e8d (41 decks, 105 bench positions), and the committed second run is 0f2fa89d (reports/time_step.txt).
+
+==========  ======================  ======================  ======================
+slew ns     single, 50 ps           single, committed       shift, committed
+==========  ======================  ======================  ======================
+0.010       0.0521                  0.0521                  0.0203
+0.023       0.0584                  0.0584                  0.0232
+0.053       0.0531                  0.0531                  0.0183
+0.122       0.0613                  0.0613                  0.0269
+0.282       0.0903                  0.0903                  0.0624
+0.651       0.1022                  0.0911                  0.0398
+1.500       0.0969                  0.0664                  0.0363
+==========  ======================  ======================  ======================
+
+Nearly every worst case is an output transition of inv_1 at its middle load, where the 20% and 80% crossings fall between steps on a slow edge. The worst shift share, 0.0624, sets the shift-check threshold to 0.2624 of the bound. The study took about 3900 CPU seconds, most of it in bufinv_8's reference decks, so it runs outside CI.
 
 5. Nominal sweep and index points
 =================================

@@ -191,3 +191,65 @@ A second reviewer read the requirements, the sections of the architecture change
      - The shift check of every CI run (reports/CELL.txt, rounds and added points).
 
 The smaller points were folded into the architecture. The phase 2 cost is restated at the measured rate, and the phase 4 sample is costed in phase 2b (issue of phase 2b). abc cannot map a one-cell library, so mapping runs on merged corner libraries (row unbuilt:check:mapping). The refined index would cost 7.5 times the sub-grid's runs.
+
+5. Review of the phase 2 design
+===============================
+
+The design as built in phase 2 departs from the architecture in three places: the shift between sub-grid nodes is interpolated by a tensor-product monotone cubic instead of bilinearly (D1), a failing shift-check segment gains the written index points inside it as well as its middle, and the time step is tightened from 0.5 ns of slew. It was reviewed by a reviewer with only the requirements and the changed design, who ran probes of the project's own decks.
+
+The reviewer's findings are listed in the following table with the fix made in this phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The bilinear shift interpolation of inv_1 and a21oi_1 on the kit's 7 x 7 index was over 0.20 of the bound at 18 and 31 segment middles (worst 0.54 and 0.63, rise transition with x2 along the slew axis), so the tensor sub-grid would gain about 5 slews and 5 loads a group.
+     - medium
+     - The shift is interpolated by a monotone piecewise cubic (interior slopes the weighted harmonic mean of the neighbouring secants, as PCHIP takes them, zero where they change sign, and end secants), first along loads and then along slews. The same node values were over 0.20 at 9 and 6 middles. The nominal tables keep Liberty's bilinear interpolation.
+     - Unit tests FitShiftInterpolation.*, FitSurrogate.* and FitShiftCheck.* (hand values that differ from the bilinear ones).
+   * - F1
+     - a21oi_1 B1 to Y still missed the shift check after two rounds of middles (worst 0.365, rise transition, x2 = -1, 0.1425 ns, 0.5 fF), from a bend in the shift about 20 ps of slew wide that a 0.25 ps reference step confirms (-1.39, -0.60, -2.10 ps at 0.1225, 0.1425 and 0.1624 ns). The unseen-point gate passed the same group at 0.494.
+     - serious
+     - A segment whose middle misses gains the middle and every written index point inside it, so one round follows the nominal sweep's own refinement.
+     - The shift check of every CI run (reports/CELL.txt lists rounds and added points).
+   * - F2
+     - a21oi_1 B1 to Y fall: the states A1 A2 = 0 1 and 1 0 differ in delay by 0.12 to 0.24 ps but in transition by 4 ps. At 6 of 1445 places state 0 1 is slower by up to 0.053 ps, and its transition is 4 ps lower, 0.40 of the bound. The design and the gate run only state 1 0.
+     - medium
+     - Not changed in this phase. The slowest state is the phase 1 rule that the tt tables use, and signoff's arcs check holds those tables. Treating near ties as ties changes both, so it is left to the phase that adds mux2i_1's states.
+     - Listed as a weakness in the closing note of phase 2.
+   * - F3
+     - A provisional time-step figure of 0 stayed in the stored threshold after the real report came, because the stage read the threshold only when it made its state file.
+     - medium
+     - The figure is read on every call, a change starts the check again, and a report that names no run of the study is refused.
+     - The surface step's state file records the figure it used.
+   * - F4
+     - The three-point end slope of the first cubic made the first and last intervals worse than bilinear (a21oi_1 A1 to Y fall transition, x1 = +1, 0.65 ns, 53.2 fF: 0.026 against 0.204).
+     - minor
+     - The end slopes are the end secants.
+     - Unit tests FitShiftInterpolation.* (end slope equal to the end secant).
+   * - F5
+     - The first reason given for the cubic was counted at 0.25 of the bound and costed on bufinv_8, whose shift is smooth (bilinear worst 0.076). At the threshold in force the gain is 18 to 9 middles for inv_1 and 31 to 6 for a21oi_1.
+     - minor
+     - The reason in D1 is restated at 0.20 with the end-secant figures.
+     - This table.
+   * - F6
+     - The check looks only at segment middles. On a21oi_1 A1 to Y the four middles of one cell reach 0.138 while one interior position reaches 0.230.
+     - minor
+     - The unseen-point gate reports interior positions apart (kind interior) in each cell's gate report.
+     - reports/CELL.unseen.txt.
+   * - F7
+     - The interpolation share of 0.30 is booked against the bound at nominal, while the gate divides the same error by the bound at the factor point: 0.85 ps is 0.12 of the bound at 143 ps but 0.32 at 54 ps.
+     - minor
+     - Not changed. The gate measures the whole error at the factor point, so it stands on its own.
+     - The unseen-point gate.
+   * - F8
+     - The gate spends 77% of its CPU time on model loads, 11 decks a group and state, 8 of them for 36 interior passes.
+     - minor
+     - Not changed in this phase. A deck that takes a list of passes with their own factor points would save about 280 CPU seconds a CI run, and belongs with the windowed transients of phase 2b.
+     - Row unbuilt:study:windowed_transients.

@@ -13,5 +13,5 @@ $(foreach cell,$(filter-out $(sort $(FULL) $(TAU_CELL)),$(STUDY_FULL)),$(eval $(
 
 study-timestep: $(AE) $(foreach cell,$(STUDY_FULL),$(WORK)/$(cell)/sweep.done)
 	@for cell in $(STUDY_FULL); do $(AE) timestep $$cell || exit 1; done
-	@$(RUN) -j $(JOBS) RUNS="$$(cat $(foreach cell,$(STUDY_FULL),$(WORK)/$(cell)/timestep.runs))"
+	@$(RUN) RUNS="$$(cat $(foreach cell,$(STUDY_FULL),$(WORK)/$(cell)/timestep.runs))"
 	@$(AE) timestep-report $(STUDY_CELLS)

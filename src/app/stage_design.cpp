@@ -38,6 +38,26 @@ bool holds_every(const std::vector<Coded>& points, const std::vector<Coded>& wan
     });
 }
 
+// A segment whose middle misses gains the middle and every written index
+// point inside it, because two rounds of halving cannot follow a bend that
+// is narrower than a quarter of a kit segment.
+std::vector<double> with_index_points(const std::vector<double>& axis, const std::vector<double>& middles,
+                                      const std::vector<double>& index) {
+    std::vector<double> added = middles;
+    for (double middle : middles) {
+        const auto upper = std::upper_bound(axis.begin(), axis.end(), middle);
+        if (upper == axis.begin() || upper == axis.end()) throw std::runtime_error("added point outside the sub-grid");
+        const double low = *(upper - 1), high = *upper;
+        for (double point : index)
+            if (point > low && point < high && !same_value(point, low) && !same_value(point, high))
+                added.push_back(point);
+    }
+    std::sort(added.begin(), added.end());
+    added.erase(std::unique(added.begin(), added.end(), [](double a, double b) { return same_value(a, b); }),
+                added.end());
+    return added;
+}
+
 }  // namespace
 
 std::string surface_path(const Workspace& ws, const std::string& cell, const std::string& design) {
@@ -49,6 +69,12 @@ double time_step_shift_share(const Workspace& ws) {
     const auto found = report.find("shift_share_worst");
     if (found == report.end() || !found->is_number() || !(found->get<double>() >= 0))
         throw std::runtime_error("reports/time_step.json has no shift_share_worst figure");
+    // a figure with no run behind it is refused
+    const auto run = report.find("run");
+    const auto decks = report.find("decks");
+    if (run == report.end() || !run->is_string() || run->get<std::string>().size() != 64 || decks == report.end() ||
+        !decks->is_number_integer() || decks->get<int>() < 1)
+        throw std::runtime_error("reports/time_step.json names no run of the time-step study");
     return found->get<double>();
 }
 
@@ -77,13 +103,15 @@ bool stage_surface(const Workspace& ws, const std::string& cell, const std::stri
     const bool design_has_axial = holds_every(design.points, axial);
     const std::string path = surface_path(ws, cell, design_name);
 
+    // A new time-step figure moves the threshold, so the check starts again;
+    // its decks are cached by their text.
+    const double time_step_share = time_step_shift_share(ws);
     json state;
-    if (fs::exists(path)) {
-        state = ws.read_json(path);
-    } else {
+    if (fs::exists(path)) state = ws.read_json(path);
+    if (state.is_null() || state.at("time_step_shift_share").get<double>() != time_step_share) {
         state = {{"design", design.name},
                  {"points", design.points},
-                 {"time_step_shift_share", time_step_shift_share(ws)},
+                 {"time_step_shift_share", time_step_share},
                  {"decks", json::array()},
                  {"groups", json::array()}};
         state["threshold"] = shift_share + state["time_step_shift_share"].get<double>();
@@ -175,14 +203,17 @@ bool stage_surface(const Workspace& ws, const std::string& cell, const std::stri
             const int refinements = static_cast<int>(record["rounds"].size());
             const bool over = !check.added_slews_ns.empty() || !check.added_loads_pf.empty();
             const bool adding = over && refinements < max_rounds;
+            const Grid index = grid_from(sweep.at("groups").at(g).at("index"));
+            const std::vector<double> added_slews = with_index_points(grid.slews_ns, check.added_slews_ns, index.slews_ns);
+            const std::vector<double> added_loads = with_index_points(grid.loads_pf, check.added_loads_pf, index.loads_pf);
             record["rounds"].push_back({{"sub_grid", grid_json(grid)},
                                         {"worst_share", check.worst_share},
                                         {"worst_at", check.worst_at},
                                         {"samples", check.samples},
-                                        {"added_slews_ns", adding ? json(check.added_slews_ns) : json::array()},
-                                        {"added_loads_pf", adding ? json(check.added_loads_pf) : json::array()}});
+                                        {"added_slews_ns", adding ? json(added_slews) : json::array()},
+                                        {"added_loads_pf", adding ? json(added_loads) : json::array()}});
             if (adding) {
-                record["sub_grid"] = grid_json(merge_points(grid, check.added_slews_ns, check.added_loads_pf));
+                record["sub_grid"] = grid_json(merge_points(grid, added_slews, added_loads));
             } else {
                 record["settled"] = true;
                 record["worst_share"] = check.worst_share;

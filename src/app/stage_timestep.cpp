@@ -107,8 +107,8 @@ void stage_timestep(const Workspace& ws, const std::string& cell) {
             emit(flow, g, s, "flow");
 
             // The reference decks hold one point and as many slews as keep a
-            // deck to a few minutes. At 0.25 ps the largest kit load of
-            // bufinv_8 (0.94 pF, a 190 ns window) takes a minute a pass.
+            // deck to a few minutes. At 0.25 ps one pass at the largest kit
+            // load of bufinv_8 (0.94 pF, a 190 ns window) takes three minutes.
             for (const auto& point : points)
                 for (const auto& slews : slew_groups(kit_index.slews_ns, loads, ws.conditions)) {
                     ArcBench reference = base;
@@ -260,8 +260,8 @@ void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& 
                          {"per_slew", per_slew}};
     ws.write_json(ws.root + "/reports/time_step.json", report);
     std::cout << "time-step study: worst single share " << share_text(result.single.share) << ", worst shift share "
-              << share_text(result.shift.share) << ", " << over.size() << " slews over "
-              << share_text(time_step_share) << "\n";
+              << share_text(result.shift.share) << ", slews over " << share_text(time_step_share) << ": "
+              << over.size() << "\n";
 }
 
 }  // namespace approxeffort

@@ -34,16 +34,6 @@ void validate_points(const std::vector<double>& axis, const std::vector<double>&
             throw std::invalid_argument("interpolation value " + std::to_string(i) + " is not finite");
 }
 
-// three-point end slope, from the end secant and its neighbour
-double end_slope(double h_end, double h_next, double d_end, double d_next) {
-    const double slope = ((2 * h_end + h_next) * d_end - h_end * d_next) / (h_end + h_next);
-    if (sign(slope) != sign(d_end))
-        return 0.0;
-    if (sign(d_end) != sign(d_next) && std::fabs(slope) > std::fabs(3 * d_end))
-        return 3 * d_end;
-    return slope;
-}
-
 void require_inside(const std::vector<double>& axis, double x, const std::string& name, const std::string& unit) {
     if (!std::isfinite(x))
         throw std::invalid_argument(name + " " + number(x) + unit + " is not finite");
@@ -87,13 +77,8 @@ std::vector<double> monotone_slopes(const std::vector<double>& axis, const std::
         d[k] = (values[k + 1] - values[k]) / h[k];
     }
 
-    std::vector<double> slopes(n, 0.0);
-    if (n == 2) {
-        slopes[0] = slopes[1] = d[0];
-        return slopes;
-    }
-
     // interior points
+    std::vector<double> slopes(n, 0.0);
     for (std::size_t k = 1; k + 1 < n; ++k) {
         if (sign(d[k - 1]) * sign(d[k]) <= 0)
             continue;
@@ -102,9 +87,11 @@ std::vector<double> monotone_slopes(const std::vector<double>& axis, const std::
         slopes[k] = (w1 + w2) / (w1 / d[k - 1] + w2 / d[k]);
     }
 
-    // ends
-    slopes[0] = end_slope(h[0], h[1], d[0], d[1]);
-    slopes[n - 1] = end_slope(h[n - 2], h[n - 3], d[n - 2], d[n - 3]);
+    // The ends take the end secant rather than the usual three-point slope,
+    // which did worse than bilinear in the first and last intervals of the
+    // kit's tables.
+    slopes[0] = d[0];
+    slopes[n - 1] = d[n - 2];
     return slopes;
 }
 

@@ -9,8 +9,10 @@
 
 namespace approxeffort {
 
-// Fritsch-Carlson slopes of the monotone piecewise cubic through the points.
-// The axis must be finite, strictly increasing and hold 2 or more points.
+// Slopes of the monotone piecewise cubic through the points. Inner points
+// take the weighted harmonic mean of the neighbouring secants (zero where
+// they change sign), the two ends take the end secant. The axis must be
+// finite, strictly increasing and hold 2 or more points.
 std::vector<double> monotone_slopes(const std::vector<double>& axis, const std::vector<double>& values);
 
 // Value of that cubic at x. Throws for x outside the axis by more than 1e-9

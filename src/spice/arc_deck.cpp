@@ -82,8 +82,10 @@ PassWindow pass_window(double slew_ns, double load_pf, const Conditions& conditi
     const double load_f = load_pf * 1e-12;
     window.settle_s = 300e-12 + 100e3 * load_f;
     // The deck's tolerances (reltol 1e-5, chgtol 1e-17) set the step on the
-    // edges; 50 ps only bounds it on the flat parts of the window.
-    window.max_step_s = 50e-12;
+    // edges, and the maximum step bounds it on the flat parts. The time-step
+    // study measured 0.102 of the bound at 0.65 ns with 50 ps, so slow slews
+    // get 25 ps.
+    window.max_step_s = slew_ns < tightened_slew_ns ? 50e-12 : 25e-12;
     return window;
 }
 

@@ -76,6 +76,9 @@ struct PassWindow {
     double stop() const { return fall_end() + settle_s; }
 };
 
+// slews from this one up run with the tighter maximum step
+constexpr double tightened_slew_ns = 0.5;
+
 PassWindow pass_window(double slew_ns, double load_pf, const Conditions& conditions);
 
 // ports that reach only gates

@@ -130,26 +130,24 @@ void expect_interpolated_as(const ShiftMiddle& middle, double hand_ns) {
 }  // namespace
 
 TEST(FitShiftCheck, SlewMiddleIsMonotoneCubic) {
-    // Column at load 0.010 pF over slews 0.1, 0.3 and 0.7 ns, with widths 0.2
-    // and 0.4 and secants -0.025 and -0.0225. The first end keeps its
-    // three-point slope.
-    const double h0 = 0.2, h1 = 0.4, d0 = -0.025, d1 = -0.0225;
-    const double m0 = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1);
+    // Column at load 0.002 pF over slews 0.1, 0.3 and 0.7 ns, with widths 0.2
+    // and 0.4 and secants -0.055 and -0.06. The first end takes its secant.
+    const double h0 = 0.2, h1 = 0.4, d0 = -0.055, d1 = -0.06;
+    const double m0 = d0;
     const double m1 = ((2 * h1 + h0) + (h1 + 2 * h0)) / ((2 * h1 + h0) / d0 + (h1 + 2 * h0) / d1);
 
     // Hermite basis at the middle of the first segment
-    const double hand = 0.5 * -0.012 + 0.125 * h0 * m0 + 0.5 * -0.017 - 0.125 * h0 * m1;
-    expect_interpolated_as({0.2, 0.010, true}, hand);
+    const double hand = 0.5 * -0.020 + 0.125 * h0 * m0 + 0.5 * -0.031 - 0.125 * h0 * m1;
+    expect_interpolated_as({0.2, 0.002, true}, hand);
 }
 
 TEST(FitShiftCheck, LoadMiddleInLastIntervalIsMonotoneCubic) {
     // Row at slew 0.3 ns over loads 0.002, 0.010 and 0.030 pF, with widths
-    // 0.008 and 0.020 and secants 1.75 and 0.35. The last end slope changes
-    // sign, so it is zero.
+    // 0.008 and 0.020 and secants 1.75 and 0.35. The last end takes its
+    // secant.
     const double h0 = 0.008, h1 = 0.020, d0 = 1.75, d1 = 0.35;
     const double m1 = ((2 * h1 + h0) + (h1 + 2 * h0)) / ((2 * h1 + h0) / d0 + (h1 + 2 * h0) / d1);
-    ASSERT_LT(((2 * h1 + h0) * d1 - h1 * d0) / (h0 + h1), 0.0);
-    const double m2 = 0.0;
+    const double m2 = d1;
 
     // Hermite basis at the middle of the last segment
     const double hand = 0.5 * -0.017 + 0.125 * h1 * m1 + 0.5 * -0.010 - 0.125 * h1 * m2;

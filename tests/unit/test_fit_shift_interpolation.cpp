@@ -179,11 +179,11 @@ TEST(FitShiftInterpolation, HandHermiteValueOnUnevenAxis) {
     const double h0 = 0.2, h1 = 0.5, h2 = 0.2;
     const double d0 = 3.0, d1 = 1.0, d2 = 9.5;
 
-    // weighted harmonic means inside, three-point slopes at the ends
+    // weighted harmonic means inside, end secants at the ends
+    const double m0 = d0;
     const double m1 = ((2 * h1 + h0) + (h1 + 2 * h0)) / ((2 * h1 + h0) / d0 + (h1 + 2 * h0) / d1);
     const double m2 = ((2 * h2 + h1) + (h2 + 2 * h1)) / ((2 * h2 + h1) / d1 + (h2 + 2 * h1) / d2);
-    const double m0 = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1);
-    const double m3 = ((2 * h2 + h1) * d2 - h2 * d1) / (h2 + h1);
+    const double m3 = d2;
 
     const std::vector<double> slopes = monotone_slopes(axis, values);
     ASSERT_EQ(slopes.size(), 4u);
@@ -192,12 +192,19 @@ TEST(FitShiftInterpolation, HandHermiteValueOnUnevenAxis) {
     EXPECT_NEAR(slopes[2], m2, 1e-12);
     EXPECT_NEAR(slopes[3], m3, 1e-12);
 
-    // Hermite basis at x = 0.45, 0.3 of the way along the middle segment
-    const double t = 0.3;
-    const double expected = (2 * t * t * t - 3 * t * t + 1) * 1.6 + (t * t * t - 2 * t * t + t) * h1 * m1 +
-                            (-2 * t * t * t + 3 * t * t) * 2.1 + (t * t * t - t * t) * h1 * m2;
-    EXPECT_NEAR(monotone_cubic(axis, values, 0.45), expected, 1e-14);
-    EXPECT_GT(std::fabs(expected - 1.75), 0.01);  // the chord gives 1.75
+    // Hermite basis at 0.3 of the way along the middle segment (x = 0.45)
+    // and 0.6 of the way along the last (x = 0.92)
+    const auto hermite = [](double t, double h, double y0, double y1, double s0, double s1) {
+        return (2 * t * t * t - 3 * t * t + 1) * y0 + (t * t * t - 2 * t * t + t) * h * s0 +
+               (-2 * t * t * t + 3 * t * t) * y1 + (t * t * t - t * t) * h * s1;
+    };
+    const double middle = hermite(0.3, h1, 1.6, 2.1, m1, m2);
+    EXPECT_NEAR(monotone_cubic(axis, values, 0.45), middle, 1e-14);
+    EXPECT_GT(std::fabs(middle - 1.75), 0.01);  // the chord gives 1.75
+
+    const double last = hermite(0.6, h2, 2.1, 4.0, m2, m3);
+    EXPECT_NEAR(monotone_cubic(axis, values, 0.92), last, 1e-14);
+    EXPECT_GT(std::fabs(last - 3.24), 0.01);  // the chord gives 3.24
 }
 
 // ============================================================================
@@ -206,37 +213,105 @@ TEST(FitShiftInterpolation, HandHermiteValueOnUnevenAxis) {
 
 namespace {
 
-// Axis 0, 1, 2 with secants 1 and d1 gives a three-point end slope of
-// (3 - d1) / 2. The reversed data gives the mirrored slope at the last point.
-std::vector<double> end_slopes(double d1) {
-    const std::vector<double> axis{0.0, 1.0, 2.0};
-    const std::vector<double> values{0.0, 1.0, 1.0 + d1};
-    const std::vector<double> reversed(values.rbegin(), values.rend());
-    const std::vector<double> forward = monotone_slopes(axis, values);
-    const std::vector<double> backward = monotone_slopes(axis, reversed);
-    EXPECT_EQ(backward[2], -forward[0]) << "d1 " << d1;
-    return forward;
+// end slope from the end secant and its neighbour by the usual three-point
+// rule, unlimited
+double three_point(double h_end, double h_next, double d_end, double d_next) {
+    return ((2 * h_end + h_next) * d_end - h_end * d_next) / (h_end + h_next);
 }
 
 }  // namespace
 
-TEST(FitShiftInterpolation, EndSlopeKeptJustInsideSignChange) {
-    EXPECT_NEAR(end_slopes(0.1)[0], 1.45, 1e-12);
-    EXPECT_NEAR(end_slopes(2.9)[0], 0.05, 1e-12);
+TEST(FitShiftInterpolation, EndSlopeIsEndSecantAtFirstPoint) {
+    // secants 2, 0.5, 1.5 and 1, where the three-point rule gives 3
+    const std::vector<double> axis{0.0, 0.4, 0.6, 1.0, 1.8};
+    const std::vector<double> values{1.0, 1.8, 1.9, 2.5, 3.3};
+    const double d0 = 2.0, d1 = 0.5;
+    ASSERT_GT(std::fabs(three_point(0.4, 0.2, d0, d1) - d0), 0.1);
+
+    EXPECT_NEAR(monotone_slopes(axis, values)[0], d0, 1e-13);
+
+    // the same data falling
+    std::vector<double> falling;
+    for (double value : values)
+        falling.push_back(-value);
+    EXPECT_NEAR(monotone_slopes(axis, falling)[0], -d0, 1e-13);
 }
 
-TEST(FitShiftInterpolation, EndSlopeZeroJustPastSignChange) {
-    EXPECT_EQ(end_slopes(3.1)[0], 0.0);
-    EXPECT_EQ(end_slopes(4.0)[0], 0.0);
+TEST(FitShiftInterpolation, EndSlopeIsEndSecantAtLastPoint) {
+    // secants 2, 0.5, 1.5 and 1, where the three-point rule gives 2/3
+    const std::vector<double> axis{0.0, 0.4, 0.6, 1.0, 1.8};
+    const std::vector<double> values{1.0, 1.8, 1.9, 2.5, 3.3};
+    const double d3 = 1.0, d2 = 1.5;
+    ASSERT_GT(std::fabs(three_point(0.8, 0.4, d3, d2) - d3), 0.1);
+
+    EXPECT_NEAR(monotone_slopes(axis, values)[4], d3, 1e-13);
+
+    // The mirrored data puts the same segment first, with its slope negated.
+    std::vector<double> mirrored_axis, mirrored_values;
+    for (std::size_t i = axis.size(); i-- > 0;) {
+        mirrored_axis.push_back(-axis[i]);
+        mirrored_values.push_back(values[i]);
+    }
+    EXPECT_NEAR(monotone_slopes(mirrored_axis, mirrored_values)[0], -d3, 1e-13);
 }
 
-TEST(FitShiftInterpolation, EndSlopeKeptJustInsideThreeSecants) {
-    EXPECT_NEAR(end_slopes(-2.9)[0], 2.95, 1e-12);
+TEST(FitShiftInterpolation, EndSlopeIsEndSecantNextToSteepOrTurningSecant) {
+    // Secants 1, 4, -3 and 0.2. The three-point rule would have set the first
+    // slope to zero against its steeper neighbour, and limited the last to
+    // three secants against a neighbour of the other sign.
+    const std::vector<double> axis{0.0, 1.0, 2.0, 3.0, 4.0};
+    const std::vector<double> values{0.0, 1.0, 5.0, 2.0, 2.2};
+    ASSERT_LT(three_point(1.0, 1.0, 1.0, 4.0), 0.0);
+    ASSERT_GT(std::fabs(three_point(1.0, 1.0, 0.2, -3.0)), std::fabs(3 * 0.2));
+
+    const std::vector<double> slopes = monotone_slopes(axis, values);
+    EXPECT_NEAR(slopes[0], 1.0, 1e-13);
+    EXPECT_NEAR(slopes[4], 0.2, 1e-13);
 }
 
-TEST(FitShiftInterpolation, EndSlopeLimitedJustPastThreeSecants) {
-    EXPECT_EQ(end_slopes(-3.1)[0], 3.0);
-    EXPECT_EQ(end_slopes(-5.0)[0], 3.0);
+TEST(FitShiftInterpolation, FlatEndSegmentStaysFlat) {
+    const std::vector<double> axis{0.0, 0.5, 0.7, 1.4};
+    const std::vector<double> values{2.0, 2.0, 3.0, 3.0};
+    const std::vector<double> slopes = monotone_slopes(axis, values);
+    EXPECT_EQ(slopes[0], 0.0);
+    EXPECT_EQ(slopes[3], 0.0);
+    for (double x : {0.1, 0.25, 0.45})
+        EXPECT_EQ(monotone_cubic(axis, values, x), 2.0) << x;
+    for (double x : {0.8, 1.05, 1.35})
+        EXPECT_EQ(monotone_cubic(axis, values, x), 3.0) << x;
+}
+
+TEST(FitShiftInterpolation, MonotoneDataStaysMonotoneInEndIntervals) {
+    // A wide, shallow end segment next to a narrow, steep one drives the inner
+    // slope close to three end secants, the edge of the monotone region.
+    const std::vector<double> axis{0.0, 1.0, 1.05, 2.05};
+    const std::vector<double> rising{0.0, 0.1, 1.1, 1.2};
+    const std::vector<double> slopes = monotone_slopes(axis, rising);
+    ASSERT_GT(slopes[1] / 0.1, 2.8);
+    ASSERT_GT(slopes[2] / 0.1, 2.8);
+
+    std::vector<double> falling;
+    for (double value : rising)
+        falling.push_back(-value);
+
+    // fine scan of the first and last intervals, staying within the end values
+    for (const auto& [low, high] : {std::pair{0.0, 1.0}, std::pair{1.05, 2.05}}) {
+        const double low_value = monotone_cubic(axis, rising, low);
+        const double high_value = monotone_cubic(axis, rising, high);
+        double last_rising = low_value;
+        double last_falling = -low_value;
+        for (int i = 1; i <= 1000; ++i) {
+            const double x = low + (high - low) * i / 1000.0;
+            const double up = monotone_cubic(axis, rising, x);
+            const double down = monotone_cubic(axis, falling, x);
+            EXPECT_GE(up, last_rising) << x;
+            EXPECT_LE(down, last_falling) << x;
+            EXPECT_LE(up, high_value) << x;
+            EXPECT_GE(down, -high_value) << x;
+            last_rising = up;
+            last_falling = down;
+        }
+    }
 }
 
 // ============================================================================
@@ -263,7 +338,7 @@ TEST(FitShiftInterpolation, ShiftAtOffGridAndInLastInterval) {
 
         const double expected = loads_then_slews(shift_table, slew, load);
         EXPECT_NEAR(shift_at(shift_table, slew, load), expected, 1e-15) << slew << ", " << load;
-        EXPECT_GT(std::fabs(expected - shift_table.at(slew, load)), 1e-4) << "bilinear at " << slew << ", " << load;
+        EXPECT_GT(std::fabs(expected - shift_table.at(slew, load)), 5e-5) << "bilinear at " << slew << ", " << load;
         EXPECT_GT(std::fabs(expected - slews_then_loads(shift_table, slew, load)), 1e-8)
             << "other order at " << slew << ", " << load;
     }

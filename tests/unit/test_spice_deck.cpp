@@ -308,12 +308,18 @@ TEST(SpiceDeck, WindowOfSlowSlewAndLoad) {
     EXPECT_NEAR(window.lead_s, 20e-12, 1e-20);
     EXPECT_NEAR(window.ramp_s, 1e-9, 1e-20);
     EXPECT_NEAR(window.settle_s, 1.3e-9, 1e-20);
-    EXPECT_NEAR(window.max_step_s, 50e-12, 1e-20);
+    EXPECT_NEAR(window.max_step_s, 25e-12, 1e-20);
     EXPECT_NEAR(window.rise_start(), 0.02e-9, 1e-20);
     EXPECT_NEAR(window.rise_end(), 1.02e-9, 1e-20);
     EXPECT_NEAR(window.fall_start(), 2.32e-9, 1e-20);
     EXPECT_NEAR(window.fall_end(), 3.32e-9, 1e-20);
     EXPECT_NEAR(window.stop(), 4.62e-9, 1e-20);
+}
+
+TEST(SpiceDeck, MaxStepTightenedFromHalfNanosecond) {
+    EXPECT_NEAR(pass_window(0.4999, 0.01, Conditions{}).max_step_s, 50e-12, 1e-20);
+    EXPECT_NEAR(pass_window(0.5, 0.01, Conditions{}).max_step_s, 25e-12, 1e-20);
+    EXPECT_NEAR(pass_window(1.5, 0.01, Conditions{}).max_step_s, 25e-12, 1e-20);
 }
 
 TEST(SpiceDeck, WindowRampFollowsSlewThresholds) {
@@ -339,12 +345,14 @@ TEST(SpiceDeck, WindowNeedsPositiveSlewAndLoad) {
 // hash changes with decks/arc.sp on purpose, and must then be written anew.
 TEST(SpiceDeck, UnsetMaxStepKeepsTheDeckText) {
     const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), context(), Conditions{});
-    EXPECT_EQ(sha256_hex(deck), "0c8c84905b7f20554eab9ab77da210adaa921ce22e163dc3966aa2762f161e45");
-    EXPECT_EQ(count(deck, "\ntran 5e-11 "), 8u);
+    EXPECT_EQ(sha256_hex(deck), "28946f60fff200daa6edeb4f8976596a175bbe3a5887b860d567571fd2b71b5c");
+    EXPECT_EQ(count(deck, "\ntran 5e-11 "), 4u);
+    EXPECT_EQ(count(deck, "\ntran 2.5e-11 "), 4u);
 }
 
 TEST(SpiceDeck, MaxStepOfTheWindowGivesTheSameText) {
     ArcBench bench = a1_bench();
+    bench.slews_ns = {0.01, 0.3};
     const std::string unset = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
     bench.max_step_s = 50e-12;
     EXPECT_EQ(write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}), unset);
