@@ -143,6 +143,58 @@ a21oi_1    A1, A2, B1 capacitance  2.02, 1.99, 2.06 fF rise
 
 At the smallest slew every delay fit of the sample needs load segments. The transition fits of inv_1 and the fall transitions of a21oi_1's A1 and A2 are single lines with R^2 above 0.9999.
 
+7. Designs of experiments
+=========================
+
+The designs are generated in coded units by src/doe/ and mapped to delvto and mulu0 values through the committed factor table. ``make DESIGN=NAME`` (or ``approxeffort surface CELL --design NAME``) picks one, and the default is on-cube. Each design is fitted with the terms that it can estimate with residual degrees of freedom left over. The designs are given in the following table, with the counts and distances that the unit tests (suite DoeDesigns) hold.
+
+================  ======  ===========================  ================================  =============
+name              points  distance from the centre     terms                             inside range
+================  ======  ===========================  ================================  =============
+full3             81      0, 1, 1.41, 1.73, 2          full quadratic, 15                every point
+full2             16      2 (no centre)                linear and interactions, 11       every point
+axial             9       0, 1                         linear, 5                         every point
+circumscribed     25      0, 2 (cube and axial)        full quadratic, 15                axial at 2 out
+inscribed         25      0, 1 (cube at 1/2)           full quadratic, 15                every point
+on-cube           25      0, 1 (axial), 2 (cube)       full quadratic, 15                every point
+================  ======  ===========================  ================================  =============
+
+The centre is run once, because the simulator is deterministic. In the circumscribed and inscribed designs every point but the centre lies on one sphere, so the centre has a leverage of 1 and its PRESS term is undefined. The unseen-point gate draws its factor points by Latin hypercube (std::mt19937_64, fixed seed, uniforms from the engine's bits so that every machine draws the same points), at least 0.1 coded from every design and axial point.
+
+8. Sub-grid and shift check
+===========================
+
+The design runs on a sub-grid of each timing group, which starts as the kit's own 7 x 7 index of the cell. Every state that the nominal sweep found slowest at any entry of the written index is run, one deck per group, state and span of slews and loads, with the design points as literal alter blocks. The eight axial points and the centre also run at the middle of every sub-grid segment in both axes (84 middles on 7 x 7). At each middle the direct shift T(x) - T(0) of each axial point and table is compared with the shift interpolated from the nodes, with the slowest state taken at each place as in the nominal sweep. A middle whose error is over 0.20 of the bound plus the time-step study's shift share (0.0624, so 0.2624 in all) adds its coordinate to the sub-grid, together with every written index point inside its segment, because the nominal sweep has already found where each table bends. Added points are run and checked again, for at most two rounds. A group still over after the second round misses (section 13).
+
+The shift is interpolated between nodes by a monotone piecewise cubic, first along loads at each node slew and then along slews. The interior slopes are the weighted harmonic mean of the neighbouring secants, zero where they change sign, and the end slopes are the end secants. On the runs of inv_1 and a21oi_1 this cut the middles over 0.20 of the bound from 18 and 31 (bilinear) to 9 and 6 (doc/design_review.rst, D1 and F4). A term proportional to the input ramp adds nothing here, because linear interpolation along the slew axis already carries a shift that is linear in the ramp.
+
+The shift check of the CI sample is given in the following table, from the run named in section 14.
+
+SHIFT_TABLE
+
+9. Response surfaces
+====================
+
+At every design point the logical effort of section 6 is fitted for each timing group, output edge, quantity and sub-grid slew. Where one line fits every design point within 0.15 of the bound, g and p are each fitted as a response surface over the design. Otherwise the value at every sub-grid load is fitted as a response surface, which is the same as a g and p per load segment. Each surface is a least-squares fit by Eigen's column-pivoting QR with the terms of the design. A design matrix whose rank is below its term count is refused with the design and the terms that could not be estimated. Every fit keeps its residual RMS, R^2, adjusted R^2, R^2 press (PRESS by leaving each run out, through its leverage, with a run of leverage 1 reported as not predictable), F and the 95% critical F from Boost.Math, as the thesis reports them (section 4.2). The unit tests hold one fit against a hand calculation of the coefficients, SSE, R^2, adjusted R^2, PRESS and F, and the critical F of F(4, 20) at 2.866 (suite FitResponseSurface).
+
+The worst figure over the fits of each group and edge of the CI sample is given in the following table. Delay and transition are taken together, and a fit of a segment end value has its RMS in ps.
+
+SURFACE_TABLE
+
+10. Process shift and predict
+=============================
+
+The surrogate of each table is T(s, C, x) = Tnom(s, C) + D(s, C, x) - D(s, C, 0), where Tnom is Liberty's bilinear interpolation of the nominal sweep on the written index and the shift is interpolated over the sub-grid as in section 8. At x = 0 the surrogate therefore equals the nominal sweep at every index point (unit test FitSurrogate). build/model/CELL.json holds the factor table, tau, pin capacitances, the written index and the sub-grid, the nominal tables, and every coefficient and fit figure. ``approxeffort predict CELL --point x1,x2,x3,x4 [--slew NS --load PF]`` prints the delay and transition of each group and edge from that file alone, at one position or over the written index. A missing or garbled model file, a point with the wrong number of factors, a value that is no number and a position outside the index each stop it with a message.
+
+11. Unseen-point gate
+=====================
+
+The gate compares predict with direct ngspice at 8 Latin-hypercube factor points (seed 20260702). The positions lie on neither the written index and its middles nor the sub-grid and its middles: every sub-grid load segment at the smallest and largest sub-grid slew, every sub-grid slew segment at the smallest and largest sub-grid load, one position in the last interval of both axes of the written index, and one position inside every sub-grid cell. Inside a segment a coordinate lies 0.3 of the way along, or at the first of 0.7, 0.4, 0.6, 0.2, 0.8, 0.35 and 0.65 that keeps 1e-3 of the segment from every grid point. Every factor point runs at the edge and last positions. The interior cells are cut into two bands of slews and four of loads, and each block runs at one factor point, so every interior position gets one point in turn. The direct runs cover every state that the design ran, and the slowest is taken as in the nominal sweep. The error of each figure is taken over the bound at the direct value, 5% or 2 ps, whichever is larger. CI prints the worst per group and edge and stops when a cell in the written library misses.
+
+The worst error per group and edge of the CI sample is given in the following table, from the run named in section 14. reports/CELL.unseen.txt gives the factor points and the same lines.
+
+GATE_TABLE
+
 7. Factor effects
 =================
 

@@ -2,10 +2,11 @@
  * Generated file, do not edit: written by approxeffort liberty under make, copied here by make reports.
  * Command: approxeffort liberty sky130_fd_sc_hd__a21oi_1
  * Corner tt, factor point x = (0, 0, 0, 0): nominal delvto and mulu0, 25 C, 1.8 V.
- * Tables: nominal sweep, 25 ngspice decks, run digest e399464459963b9027a35f00d0e99f71e9e2ffde7605a216ffca135515ef06ce.
+ * Tables: nominal sweep, 25 ngspice decks, run digest e3ad23f3b9cde8a2b31699634645df11f4e2bf882ce46a696caf9ffa84ec89ca.
  * Simulator ngspice-45, kit models and netlist sha256 70fc1e3b241467e3e1dc87e5835469b5fba71debd2b218587012f5fd786e2b6e.
  * Header attributes and starting index points from the kit tt Liberty, with index points added where
  * the nominal sweep showed interpolation error over its share; every table value from the runs above.
+ * Process surrogate (build/model): design on-cube, unseen-point gate worst 0.374 of the bound (5% or 2 ps), gate run digest 9808c6ea316b42832d8c81be1ac8d10dbf5362c07caa500aff8334f1da063dcb.
  */
 library ("approxeffort_tt_x0_0_0_0") {
     define ("driver_model", "library", "string");
@@ -166,11 +167,11 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.130051, 0.14715, 0.164095, 0.179343, 0.210952, 0.239622, 0.270287, 0.300766, 0.361616, 0.501032, 0.639788, 0.958521, 1.27651", \
                         "0.149243, 0.169099, 0.188467, 0.205614, 0.240408, 0.271537, 0.304694, 0.33569, 0.396501, 0.535841, 0.674708, 0.993426, 1.31152", \
                         "0.166436, 0.18887, 0.210579, 0.229651, 0.267713, 0.301211, 0.336515, 0.369638, 0.431412, 0.570722, 0.709712, 1.0284, 1.34662", \
-                        "0.197153, 0.224107, 0.250122, 0.272768, 0.317335, 0.355574, 0.395166, 0.431786, 0.499408, 0.640849, 0.779841, 1.09856, 1.4168", \
-                        "0.229165, 0.260404, 0.290637, 0.316946, 0.3684, 0.412078, 0.456599, 0.497198, 0.571171, 0.721453, 0.8607, 1.17969, 1.49797", \
-                        "0.25929, 0.294074, 0.327857, 0.35736, 0.414987, 0.463708, 0.513019, 0.557593, 0.63771, 0.798114, 0.941464, 1.26078, 1.57914", \
-                        "0.288366, 0.326164, 0.363014, 0.395265, 0.458432, 0.511825, 0.565595, 0.61403, 0.700351, 0.870528, 1.02089, 1.34184, 1.66032", \
-                        "0.316744, 0.357186, 0.396708, 0.431405, 0.499521, 0.557151, 0.615196, 0.667228, 0.759556, 0.9395, 1.09673, 1.42281, 1.74161");
+                        "0.197162, 0.22411, 0.250111, 0.272764, 0.317327, 0.355567, 0.395201, 0.431763, 0.499287, 0.640706, 0.779631, 1.09844, 1.41671", \
+                        "0.229177, 0.260412, 0.290634, 0.316961, 0.368374, 0.412086, 0.456563, 0.49716, 0.571034, 0.721212, 0.860484, 1.17944, 1.49777", \
+                        "0.259309, 0.294091, 0.327863, 0.35737, 0.414992, 0.463725, 0.512987, 0.557517, 0.63766, 0.797894, 0.941247, 1.26055, 1.57895", \
+                        "0.288381, 0.326178, 0.36302, 0.395264, 0.458416, 0.511788, 0.565643, 0.613971, 0.700224, 0.870375, 1.02069, 1.34164, 1.66021", \
+                        "0.316752, 0.357197, 0.396727, 0.431407, 0.499513, 0.557144, 0.615213, 0.667216, 0.759512, 0.93941, 1.09657, 1.42269, 1.74145");
                 }
                 rise_transition ("delay_template_17x13") {
                     index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.070468175, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
@@ -187,11 +188,11 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.060345, 0.072457, 0.085837, 0.099205, 0.128464, 0.159828, 0.197307, 0.235867, 0.315171, 0.503561, 0.692565, 1.12812, 1.56336", \
                         "0.071324, 0.083884, 0.09771, 0.111222, 0.141209, 0.170239, 0.205951, 0.243032, 0.319593, 0.503872, 0.692757, 1.12811, 1.56334", \
                         "0.081854, 0.094863, 0.109312, 0.123121, 0.153728, 0.182912, 0.21674, 0.252209, 0.3263, 0.506083, 0.692956, 1.12819, 1.56327", \
-                        "0.101613, 0.115976, 0.131386, 0.146162, 0.177675, 0.208491, 0.242327, 0.275555, 0.344603, 0.516721, 0.697312, 1.12824, 1.56337", \
-                        "0.122178, 0.137967, 0.155001, 0.170778, 0.204598, 0.236091, 0.271551, 0.305491, 0.371569, 0.534624, 0.709241, 1.12942, 1.56333", \
-                        "0.140938, 0.158065, 0.176658, 0.193382, 0.229984, 0.263019, 0.299127, 0.334553, 0.40196, 0.558099, 0.725882, 1.13618, 1.56354", \
-                        "0.158145, 0.176699, 0.196558, 0.214923, 0.25293, 0.288413, 0.325959, 0.36233, 0.431334, 0.584466, 0.746082, 1.1472, 1.56773", \
-                        "0.174328, 0.193743, 0.214784, 0.234667, 0.27543, 0.312071, 0.351567, 0.389076, 0.458965, 0.614457, 0.77086, 1.16175, 1.57501");
+                        "0.101607, 0.115734, 0.131351, 0.146197, 0.177796, 0.208223, 0.242158, 0.275091, 0.344366, 0.516338, 0.696728, 1.12781, 1.56306", \
+                        "0.12204, 0.138047, 0.155019, 0.170917, 0.204499, 0.235932, 0.271046, 0.304842, 0.371497, 0.534154, 0.708378, 1.12915, 1.56303", \
+                        "0.140934, 0.158066, 0.176607, 0.193381, 0.229697, 0.262554, 0.298774, 0.33371, 0.401424, 0.557272, 0.725133, 1.13579, 1.56342", \
+                        "0.158244, 0.17669, 0.196407, 0.214741, 0.252906, 0.28789, 0.325523, 0.361585, 0.430571, 0.584081, 0.745897, 1.14663, 1.56729", \
+                        "0.173997, 0.193733, 0.21481, 0.234611, 0.27532, 0.311981, 0.351084, 0.388301, 0.459034, 0.613901, 0.770013, 1.16105, 1.57478");
                 }
                 cell_fall ("delay_template_17x13") {
                     index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.070468175, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
@@ -208,11 +209,11 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.0653144, 0.0757046, 0.0862527, 0.0957555, 0.114926, 0.131551, 0.148563, 0.163952, 0.191347, 0.244016, 0.292831, 0.405093, 0.517329", \
                         "0.0690818, 0.081073, 0.0932689, 0.10427, 0.126479, 0.145743, 0.165446, 0.183249, 0.21488, 0.275318, 0.326021, 0.438102, 0.550231", \
                         "0.0710143, 0.0844271, 0.0980852, 0.110418, 0.135332, 0.156952, 0.179063, 0.199034, 0.234485, 0.302015, 0.358213, 0.471224, 0.583248", \
-                        "0.0712483, 0.087141, 0.103368, 0.118023, 0.147687, 0.173448, 0.199796, 0.223587, 0.26577, 0.345916, 0.412316, 0.537772, 0.649512", \
-                        "0.0676153, 0.0859557, 0.104715, 0.121687, 0.156065, 0.185947, 0.216539, 0.244156, 0.293114, 0.385999, 0.46274, 0.607068, 0.726291", \
-                        "0.0612444, 0.0817319, 0.10273, 0.121733, 0.160277, 0.19382, 0.22816, 0.259193, 0.314193, 0.418474, 0.504516, 0.665868, 0.798609", \
-                        "0.052946, 0.075372, 0.098371, 0.11922, 0.161534, 0.198377, 0.23613, 0.270264, 0.330757, 0.445467, 0.540012, 0.717008, 0.862248", \
-                        "0.043184, 0.067408, 0.092244, 0.114771, 0.160531, 0.200415, 0.241321, 0.278293, 0.343874, 0.468232, 0.570691, 0.762286, 0.919184");
+                        "0.0712482, 0.0871402, 0.103361, 0.118031, 0.147687, 0.173448, 0.199786, 0.223588, 0.265772, 0.345914, 0.412302, 0.537757, 0.649485", \
+                        "0.0676163, 0.0859559, 0.104721, 0.121686, 0.156064, 0.185951, 0.216532, 0.244159, 0.293122, 0.385994, 0.462733, 0.607067, 0.726285", \
+                        "0.0612383, 0.0817322, 0.102728, 0.121734, 0.160286, 0.193816, 0.228163, 0.259197, 0.314193, 0.418485, 0.504521, 0.665876, 0.798607", \
+                        "0.052939, 0.075365, 0.098373, 0.119221, 0.161534, 0.198381, 0.236133, 0.270258, 0.330765, 0.445469, 0.540023, 0.717032, 0.862285", \
+                        "0.043197, 0.067411, 0.092247, 0.114771, 0.160532, 0.200417, 0.241312, 0.278301, 0.343883, 0.468234, 0.570699, 0.762313, 0.919193");
                 }
                 fall_transition ("delay_template_17x13") {
                     index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.070468175, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
@@ -229,11 +230,11 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.0491559, 0.0571964, 0.0650947, 0.0720561, 0.0860301, 0.0982024, 0.110796, 0.122298, 0.143692, 0.195208, 0.252786, 0.395043, 0.544853", \
                         "0.0584013, 0.06776, 0.0768186, 0.0848768, 0.100699, 0.114333, 0.128287, 0.141157, 0.164565, 0.213261, 0.266089, 0.400348, 0.545287", \
                         "0.0668608, 0.0774627, 0.0877029, 0.0966089, 0.114183, 0.129266, 0.144637, 0.158567, 0.183766, 0.233769, 0.283167, 0.410354, 0.549326", \
-                        "0.0823082, 0.0950407, 0.107352, 0.118065, 0.138904, 0.156603, 0.174478, 0.190504, 0.219313, 0.275605, 0.324494, 0.439242, 0.568288", \
-                        "0.0983952, 0.113382, 0.127653, 0.140221, 0.164536, 0.184938, 0.205396, 0.223678, 0.256219, 0.319147, 0.37283, 0.483539, 0.601315", \
-                        "0.113209, 0.130171, 0.146499, 0.160561, 0.188058, 0.210836, 0.233858, 0.254497, 0.290329, 0.359657, 0.417536, 0.532733, 0.643386", \
-                        "0.127034, 0.145848, 0.163965, 0.179614, 0.209917, 0.235245, 0.260371, 0.283037, 0.3224, 0.397202, 0.459793, 0.582065, 0.690893", \
-                        "0.140175, 0.16069, 0.180369, 0.197381, 0.23046, 0.257935, 0.28547, 0.309749, 0.352504, 0.432738, 0.499377, 0.6287, 0.740433");
+                        "0.0822972, 0.0950471, 0.107318, 0.118011, 0.138986, 0.15661, 0.174469, 0.190635, 0.219075, 0.275464, 0.324222, 0.439183, 0.567757", \
+                        "0.0984606, 0.113383, 0.127732, 0.140257, 0.164425, 0.184921, 0.205537, 0.223806, 0.256332, 0.318779, 0.372513, 0.482874, 0.60078", \
+                        "0.113144, 0.1301, 0.14644, 0.160543, 0.187872, 0.21095, 0.233904, 0.254432, 0.29024, 0.358989, 0.417303, 0.532244, 0.642791", \
+                        "0.127079, 0.145834, 0.163947, 0.179609, 0.209876, 0.235178, 0.260373, 0.282946, 0.322308, 0.396671, 0.459131, 0.581627, 0.690172", \
+                        "0.14016, 0.160674, 0.180245, 0.197571, 0.23043, 0.257955, 0.285545, 0.309827, 0.352271, 0.432262, 0.49894, 0.628276, 0.740368");
                 }
             }
             timing () {
@@ -252,11 +253,11 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.159166, 0.173027, 0.187717, 0.201497, 0.230959, 0.258085, 0.318859, 0.379377, 0.518136, 0.65662, 0.974563, 1.29212", \
                         "0.183132, 0.198777, 0.215126, 0.230305, 0.262343, 0.291818, 0.354029, 0.41459, 0.553431, 0.691919, 1.0099, 1.32756", \
                         "0.204851, 0.222253, 0.240291, 0.25687, 0.29152, 0.323008, 0.388892, 0.449754, 0.588675, 0.727213, 1.04529, 1.36294", \
-                        "0.243606, 0.264287, 0.285568, 0.304963, 0.344782, 0.380347, 0.45317, 0.518918, 0.659115, 0.797791, 1.11598, 1.43373", \
-                        "0.283346, 0.307356, 0.332008, 0.354373, 0.399977, 0.440123, 0.520902, 0.592513, 0.740056, 0.879021, 1.19747, 1.51531", \
-                        "0.319959, 0.346792, 0.374416, 0.399454, 0.450422, 0.494973, 0.583524, 0.660905, 0.817984, 0.959991, 1.27883, 1.5968", \
-                        "0.354633, 0.383919, 0.414141, 0.441581, 0.497391, 0.546075, 0.642154, 0.725202, 0.891609, 1.04006, 1.36009, 1.67828", \
-                        "0.387965, 0.419421, 0.451928, 0.481526, 0.541705, 0.594274, 0.697556, 0.786113, 0.961751, 1.11679, 1.44127, 1.75967");
+                        "0.243627, 0.2643, 0.285586, 0.304958, 0.344778, 0.38033, 0.453157, 0.518867, 0.658996, 0.797634, 1.11585, 1.43361", \
+                        "0.283364, 0.307367, 0.332031, 0.354382, 0.399986, 0.440115, 0.520859, 0.592441, 0.739838, 0.878789, 1.19725, 1.51512", \
+                        "0.319985, 0.346813, 0.374426, 0.399516, 0.450427, 0.494975, 0.583457, 0.66081, 0.817798, 0.959762, 1.27861, 1.59663", \
+                        "0.354654, 0.383941, 0.414153, 0.441588, 0.49736, 0.546061, 0.642097, 0.725086, 0.891459, 1.03988, 1.35989, 1.67812", \
+                        "0.387984, 0.419433, 0.451952, 0.481516, 0.54176, 0.594285, 0.697517, 0.786035, 0.9616, 1.11665, 1.4411, 1.75956");
                 }
                 rise_transition ("delay_template_14x12") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
@@ -270,11 +271,11 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.068334, 0.080782, 0.094674, 0.107818, 0.138884, 0.17143, 0.249135, 0.329139, 0.517957, 0.707203, 1.14292, 1.57825", \
                         "0.078818, 0.091728, 0.105783, 0.119525, 0.149807, 0.180436, 0.25494, 0.332851, 0.518202, 0.707683, 1.14286, 1.57823", \
                         "0.089041, 0.102287, 0.117, 0.130946, 0.162112, 0.191777, 0.263496, 0.338867, 0.520184, 0.707697, 1.14274, 1.57842", \
-                        "0.108494, 0.123142, 0.138811, 0.153615, 0.185715, 0.216628, 0.28455, 0.355752, 0.529399, 0.711264, 1.14287, 1.57827", \
-                        "0.129184, 0.145353, 0.162415, 0.178198, 0.212387, 0.244131, 0.313622, 0.380983, 0.546223, 0.722349, 1.14415, 1.57821", \
-                        "0.148303, 0.165745, 0.183859, 0.20112, 0.237314, 0.270563, 0.342381, 0.410989, 0.568519, 0.737929, 1.15016, 1.57863", \
-                        "0.16527, 0.184513, 0.204396, 0.222808, 0.260681, 0.295782, 0.370122, 0.439586, 0.594085, 0.758488, 1.16048, 1.58223", \
-                        "0.181306, 0.201623, 0.223118, 0.242746, 0.283567, 0.320214, 0.39621, 0.467771, 0.623058, 0.781896, 1.17438, 1.58916");
+                        "0.108668, 0.123083, 0.138629, 0.15367, 0.185621, 0.216545, 0.284518, 0.355735, 0.529275, 0.710914, 1.1427, 1.57809", \
+                        "0.12936, 0.145527, 0.162439, 0.178042, 0.212161, 0.243936, 0.31346, 0.380763, 0.546229, 0.721664, 1.14384, 1.57813", \
+                        "0.148297, 0.165785, 0.183854, 0.201164, 0.236912, 0.270144, 0.341825, 0.410207, 0.5682, 0.737498, 1.14991, 1.5783", \
+                        "0.165362, 0.184129, 0.20415, 0.222653, 0.260546, 0.295493, 0.369279, 0.438787, 0.594029, 0.757592, 1.16027, 1.58185", \
+                        "0.181382, 0.201784, 0.223015, 0.24234, 0.283089, 0.31955, 0.396068, 0.467043, 0.622725, 0.780953, 1.17422, 1.58903");
                 }
                 cell_fall ("delay_template_14x12") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
@@ -288,11 +289,11 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.0693138, 0.0780656, 0.0869835, 0.0950384, 0.111387, 0.125713, 0.154355, 0.179721, 0.232374, 0.281816, 0.394684, 0.507193", \
                         "0.0743546, 0.0845596, 0.094956, 0.104343, 0.123333, 0.139875, 0.172442, 0.200591, 0.257499, 0.309053, 0.422302, 0.534968", \
                         "0.0774547, 0.0889807, 0.100732, 0.111336, 0.13276, 0.151373, 0.187773, 0.218815, 0.280154, 0.334665, 0.449788, 0.562618", \
-                        "0.0797281, 0.0936442, 0.107825, 0.120622, 0.146446, 0.168822, 0.212336, 0.249022, 0.319654, 0.380276, 0.503692, 0.617642", \
-                        "0.0780898, 0.094421, 0.111081, 0.126121, 0.156452, 0.182691, 0.233583, 0.276279, 0.357494, 0.425591, 0.559932, 0.680018", \
-                        "0.0734491, 0.0919441, 0.110835, 0.127886, 0.162272, 0.192011, 0.249618, 0.297817, 0.389025, 0.464657, 0.610435, 0.737807", \
-                        "0.066715, 0.087183, 0.108104, 0.126991, 0.165106, 0.198059, 0.261849, 0.315161, 0.415745, 0.498658, 0.656152, 0.791017", \
-                        "0.058439, 0.080712, 0.103501, 0.124092, 0.165652, 0.201596, 0.271155, 0.329247, 0.438653, 0.528529, 0.69775, 0.840348");
+                        "0.0797289, 0.0936421, 0.107826, 0.120625, 0.146444, 0.16882, 0.212334, 0.249023, 0.31965, 0.380272, 0.503676, 0.617612", \
+                        "0.0780911, 0.0944251, 0.111086, 0.126124, 0.156447, 0.182692, 0.233585, 0.276273, 0.357493, 0.425585, 0.559899, 0.679959", \
+                        "0.073452, 0.0919491, 0.110842, 0.127892, 0.162279, 0.192014, 0.249617, 0.297823, 0.389034, 0.464658, 0.610398, 0.737733", \
+                        "0.066724, 0.087191, 0.108106, 0.126997, 0.165101, 0.198063, 0.261858, 0.315174, 0.415759, 0.498676, 0.656146, 0.790975", \
+                        "0.058447, 0.080725, 0.103512, 0.124103, 0.165662, 0.2016, 0.271166, 0.329267, 0.438679, 0.528569, 0.697767, 0.840337");
                 }
                 fall_transition ("delay_template_14x12") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.08780345, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
@@ -306,11 +307,11 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.0431375, 0.0490372, 0.05521, 0.0608501, 0.0729056, 0.0841628, 0.108404, 0.132042, 0.189024, 0.249721, 0.395247, 0.544843", \
                         "0.0516696, 0.0584266, 0.0652769, 0.0715865, 0.0847683, 0.0967561, 0.121872, 0.145956, 0.200097, 0.257439, 0.39859, 0.545607", \
                         "0.0597237, 0.0671407, 0.0747724, 0.0816653, 0.0958838, 0.108691, 0.135243, 0.159458, 0.213708, 0.268245, 0.40445, 0.548319", \
-                        "0.0747358, 0.0834213, 0.092359, 0.100397, 0.116755, 0.131105, 0.160298, 0.186489, 0.241937, 0.295193, 0.422126, 0.559695", \
-                        "0.0905686, 0.100587, 0.111027, 0.12029, 0.138846, 0.155122, 0.187315, 0.215306, 0.274246, 0.328681, 0.450404, 0.580187", \
-                        "0.105409, 0.116632, 0.128241, 0.138753, 0.159484, 0.177338, 0.212705, 0.24289, 0.305065, 0.361203, 0.483658, 0.606761", \
-                        "0.119394, 0.132011, 0.144731, 0.156205, 0.178691, 0.198458, 0.236386, 0.269275, 0.3347, 0.393027, 0.517174, 0.637341", \
-                        "0.132869, 0.146655, 0.160256, 0.172702, 0.197358, 0.218456, 0.259541, 0.293987, 0.362749, 0.423283, 0.550071, 0.67179");
+                        "0.0747358, 0.0833277, 0.092263, 0.100413, 0.116641, 0.131043, 0.160124, 0.186326, 0.241963, 0.295012, 0.422188, 0.559373", \
+                        "0.0905895, 0.100624, 0.111029, 0.120266, 0.138835, 0.155094, 0.187366, 0.215766, 0.27391, 0.328134, 0.450185, 0.57975", \
+                        "0.105478, 0.116845, 0.12827, 0.138743, 0.159322, 0.177214, 0.212752, 0.243096, 0.304753, 0.360614, 0.483166, 0.605905", \
+                        "0.119327, 0.131931, 0.144656, 0.156133, 0.179063, 0.198527, 0.236573, 0.269319, 0.334112, 0.39225, 0.516303, 0.637187", \
+                        "0.132811, 0.146455, 0.160413, 0.172729, 0.197376, 0.218525, 0.25918, 0.29408, 0.362622, 0.422967, 0.549567, 0.670818");
                 }
             }
             timing () {
@@ -332,12 +333,12 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.149197, 0.157335, 0.165006, 0.173323, 0.181198, 0.195876, 0.211371, 0.225729, 0.252143, 0.282209, 0.312297, 0.372497, 0.441752, 0.511005, 0.649418, 0.808489, 0.967506, 1.28529", \
                         "0.173192, 0.182576, 0.1914, 0.200991, 0.210072, 0.226981, 0.244798, 0.261262, 0.291203, 0.322067, 0.351991, 0.411954, 0.481021, 0.550125, 0.688367, 0.847289, 1.00624, 1.32398", \
                         "0.194816, 0.205297, 0.215159, 0.225873, 0.236007, 0.254929, 0.274826, 0.293194, 0.326536, 0.360839, 0.391992, 0.451709, 0.520572, 0.589536, 0.727567, 0.886384, 1.04522, 1.36282", \
-                        "0.214797, 0.226247, 0.237044, 0.248777, 0.259886, 0.280557, 0.302378, 0.322491, 0.358976, 0.396444, 0.43043, 0.491674, 0.560348, 0.62916, 0.766961, 0.92569, 1.08441, 1.40187", \
-                        "0.233559, 0.245884, 0.257509, 0.270158, 0.282148, 0.304486, 0.328011, 0.34977, 0.389176, 0.429588, 0.466221, 0.531566, 0.60028, 0.668939, 0.806584, 0.965062, 1.12367, 1.44104", \
-                        "0.273589, 0.287623, 0.300917, 0.315399, 0.329153, 0.354836, 0.381948, 0.407007, 0.45247, 0.499066, 0.54124, 0.616252, 0.692057, 0.76113, 0.898269, 1.0564, 1.21466, 1.53167", \
-                        "0.310555, 0.326027, 0.340713, 0.356729, 0.371976, 0.400512, 0.430713, 0.45868, 0.509435, 0.561479, 0.608607, 0.692308, 0.776684, 0.852352, 0.990387, 1.14814, 1.30611, 1.62271", \
-                        "0.345502, 0.362221, 0.378074, 0.395415, 0.411976, 0.442971, 0.475854, 0.506359, 0.561885, 0.618863, 0.670434, 0.762106, 0.854429, 0.936986, 1.08286, 1.24024, 1.39793, 1.71403", \
-                        "0.379012, 0.396796, 0.413697, 0.432202, 0.449857, 0.483082, 0.518388, 0.551161, 0.610947, 0.672389, 0.728094, 0.82712, 0.926776, 1.01581, 1.17282, 1.33261, 1.48998, 1.80567");
+                        "0.214794, 0.226251, 0.237045, 0.248774, 0.259868, 0.280582, 0.302369, 0.322481, 0.35897, 0.396424, 0.430425, 0.491652, 0.56034, 0.629146, 0.766942, 0.925607, 1.08434, 1.40183", \
+                        "0.233557, 0.245885, 0.257521, 0.27016, 0.282146, 0.304478, 0.328015, 0.349763, 0.389162, 0.429568, 0.466199, 0.531534, 0.600251, 0.668926, 0.806517, 0.965017, 1.12362, 1.44098", \
+                        "0.273573, 0.287623, 0.300914, 0.315407, 0.329147, 0.354849, 0.381934, 0.40698, 0.452436, 0.499018, 0.541177, 0.616197, 0.691975, 0.76107, 0.898179, 1.0563, 1.21464, 1.53162", \
+                        "0.310548, 0.326036, 0.340693, 0.356718, 0.371975, 0.400513, 0.430664, 0.458644, 0.509364, 0.561428, 0.608518, 0.692281, 0.776646, 0.852259, 0.990326, 1.14805, 1.30608, 1.62266", \
+                        "0.345523, 0.362187, 0.378067, 0.395406, 0.411926, 0.442948, 0.475806, 0.506315, 0.5618, 0.618822, 0.670358, 0.762012, 0.85433, 0.936946, 1.0828, 1.24014, 1.39787, 1.71402", \
+                        "0.378989, 0.396773, 0.413642, 0.432161, 0.449851, 0.48301, 0.518288, 0.551105, 0.610856, 0.672304, 0.728074, 0.827043, 0.926668, 1.0158, 1.17274, 1.33253, 1.48994, 1.80565");
                 }
                 rise_transition ("delay_template_18x18") {
                     index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.070468175, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
@@ -354,12 +355,12 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.077004, 0.084376, 0.091423, 0.098865, 0.106018, 0.118217, 0.131665, 0.145898, 0.175714, 0.21207, 0.24984, 0.329021, 0.423373, 0.517891, 0.707648, 0.925124, 1.14289, 1.57842", \
                         "0.088494, 0.096667, 0.104253, 0.112558, 0.120308, 0.134745, 0.150072, 0.163256, 0.190474, 0.224131, 0.259496, 0.334221, 0.424252, 0.517933, 0.707328, 0.924947, 1.14285, 1.57813", \
                         "0.099154, 0.108197, 0.11659, 0.125551, 0.133802, 0.149472, 0.16574, 0.181209, 0.208133, 0.23944, 0.272445, 0.34341, 0.429756, 0.51969, 0.707703, 0.92517, 1.14275, 1.57825", \
-                        "0.108912, 0.118797, 0.127936, 0.137636, 0.1466, 0.163252, 0.180938, 0.196887, 0.22643, 0.256394, 0.288255, 0.355536, 0.438524, 0.525656, 0.707684, 0.925378, 1.14292, 1.57827", \
-                        "0.117885, 0.128709, 0.138443, 0.148889, 0.158706, 0.176605, 0.195173, 0.212288, 0.243236, 0.275576, 0.305642, 0.36943, 0.449229, 0.533842, 0.711463, 0.925258, 1.14284, 1.57823", \
-                        "0.136864, 0.149135, 0.160312, 0.172597, 0.183579, 0.204127, 0.225522, 0.244797, 0.279418, 0.315436, 0.348331, 0.408047, 0.481818, 0.559922, 0.72702, 0.931088, 1.14342, 1.57822", \
-                        "0.153596, 0.167297, 0.180229, 0.193334, 0.205962, 0.229055, 0.252691, 0.27424, 0.312695, 0.351738, 0.387235, 0.451647, 0.520453, 0.593443, 0.751409, 0.946259, 1.15062, 1.57818", \
-                        "0.168865, 0.184089, 0.197979, 0.212804, 0.226241, 0.251354, 0.277674, 0.301078, 0.343165, 0.385651, 0.423794, 0.491918, 0.562462, 0.632399, 0.781999, 0.968322, 1.1656, 1.58099", \
-                        "0.183616, 0.199741, 0.214329, 0.230247, 0.245291, 0.272439, 0.300522, 0.32619, 0.371442, 0.417059, 0.457808, 0.530618, 0.605449, 0.674223, 0.817478, 0.996175, 1.18611, 1.59003");
+                        "0.10889, 0.118794, 0.12783, 0.137399, 0.146788, 0.163269, 0.180755, 0.197005, 0.226331, 0.256552, 0.287865, 0.355155, 0.438052, 0.525249, 0.707659, 0.925, 1.14272, 1.57813", \
+                        "0.117861, 0.128543, 0.138528, 0.148873, 0.158695, 0.176589, 0.194874, 0.212167, 0.243191, 0.275247, 0.305241, 0.369483, 0.449004, 0.533392, 0.710881, 0.924991, 1.14262, 1.57812", \
+                        "0.136942, 0.149125, 0.160495, 0.172593, 0.1838, 0.204231, 0.225255, 0.244495, 0.279261, 0.314818, 0.347792, 0.407982, 0.481139, 0.559265, 0.726374, 0.930558, 1.14309, 1.57811", \
+                        "0.15379, 0.167303, 0.179854, 0.193566, 0.20594, 0.228979, 0.252433, 0.273833, 0.312263, 0.351228, 0.386864, 0.450944, 0.519797, 0.592901, 0.750765, 0.945559, 1.15017, 1.57813", \
+                        "0.16916, 0.184071, 0.197956, 0.212597, 0.226452, 0.251522, 0.277278, 0.300832, 0.342431, 0.384913, 0.423242, 0.491962, 0.562326, 0.631802, 0.781333, 0.967885, 1.16504, 1.58066", \
+                        "0.183581, 0.199475, 0.214431, 0.230378, 0.245178, 0.272353, 0.300132, 0.32566, 0.370894, 0.416511, 0.457566, 0.53059, 0.605319, 0.673782, 0.816619, 0.995357, 1.1858, 1.58975");
                 }
                 cell_fall ("delay_template_18x18") {
                     index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.070468175, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
@@ -376,12 +377,12 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.0268593, 0.0329438, 0.0384171, 0.0441406, 0.0493861, 0.0588097, 0.0683523, 0.0768905, 0.091865, 0.106705, 0.119801, 0.142514, 0.164859, 0.18454, 0.21868, 0.252881, 0.286466, 0.353715", \
                         "0.0244286, 0.0315428, 0.0379403, 0.0446401, 0.0507816, 0.0618099, 0.0729782, 0.0829792, 0.10052, 0.117901, 0.133235, 0.159797, 0.185892, 0.208821, 0.248509, 0.287551, 0.32208, 0.389189", \
                         "0.0208694, 0.0289197, 0.0361544, 0.0437233, 0.0506633, 0.0631263, 0.0757506, 0.0870604, 0.106892, 0.126549, 0.143892, 0.173922, 0.203386, 0.229248, 0.273934, 0.317805, 0.356417, 0.424791", \
-                        "0.0165326, 0.0254181, 0.0334122, 0.0417759, 0.0494383, 0.0632215, 0.077179, 0.0896854, 0.11162, 0.133364, 0.152544, 0.18575, 0.21831, 0.246874, 0.296166, 0.344488, 0.386942, 0.460473", \
-                        "0.0115762, 0.02122, 0.0299219, 0.0390252, 0.0473764, 0.0623808, 0.0775856, 0.091201, 0.115086, 0.138765, 0.159658, 0.195818, 0.231267, 0.262338, 0.31593, 0.368399, 0.414454, 0.494121", \
-                        "-0.0015238, 0.0097196, 0.0198595, 0.0305013, 0.040271, 0.0578072, 0.0756016, 0.0915387, 0.119506, 0.147235, 0.171705, 0.214051, 0.255546, 0.291899, 0.354507, 0.41569, 0.469312, 0.561855", \
-                        "-0.0163059, -0.0036605, 0.0077702, 0.0197701, 0.0307794, 0.0505772, 0.0706797, 0.0886931, 0.120302, 0.151671, 0.179341, 0.227233, 0.274148, 0.315246, 0.385968, 0.455019, 0.515455, 0.619595", \
-                        "-0.032173, -0.01831, -0.005744, 0.007449, 0.019585, 0.041435, 0.063637, 0.083538, 0.118497, 0.153171, 0.183774, 0.236751, 0.288649, 0.334098, 0.412281, 0.488553, 0.555254, 0.670065", \
-                        "-0.048909, -0.033955, -0.020387, -0.006052, 0.007083, 0.030835, 0.05498, 0.076616, 0.114665, 0.152423, 0.185755, 0.243461, 0.299992, 0.349488, 0.434613, 0.517635, 0.590178, 0.714938");
+                        "0.0165288, 0.025417, 0.0334013, 0.04177, 0.0494439, 0.0632189, 0.0771812, 0.0896858, 0.111622, 0.133363, 0.152544, 0.18575, 0.218311, 0.246872, 0.296163, 0.344484, 0.386943, 0.460476", \
+                        "0.0115778, 0.0212384, 0.0299201, 0.0390299, 0.0473803, 0.0623844, 0.0775853, 0.0911945, 0.115086, 0.138764, 0.159655, 0.195817, 0.231265, 0.262341, 0.31593, 0.368396, 0.414453, 0.49412", \
+                        "-0.0015317, 0.0097295, 0.0198772, 0.030513, 0.0402676, 0.0578112, 0.0756008, 0.0915428, 0.119503, 0.147236, 0.171702, 0.214053, 0.25555, 0.291904, 0.354511, 0.415702, 0.46932, 0.561866", \
+                        "-0.016304, -0.0036517, 0.0077808, 0.0197662, 0.0307792, 0.0505751, 0.0706808, 0.0886881, 0.12031, 0.151665, 0.179338, 0.227234, 0.274156, 0.315249, 0.385985, 0.45503, 0.515463, 0.619605", \
+                        "-0.032172, -0.018305, -0.005744, 0.007448, 0.019588, 0.041436, 0.063628, 0.083541, 0.118495, 0.153167, 0.183774, 0.236761, 0.288659, 0.334108, 0.412293, 0.488569, 0.55527, 0.670091", \
+                        "-0.048905, -0.033951, -0.020397, -0.006064, 0.007085, 0.03085, 0.054978, 0.076615, 0.114668, 0.152427, 0.185762, 0.243464, 0.299996, 0.349499, 0.43463, 0.517646, 0.590198, 0.714973");
                 }
                 fall_transition ("delay_template_18x18") {
                     index_1 ("0.01, 0.0230506, 0.03809175, 0.0531329, 0.070468175, 0.08780345, 0.122474, 0.16243325, 0.2023925, 0.282311, 0.374419, 0.466527, 0.558635, 0.650743, 0.86305725, 1.0753715, 1.28768575, 1.5");
@@ -398,12 +399,12 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.055824, 0.0577567, 0.059666, 0.061839, 0.0639516, 0.0680626, 0.072458, 0.0766101, 0.0842806, 0.0923411, 0.099803, 0.113224, 0.127125, 0.139733, 0.167513, 0.203515, 0.24166, 0.323691", \
                         "0.0677087, 0.0698823, 0.0721267, 0.0745954, 0.0770528, 0.0816981, 0.0868122, 0.091559, 0.100358, 0.109429, 0.117831, 0.133126, 0.148772, 0.162764, 0.188641, 0.220755, 0.255741, 0.332408", \
                         "0.0787653, 0.0812093, 0.0836692, 0.0864151, 0.0891353, 0.0943731, 0.0999988, 0.105323, 0.11512, 0.125282, 0.134548, 0.151406, 0.16853, 0.184302, 0.211872, 0.241417, 0.273928, 0.345201", \
-                        "0.089227, 0.0918742, 0.0945314, 0.0975467, 0.100573, 0.106235, 0.112477, 0.118305, 0.128963, 0.140082, 0.150296, 0.1685, 0.18719, 0.20393, 0.234187, 0.264589, 0.294576, 0.361595", \
-                        "0.0992019, 0.10205, 0.104932, 0.108215, 0.111422, 0.117607, 0.124292, 0.130578, 0.142173, 0.15407, 0.165055, 0.184759, 0.204666, 0.222926, 0.255122, 0.287832, 0.317231, 0.38034", \
-                        "0.120867, 0.124054, 0.127364, 0.131109, 0.134872, 0.141987, 0.149738, 0.157039, 0.170364, 0.184316, 0.196885, 0.219505, 0.242626, 0.262949, 0.299927, 0.336804, 0.370022, 0.429322", \
-                        "0.141057, 0.144676, 0.148358, 0.152633, 0.156643, 0.164755, 0.173423, 0.181547, 0.196586, 0.211988, 0.226352, 0.251613, 0.277294, 0.300364, 0.340651, 0.381929, 0.418657, 0.483399", \
-                        "0.160319, 0.164249, 0.16826, 0.172895, 0.177424, 0.186172, 0.195727, 0.204636, 0.221248, 0.238248, 0.253874, 0.28168, 0.309764, 0.334704, 0.379217, 0.423517, 0.463964, 0.533666", \
-                        "0.178733, 0.182889, 0.187308, 0.192243, 0.197095, 0.206675, 0.217083, 0.226748, 0.244688, 0.26327, 0.280019, 0.310231, 0.340241, 0.367421, 0.415229, 0.46338, 0.506509, 0.581899");
+                        "0.0892185, 0.0918698, 0.0945514, 0.0975877, 0.10055, 0.106282, 0.112453, 0.118298, 0.128945, 0.140055, 0.150313, 0.168466, 0.187093, 0.204079, 0.234313, 0.264446, 0.294514, 0.361312", \
+                        "0.0992051, 0.102018, 0.104935, 0.108152, 0.111423, 0.117566, 0.124291, 0.130575, 0.14217, 0.15413, 0.165001, 0.184881, 0.204802, 0.222973, 0.254952, 0.287749, 0.317106, 0.379642", \
+                        "0.120835, 0.124077, 0.127415, 0.131199, 0.134798, 0.142012, 0.149745, 0.157021, 0.170328, 0.184207, 0.196887, 0.219424, 0.24264, 0.263026, 0.29975, 0.336535, 0.369946, 0.429337", \
+                        "0.141135, 0.144708, 0.148366, 0.152617, 0.156672, 0.164753, 0.173343, 0.181535, 0.196582, 0.212075, 0.22631, 0.251561, 0.277292, 0.300133, 0.340667, 0.38155, 0.418284, 0.483294", \
+                        "0.16031, 0.164268, 0.16826, 0.172797, 0.177447, 0.18623, 0.195719, 0.204738, 0.22108, 0.238245, 0.253755, 0.281661, 0.309565, 0.334811, 0.379136, 0.423593, 0.46324, 0.533533", \
+                        "0.178721, 0.182968, 0.187317, 0.192191, 0.197086, 0.206747, 0.217109, 0.226719, 0.244718, 0.263262, 0.280023, 0.310169, 0.340515, 0.367538, 0.415323, 0.463116, 0.505879, 0.581287");
                 }
             }
         }

@@ -2,10 +2,11 @@
  * Generated file, do not edit: written by approxeffort liberty under make, copied here by make reports.
  * Command: approxeffort liberty sky130_fd_sc_hd__bufinv_8
  * Corner tt, factor point x = (0, 0, 0, 0): nominal delvto and mulu0, 25 C, 1.8 V.
- * Tables: nominal sweep, 2 ngspice decks, run digest bd5f2276403bf94b12bf4067478616fbc33db4cb4d64882be4c2faabbb7df316.
+ * Tables: nominal sweep, 2 ngspice decks, run digest b97b0a101917639ecccfe4530a74e9197e4a104af8df4a40272d4717f1ffe54c.
  * Simulator ngspice-45, kit models and netlist sha256 70fc1e3b241467e3e1dc87e5835469b5fba71debd2b218587012f5fd786e2b6e.
  * Header attributes and starting index points from the kit tt Liberty, with index points added where
  * the nominal sweep showed interpolation error over its share; every table value from the runs above.
+ * Process surrogate (build/model): design on-cube, unseen-point gate worst 0.309 of the bound (5% or 2 ps), gate run digest b2621b943c7222c83fa454ba39e5a01e1142d77ed10e398c7199ba5d2479373d.
  */
 library ("approxeffort_tt_x0_0_0_0") {
     define ("driver_model", "library", "string");
@@ -131,9 +132,9 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.213939, 0.21595, 0.221878, 0.238527, 0.29055, 0.46829, 1.08871", \
                         "0.247855, 0.249888, 0.25585, 0.272513, 0.324487, 0.50217, 1.12277", \
                         "0.313977, 0.316081, 0.322183, 0.338967, 0.390916, 0.56871, 1.18926", \
-                        "0.369902, 0.372093, 0.378366, 0.39531, 0.447273, 0.62499, 1.24574", \
-                        "0.477488, 0.479916, 0.486659, 0.504075, 0.55612, 0.73383, 1.35461", \
-                        "0.568316, 0.57095, 0.578179, 0.596127, 0.64825, 0.82594, 1.4468");
+                        "0.369902, 0.372095, 0.378367, 0.39531, 0.447273, 0.625, 1.24563", \
+                        "0.47749, 0.479916, 0.486657, 0.504077, 0.55612, 0.73383, 1.35453", \
+                        "0.568313, 0.570945, 0.57818, 0.59613, 0.64827, 0.82594, 1.44672");
                 }
                 rise_transition ("delay_template_10x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
@@ -145,9 +146,9 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.011675, 0.013256, 0.018612, 0.037494, 0.10775, 0.35914, 1.24289", \
                         "0.011933, 0.01352, 0.018811, 0.037608, 0.107815, 0.35916, 1.24298", \
                         "0.012711, 0.014246, 0.01946, 0.038003, 0.107964, 0.3591, 1.24281", \
-                        "0.013562, 0.015074, 0.020161, 0.038423, 0.108065, 0.35919, 1.243", \
-                        "0.015512, 0.016997, 0.021899, 0.039509, 0.10839, 0.35917, 1.24294", \
-                        "0.017214, 0.018766, 0.023623, 0.040645, 0.10871, 0.35947, 1.24302");
+                        "0.013558, 0.015071, 0.020145, 0.038425, 0.108088, 0.35911, 1.24261", \
+                        "0.015509, 0.017018, 0.021924, 0.039513, 0.1084, 0.35914, 1.24261", \
+                        "0.017213, 0.018779, 0.023585, 0.040633, 0.10876, 0.35915, 1.24263");
                 }
                 cell_fall ("delay_template_10x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
@@ -159,9 +160,9 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.161591, 0.163499, 0.16883, 0.181371, 0.210161, 0.290141, 0.561084", \
                         "0.175412, 0.177324, 0.182654, 0.195214, 0.224026, 0.304058, 0.57497", \
                         "0.198028, 0.199953, 0.205311, 0.217908, 0.246782, 0.326872, 0.597838", \
-                        "0.213133, 0.215078, 0.220487, 0.233145, 0.262097, 0.34225, 0.613125", \
-                        "0.232637, 0.234641, 0.240205, 0.253121, 0.282301, 0.362619, 0.633598", \
-                        "0.239725, 0.241816, 0.247591, 0.260847, 0.290373, 0.370879, 0.641877");
+                        "0.213132, 0.215073, 0.220489, 0.233145, 0.262094, 0.342251, 0.613109", \
+                        "0.232632, 0.23465, 0.2402, 0.253117, 0.282299, 0.362617, 0.633505", \
+                        "0.23972, 0.241815, 0.247594, 0.260842, 0.29037, 0.370881, 0.641774");
                 }
                 fall_transition ("delay_template_10x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
@@ -173,9 +174,9 @@ library ("approxeffort_tt_x0_0_0_0") {
                         "0.0124364, 0.0135564, 0.0167167, 0.0253051, 0.0521757, 0.148879, 0.50384", \
                         "0.0125031, 0.0136259, 0.0167829, 0.0253691, 0.0522535, 0.148855, 0.503802", \
                         "0.0127018, 0.013825, 0.0169962, 0.0255598, 0.0523736, 0.1489, 0.503736", \
-                        "0.0129605, 0.0140769, 0.0172438, 0.0257984, 0.0525433, 0.148958, 0.503842", \
-                        "0.013729, 0.014858, 0.018043, 0.026503, 0.052941, 0.149118, 0.503466", \
-                        "0.01469, 0.015844, 0.019039, 0.02741, 0.053517, 0.14934, 0.50369");
+                        "0.0129607, 0.014084, 0.0172638, 0.025814, 0.052532, 0.149017, 0.503336", \
+                        "0.01372, 0.014858, 0.01804, 0.026484, 0.052945, 0.149148, 0.503313", \
+                        "0.014687, 0.015844, 0.019037, 0.027392, 0.053549, 0.149355, 0.503531");
                 }
             }
         }
