@@ -107,31 +107,31 @@ slew ns     single, 50 ps           single, committed       shift, committed
 
 Nearly every worst case is an output transition of inv_1 at its middle load, where the 20% and 80% crossings fall between steps on a slow edge. The worst shift share, 0.0624, sets the shift-check threshold to 0.2624 of the bound. The study took about 3900 CPU seconds, most of it in bufinv_8's reference decks, so it runs outside CI.
 
-5. Nominal sweep and index points
+6. Nominal sweep and index points
 =================================
 
 Every side state of every timing group is run at nominal over a refined grid that holds each index point and the arithmetic middle of each index segment, in both axes. Within each timing group the slowest state is taken at each table entry and output edge by delay, and the transition comes from the same state. States of the other sense never enter a group. The Liberty interpolation of the index values is compared with the simulated middles, and where the error exceeds 0.27 of the bound the index gains that middle. The new middles are then run, for at most three rounds of added points. The index starts from the kit tt Liberty's own index of the cell, and only its index values are read.
 
 The middles are refined to 0.27 rather than to the share of 0.30, because a review probe of inv_1 measured errors up to 1.08 times the middle's error at a quarter and three quarters of a segment (doc/design_review.rst, finding P3). Each group is still judged at 0.30. A group over 0.30 stops the Liberty step unless signoff/pending lists it as miss:CELL:PIN-OUTPUT:SENSE with its figure, and then it is left out of the library.
 
-The index points of the CI sample are given in the following table. The figures are from the nominal sweep of the CI sample built by ``make CELLS="inv_1 bufinv_8 a21oi_1"`` at the commit that added this table, and each cell's report in reports/ lists the added points.
+The index points of the CI sample are given in the following table. The figures are from the nominal sweep built by ``make`` at the commit that added this table, with the maximum step of section 4, and each cell's report in reports/ lists the added points.
 
 =========  ===================  ==========  ======  ================  ===================
 cell       group                kit index   rounds  worst share, kit  worst share, written
 =========  ===================  ==========  ======  ================  ===================
-inv_1      A to Y, negative     7 x 7       3       3.295             0.262 (18 x 23)
-bufinv_8   A to Y, negative     7 x 7       1       0.555             0.257 (10 x 7)
-a21oi_1    A1 to Y, negative    7 x 7       2       1.315             0.227 (17 x 13)
-a21oi_1    A2 to Y, negative    7 x 7       2       1.189             0.222 (14 x 12)
-a21oi_1    B1 to Y, negative    7 x 7       2       2.546             0.260 (18 x 18)
+inv_1      A to Y, negative     7 x 7       3       3.271             0.262 (18 x 22)
+bufinv_8   A to Y, negative     7 x 7       1       0.556             0.257 (10 x 7)
+a21oi_1    A1 to Y, negative    7 x 7       2       1.311             0.227 (17 x 13)
+a21oi_1    A2 to Y, negative    7 x 7       2       1.188             0.222 (14 x 12)
+a21oi_1    B1 to Y, negative    7 x 7       2       2.545             0.262 (18 x 18)
 =========  ===================  ==========  ======  ================  ===================
 
-6. Logical effort
+7. Logical effort
 =================
 
 Delay is modelled as D = tau (g h + p), where h is the load over the input pin's capacitance. The capacitance type carries its unit, so a pF figure and an fF figure cannot be mixed. tau is the least-squares slope of the mean of the rise and fall delay of inv_1 against h at the smallest slew, so that the inverter's mean g is 1. For each timing group, output edge and slew, g and p are fitted as one line where every load lies within 0.15 of the bound, and otherwise each load segment gets its own g and p through its two end points. Output transition uses the same form. Pin capacitance is the charge delivered by the input source over the swing, on a 10 ps ramp with the first side state of the pin's first timing group.
 
-The figures of the CI sample are given in the following table, from the same run as section 5. The reports in reports/ give g and p for every group and edge at the smallest slew.
+The figures of the CI sample are given in the following table, from the same run as section 6. The reports in reports/ give g and p for every group and edge at the smallest slew.
 
 =========  ======================  =============================================
 cell       figure                  value
@@ -143,7 +143,7 @@ a21oi_1    A1, A2, B1 capacitance  2.02, 1.99, 2.06 fF rise
 
 At the smallest slew every delay fit of the sample needs load segments. The transition fits of inv_1 and the fall transitions of a21oi_1's A1 and A2 are single lines with R^2 above 0.9999.
 
-7. Designs of experiments
+8. Designs of experiments
 =========================
 
 The designs are generated in coded units by src/doe/ and mapped to delvto and mulu0 values through the committed factor table. ``make DESIGN=NAME`` (or ``approxeffort surface CELL --design NAME``) picks one, and the default is on-cube. Each design is fitted with the terms that it can estimate with residual degrees of freedom left over. The designs are given in the following table, with the counts and distances that the unit tests (suite DoeDesigns) hold.
@@ -161,79 +161,121 @@ on-cube           25      0, 1 (axial), 2 (cube)       full quadratic, 15       
 
 The centre is run once, because the simulator is deterministic. In the circumscribed and inscribed designs every point but the centre lies on one sphere, so the centre has a leverage of 1 and its PRESS term is undefined. The unseen-point gate draws its factor points by Latin hypercube (std::mt19937_64, fixed seed, uniforms from the engine's bits so that every machine draws the same points), at least 0.1 coded from every design and axial point.
 
-8. Sub-grid and shift check
+9. Sub-grid and shift check
 ===========================
 
-The design runs on a sub-grid of each timing group, which starts as the kit's own 7 x 7 index of the cell. Every state that the nominal sweep found slowest at any entry of the written index is run, one deck per group, state and span of slews and loads, with the design points as literal alter blocks. The eight axial points and the centre also run at the middle of every sub-grid segment in both axes (84 middles on 7 x 7). At each middle the direct shift T(x) - T(0) of each axial point and table is compared with the shift interpolated from the nodes, with the slowest state taken at each place as in the nominal sweep. A middle whose error is over 0.20 of the bound plus the time-step study's shift share (0.0624, so 0.2624 in all) adds its coordinate to the sub-grid, together with every written index point inside its segment, because the nominal sweep has already found where each table bends. Added points are run and checked again, for at most two rounds. A group still over after the second round misses (section 13).
+The design runs on a sub-grid of each timing group, which starts as the kit's own 7 x 7 index of the cell. Every state that the nominal sweep found slowest at any entry of the written index is run, one deck per group, state and span of slews and loads, with the design points as literal alter blocks. The eight axial points and the centre also run at the middle of every sub-grid segment in both axes (84 middles on 7 x 7). At each middle the direct shift T(x) - T(0) of each axial point and table is compared with the shift interpolated from the nodes, with the slowest state taken at each place as in the nominal sweep. A middle whose error is over 0.20 of the bound plus the time-step study's shift share (0.0624, so 0.2624 in all) adds its coordinate to the sub-grid, together with every written index point inside its segment, because the nominal sweep has already found where each table bends. Added points are run and checked again, for at most two rounds. A group still over after the second round misses (section 14).
 
 The shift is interpolated between nodes by a monotone piecewise cubic, first along loads at each node slew and then along slews. The interior slopes are the weighted harmonic mean of the neighbouring secants, zero where they change sign, and the end slopes are the end secants. On the runs of inv_1 and a21oi_1 this cut the middles over 0.20 of the bound from 18 and 31 (bilinear) to 9 and 6 (doc/design_review.rst, D1 and F4). A term proportional to the input ramp adds nothing here, because linear interpolation along the slew axis already carries a shift that is linear in the ramp.
 
-The shift check of the CI sample is given in the following table, from the run named in section 14.
+The shift check of the CI sample is given in the following table, from the run named in section 15.
 
-SHIFT_TABLE
+=========  ===================  ===========  ======  =====================================  ==========
+cell       group                sub-grid     rounds  worst share by round                   result
+=========  ===================  ===========  ======  =====================================  ==========
+inv_1      A to Y, negative     7x7 to 13x14 3       0.396, 0.298, 0.286                    miss
+bufinv_8   A to Y, negative     7x7          1       0.052                                  within
+a21oi_1    A1 to Y, negative    7x7 to 9x7   2       0.306, 0.186                           within
+a21oi_1    A2 to Y, negative    7x7          1       0.188                                  within
+a21oi_1    B1 to Y, negative    7x7 to 16x7  3       0.537, 0.365, 0.232                    within
+=========  ===================  ===========  ======  =====================================  ==========
 
-9. Response surfaces
-====================
+inv_1 misses by 0.024 of the bound. Its worst sample is the rise transition at x2 = +1, 0.0705 ns and 0.92 fF, where the shift of the rise transition dips between 0.5 and 1.6 fF at fast slews. A run of the same passes at a 0.25 ps step gives the same dip (0.39, 0.25 and 0.56 ps at 0.5, 1.34 and 1.61 fF, against 0.41, 0.21 and 0.65 ps from the flow), so it is the circuit's and not the time step's. Each round of added points uncovers new middles on the same ridge. inv_1 is therefore left out of the tt library and listed in signoff/pending with its figure, although its unseen-point gate passes (section 12).
 
-At every design point the logical effort of section 6 is fitted for each timing group, output edge, quantity and sub-grid slew. Where one line fits every design point within 0.15 of the bound, g and p are each fitted as a response surface over the design. Otherwise the value at every sub-grid load is fitted as a response surface, which is the same as a g and p per load segment. Each surface is a least-squares fit by Eigen's column-pivoting QR with the terms of the design. A design matrix whose rank is below its term count is refused with the design and the terms that could not be estimated. Every fit keeps its residual RMS, R^2, adjusted R^2, R^2 press (PRESS by leaving each run out, through its leverage, with a run of leverage 1 reported as not predictable), F and the 95% critical F from Boost.Math, as the thesis reports them (section 4.2). The unit tests hold one fit against a hand calculation of the coefficients, SSE, R^2, adjusted R^2, PRESS and F, and the critical F of F(4, 20) at 2.866 (suite FitResponseSurface).
+10. Response surfaces
+=====================
+
+At every design point the logical effort of section 7 is fitted for each timing group, output edge, quantity and sub-grid slew. Where one line fits every design point within 0.15 of the bound, g and p are each fitted as a response surface over the design. Otherwise the value at every sub-grid load is fitted as a response surface, which is the same as a g and p per load segment. Each surface is a least-squares fit by Eigen's column-pivoting QR with the terms of the design. A design matrix whose rank is below its term count is refused with the design and the terms that could not be estimated. Every fit keeps its residual RMS, R^2, adjusted R^2, R^2 press (PRESS by leaving each run out, through its leverage, with a run of leverage 1 reported as not predictable), F and the 95% critical F from Boost.Math, as the thesis reports them (section 4.2). The unit tests hold one fit against a hand calculation of the coefficients, SSE, R^2, adjusted R^2, PRESS and F, and the critical F of F(4, 20) at 2.866 (suite FitResponseSurface).
 
 The worst figure over the fits of each group and edge of the CI sample is given in the following table. Delay and transition are taken together, and a fit of a segment end value has its RMS in ps.
 
-SURFACE_TABLE
+=========  =================  ====  =====  ====  ========  ========  ==========  ========  ======  ======
+cell       group and edge     fits  lines  segs  RMS max   R^2 min   adj R^2     R^2 prs   F min   F<crit
+=========  =================  ====  =====  ====  ========  ========  ==========  ========  ======  ======
+inv_1      A, rise            352   1      25    1.25      0.99558   0.98940     0.9769    160.9   0
+inv_1      A, fall            352   1      25    0.361     0.99612   0.99068     0.9784    183.2   0
+bufinv_8   A, rise            98    0      14    0.820     0.99923   0.99816     0.9955    932     0
+bufinv_8   A, fall            98    0      14    0.204     0.99978   0.99946     0.9985    3192    0
+a21oi_1    A1, rise           126   0      18    1.21      0.99223   0.98135     0.9515    91.2    0
+a21oi_1    A1, fall           121   1      17    0.400     0.99628   0.99107     0.9794    191.2   0
+a21oi_1    A2, rise           98    0      14    1.23      0.99332   0.98397     0.9598    106.2   0
+a21oi_1    A2, fall           88    2      12    0.294     0.99114   0.97874     0.9500    79.9    0
+a21oi_1    B1, rise           224   0      32    1.35      0.99665   0.99196     0.9793    212.4   0
+a21oi_1    B1, fall           224   0      32    0.301     0.99766   0.99439     0.9861    305     0
+=========  =================  ====  =====  ====  ========  ========  ==========  ========  ======  ======
 
-10. Process shift and predict
+The critical F of the on-cube fits, F(14, 10) at 95%, is 2.86, so every fit is significant by a wide margin. Few slews fit one line over the kit's load range of about 360 to 1, so most tables are fitted by their segment end values. The largest residual RMS, 1.35 ps, belongs to rise transitions at the largest loads, where the transition is several hundred ps.
+
+11. Process shift and predict
 =============================
 
-The surrogate of each table is T(s, C, x) = Tnom(s, C) + D(s, C, x) - D(s, C, 0), where Tnom is Liberty's bilinear interpolation of the nominal sweep on the written index and the shift is interpolated over the sub-grid as in section 8. At x = 0 the surrogate therefore equals the nominal sweep at every index point (unit test FitSurrogate). build/model/CELL.json holds the factor table, tau, pin capacitances, the written index and the sub-grid, the nominal tables, and every coefficient and fit figure. ``approxeffort predict CELL --point x1,x2,x3,x4 [--slew NS --load PF]`` prints the delay and transition of each group and edge from that file alone, at one position or over the written index. A missing or garbled model file, a point with the wrong number of factors, a value that is no number and a position outside the index each stop it with a message.
+The surrogate of each table is T(s, C, x) = Tnom(s, C) + D(s, C, x) - D(s, C, 0), where Tnom is Liberty's bilinear interpolation of the nominal sweep on the written index and the shift is interpolated over the sub-grid as in section 9. At x = 0 the surrogate therefore equals the nominal sweep at every index point (unit test FitSurrogate). build/model/CELL.json holds the factor table, tau, pin capacitances, the written index and the sub-grid, the nominal tables, and every coefficient and fit figure. ``approxeffort predict CELL --point x1,x2,x3,x4 [--slew NS --load PF]`` prints the delay and transition of each group and edge from that file alone, at one position or over the written index. A missing or garbled model file, a point with the wrong number of factors, a value that is no number and a position outside the index each stop it with a message.
 
-11. Unseen-point gate
+12. Unseen-point gate
 =====================
 
 The gate compares predict with direct ngspice at 8 Latin-hypercube factor points (seed 20260702). The positions lie on neither the written index and its middles nor the sub-grid and its middles: every sub-grid load segment at the smallest and largest sub-grid slew, every sub-grid slew segment at the smallest and largest sub-grid load, one position in the last interval of both axes of the written index, and one position inside every sub-grid cell. Inside a segment a coordinate lies 0.3 of the way along, or at the first of 0.7, 0.4, 0.6, 0.2, 0.8, 0.35 and 0.65 that keeps 1e-3 of the segment from every grid point. Every factor point runs at the edge and last positions. The interior cells are cut into two bands of slews and four of loads, and each block runs at one factor point, so every interior position gets one point in turn. The direct runs cover every state that the design ran, and the slowest is taken as in the nominal sweep. The error of each figure is taken over the bound at the direct value, 5% or 2 ps, whichever is larger. CI prints the worst per group and edge and stops when a cell in the written library misses.
 
-The worst error per group and edge of the CI sample is given in the following table, from the run named in section 14. reports/CELL.unseen.txt gives the factor points and the same lines.
+The worst error per group and edge of the CI sample is given in the following table, from the run named in section 15. reports/CELL.unseen.txt gives the factor points and the same lines.
 
-GATE_TABLE
+=========  =================  ======  ==========  ====================================  ========
+cell       group and edge     share   error ps    where (quantity, point, slew, load)   kind
+=========  =================  ======  ==========  ====================================  ========
+inv_1      A, rise            0.274   +2.101      transition, 7, 0.393 ns, 8.48 fF      interior
+inv_1      A, fall            0.560   -1.120      delay, 1, 1.5 ns, 4.01 fF             edge
+bufinv_8   A, rise            0.309   +0.861      transition, 5, 1.5 ns, 38.1 fF        edge
+bufinv_8   A, fall            0.239   -3.304      delay, 6, 0.906 ns, 38.1 fF           interior
+a21oi_1    A1, rise           0.183   -1.676      transition, 0, 1.5 ns, 0.70 fF        edge
+a21oi_1    A1, fall           0.374   -0.749      delay, 1, 1.5 ns, 0.70 fF             edge
+a21oi_1    A2, rise           0.231   +0.682      transition, 7, 0.170 ns, 0.50 fF      edge
+a21oi_1    A2, fall           0.343   -0.686      delay, 1, 1.5 ns, 0.70 fF             edge
+a21oi_1    B1, rise           0.269   +0.708      transition, 7, 0.074 ns, 0.50 fF      edge
+a21oi_1    B1, fall           0.332   -0.664      delay, 5, 1.5 ns, 0.70 fF             edge
+=========  =================  ======  ==========  ====================================  ========
 
-7. Factor effects
-=================
+Every group of the sample is within the bound, the worst at 0.560 (inv_1 fall delay at the slowest slew and light load, where the delay is near zero and the bound is the 2 ps floor). The gate compared 564 positions and points on inv_1, 236 on bufinv_8 and 950 on a21oi_1, each for four figures, in 11, 11 and 33 decks (gate runs 26a405f2, b2621b94 and 9808c6ea).
 
-The axial design runs the nominal point and each factor at +1 and -1 on a grid of the first, middle and last index point of each axis, for every state that is slowest at any entry. The effect of a factor is half the difference between its +1 and -1 runs. The effects at the middle entry of each group are given in the following table, in ps, from the same run as section 5.
+13. Factor effects
+==================
+
+The on-cube design holds the eight axial points, each factor at +1 and -1 with the others at 0. The effect of a factor is half the difference between its +1 and -1 runs, taken from the direct runs at the middle node of each group's sub-grid, with the slowest design state. The effects on delay are given in the following table, in ps, from the same run as section 6.
 
 =========  =================  =========  ==========  =========  ======  ======  ======  ======
 cell       group and edge     slew ns    load pF     nominal    x1      x2      x3      x4
 =========  =================  =========  ==========  =========  ======  ======  ======  ======
-inv_1      A, rise delay      0.374      0.00654     213.1      -0.9    26.0    -0.1    7.9
-inv_1      A, fall delay      0.374      0.00654     100.9      24.1    -0.8    4.9     0.0
-bufinv_8   A, rise delay      0.282      0.0217      272.5      5.4     23.8    2.3     9.6
-bufinv_8   A, fall delay      0.282      0.0217      195.2      22.0    7.8     5.9     4.6
-a21oi_1    A1, rise delay     0.202      0.00807     240.1      0.3     31.6    0.1     13.0
-a21oi_1    A1, fall delay     0.202      0.00807     130.0      15.6    -1.0    5.2     0.0
-a21oi_1    B1, rise delay     0.282      0.00807     282.2      -0.7    32.9    0.0     12.9
-a21oi_1    B1, fall delay     0.282      0.00807     106.7      18.4    -0.3    4.3     0.1
+inv_1      A, rise delay      0.282      0.00505     165.0      -0.5    19.8    -0.0    6.1
+inv_1      A, fall delay      0.282      0.00505     79.4       18.4    -0.5    3.8     0.1
+bufinv_8   A, rise delay      0.122      0.0217      201.8      5.3     16.8    2.3     8.0
+bufinv_8   A, fall delay      0.122      0.0217      162.9      12.1    8.0     4.0     4.6
+a21oi_1    A1, rise delay     0.0878     0.00609     166.2      0.2     22.6    0.2     10.3
+a21oi_1    A1, fall delay     0.0878     0.00609     82.0       8.2     -0.7    3.3     -0.1
+a21oi_1    B1, rise delay     0.374      0.00609     291.2      -1.3    32.5    -0.1    11.6
+a21oi_1    B1, fall delay     0.374      0.00609     100.5      23.7    -0.7    4.9     0.1
 =========  =================  =========  ==========  =========  ======  ======  ======  ======
 
-Each output edge responds to the factors of the network that drives it, and every effect of a driving factor is positive, as coded +1 is slow. bufinv_8 responds to both polarities on each edge because its three stages alternate.
+Each output edge responds to the factors of the network that drives it, and every effect of a driving factor is positive, as coded +1 is slow. bufinv_8 responds to both polarities on each edge because its three stages alternate. The middle node moves with the sub-grid, so a21oi_1's groups are taken at different slews.
 
-8. Liberty
-==========
+14. Liberty
+===========
 
-The header is built from the kit tt Liberty's units, thresholds, slew derate, operating conditions, voltage map, default attributes and normalized driver waveform. Area comes from the kit LEF. Each per-cell file in build/cells/tt/ is a whole library named approxeffort_tt_x0_0_0_0, whose header comments give the command, the factor point, the digest of the nominal sweep decks, the ngspice release and the digest of the kit's model files and netlist. make merges them into build/lib/tt/approxeffort_tt.lib. ``make reports`` copies the per-cell files to liberty/tt/ and the reports to reports/.
+The header is built from the kit tt Liberty's units, thresholds, slew derate, operating conditions, voltage map, default attributes and normalized driver waveform. Area comes from the kit LEF. Each per-cell file in build/cells/tt/ is a whole library named approxeffort_tt_x0_0_0_0, whose header comments give the command, the factor point, the digest of the nominal sweep decks, the ngspice release, the digest of the kit's model files and netlist, and the unseen-point gate's worst share with its run digest. make merges them into build/lib/tt/approxeffort_tt.lib. ``make reports`` copies the per-cell files to liberty/tt/ and the reports to reports/.
 
-9. Sign-off and checks
-======================
+The Liberty step runs after the unseen-point gate. A timing group that misses its interpolation share, its shift check after the last round or the gate takes its whole cell out of the library, because a cell kept without one of its arcs would end every path at that pin in OpenSTA and let abc read the pin as one that the output does not depend on, with no warning. Such a cell must be listed in signoff/pending as miss:CELL:PIN-OUTPUT:SENSE with its figures, and make then writes build/cells/tt/CELL.left_out with the reason instead of the cell's library. An unlisted miss stops the step, and so does a listed group that meets every limit, so the row must go once the group passes. In this phase inv_1 is left out on its shift check (section 9).
+
+15. Sign-off and checks
+=======================
 
 signoff/approxeffort.toml judges the library built by CI, with a [[rebuilt]] entry that holds liberty/tt/ equal to build/cells/tt/, and signoff/library.toml judges liberty/tt/. Both include the locked limits of kind models, kit sky130hd, corner tt. Only a run whose last line is SIGNOFF PASS is signed off.
 
-The results of both runs on the CI sample are given in the following table.
+The results of both runs on the CI sample, without inv_1 (section 9), are given in the following table. They were run on the libraries built at the commit that added this table.
 
 ==========================  ===================================================
 figure                      value
 ==========================  ===================================================
 verdict, approxeffort.toml  SIGNOFF PASS (lock, rebuilt, liberty, logic, arcs, reference)
 verdict, library.toml       SIGNOFF PASS (lock, liberty, logic, arcs, reference)
-arcs items                  45 of 45 within 5% or 2 ps, on and between grid points
-kit median error            6.62% (limit 25%)
+arcs items                  36 of 36 within 5% or 2 ps, on and between grid points
+kit median error            5.66% (limit 25%)
 ==========================  ===================================================
 
 CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit d6c4097, pinned to 2 cores with an empty HOME. The budgets are those of the architecture for 2 cores.
@@ -250,7 +292,7 @@ pending list                                        0           0          60
 
 The figures in reports/ that signoff does not simulate again (the thresholds, tau, g and p and the factor effects) are each compared at one point with a second simulation by ``make check-second`` (doc/second_checks.rst). Parts of later phases are listed in signoff/pending under the project's own keys.
 
-10. Rules for later phases
+16. Rules for later phases
 ==========================
 
 The second review of the plan raised three cases that this phase's runs confirm (doc/design_review.rst section 2). The parts they concern are not built yet, and each stands in signoff/pending. The rules below bind those parts when they are built.

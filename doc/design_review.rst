@@ -216,8 +216,8 @@ The reviewer's findings are listed in the following table with the fix made in t
    * - F1
      - a21oi_1 B1 to Y still missed the shift check after two rounds of middles (worst 0.365, rise transition, x2 = -1, 0.1425 ns, 0.5 fF), from a bend in the shift about 20 ps of slew wide that a 0.25 ps reference step confirms (-1.39, -0.60, -2.10 ps at 0.1225, 0.1425 and 0.1624 ns). The unseen-point gate passed the same group at 0.494.
      - serious
-     - A segment whose middle misses gains the middle and every written index point inside it, so one round follows the nominal sweep's own refinement.
-     - The shift check of every CI run (reports/CELL.txt lists rounds and added points).
+     - A segment whose middle misses gains the middle and every written index point inside it, so one round follows the nominal sweep's own refinement. B1 to Y then settles at 0.232 after two rounds (threshold 0.262). inv_1 A to Y still misses at 0.286 on a dip of its rise-transition shift near 1.3 fF that a 0.25 ps step confirms, and it is left out of the tt library.
+     - The shift check of every CI run (reports/CELL.txt lists rounds and added points). Row miss:sky130_fd_sc_hd__inv_1:A-Y:negative_unate.
    * - F2
      - a21oi_1 B1 to Y fall: the states A1 A2 = 0 1 and 1 0 differ in delay by 0.12 to 0.24 ps but in transition by 4 ps. At 6 of 1445 places state 0 1 is slower by up to 0.053 ps, and its transition is 4 ps lower, 0.40 of the bound. The design and the gate run only state 1 0.
      - medium
