@@ -3,6 +3,8 @@
 // ============================================================================
 #include "fit/group_use.hpp"
 
+#include "common/text.hpp"
+
 #include <cmath>
 #include <cstdio>
 #include <stdexcept>
@@ -11,11 +13,7 @@ namespace approxeffort {
 
 namespace {
 
-std::string figure(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.3f", value);
-    return text;
-}
+std::string figure(double value) { return format_number_as("%.3f", value); }
 
 void check_measured(double value, const std::string& what) {
     if (!std::isfinite(value) || value < 0.0) throw std::runtime_error(what + " is not a measured figure");

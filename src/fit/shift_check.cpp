@@ -9,6 +9,7 @@
 #include <set>
 #include <stdexcept>
 
+#include "common/text.hpp"
 #include "common/units.hpp"
 #include "fit/shift_interpolation.hpp"
 #include "spice/sweep_plan.hpp"
@@ -17,11 +18,7 @@ namespace approxeffort {
 
 namespace {
 
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
+std::string number(double value) { return format_number_as("%.6g", value); }
 
 std::string where(const std::string& label, double slew_ns, double load_pf) {
     return label + " at slew " + number(slew_ns) + " ns, load " + number(load_pf) + " pF";

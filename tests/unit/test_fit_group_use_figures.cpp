@@ -32,15 +32,6 @@ GroupFigures passing() {
 
 bool holds(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
-std::string message_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::runtime_error& error) {
-        return error.what();
-    }
-    return "";
-}
-
 // The miss text names this figure and no other.
 void expect_only(const std::string& misses, const std::string& named) {
     for (const char* part : {"interpolation", "shift check", "unseen points"})

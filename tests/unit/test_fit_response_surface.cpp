@@ -84,15 +84,6 @@ std::vector<double> values_of(const std::vector<Coded>& points, double (*respons
     return values;
 }
 
-std::string message_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::runtime_error& error) {
-        return error.what();
-    }
-    return "";
-}
-
 bool names_term(const std::string& message, const std::string& name) {
     return message.find("'" + name + "'") != std::string::npos;
 }

@@ -24,3 +24,13 @@ inline void expect_throw_with(const std::function<void()>& action, const std::st
         EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
     }
 }
+
+// The text of the runtime_error that the action throws, or "" when it throws none.
+inline std::string message_of(const std::function<void()>& action) {
+    try {
+        action();
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "";
+}
