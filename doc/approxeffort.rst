@@ -204,7 +204,7 @@ a21oi_1    B1, rise           224   0      32    1.35      0.99665   0.99196    
 a21oi_1    B1, fall           224   0      32    0.301     0.99766   0.99439     0.9861    305     0
 =========  =================  ====  =====  ====  ========  ========  ==========  ========  ======  ======
 
-The critical F of the on-cube fits, F(14, 10) at 95%, is 2.86, so every fit is significant by a wide margin. Few slews fit one line over the kit's load range of about 360 to 1, so most tables are fitted by their segment end values. The largest residual RMS, 1.35 ps, belongs to rise transitions at the largest loads, where the transition is several hundred ps.
+The critical F of the on-cube fits, F(14, 10) at 95%, is 2.86, so every fit is significant by a wide margin. Few slews fit one line over the kit's load ranges (150 to 1 for a21oi_1, 360 to 1 for inv_1 and 1900 to 1 for bufinv_8), so most tables are fitted by their segment end values. The largest residual RMS, 1.35 ps, belongs to rise transitions at the largest sub-grid load, where the transition is over 1 ns.
 
 11. Process shift and predict
 =============================

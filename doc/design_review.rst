@@ -253,3 +253,5 @@ The reviewer's findings are listed in the following table with the fix made in t
      - minor
      - Not changed in this phase. A deck that takes a list of passes with their own factor points would save about 280 CPU seconds a CI run, and belongs with the windowed transients of phase 2b.
      - Row unbuilt:study:windowed_transients.
+
+Section 3 recorded that a failure in the last pass of a deck makes ngspice exit 1. Runs of ngspice 45 in this phase show that it exits 0 after its quit whatever failed before, and that the failed pass's messages come before its row, so that case was already read as a failed row. mk/runs.mk now also keeps a results file that ends with the completion line after a non-zero exit (planted with ``quit 1`` and ``quit 3``, suites SpiceRuns and SpicePlantedLast), and a non-zero exit without the completion line still fails the deck.
