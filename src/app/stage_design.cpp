@@ -38,26 +38,6 @@ bool holds_every(const std::vector<Coded>& points, const std::vector<Coded>& wan
     });
 }
 
-// A segment whose middle misses gains the middle and every written index
-// point inside it, because two rounds of halving cannot follow a bend that
-// is narrower than a quarter of a kit segment.
-std::vector<double> with_index_points(const std::vector<double>& axis, const std::vector<double>& middles,
-                                      const std::vector<double>& index) {
-    std::vector<double> added = middles;
-    for (double middle : middles) {
-        const auto upper = std::upper_bound(axis.begin(), axis.end(), middle);
-        if (upper == axis.begin() || upper == axis.end()) throw std::runtime_error("added point outside the sub-grid");
-        const double low = *(upper - 1), high = *upper;
-        for (double point : index)
-            if (point > low && point < high && !same_value(point, low) && !same_value(point, high))
-                added.push_back(point);
-    }
-    std::sort(added.begin(), added.end());
-    added.erase(std::unique(added.begin(), added.end(), [](double a, double b) { return same_value(a, b); }),
-                added.end());
-    return added;
-}
-
 }  // namespace
 
 std::string surface_path(const Workspace& ws, const std::string& cell, const std::string& design) {

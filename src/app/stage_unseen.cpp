@@ -27,80 +27,8 @@ constexpr int unseen_count = 8;
 constexpr std::uint64_t unseen_seed = 20260702;
 constexpr double unseen_distance = 0.1;
 
-std::vector<double> unique_sorted(std::vector<double> values) {
-    std::sort(values.begin(), values.end());
-    values.erase(std::unique(values.begin(), values.end(), [](double a, double b) { return same_value(a, b); }),
-                 values.end());
-    return values;
-}
-
 bool on(const std::vector<double>& values, double value) {
     return std::any_of(values.begin(), values.end(), [&](double v) { return same_value(v, value); });
-}
-
-// One deck's span: factor points over a product of slews and loads.
-struct UnseenSpan {
-    std::string kind;
-    std::vector<int> points;
-    std::vector<double> slews_ns, loads_pf;
-};
-
-// The edge positions fall into two products, the last position is one, and
-// the interior positions are cut into at most eight blocks of cells, each run
-// at one Latin-hypercube point, so that every cell gets one point in turn.
-std::vector<UnseenSpan> unseen_spans(const Grid& sub_grid, const std::vector<GatePosition>& edges,
-                                     const std::vector<GatePosition>& interior) {
-    std::vector<int> all(unseen_count);
-    for (int k = 0; k < unseen_count; ++k) all[static_cast<std::size_t>(k)] = k;
-    const std::vector<double> end_slews{sub_grid.slews_ns.front(), sub_grid.slews_ns.back()};
-    const std::vector<double> end_loads{sub_grid.loads_pf.front(), sub_grid.loads_pf.back()};
-
-    std::vector<double> at_end_slews, at_end_loads, last_slew, last_load;
-    std::size_t edge_count = 0;
-    for (const auto& position : edges) {
-        if (position.kind == "last") {
-            last_slew.push_back(position.slew_ns);
-            last_load.push_back(position.load_pf);
-        } else if (on(end_slews, position.slew_ns)) {
-            at_end_slews.push_back(position.load_pf);
-            ++edge_count;
-        } else if (on(end_loads, position.load_pf)) {
-            at_end_loads.push_back(position.slew_ns);
-            ++edge_count;
-        } else {
-            throw std::runtime_error("edge position off the sub-grid's edges");
-        }
-    }
-    std::vector<UnseenSpan> spans;
-    spans.push_back({"unseen_edge_slews", all, end_slews, unique_sorted(at_end_slews)});
-    spans.push_back({"unseen_edge_loads", all, unique_sorted(at_end_loads), end_loads});
-    if (last_slew.size() != 1) throw std::runtime_error("the gate needs exactly one last-interval position");
-    spans.push_back({"unseen_last", all, last_slew, last_load});
-    if (spans[0].loads_pf.size() * 2 + spans[1].slews_ns.size() * 2 != edge_count)
-        throw std::runtime_error("edge positions do not form two products");
-
-    std::vector<double> slews, loads;
-    for (const auto& position : interior) {
-        slews.push_back(position.slew_ns);
-        loads.push_back(position.load_pf);
-    }
-    slews = unique_sorted(slews);
-    loads = unique_sorted(loads);
-    if (slews.size() * loads.size() != interior.size())
-        throw std::runtime_error("interior positions do not form a product of slews and loads");
-    const std::size_t row_parts = std::min<std::size_t>(2, slews.size());
-    const std::size_t column_parts = std::min<std::size_t>(4, loads.size());
-    int point = 0;
-    for (std::size_t r = 0; r < row_parts; ++r)
-        for (std::size_t c = 0; c < column_parts; ++c) {
-            UnseenSpan span{"unseen_interior", {point++ % unseen_count}, {}, {}};
-            for (std::size_t i = r * slews.size() / row_parts; i < (r + 1) * slews.size() / row_parts; ++i)
-                span.slews_ns.push_back(slews[i]);
-            for (std::size_t j = c * loads.size() / column_parts; j < (c + 1) * loads.size() / column_parts; ++j)
-                span.loads_pf.push_back(loads[j]);
-            spans.push_back(span);
-        }
-    return spans;
 }
 
 }  // namespace
@@ -129,7 +57,7 @@ bool stage_unseen(const Workspace& ws, const std::string& cell) {
         const Grid index = grid_from(group_json.at("index"));
         const auto edges = edge_positions(sub_grid, index);
         const auto interior = interior_positions(sub_grid, index);
-        const auto spans = unseen_spans(sub_grid, edges, interior);
+        const auto spans = unseen_spans(sub_grid, edges, interior, unseen_count);
         for (int s : group_json.at("design_states").get<std::vector<int>>())
             for (const auto& span : spans) {
                 ArcBench bench = make_bench(cell, group, group.states.at(static_cast<std::size_t>(s)));
@@ -143,9 +71,8 @@ bool stage_unseen(const Workspace& ws, const std::string& cell) {
                 decks.push_back(deck_record(hash, g, s, span.kind, span_points, span.slews_ns, span.loads_pf));
                 if (!ws.has_results(hash)) runs.push_back(hash);
             }
-        std::vector<int> all(unseen_count);
-        for (int k = 0; k < unseen_count; ++k) all[static_cast<std::size_t>(k)] = k;
-        for (const auto& position : edges) places[g].push_back({position, all});
+        // the edge and last spans run every factor point
+        for (const auto& position : edges) places[g].push_back({position, spans.front().points});
         for (const auto& position : interior)
             for (const auto& span : spans)
                 if (span.kind == "unseen_interior" && on(span.slews_ns, position.slew_ns) &&

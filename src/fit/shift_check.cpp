@@ -3,6 +3,7 @@
 // ============================================================================
 #include "fit/shift_check.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <optional>
@@ -121,6 +122,24 @@ ShiftCheck check_shift(const Grid& sub_grid, const std::vector<ShiftSample>& sam
     check.added_slews_ns.assign(added_slews.begin(), added_slews.end());
     check.added_loads_pf.assign(added_loads.begin(), added_loads.end());
     return check;
+}
+
+std::vector<double> with_index_points(const std::vector<double>& axis, const std::vector<double>& middles,
+                                      const std::vector<double>& index) {
+    std::vector<double> added = middles;
+    for (double middle : middles) {
+        const auto upper = std::upper_bound(axis.begin(), axis.end(), middle);
+        if (upper == axis.begin() || upper == axis.end())
+            throw std::runtime_error("added point outside the sub-grid");
+        const double low = *(upper - 1), high = *upper;
+        for (double point : index)
+            if (point > low && point < high && !same_value(point, low) && !same_value(point, high))
+                added.push_back(point);
+    }
+    std::sort(added.begin(), added.end());
+    added.erase(std::unique(added.begin(), added.end(), [](double a, double b) { return same_value(a, b); }),
+                added.end());
+    return added;
 }
 
 }  // namespace approxeffort

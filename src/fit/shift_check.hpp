@@ -43,4 +43,10 @@ struct ShiftCheck {
 // in the axis of its segment.
 ShiftCheck check_shift(const Grid& sub_grid, const std::vector<ShiftSample>& samples, double threshold);
 
+// A segment whose middle misses gains the middle and every written index
+// point inside it, because two rounds of halving cannot follow a bend that
+// is narrower than a quarter of a kit segment.
+std::vector<double> with_index_points(const std::vector<double>& axis, const std::vector<double>& middles,
+                                      const std::vector<double>& index);
+
 }  // namespace approxeffort

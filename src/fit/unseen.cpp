@@ -59,6 +59,17 @@ double inside(double low, double high, const std::vector<double>& refined, std::
                              number(high) + ", every fraction lies on a refined point");
 }
 
+std::vector<double> unique_sorted(std::vector<double> values) {
+    std::sort(values.begin(), values.end());
+    values.erase(std::unique(values.begin(), values.end(), [](double a, double b) { return same_value(a, b); }),
+                 values.end());
+    return values;
+}
+
+bool on(const std::vector<double>& values, double value) {
+    return std::any_of(values.begin(), values.end(), [&](double v) { return same_value(v, value); });
+}
+
 std::string describe(const GateSample& sample) {
     return sample.group + " " + sample.edge + " " + sample.quantity + " point " + std::to_string(sample.point) +
            " at slew " + number(sample.position.slew_ns) + " ns, load " + number(sample.position.load_pf) + " pF";
@@ -110,6 +121,68 @@ std::vector<GatePosition> interior_positions(const Grid& sub_grid, const Grid& i
             positions.push_back({slew, load, "interior"});
     }
     return positions;
+}
+
+std::vector<UnseenSpan> unseen_spans(const Grid& sub_grid, const std::vector<GatePosition>& edges,
+                                     const std::vector<GatePosition>& interior, int points) {
+    if (points < 1)
+        throw std::invalid_argument("unseen spans need at least one factor point, got " + std::to_string(points));
+    validate_grid(sub_grid);
+    std::vector<int> all(static_cast<std::size_t>(points));
+    for (int k = 0; k < points; ++k)
+        all[static_cast<std::size_t>(k)] = k;
+    const std::vector<double> end_slews{sub_grid.slews_ns.front(), sub_grid.slews_ns.back()};
+    const std::vector<double> end_loads{sub_grid.loads_pf.front(), sub_grid.loads_pf.back()};
+
+    // edge and last positions
+    std::vector<double> at_end_slews, at_end_loads, last_slew, last_load;
+    std::size_t edge_count = 0;
+    for (const auto& position : edges) {
+        if (position.kind == "last") {
+            last_slew.push_back(position.slew_ns);
+            last_load.push_back(position.load_pf);
+        } else if (on(end_slews, position.slew_ns)) {
+            at_end_slews.push_back(position.load_pf);
+            ++edge_count;
+        } else if (on(end_loads, position.load_pf)) {
+            at_end_loads.push_back(position.slew_ns);
+            ++edge_count;
+        } else {
+            throw std::runtime_error("edge position off the sub-grid's edges");
+        }
+    }
+    std::vector<UnseenSpan> spans;
+    spans.push_back({"unseen_edge_slews", all, end_slews, unique_sorted(at_end_slews)});
+    spans.push_back({"unseen_edge_loads", all, unique_sorted(at_end_loads), end_loads});
+    if (last_slew.size() != 1)
+        throw std::runtime_error("the gate needs exactly one last-interval position");
+    spans.push_back({"unseen_last", all, last_slew, last_load});
+    if (spans[0].loads_pf.size() * 2 + spans[1].slews_ns.size() * 2 != edge_count)
+        throw std::runtime_error("edge positions do not form two products");
+
+    // interior blocks, two rows by four columns at most
+    std::vector<double> slews, loads;
+    for (const auto& position : interior) {
+        slews.push_back(position.slew_ns);
+        loads.push_back(position.load_pf);
+    }
+    slews = unique_sorted(slews);
+    loads = unique_sorted(loads);
+    if (slews.size() * loads.size() != interior.size())
+        throw std::runtime_error("interior positions do not form a product of slews and loads");
+    const std::size_t row_parts = std::min<std::size_t>(2, slews.size());
+    const std::size_t column_parts = std::min<std::size_t>(4, loads.size());
+    int point = 0;
+    for (std::size_t r = 0; r < row_parts; ++r)
+        for (std::size_t c = 0; c < column_parts; ++c) {
+            UnseenSpan span{"unseen_interior", {point++ % points}, {}, {}};
+            for (std::size_t i = r * slews.size() / row_parts; i < (r + 1) * slews.size() / row_parts; ++i)
+                span.slews_ns.push_back(slews[i]);
+            for (std::size_t j = c * loads.size() / column_parts; j < (c + 1) * loads.size() / column_parts; ++j)
+                span.loads_pf.push_back(loads[j]);
+            spans.push_back(span);
+        }
+    return spans;
 }
 
 GateVerdict judge_unseen(const std::vector<GateSample>& samples) {

@@ -38,6 +38,25 @@ std::vector<GatePosition> edge_positions(const Grid& sub_grid, const Grid& index
 std::vector<GatePosition> interior_positions(const Grid& sub_grid, const Grid& index);
 
 // ============================================================================
+// deck spans
+// ============================================================================
+
+// One deck's span: factor points over a product of slews and loads.
+struct UnseenSpan {
+    std::string kind;
+    std::vector<int> points;
+    std::vector<double> slews_ns, loads_pf;
+};
+
+// The edge positions fall into two products, the last position is one, and
+// the interior positions are cut into at most eight blocks of cells, each run
+// at one Latin-hypercube point, so that every cell gets one point in turn.
+// points is the number of Latin-hypercube points, and the span order fixes
+// the deck order.
+std::vector<UnseenSpan> unseen_spans(const Grid& sub_grid, const std::vector<GatePosition>& edges,
+                                     const std::vector<GatePosition>& interior, int points);
+
+// ============================================================================
 // verdict
 // ============================================================================
 

@@ -1,6 +1,7 @@
 // ============================================================================
 // test_fit_shift_check.cpp : tests of the sub-grid shift check
 // ============================================================================
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 #include <string>
@@ -270,4 +271,61 @@ TEST(FitShiftCheck, RejectsEmptyListAndBadThreshold) {
     const ShiftSample sample = sample_off("cell_fall x1=+1", {0.2, 0.002, true}, 0.1, 0.0);
     EXPECT_THROW(check_shift(three_by_two, {sample}, 0.0), std::invalid_argument);
     EXPECT_THROW(check_shift(three_by_two, {sample}, std::nan("")), std::invalid_argument);
+}
+
+// ============================================================================
+// added points with the written index
+// ============================================================================
+
+namespace {
+
+const std::vector<double> sub_axis{0.1, 0.3, 0.7, 1.5};
+const std::vector<double> index_axis{0.1, 0.15, 0.2, 0.25, 0.3, 0.5, 0.7, 1.0, 1.5};
+
+}  // namespace
+
+TEST(FitShiftCheck, MiddleAddsIndexPointsInsideItsSegment) {
+    expect_points(with_index_points(sub_axis, {0.2}, index_axis), {0.15, 0.2, 0.25});
+    expect_points(with_index_points(sub_axis, {1.1}, index_axis), {1.0, 1.1});
+
+    // a segment with no index point inside adds its middle alone
+    expect_points(with_index_points(sub_axis, {0.5}, {0.1, 0.3, 0.7, 1.5}), {0.5});
+
+    // no middle, nothing added
+    EXPECT_TRUE(with_index_points(sub_axis, {}, index_axis).empty());
+}
+
+TEST(FitShiftCheck, IndexPointsAtSegmentEndsAreNotAdded) {
+    // within 1e-9 of an end counts as the end, 1e-6 inside does not
+    const std::vector<double> near_ends{0.1 + 1e-12, 0.3 - 1e-12, 0.3 * (1 - 1e-6), 0.7};
+    expect_points(with_index_points(sub_axis, {0.2}, near_ends), {0.2, 0.3 * (1 - 1e-6)});
+
+    const std::vector<double> just_inside{0.1 * (1 + 1e-6), 0.3, 0.7};
+    expect_points(with_index_points(sub_axis, {0.2}, just_inside), {0.1 * (1 + 1e-6), 0.2});
+}
+
+TEST(FitShiftCheck, MiddlesInTwoSegments) {
+    const std::vector<double> added = with_index_points(sub_axis, {0.2, 1.1}, index_axis);
+    expect_points(added, {0.15, 0.2, 0.25, 1.0, 1.1});
+    EXPECT_EQ(std::count(added.begin(), added.end(), 0.5), 0);
+}
+
+TEST(FitShiftCheck, AddedIndexPointsMergedAndSorted) {
+    // the middle 0.2 is also an index point, and 0.2 (1 + 1e-12) is the same value
+    const std::vector<double> index{0.1, 0.15, 0.2 * (1 + 1e-12), 0.2, 0.25, 0.3, 1.0, 1.5};
+    const std::vector<double> expected{0.15, 0.2, 0.25, 1.0, 1.1};
+    expect_points(with_index_points(sub_axis, {1.1, 0.2}, index), expected);
+    expect_points(with_index_points(sub_axis, {0.2, 1.1}, index), expected);
+    expect_points(with_index_points(sub_axis, {0.2, 1.1, 0.2}, index), expected);
+}
+
+TEST(FitShiftCheck, MiddleOutsideAxisThrows) {
+    expect_throw_with([] { with_index_points(sub_axis, {0.05}, index_axis); }, "outside the sub-grid");
+    expect_throw_with([] { with_index_points(sub_axis, {1.6}, index_axis); }, "outside the sub-grid");
+    expect_throw_with([] { with_index_points(sub_axis, {0.2, 1.6}, index_axis); }, "outside the sub-grid");
+    expect_throw_with([] { with_index_points(sub_axis, {std::nan("")}, index_axis); }, "outside the sub-grid");
+
+    // the last node is past the last segment, a hair below it is not
+    expect_throw_with([] { with_index_points(sub_axis, {1.5}, index_axis); }, "outside the sub-grid");
+    expect_points(with_index_points(sub_axis, {1.5 * (1 - 1e-6)}, index_axis), {1.0, 1.5 * (1 - 1e-6)});
 }

@@ -3,6 +3,7 @@
 // ============================================================================
 #include <algorithm>
 #include <cmath>
+#include <iterator>
 #include <optional>
 #include <sstream>
 #include <stdexcept>
@@ -330,4 +331,221 @@ TEST(FitUnseen, VerdictLines) {
         EXPECT_NE(fall.find(part), std::string::npos) << part << " not in: " << fall;
     EXPECT_NE(lines[1].find("rise"), std::string::npos) << lines[1];
     EXPECT_NE(lines[1].find("share 0.300"), std::string::npos) << lines[1];
+}
+
+// ============================================================================
+// deck spans
+// ============================================================================
+
+namespace {
+
+bool holds(const std::vector<double>& axis, double value) {
+    return std::find(axis.begin(), axis.end(), value) != axis.end();
+}
+
+bool span_holds(const UnseenSpan& span, const GatePosition& position) {
+    return holds(span.slews_ns, position.slew_ns) && holds(span.loads_pf, position.load_pf);
+}
+
+std::vector<UnseenSpan> spans_of_kind(const std::vector<UnseenSpan>& spans, const std::string& kind) {
+    std::vector<UnseenSpan> result;
+    std::copy_if(spans.begin(), spans.end(), std::back_inserter(result),
+                 [&](const UnseenSpan& span) { return span.kind == kind; });
+    return result;
+}
+
+const std::vector<int> eight_points{0, 1, 2, 3, 4, 5, 6, 7};
+
+}  // namespace
+
+TEST(FitUnseen, SpanKindsInDeckOrder) {
+    const auto spans = unseen_spans(sub_grid, edge_positions(sub_grid, written_index),
+                                    interior_positions(sub_grid, written_index), 8);
+    ASSERT_EQ(spans.size(), 11u);
+    EXPECT_EQ(spans[0].kind, "unseen_edge_slews");
+    EXPECT_EQ(spans[1].kind, "unseen_edge_loads");
+    EXPECT_EQ(spans[2].kind, "unseen_last");
+    for (std::size_t i = 3; i < spans.size(); ++i)
+        EXPECT_EQ(spans[i].kind, "unseen_interior") << i;
+    for (const UnseenSpan& span : spans) {
+        EXPECT_TRUE(std::is_sorted(span.slews_ns.begin(), span.slews_ns.end())) << span.kind;
+        EXPECT_TRUE(std::is_sorted(span.loads_pf.begin(), span.loads_pf.end())) << span.kind;
+    }
+}
+
+TEST(FitUnseen, EdgeSpansCoverEdgePositions) {
+    std::vector<GatePosition> edges = edge_positions(sub_grid, written_index);
+    const auto spans = unseen_spans(sub_grid, edges, interior_positions(sub_grid, written_index), 8);
+    edges.pop_back();
+    ASSERT_EQ(edges.size(), 24u);
+
+    const UnseenSpan& at_slews = spans[0];
+    const UnseenSpan& at_loads = spans[1];
+    EXPECT_EQ(at_slews.slews_ns, (std::vector<double>{0.01, 1.5}));
+    EXPECT_EQ(at_slews.loads_pf.size(), 6u);
+    EXPECT_EQ(at_loads.slews_ns.size(), 6u);
+    EXPECT_EQ(at_loads.loads_pf, (std::vector<double>{0.0005, 0.11}));
+    EXPECT_EQ(at_slews.points, eight_points);
+    EXPECT_EQ(at_loads.points, eight_points);
+
+    // every edge position in exactly one of the two products
+    for (const GatePosition& position : edges)
+        EXPECT_EQ(span_holds(at_slews, position) + span_holds(at_loads, position), 1)
+            << position.slew_ns << " " << position.load_pf;
+
+    // and every product member is an edge position
+    for (const UnseenSpan* span : {&at_slews, &at_loads})
+        for (double slew : span->slews_ns)
+            for (double load : span->loads_pf)
+                EXPECT_TRUE(std::any_of(edges.begin(), edges.end(),
+                                        [&](const GatePosition& p) { return p.slew_ns == slew && p.load_pf == load; }))
+                    << span->kind << " " << slew << " " << load;
+}
+
+TEST(FitUnseen, LastSpanHoldsLastPosition) {
+    const std::vector<GatePosition> edges = edge_positions(sub_grid, written_index);
+    const auto last = spans_of_kind(unseen_spans(sub_grid, edges, interior_positions(sub_grid, written_index), 8),
+                                    "unseen_last");
+    ASSERT_EQ(last.size(), 1u);
+    EXPECT_EQ(last[0].slews_ns, std::vector<double>{edges.back().slew_ns});
+    EXPECT_EQ(last[0].loads_pf, std::vector<double>{edges.back().load_pf});
+    EXPECT_EQ(last[0].points, eight_points);
+}
+
+TEST(FitUnseen, InteriorBlocksCoverEveryCellOnce) {
+    const std::vector<GatePosition> interior = interior_positions(sub_grid, written_index);
+    ASSERT_EQ(interior.size(), 36u);
+    const auto blocks =
+        spans_of_kind(unseen_spans(sub_grid, edge_positions(sub_grid, written_index), interior, 8), "unseen_interior");
+    ASSERT_EQ(blocks.size(), 8u);
+
+    // one factor point per block, each point in one block
+    std::vector<int> uses(8, 0);
+    std::size_t cells = 0;
+    for (const UnseenSpan& block : blocks) {
+        ASSERT_EQ(block.points.size(), 1u);
+        ASSERT_GE(block.points[0], 0);
+        ASSERT_LT(block.points[0], 8);
+        ++uses[static_cast<std::size_t>(block.points[0])];
+        cells += block.slews_ns.size() * block.loads_pf.size();
+    }
+    for (int count : uses)
+        EXPECT_EQ(count, 1);
+    EXPECT_EQ(cells, 36u);
+
+    for (const GatePosition& position : interior)
+        EXPECT_EQ(std::count_if(blocks.begin(), blocks.end(),
+                                [&](const UnseenSpan& block) { return span_holds(block, position); }),
+                  1)
+            << position.slew_ns << " " << position.load_pf;
+}
+
+TEST(FitUnseen, SmallSubGridGetsBlockPerCell) {
+    // 3 x 2 sub-grid: two cells, so two blocks
+    const Grid small{{0.1, 0.3, 0.7}, {0.002, 0.010}};
+    const std::vector<GatePosition> edges = edge_positions(small, small);
+    const std::vector<GatePosition> interior = interior_positions(small, small);
+    ASSERT_EQ(edges.size(), 7u);
+    ASSERT_EQ(interior.size(), 2u);
+
+    const auto spans = unseen_spans(small, edges, interior, 8);
+    ASSERT_EQ(spans.size(), 5u);
+    EXPECT_EQ(spans[0].slews_ns, (std::vector<double>{0.1, 0.7}));
+    EXPECT_EQ(spans[0].loads_pf.size(), 1u);
+    EXPECT_EQ(spans[1].slews_ns.size(), 2u);
+    EXPECT_EQ(spans[1].loads_pf, (std::vector<double>{0.002, 0.010}));
+    for (std::size_t i = 0; i < 2; ++i) {
+        const UnseenSpan& block = spans[3 + i];
+        EXPECT_EQ(block.kind, "unseen_interior");
+        EXPECT_EQ(block.points, std::vector<int>{static_cast<int>(i)});
+        EXPECT_EQ(block.slews_ns, std::vector<double>{interior[i].slew_ns});
+        EXPECT_EQ(block.loads_pf, std::vector<double>{interior[i].load_pf});
+    }
+}
+
+TEST(FitUnseen, FewerPointsThanBlocksTakeTurns) {
+    const auto spans = unseen_spans(sub_grid, edge_positions(sub_grid, written_index),
+                                    interior_positions(sub_grid, written_index), 3);
+    EXPECT_EQ(spans[0].points, (std::vector<int>{0, 1, 2}));
+    EXPECT_EQ(spans[2].points, (std::vector<int>{0, 1, 2}));
+    const auto blocks = spans_of_kind(spans, "unseen_interior");
+    ASSERT_EQ(blocks.size(), 8u);
+    const std::vector<int> turns{0, 1, 2, 0, 1, 2, 0, 1};
+    for (std::size_t i = 0; i < blocks.size(); ++i)
+        EXPECT_EQ(blocks[i].points, std::vector<int>{turns[i]}) << i;
+}
+
+TEST(FitUnseen, SpansIgnorePositionOrder) {
+    const std::vector<GatePosition> edges = edge_positions(sub_grid, written_index);
+    const std::vector<GatePosition> interior = interior_positions(sub_grid, written_index);
+    const auto forward = unseen_spans(sub_grid, edges, interior, 8);
+    const auto backward = unseen_spans(sub_grid, std::vector<GatePosition>(edges.rbegin(), edges.rend()),
+                                       std::vector<GatePosition>(interior.rbegin(), interior.rend()), 8);
+    ASSERT_EQ(forward.size(), backward.size());
+    for (std::size_t i = 0; i < forward.size(); ++i) {
+        EXPECT_EQ(forward[i].kind, backward[i].kind) << i;
+        EXPECT_EQ(forward[i].points, backward[i].points) << i;
+        EXPECT_EQ(forward[i].slews_ns, backward[i].slews_ns) << i;
+        EXPECT_EQ(forward[i].loads_pf, backward[i].loads_pf) << i;
+    }
+}
+
+TEST(FitUnseen, SpansRejectEdgesThatAreNoProducts) {
+    const std::vector<GatePosition> edges = edge_positions(sub_grid, written_index);
+    const std::vector<GatePosition> interior = interior_positions(sub_grid, written_index);
+
+    std::vector<GatePosition> missing = edges;
+    missing.erase(missing.begin());
+    expect_throw_with([&] { unseen_spans(sub_grid, missing, interior, 8); }, "do not form two products");
+
+    std::vector<GatePosition> doubled = edges;
+    doubled.insert(doubled.begin(), edges.front());
+    expect_throw_with([&] { unseen_spans(sub_grid, doubled, interior, 8); }, "do not form two products");
+
+    // one load at the smallest slew that the largest slew lacks
+    std::vector<GatePosition> moved = edges;
+    moved.front().load_pf *= 1.01;
+    expect_throw_with([&] { unseen_spans(sub_grid, moved, interior, 8); }, "do not form two products");
+
+    std::vector<GatePosition> off_edge = edges;
+    off_edge.front() = {interior.front().slew_ns, interior.front().load_pf, "edge"};
+    expect_throw_with([&] { unseen_spans(sub_grid, off_edge, interior, 8); }, "off the sub-grid's edges");
+}
+
+TEST(FitUnseen, SpansRejectInteriorThatIsNoProduct) {
+    const std::vector<GatePosition> edges = edge_positions(sub_grid, written_index);
+    const std::vector<GatePosition> interior = interior_positions(sub_grid, written_index);
+
+    std::vector<GatePosition> missing = interior;
+    missing.pop_back();
+    expect_throw_with([&] { unseen_spans(sub_grid, edges, missing, 8); }, "do not form a product");
+
+    std::vector<GatePosition> moved = interior;
+    moved[7].load_pf *= 1.01;
+    expect_throw_with([&] { unseen_spans(sub_grid, edges, moved, 8); }, "do not form a product");
+}
+
+TEST(FitUnseen, SpansNeedExactlyOneLastPosition) {
+    const std::vector<GatePosition> edges = edge_positions(sub_grid, written_index);
+    const std::vector<GatePosition> interior = interior_positions(sub_grid, written_index);
+
+    std::vector<GatePosition> none = edges;
+    none.pop_back();
+    expect_throw_with([&] { unseen_spans(sub_grid, none, interior, 8); }, "exactly one last-interval position");
+
+    std::vector<GatePosition> two = edges;
+    two.push_back(edges.back());
+    expect_throw_with([&] { unseen_spans(sub_grid, two, interior, 8); }, "exactly one last-interval position");
+}
+
+TEST(FitUnseen, SpansRejectBadPointCountOrGrid) {
+    const std::vector<GatePosition> edges = edge_positions(sub_grid, written_index);
+    const std::vector<GatePosition> interior = interior_positions(sub_grid, written_index);
+    EXPECT_THROW(unseen_spans(sub_grid, edges, interior, 0), std::invalid_argument);
+    EXPECT_THROW(unseen_spans(sub_grid, edges, interior, -1), std::invalid_argument);
+    EXPECT_NO_THROW(unseen_spans(sub_grid, edges, interior, 1));
+
+    const Grid garbled{{0.01, std::nan(""), 1.5}, sub_grid.loads_pf};
+    EXPECT_THROW(unseen_spans(garbled, edges, interior, 8), std::invalid_argument);
+    EXPECT_THROW(unseen_spans(Grid{}, edges, interior, 8), std::invalid_argument);
 }
