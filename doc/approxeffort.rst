@@ -278,19 +278,21 @@ arcs items                  36 of 36 within 5% or 2 ps, on and between grid poin
 kit median error            5.66% (limit 25%)
 ==========================  ===================================================
 
-CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit d6c4097, pinned to 2 cores with an empty HOME. The budgets are those of the architecture for 2 cores.
+CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit fb1bc0a, pinned to 2 cores with an empty HOME, 28.5 minutes in all. The budgets are those of the architecture for 2 cores.
 
-==================================================  ==========  =========  ========
-stage                                               elapsed s   CPU s      budget s
-==================================================  ==========  =========  ========
-deps, build, unit tests (394 tests)                 164         321        480
-nominal sweep, design, fit, Liberty for the sample  392         754        1200
-second computations of the reported figures         29          43         720
-both signoff runs                                   15          19         480
-pending list                                        0           0          60
-==================================================  ==========  =========  ========
+=====================================================  ==========  =========  ========
+stage                                                  elapsed s   CPU s      budget s
+=====================================================  ==========  =========  ========
+deps, build, unit tests (568 tests)                    246         474        300
+nominal sweep, design, shift check, fit for the sample 1084        2110       1800
+unseen points, Liberty, second computations            366         713        720
+both signoff runs                                      13          16         300
+pending list                                           0           0          60
+=====================================================  ==========  =========  ========
 
-The figures in reports/ that signoff does not simulate again (the thresholds, tau, g and p and the factor effects) are each compared at one point with a second simulation by ``make check-second`` (doc/second_checks.rst). Parts of later phases are listed in signoff/pending under the project's own keys.
+The build fits its budget on 2 cores because the core library and the tests share precompiled headers and the tests build at -O1. bufinv_8 costs most of the sweep stage: its passes took about 0.38 CPU seconds each in a 2-core run (rows over time), so its 1225-pass design deck alone takes about 460 s, because the settle rule makes its windows at 0.94 pF about 190 ns long, which the windowed transients of phase 2b shorten.
+
+The figures in reports/ that signoff does not simulate again (the thresholds, tau, g and p and the factor effects) are each compared at one point with a second simulation by ``make check-second`` (doc/second_checks.rst), and all 9 rows agree. The surrogate's own predictions are compared with direct ngspice by the unseen-point gate, and the fit figures with a hand calculation in the unit tests. Parts of later phases are listed in signoff/pending under the project's own keys.
 
 16. Rules for later phases
 ==========================
