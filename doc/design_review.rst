@@ -197,7 +197,7 @@ The smaller points were folded into the architecture. The phase 2 cost is restat
 
 The design as built in phase 2 departs from the architecture in three places: the shift between sub-grid nodes is interpolated by a tensor-product monotone cubic instead of bilinearly (D1), a failing shift-check segment gains the written index points inside it as well as its middle, and the time step is tightened from 0.5 ns of slew. It was reviewed by a reviewer with only the requirements and the changed design, who ran probes of the project's own decks.
 
-The reviewer's findings are listed in the following table with the fix made in this phase.
+The reviewer's findings are listed in the following table with the fix made in this phase. The fixes for F1, F3 and F4 were made after the review and were not reviewed again; the CI runs named in doc/approxeffort.rst section 15 measure their effect.
 
 .. list-table::
    :header-rows: 1
