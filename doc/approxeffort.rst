@@ -278,15 +278,15 @@ arcs items                  36 of 36 within 5% or 2 ps, on and between grid poin
 kit median error            5.66% (limit 25%)
 ==========================  ===================================================
 
-CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit fb1bc0a, pinned to 2 cores with an empty HOME, 28.5 minutes in all. The budgets are those of the architecture for 2 cores.
+CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit 3872f99, pinned to 2 cores with an empty HOME, 30.9 minutes in all. The budgets are those of the architecture for 2 cores. An earlier run of commit fb1bc0a, which differs only in moved code and a CI report check, took 246, 1084, 366, 13 and 0 s (28.5 minutes) with less else running on the machine.
 
 =====================================================  ==========  =========  ========
 stage                                                  elapsed s   CPU s      budget s
 =====================================================  ==========  =========  ========
-deps, build, unit tests (568 tests)                    246         474        300
-nominal sweep, design, shift check, fit for the sample 1084        2110       1800
-unseen points, Liberty, second computations            366         713        720
-both signoff runs                                      13          16         300
+deps, build, unit tests (584 tests)                    247         474        300
+nominal sweep, design, shift check, fit for the sample 1203        2348       1800
+unseen points, Liberty, second computations            389         750        720
+both signoff runs                                      12          16         300
 pending list                                           0           0          60
 =====================================================  ==========  =========  ========
 
