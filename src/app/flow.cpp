@@ -67,16 +67,6 @@ ArcBench make_bench(const std::string& cell, const TimingGroup& group, const Sid
     return bench;
 }
 
-json grid_json(const Grid& grid) { return {{"slews_ns", grid.slews_ns}, {"loads_pf", grid.loads_pf}}; }
-
-Grid grid_from(const json& value) {
-    Grid grid;
-    grid.slews_ns = value.at("slews_ns").get<std::vector<double>>();
-    grid.loads_pf = value.at("loads_pf").get<std::vector<double>>();
-    validate_grid(grid);
-    return grid;
-}
-
 std::size_t position(const std::vector<double>& axis, double value) {
     for (std::size_t i = 0; i < axis.size(); ++i)
         if (same_value(axis[i], value)) return i;
@@ -179,16 +169,6 @@ std::set<std::string> pending_keys(const std::string& path, const std::string& p
         if (words >> key && key.rfind(prefix, 0) == 0) keys.insert(key);
     }
     return keys;
-}
-
-json table_json(const Table2& table) { return {{"grid", grid_json(table.grid)}, {"values_ns", table.values}}; }
-
-Table2 table_from(const json& value) {
-    Table2 table;
-    table.grid = grid_from(value.at("grid"));
-    table.values = value.at("values_ns").get<std::vector<std::vector<double>>>();
-    table.validate();
-    return table;
 }
 
 

@@ -30,12 +30,6 @@ FactorTable load_factors(const Workspace& ws);
 ArcBench make_bench(const std::string& cell, const TimingGroup& group, const SideState& state);
 PinCapBench pincap_bench(const Workspace& ws, const std::string& cell, const Recognition& recognition);
 
-// grids and tables in json
-nlohmann::json grid_json(const Grid& grid);
-Grid grid_from(const nlohmann::json& value);
-nlohmann::json table_json(const Table2& table);
-Table2 table_from(const nlohmann::json& value);
-
 // tables
 std::size_t position(const std::vector<double>& axis, double value);
 Table2 empty_table(const Grid& grid);

@@ -20,14 +20,6 @@ using nlohmann::json;
 // Position tolerance on an axis end, relative to the axis span.
 constexpr double edge_tolerance = 1e-9;
 
-json grid_to_json(const Grid& grid) { return {{"slews_ns", grid.slews_ns}, {"loads_pf", grid.loads_pf}}; }
-
-Grid grid_of(const json& value) {
-    Grid grid{value.at("slews_ns").get<std::vector<double>>(), value.at("loads_pf").get<std::vector<double>>()};
-    validate_grid(grid);
-    return grid;
-}
-
 bool within(const std::vector<double>& axis, double value) {
     const double slack = edge_tolerance * (axis.back() - axis.front());
     return std::isfinite(value) && value >= axis.front() - slack && value <= axis.back() + slack;
@@ -186,8 +178,8 @@ json surrogate_to_json(const TableSurrogate& table) {
         slews.push_back(entry);
     }
     return {{"name", table.name},
-            {"nominal", {{"grid", grid_to_json(table.nominal.grid)}, {"values_ns", table.nominal.values}}},
-            {"sub_grid", grid_to_json(table.sub_grid)},
+            {"nominal", table_json(table.nominal)},
+            {"sub_grid", grid_json(table.sub_grid)},
             {"tau_ps", table.tau_ps},
             {"input_pf", table.input_pf},
             {"slews", slews}};
@@ -197,9 +189,8 @@ TableSurrogate surrogate_from_json(const json& value) {
     TableSurrogate table;
     try {
         table.name = value.at("name").get<std::string>();
-        table.nominal.grid = grid_of(value.at("nominal").at("grid"));
-        table.nominal.values = value.at("nominal").at("values_ns").get<std::vector<std::vector<double>>>();
-        table.sub_grid = grid_of(value.at("sub_grid"));
+        table.nominal = table_from(value.at("nominal"));
+        table.sub_grid = grid_from(value.at("sub_grid"));
         table.tau_ps = value.at("tau_ps").get<double>();
         table.input_pf = value.at("input_pf").get<double>();
         for (const auto& entry : value.at("slews")) {

@@ -80,4 +80,24 @@ double Table2::at(double slew_ns, double load_pf) const {
            ts * (1 - tl) * values[s + 1][l] + ts * tl * values[s + 1][l + 1];
 }
 
+nlohmann::json grid_json(const Grid& grid) { return {{"slews_ns", grid.slews_ns}, {"loads_pf", grid.loads_pf}}; }
+
+Grid grid_from(const nlohmann::json& value) {
+    Grid grid;
+    grid.slews_ns = value.at("slews_ns").get<std::vector<double>>();
+    grid.loads_pf = value.at("loads_pf").get<std::vector<double>>();
+    validate_grid(grid);
+    return grid;
+}
+
+nlohmann::json table_json(const Table2& table) { return {{"grid", grid_json(table.grid)}, {"values_ns", table.values}}; }
+
+Table2 table_from(const nlohmann::json& value) {
+    Table2 table;
+    table.grid = grid_from(value.at("grid"));
+    table.values = value.at("values_ns").get<std::vector<std::vector<double>>>();
+    table.validate();
+    return table;
+}
+
 }  // namespace approxeffort

@@ -6,6 +6,8 @@
 #include <string>
 #include <vector>
 
+#include <nlohmann/json.hpp>
+
 namespace approxeffort {
 
 struct Grid {
@@ -29,5 +31,12 @@ struct Table2 {
 
     void validate() const;
 };
+
+// json forms of a grid ({slews_ns, loads_pf}) and a table ({grid, values_ns});
+// reading validates what it reads
+nlohmann::json grid_json(const Grid& grid);
+Grid grid_from(const nlohmann::json& value);
+nlohmann::json table_json(const Table2& table);
+Table2 table_from(const nlohmann::json& value);
 
 }  // namespace approxeffort
