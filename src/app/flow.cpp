@@ -145,12 +145,6 @@ Table2 pick(const Table2& refined, const Grid& index) {
 
 Grid refined_grid(const Grid& index) { return {refine_axis(index.slews_ns), refine_axis(index.loads_pf)}; }
 
-std::string format(const char* pattern, double value) {
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, pattern, value);
-    return buffer;
-}
-
 const char* edge_of(const std::string& table) { return table.find("rise") != std::string::npos ? "rise" : "fall"; }
 
 const char* quantity_of(const std::string& table) {

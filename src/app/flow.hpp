@@ -12,6 +12,7 @@
 #include <nlohmann/json.hpp>
 
 #include "app/workspace.hpp"
+#include "common/text.hpp"
 #include "cell/recognise.hpp"
 #include "fit/states.hpp"
 #include "fit/table.hpp"
@@ -49,7 +50,6 @@ std::vector<StateResult> nominal_states(const Workspace& ws, const Subcircuit& s
                                         const FactorTable& factors, Grid& index);
 
 // text
-std::string format(const char* pattern, double value);
 const char* edge_of(const std::string& table);
 const char* quantity_of(const std::string& table);
 

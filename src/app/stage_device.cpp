@@ -57,7 +57,7 @@ void stage_factors(const Workspace& ws, const std::string& committed, bool write
     // The committed table sets the deck values; a fresh measurement must agree with it.
     check_factor_table(table, measured);
     ws.write_json(ws.build + "/work/factors.json", factor_table_to_json(table));
-    std::cout << "Vth,n " << format("%.4f", table.vth_n) << " V, Vth,p " << format("%.4f", table.vth_p)
+    std::cout << "Vth,n " << format_number_as("%.4f", table.vth_n) << " V, Vth,p " << format_number_as("%.4f", table.vth_p)
               << " V (run " << table.run << ")\n";
 }
 

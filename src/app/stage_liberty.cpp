@@ -124,7 +124,7 @@ void stage_liberty(const Workspace& ws, const std::string& cell, const std::stri
         "Header attributes and starting index points from the kit tt Liberty, with index points added where",
         "the nominal sweep showed interpolation error over its share; every table value from the runs above.",
         "Process surrogate (build/model): design " + model.at("design").at("name").get<std::string>() +
-            ", unseen-point gate worst " + format("%.3f", unseen.at("worst_share").get<double>()) +
+            ", unseen-point gate worst " + format_number_as("%.3f", unseen.at("worst_share").get<double>()) +
             " of the bound (5% or 2 ps), gate run digest " + unseen.at("run").get<std::string>() + ".",
     };
     const std::string text = write_library(header, info, {cell_model});

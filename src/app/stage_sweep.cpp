@@ -112,8 +112,8 @@ bool stage_sweep(const Workspace& ws, const std::string& cell, int max_rounds) {
                 const InterpolationCheck check = check_interpolation(index, *table, interpolation_target);
                 if (check.worst_share > worst) {
                     worst = check.worst_share;
-                    worst_table = std::string(name) + " at " + format("%.6g", check.worst_slew_ns) + " ns, " +
-                                  format("%.6g", check.worst_load_pf) + " pF";
+                    worst_table = std::string(name) + " at " + format_number_as("%.6g", check.worst_slew_ns) + " ns, " +
+                                  format_number_as("%.6g", check.worst_load_pf) + " pF";
                 }
                 added_slews.insert(added_slews.end(), check.added_slews_ns.begin(), check.added_slews_ns.end());
                 added_loads.insert(added_loads.end(), check.added_loads_pf.begin(), check.added_loads_pf.end());

@@ -55,7 +55,7 @@ ArcBench deck_bench(const std::string& cell, const Recognition& recognition, con
     return bench;
 }
 
-std::string share_text(double share) { return format("%.4f", share); }
+std::string share_text(double share) { return format_number_as("%.4f", share); }
 
 }  // namespace
 
@@ -164,8 +164,8 @@ void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& 
                     std::string messages;
                     for (const auto& message : row.messages) messages += "\n    " + message;
                     throw std::runtime_error("deck " + hash + " (" + bench.label + ") pass " +
-                                             std::to_string(row.pass) + " at " + format("%g", row.slew_ns) + " ns, " +
-                                             format("%g", row.load_pf) + " pF failed: " + row.failure + messages);
+                                             std::to_string(row.pass) + " at " + format_number_as("%g", row.slew_ns) + " ns, " +
+                                             format_number_as("%g", row.load_pf) + " pF failed: " + row.failure + messages);
                 }
 
                 // position from the pass order, which the reader has checked
@@ -187,7 +187,7 @@ void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& 
                 auto& side = step == "flow" ? item.flow : item.reference;
                 if (side.count(point))
                     throw std::runtime_error("deck " + hash + " (" + bench.label + ") repeats " + point_name(point) +
-                                             " at " + format("%g", slew) + " ns, " + format("%g", load) + " pF");
+                                             " at " + format_number_as("%g", slew) + " ns, " + format_number_as("%g", load) + " pF");
                 side[point] = {row.rise_delay_s, row.rise_transition_s, row.fall_delay_s, row.fall_transition_s};
             }
         }
@@ -205,7 +205,7 @@ void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& 
 
     // text report
     std::ostringstream text;
-    text << "approxeffort time-step study, flow step against a " << format("%g", reference_step_s * 1e12)
+    text << "approxeffort time-step study, flow step against a " << format_number_as("%g", reference_step_s * 1e12)
          << " ps maximum step\n"
          << "Generated file, do not edit: written by " << command << " under make study-timestep.\n"
          << context.ngspice << ", kit models and netlist sha256 " << context.kit_digest << "\n"
@@ -220,13 +220,13 @@ void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& 
              << "  slew ns     share   where\n";
         for (const StepSlew& slew : result.per_slew) {
             const StepWorst& worst = single ? slew.single : slew.shift;
-            text << "  " << format("%-10.6g", slew.slew_ns) << "  " << share_text(worst.share) << "  " << worst.where()
+            text << "  " << format_number_as("%-10.6g", slew.slew_ns) << "  " << share_text(worst.share) << "  " << worst.where()
                  << "\n";
         }
     }
     std::vector<std::string> over;
     for (const StepSlew& slew : result.per_slew)
-        if (slew.single.share > time_step_share) over.push_back(format("%g ns", slew.slew_ns));
+        if (slew.single.share > time_step_share) over.push_back(format_number_as("%g ns", slew.slew_ns));
     text << "\nWorst single share  " << share_text(result.single.share) << "  " << result.single.where() << "\n"
          << "Worst shift share   " << share_text(result.shift.share) << "  " << result.shift.where() << "\n"
          << "Slews over the single share of " << share_text(time_step_share) << ": ";

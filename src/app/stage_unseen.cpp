@@ -165,10 +165,10 @@ bool stage_unseen(const Workspace& ws, const std::string& cell) {
            << result["run"].get<std::string>() << "), " << ws.deck_context().ngspice << ".\n\n"
            << "Factor points (coded x1 x2 x3 x4)\n";
     for (std::size_t k = 0; k < points.size(); ++k)
-        report << "  " << k << ": " << format("%+.4f", points[k][0]) << " " << format("%+.4f", points[k][1]) << " "
-               << format("%+.4f", points[k][2]) << " " << format("%+.4f", points[k][3]) << "\n";
+        report << "  " << k << ": " << format_number_as("%+.4f", points[k][0]) << " " << format_number_as("%+.4f", points[k][1]) << " "
+               << format_number_as("%+.4f", points[k][2]) << " " << format_number_as("%+.4f", points[k][3]) << "\n";
     report << "\nWorst error per group and edge\n" << format_verdict(verdict) << "\n"
-           << "Gate: " << (verdict.pass ? "PASS" : "MISS") << ", worst share " << format("%.3f", verdict.worst_share)
+           << "Gate: " << (verdict.pass ? "PASS" : "MISS") << ", worst share " << format_number_as("%.3f", verdict.worst_share)
            << " of the bound\n";
     write_text(ws.build + "/reports/" + cell + ".unseen.txt", report.str());
     std::cout << report.str();
