@@ -5,6 +5,7 @@
 # make          characterise CELLS into build/lib/tt/
 # make models   nominal sweep, design, shift check and fit of CELLS
 # make gate     unseen-point gate of CELLS
+# make windows  windowed against fixed-window passes of CELLS
 # make test     build and run the unit tests
 
 CELLS     ?= inv_1 bufinv_8 a21oi_1
@@ -12,6 +13,7 @@ LIBRARY   := sky130_fd_sc_hd
 BUILD     := build
 JOBS      ?= $(shell nproc)
 ROUNDS    := 4
+SWEEP_ROUNDS := 5
 DESIGN    ?= on-cube
 
 # Decks run on every core unless -j is given.
@@ -19,7 +21,8 @@ ifeq ($(findstring -j,$(MAKEFLAGS)),)
 MAKEFLAGS += -j$(JOBS)
 endif
 
-AE        := $(BUILD)/cmake/approxeffort
+AE_BIN    := $(BUILD)/cmake/approxeffort
+AE        := $(AE_BIN) --build $(BUILD)
 WORK      := $(BUILD)/work
 RUN       := $(MAKE) --no-print-directory -f mk/runs.mk BUILD=$(BUILD)
 
@@ -27,7 +30,7 @@ full      = $(LIBRARY)__$(1)
 FULL      := $(foreach cell,$(CELLS),$(call full,$(cell)))
 TAU_CELL  := $(call full,inv_1)
 
-.PHONY: all models gate deps build test clean-runs reports
+.PHONY: all models gate windows deps build test clean-runs reports
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/lib/tt/approxeffort_tt.lib
@@ -35,6 +38,11 @@ all: $(BUILD)/lib/tt/approxeffort_tt.lib
 models: $(foreach cell,$(FULL),$(BUILD)/model/$(cell).json)
 
 gate: $(foreach cell,$(FULL),$(WORK)/$(cell)/unseen.json)
+
+# windowed against fixed-window passes at 4 places of every group
+windows: $(foreach cell,$(FULL),$(WORK)/$(cell)/windows.json)
+	@mkdir -p $(BUILD)/reports
+	@$(AE) windows-report $(CELLS)
 
 # ----------------------------------------------------------------------------
 # packages and build
@@ -47,7 +55,7 @@ build: deps
 	@cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
 	@cmake --build $(BUILD)/cmake -j $(JOBS)
 
-$(AE): build
+$(AE_BIN): build
 
 test: build
 	@cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
@@ -66,8 +74,9 @@ $(WORK)/factors.json: reports/factor_table.json decks/vth.sp | build
 # ----------------------------------------------------------------------------
 # tau comes from inv_1, so every other fit waits for it.
 
-# The index gains points until the interpolation error is within its share,
-# for at most ROUNDS rounds of runs.
+# The index gains points until the interpolation error is within its share.
+# The sweep's first round runs the kit index alone, whose edge times window
+# the rest, so it has one round more than the other loops.
 define cell_rules
 $(WORK)/$(1)/recognition.json: decks/truth.sp | build
 	@$(AE) truth $(1)
@@ -80,10 +89,10 @@ $(WORK)/$(1)/pincap.done: $(WORK)/$(1)/recognition.json decks/pincap.sp
 	@touch $$@
 
 $(WORK)/$(1)/sweep.done: $(WORK)/$(1)/recognition.json $(WORK)/factors.json decks/arc.sp
-	@for round in $$$$(seq 1 $(ROUNDS)); do \
+	@for round in $$$$(seq 1 $(SWEEP_ROUNDS)); do \
 	  $(AE) sweep $(1) && exit 0; status=$$$$?; [ $$$$status -eq 3 ] || exit $$$$status; \
 	  $(RUN) RUNS="$$$$(cat $(WORK)/$(1)/sweep.runs)" || exit 1; \
-	done; $(AE) sweep $(1) || { echo "$(1): index not settled after $(ROUNDS) rounds"; exit 1; }
+	done; $(AE) sweep $(1) || { echo "$(1): index not settled after $(SWEEP_ROUNDS) rounds"; exit 1; }
 	@touch $$@
 
 # The design runs on the sub-grid, and the shift check adds sub-grid points
@@ -103,6 +112,11 @@ $(WORK)/$(1)/unseen.json: $(BUILD)/model/$(1).json
 	  $(RUN) RUNS="$$$$(cat $(WORK)/$(1)/unseen.runs)" || exit 1; \
 	  $(AE) unseen $(1)
 
+$(WORK)/$(1)/windows.json: $(WORK)/$(1)/sweep.done
+	@$(AE) windows $(1) > /dev/null; status=$$$$?; [ $$$$status -eq 3 ] || exit $$$$status; \
+	  $(RUN) RUNS="$$$$(cat $(WORK)/$(1)/windows.runs)" || exit 1; \
+	  $(AE) windows $(1)
+
 # A cell that misses a share or a gate is left out; its .left_out file says why.
 $(BUILD)/cells/tt/$(1).done: $(WORK)/$(1)/unseen.json signoff/pending
 	@$(AE) liberty $(1)
@@ -120,7 +134,8 @@ $(BUILD)/lib/tt/approxeffort_tt.lib: $(foreach cell,$(FULL),$(BUILD)/cells/tt/$(
 # committed samples and reports
 # ----------------------------------------------------------------------------
 
-reports: all
+reports: all windows
+	@cp $(BUILD)/reports/windows.txt reports/windows.txt
 	@mkdir -p liberty/tt
 	@for cell in $(FULL); do \
 	  if [ -f $(BUILD)/cells/tt/$$cell.lib ]; then cp $(BUILD)/cells/tt/$$cell.lib liberty/tt/$$cell.lib; \

@@ -5,7 +5,7 @@
 set -euo pipefail
 
 packages=(build-essential cmake libeigen3-dev libgtest-dev libboost-math-dev libtomlplusplus-dev
-          nlohmann-json3-dev gnuplot-nox libssl-dev pkg-config)
+          nlohmann-json3-dev gnuplot-nox libssl-dev pkg-config time)
 
 missing=()
 for package in "${packages[@]}"; do

@@ -24,13 +24,14 @@ all: $(results)
 
 # A deck that reached its completion line is finished whatever ngspice's exit
 # status, because a failed pass is already written as its own row. The status
-# is kept in exit.txt next to the results.
+# is kept in exit.txt next to the results, and the run's user, system and
+# elapsed seconds in cpu.txt.
 $(BUILD)/runs/%/results.txt: $(BUILD)/decks/%.sp
 	@mkdir -p $(@D)
 	@rm -f $(@D)/exit.txt
 	@echo "deck $* started"
-	@cd $(@D) && { OMP_NUM_THREADS=1 $(SPICE_LAUNCH) stdbuf -oL -eL $(NGSPICE) -b ../../decks/$*.sp > results.partial 2>&1; \
-	  echo $$? > exit.partial; }
+	@cd $(@D) && { OMP_NUM_THREADS=1 $(SPICE_LAUNCH) /usr/bin/time -o cpu.partial -f '%U %S %e' \
+	  stdbuf -oL -eL $(NGSPICE) -b ../../decks/$*.sp > results.partial 2>&1; echo $$? > exit.partial; }
 	@status=$$(cat $(@D)/exit.partial); \
 	if $(call completed,$(@D)/results.partial); then \
 	  [ "$$status" = 0 ] || echo "deck $* note: ngspice exit status $$status after the completion line"; \
@@ -40,5 +41,6 @@ $(BUILD)/runs/%/results.txt: $(BUILD)/decks/%.sp
 	  echo "deck $* failed: no completion line"; tail -5 $(@D)/results.partial; exit 1; \
 	fi
 	@mv $(@D)/exit.partial $(@D)/exit.txt
+	@mv $(@D)/cpu.partial $(@D)/cpu.txt
 	@mv $(@D)/results.partial $@
 	@echo "deck $* done ($$(ls $(BUILD)/runs/*/results.txt | wc -l) decks done)"

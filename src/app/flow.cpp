@@ -67,6 +67,64 @@ ArcBench make_bench(const std::string& cell, const TimingGroup& group, const Sid
     return bench;
 }
 
+EdgeTimes nominal_edges(const Workspace& ws, const Subcircuit& sub, const ArcBench& base, const FactorTable& factors,
+                        const json& decks, std::size_t group, std::size_t state, const Grid& kit) {
+    EdgeTimes edges{empty_table(kit), empty_table(kit), empty_table(kit), empty_table(kit)};
+    for (const auto& deck : decks) {
+        if (deck.at("group").get<std::size_t>() != group || deck.at("state").get<std::size_t>() != state ||
+            deck.at("window").get<std::string>() != "fixed")
+            continue;
+        const ArcBench bench = recorded_bench(base, deck);
+        const std::string hash = deck.at("hash").get<std::string>();
+        const ArcResults results = read_arc_results_file(ws.results(hash), sub, bench, factors, ws.conditions);
+        for (const auto& row : results.rows) {
+            if (!row.ok)
+                throw std::runtime_error("deck " + hash + " (" + base.label + ") pass " + std::to_string(row.pass) +
+                                         " failed, so its edge times are missing: " + row.failure);
+            const std::size_t i = position(kit.slews_ns, row.slew_ns);
+            const std::size_t j = position(kit.loads_pf, row.load_pf);
+            edges.first_end_ns.values[i][j] = row.first_end_s * 1e9;
+            edges.first_transition_ns.values[i][j] = row.first_transition_s * 1e9;
+            edges.second_end_ns.values[i][j] = row.second_end_s * 1e9;
+            edges.second_transition_ns.values[i][j] = row.second_transition_s * 1e9;
+        }
+    }
+    // a place without a fixed-window run leaves a NaN, which validate refuses
+    edges.validate();
+    return edges;
+}
+
+json windowed_decks(const json& sweep) {
+    json decks = json::array();
+    for (const auto& deck : sweep.at("decks"))
+        if (deck.at("window").get<std::string>() == "edges") decks.push_back(deck);
+    return decks;
+}
+
+json edges_json(const EdgeTimes& edges) {
+    return {{"first_end", table_json(edges.first_end_ns)},
+            {"first_transition", table_json(edges.first_transition_ns)},
+            {"second_end", table_json(edges.second_end_ns)},
+            {"second_transition", table_json(edges.second_transition_ns)}};
+}
+
+EdgeTimes edges_from(const json& value) {
+    EdgeTimes edges{table_from(value.at("first_end")), table_from(value.at("first_transition")),
+                    table_from(value.at("second_end")), table_from(value.at("second_transition"))};
+    edges.validate();
+    return edges;
+}
+
+void apply_windows(const Workspace& ws, const std::string& cell, std::size_t group, std::size_t state,
+                   ArcBench& bench) {
+    const json sweep = ws.read_json(ws.work(cell) + "/sweep.json");
+    const json& edges = sweep.at("groups").at(group).at("edges");
+    if (state >= edges.size() || edges.at(state).is_null())
+        throw std::runtime_error(cell + ": the nominal sweep holds no edge times for group " + std::to_string(group) +
+                                 ", state " + std::to_string(state));
+    bench.edges = edges_from(edges.at(state));
+}
+
 std::size_t position(const std::vector<double>& axis, double value) {
     for (std::size_t i = 0; i < axis.size(); ++i)
         if (same_value(axis[i], value)) return i;
@@ -196,7 +254,7 @@ std::vector<StateResult> nominal_states(const Workspace& ws, const Subcircuit& s
     std::vector<StateResult> states;
     for (std::size_t s = 0; s < group.states.size(); ++s) {
         StateResult state = empty_state(refined, state_label(group.states[s]));
-        fill_state(ws, sub, make_bench(cell, group, group.states[s]), factors, sweep.at("decks"), static_cast<int>(g),
+        fill_state(ws, sub, make_bench(cell, group, group.states[s]), factors, windowed_decks(sweep), static_cast<int>(g),
                    static_cast<int>(s), state, 0);
         StateResult on_index;
         on_index.label = state.label;

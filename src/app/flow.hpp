@@ -29,6 +29,18 @@ std::string state_label(const SideState& state);
 Recognition load_recognition(const Workspace& ws, const std::string& cell);
 FactorTable load_factors(const Workspace& ws);
 ArcBench make_bench(const std::string& cell, const TimingGroup& group, const SideState& state);
+// Edge times of one state from its fixed-window decks on the kit index; a
+// failed or missing pass throws.
+EdgeTimes nominal_edges(const Workspace& ws, const Subcircuit& sub, const ArcBench& base, const FactorTable& factors,
+                        const nlohmann::json& decks, std::size_t group, std::size_t state, const Grid& kit);
+nlohmann::json edges_json(const EdgeTimes& edges);
+// the sweep's windowed decks, which alone give table values
+nlohmann::json windowed_decks(const nlohmann::json& sweep);
+EdgeTimes edges_from(const nlohmann::json& value);
+// Windows the bench's passes from the nominal sweep's edge times of the group
+// and state, read from build/work/CELL/sweep.json.
+void apply_windows(const Workspace& ws, const std::string& cell, std::size_t group, std::size_t state,
+                   ArcBench& bench);
 PinCapBench pincap_bench(const Workspace& ws, const std::string& cell, const Recognition& recognition);
 
 // tables

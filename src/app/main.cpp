@@ -33,11 +33,23 @@ const char* usage =
     "  liberty CELL        write build/cells/tt/CELL.lib\n"
     "  merge OUT NAME LIB...  merge per-cell libraries\n"
     "  timestep CELL       write the time-step study decks\n"
-    "  timestep-report CELL...  write the time-step study report\n";
+    "  timestep-report CELL...  write the time-step study report\n"
+    "  cost [--design NAME] [--committed CELL,...] CELL...  CI stage costs of the sample from its runs;\n"
+    "                      writes reports/ci_cost.txt, exit 1 when the budgets leave too little margin\n"
+    "  windows CELL        windowed against fixed-window decks; exit 0 once read, 3 while runs remain\n"
+    "  windows-report CELL...  judge the window check; exit 1 when a place is over its share\n"
+    "  design-study CELL...  fit every design and compare them at the gate's unseen points;\n"
+    "                      exit 0 once the report is written, 3 while runs remain\n";
 
+// The command as generated files name it. The folder options are left out,
+// because they name this machine's paths and not what was run.
 std::string joined_command(int argc, char** argv) {
     std::string text = "approxeffort";
-    for (int i = 1; i < argc; ++i) text += std::string(" ") + argv[i];
+    int i = 1;
+    while (i + 1 < argc && (std::string(argv[i]) == "--build" || std::string(argv[i]) == "--root" ||
+                            std::string(argv[i]) == "--pdk-root"))
+        i += 2;
+    for (; i < argc; ++i) text += std::string(" ") + argv[i];
     return text;
 }
 
@@ -105,12 +117,25 @@ int main(int argc, char** argv) {
             if (rest.size() < 3) throw std::runtime_error("merge takes OUT NAME LIB...");
             stage_merge(rest[0], rest[1], std::vector<std::string>(rest.begin() + 2, rest.end()),
                         joined_command(argc, argv));
-        } else if (command == "timestep") stage_timestep(ws, cell_arg());
+        } else if (command == "cost") return stage_cost(ws, rest, joined_command(argc, argv)) ? 0 : 1;
+        else if (command == "timestep") stage_timestep(ws, cell_arg());
+        else if (command == "windows") return stage_windows(ws, cell_arg()) ? 0 : 3;
+        else if (command == "windows-report") {
+            if (rest.empty()) throw std::runtime_error("windows-report takes one or more cells");
+            std::vector<std::string> cells;
+            for (const auto& name : rest) cells.push_back(full_cell_name(name));
+            return stage_windows_report(ws, cells) ? 0 : 1;
+        }
         else if (command == "timestep-report") {
             if (rest.empty()) throw std::runtime_error("timestep-report takes one or more cells");
             std::vector<std::string> cells;
             for (const auto& name : rest) cells.push_back(full_cell_name(name));
             stage_timestep_report(ws, cells);
+        } else if (command == "design-study") {
+            if (rest.empty()) throw std::runtime_error("design-study takes one or more cells");
+            std::vector<std::string> cells;
+            for (const auto& name : rest) cells.push_back(full_cell_name(name));
+            return stage_design_study(ws, cells, full_cell_name("inv_1")) ? 0 : 3;
         } else {
             std::cerr << usage;
             return 2;

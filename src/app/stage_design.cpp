@@ -130,6 +130,7 @@ bool stage_surface(const Workspace& ws, const std::string& cell, const std::stri
                     for (const auto& point : points) bench.points.push_back({point});
                     bench.slews_ns = span.slews_ns;
                     bench.loads_pf = span.loads_pf;
+                    apply_windows(ws, cell, g, static_cast<std::size_t>(s), bench);
                     const std::string hash = ws.emit_deck(
                         write_arc_deck(ws.deck_template("arc.sp"), sub, bench, factors, ws.deck_context(), ws.conditions));
                     state["decks"].push_back(deck_record(hash, g, s, kind, points, span.slews_ns, span.loads_pf));

@@ -3,6 +3,7 @@
 // ============================================================================
 #include "app/flow.hpp"
 #include "app/stages.hpp"
+#include "app/transient_report.hpp"
 #include "doe/designs.hpp"
 #include "fit/response_surface.hpp"
 #include "fit/surrogate.hpp"
@@ -17,6 +18,7 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <utility>
 
 #include "cell/recognise.hpp"
 #include "fit/index_points.hpp"
@@ -45,8 +47,9 @@ json figure_json(double value) { return std::isfinite(value) ? json(value) : jso
 
 }  // namespace
 
-void stage_fit(const Workspace& ws, const std::string& cell, const std::string& tau_cell,
-               const std::string& design_name) {
+CellFit fit_cell(const Workspace& ws, const std::string& cell, const std::string& tau_cell,
+                 const std::string& design_name) {
+    CellFit fit_result;
     const Recognition recognition = load_recognition(ws, cell);
     const Subcircuit sub = read_subcircuit(ws.kit.netlist, cell);
     const FactorTable factors = load_factors(ws);
@@ -88,12 +91,12 @@ void stage_fit(const Workspace& ws, const std::string& cell, const std::string& 
         }
         const std::string pin = recognition.groups[0].related_pin;
         const Time tau = fit_tau(input_cap(pin), rise, fall);
-        ws.write_json(tau_path, {{"tau_s", tau.in_seconds()},
-                                 {"cell", cell},
-                                 {"input_pf", input_cap(pin).in_picofarads()},
-                                 {"slew_ns", index.slews_ns[0]}});
+        fit_result.tau = {{"tau_s", tau.in_seconds()},
+                          {"cell", cell},
+                          {"input_pf", input_cap(pin).in_picofarads()},
+                          {"slew_ns", index.slews_ns[0]}};
     }
-    const json tau_json = ws.read_json(tau_path);
+    const json tau_json = cell == tau_cell ? fit_result.tau : ws.read_json(tau_path);
     const Time tau = Time::seconds(tau_json.at("tau_s").get<double>());
 
     report << "approxeffort characterisation report, " << cell << ", tt (x = 0, 0, 0, 0)\n"
@@ -367,14 +370,25 @@ void stage_fit(const Workspace& ws, const std::string& cell, const std::string& 
     for (const auto& hash : design_runs) joined += hash + "\n";
     model["design_run"] = sha256_hex(joined);
     model["design_decks"] = design_runs.size();
+    report << "\n";
+    for (const auto& line : transient_count_report(recognition, sweep, surface)) report << line << "\n";
     report << "\nRuns: nominal sweep " << sweep_runs.size() << " decks (digest " << model["sweep_run"].get<std::string>()
            << "), design and shift check " << design_runs.size() << " decks (digest "
            << model["design_run"].get<std::string>() << "), " << ws.deck_context().ngspice << ", kit digest "
            << ws.deck_context().kit_digest << "\n";
 
-    ws.write_json(ws.build + "/model/" + cell + ".json", model);
-    write_text(ws.build + "/reports/" + cell + ".txt", report.str());
-    std::cout << report.str();
+    fit_result.model = std::move(model);
+    fit_result.report = report.str();
+    return fit_result;
+}
+
+void stage_fit(const Workspace& ws, const std::string& cell, const std::string& tau_cell,
+               const std::string& design_name) {
+    const CellFit fit = fit_cell(ws, cell, tau_cell, design_name);
+    if (!fit.tau.is_null()) ws.write_json(ws.build + "/work/tau.json", fit.tau);
+    ws.write_json(ws.build + "/model/" + cell + ".json", fit.model);
+    write_text(ws.build + "/reports/" + cell + ".txt", fit.report);
+    std::cout << fit.report;
 }
 
 }  // namespace approxeffort

@@ -51,6 +51,7 @@ bool stage_sweep(const Workspace& ws, const std::string& cell, int max_rounds) {
             sweep["groups"].push_back({{"label", group_label(group)},
                                        {"kit_index", grid_json(grid)},
                                        {"index", grid_json(grid)},
+                                       {"edges", json(std::vector<json>(group.states.size()))},
                                        {"rounds", json::array()},
                                        {"settled", false}});
         }
@@ -65,30 +66,57 @@ bool stage_sweep(const Workspace& ws, const std::string& cell, int max_rounds) {
             const Grid index = grid_from(state_of_group.at("index"));
             const Grid refined = refined_grid(index);
 
-            // decks for points not yet run
+            // Decks for points not yet run. The kit index runs first with the
+            // fixed window; its edge times window every later pass, the kit
+            // index again included, so that every table value is windowed.
             bool waiting = false;
+            const Grid kit = grid_from(state_of_group.at("kit_index"));
             for (std::size_t s = 0; s < group.states.size(); ++s) {
-                std::vector<DeckSpan> covered;
-                for (const auto& deck : sweep["decks"])
-                    if (deck.at("group").get<std::size_t>() == g && deck.at("state").get<std::size_t>() == s)
-                        covered.push_back({deck.at("slews_ns").get<std::vector<double>>(),
-                                           deck.at("loads_pf").get<std::vector<double>>()});
-                for (const auto& span : missing_spans(refined.slews_ns, refined.loads_pf, covered)) {
-                    ArcBench bench = make_bench(cell, group, group.states[s]);
-                    bench.points = {FactorPoint{{0, 0, 0, 0}}};
-                    bench.slews_ns = span.slews_ns;
-                    bench.loads_pf = span.loads_pf;
-                    const std::string hash = ws.emit_deck(
-                        write_arc_deck(ws.deck_template("arc.sp"), sub, bench, factors, ws.deck_context(), ws.conditions));
-                    sweep["decks"].push_back({{"hash", hash}, {"group", g}, {"state", s}, {"points", nominal_point},
-                                              {"slews_ns", span.slews_ns}, {"loads_pf", span.loads_pf}});
-                }
-                for (const auto& deck : sweep["decks"])
-                    if (deck.at("group").get<std::size_t>() == g && deck.at("state").get<std::size_t>() == s &&
-                        !ws.has_results(deck.at("hash").get<std::string>())) {
-                        runs.push_back(deck.at("hash").get<std::string>());
-                        waiting = true;
+                const ArcBench base = make_bench(cell, group, group.states[s]);
+                auto emit = [&](const Grid& wanted, const char* window) {
+                    std::vector<DeckSpan> covered;
+                    for (const auto& deck : sweep["decks"])
+                        if (deck.at("group").get<std::size_t>() == g && deck.at("state").get<std::size_t>() == s &&
+                            deck.at("window").get<std::string>() == window)
+                            covered.push_back({deck.at("slews_ns").get<std::vector<double>>(),
+                                               deck.at("loads_pf").get<std::vector<double>>()});
+                    for (const auto& span : missing_spans(wanted.slews_ns, wanted.loads_pf, covered)) {
+                        ArcBench bench = base;
+                        bench.points = {FactorPoint{{0, 0, 0, 0}}};
+                        bench.slews_ns = span.slews_ns;
+                        bench.loads_pf = span.loads_pf;
+                        if (std::string(window) == "edges")
+                            bench.edges = edges_from(state_of_group.at("edges").at(s));
+                        const std::string hash = ws.emit_deck(write_arc_deck(ws.deck_template("arc.sp"), sub, bench,
+                                                                             factors, ws.deck_context(), ws.conditions));
+                        sweep["decks"].push_back({{"hash", hash},
+                                                  {"group", g},
+                                                  {"state", s},
+                                                  {"window", window},
+                                                  {"points", nominal_point},
+                                                  {"slews_ns", span.slews_ns},
+                                                  {"loads_pf", span.loads_pf}});
                     }
+                };
+                auto unrun = [&]() {
+                    bool any = false;
+                    for (const auto& deck : sweep["decks"])
+                        if (deck.at("group").get<std::size_t>() == g && deck.at("state").get<std::size_t>() == s &&
+                            !ws.has_results(deck.at("hash").get<std::string>())) {
+                            runs.push_back(deck.at("hash").get<std::string>());
+                            any = true;
+                        }
+                    return any;
+                };
+                emit(kit, "fixed");
+                if (unrun()) {
+                    waiting = true;
+                    continue;
+                }
+                if (state_of_group.at("edges").at(s).is_null())
+                    state_of_group["edges"][s] = edges_json(nominal_edges(ws, sub, base, factors, sweep["decks"], g, s, kit));
+                emit(refined, "edges");
+                waiting = unrun() || waiting;
             }
             if (waiting) break;
 
@@ -96,7 +124,7 @@ bool stage_sweep(const Workspace& ws, const std::string& cell, int max_rounds) {
             std::vector<StateResult> states;
             for (std::size_t s = 0; s < group.states.size(); ++s) {
                 StateResult state = empty_state(refined, state_label(group.states[s]));
-                fill_state(ws, sub, make_bench(cell, group, group.states[s]), factors, sweep["decks"],
+                fill_state(ws, sub, make_bench(cell, group, group.states[s]), factors, windowed_decks(sweep),
                            static_cast<int>(g), static_cast<int>(s), state, 0);
                 states.push_back(state);
             }

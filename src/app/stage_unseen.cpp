@@ -9,29 +9,12 @@
 #include <stdexcept>
 
 #include "app/stages.hpp"
-#include "doe/designs.hpp"
-#include "fit/surrogate.hpp"
-#include "fit/unseen.hpp"
+#include "app/unseen_plan.hpp"
 #include "spice/cache.hpp"
-#include "spice/sweep_plan.hpp"
 
 namespace approxeffort {
 
 using nlohmann::json;
-
-namespace {
-
-// Latin-hypercube points of the gate: count, seed and the least coded distance
-// from any design or shift-check point.
-constexpr int unseen_count = 8;
-constexpr std::uint64_t unseen_seed = 20260702;
-constexpr double unseen_distance = 0.1;
-
-bool on(const std::vector<double>& values, double value) {
-    return std::any_of(values.begin(), values.end(), [&](double v) { return same_value(v, value); });
-}
-
-}  // namespace
 
 bool stage_unseen(const Workspace& ws, const std::string& cell) {
     const Recognition recognition = load_recognition(ws, cell);
@@ -41,89 +24,24 @@ bool stage_unseen(const Workspace& ws, const std::string& cell) {
     if (model.at("groups").size() != recognition.groups.size())
         throw std::runtime_error(cell + ": model and recognition differ in their timing groups");
 
-    // factor points away from the design and the shift check
-    std::vector<Coded> avoid = model.at("design").at("points").get<std::vector<Coded>>();
-    for (const auto& point : make_design("axial").points) avoid.push_back(point);
-    const std::vector<Coded> points = latin_hypercube(unseen_count, unseen_seed, avoid, unseen_distance);
-
     // decks
-    json decks = json::array();
-    std::vector<std::string> runs;
-    std::vector<std::vector<std::pair<GatePosition, std::vector<int>>>> places(recognition.groups.size());
-    for (std::size_t g = 0; g < recognition.groups.size(); ++g) {
-        const TimingGroup& group = recognition.groups[g];
-        const json& group_json = model.at("groups").at(g);
-        const Grid sub_grid = grid_from(group_json.at("sub_grid"));
-        const Grid index = grid_from(group_json.at("index"));
-        const auto edges = edge_positions(sub_grid, index);
-        const auto interior = interior_positions(sub_grid, index);
-        const auto spans = unseen_spans(sub_grid, edges, interior, unseen_count);
-        for (int s : group_json.at("design_states").get<std::vector<int>>())
-            for (const auto& span : spans) {
-                ArcBench bench = make_bench(cell, group, group.states.at(static_cast<std::size_t>(s)));
-                std::vector<Coded> span_points;
-                for (int k : span.points) span_points.push_back(points[static_cast<std::size_t>(k)]);
-                for (const auto& point : span_points) bench.points.push_back({point});
-                bench.slews_ns = span.slews_ns;
-                bench.loads_pf = span.loads_pf;
-                const std::string hash = ws.emit_deck(
-                    write_arc_deck(ws.deck_template("arc.sp"), sub, bench, factors, ws.deck_context(), ws.conditions));
-                decks.push_back(deck_record(hash, g, s, span.kind, span_points, span.slews_ns, span.loads_pf));
-                if (!ws.has_results(hash)) runs.push_back(hash);
-            }
-        // the edge and last spans run every factor point
-        for (const auto& position : edges) places[g].push_back({position, spans.front().points});
-        for (const auto& position : interior)
-            for (const auto& span : spans)
-                if (span.kind == "unseen_interior" && on(span.slews_ns, position.slew_ns) &&
-                    on(span.loads_pf, position.load_pf))
-                    places[g].push_back({position, span.points});
-    }
-    std::sort(runs.begin(), runs.end());
-    runs.erase(std::unique(runs.begin(), runs.end()), runs.end());
-    ws.write_runs(ws.work(cell) + "/unseen.runs", runs);
-    if (!runs.empty()) {
-        std::cout << cell << ": " << runs.size() << " unseen-point decks to run\n";
+    const UnseenPlan plan = plan_unseen(model);
+    const UnseenDecks decks = write_unseen_decks(ws, cell, recognition, sub, factors, plan);
+    ws.write_runs(ws.work(cell) + "/unseen.runs", decks.missing);
+    if (!decks.missing.empty()) {
+        std::cout << cell << ": " << decks.missing.size() << " unseen-point decks to run\n";
         return false;
     }
 
     // direct runs against the surrogate
-    std::vector<GateSample> samples;
-    const char* edges_of[4] = {"rise", "rise", "fall", "fall"};
-    const char* quantities_of[4] = {"delay", "transition", "delay", "transition"};
-    for (std::size_t g = 0; g < recognition.groups.size(); ++g) {
-        const TimingGroup& group = recognition.groups[g];
-        const json& group_json = model.at("groups").at(g);
-        const auto values = state_runs(ws, sub, cell, group, g, group_json.at("design_states").get<std::vector<int>>(),
-                                       factors, decks);
-        std::vector<TableSurrogate> tables;
-        for (const char* name : table_names) tables.push_back(surrogate_from_json(group_json.at("surrogate").at(name)));
-        for (const auto& [position, indices] : places[g])
-            for (int k : indices) {
-                const Coded& x = points[static_cast<std::size_t>(k)];
-                const Figures direct = slowest_of(values, x, position.slew_ns, position.load_pf);
-                for (int q = 0; q < 4; ++q) {
-                    GateSample sample;
-                    sample.group = group_label(group);
-                    sample.edge = edges_of[q];
-                    sample.quantity = quantities_of[q];
-                    sample.point = k;
-                    sample.x = x;
-                    sample.position = position;
-                    sample.predicted_ns = tables[static_cast<std::size_t>(q)].predict(x, position.slew_ns, position.load_pf);
-                    sample.direct_ns = direct.of(q);
-                    samples.push_back(sample);
-                }
-            }
-    }
-    const GateVerdict verdict = judge_unseen(samples);
+    const UnseenEvaluation evaluation =
+        evaluate_unseen(recognition, plan, unseen_runs(ws, cell, recognition, sub, factors, plan, decks), model);
+    const GateVerdict& verdict = evaluation.verdict;
+    const std::vector<GateSample>& samples = evaluation.samples;
+    const std::vector<Coded>& points = plan.points;
+    const std::vector<std::string>& hashes = decks.hashes;
 
     // verdict and report
-    std::vector<std::string> hashes;
-    for (const auto& deck : decks) hashes.push_back(deck.at("hash").get<std::string>());
-    std::sort(hashes.begin(), hashes.end());
-    std::string joined;
-    for (const auto& hash : hashes) joined += hash + "\n";
     json result = {{"cell", cell},
                    {"pass", verdict.pass},
                    {"worst_share", verdict.worst_share},
@@ -131,7 +49,7 @@ bool stage_unseen(const Workspace& ws, const std::string& cell) {
                    {"seed", unseen_seed},
                    {"samples", samples.size() / 4},
                    {"decks", hashes.size()},
-                   {"run", sha256_hex(joined)},
+                   {"run", decks.run},
                    {"groups", json::array()}};
     for (const auto& worst : verdict.worst) {
         const std::size_t g = static_cast<std::size_t>(

@@ -6,6 +6,8 @@
 #include <string>
 #include <vector>
 
+#include <nlohmann/json.hpp>
+
 #include "app/workspace.hpp"
 
 namespace approxeffort {
@@ -23,6 +25,14 @@ bool stage_sweep(const Workspace& ws, const std::string& cell, int max_rounds);
 // sub-grid is settled and no run is left.
 bool stage_surface(const Workspace& ws, const std::string& cell, const std::string& design, int max_rounds);
 void stage_fit(const Workspace& ws, const std::string& cell, const std::string& tau_cell, const std::string& design);
+// The fit without its files: the model, the report text and, for the tau
+// cell, the tau record that stage_fit writes to build/work/tau.json.
+struct CellFit {
+    nlohmann::json model;
+    std::string report;
+    nlohmann::json tau;
+};
+CellFit fit_cell(const Workspace& ws, const std::string& cell, const std::string& tau_cell, const std::string& design);
 // unseen-point decks, then the gate's verdict; true once every run is read
 bool stage_unseen(const Workspace& ws, const std::string& cell);
 void stage_predict(const Workspace& ws, const std::string& cell, const std::vector<std::string>& options);
@@ -31,6 +41,17 @@ void stage_liberty(const Workspace& ws, const std::string& cell, const std::stri
 // time-step study: decks of one cell, and the report over the cells given
 void stage_timestep(const Workspace& ws, const std::string& cell);
 void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& cells);
+// window check: decks of one cell (true once read), and the verdict over the
+// cells given (true when every place is within the time-step share)
+bool stage_windows(const Workspace& ws, const std::string& cell);
+bool stage_windows_report(const Workspace& ws, const std::vector<std::string>& cells);
+// design study: every design of every cell fitted from its own surface state
+// and compared at the gate's unseen points; true once every run is read
+bool stage_design_study(const Workspace& ws, const std::vector<std::string>& cells, const std::string& tau_cell);
+// CI stage costs of a sample from its runs, written to reports/ci_cost.txt;
+// arguments are [--design NAME] [--committed CELL,...] CELL..., and the result
+// is true when the budgets fit the CI time with their margin
+bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, const std::string& command);
 void stage_merge(const std::string& output, const std::string& library_name,
                  const std::vector<std::string>& inputs, const std::string& command);
 

@@ -84,7 +84,10 @@ std::vector<std::vector<double>> slew_groups(const std::vector<double>& slews_ns
     double steps_in_group = 0.0;
     for (double slew : slews_ns) {
         double steps = 0.0;
-        for (double load : loads_pf) steps += pass_window(slew, load, conditions).stop() / step_s;
+        for (double load : loads_pf) {
+            const PassWindow window = pass_window(slew, load, conditions);
+            steps += (window.first_stop() + window.second_stop()) / step_s;
+        }
         if (groups.empty() || steps_in_group + steps > max_steps) {
             groups.emplace_back();
             steps_in_group = 0.0;

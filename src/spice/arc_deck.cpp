@@ -78,14 +78,52 @@ PassWindow pass_window(double slew_ns, double load_pf, const Conditions& conditi
     window.lead_s = 20e-12;
     window.ramp_s = slew_ns * 1e-9 / span;
     // Settling allows 100 kohm on the load, about six time constants of the
-    // stacked pull-up of a21oi_1, so the second edge starts from the rail.
+    // stacked pull-up of a21oi_1, so the output reaches its rail.
     const double load_f = load_pf * 1e-12;
-    window.settle_s = 300e-12 + 100e3 * load_f;
+    window.settle_first_s = 300e-12 + 100e3 * load_f;
+    window.settle_second_s = window.settle_first_s;
     // The deck's tolerances (reltol 1e-5, chgtol 1e-17) set the step on the
     // edges, and the maximum step bounds it on the flat parts. The time-step
-    // study measured 0.102 of the bound at 0.65 ns with 50 ps, so slow slews
-    // get 25 ps.
-    window.max_step_s = slew_ns < tightened_slew_ns ? 50e-12 : 25e-12;
+    // study measured 0.102 of the bound at 0.65 ns with 50 ps and, once each
+    // edge ran on its own, 0.104 at 0.28 ns with 25 ps, so slews from 0.25 ns
+    // get 10 ps.
+    window.max_step_s = slew_ns < tightened_slew_ns ? 50e-12 : 10e-12;
+    return window;
+}
+
+void EdgeTimes::validate() const {
+    const std::pair<const char*, const Table2*> tables[] = {{"first edge end", &first_end_ns},
+                                                            {"first transition", &first_transition_ns},
+                                                            {"second edge end", &second_end_ns},
+                                                            {"second transition", &second_transition_ns}};
+    for (const auto& [name, table] : tables) {
+        table->validate();
+        if (table->grid != first_end_ns.grid) throw std::runtime_error(std::string("edge times: ") + name + " grid differs");
+    }
+    // An edge may end before the input's 50% crossing on a slow ramp, so only
+    // the transitions must be positive.
+    for (const Table2* table : {&first_transition_ns, &second_transition_ns})
+        for (const auto& row : table->values)
+            for (double value : row)
+                if (!(value > 0.0)) throw std::runtime_error("edge times: a transition that is not positive");
+}
+
+PassWindow windowed_pass(double slew_ns, double load_pf, const EdgeTimes& edges, const Conditions& conditions) {
+    PassWindow window = pass_window(slew_ns, load_pf, conditions);
+    edges.validate();
+    // Between index points the times are bilinear; an edge that ends before
+    // its ramp does counts from the ramp's end. The tail scales with the
+    // transition at the smallest slew, because a slow ramp stretches the
+    // transition but not the output's own time constant.
+    auto settle = [&](const Table2& end, const Table2& transition) {
+        const double edge = window_edge_scale * end.at(slew_ns, load_pf) * 1e-9;
+        const double past_ramp = std::max(edge - 0.5 * window.ramp_s, 0.0);
+        const double tail = transition.at(transition.grid.slews_ns.front(), load_pf) * 1e-9;
+        if (!(tail > 0.0)) throw std::runtime_error("edge times give no positive transition at this slew and load");
+        return past_ramp + window_tail_scale * tail + window_margin_s;
+    };
+    window.settle_first_s = settle(edges.first_end_ns, edges.first_transition_ns);
+    window.settle_second_s = settle(edges.second_end_ns, edges.second_transition_ns);
     return window;
 }
 
@@ -121,6 +159,8 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
                            const FactorTable& factors, const DeckContext& context, const Conditions& conditions) {
     if (bench.points.empty() || bench.slews_ns.empty() || bench.loads_pf.empty())
         throw std::runtime_error("arc bench " + bench.label + " has no points, slews or loads");
+    if (!(std::isfinite(bench.fixed_settle_scale) && bench.fixed_settle_scale >= 1.0))
+        throw std::runtime_error("arc bench " + bench.label + " has a fixed settle scale below 1");
     if (bench.max_step_s && !(std::isfinite(*bench.max_step_s) && *bench.max_step_s > 0.0))
         throw std::runtime_error("arc bench " + bench.label + " has a maximum step that is not a positive time");
     const double vdd = conditions.vdd;
@@ -183,45 +223,64 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
 
         for (double slew : bench.slews_ns) {
             for (double load : bench.loads_pf) {
-                PassWindow window = pass_window(slew, load, conditions);
+                PassWindow window = bench.edges ? windowed_pass(slew, load, *bench.edges, conditions)
+                                                : pass_window(slew, load, conditions);
+                if (!bench.edges) {
+                    window.settle_first_s *= bench.fixed_settle_scale;
+                    window.settle_second_s *= bench.fixed_settle_scale;
+                }
                 // Without tmax, ngspice bounds its step by the smaller of tstep
                 // and a fiftieth of the stop time, so tstep alone sets it.
                 if (bench.max_step_s) window.max_step_s = *bench.max_step_s;
                 const std::string v = format_number(vdd);
-                passes << "alter vin pwl = [ 0 0 " << format_number(window.rise_start()) << " 0 "
-                       << format_number(window.rise_end()) << " " << v << " "
-                       << format_number(window.fall_start()) << " " << v << " "
-                       << format_number(window.fall_end()) << " 0 " << format_number(window.stop()) << " 0 ]\n"
+                const std::string lead = format_number(window.edge_start());
+                const std::string ramp_end = format_number(window.edge_end());
+                const std::string step = format_number(window.max_step_s);
+                const std::string place = "pass=" + std::to_string(pass) + " point=" + std::to_string(p) +
+                                          " slew_ns=" + format_number(slew) + " load_pf=" + format_number(load);
+                // Each input edge runs as its own transient from the DC state
+                // before it, because an internal stack node left by an earlier
+                // edge relaxes over nanoseconds and moves the next delay.
+                passes << "alter vin pwl = [ 0 0 " << lead << " 0 " << ramp_end << " " << v << " "
+                       << format_number(window.first_stop()) << " " << v << " ]\n"
                        << "alter @cload[capacitance] = " << format_number(load * 1e-12) << "\n"
-                       << "tran " << format_number(window.max_step_s) << " " << format_number(window.stop()) << "\n"
-                       << "let np = length(time)\n"
-                       << "let tend = time[np-1]\n"
-                       << "meas tran vs0 find v(" << out << ") at=" << format_number(window.rise_start()) << "\n"
-                       << "meas tran vs1 find v(" << out << ") at=" << format_number(window.fall_start()) << "\n"
-                       << "meas tran vs2 find v(" << out << ") at=" << format_number(window.stop() - window.max_step_s) << "\n"
+                       << "tran " << step << " " << format_number(window.first_stop()) << "\n"
+                       << "let np1 = length(time)\n"
+                       << "let tend1 = time[np1-1]\n"
+                       << "meas tran vs0 find v(" << out << ") at=" << lead << "\n"
+                       << "meas tran vs1 find v(" << out << ") at=" << format_number(window.first_stop() - window.max_step_s) << "\n"
                        << "meas tran ti1 when v(" << in << ")=" << format_number(mid) << " rise=1\n"
                        << "meas tran to1 when v(" << out << ")=" << format_number(mid) << " cross=1\n"
-                       << "meas tran ti2 when v(" << in << ")=" << format_number(mid) << " fall=1\n"
-                       << "meas tran to2 when v(" << out << ")=" << format_number(mid) << " cross=2\n"
                        << "meas tran lo1 when v(" << out << ")=" << format_number(low) << " cross=1\n"
                        << "meas tran hi1 when v(" << out << ")=" << format_number(high) << " cross=1\n"
-                       << "meas tran lo2 when v(" << out << ")=" << format_number(low) << " cross=2\n"
-                       << "meas tran hi2 when v(" << out << ")=" << format_number(high) << " cross=2\n"
                        << "let dl1 = to1 - ti1\n"
-                       << "let dl2 = to2 - ti2\n"
                        << "let tr1 = abs(hi1 - lo1)\n"
+                       << "let rbc1 = @cload[capacitance]\n"
+                       << "let rbw1 = @vin[pwl]\n"
+                       << "let rbr = rbw1[4] - rbw1[2]\n"
+                       << "echo \"EDGE " << place << " tstop1=" << format_number(window.first_stop())
+                       << " np1=$&np1 tend1=$&tend1 vs0=$&vs0 vs1=$&vs1 ti1=$&ti1 to1=$&to1 lo1=$&lo1 hi1=$&hi1"
+                       << " dl1=$&dl1 tr1=$&tr1 rb_load1=$&rbc1 rb_rise=$&rbr\"\n"
+                       << "destroy all\n"
+                       << "alter vin pwl = [ 0 " << v << " " << lead << " " << v << " " << ramp_end << " 0 "
+                       << format_number(window.second_stop()) << " 0 ]\n"
+                       << "tran " << step << " " << format_number(window.second_stop()) << "\n"
+                       << "let np = length(time)\n"
+                       << "let tend = time[np-1]\n"
+                       << "meas tran vs2 find v(" << out << ") at=" << format_number(window.second_stop() - window.max_step_s) << "\n"
+                       << "meas tran ti2 when v(" << in << ")=" << format_number(mid) << " fall=1\n"
+                       << "meas tran to2 when v(" << out << ")=" << format_number(mid) << " cross=1\n"
+                       << "meas tran lo2 when v(" << out << ")=" << format_number(low) << " cross=1\n"
+                       << "meas tran hi2 when v(" << out << ")=" << format_number(high) << " cross=1\n"
+                       << "let dl2 = to2 - ti2\n"
                        << "let tr2 = abs(hi2 - lo2)\n"
                        << "let rbc = @cload[capacitance]\n"
                        << "let rbw = @vin[pwl]\n"
-                       << "let rbr = rbw[4] - rbw[2]\n"
-                       << "let rbf = rbw[8] - rbw[6]\n"
-                       << "echo \"ROW pass=" << pass << " point=" << p << " slew_ns=" << format_number(slew)
-                       << " load_pf=" << format_number(load) << " tstop=" << format_number(window.stop())
+                       << "let rbf = rbw[4] - rbw[2]\n"
+                       << "echo \"ROW " << place << " tstop=" << format_number(window.second_stop())
                        << " first_rail=" << format_number(first_rail) << " second_rail=" << format_number(second_rail)
-                       << " np=$&np tend=$&tend vs0=$&vs0 vs1=$&vs1 vs2=$&vs2"
-                       << " ti1=$&ti1 to1=$&to1 ti2=$&ti2 to2=$&to2 lo1=$&lo1 hi1=$&hi1 lo2=$&lo2 hi2=$&hi2"
-                       << " dl1=$&dl1 dl2=$&dl2 tr1=$&tr1 tr2=$&tr2"
-                       << " rb_load=$&rbc rb_rise=$&rbr rb_fall=$&rbf\"\n"
+                       << " np=$&np tend=$&tend vs2=$&vs2 ti2=$&ti2 to2=$&to2 lo2=$&lo2 hi2=$&hi2"
+                       << " dl2=$&dl2 tr2=$&tr2 rb_load=$&rbc rb_fall=$&rbf\"\n"
                        << "destroy all\n";
                 ++pass;
             }

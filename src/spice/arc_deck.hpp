@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "cell/netlist.hpp"
+#include "fit/table.hpp"
 
 namespace approxeffort {
 
@@ -42,6 +43,15 @@ struct Conditions {
     double slew_upper = 0.8;
 };
 
+// Nominal edge times of one group state over the sweep's kit index, ns. An
+// edge ends when the output reaches 80% (rising) or 20% (falling); its time
+// counts from the input's 50% crossing. First is the edge after the rising
+// input, second the one after the falling input.
+struct EdgeTimes {
+    Table2 first_end_ns, first_transition_ns, second_end_ns, second_transition_ns;
+    void validate() const;
+};
+
 // One deck: one timing group and one side state.
 struct ArcBench {
     std::string cell;
@@ -55,6 +65,10 @@ struct ArcBench {
     std::vector<double> loads_pf;
     // Overrides the window's maximum step in every pass when set.
     std::optional<double> max_step_s;
+    // Windows each pass from these edge times when set, else the fixed rule
+    // with its settling times multiplied by fixed_settle_scale.
+    std::optional<EdgeTimes> edges;
+    double fixed_settle_scale = 1.0;
 };
 
 // Paths and provenance written into the deck.
@@ -66,20 +80,38 @@ struct DeckContext {
     std::string kit_digest;
 };
 
-// window of one pass
+// Window of one pass; each settle time follows the end of an input ramp. An
+// arc pass runs each edge as its own transient (edge_start to first_stop and
+// to second_stop); the pin-capacitance bench runs both in one (rise_start to
+// stop).
 struct PassWindow {
-    double lead_s, ramp_s, settle_s, max_step_s;
+    double lead_s, ramp_s, settle_first_s, settle_second_s, max_step_s;
+    double edge_start() const { return lead_s; }
+    double edge_end() const { return lead_s + ramp_s; }
+    double first_stop() const { return edge_end() + settle_first_s; }
+    double second_stop() const { return edge_end() + settle_second_s; }
     double rise_start() const { return lead_s; }
     double rise_end() const { return lead_s + ramp_s; }
-    double fall_start() const { return rise_end() + settle_s; }
+    double fall_start() const { return rise_end() + settle_first_s; }
     double fall_end() const { return fall_start() + ramp_s; }
-    double stop() const { return fall_end() + settle_s; }
+    double stop() const { return fall_end() + settle_second_s; }
 };
 
 // slews from this one up run with the tighter maximum step
-constexpr double tightened_slew_ns = 0.5;
+constexpr double tightened_slew_ns = 0.25;
 
+// Fixed rule: 300 ps plus 100 kohm times the load after each ramp. The
+// nominal sweep's kit-index runs use it, because they measure the edge times.
 PassWindow pass_window(double slew_ns, double load_pf, const Conditions& conditions);
+
+// Windowed rule: after each ramp, the part of window_edge_scale times the
+// nominal edge time that lies past the ramp's end, window_tail_scale times the
+// nominal transition at the smallest slew and the same load, and
+// window_margin_s. The edge scale covers the slowest design point (coded 2).
+constexpr double window_edge_scale = 2.0;
+constexpr double window_tail_scale = 6.0;
+constexpr double window_margin_s = 100e-12;
+PassWindow windowed_pass(double slew_ns, double load_pf, const EdgeTimes& edges, const Conditions& conditions);
 
 // ports that reach only gates
 std::vector<std::string> gate_only_ports(const Subcircuit& cell);

@@ -82,6 +82,7 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
     std::map<std::string, Nominal> nominal;
     std::map<int, std::map<std::string, std::pair<double, double>>> readback;
     std::vector<std::string> pending_messages;
+    std::map<std::string, std::string> first_edge;
     bool complete = false;
     std::string line;
     int line_number = 0;
@@ -126,13 +127,25 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
             }
             continue;
         }
+        if (line.rfind("EDGE ", 0) == 0) {
+            first_edge = parse_fields(line);
+            continue;
+        }
         if (line.rfind("ROW ", 0) != 0) {
             if (is_message(line)) pending_messages.push_back(line);
             continue;
         }
 
-        // one pass
-        const auto fields = parse_fields(line);
+        // one pass: its first edge's line, then the row
+        auto fields = parse_fields(line);
+        const bool edge_line = !first_edge.empty();
+        bool edge_matches = edge_line;
+        for (const char* key : {"pass", "point", "slew_ns", "load_pf"}) {
+            const auto found = first_edge.find(key);
+            edge_matches = edge_matches && found != first_edge.end() && found->second == fields[key];
+        }
+        for (const auto& [key, value] : first_edge) fields.insert({key, value});
+        first_edge.clear();
         ArcRow row;
         const auto pass = field_number(fields, "pass");
         const auto point = field_number(fields, "point");
@@ -160,22 +173,28 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
         auto fail = [&row](const std::string& reason) {
             if (row.failure.empty()) row.failure = reason;
         };
+        if (!edge_matches) fail(edge_line ? "first edge line belongs to another pass" : "first edge line missing");
 
-        // plot test
-        const auto points = field_number(fields, "np");
-        const auto end = field_number(fields, "tend");
-        const auto stop = field_number(fields, "tstop");
-        // ngspice echoes six significant digits, so values compare to 1e-5.
-        if (!points || *points != std::floor(*points) || !end || !stop || *points < 2 || !close(*end, *stop, 0.0, 1e-5))
-            fail("transient incomplete: " + show(points) + " points, ended at " + show(end) + " s of " +
-                 show(stop) + " s");
+        // plot test of both transients
+        for (const char* suffix : {"1", ""}) {
+            const auto points = field_number(fields, std::string("np") + suffix);
+            const auto end = field_number(fields, std::string("tend") + suffix);
+            const auto stop = field_number(fields, std::string("tstop") + suffix);
+            // ngspice echoes six significant digits, so values compare to 1e-5.
+            if (!points || *points != std::floor(*points) || !end || !stop || *points < 2 ||
+                !close(*end, *stop, 0.0, 1e-5))
+                fail(std::string(*suffix ? "first" : "second") + " transient incomplete: " + show(points) +
+                     " points, ended at " + show(end) + " s of " + show(stop) + " s");
+        }
 
         // read-back against the design table
         const auto rb_load = field_number(fields, "rb_load");
+        const auto rb_load_first = field_number(fields, "rb_load1");
         const auto rb_rise = field_number(fields, "rb_rise");
         const auto rb_fall = field_number(fields, "rb_fall");
         const double ramp = row.slew_ns * 1e-9 / (conditions.slew_upper - conditions.slew_lower);
-        if (!rb_load || !close(*rb_load, row.load_pf * 1e-12, 0.0, 1e-5))
+        if (!rb_load || !close(*rb_load, row.load_pf * 1e-12, 0.0, 1e-5) || !rb_load_first ||
+            !close(*rb_load_first, row.load_pf * 1e-12, 0.0, 1e-5))
             fail("load read back differs from the design table");
         if (!rb_rise || !rb_fall || !close(*rb_rise, ramp, 0.0, 1e-5) || !close(*rb_fall, ramp, 0.0, 1e-5))
             fail("input ramp read back differs from the design table");
@@ -239,6 +258,10 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
                 row.rise_delay_s = second_delay;
                 row.rise_transition_s = second_transition;
             }
+            row.first_end_s = std::max(times["lo1"], times["hi1"]) - times["ti1"];
+            row.second_end_s = std::max(times["lo2"], times["hi2"]) - times["ti2"];
+            row.first_transition_s = first_transition;
+            row.second_transition_s = second_transition;
             row.ok = true;
         }
         results.rows.push_back(row);

@@ -28,6 +28,10 @@ struct ArcRow {
     double rise_transition_s = 0.0;
     double fall_delay_s = 0.0;
     double fall_transition_s = 0.0;
+    // by order in the pass: input 50% to the output's 80% (rising) or 20%
+    // (falling), and the 20-80 transition
+    double first_end_s = 0.0, first_transition_s = 0.0;
+    double second_end_s = 0.0, second_transition_s = 0.0;
 };
 
 struct ArcResults {

@@ -244,9 +244,9 @@ TEST(TimeStep, SlewGroupsStayWithinTheStepLimit) {
 
 TEST(TimeStep, SlewGroupsCloseJustPastTheLimit) {
     const std::vector<double> slews{0.06, 0.6};
-    // together 7440 steps
-    EXPECT_EQ(slew_groups(slews, {0.01}, Conditions{}, 1e-12, 7441).size(), 1u);
-    EXPECT_EQ(slew_groups(slews, {0.01}, Conditions{}, 1e-12, 7439).size(), 2u);
+    // together 7480 steps: two transients a pass, each with its 20 ps lead
+    EXPECT_EQ(slew_groups(slews, {0.01}, Conditions{}, 1e-12, 7481).size(), 1u);
+    EXPECT_EQ(slew_groups(slews, {0.01}, Conditions{}, 1e-12, 7479).size(), 2u);
 }
 
 TEST(TimeStep, SlewOverTheLimitStandsAlone) {

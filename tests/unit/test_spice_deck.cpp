@@ -248,8 +248,10 @@ TEST(SpiceDeck, CompletionLineCountsEveryPass) {
     const ArcBench bench = a1_bench();
     const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
     EXPECT_NE(deck.find("echo \"approxeffort-complete passes=8\"\nquit\n"), std::string::npos);
-    EXPECT_EQ(count(deck, "\ntran "), 8u);
+    EXPECT_EQ(count(deck, "\ntran "), 16u);
+    EXPECT_EQ(count(deck, "echo \"EDGE pass="), 8u);
     EXPECT_EQ(count(deck, "echo \"ROW pass="), 8u);
+    EXPECT_NE(deck.find("echo \"EDGE pass=7 point=1 slew_ns=0.5 load_pf=0.1 "), std::string::npos);
     EXPECT_NE(deck.find("echo \"ROW pass=7 point=1 slew_ns=0.5 load_pf=0.1 "), std::string::npos);
 }
 
@@ -307,19 +309,48 @@ TEST(SpiceDeck, WindowOfSlowSlewAndLoad) {
     const PassWindow window = pass_window(0.6, 0.01, Conditions{});
     EXPECT_NEAR(window.lead_s, 20e-12, 1e-20);
     EXPECT_NEAR(window.ramp_s, 1e-9, 1e-20);
-    EXPECT_NEAR(window.settle_s, 1.3e-9, 1e-20);
-    EXPECT_NEAR(window.max_step_s, 25e-12, 1e-20);
+    EXPECT_NEAR(window.settle_first_s, 1.3e-9, 1e-20);
+    EXPECT_NEAR(window.settle_second_s, 1.3e-9, 1e-20);
+    EXPECT_NEAR(window.max_step_s, 10e-12, 1e-20);
     EXPECT_NEAR(window.rise_start(), 0.02e-9, 1e-20);
     EXPECT_NEAR(window.rise_end(), 1.02e-9, 1e-20);
     EXPECT_NEAR(window.fall_start(), 2.32e-9, 1e-20);
     EXPECT_NEAR(window.fall_end(), 3.32e-9, 1e-20);
     EXPECT_NEAR(window.stop(), 4.62e-9, 1e-20);
+    EXPECT_NEAR(window.edge_start(), 0.02e-9, 1e-20);
+    EXPECT_NEAR(window.edge_end(), 1.02e-9, 1e-20);
+    EXPECT_NEAR(window.first_stop(), 2.32e-9, 1e-20);
+    EXPECT_NEAR(window.second_stop(), 2.32e-9, 1e-20);
 }
 
-TEST(SpiceDeck, MaxStepTightenedFromHalfNanosecond) {
-    EXPECT_NEAR(pass_window(0.4999, 0.01, Conditions{}).max_step_s, 50e-12, 1e-20);
-    EXPECT_NEAR(pass_window(0.5, 0.01, Conditions{}).max_step_s, 25e-12, 1e-20);
-    EXPECT_NEAR(pass_window(1.5, 0.01, Conditions{}).max_step_s, 25e-12, 1e-20);
+// Each edge starts from its own DC state: the rising input from 0, the
+// falling input from the supply.
+TEST(SpiceDeck, EachEdgeRunsFromItsDcState) {
+    ArcBench bench = a1_bench();
+    bench.points = {coded(0, 0, 0, 0)};
+    bench.slews_ns = {0.6};
+    bench.loads_pf = {0.01};
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    EXPECT_NE(deck.find("alter vin pwl = [ 0 0 2e-11 0 1.02e-09 1.8 2.32e-09 1.8 ]\n"), std::string::npos);
+    EXPECT_NE(deck.find("alter vin pwl = [ 0 1.8 2e-11 1.8 1.02e-09 0 2.32e-09 0 ]\n"), std::string::npos);
+    EXPECT_EQ(count(deck, "\ntran 1e-11 2.32e-09\n"), 2u);
+    EXPECT_NE(deck.find("meas tran vs1 find v(y) at=2.31e-09\n"), std::string::npos);
+    EXPECT_NE(deck.find("meas tran vs2 find v(y) at=2.31e-09\n"), std::string::npos);
+    EXPECT_NE(deck.find("meas tran to2 when v(y)=0.9 cross=1\n"), std::string::npos);
+    // the row follows the edge line of its own pass, with plots destroyed between
+    const auto edge = deck.find("echo \"EDGE pass=0 ");
+    const auto row = deck.find("echo \"ROW pass=0 ");
+    ASSERT_NE(edge, std::string::npos);
+    ASSERT_NE(row, std::string::npos);
+    EXPECT_LT(edge, row);
+    EXPECT_NE(deck.find("destroy all\n", edge), std::string::npos);
+    EXPECT_LT(deck.find("destroy all\n", edge), deck.find("\ntran ", edge));
+}
+
+TEST(SpiceDeck, MaxStepTightenedFromQuarterNanosecond) {
+    EXPECT_NEAR(pass_window(0.2499, 0.01, Conditions{}).max_step_s, 50e-12, 1e-20);
+    EXPECT_NEAR(pass_window(0.25, 0.01, Conditions{}).max_step_s, 10e-12, 1e-20);
+    EXPECT_NEAR(pass_window(1.5, 0.01, Conditions{}).max_step_s, 10e-12, 1e-20);
 }
 
 TEST(SpiceDeck, WindowRampFollowsSlewThresholds) {
@@ -337,6 +368,161 @@ TEST(SpiceDeck, WindowNeedsPositiveSlewAndLoad) {
 }
 
 // ============================================================================
+// windowed passes
+// ============================================================================
+
+namespace {
+
+// 2 x 3 tables over (0.1, 1.0 ns) and (0.01, 0.02, 0.04 pF) whose entries all
+// differ; values in ns.
+Table2 edge_table(double base) {
+    Table2 table;
+    table.grid = {{0.1, 1.0}, {0.01, 0.02, 0.04}};
+    table.values = {{base + 0.01, base + 0.02, base + 0.05}, {base + 0.30, base + 0.33, base + 0.41}};
+    return table;
+}
+
+EdgeTimes edge_times() {
+    return {edge_table(0.10), edge_table(0.02), edge_table(0.20), edge_table(0.04)};
+}
+
+// settle after a ramp by hand: twice the edge past the ramp's end, six
+// transitions at the smallest slew, 100 ps
+double by_hand(double end_ns, double transition_ns, double ramp_s) {
+    return std::max(2.0 * end_ns * 1e-9 - 0.5 * ramp_s, 0.0) + 6.0 * transition_ns * 1e-9 + 100e-12;
+}
+
+}  // namespace
+
+TEST(SpiceDeck, WindowedOnAnIndexPoint) {
+    // 0.1 ns slew is a 1/6 ns ramp; first edge ends 0.12 ns after mid-input.
+    const PassWindow window = windowed_pass(0.1, 0.02, edge_times(), Conditions{});
+    const double ramp = 0.1e-9 / 0.6;
+    EXPECT_NEAR(window.ramp_s, ramp, 1e-20);
+    EXPECT_NEAR(window.settle_first_s, by_hand(0.12, 0.04, ramp), 1e-20);
+    EXPECT_NEAR(window.settle_second_s, by_hand(0.22, 0.06, ramp), 1e-20);
+    EXPECT_NEAR(window.settle_first_s, 0.24e-9 - ramp / 2 + 6 * 0.04e-9 + 100e-12, 1e-20);
+    EXPECT_DOUBLE_EQ(window_edge_scale, 2.0);
+    EXPECT_DOUBLE_EQ(window_tail_scale, 6.0);
+    EXPECT_DOUBLE_EQ(window_margin_s, 100e-12);
+    EXPECT_NEAR(window.max_step_s, pass_window(0.1, 0.02, Conditions{}).max_step_s, 1e-20);
+}
+
+TEST(SpiceDeck, WindowedOffTheGridInBothAxes) {
+    // slew 0.4 is a third of the way, load 0.015 halfway in the first interval
+    const double ramp = 0.4e-9 / 0.6;
+    const PassWindow window = windowed_pass(0.4, 0.015, edge_times(), Conditions{});
+    auto bilinear = [](double base) {
+        const double low = base + 0.015, high = base + 0.315;
+        return low + (high - low) / 3.0;
+    };
+    // the tail takes the transition at the smallest slew, halfway in load
+    EXPECT_NEAR(window.settle_first_s, by_hand(bilinear(0.10), 0.035, ramp), 1e-18);
+    EXPECT_NEAR(window.settle_second_s, by_hand(bilinear(0.20), 0.055, ramp), 1e-18);
+
+    // transitions at larger slews leave the window alone
+    EdgeTimes slow_rows = edge_times();
+    for (double& value : slow_rows.first_transition_ns.values[1]) value *= 3.0;
+    EXPECT_NEAR(windowed_pass(0.4, 0.015, slow_rows, Conditions{}).settle_first_s, window.settle_first_s, 1e-20);
+}
+
+TEST(SpiceDeck, WindowedInTheLastInterval) {
+    // slew 0.7 is two thirds of the way, load 0.03 halfway in the last interval
+    const double ramp = 0.7e-9 / 0.6;
+    auto bilinear = [](double base) {
+        const double low = base + 0.035, high = base + 0.37;
+        return low + (high - low) * 2.0 / 3.0;
+    };
+    const PassWindow window = windowed_pass(0.7, 0.03, edge_times(), Conditions{});
+    EXPECT_NEAR(window.settle_first_s, by_hand(bilinear(0.10), 0.055, ramp), 1e-18);
+    EXPECT_NEAR(window.settle_second_s, by_hand(bilinear(0.20), 0.075, ramp), 1e-18);
+}
+
+TEST(SpiceDeck, WindowedEdgeEndingBeforeItsRamp) {
+    // A 1.0 ns slew is a 1.67 ns ramp. Twice the first edge (0.8 ns) ends
+    // before the ramp does, so only its tail and the margin remain; twice the
+    // second (1.0 ns) ends 0.167 ns after it.
+    const double ramp = 1.0e-9 / 0.6;
+    const PassWindow window = windowed_pass(1.0, 0.01, edge_times(), Conditions{});
+    EXPECT_NEAR(window.settle_first_s, window_tail_scale * 0.03e-9 + window_margin_s, 1e-20);
+    EXPECT_NEAR(window.settle_second_s, 1.0e-9 - ramp / 2 + window_tail_scale * 0.05e-9 + window_margin_s, 1e-20);
+    EXPECT_NEAR(window.settle_second_s, by_hand(0.50, 0.05, ramp), 1e-20);
+}
+
+TEST(SpiceDeck, WindowedEdgesInBothOrders) {
+    EdgeTimes swapped = edge_times();
+    std::swap(swapped.first_end_ns, swapped.second_end_ns);
+    std::swap(swapped.first_transition_ns, swapped.second_transition_ns);
+    const PassWindow window = windowed_pass(0.1, 0.02, edge_times(), Conditions{});
+    const PassWindow other = windowed_pass(0.1, 0.02, swapped, Conditions{});
+    EXPECT_GT(window.settle_second_s, window.settle_first_s);
+    EXPECT_NEAR(other.settle_first_s, window.settle_second_s, 1e-20);
+    EXPECT_NEAR(other.settle_second_s, window.settle_first_s, 1e-20);
+    EXPECT_NEAR(window.second_stop(), window.edge_end() + window.settle_second_s, 1e-20);
+    EXPECT_NEAR(window.first_stop(), window.edge_end() + window.settle_first_s, 1e-20);
+}
+
+TEST(SpiceDeck, WindowedRefusesGarbledEdgeTimes) {
+    EdgeTimes missing = edge_times();
+    missing.second_end_ns.values[1][2] = std::nan("");
+    EXPECT_THROW(windowed_pass(0.1, 0.02, missing, Conditions{}), std::exception);
+
+    EdgeTimes flat = edge_times();
+    flat.first_transition_ns.values[0][0] = 0.0;
+    expect_throw_with([&] { windowed_pass(0.1, 0.02, flat, Conditions{}); }, "transition that is not positive");
+
+    EdgeTimes other_grid = edge_times();
+    other_grid.second_transition_ns.grid.loads_pf = {0.01, 0.02, 0.05};
+    expect_throw_with([&] { windowed_pass(0.1, 0.02, other_grid, Conditions{}); }, "grid differs");
+
+    EdgeTimes short_row = edge_times();
+    short_row.first_end_ns.values[1].pop_back();
+    EXPECT_THROW(windowed_pass(0.1, 0.02, short_row, Conditions{}), std::exception);
+}
+
+TEST(SpiceDeck, WindowedEdgeMayEndBeforeMidInput) {
+    EdgeTimes early = edge_times();
+    early.first_end_ns.values[0][0] = -0.02;
+    const PassWindow window = windowed_pass(0.1, 0.01, early, Conditions{});
+    EXPECT_NEAR(window.settle_first_s, window_tail_scale * 0.03e-9 + window_margin_s, 1e-20);
+}
+
+TEST(SpiceDeck, FixedSettleScaleStretchesBothTransients) {
+    ArcBench bench = a1_bench();
+    bench.points = {coded(0, 0, 0, 0)};
+    bench.slews_ns = {0.6};
+    bench.loads_pf = {0.01};
+    bench.fixed_settle_scale = 3.0;
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    // 20 ps lead, 1 ns ramp, then three times 1.3 ns
+    EXPECT_EQ(count(deck, "\ntran 1e-11 4.92e-09\n"), 2u);
+    bench.fixed_settle_scale = 0.99;
+    expect_throw_with([&] { write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}); },
+                      "settle scale below 1");
+    bench.fixed_settle_scale = std::nan("");
+    EXPECT_THROW(write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}),
+                 std::runtime_error);
+}
+
+TEST(SpiceDeck, WindowedBenchWritesItsStopTime) {
+    ArcBench bench = a1_bench();
+    bench.slews_ns = {0.1, 0.4};
+    bench.loads_pf = {0.015, 0.04};
+    const std::string fixed = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    bench.edges = edge_times();
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    for (double slew : bench.slews_ns)
+        for (double load : bench.loads_pf) {
+            const PassWindow window = windowed_pass(slew, load, *bench.edges, Conditions{});
+            for (double stop : {window.first_stop(), window.second_stop()})
+                EXPECT_NE(deck.find("\ntran " + format_number(window.max_step_s) + " " + format_number(stop) + "\n"),
+                          std::string::npos)
+                    << slew << " ns, " << load << " pF";
+        }
+    EXPECT_NE(deck, fixed);
+}
+
+// ============================================================================
 // maximum step override
 // ============================================================================
 
@@ -345,14 +531,14 @@ TEST(SpiceDeck, WindowNeedsPositiveSlewAndLoad) {
 // hash changes with decks/arc.sp on purpose, and must then be written anew.
 TEST(SpiceDeck, UnsetMaxStepKeepsTheDeckText) {
     const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), context(), Conditions{});
-    EXPECT_EQ(sha256_hex(deck), "28946f60fff200daa6edeb4f8976596a175bbe3a5887b860d567571fd2b71b5c");
-    EXPECT_EQ(count(deck, "\ntran 5e-11 "), 4u);
-    EXPECT_EQ(count(deck, "\ntran 2.5e-11 "), 4u);
+    EXPECT_EQ(sha256_hex(deck), "2c5e9322f22becd62445e9016d6547334076232ad5e1c6e9e22ee67e096f2a5f");
+    EXPECT_EQ(count(deck, "\ntran 5e-11 "), 8u);
+    EXPECT_EQ(count(deck, "\ntran 1e-11 "), 8u);
 }
 
 TEST(SpiceDeck, MaxStepOfTheWindowGivesTheSameText) {
     ArcBench bench = a1_bench();
-    bench.slews_ns = {0.01, 0.3};
+    bench.slews_ns = {0.01, 0.2};
     const std::string unset = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
     bench.max_step_s = 50e-12;
     EXPECT_EQ(write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}), unset);
@@ -362,14 +548,14 @@ TEST(SpiceDeck, SetMaxStepInEveryTran) {
     ArcBench bench = a1_bench();
     bench.max_step_s = 0.25e-12;
     const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
-    EXPECT_EQ(count(deck, "\ntran "), 8u);
-    EXPECT_EQ(count(deck, "\ntran 2.5e-13 "), 8u);
+    EXPECT_EQ(count(deck, "\ntran "), 16u);
+    EXPECT_EQ(count(deck, "\ntran 2.5e-13 "), 16u);
     EXPECT_EQ(count(deck, "5e-11"), 0u);
 
     // The last settle sample sits one step before the stop time.
     const PassWindow window = pass_window(0.5, 0.1, Conditions{});
-    EXPECT_NE(deck.find("\ntran 2.5e-13 " + format_number(window.stop()) + "\n"), std::string::npos);
-    EXPECT_NE(deck.find(" at=" + format_number(window.stop() - 0.25e-12) + "\n"), std::string::npos);
+    EXPECT_NE(deck.find("\ntran 2.5e-13 " + format_number(window.second_stop()) + "\n"), std::string::npos);
+    EXPECT_NE(deck.find(" at=" + format_number(window.second_stop() - 0.25e-12) + "\n"), std::string::npos);
 }
 
 TEST(SpiceDeck, NonPositiveMaxStepThrows) {

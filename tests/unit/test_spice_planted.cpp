@@ -85,7 +85,8 @@ struct PlantedRun {
             const auto control = deck.find("\n.control\n");
             if (control == std::string::npos) throw std::runtime_error("deck has no .control block");
             deck.insert(control + 1, plant);
-            deck = wrap_nth(deck, "\ntran ", aborted_pass, "alter vplantc dc = -1\n", "alter vplantc dc = 1\n");
+            // each pass runs two transients; the plant stops the pass's first
+            deck = wrap_nth(deck, "\ntran ", 2 * aborted_pass, "alter vplantc dc = -1\n", "alter vplantc dc = 1\n");
             const auto quit = deck.find("\nquit\n");
             if (quit == std::string::npos || deck.find("\nquit\n", quit + 1) != std::string::npos)
                 throw std::runtime_error("deck has no single quit line");

@@ -96,11 +96,14 @@ std::map<std::string, std::string> good_row(int pass, bool positive, double load
         {"point", "0"},
         {"slew_ns", "0.03"},
         {"load_pf", number(load_pf)},
-        {"tstop", number(window.stop())},
+        {"tstop1", number(window.first_stop())},
+        {"np1", "212"},
+        {"tend1", number(window.first_stop())},
+        {"tstop", number(window.second_stop())},
         {"first_rail", number(first_rail)},
         {"second_rail", number(second_rail)},
         {"np", "305"},
-        {"tend", number(window.stop())},
+        {"tend", number(window.second_stop())},
         {"vs0", number(second_rail)},
         {"vs1", number(first_rail)},
         {"vs2", number(second_rail)},
@@ -116,22 +119,29 @@ std::map<std::string, std::string> good_row(int pass, bool positive, double load
         {"dl2", number(second_delay)},
         {"tr1", "2e-11"},
         {"tr2", "4e-11"},
+        {"rb_load1", number(load_pf * 1e-12)},
         {"rb_load", number(load_pf * 1e-12)},
         {"rb_rise", number(window.ramp_s)},
         {"rb_fall", number(window.ramp_s)},
     };
 }
 
+// The first edge's line, then the row, as the deck echoes them.
 std::string row_line(const std::map<std::string, std::string>& fields) {
-    static const char* order[] = {"pass", "point", "slew_ns", "load_pf", "tstop", "first_rail", "second_rail",
-                                  "np", "tend", "vs0", "vs1", "vs2", "ti1", "to1", "ti2", "to2", "lo1", "hi1",
-                                  "lo2", "hi2", "dl1", "dl2", "tr1", "tr2", "rb_load", "rb_rise", "rb_fall"};
-    std::string line = "ROW";
-    for (const char* key : order) {
-        const auto found = fields.find(key);
-        if (found != fields.end()) line += std::string(" ") + key + "=" + found->second;
-    }
-    return line + "\n";
+    static const char* edge_order[] = {"pass", "point", "slew_ns", "load_pf", "tstop1", "np1", "tend1", "vs0",
+                                       "vs1", "ti1", "to1", "lo1", "hi1", "dl1", "tr1", "rb_load1", "rb_rise"};
+    static const char* row_order[] = {"pass", "point", "slew_ns", "load_pf", "tstop", "first_rail", "second_rail",
+                                      "np", "tend", "vs2", "ti2", "to2", "lo2", "hi2", "dl2", "tr2", "rb_load",
+                                      "rb_fall"};
+    auto line = [&](const char* tag, const auto& order) {
+        std::string text = tag;
+        for (const char* key : order) {
+            const auto found = fields.find(key);
+            if (found != fields.end()) text += std::string(" ") + key + "=" + found->second;
+        }
+        return text + "\n";
+    };
+    return line("EDGE", edge_order) + line("ROW", row_order);
 }
 
 const std::string complete = "approxeffort-complete passes=2\n";
@@ -214,6 +224,27 @@ TEST(SpiceResults, PositiveBenchOtherOrder) {
     EXPECT_NEAR(row.fall_delay_s, 40e-12, 1e-18);
 }
 
+// The edge ends at the later of its 20% and 80% crossings, whichever order
+// the output takes them in.
+TEST(SpiceResults, EdgeTimesByPassOrder) {
+    const ArcRow row = read(two_passes(false, good_row(1, false, 0.01, 40e-12, 25e-12))).rows.at(1);
+    ASSERT_TRUE(row.ok) << row.failure;
+    EXPECT_NEAR(row.first_end_s, 50e-12, 1e-18);
+    EXPECT_NEAR(row.second_end_s, 45e-12, 1e-18);
+    EXPECT_NEAR(row.first_transition_s, 20e-12, 1e-18);
+    EXPECT_NEAR(row.second_transition_s, 40e-12, 1e-18);
+}
+
+TEST(SpiceResults, EdgeEndsAtTheLaterCrossing) {
+    auto fields = good_row(1, false, 0.01, 40e-12, 25e-12);
+    std::swap(fields["lo1"], fields["hi1"]);
+    std::swap(fields["lo2"], fields["hi2"]);
+    const ArcRow row = read(two_passes(false, fields)).rows.at(1);
+    ASSERT_TRUE(row.ok) << row.failure;
+    EXPECT_NEAR(row.first_end_s, 50e-12, 1e-18);
+    EXPECT_NEAR(row.second_end_s, 45e-12, 1e-18);
+}
+
 TEST(SpiceResults, NoiseLinesBetweenRowsIgnored) {
     const ArcRow row = second_with("np", "305", "No. of Data Rows : 305\nvs0                 =  1.800000e+00\n");
     EXPECT_TRUE(row.ok) << row.failure;
@@ -236,14 +267,47 @@ TEST(SpiceResults, TwoPlotPointsAccepted) {
 }
 
 TEST(SpiceResults, ShortPlotRefused) {
-    const double stop = pass_window(0.03, 0.01, Conditions{}).stop();
-    expect_refused(second_with("tend", number(stop * (1 - 1.1e-5))), "transient incomplete");
+    const double stop = pass_window(0.03, 0.01, Conditions{}).second_stop();
+    expect_refused(second_with("tend", number(stop * (1 - 1.1e-5))), "second transient incomplete");
     EXPECT_TRUE(second_with("tend", number(stop * (1 - 0.9e-5))).ok);
 }
 
+TEST(SpiceResults, ShortFirstPlotRefused) {
+    const double stop = pass_window(0.03, 0.01, Conditions{}).first_stop();
+    expect_refused(second_with("tend1", number(stop * (1 - 1.1e-5))), "first transient incomplete");
+    EXPECT_TRUE(second_with("tend1", number(stop * (1 - 0.9e-5))).ok);
+    expect_refused(second_with("np1", "1"), "first transient incomplete");
+}
+
 TEST(SpiceResults, MissingPlotFieldsRefused) {
-    expect_refused(second_without("np"), "transient incomplete");
-    expect_refused(second_without("tend"), "transient incomplete");
+    expect_refused(second_without("np"), "second transient incomplete");
+    expect_refused(second_without("tend"), "second transient incomplete");
+    expect_refused(second_without("np1"), "first transient incomplete");
+    expect_refused(second_without("tstop1"), "first transient incomplete");
+}
+
+// Each pass echoes its first edge on a line of its own just before its row.
+TEST(SpiceResults, FirstEdgeLineMissingRefused) {
+    const std::string lines = row_line(good_row(1, false, 0.01));
+    const std::string row_only = lines.substr(lines.find("ROW "));
+    const ArcResults results = read(nominal_lines() + readback_line(readback_fields()) +
+                                    row_line(good_row(0, false, 0.0005)) + row_only + complete);
+    EXPECT_TRUE(results.rows.at(0).ok) << results.rows.at(0).failure;
+    expect_refused(results.rows.at(1), "first edge line missing");
+}
+
+TEST(SpiceResults, FirstEdgeLineOfAnotherPassRefused) {
+    const std::string first = row_line(good_row(0, false, 0.0005));
+    const std::string second = row_line(good_row(1, false, 0.01));
+    // the second pass's row follows the first pass's edge line
+    const std::string text = nominal_lines() + readback_line(readback_fields()) + first +
+                             first.substr(0, first.find("ROW ")) + second.substr(second.find("ROW ")) + complete;
+    expect_refused(read(text).rows.at(1), "first edge line belongs to another pass");
+}
+
+TEST(SpiceResults, FirstLoadReadBackRefused) {
+    expect_refused(second_with("rb_load1", number(0.01e-12 * (1 + 1.1e-5))), "load read back");
+    expect_refused(second_without("rb_load1"), "load read back");
 }
 
 TEST(SpiceResults, LoadReadBackJustOutsideRefused) {

@@ -1,0 +1,171 @@
+// ============================================================================
+// ci_cost.hpp : CI stage times from run counts and measured rates
+// ============================================================================
+#pragma once
+
+#include <istream>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace approxeffort {
+
+// ============================================================================
+// measured times
+// ============================================================================
+
+// One cpu.txt: user, system and elapsed seconds ('%U %S %e' of /usr/bin/time).
+struct CpuTimes {
+    double user_s = 0, system_s = 0, elapsed_s = 0;
+    double cpu_s() const { return user_s + system_s; }
+};
+
+// GNU time writes a note line ahead of the figures when the command exits
+// non-zero or is killed by a signal, so the figures are read from the last
+// line. An empty file, any other line ahead of them, or a last line that is
+// not three non-negative numbers throws.
+CpuTimes read_cpu_times(std::istream& in, const std::string& name);
+
+// A missing or unreadable file throws.
+CpuTimes read_cpu_file(const std::string& path);
+
+// ============================================================================
+// rates
+// ============================================================================
+
+struct TimedDeck {
+    std::string hash, cell, kind;
+    long transients = 0;
+    double cpu_s = 0;
+};
+
+constexpr int least_decks_per_cell = 2;
+
+struct CellRate {
+    double per_transient_s = 0;
+    int decks = 0;
+    long transients = 0;
+    double cpu_s = 0;
+};
+
+// Mean residual of the decks of one kind, measured minus fitted.
+struct KindResidual {
+    int decks = 0;
+    double mean_s = 0, worst_s = 0;
+};
+
+// Every deck loads the same kit models, so one load is shared by all decks,
+// and each cell has its own CPU per transient:
+//   CPU of a deck = load + transients x rate of its cell,
+// fitted by least squares over every deck.
+struct RateFit {
+    double load_s = 0;
+    std::map<std::string, CellRate> cells;
+    std::map<std::string, KindResidual> kinds;
+    double rms_residual_s = 0;
+    int decks = 0;
+    std::string run;   // SHA-256 of the sorted deck hashes, one a line
+
+    // throws for a cell without a rate
+    const CellRate& rate(const std::string& cell) const;
+};
+
+// Throws when a deck has no transients or a negative CPU time, a hash is
+// given twice, a cell has fewer than least_decks_per_cell decks, the decks
+// leave the load and the rates undetermined, or the fitted load or a rate is
+// not positive.
+RateFit fit_rates(const std::vector<TimedDeck>& decks);
+
+// ============================================================================
+// stages and budgets
+// ============================================================================
+
+// One line of a stage. A simulated part is costed from its counts, a
+// measured part carries the CPU and elapsed time of a named run.
+struct CostPart {
+    std::string name, cell, basis;
+    long transients = 0, decks = 0;
+    double cpu_s = 0;
+    double longest_deck_s = 0;   // simulated parts
+    double elapsed_s = 0;        // measured parts
+    bool measured = false;
+};
+
+// CPU of decks that each load the models once and run their transients at
+// one rate; the longest deck holds longest_transients.
+CostPart simulated_part(const std::string& name, const std::string& cell, const std::string& basis, long transients,
+                        long decks, long longest_transients, double rate_s, double load_s);
+// decks already run, each with its measured CPU, sharing the cores
+CostPart recorded_part(const std::string& name, const std::string& cell, const std::string& basis,
+                       const std::vector<double>& deck_cpu_s);
+// a step of a named run, with its own elapsed time
+CostPart measured_part(const std::string& name, const std::string& basis, double cpu_s, double elapsed_s);
+
+struct CostStage {
+    std::string name;
+    std::vector<CostPart> parts;
+    int budget_min = 0;
+
+    long transients() const;
+    long decks() const;
+    double cpu_s() const;
+    // The measured parts take their own elapsed time. The simulated parts
+    // share the cores, and no stage ends before its longest deck.
+    double wall_s(int cores) const;
+};
+
+struct CostPlan {
+    std::vector<CostStage> stages;
+    int cores = 2;
+    int total_min = 60;
+    int least_margin_min = 5;
+    double headroom = 0.25;
+    int margin_min = 0;
+    bool fits = false;
+};
+
+// Each stage's budget is its wall time plus the headroom, rounded up to whole
+// minutes and at least one. The margin is what the budgets leave of the
+// total, and the plan fits when the margin is at least least_margin_min.
+// A stage with no part, fewer than one core, or a negative headroom throws.
+CostPlan plan_budgets(std::vector<CostStage> stages, int cores, int total_min, int least_margin_min, double headroom);
+
+// the stage with the greatest wall time; ties keep the earlier stage
+std::size_t slowest_stage(const CostPlan& plan);
+
+// one table per stage, then the summary of budgets
+std::vector<std::string> cost_lines(const CostPlan& plan);
+
+// ============================================================================
+// later checks
+// ============================================================================
+
+// Counts per design state of the checks that phases 3 to 7 add to the third
+// stage, each in one deck that lists its passes. The checks are not built
+// yet, so every figure is an estimate:
+//   slow3s playback    each edge has its own slow point, so one transient per
+//                      edge at every sub-grid node and every gate position
+//   sigma check        the nominal and eight axial points at two entries
+//   committed points   four entries per edge
+//   Monte Carlo        100 samples at three entries
+struct LaterCounts {
+    long playback = 0, playback_decks = 0;
+    long sigma = 0, sigma_decks = 0;
+    long committed = 0, committed_decks = 0;
+    long monte_carlo = 0, monte_carlo_decks = 0;
+};
+
+constexpr int monte_carlo_samples = 100;
+constexpr int monte_carlo_entries = 3;
+constexpr int committed_entries = 4;
+
+LaterCounts later_counts(long sub_grid_nodes, long gate_positions);
+
+// Each chain circuit runs monte_carlo_samples with independent factors and
+// again with shared ones, one deck each, and one nominal timed-path deck.
+struct ChainCounts {
+    long transients = 0, decks = 0;
+};
+ChainCounts chain_counts(int circuits);
+
+}  // namespace approxeffort
