@@ -2,11 +2,11 @@
  * Generated file, do not edit: written by approxeffort liberty under make, copied here by make reports.
  * Command: approxeffort liberty sky130_fd_sc_hd__bufinv_8
  * Corner tt, factor point x = (0, 0, 0, 0): nominal delvto and mulu0, 25 C, 1.8 V.
- * Tables: nominal sweep, 2 ngspice decks, run digest b97b0a101917639ecccfe4530a74e9197e4a104af8df4a40272d4717f1ffe54c.
+ * Tables: nominal sweep, 3 ngspice decks, run digest 6f253b8722ce13f40200fe727a7572a84c74d4b8f1962d377b539dc9ca715554.
  * Simulator ngspice-45, kit models and netlist sha256 70fc1e3b241467e3e1dc87e5835469b5fba71debd2b218587012f5fd786e2b6e.
  * Header attributes and starting index points from the kit tt Liberty, with index points added where
  * the nominal sweep showed interpolation error over its share; every table value from the runs above.
- * Process surrogate (build/model): design on-cube, unseen-point gate worst 0.309 of the bound (5% or 2 ps), gate run digest b2621b943c7222c83fa454ba39e5a01e1142d77ed10e398c7199ba5d2479373d.
+ * Process surrogate (build/model): design on-cube, unseen-point gate worst 0.299 of the bound (5% or 2 ps), gate run digest 308dde59a5ab7cc6d6739e661017f950da57a5674e2c99373be26b24fe1b26b1.
  */
 library ("approxeffort_tt_x0_0_0_0") {
     define ("driver_model", "library", "string");
@@ -125,58 +125,58 @@ library ("approxeffort_tt_x0_0_0_0") {
                 cell_rise ("delay_template_10x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00175721, 0.00617557, 0.0217035, 0.0762753, 0.268063, 0.942087");
-                    values ("0.126744, 0.128751, 0.134677, 0.15133, 0.203378, 0.38117, 1.00152", \
-                        "0.132069, 0.134076, 0.140003, 0.15666, 0.208711, 0.38637, 1.00683", \
-                        "0.145289, 0.147297, 0.153223, 0.169879, 0.221925, 0.39971, 1.02008", \
-                        "0.177225, 0.179234, 0.185158, 0.201814, 0.253863, 0.43158, 1.05201", \
-                        "0.213939, 0.21595, 0.221878, 0.238527, 0.29055, 0.46829, 1.08871", \
-                        "0.247855, 0.249888, 0.25585, 0.272513, 0.324487, 0.50217, 1.12277", \
-                        "0.313977, 0.316081, 0.322183, 0.338967, 0.390916, 0.56871, 1.18926", \
-                        "0.369902, 0.372095, 0.378367, 0.39531, 0.447273, 0.625, 1.24563", \
-                        "0.47749, 0.479916, 0.486657, 0.504077, 0.55612, 0.73383, 1.35453", \
-                        "0.568313, 0.570945, 0.57818, 0.59613, 0.64827, 0.82594, 1.44672");
+                    values ("0.126743, 0.12875, 0.134677, 0.151333, 0.203379, 0.381157, 1.00149", \
+                        "0.132069, 0.134077, 0.140002, 0.156659, 0.208714, 0.386494, 1.00687", \
+                        "0.14529, 0.147296, 0.153224, 0.169877, 0.221933, 0.399679, 1.02009", \
+                        "0.177227, 0.179234, 0.185159, 0.201815, 0.253858, 0.431585, 1.05198", \
+                        "0.213939, 0.21595, 0.22188, 0.238532, 0.290536, 0.468349, 1.08871", \
+                        "0.247855, 0.249887, 0.255851, 0.27251, 0.324497, 0.50214, 1.12265", \
+                        "0.313977, 0.316083, 0.322186, 0.338965, 0.390916, 0.568619, 1.18921", \
+                        "0.369903, 0.372097, 0.378368, 0.395311, 0.447261, 0.624968, 1.24562", \
+                        "0.477489, 0.479916, 0.48666, 0.50408, 0.556114, 0.733794, 1.35453", \
+                        "0.568312, 0.570948, 0.578184, 0.596131, 0.648254, 0.82595, 1.44671");
                 }
                 rise_transition ("delay_template_10x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00175721, 0.00617557, 0.0217035, 0.0762753, 0.268063, 0.942087");
-                    values ("0.0116357, 0.0132101, 0.018566, 0.037476, 0.107811, 0.35928, 1.24294", \
-                        "0.0116311, 0.0132073, 0.018568, 0.037469, 0.107796, 0.35916, 1.24289", \
-                        "0.011637, 0.0132113, 0.018578, 0.037472, 0.107836, 0.35915, 1.24293", \
-                        "0.0116328, 0.0132214, 0.018576, 0.037475, 0.107762, 0.35916, 1.24295", \
-                        "0.011675, 0.013256, 0.018612, 0.037494, 0.10775, 0.35914, 1.24289", \
-                        "0.011933, 0.01352, 0.018811, 0.037608, 0.107815, 0.35916, 1.24298", \
-                        "0.012711, 0.014246, 0.01946, 0.038003, 0.107964, 0.3591, 1.24281", \
-                        "0.013558, 0.015071, 0.020145, 0.038425, 0.108088, 0.35911, 1.24261", \
-                        "0.015509, 0.017018, 0.021924, 0.039513, 0.1084, 0.35914, 1.24261", \
-                        "0.017213, 0.018779, 0.023585, 0.040633, 0.10876, 0.35915, 1.24263");
+                    values ("0.0116326, 0.0132095, 0.0185634, 0.0374715, 0.107815, 0.359162, 1.24284", \
+                        "0.0116323, 0.0132085, 0.0185604, 0.0374717, 0.107779, 0.359335, 1.24297", \
+                        "0.0116181, 0.0132033, 0.0185677, 0.0374731, 0.107765, 0.359147, 1.24298", \
+                        "0.0116309, 0.013217, 0.0185672, 0.0374726, 0.107792, 0.359171, 1.24286", \
+                        "0.0116871, 0.013269, 0.0186119, 0.0374986, 0.107845, 0.359218, 1.24289", \
+                        "0.0119272, 0.0135102, 0.0188139, 0.0376133, 0.107777, 0.358967, 1.24259", \
+                        "0.0127132, 0.0142453, 0.0194465, 0.0379992, 0.107963, 0.35897, 1.24259", \
+                        "0.0135578, 0.0150691, 0.0201329, 0.0384244, 0.108077, 0.358997, 1.24258", \
+                        "0.015511, 0.016999, 0.021898, 0.039514, 0.108399, 0.359017, 1.24259", \
+                        "0.017205, 0.018774, 0.02361, 0.040643, 0.10874, 0.359085, 1.24259");
                 }
                 cell_fall ("delay_template_10x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00175721, 0.00617557, 0.0217035, 0.0762753, 0.268063, 0.942087");
-                    values ("0.104689, 0.10659, 0.111907, 0.124465, 0.153257, 0.233223, 0.504096", \
-                        "0.10942, 0.11132, 0.116634, 0.129196, 0.157977, 0.23794, 0.508889", \
-                        "0.120436, 0.122339, 0.127645, 0.140194, 0.168968, 0.24893, 0.519758", \
-                        "0.143127, 0.145029, 0.150331, 0.162857, 0.191621, 0.271589, 0.542537", \
-                        "0.161591, 0.163499, 0.16883, 0.181371, 0.210161, 0.290141, 0.561084", \
-                        "0.175412, 0.177324, 0.182654, 0.195214, 0.224026, 0.304058, 0.57497", \
-                        "0.198028, 0.199953, 0.205311, 0.217908, 0.246782, 0.326872, 0.597838", \
-                        "0.213132, 0.215073, 0.220489, 0.233145, 0.262094, 0.342251, 0.613109", \
-                        "0.232632, 0.23465, 0.2402, 0.253117, 0.282299, 0.362617, 0.633505", \
-                        "0.23972, 0.241815, 0.247594, 0.260842, 0.29037, 0.370881, 0.641774");
+                    values ("0.104689, 0.106591, 0.111909, 0.124465, 0.153257, 0.233214, 0.504096", \
+                        "0.109418, 0.111319, 0.116635, 0.129188, 0.157976, 0.237938, 0.508889", \
+                        "0.120437, 0.122336, 0.127659, 0.14019, 0.168966, 0.248928, 0.519758", \
+                        "0.143128, 0.145028, 0.150336, 0.162856, 0.191618, 0.271589, 0.542537", \
+                        "0.161591, 0.163499, 0.168832, 0.181369, 0.210162, 0.29015, 0.561084", \
+                        "0.175415, 0.177328, 0.182653, 0.195212, 0.224026, 0.304059, 0.574883", \
+                        "0.198028, 0.199951, 0.205309, 0.217909, 0.246786, 0.32687, 0.597722", \
+                        "0.213136, 0.215082, 0.220482, 0.233144, 0.262099, 0.342255, 0.613106", \
+                        "0.23264, 0.234653, 0.240205, 0.25311, 0.282304, 0.362625, 0.633479", \
+                        "0.239732, 0.241822, 0.247604, 0.260858, 0.290381, 0.370892, 0.641752");
                 }
                 fall_transition ("delay_template_10x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00175721, 0.00617557, 0.0217035, 0.0762753, 0.268063, 0.942087");
-                    values ("0.0123237, 0.013441, 0.0165849, 0.0251994, 0.0521344, 0.148828, 0.50382", \
-                        "0.0123161, 0.0134381, 0.0165903, 0.0251936, 0.0521143, 0.14881, 0.503689", \
-                        "0.0123179, 0.013437, 0.0165923, 0.0252031, 0.0521247, 0.148827, 0.503794", \
-                        "0.012332, 0.0134479, 0.0166101, 0.0252257, 0.0521174, 0.148836, 0.503761", \
-                        "0.0124364, 0.0135564, 0.0167167, 0.0253051, 0.0521757, 0.148879, 0.50384", \
-                        "0.0125031, 0.0136259, 0.0167829, 0.0253691, 0.0522535, 0.148855, 0.503802", \
-                        "0.0127018, 0.013825, 0.0169962, 0.0255598, 0.0523736, 0.1489, 0.503736", \
-                        "0.0129607, 0.014084, 0.0172638, 0.025814, 0.052532, 0.149017, 0.503336", \
-                        "0.01372, 0.014858, 0.01804, 0.026484, 0.052945, 0.149148, 0.503313", \
-                        "0.014687, 0.015844, 0.019037, 0.027392, 0.053549, 0.149355, 0.503531");
+                    values ("0.0123198, 0.0134417, 0.0165848, 0.0252041, 0.0521346, 0.148871, 0.50382", \
+                        "0.0123215, 0.0134426, 0.0165935, 0.0252089, 0.0521268, 0.14881, 0.503689", \
+                        "0.0123176, 0.0134363, 0.0165835, 0.0252051, 0.0521071, 0.14881, 0.503794", \
+                        "0.0123258, 0.0134489, 0.0165917, 0.0252207, 0.0521195, 0.14883, 0.503761", \
+                        "0.0124347, 0.0135548, 0.0167236, 0.0253218, 0.0521749, 0.148843, 0.50384", \
+                        "0.0124986, 0.0136202, 0.0167821, 0.0253689, 0.0522483, 0.148886, 0.503223", \
+                        "0.0127019, 0.013826, 0.0169884, 0.0255528, 0.052375, 0.148905, 0.503251", \
+                        "0.0129583, 0.0140773, 0.0172471, 0.0258116, 0.0525393, 0.149011, 0.503258", \
+                        "0.01373, 0.014861, 0.018041, 0.026505, 0.05298, 0.149155, 0.503225", \
+                        "0.014691, 0.015834, 0.019034, 0.027373, 0.053552, 0.149365, 0.50324");
                 }
             }
         }
