@@ -80,32 +80,63 @@ fa_1         6     9              18           from its truth table
 4. Arc bench
 ============
 
-One deck is written from decks/arc.sp for each timing group and side state. Its control script loads the models once, reads each device's nominal delvto and mulu0, and then runs one block of literal alter lines per design point, followed by one pass per slew and load. Each pass alters the input source's pwl and the load capacitor and runs one transient that carries a rising and a falling input edge, so both output edges are measured. The input is a linear ramp from rail to rail over slew/0.6, which is the kit's normalized driver waveform between its 20% and 80% thresholds. Delay is taken from 50% of the input to 50% of the output and transition from 20% to 80% of the output.
+One deck is written from decks/arc.sp for each timing group and side state. Its control script loads the models once, reads each device's nominal delvto and mulu0, and then runs one block of literal alter lines per design point, followed by one pass per slew and load. Each pass alters the load capacitor and runs two transients, one for the rising and one for the falling input edge, so both output edges are measured. Each transient starts from the DC state of its input's starting level, because a stack node left behind by an earlier edge relaxes over nanoseconds (section 4.1). The input is a linear ramp from rail to rail over slew/0.6, which is the kit's normalized driver waveform between its 20% and 80% thresholds. Delay is taken from 50% of the input to 50% of the output and transition from 20% to 80% of the output.
 
-Each pass writes one row with the design point, slew and load asked for, the values that the devices and sources hold after the alters, the plot's length and last time, the output voltage before each edge and at the end, and the measurements. The reader marks a row as failed, with ngspice's messages since the previous row, when the plot is incomplete, a read-back value differs from the design table, the output is not within 0.5% of its rail before an edge, a measure fails, or a trigger or target time is 0. A failed row is kept and never given a value, and a failed row at a point that the fit needs stops the flow with the deck and the row. The results file is the deck's ngspice output, named by the SHA-256 of the deck text, and it ends with the completion line, followed only by ngspice's closing banner. A results file that does not end so is removed and rerun by mk/runs.mk, and the reader refuses a file without the completion line. The deck's title line holds the ngspice release and the SHA-256 of the kit's model files and netlist, so a change to any of them gives a new hash.
+Each pass writes two lines, one after each transient, with the design point, slew and load asked for, the values that the devices and sources hold after the alters, each plot's length and last time, the output voltage before the edge and at the end of each transient, and the measurements. The reader marks a pass as failed, with ngspice's messages since the previous pass, when either plot is incomplete, the first edge's line is missing or belongs to another pass, a read-back value differs from the design table, the output is not within 0.5% of its rail before the first edge or at the end of either transient, a measure fails, or a trigger or target time is 0. A failed row is kept and never given a value, and a failed row at a point that the fit needs stops the flow with the deck and the row. The results file is the deck's ngspice output, named by the SHA-256 of the deck text, and it ends with the completion line, followed only by ngspice's closing banner. A results file that does not end so is removed and rerun by mk/runs.mk, and the reader refuses a file without the completion line. The deck's title line holds the ngspice release and the SHA-256 of the kit's model files and netlist, so a change to any of them gives a new hash. mk/runs.mk keeps each run's user, system and elapsed seconds in cpu.txt beside its results.
 
-The window of one pass is set by the following rule. The lead before the rising edge is 20 ps. The settling time after each ramp is 300 ps plus 100 kohm times the load, about six time constants of the stacked pull-up of a21oi_1, and the reader checks the settled rail on every pass. The step is left to ngspice's truncation-error control with reltol 1e-5 and chgtol 1e-17, and the maximum step is 50 ps below 0.5 ns of slew and 25 ps from 0.5 ns up, as the time-step study of section 5 requires. ngspice exits 0 after its quit whatever failed before it, and mk/runs.mk keeps a results file that ends with the completion line even after a non-zero exit, printing the status as a note, so a failed pass in the last position of a deck is read as a failed row like any other (planted cases in tests/cases/spice/, suites SpiceRuns and SpicePlantedLast).
+The step is left to ngspice's truncation-error control with reltol 1e-5 and chgtol 1e-17, and the maximum step is 50 ps below 0.25 ns of slew and 10 ps from 0.25 ns up, as the time-step study of section 5 requires. ngspice also bounds the step by a fiftieth of the stop time. ngspice exits 0 after its quit whatever failed before it, and mk/runs.mk keeps a results file that ends with the completion line even after a non-zero exit, printing the status as a note, so a failed pass in the last position of a deck is read as a failed row like any other (planted cases in tests/cases/spice/, suites SpiceRuns and SpicePlantedLast).
+
+4.1 Windows
+-----------
+
+Each transient has a 20 ps lead before its ramp and a settling time after it. The nominal sweep first runs the kit index of every group and state with the fixed rule, 300 ps plus 100 kohm times the load, which is about six time constants of the stacked pull-up of a21oi_1 at nominal. These runs give the nominal edge time E of each edge, from the input's 50% crossing to the output's 80% (rising) or 20% (falling) crossing, and its transition. Every later pass, the kit index itself once more, the sweep's middles and added points, the design, the shift check and the gate, is windowed from them by the following rule, with E bilinear between kit index points and the transition T taken at the kit's smallest slew and the pass's load.
+
+   settle = max(2 E - ramp / 2, 0) + 6 T + 100 ps
+
+Only the windowed sweep runs give table values, so the nominal tables and the shift come from runs of one kind (review W4). The tail of 6 T is about eight time constants of the output at nominal. The smallest slew's transition is taken because a slow ramp stretches the transition but not the output's own time constant. At fast slews the factor 2 on E covers the later edges of slow factor points, while at slow slews the edge ends long before the ramp does and the ramp subtraction and the tail carry the window. A review probe of 3360 windowed transients of a21oi_1, mux2i_1 and nand3b_4 at coded 2 found every output within 0.147% of its rail at the end (nand3b_4 B fall, 0.01 ns, 0.5 fF), against the settle check's 0.5% (doc/design_review.rst section 6). The settle check of section 4 stays on every pass. Where a windowed transient is shorter than the fixed one, ngspice's fiftieth-of-stop bound makes its step finer, and where it is longer the maximum step bounds it as in the time-step study.
+
+The window check (``make windows``, run in CI) runs every group's slowest state of the CI sample at three factor points, (2, 2, 2, 2), (2, -2, 2, -2) and (-2, 2, -2, 2), each at the kit's smallest slew and load and at the middles of the last slew and load intervals, 60 places in all. Each place runs windowed and with a long fixed window of three times the fixed rule, because the fixed rule itself leaves mux2i_1 A0 to Y 1.76% short of its rail at (2, 2, 2, 2), 0.01 ns and 0.5 fF (review W1). Each figure's difference over the bound at the long run must be within the time-step share of 0.10.
+
+The window check of run dafdcbfe (10 decks, 60 places) gave a worst of 0.0137 of the bound (a21oi_1 A1 rise transition at (-2, 2, -2, 2), 0.01 ns and 0.5 fF, 51.644 ps long against 51.609 ps windowed), and the next was 0.0106 (a21oi_1 A2 at the same place). Its report is committed as reports/windows.txt.
+
+The cost of the change was timed side by side. ``make models`` of the CI sample ran from an empty run folder at commit 55f1b97 (fixed windows, both edges in one transient, 25 ps from 0.5 ns) and with this phase's bench (windowed, one transient per edge, 10 ps from 0.25 ns, the kit index run twice), in turn and pinned to the same three cores, one run each on a machine that ran other ngspice jobs on its other cores. The figures are whole-process user plus system seconds, given in the following table.
+
+==========================  ===========  ===========  ======
+figure                      before       after        ratio
+==========================  ===========  ===========  ======
+CPU s                       1990         2310         1.16
+wall s on 3 cores           693          848          1.22
+decks                       74           83
+passes (table entries)      26285        24731
+transients                  26285        49462
+CPU s a pass                0.0757       0.0934       1.23
+CPU s a transient           0.0757       0.0467       0.62
+==========================  ===========  ===========  ======
+
+Windowing alone pays where the fixed rule's 100 kohm settle dominates. bufinv_8's design deck (1225 passes) took 556 s on the old bench (design runs 30fefd7f, timed by mk/runs.mk in a run of its own) and 300 s windowed (design runs acb7dffb, the timed run above), and its shift-check decks 163 and 172 s against 99 and 93 s. The small cells' passes grew by up to 1.4 times, from the DC start of the second edge, the 10 ps step from 0.25 ns and the second kit-index run, and the nine added decks each load the models once. Per table entry the stage is therefore 1.23 times dearer than before, and per transient 0.62 times.
+
+The first window check, with two edges in one transient, found a21oi_1 A1 rise at the smallest slew and load 0.119 of the bound apart (76.64 ps fixed against 76.18 ps windowed). A probe of that pass with the idle time between the edges set from 0.1 ns to 10 ns moved the second edge's delay from 74.4 ps to 79.3 ps at coded 2, and at nominal from 47.5 ps at 0.3 ns to 49.0 ps at 10 ns, 0.73 of the 2 ps bound. The node between the parallel A1 and A2 pull-ups and the B1 pull-up is left near the pfet threshold by the falling output and then leaks away over nanoseconds, so the second edge's delay depended on the window. Both edges now start from their DC state, which is also what a table entry stands for.
 
 5. Time-step study
 ==================
 
 The study compares the flow's step control with a fixed 0.25 ps maximum step on the same deck text. For each cell of the CI sample, each timing group and each side state that the nominal sweep found slowest at any entry, it runs the kit's seven slews at the smallest, middle and largest load of the kit index, at the nominal point, at x1 = +1 and at x2 = +1. A single share is the error of one figure of one run over the bound at the reference. A shift share is the error of T(x) - T(0) against the same difference at the reference, over the bound at the reference at x. ``make study-timestep`` writes the decks from decks/arc.sp, runs them and writes reports/time_step.txt and reports/time_step.json. The shift check of section 9 reads its threshold from the json file.
 
-The first run, with a 50 ps maximum step at every slew, gave 0.1022 of the bound at 0.65 ns (inv_1 rise transition at 9.5 fF, x1 = +1, 208.8 ps against 207.7 ps), which is over the time-step share of 0.10. The maximum step was therefore tightened to 25 ps from 0.5 ns of slew, and the study was run again. The worst shares of both runs are given in the following table. The first run is 5d330e8d (41 decks, 105 bench positions), and the committed second run is 0f2fa89d (reports/time_step.txt).
+The first run, with a 50 ps maximum step at every slew and both edges in one transient, gave 0.1022 of the bound at 0.65 ns (inv_1 rise transition at 9.5 fF, x1 = +1, run 5d330e8d), over the time-step share of 0.10, so the maximum step was tightened to 25 ps from 0.5 ns (run 0f2fa89d, worst 0.0911). Once each edge ran as its own transient (section 4), the study was run again. The shorter transients gave 0.1037 at 0.28 ns (inv_1 rise transition at 9.5 fF, x1 = +1, 131.87 ps against 131.19 ps, run 16eeb0e9), and 25 ps from 0.25 ns gave the same figure (run 7f16501f), because the truncation-error control already held the step on that edge below 25 ps. A probe of that pass gave 131.48 ps at 10 ps and 131.25 ps at 5 ps, so the maximum step is 10 ps from 0.25 ns of slew. The worst shares are given in the following table. Each run has 41 decks and 105 bench positions, and the committed run is e5308a0b (reports/time_step.txt).
 
-==========  ======================  ======================  ======================
-slew ns     single, 50 ps           single, committed       shift, committed
-==========  ======================  ======================  ======================
-0.010       0.0521                  0.0521                  0.0203
-0.023       0.0584                  0.0584                  0.0232
-0.053       0.0531                  0.0531                  0.0183
-0.122       0.0613                  0.0613                  0.0269
-0.282       0.0903                  0.0903                  0.0624
-0.651       0.1022                  0.0911                  0.0398
-1.500       0.0969                  0.0664                  0.0363
-==========  ======================  ======================  ======================
+==========  ==================  ==================  ==================  ==================
+slew ns     single, 0f2fa89d    single, 7f16501f    single, e5308a0b    shift, e5308a0b
+==========  ==================  ==================  ==================  ==================
+0.010       0.0521              0.0464              0.0464              0.0327
+0.023       0.0584              0.0554              0.0554              0.0240
+0.053       0.0531              0.0561              0.0561              0.0305
+0.122       0.0613              0.0600              0.0600              0.0196
+0.282       0.0903              0.1037              0.0667              0.0320
+0.651       0.0911              0.0911              0.0584              0.0397
+1.500       0.0664              0.0561              0.0351              0.0295
+==========  ==================  ==================  ==================  ==================
 
-Nearly every worst case is an output transition of inv_1 at its middle load, where the 20% and 80% crossings fall between steps on a slow edge. The worst shift share, 0.0624, sets the shift-check threshold to 0.2624 of the bound. The study took about 3900 CPU seconds, most of it in bufinv_8's reference decks, so it runs outside CI.
+Nearly every worst case is an output transition of inv_1, where the 20% and 80% crossings fall between steps on a slow edge. The worst shift share, 0.0397, sets the shift-check threshold to 0.2397 of the bound. The study's reference decks take about 3900 CPU seconds, most of it in bufinv_8, so it runs outside CI. The study runs the fixed window of section 4.1, and the window check of that section compares the windowed passes with it.
 
 6. Nominal sweep and index points
 =================================
@@ -161,10 +192,43 @@ on-cube           25      0, 1 (axial), 2 (cube)       full quadratic, 15       
 
 The centre is run once, because the simulator is deterministic. In the circumscribed and inscribed designs every point but the centre lies on one sphere, so the centre has a leverage of 1 and its PRESS term is undefined. The unseen-point gate draws its factor points by Latin hypercube (std::mt19937_64, fixed seed, uniforms from the engine's bits so that every machine draws the same points), at least 0.1 coded from every design and axial point.
 
+8.1 Comparison of the designs
+-----------------------------
+
+The comparison fits every design of this section on the CI sample (inv_1, bufinv_8 and a21oi_1) and plays each surrogate back against the direct runs of the unseen-point gate. Each design goes through its own surface step and fit, with its own shift check (section 9), and its model is written under build/study/designs/, so the default flow's model files are not touched. The factor points and table positions are those that the gate of the default design computes (section 12), so every design is judged on the same 1647 comparisons of four figures per design, and the direct runs come from the run cache. ``make study-designs`` runs the study outside CI, and ``approxeffort design-study`` writes reports/design_study.txt and reports/design_study.json with the run that made them. The study checks that its on-cube models equal the default flow's and that its on-cube shares equal the gate's.
+
+Transients are those of a design's own surface-step decks, two a pass, divided by the five group states of the sample, and each design is counted as if it ran alone. The shift check runs the axial points at every sub-grid segment middle, and a design without them (full2 and circumscribed) also runs them at the sub-grid nodes. A share is the unseen-point error over the bound. The figures of run 9b378f60 (154 decks) are given in the following table, each share being the worst over the unseen points of one timing group and output edge.
+
+========================  =======  =======  =======  =============  =========  =======
+figure                    full3    full2    axial    circumscribed  inscribed  on-cube
+========================  =======  =======  =======  =============  =========  =======
+points                    81       16       9        25             25         25
+terms                     15       11       5        15             15         15
+design transients         13349    2637     1483     4120           4120       4120
+shift-check transients    2934     4417     2934     4417           2934       2934
+inv_1 A, rise             0.171    0.472    0.482    0.198          0.207      0.178
+inv_1 A, fall             0.373    1.648    2.478    0.498          0.221      0.441
+bufinv_8 A, rise          0.307    0.350    0.336    0.312          0.325      0.299
+bufinv_8 A, fall          0.239    0.433    0.612    0.237          0.238      0.239
+a21oi_1 A1, rise          0.199    0.620    0.648    0.220          0.273      0.201
+a21oi_1 A1, fall          0.351    1.648    2.633    0.376          0.211      0.384
+a21oi_1 A2, rise          0.266    0.414    0.510    0.327          0.234      0.275
+a21oi_1 A2, fall          0.325    1.715    2.718    0.285          0.217      0.342
+a21oi_1 B1, rise          0.277    0.569    0.504    0.302          0.258      0.273
+a21oi_1 B1, fall          0.282    1.616    2.211    0.365          0.183      0.338
+worst share               0.373    1.715    2.718    0.498          0.325      0.441
+least R^2 press           0.9705   0.9831   -0.1787  none           none       0.9423
+fits with F below crit.   0/1617   0/1617   2/1612   0/1617         0/1612     0/1617
+========================  =======  =======  =======  =============  =========  =======
+
+full2 and axial miss the bound on every fall edge of inv_1 and a21oi_1, at the fall delay at 1.5 ns of slew and a light load, where the delay is under 20 ps and the bound is the 2 ps floor. Neither design has squared terms, and the four designs that have them meet the bound everywhere. The sub-grids and shift-check results came out the same for all six designs, because the check uses direct axial runs only. Every circumscribed pass, out to coded 2, passed the settle check.
+
+The table supports the inscribed design: it meets the bound with 7054 transients per group state, as few as on-cube and full2, and its worst share, 0.325, is the smallest of the six. The default stays on-cube for the following reasons. Every inscribed point but the centre lies on one sphere, so the centre has a leverage of 1 and none of the 1612 inscribed fits has an R^2 press, which removes the leave-one-out figure that every fit report gives (section 10). The margin over on-cube (0.325 against 0.441, both inside the bound) rests on eight Latin-hypercube points drawn away from the on-cube and axial points only, and the nearest of them lies 0.295 coded from an inscribed point against 0.505 from an on-cube point. A change of the default is a change of the architecture and needs its own review, so it is left to phase 3, which adds the slow 3-sigma points.
+
 9. Sub-grid and shift check
 ===========================
 
-The design runs on a sub-grid of each timing group, which starts as the kit's own 7 x 7 index of the cell. Every state that the nominal sweep found slowest at any entry of the written index is run, one deck per group, state and span of slews and loads, with the design points as literal alter blocks. The eight axial points and the centre also run at the middle of every sub-grid segment in both axes (84 middles on 7 x 7). At each middle the direct shift T(x) - T(0) of each axial point and table is compared with the shift interpolated from the nodes, with the slowest state taken at each place as in the nominal sweep. A middle whose error is over 0.20 of the bound plus the time-step study's shift share (0.0624, so 0.2624 in all) adds its coordinate to the sub-grid, together with every written index point inside its segment, because the nominal sweep has already found where each table bends. Added points are run and checked again, for at most two rounds. A group still over after the second round misses (section 14).
+The design runs on a sub-grid of each timing group, which starts as the kit's own 7 x 7 index of the cell. Every state that the nominal sweep found slowest at any entry of the written index is run, one deck per group, state and span of slews and loads, with the design points as literal alter blocks. The eight axial points and the centre also run at the middle of every sub-grid segment in both axes (84 middles on 7 x 7). At each middle the direct shift T(x) - T(0) of each axial point and table is compared with the shift interpolated from the nodes, with the slowest state taken at each place as in the nominal sweep. A middle whose error is over 0.20 of the bound plus the time-step study's shift share (0.0397, so 0.2397 in all) adds its coordinate to the sub-grid, together with every written index point inside its segment, because the nominal sweep has already found where each table bends. Added points are run and checked again, for at most two rounds. A group still over after the second round misses (section 14).
 
 The shift is interpolated between nodes by a monotone piecewise cubic, first along loads at each node slew and then along slews. The interior slopes are the weighted harmonic mean of the neighbouring secants, zero where they change sign, and the end slopes are the end secants. On the runs of inv_1 and a21oi_1 this cut the middles over 0.20 of the bound from 18 and 31 (bilinear) to 9 and 6 (doc/design_review.rst, D1 and F4). A term proportional to the input ramp adds nothing here, because linear interpolation along the slew axis already carries a shift that is linear in the ramp.
 

@@ -255,3 +255,52 @@ The reviewer's findings are listed in the following table with the fix made in t
      - Row unbuilt:study:windowed_transients.
 
 Section 3 recorded that a failure in the last pass of a deck makes ngspice exit 1. Runs of ngspice 45 in this phase show that it exits 0 after its quit whatever failed before, and that the failed pass's messages come before its row, so that case was already read as a failed row. mk/runs.mk now also keeps a results file that ends with the completion line after a non-zero exit (planted with ``quit 1`` and ``quit 3``, suites SpiceRuns and SpicePlantedLast), and a non-zero exit without the completion line still fails the deck.
+
+6. Review of the phase 2b design
+================================
+
+Phase 2b changes the arc bench in two ways. Every pass after the nominal sweep's kit-index runs is windowed from their edge times instead of the fixed 300 ps plus 100 kohm times the load, and each input edge runs as its own transient from its DC state, because the window check found the second edge of a two-edge transient moving with the idle time before it (doc/approxeffort.rst section 4.1). The changed design was reviewed by a reviewer with only the requirements and the changed datasheet text, who ran probes of the project's own decks and flow steps.
+
+The reviewer's findings are listed in the following table with the fix made in this phase. The fixes for W1, W4 and W6 were made after the review and were not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The window check compared each windowed pass with the fixed rule, which is too short at coded 2 for other cells: at (2, 2, 2, 2), 0.01 ns and 0.5 fF the fixed run leaves mux2i_1 A0 and A1 to Y 1.76% short of the rail, S to Y 0.83% and nand3b_4 A_N to Y 0.515%, so ``approxeffort windows mux2i_1`` fails its settle check. The windowed runs settle to 0.08%.
+     - high
+     - The check's reference runs three times the fixed settling time. The check also runs (2, -2, 2, -2) and (-2, 2, -2, 2), whose edges can end later than (2, 2, 2, 2).
+     - Window check in CI (reports/windows.txt). Unit test SpiceDeck.FixedSettleScaleStretchesBothTransients.
+   * - W2
+     - Passing the window check does not hold a windowed run within the time-step share, because the fixed run may already use it. At the cube point (1, 1, -1, -1), inv_1 rise transition at 0.162 ns and 3.57 fF is 0.114 of the bound from the 0.25 ps reference (windowed 62.872 ps, fixed 62.812 ps, reference 62.516 ps), while the check sees 0.019. The time-step study runs only the nominal point, x1 and x2.
+     - medium
+     - Not fixed in this phase. Over 144 cube-point passes the reviewer measured 0.022 at worst with reltol 1e-6 for 25% more CPU, and 0.070 with a 5 ps maximum step for 24% more. The study with cube points and the tolerance it needs are listed in signoff/pending with this figure.
+     - Row miss:study:time_step_cube_points.
+   * - W3
+     - With one transient per edge, the 25 ps maximum step from 0.5 ns gave 0.1037 of the bound at the study's own point (inv_1 rise transition, x1 = +1, 0.282 ns, 9.52 fF).
+     - medium
+     - The maximum step is 10 ps from 0.25 ns, and the study gives 0.0667 (run e5308a0b). The datasheet gives the rule and the runs.
+     - reports/time_step.txt.
+   * - W4
+     - The surrogate chain mixed windows: the nominal tables at kit index points came from the fixed runs, while the shift and the gate's direct runs were windowed. At inv_1 x1 = +1, 0.122 ns, 1.34 fF rise transition the chain was 0.115 of the bound against 0.077 for the windowed run alone.
+     - medium
+     - The kit index runs again with the windowed rule once its edge times are known, and only windowed sweep decks give table values. The fixed runs give edge times alone.
+     - The nominal sweep's deck records (window fixed or edges) in build/work/CELL/sweep.json.
+   * - W5
+     - The pin-capacitance bench still runs both edges in one transient. a21oi_1 A2 fall capacitance is 1.958 fF at the bench's 0.35 ns idle, 1.974 fF from DC and 1.985 fF after 100 ns, a spread of 1.4%.
+     - low
+     - Not changed. No limit is set on pin capacitance, and signoff compares it only within its own factor. Listed as a weakness.
+     - Closing note of phase 2b.
+   * - W6
+     - Datasheet claims without a run: the output is within 0.147% of its rail at coded 2 (nand3b_4 B fall, 0.01 ns, 0.5 fF), not about 0.1%; at slow slews the coded-2 edge ends up to 60 times the nominal edge time later (a21oi_1 B1, 1.5 ns, 0.5 fF: 231 ps against 3.8 ps), so the factor 2 on E does not carry the window there, the ramp subtraction and the tail do; and (2, -2, 2, -2) ends 54 ps later than (2, 2, 2, 2) at the same place.
+     - low
+     - The datasheet gives the measured figures and the reason the rule holds.
+     - doc/approxeffort.rst section 4.1.
+
+The reviewer found no settle or measure failure in 3360 windowed transients of a21oi_1, mux2i_1 and nand3b_4 at coded 2, no ngspice message from the DC start of either transient, a bilinear edge time at most 33 ps below the run's own between kit points, and at most 0.023 of the bound from the coarser step of windows longer than the fixed ones.

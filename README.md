@@ -17,7 +17,10 @@ Other targets and commands:
 |---|---|
 | `make models` | sweep, design, shift check and fit, up to build/model/CELL.json |
 | `make gate` | the unseen-point gate; reports in build/reports/CELL.unseen.txt |
+| `make windows` | windowed against long fixed-window passes at 60 places; build/reports/windows.txt |
 | `make study-timestep` | the time-step study; writes reports/time_step.txt and .json |
+| `make study-designs` | every design at the gate's unseen points; writes reports/design_study.txt and .json |
+| `build/cmake/approxeffort cost CELL...` | the CI cost of a sample from its recorded runs; writes reports/ci_cost.txt |
 | `make DESIGN=NAME` | another design: full3, full2, axial, circumscribed, inscribed, on-cube |
 | `build/cmake/approxeffort predict CELL --point x1,x2,x3,x4 [--slew NS --load PF]` | delay and transition at a factor point from the model file alone |
 
