@@ -323,7 +323,9 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
          << " entries. Each chain runs " << monte_carlo_samples << " samples with independent and with shared\n"
          << "factors and one timed path, at the sum of its cells' rates. Signoff is scaled by the libraries it\n"
          << "judges, and the planted faults run the device bench and the second computations again. The fit,\n"
-         << "Liberty and merge steps run no ngspice and are not costed.\n\n";
+         << "Liberty and merge steps run no ngspice and are not costed. The sigma check, the Monte Carlo and the\n"
+         << "chains run two transients a pass, one per output edge. Not yet costed: the window check of stage 3\n"
+         << "(two decks a group) and the build of the program in each planted-fault copy.\n\n";
 
     for (const auto& row : cost_lines(plan)) text << row << "\n";
     const std::size_t slowest = slowest_stage(plan);

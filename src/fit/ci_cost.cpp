@@ -13,6 +13,7 @@
 
 #include <Eigen/Dense>
 
+#include "fit/transient_count.hpp"
 #include "spice/cache.hpp"
 
 namespace approxeffort {
@@ -318,11 +319,11 @@ LaterCounts later_counts(long sub_grid_nodes, long gate_positions) {
     LaterCounts counts;
     counts.playback = 2 * (sub_grid_nodes + gate_positions);
     counts.playback_decks = 1;
-    counts.sigma = 2 * 9;
+    counts.sigma = transients_per_pass * 2 * 9;
     counts.sigma_decks = 1;
     counts.committed = 2 * committed_entries;
     counts.committed_decks = 1;
-    counts.monte_carlo = static_cast<long>(monte_carlo_samples) * monte_carlo_entries;
+    counts.monte_carlo = transients_per_pass * static_cast<long>(monte_carlo_samples) * monte_carlo_entries;
     counts.monte_carlo_decks = 1;
     return counts;
 }
@@ -330,7 +331,7 @@ LaterCounts later_counts(long sub_grid_nodes, long gate_positions) {
 ChainCounts chain_counts(int circuits) {
     if (circuits < 1) throw std::runtime_error("no chain circuits to count");
     ChainCounts counts;
-    counts.transients = static_cast<long>(circuits) * (2L * monte_carlo_samples + 1);
+    counts.transients = transients_per_pass * static_cast<long>(circuits) * (2L * monte_carlo_samples + 1);
     counts.decks = static_cast<long>(circuits) * 3;
     return counts;
 }

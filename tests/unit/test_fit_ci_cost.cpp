@@ -276,9 +276,9 @@ TEST(FitCiCost, LaterCounts) {
     // a 7 x 7 sub-grid with 61 gate positions
     const LaterCounts counts = later_counts(49, 61);
     EXPECT_EQ(counts.playback, 220);
-    EXPECT_EQ(counts.sigma, 18);
+    EXPECT_EQ(counts.sigma, 36);   // nine points at two entries, both edges
     EXPECT_EQ(counts.committed, 8);
-    EXPECT_EQ(counts.monte_carlo, 300);
+    EXPECT_EQ(counts.monte_carlo, 600);   // 100 samples at three entries, both edges
     EXPECT_EQ(counts.playback_decks + counts.sigma_decks + counts.committed_decks + counts.monte_carlo_decks, 4);
     EXPECT_NO_THROW(later_counts(4, 0));
     EXPECT_NE(message_of([] { later_counts(3, 0); }), "");
@@ -287,7 +287,7 @@ TEST(FitCiCost, LaterCounts) {
 
 TEST(FitCiCost, ChainCounts) {
     const ChainCounts counts = chain_counts(2);
-    EXPECT_EQ(counts.transients, 402);
+    EXPECT_EQ(counts.transients, 804);   // 2 x 2 x (2 x 100 + 1)
     EXPECT_EQ(counts.decks, 6);
     EXPECT_NE(message_of([] { chain_counts(0); }), "");
 }
