@@ -20,7 +20,7 @@ step    command                     deck                                output
 2       approxeffort recognise      none                                function, timing groups, side states
 3       approxeffort vth, factors   decks/vth.sp                        factor table check
 4       approxeffort pincap         decks/pincap.sp                     input pin capacitance, rise and fall
-5       approxeffort sweep          decks/arc.sp, nominal point         nominal tables and index points
+5       approxeffort sweep          decks/arc.sp, nominal point         edge times, nominal tables, index points
 6       approxeffort surface        decks/arc.sp, design and axial      design runs on the sub-grid, shift check
 7       approxeffort fit            none                                build/model/CELL.json, report
 8       approxeffort unseen         decks/arc.sp, unseen points         gate verdict, build/reports/CELL.unseen.txt
@@ -28,7 +28,7 @@ step    command                     deck                                output
 10      approxeffort merge          none                                build/lib/tt/approxeffort_tt.lib
 ======  ==========================  ==================================  ==========================================
 
-Each step has its own source file in src/app/ (stage_recognise.cpp, stage_device.cpp, stage_pincap.cpp, stage_sweep.cpp, stage_design.cpp, stage_fit.cpp, stage_unseen.cpp, stage_liberty.cpp), and the method's code lies in src/doe/ and src/fit/. ``approxeffort predict`` prints delay and transition at any factor point from the model file alone, and ``approxeffort timestep`` writes the decks of the time-step study (section 5).
+Each step has its own source file in src/app/ (stage_recognise.cpp, stage_device.cpp, stage_pincap.cpp, stage_sweep.cpp, stage_design.cpp, stage_fit.cpp, stage_unseen.cpp, stage_liberty.cpp), and the method's code lies in src/doe/ and src/fit/. ``approxeffort predict`` prints delay and transition at any factor point from the model file alone. Outside the flow, ``approxeffort timestep`` writes the decks of the time-step study (section 5), ``approxeffort windows`` those of the window check (section 4.1), ``approxeffort design-study`` compares the designs (section 8.1), and ``approxeffort cost`` prices the CI stages of a sample (section 18).
 
 2. Process factors
 ==================
@@ -145,16 +145,16 @@ Every side state of every timing group is run at nominal over a refined grid tha
 
 The middles are refined to 0.27 rather than to the share of 0.30, because a review probe of inv_1 measured errors up to 1.08 times the middle's error at a quarter and three quarters of a segment (doc/design_review.rst, finding P3). Each group is still judged at 0.30. A group over 0.30 stops the Liberty step unless signoff/pending lists it as miss:CELL:PIN-OUTPUT:SENSE with its figure, and then it is left out of the library.
 
-The index points of the CI sample are given in the following table. The figures are from the nominal sweep built by ``make`` at the commit that added this table, with the maximum step of section 4, and each cell's report in reports/ lists the added points.
+The index points of the CI sample are given in the following table, from the windowed nominal sweep of this phase (each cell's report in reports/ names its runs and lists the added points).
 
 =========  ===================  ==========  ======  ================  ===================
 cell       group                kit index   rounds  worst share, kit  worst share, written
 =========  ===================  ==========  ======  ================  ===================
-inv_1      A to Y, negative     7 x 7       3       3.271             0.262 (18 x 22)
-bufinv_8   A to Y, negative     7 x 7       1       0.556             0.257 (10 x 7)
-a21oi_1    A1 to Y, negative    7 x 7       2       1.311             0.227 (17 x 13)
-a21oi_1    A2 to Y, negative    7 x 7       2       1.188             0.222 (14 x 12)
-a21oi_1    B1 to Y, negative    7 x 7       2       2.545             0.262 (18 x 18)
+inv_1      A to Y, negative     7 x 7       3       3.295             0.255 (18 x 21)
+bufinv_8   A to Y, negative     7 x 7       1       0.555             0.256 (10 x 7)
+a21oi_1    A1 to Y, negative    7 x 7       2       1.311             0.239 (16 x 13)
+a21oi_1    A2 to Y, negative    7 x 7       2       1.187             0.223 (14 x 12)
+a21oi_1    B1 to Y, negative    7 x 7       2       2.539             0.264 (18 x 18)
 =========  ===================  ==========  ======  ================  ===================
 
 7. Logical effort
@@ -232,43 +232,43 @@ The design runs on a sub-grid of each timing group, which starts as the kit's ow
 
 The shift is interpolated between nodes by a monotone piecewise cubic, first along loads at each node slew and then along slews. The interior slopes are the weighted harmonic mean of the neighbouring secants, zero where they change sign, and the end slopes are the end secants. On the runs of inv_1 and a21oi_1 this cut the middles over 0.20 of the bound from 18 and 31 (bilinear) to 9 and 6 (doc/design_review.rst, D1 and F4). A term proportional to the input ramp adds nothing here, because linear interpolation along the slew axis already carries a shift that is linear in the ramp.
 
-The shift check of the CI sample is given in the following table, from the run named in section 15.
+The shift check of the CI sample is given in the following table, from the surface step of the windowed bench (the design runs that each cell's report in reports/ names).
 
-=========  ===================  ===========  ======  =====================================  ==========
-cell       group                sub-grid     rounds  worst share by round                   result
-=========  ===================  ===========  ======  =====================================  ==========
-inv_1      A to Y, negative     7x7 to 13x14 3       0.396, 0.298, 0.286                    miss
-bufinv_8   A to Y, negative     7x7          1       0.052                                  within
-a21oi_1    A1 to Y, negative    7x7 to 9x7   2       0.306, 0.186                           within
-a21oi_1    A2 to Y, negative    7x7          1       0.188                                  within
-a21oi_1    B1 to Y, negative    7x7 to 16x7  3       0.537, 0.365, 0.232                    within
-=========  ===================  ===========  ======  =====================================  ==========
+=========  ===================  ============  ======  =====================================  ==========
+cell       group                sub-grid      rounds  worst share by round                   result
+=========  ===================  ============  ======  =====================================  ==========
+inv_1      A to Y, negative     7x7 to 13x10  3       0.394, 0.302, 0.273                    miss
+bufinv_8   A to Y, negative     7x7           1       0.050                                  within
+a21oi_1    A1 to Y, negative    7x7 to 8x7    2       0.259, 0.235                           within
+a21oi_1    A2 to Y, negative    7x7           1       0.192                                  within
+a21oi_1    B1 to Y, negative    7x7 to 16x8   3       0.514, 0.384, 0.227                    within
+=========  ===================  ============  ======  =====================================  ==========
 
-inv_1 misses by 0.024 of the bound. Its worst sample is the rise transition at x2 = +1, 0.0705 ns and 0.92 fF, where the shift of the rise transition dips between 0.5 and 1.6 fF at fast slews. A run of the same passes at a 0.25 ps step gives the same dip (0.39, 0.25 and 0.56 ps at 0.5, 1.34 and 1.61 fF, against 0.41, 0.21 and 0.65 ps from the flow), so it is the circuit's and not the time step's. Each round of added points uncovers new middles on the same ridge. inv_1 is therefore left out of the tt library and listed in signoff/pending with its figure, although its unseen-point gate passes (section 12).
+inv_1 misses by 0.033 of the bound. Its worst sample is the rise transition at x2 = +1, 0.0705 ns and 0.92 fF, where the shift of the rise transition dips between 0.5 and 1.6 fF at fast slews. A phase-2 run of the same passes at a 0.25 ps step, with both edges in one transient, gave the same dip (0.39, 0.25 and 0.56 ps at 0.5, 1.34 and 1.61 fF, against 0.41, 0.21 and 0.65 ps from the flow), so it is the circuit's and not the time step's. Each round of added points uncovers new middles on the same ridge. inv_1 is therefore left out of the tt library and listed in signoff/pending with its figure, although its unseen-point gate passes (section 12).
 
 10. Response surfaces
 =====================
 
 At every design point the logical effort of section 7 is fitted for each timing group, output edge, quantity and sub-grid slew. Where one line fits every design point within 0.15 of the bound, g and p are each fitted as a response surface over the design. Otherwise the value at every sub-grid load is fitted as a response surface, which is the same as a g and p per load segment. Each surface is a least-squares fit by Eigen's column-pivoting QR with the terms of the design. A design matrix whose rank is below its term count is refused with the design and the terms that could not be estimated. Every fit keeps its residual RMS, R^2, adjusted R^2, R^2 press (PRESS by leaving each run out, through its leverage, with a run of leverage 1 reported as not predictable), F and the 95% critical F from Boost.Math, as the thesis reports them (section 4.2). The unit tests hold one fit against a hand calculation of the coefficients, SSE, R^2, adjusted R^2, PRESS and F, and the critical F of F(4, 20) at 2.866 (suite FitResponseSurface).
 
-The worst figure over the fits of each group and edge of the CI sample is given in the following table. Delay and transition are taken together, and a fit of a segment end value has its RMS in ps.
+The worst figure over the fits of each group and edge of the CI sample is given in the following table, from the fits of the windowed bench in each cell's report in reports/. Delay and transition are taken together, and a fit of a segment end value has its RMS in ps.
 
 =========  =================  ====  =====  ====  ========  ========  ==========  ========  ======  ======
 cell       group and edge     fits  lines  segs  RMS max   R^2 min   adj R^2     R^2 prs   F min   F<crit
 =========  =================  ====  =====  ====  ========  ========  ==========  ========  ======  ======
-inv_1      A, rise            352   1      25    1.25      0.99558   0.98940     0.9769    160.9   0
-inv_1      A, fall            352   1      25    0.361     0.99612   0.99068     0.9784    183.2   0
-bufinv_8   A, rise            98    0      14    0.820     0.99923   0.99816     0.9955    932     0
-bufinv_8   A, fall            98    0      14    0.204     0.99978   0.99946     0.9985    3192    0
-a21oi_1    A1, rise           126   0      18    1.21      0.99223   0.98135     0.9515    91.2    0
-a21oi_1    A1, fall           121   1      17    0.400     0.99628   0.99107     0.9794    191.2   0
-a21oi_1    A2, rise           98    0      14    1.23      0.99332   0.98397     0.9598    106.2   0
-a21oi_1    A2, fall           88    2      12    0.294     0.99114   0.97874     0.9500    79.9    0
-a21oi_1    B1, rise           224   0      32    1.35      0.99665   0.99196     0.9793    212.4   0
-a21oi_1    B1, fall           224   0      32    0.301     0.99766   0.99439     0.9861    305     0
+inv_1      A, rise            252   1      25    1.26      0.99634   0.99121     0.9812    194.4   0
+inv_1      A, fall            252   1      25    0.357     0.99699   0.99277     0.9825    236.3   0
+bufinv_8   A, rise            98    0      14    0.819     0.99906   0.99774     0.9946    757     0
+bufinv_8   A, fall            98    0      14    0.202     0.99980   0.99952     0.9986    3566    0
+a21oi_1    A1, rise           112   0      16    1.21      0.99647   0.99152     0.9772    201.4   0
+a21oi_1    A1, fall           107   1      15    0.394     0.99616   0.99079     0.9786    185.4   0
+a21oi_1    A2, rise           98    0      14    1.22      0.99695   0.99267     0.9797    233.1   0
+a21oi_1    A2, fall           88    2      12    0.273     0.98952   0.97484     0.9423    67.4    0
+a21oi_1    B1, rise           256   0      32    1.35      0.99677   0.99225     0.9814    220.4   0
+a21oi_1    B1, fall           256   0      32    0.295     0.99774   0.99457     0.9869    315.1   0
 =========  =================  ====  =====  ====  ========  ========  ==========  ========  ======  ======
 
-The critical F of the on-cube fits, F(14, 10) at 95%, is 2.86, so every fit is significant by a wide margin. Few slews fit one line over the kit's load ranges (150 to 1 for a21oi_1, 360 to 1 for inv_1 and 1900 to 1 for bufinv_8), so most tables are fitted by their segment end values. The largest residual RMS, 1.35 ps, belongs to rise transitions at the largest sub-grid load, where the transition is over 1 ns.
+The critical F of the on-cube fits, F(14, 10) at 95%, is 2.86, so every fit is significant by a wide margin. Few slews fit one line over the kit's load ranges (150 to 1 for a21oi_1, 360 to 1 for inv_1 and 1900 to 1 for bufinv_8), so most tables are fitted by their segment end values. The largest residual RMS, 1.35 ps, belongs to rise transitions at the largest sub-grid load, where the transition is over 1 ns. The least R^2 press, 0.942, is a21oi_1 A2 fall.
 
 11. Process shift and predict
 =============================
@@ -280,39 +280,39 @@ The surrogate of each table is T(s, C, x) = Tnom(s, C) + D(s, C, x) - D(s, C, 0)
 
 The gate compares predict with direct ngspice at 8 Latin-hypercube factor points (seed 20260702). The positions lie on neither the written index and its middles nor the sub-grid and its middles: every sub-grid load segment at the smallest and largest sub-grid slew, every sub-grid slew segment at the smallest and largest sub-grid load, one position in the last interval of both axes of the written index, and one position inside every sub-grid cell. Inside a segment a coordinate lies 0.3 of the way along, or at the first of 0.7, 0.4, 0.6, 0.2, 0.8, 0.35 and 0.65 that keeps 1e-3 of the segment from every grid point. Every factor point runs at the edge and last positions. The interior cells are cut into two bands of slews and four of loads, and each block runs at one factor point, so every interior position gets one point in turn. The direct runs cover every state that the design ran, and the slowest is taken as in the nominal sweep. The error of each figure is taken over the bound at the direct value, 5% or 2 ps, whichever is larger. CI prints the worst per group and edge and stops when a cell in the written library misses.
 
-The worst error per group and edge of the CI sample is given in the following table, from the run named in section 15. reports/CELL.unseen.txt gives the factor points and the same lines.
+The worst error per group and edge of the CI sample is given in the following table, from the gate runs named below it. reports/CELL.unseen.txt gives the factor points and the same lines.
 
 =========  =================  ======  ==========  ====================================  ========
 cell       group and edge     share   error ps    where (quantity, point, slew, load)   kind
 =========  =================  ======  ==========  ====================================  ========
-inv_1      A, rise            0.274   +2.101      transition, 7, 0.393 ns, 8.48 fF      interior
-inv_1      A, fall            0.560   -1.120      delay, 1, 1.5 ns, 4.01 fF             edge
-bufinv_8   A, rise            0.309   +0.861      transition, 5, 1.5 ns, 38.1 fF        edge
-bufinv_8   A, fall            0.239   -3.304      delay, 6, 0.906 ns, 38.1 fF           interior
-a21oi_1    A1, rise           0.183   -1.676      transition, 0, 1.5 ns, 0.70 fF        edge
-a21oi_1    A1, fall           0.374   -0.749      delay, 1, 1.5 ns, 0.70 fF             edge
-a21oi_1    A2, rise           0.231   +0.682      transition, 7, 0.170 ns, 0.50 fF      edge
-a21oi_1    A2, fall           0.343   -0.686      delay, 1, 1.5 ns, 0.70 fF             edge
-a21oi_1    B1, rise           0.269   +0.708      transition, 7, 0.074 ns, 0.50 fF      edge
-a21oi_1    B1, fall           0.332   -0.664      delay, 5, 1.5 ns, 0.70 fF             edge
+inv_1      A, rise            0.178   +0.356      transition, 7, 0.032 ns, 0.50 fF      edge
+inv_1      A, fall            0.441   -0.882      delay, 1, 1.5 ns, 2.06 fF             edge
+bufinv_8   A, rise            0.299   +0.835      transition, 5, 1.5 ns, 38.1 fF        edge
+bufinv_8   A, fall            0.239   -3.308      delay, 6, 0.906 ns, 38.1 fF           interior
+a21oi_1    A1, rise           0.201   +0.446      transition, 5, 0.170 ns, 0.50 fF      edge
+a21oi_1    A1, fall           0.384   -0.768      delay, 1, 1.5 ns, 0.70 fF             edge
+a21oi_1    A2, rise           0.275   +0.792      transition, 7, 0.170 ns, 0.50 fF      edge
+a21oi_1    A2, fall           0.342   -0.685      delay, 1, 1.5 ns, 0.70 fF             edge
+a21oi_1    B1, rise           0.273   +0.718      transition, 7, 0.074 ns, 0.50 fF      edge
+a21oi_1    B1, fall           0.338   -0.677      delay, 5, 1.5 ns, 0.60 fF             edge
 =========  =================  ======  ==========  ====================================  ========
 
-Every group of the sample is within the bound, the worst at 0.560 (inv_1 fall delay at the slowest slew and light load, where the delay is near zero and the bound is the 2 ps floor). The gate compared 564 positions and points on inv_1, 236 on bufinv_8 and 950 on a21oi_1, each for four figures, in 11, 11 and 33 decks (gate runs 26a405f2, b2621b94 and 9808c6ea).
+Every group of the sample is within the bound after windowing, the worst at 0.441 (inv_1 fall delay at the slowest slew and a light load, where the delay is near zero and the bound is the 2 ps floor). The gate compared 452 positions and points on inv_1, 236 on bufinv_8 and 959 on a21oi_1, each for four figures, in 11, 11 and 33 decks (gate runs 79f1a6a8, 308dde59 and 7d891521). Before windowing the worst was 0.560 at the same kind of place (phase 2 runs 26a405f2, b2621b94 and 9808c6ea).
 
 13. Factor effects
 ==================
 
-The on-cube design holds the eight axial points, each factor at +1 and -1 with the others at 0. The effect of a factor is half the difference between its +1 and -1 runs, taken from the direct runs at the middle node of each group's sub-grid, with the slowest design state. The effects on delay are given in the following table, in ps, from the same run as section 6.
+The on-cube design holds the eight axial points, each factor at +1 and -1 with the others at 0. The effect of a factor is half the difference between its +1 and -1 runs, taken from the direct runs at the middle node of each group's sub-grid, with the slowest design state. The effects on delay are given in the following table, in ps, from the design runs of the windowed bench in each cell's report in reports/.
 
 =========  =================  =========  ==========  =========  ======  ======  ======  ======
 cell       group and edge     slew ns    load pF     nominal    x1      x2      x3      x4
 =========  =================  =========  ==========  =========  ======  ======  ======  ======
-inv_1      A, rise delay      0.282      0.00505     165.0      -0.5    19.8    -0.0    6.1
-inv_1      A, fall delay      0.282      0.00505     79.4       18.4    -0.5    3.8     0.1
+inv_1      A, rise delay      0.282      0.00357     145.7      -0.8    19.3    -0.0    5.5
+inv_1      A, fall delay      0.282      0.00357     64.8       18.0    -0.7    3.5     0.0
 bufinv_8   A, rise delay      0.122      0.0217      201.8      5.3     16.8    2.3     8.0
 bufinv_8   A, fall delay      0.122      0.0217      162.9      12.1    8.0     4.0     4.6
-a21oi_1    A1, rise delay     0.0878     0.00609     166.2      0.2     22.6    0.2     10.3
-a21oi_1    A1, fall delay     0.0878     0.00609     82.0       8.2     -0.7    3.3     -0.1
+a21oi_1    A1, rise delay     0.122      0.00609     181.9      0.3     24.2    0.2     10.6
+a21oi_1    A1, fall delay     0.122      0.00609     94.1       9.9     -0.8    3.6     -0.1
 a21oi_1    B1, rise delay     0.374      0.00609     291.2      -1.3    32.5    -0.1    11.6
 a21oi_1    B1, fall delay     0.374      0.00609     100.5      23.7    -0.7    4.9     0.1
 =========  =================  =========  ==========  =========  ======  ======  ======  ======
@@ -331,7 +331,7 @@ The Liberty step runs after the unseen-point gate. A timing group that misses it
 
 signoff/approxeffort.toml judges the library built by CI, with a [[rebuilt]] entry that holds liberty/tt/ equal to build/cells/tt/, and signoff/library.toml judges liberty/tt/. Both include the locked limits of kind models, kit sky130hd, corner tt. Only a run whose last line is SIGNOFF PASS is signed off.
 
-The results of both runs on the CI sample, without inv_1 (section 9), are given in the following table. They were run on the libraries built at the commit that added this table.
+The results of both runs on the CI sample, without inv_1 (section 9), are given in the following table. They were run by CI on the libraries built at commit 9795367.
 
 ==========================  ===================================================
 figure                      value
@@ -339,22 +339,22 @@ figure                      value
 verdict, approxeffort.toml  SIGNOFF PASS (lock, rebuilt, liberty, logic, arcs, reference)
 verdict, library.toml       SIGNOFF PASS (lock, liberty, logic, arcs, reference)
 arcs items                  36 of 36 within 5% or 2 ps, on and between grid points
-kit median error            5.66% (limit 25%)
+kit median error            5.69% over 3080 entries (limit 25%), 5.66% before windowing
 ==========================  ===================================================
 
-CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit 3872f99, pinned to 2 cores with an empty HOME, 30.9 minutes in all. The budgets are those of the architecture for 2 cores. An earlier run of commit fb1bc0a, which differs only in moved code and a CI report check, took 246, 1084, 366, 13 and 0 s (28.5 minutes) with less else running on the machine.
+CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit 9795367, pinned to 2 cores with an empty HOME, 28.2 minutes in all. The build took 89% of its 5 minutes, so its budget is 6 minutes, taken from the margin, which falls from 7 to 6 minutes. Signoff keeps its 5 minutes although both runs took 10 s, because the planted faults of phase 3 each rebuild the program in a copy of the project, about 280 s on 2 cores for the two of them (design review section 7, B1). The phase-4 sample does not fit these budgets or any others within 60 minutes (section 18).
 
-=====================================================  ==========  =========  ========
-stage                                                  elapsed s   CPU s      budget s
-=====================================================  ==========  =========  ========
-deps, build, unit tests (584 tests)                    247         474        300
-nominal sweep, design, shift check, fit for the sample 1203        2348       1800
-unseen points, Liberty, second computations            389         750        720
-both signoff runs                                      12          16         300
-pending list                                           0           0          60
-=====================================================  ==========  =========  ========
+=======================================================  ==========  =========  ========
+stage                                                    elapsed s   CPU s      budget s
+=======================================================  ==========  =========  ========
+deps, build, unit tests (673 tests)                      267         518        360
+nominal sweep, design, shift check, fit for the sample   1067        2051       1800
+window check, unseen points, Liberty, second checks      345         665        720
+both signoff runs                                        10          15         300
+pending list                                             0           0          60
+=======================================================  ==========  =========  ========
 
-The build fits its budget on 2 cores because the core library and the tests share precompiled headers and the tests build at -O1. bufinv_8 costs most of the sweep stage: its passes took about 0.38 CPU seconds each in a 2-core run (rows over time), so its 1225-pass design deck alone takes about 460 s, because the settle rule makes its windows at 0.94 pF about 190 ns long, which the windowed transients of phase 2b shorten.
+The build fits its budget on 2 cores because the core library and the tests share precompiled headers and the tests build at -O1. bufinv_8 has the longest deck of the sweep stage. Windowed, its 1225-pass design deck took 300 s of CPU in the timed run of section 4.1, against 556 s with the fixed rule, whose windows at 0.94 pF were about 190 ns long. a21oi_1, with five side states and three groups, costs the stage most CPU.
 
 The figures in reports/ that signoff does not simulate again (the thresholds, tau, g and p and the factor effects) are each compared at one point with a second simulation by ``make check-second`` (doc/second_checks.rst), and all 9 rows agree. The surrogate's own predictions are compared with direct ngspice by the unseen-point gate, and the fit figures with a hand calculation in the unit tests. Parts of later phases are listed in signoff/pending under the project's own keys.
 
@@ -381,3 +381,80 @@ The rules are given in the following table.
    * - committed slow3s files (phase 3)
      - CI plays back every committed slow3s file against direct ngspice at the current slow point, at a short fixed list of entries for each timing group and edge.
      - unbuilt:ci:slow3s_committed_playback
+
+17. Transient counts
+====================
+
+The surrogate's speed is counted in transients, two for each table entry, one per output edge. The surrogate runs every side state over the refined grid of the nominal sweep, the kit index twice (section 4.1), and its design states at the design points on the sub-grid and in the shift check. A brute-force Monte Carlo of the same written tables runs 100 samples at every entry of the written index and every side state of the group, because without the nominal sweep no state of the group's sense can be ruled out as slowest at a sample. A state that is no design state therefore costs the surrogate its nominal sweep alone and costs the brute force in full, and the nominal sweep is counted against the surrogate although the tt tables need it in either flow. Each fit report ends with the count table of its cell, taken from the deck records of sweep.json and surface-DESIGN.json. A deck recorded twice under one hash is counted once, and a record that does not fit recognition stops the fit.
+
+The counts of the phase-4 sample on the windowed bench with the on-cube design are given in the following table, where a state marked * is a design state. The CI sample's cells are those of reports/, and mux2i_1, buf_1 and nand2_1 come from a run of the same commit outside CI. As a check at one entry, bufinv_8's brute force is 2 x 100 x 70 = 14000 transients on its 10 x 7 index, and its sweep is 2 x (49 + 247) = 592 transients, the kit index with the fixed window and the 19 x 13 refined grid windowed.
+
+=========  =================  ============  =======  =====  ======  =====  =========  ===========  =====
+cell       group              state         index    sweep  design  shift  surrogate  brute force  ratio
+=========  =================  ============  =======  =====  ======  =====  =========  ===========  =====
+inv_1      A to Y, negative   none *        18 x 21  2968   6500    4824   14292      75600        5.3
+bufinv_8   A to Y, negative   none *        10 x 7   592    2450    1512   4554       14000        3.1
+a21oi_1    A1 to Y, negative  A2=1 B1=0 *   16 x 13  1648   2800    1872   6320       41600        6.6
+a21oi_1    A2 to Y, negative  A1=1 B1=0 *   14 x 12  1340   2450    1512   5302       33600        6.3
+a21oi_1    B1 to Y, negative  A1=0 A2=0     18 x 18  2548   0       0      2548       64800        25.4
+a21oi_1    B1 to Y, negative  A1=0 A2=1     18 x 18  2548   0       0      2548       64800        25.4
+a21oi_1    B1 to Y, negative  A1=1 A2=0 *   18 x 18  2548   6400    4950   13898      64800        4.7
+mux2i_1    A0 to Y, negative  A1=0 S=0 *    16 x 12  1524   6400    4950   12874      38400        3.0
+mux2i_1    A0 to Y, negative  A1=1 S=0 *    16 x 12  1524   6400    4950   12874      38400        3.0
+mux2i_1    A1 to Y, negative  A0=0 S=1 *    16 x 12  1524   6400    4950   12874      38400        3.0
+mux2i_1    A1 to Y, negative  A0=1 S=1 *    16 x 12  1524   6400    4950   12874      38400        3.0
+mux2i_1    S to Y, positive   A0=1 A1=0 *   10 x 7   592    2450    1512   4554       14000        3.1
+mux2i_1    S to Y, negative   A0=0 A1=1 *   14 x 11  1232   2450    1512   5194       30800        5.9
+buf_1      A to X, positive   none *        13 x 10  1048   2450    1512   5010       26000        5.2
+nand2_1    A to Y, negative   B=1 *         18 x 19  2688   6600    4842   14130      68400        4.8
+nand2_1    B to Y, negative   A=1 *         17 x 17  2276   4900    3528   10704      57800        5.4
+=========  =================  ============  =======  =====  ======  =====  =========  ===========  =====
+
+The totals of each cell are given in the following table with the digests of the sweep and design runs. The column for design states only is the ratio of a brute force that runs only the design states, which assumes that a state slowest nowhere at nominal stays so at every sample.
+
+=========  =========  ===========  =====  ==================  =====================
+cell       surrogate  brute force  ratio  design states only  sweep and design runs
+=========  =========  ===========  =====  ==================  =====================
+inv_1      14292      75600        5.3    5.3                 6b5359b7, 21e56d0d
+bufinv_8   4554       14000        3.1    3.1                 6f253b87, acb7dffb
+a21oi_1    30616      269600       8.8    4.6                 481a64cd, 29bf9eca
+mux2i_1    61244      198400       3.2    3.2                 a7bac4a2, 79d61832
+buf_1      5010       26000        5.2    5.2                 2faa6ede, 8cf339d3
+nand2_1    24834      126200       5.1    5.1                 4026e0d2, d81d955f
+sample     140550     709800       5.1    4.1
+=========  =========  ===========  =====  ==================  =====================
+
+The surrogate runs about five times fewer transients than the brute force over the sample. The ratio is lowest where the shift check refined the sub-grid, because the design then runs its 25 points at nearly as many nodes as the brute force runs samples at written entries (mux2i_1's A0 and A1 groups, bufinv_8 with its small written index). a21oi_1 gains most, because two of its five states run only in the nominal sweep.
+
+18. CI cost of the phase-4 sample
+=================================
+
+``approxeffort cost CELL...`` costs every CI stage of a sample from its recorded runs and writes reports/ci_cost.txt. The counts of the nominal sweep, the design and the shift check are the deck records of each cell's stage files, and the unseen-point gate is counted by its own span rule on the settled sub-grids. The CPU time of a deck is fitted by least squares as one model load shared by all decks plus the deck's transients times a rate of its cell, from the cpu.txt of every recorded deck, and a missing or unreadable cpu.txt stops the command. A stage's wall time on 2 cores is its simulated CPU time over 2, but no less than its longest deck, plus the elapsed time of its measured steps. A budget is the wall time plus 25%, rounded up to whole minutes, and the budgets must leave at least 5 of the 60 minutes. The checks that phases 3 to 7 add to the third stage are not built, so their counts are estimates from the architecture, each in one deck per design state that lists its passes (reports/ci_cost.txt gives the rule of each).
+
+The rates of the windowed bench are given in the following table (run 638c48d3, 199 decks of the phase-4 sample, 6335 s of CPU, a model load of 7.99 s a deck and an RMS residual of 5.84 s). The decks ran while other jobs shared the machine. The fixed stages are taken from the 2-core CI run of commit 3872f99 (section 15) and the second computations from ``make check-second`` on commit 55f1b97.
+
+=========  =====  ==========  ======  =============
+cell       decks  transients  CPU s   s a transient
+=========  =====  ==========  ======  =============
+inv_1      19     14292       328     0.0119
+bufinv_8   6      4554        669     0.1295
+a21oi_1    51     30616       1357    0.0299
+mux2i_1    86     61244       3137    0.0407
+buf_1      8      5010        176     0.0219
+nand2_1    29     24834       667     0.0187
+=========  =====  ==========  ======  =============
+
+The stages of the phase-4 sample at these rates are given in the following table (reports/ci_cost.txt, written by ``approxeffort cost --committed nand3b_4,o2bb2ai_2`` with the six cells).
+
+========================================================================  ==========  =====  ======  ======  ==========
+stage                                                                     transients  decks  CPU s   wall s  budget min
+========================================================================  ==========  =====  ======  ======  ==========
+deps, build, unit tests                                                   0           0      474     247     6
+nominal sweep, design, shift check, fit                                   140550      212    6461    3231    68
+unseen points, Liberty, second computations, playback and spread checks   20691       231    2781    1395    30
+both signoff runs with their faults                                       0           0      114     81      2
+pending list                                                              0           0      0       0       1
+========================================================================  ==========  =====  ======  ======  ==========
+
+The phase-4 sample does not fit. Its stages take 4954 s of wall time on 2 cores, 82.6 minutes, and their budgets 107 of the 60 minutes, so signoff/pending lists the cost as unmet. The model loads alone take 443 decks times 8 s, about 59 minutes of CPU and 30 minutes of wall time on 2 cores, because every span of the sweep, the design, the shift check and the gate is a deck of its own, and the transients take about 5600 s of CPU. The rates were fitted while other jobs shared the machine. For the three cells of the CI sample they give 2351 s of CPU for the second stage, where the clean 2-core CI run of section 15 measured 2051 s, so scaled to that run the stages would take about 4300 s and budgets of about 94 minutes, which does not fit either. Two parts are not costed yet: the window check of the third stage, about 290 s of CPU for the sample's 12 groups at run dafdcbfe's cost a deck pair, and the build of the program in each planted-fault copy, about 280 s on 2 cores (design review section 7, B1 and B2). Windowing halves bufinv_8's passes but makes the small cells' passes dearer (section 4.1), so the second stage costs about what it did at the fixed-window rates of the first costing (6447 s of CPU at commit 55f1b97, run b2db4626). The sample fits only when the deck count falls, for example by decks that take a list of passes with their own factor points, which would put each design state's gate in one deck and each state's sweep rounds in a few, and when the shift check's refinement of mux2i_1's A0 and A1 sub-grids to 16 x 8 nodes is bounded.
+

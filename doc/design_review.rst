@@ -276,7 +276,7 @@ The reviewer's findings are listed in the following table with the fix made in t
      - The window check compared each windowed pass with the fixed rule, which is too short at coded 2 for other cells: at (2, 2, 2, 2), 0.01 ns and 0.5 fF the fixed run leaves mux2i_1 A0 and A1 to Y 1.76% short of the rail, S to Y 0.83% and nand3b_4 A_N to Y 0.515%, so ``approxeffort windows mux2i_1`` fails its settle check. The windowed runs settle to 0.08%.
      - high
      - The check's reference runs three times the fixed settling time. The check also runs (2, -2, 2, -2) and (-2, 2, -2, 2), whose edges can end later than (2, 2, 2, 2).
-     - Window check in CI (reports/windows.txt). Unit test SpiceDeck.FixedSettleScaleStretchesBothTransients.
+     - Window check in CI (reports/windows.txt), and a run of it on mux2i_1, nand2_1 and buf_1 outside CI (run c7493ef9, 84 places, worst 0.0152, every place settled). Unit test SpiceDeck.FixedSettleScaleStretchesBothTransients.
    * - W2
      - Passing the window check does not hold a windowed run within the time-step share, because the fixed run may already use it. At the cube point (1, 1, -1, -1), inv_1 rise transition at 0.162 ns and 3.57 fF is 0.114 of the bound from the 0.25 ps reference (windowed 62.872 ps, fixed 62.812 ps, reference 62.516 ps), while the check sees 0.019. The time-step study runs only the nominal point, x1 and x2.
      - medium
@@ -304,3 +304,50 @@ The reviewer's findings are listed in the following table with the fix made in t
      - doc/approxeffort.rst section 4.1.
 
 The reviewer found no settle or measure failure in 3360 windowed transients of a21oi_1, mux2i_1 and nand3b_4 at coded 2, no ngspice message from the DC start of either transient, a bilinear edge time at most 33 ps below the run's own between kit points, and at most 0.023 of the bound from the coarser step of windows longer than the fixed ones.
+
+7. Review of the phase 2b budgets
+=================================
+
+The costing of the phase-4 sample and the CI budgets that follow from it (doc/approxeffort.rst sections 15 and 18) were reviewed by a second reviewer with only the requirements, the changed budgets and the measured stage times. The proposed budgets were 6, 30, 12, 3 and 1 minutes.
+
+The findings are listed in the following table with the fix made in this phase. None of the fixes was reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Cutting signoff to 3 minutes leaves out the planted faults of phase 3, which patch C++ in a copy of the project. A copied build folder cannot be reused, so each copy builds the program afresh, 279 s of CPU on one core, about 280 s on 2 cores for the two faults, over 180 s before signoff runs.
+     - medium
+     - Signoff keeps its 5 minutes, and the build's extra minute comes from the margin (6 minutes). The fault build is named as not yet costed in reports/ci_cost.txt and the datasheet.
+     - .ci/run, doc/approxeffort.rst sections 15 and 18.
+   * - B2
+     - The costing's third stage left out the window check that .ci/run runs there, about 290 s of CPU for the phase-4 sample's 12 groups.
+     - low
+     - Named as not yet costed, with the estimate.
+     - reports/ci_cost.txt, section 18.
+   * - B3
+     - The Monte Carlo, slow3s sigma and chain estimates counted one transient a pass, while the bench runs one per output edge (600 not 300, 36 not 18, 402 not 201).
+     - low
+     - Doubled.
+     - Unit tests FitCiCost.LaterCounts and FitCiCost.ChainCounts.
+   * - B4
+     - The rates were fitted on a busy machine: for the CI sample's decks they give 2351 s where the clean CI run measured 2051 s, so the budgets are overstated by about 15%.
+     - low
+     - Both figures are given (107 minutes at the fitted rates, about 94 at the clean run's). The sample does not fit either way.
+     - Section 18, row miss:ci:phase4_budget.
+   * - B5
+     - A stage's budget is checked only after it ends, and ngspice runs without a time limit, so a stalled deck keeps CI past 60 minutes with no verdict.
+     - low
+     - Not changed in this phase (it predates it). Listed in the closing note of phase 2b.
+     - None.
+   * - B6 to B8
+     - Datasheet sentences: the transients' CPU was given as 6000 s (about 5400 s at the rates then, 5600 s with B3), the margin as 8 minutes as before (it was 7), and bufinv_8 as the largest cost of the sweep stage (a21oi_1 is; bufinv_8 has the longest deck).
+     - low
+     - Corrected.
+     - Sections 15 and 18.
