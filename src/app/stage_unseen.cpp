@@ -57,18 +57,12 @@ bool stage_unseen(const Workspace& ws, const std::string& cell) {
                          [&](const TimingGroup& group) { return group_label(group) == worst.group; }) -
             recognition.groups.begin());
         const TimingGroup& group = recognition.groups.at(g);
-        result["groups"].push_back({{"group", worst.group},
-                                    {"key", group.related_pin + "-" + group.output + ":" + sense_name(group.sense)},
-                                    {"edge", worst.edge},
-                                    {"share", worst.share},
-                                    {"quantity", worst.at.quantity},
-                                    {"point", worst.at.point},
-                                    {"x", worst.at.x},
-                                    {"slew_ns", worst.at.position.slew_ns},
-                                    {"load_pf", worst.at.position.load_pf},
-                                    {"kind", worst.at.position.kind},
-                                    {"predicted_ns", worst.at.predicted_ns},
-                                    {"direct_ns", *worst.at.direct_ns}});
+        json item = gate_sample_json(worst.at);
+        item.update({{"group", worst.group},
+                     {"key", group.related_pin + "-" + group.output + ":" + sense_name(group.sense)},
+                     {"edge", worst.edge},
+                     {"share", worst.share}});
+        result["groups"].push_back(item);
     }
     ws.write_json(ws.work(cell) + "/unseen.json", result);
 

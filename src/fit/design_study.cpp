@@ -242,19 +242,11 @@ std::string format_study_table(const std::vector<StudyRow>& rows) {
 
 json study_row_json(const StudyRow& row) {
     json shares = json::array();
-    for (const StudyShare& share : row.shares)
-        shares.push_back({{"cell", share.cell},
-                          {"group", share.group},
-                          {"edge", share.edge},
-                          {"share", share.share},
-                          {"quantity", share.at.quantity},
-                          {"point", share.at.point},
-                          {"x", share.at.x},
-                          {"slew_ns", share.at.position.slew_ns},
-                          {"load_pf", share.at.position.load_pf},
-                          {"kind", share.at.position.kind},
-                          {"predicted_ns", share.at.predicted_ns},
-                          {"direct_ns", share.at.direct_ns ? json(*share.at.direct_ns) : json(nullptr)}});
+    for (const StudyShare& share : row.shares) {
+        json item = gate_sample_json(share.at);
+        item.update({{"cell", share.cell}, {"group", share.group}, {"edge", share.edge}, {"share", share.share}});
+        shares.push_back(item);
+    }
     return {{"design", row.design},
             {"points", row.points},
             {"terms", row.terms},

@@ -236,4 +236,15 @@ std::string format_verdict(const GateVerdict& verdict) {
     return text;
 }
 
+nlohmann::json gate_sample_json(const GateSample& sample) {
+    return {{"quantity", sample.quantity},
+            {"point", sample.point},
+            {"x", sample.x},
+            {"slew_ns", sample.position.slew_ns},
+            {"load_pf", sample.position.load_pf},
+            {"kind", sample.position.kind},
+            {"predicted_ns", sample.predicted_ns},
+            {"direct_ns", sample.direct_ns ? nlohmann::json(*sample.direct_ns) : nlohmann::json(nullptr)}};
+}
+
 }  // namespace approxeffort

@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include <nlohmann/json.hpp>
+
 #include "doe/designs.hpp"
 #include "fit/table.hpp"
 
@@ -70,6 +72,10 @@ struct GateSample {
     double predicted_ns = 0;
     std::optional<double> direct_ns;
 };
+
+// the place, figures and factor point of one sample as json; a sample
+// without a direct value writes null
+nlohmann::json gate_sample_json(const GateSample& sample);
 
 struct GateWorst {
     std::string group, edge;
