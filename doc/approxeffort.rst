@@ -28,7 +28,7 @@ step    command                     deck                                output
 10      approxeffort merge          none                                build/lib/tt/approxeffort_tt.lib
 ======  ==========================  ==================================  ==========================================
 
-Each step has its own source file in src/app/ (stage_recognise.cpp, stage_device.cpp, stage_pincap.cpp, stage_sweep.cpp, stage_design.cpp, stage_fit.cpp, stage_unseen.cpp, stage_liberty.cpp), and the method's code lies in src/doe/ and src/fit/. ``approxeffort predict`` prints delay and transition at any factor point from the model file alone. Outside the flow, ``approxeffort timestep`` writes the decks of the time-step study (section 5), ``approxeffort windows`` those of the window check (section 4.1), ``approxeffort design-study`` compares the designs (section 8.1), and ``approxeffort cost`` prices the CI stages of a sample (section 18).
+Each step has its own source file in src/app/ (stage_recognise.cpp, stage_device.cpp, stage_pincap.cpp, stage_sweep.cpp, stage_design.cpp, stage_fit.cpp, stage_unseen.cpp, stage_liberty.cpp), and the method's code lies in src/doe/ and src/fit/. The project's own checks (unseen points, window check, shift check, group use) lie in src/check/, the studies and the CI cost in src/study/, and the index grid with its two-axis table in src/common/. ``approxeffort predict`` prints delay and transition at any factor point from the model file alone. Outside the flow, ``approxeffort timestep`` writes the decks of the time-step study (section 5), ``approxeffort windows`` those of the window check (section 4.1), ``approxeffort design-study`` compares the designs (section 8.1), and ``approxeffort cost`` prices the CI stages of a sample (section 18).
 
 2. Process factors
 ==================

@@ -15,7 +15,7 @@
 #include "common/text.hpp"
 #include "cell/recognise.hpp"
 #include "fit/states.hpp"
-#include "fit/table.hpp"
+#include "common/table.hpp"
 #include "spice/arc_deck.hpp"
 #include "spice/device_deck.hpp"
 

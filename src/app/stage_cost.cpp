@@ -14,9 +14,9 @@
 #include "app/stages.hpp"
 #include "app/unseen_plan.hpp"
 #include "doe/designs.hpp"
-#include "fit/ci_cost.hpp"
-#include "fit/transient_count.hpp"
-#include "fit/unseen.hpp"
+#include "study/ci_cost.hpp"
+#include "study/transient_count.hpp"
+#include "check/unseen.hpp"
 #include "spice/cache.hpp"
 
 namespace approxeffort {

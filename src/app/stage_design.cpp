@@ -12,7 +12,7 @@
 #include "app/stages.hpp"
 #include "doe/designs.hpp"
 #include "fit/index_points.hpp"
-#include "fit/shift_check.hpp"
+#include "check/shift_check.hpp"
 #include "spice/cache.hpp"
 #include "spice/sweep_plan.hpp"
 

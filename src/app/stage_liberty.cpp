@@ -15,11 +15,11 @@
 #include <stdexcept>
 
 #include "cell/recognise.hpp"
-#include "fit/group_use.hpp"
+#include "check/group_use.hpp"
 #include "fit/index_points.hpp"
 #include "fit/logical_effort.hpp"
 #include "fit/states.hpp"
-#include "fit/table.hpp"
+#include "common/table.hpp"
 #include "liberty/header.hpp"
 #include "liberty/lef.hpp"
 #include "liberty/merge.hpp"

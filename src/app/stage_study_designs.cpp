@@ -15,7 +15,7 @@
 #include "app/stages.hpp"
 #include "app/unseen_plan.hpp"
 #include "doe/designs.hpp"
-#include "fit/design_study.hpp"
+#include "study/design_study.hpp"
 #include "spice/cache.hpp"
 
 namespace approxeffort {

@@ -18,7 +18,7 @@
 #include "fit/index_points.hpp"
 #include "fit/logical_effort.hpp"
 #include "fit/states.hpp"
-#include "fit/table.hpp"
+#include "common/table.hpp"
 #include "liberty/header.hpp"
 #include "liberty/lef.hpp"
 #include "liberty/merge.hpp"

@@ -13,7 +13,7 @@
 #include <tuple>
 
 #include "fit/states.hpp"
-#include "fit/time_step.hpp"
+#include "study/time_step.hpp"
 #include "spice/cache.hpp"
 #include "spice/results.hpp"
 

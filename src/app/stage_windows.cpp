@@ -11,8 +11,8 @@
 
 #include "app/stages.hpp"
 #include "fit/states.hpp"
-#include "fit/time_step.hpp"
-#include "fit/window_check.hpp"
+#include "study/time_step.hpp"
+#include "check/window_check.hpp"
 #include "spice/cache.hpp"
 
 namespace approxeffort {

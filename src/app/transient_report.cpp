@@ -4,7 +4,7 @@
 #include "app/transient_report.hpp"
 
 #include "app/flow.hpp"
-#include "fit/transient_count.hpp"
+#include "study/transient_count.hpp"
 
 namespace approxeffort {
 

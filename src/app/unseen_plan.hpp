@@ -12,7 +12,7 @@
 
 #include "app/flow.hpp"
 #include "doe/designs.hpp"
-#include "fit/unseen.hpp"
+#include "check/unseen.hpp"
 
 namespace approxeffort {
 

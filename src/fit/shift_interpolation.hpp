@@ -5,7 +5,7 @@
 
 #include <vector>
 
-#include "fit/table.hpp"
+#include "common/table.hpp"
 
 namespace approxeffort {
 

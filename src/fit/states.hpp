@@ -6,7 +6,7 @@
 #include <string>
 #include <vector>
 
-#include "fit/table.hpp"
+#include "common/table.hpp"
 
 namespace approxeffort {
 

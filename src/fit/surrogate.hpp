@@ -10,7 +10,7 @@
 
 #include "doe/designs.hpp"
 #include "fit/response_surface.hpp"
-#include "fit/table.hpp"
+#include "common/table.hpp"
 
 namespace approxeffort {
 

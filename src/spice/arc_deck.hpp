@@ -10,7 +10,7 @@
 #include <vector>
 
 #include "cell/netlist.hpp"
-#include "fit/table.hpp"
+#include "common/table.hpp"
 
 namespace approxeffort {
 

@@ -1,7 +1,7 @@
 // ============================================================================
 // window_check.cpp : windowed against fixed-window passes
 // ============================================================================
-#include "fit/window_check.hpp"
+#include "check/window_check.hpp"
 
 #include <cmath>
 #include <stdexcept>

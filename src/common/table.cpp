@@ -1,7 +1,7 @@
 // ============================================================================
 // table.cpp : two-axis timing tables with Liberty interpolation
 // ============================================================================
-#include "fit/table.hpp"
+#include "common/table.hpp"
 
 #include <algorithm>
 #include <cmath>

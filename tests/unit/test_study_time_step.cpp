@@ -1,5 +1,5 @@
 // ============================================================================
-// test_fit_time_step.cpp : tests of the time-step study figures
+// test_study_time_step.cpp : tests of the time-step study figures
 // ============================================================================
 #include <cmath>
 #include <stdexcept>
@@ -8,7 +8,7 @@
 
 #include <gtest/gtest.h>
 
-#include "fit/time_step.hpp"
+#include "study/time_step.hpp"
 #include "test_support.hpp"
 
 using namespace approxeffort;

@@ -1,5 +1,5 @@
 // ============================================================================
-// test_fit_ci_cost.cpp : tests of the CI stage costs
+// test_study_ci_cost.cpp : tests of the CI stage costs
 // ============================================================================
 #include <algorithm>
 #include <cmath>
@@ -9,7 +9,7 @@
 
 #include <gtest/gtest.h>
 
-#include "fit/ci_cost.hpp"
+#include "study/ci_cost.hpp"
 #include "test_support.hpp"
 
 using namespace approxeffort;

@@ -1,7 +1,7 @@
 // ============================================================================
 // shift_check.cpp : process shift interpolation check on the sub-grid
 // ============================================================================
-#include "fit/shift_check.hpp"
+#include "check/shift_check.hpp"
 
 #include <algorithm>
 #include <cmath>

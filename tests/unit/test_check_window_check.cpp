@@ -1,5 +1,5 @@
 // ============================================================================
-// test_fit_window_check.cpp : tests of the windowed against fixed check
+// test_check_window_check.cpp : tests of the windowed against fixed check
 // ============================================================================
 #include <cmath>
 #include <limits>
@@ -9,7 +9,7 @@
 
 #include <gtest/gtest.h>
 
-#include "fit/window_check.hpp"
+#include "check/window_check.hpp"
 #include "test_support.hpp"
 
 using namespace approxeffort;

@@ -1,5 +1,5 @@
 // ============================================================================
-// test_fit_design_study.cpp : tests of the design comparison table
+// test_study_design_study.cpp : tests of the design comparison table
 // ============================================================================
 #include <cmath>
 #include <optional>
@@ -10,7 +10,7 @@
 #include <nlohmann/json.hpp>
 
 #include "doe/designs.hpp"
-#include "fit/design_study.hpp"
+#include "study/design_study.hpp"
 #include "fit/surrogate.hpp"
 #include "test_support.hpp"
 

@@ -1,7 +1,7 @@
 // ============================================================================
 // unseen.cpp : unseen-point gate positions and verdict
 // ============================================================================
-#include "fit/unseen.hpp"
+#include "check/unseen.hpp"
 
 #include <algorithm>
 #include <cmath>

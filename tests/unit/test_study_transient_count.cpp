@@ -1,5 +1,5 @@
 // ============================================================================
-// test_fit_transient_count.cpp : tests of the transient counts
+// test_study_transient_count.cpp : tests of the transient counts
 // ============================================================================
 #include <fstream>
 #include <string>
@@ -8,7 +8,7 @@
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
-#include "fit/transient_count.hpp"
+#include "study/transient_count.hpp"
 #include "test_support.hpp"
 
 using namespace approxeffort;

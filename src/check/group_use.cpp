@@ -1,7 +1,7 @@
 // ============================================================================
 // group_use.cpp : whether a timing group's cell enters a library
 // ============================================================================
-#include "fit/group_use.hpp"
+#include "check/group_use.hpp"
 
 #include "common/text.hpp"
 

@@ -1,5 +1,5 @@
 // ============================================================================
-// test_fit_group_use_figures.cpp : tests of a group's figures against limits
+// test_check_group_use_figures.cpp : tests of a group's figures against limits
 // ============================================================================
 #include <cmath>
 #include <functional>
@@ -11,7 +11,7 @@
 
 #include <gtest/gtest.h>
 
-#include "fit/group_use.hpp"
+#include "check/group_use.hpp"
 #include "test_support.hpp"
 
 using namespace approxeffort;

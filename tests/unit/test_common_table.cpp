@@ -1,5 +1,5 @@
 // ============================================================================
-// test_fit_table.cpp : tests of two-axis tables and their interpolation
+// test_common_table.cpp : tests of two-axis tables and their interpolation
 // ============================================================================
 #include <cmath>
 #include <limits>
@@ -7,7 +7,7 @@
 
 #include <gtest/gtest.h>
 
-#include "fit/table.hpp"
+#include "common/table.hpp"
 
 using namespace approxeffort;
 

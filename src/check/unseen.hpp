@@ -10,7 +10,7 @@
 #include <nlohmann/json.hpp>
 
 #include "doe/designs.hpp"
-#include "fit/table.hpp"
+#include "common/table.hpp"
 
 namespace approxeffort {
 

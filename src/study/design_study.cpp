@@ -1,7 +1,7 @@
 // ============================================================================
 // design_study.cpp : comparison table of the designs of experiments
 // ============================================================================
-#include "fit/design_study.hpp"
+#include "study/design_study.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -11,7 +11,7 @@
 
 #include "common/text.hpp"
 #include "fit/surrogate.hpp"
-#include "fit/transient_count.hpp"
+#include "study/transient_count.hpp"
 
 namespace approxeffort {
 

@@ -1,7 +1,7 @@
 // ============================================================================
 // time_step.cpp : flow step against a 0.25 ps reference step
 // ============================================================================
-#include "fit/time_step.hpp"
+#include "study/time_step.hpp"
 
 #include <cmath>
 #include <cstdio>

@@ -9,7 +9,7 @@
 #include <nlohmann/json.hpp>
 
 #include "fit/response_surface.hpp"
-#include "fit/unseen.hpp"
+#include "check/unseen.hpp"
 
 namespace approxeffort {
 

@@ -1,5 +1,5 @@
 // ============================================================================
-// test_fit_shift_check.cpp : tests of the sub-grid shift check
+// test_check_shift_check.cpp : tests of the sub-grid shift check
 // ============================================================================
 #include <algorithm>
 #include <cmath>
@@ -9,7 +9,7 @@
 
 #include <gtest/gtest.h>
 
-#include "fit/shift_check.hpp"
+#include "check/shift_check.hpp"
 #include "fit/shift_interpolation.hpp"
 #include "test_support.hpp"
 

@@ -1,5 +1,5 @@
 // ============================================================================
-// test_fit_unseen.cpp : tests of the unseen-point gate
+// test_check_unseen.cpp : tests of the unseen-point gate
 // ============================================================================
 #include <algorithm>
 #include <cmath>
@@ -13,7 +13,7 @@
 #include <gtest/gtest.h>
 
 #include "fit/index_points.hpp"
-#include "fit/unseen.hpp"
+#include "check/unseen.hpp"
 #include "test_support.hpp"
 
 using namespace approxeffort;

@@ -1,14 +1,14 @@
 // ============================================================================
 // transient_count.cpp : surrogate transients against brute-force Monte Carlo
 // ============================================================================
-#include "fit/transient_count.hpp"
+#include "study/transient_count.hpp"
 
 #include <cmath>
 #include <cstdio>
 #include <map>
 #include <stdexcept>
 
-#include "fit/table.hpp"
+#include "common/table.hpp"
 
 namespace approxeffort {
 

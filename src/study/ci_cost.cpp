@@ -1,7 +1,7 @@
 // ============================================================================
 // ci_cost.cpp : CI stage times from run counts and measured rates
 // ============================================================================
-#include "fit/ci_cost.hpp"
+#include "study/ci_cost.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -13,7 +13,7 @@
 
 #include <Eigen/Dense>
 
-#include "fit/transient_count.hpp"
+#include "study/transient_count.hpp"
 #include "spice/cache.hpp"
 
 namespace approxeffort {
