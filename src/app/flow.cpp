@@ -74,9 +74,9 @@ EdgeTimes nominal_edges(const Workspace& ws, const Subcircuit& sub, const ArcBen
         if (deck.at("group").get<std::size_t>() != group || deck.at("state").get<std::size_t>() != state ||
             deck.at("window").get<std::string>() != "fixed")
             continue;
-        const ArcBench bench = recorded_bench(base, deck);
         const std::string hash = deck.at("hash").get<std::string>();
-        const ArcResults results = read_arc_results_file(ws.results(hash), sub, bench, factors, ws.conditions);
+        const ArcResults results =
+            read_arc_results_file(ws.results(hash), sub, recorded_blocks(base, deck), factors, ws.conditions);
         for (const auto& row : results.rows) {
             if (!row.ok)
                 throw std::runtime_error("deck " + hash + " (" + base.label + ") pass " + std::to_string(row.pass) +
@@ -147,19 +147,16 @@ StateResult empty_state(const Grid& grid, const std::string& label) {
 }
 
 void fill_state(const Workspace& ws, const Subcircuit& sub, const ArcBench& base, const FactorTable& factors,
-                const json& decks, int group_index, int state_index, StateResult& state, int design_point) {
+                const json& decks, int group_index, int state_index, StateResult& state) {
     const Grid& grid = state.rise.delay.grid;
+    const std::array<double, 4> nominal{0, 0, 0, 0};
     for (const auto& deck : decks) {
         if (deck.at("group").get<int>() != group_index || deck.at("state").get<int>() != state_index) continue;
-        ArcBench bench = base;
-        bench.slews_ns = deck.at("slews_ns").get<std::vector<double>>();
-        bench.loads_pf = deck.at("loads_pf").get<std::vector<double>>();
-        bench.points.clear();
-        for (const auto& point : deck.at("points")) bench.points.push_back({point.get<std::array<double, 4>>()});
         const std::string hash = deck.at("hash").get<std::string>();
-        const ArcResults results = read_arc_results_file(ws.results(hash), sub, bench, factors, ws.conditions);
+        const ArcResults results =
+            read_arc_results_file(ws.results(hash), sub, recorded_blocks(base, deck), factors, ws.conditions);
         for (const auto& row : results.rows) {
-            if (design_point >= 0 && row.point != design_point) continue;
+            if (row.coded != nominal) continue;
             bool needed = false;
             std::size_t i = 0, j = 0;
             for (i = 0; i < grid.slews_ns.size() && !needed; ++i)
@@ -255,7 +252,7 @@ std::vector<StateResult> nominal_states(const Workspace& ws, const Subcircuit& s
     for (std::size_t s = 0; s < group.states.size(); ++s) {
         StateResult state = empty_state(refined, state_label(group.states[s]));
         fill_state(ws, sub, make_bench(cell, group, group.states[s]), factors, windowed_decks(sweep), static_cast<int>(g),
-                   static_cast<int>(s), state, 0);
+                   static_cast<int>(s), state);
         StateResult on_index;
         on_index.label = state.label;
         on_index.rise = {pick(state.rise.delay, index), pick(state.rise.transition, index)};
@@ -290,29 +287,54 @@ double Figures::of(int table) const {
     throw std::out_of_range("table number " + std::to_string(table));
 }
 
-ArcBench recorded_bench(const ArcBench& base, const json& deck) {
-    ArcBench bench = base;
-    bench.slews_ns = deck.at("slews_ns").get<std::vector<double>>();
-    bench.loads_pf = deck.at("loads_pf").get<std::vector<double>>();
-    bench.points.clear();
-    for (const auto& point : deck.at("points")) bench.points.push_back({point.get<std::array<double, 4>>()});
-    return bench;
+std::vector<nlohmann::json> emit_step_decks(const Workspace& ws, const Subcircuit& sub, const FactorTable& factors,
+                                            std::size_t group, int state, const std::vector<StepBlock>& blocks) {
+    std::vector<ArcBench> benches;
+    for (const auto& block : blocks) benches.push_back(block.bench);
+    std::vector<json> records;
+    if (benches.empty()) return records;
+    const std::string deck_template = ws.deck_template("arc.sp");
+    for (const auto& parts : split_deck(benches, deck_pass_limit)) {
+        std::vector<ArcBench> deck;
+        json spans = json::array();
+        for (const auto& part : parts) {
+            deck.push_back(part.bench);
+            json points = json::array();
+            for (const auto& point : part.bench.points) points.push_back(point.coded);
+            spans.push_back({{"kind", blocks[part.block].kind},
+                             {"points", points},
+                             {"slews_ns", part.bench.slews_ns},
+                             {"loads_pf", part.bench.loads_pf}});
+        }
+        const std::string hash =
+            ws.emit_deck(write_arc_deck(deck_template, sub, deck, factors, ws.deck_context(), ws.conditions));
+        records.push_back({{"hash", hash}, {"group", group}, {"state", state}, {"blocks", spans}});
+    }
+    return records;
 }
 
-json deck_record(const std::string& hash, std::size_t group, int state, const std::string& kind,
-                 const std::vector<std::array<double, 4>>& points, const std::vector<double>& slews_ns,
-                 const std::vector<double>& loads_pf) {
-    return {{"hash", hash}, {"group", group},     {"state", state},      {"kind", kind},
-            {"points", points}, {"slews_ns", slews_ns}, {"loads_pf", loads_pf}};
+std::vector<ArcBench> recorded_blocks(const ArcBench& base, const json& deck) {
+    std::vector<ArcBench> blocks;
+    for (const auto& block : deck.at("blocks")) {
+        ArcBench bench = base;
+        bench.slews_ns = block.at("slews_ns").get<std::vector<double>>();
+        bench.loads_pf = block.at("loads_pf").get<std::vector<double>>();
+        bench.points.clear();
+        for (const auto& point : block.at("points")) bench.points.push_back({point.get<std::array<double, 4>>()});
+        blocks.push_back(bench);
+    }
+    if (blocks.empty()) throw std::runtime_error("deck " + deck.at("hash").get<std::string>() + " records no blocks");
+    return blocks;
 }
 
 void RunValues::add_deck(const Workspace& ws, const Subcircuit& sub, const ArcBench& base, const FactorTable& factors,
-                         const json& deck) {
-    const ArcBench bench = recorded_bench(base, deck);
+                         const json& deck, const std::string& kind) {
     const std::string hash = deck.at("hash").get<std::string>();
     label_ = base.label;
-    const ArcResults results = read_arc_results_file(ws.results(hash), sub, bench, factors, ws.conditions);
+    const ArcResults results =
+        read_arc_results_file(ws.results(hash), sub, recorded_blocks(base, deck), factors, ws.conditions);
     for (const auto& row : results.rows) {
+        if (!kind.empty() && deck.at("blocks").at(row.block).at("kind").get<std::string>() != kind) continue;
         Entry entry;
         entry.ok = row.ok;
         if (row.ok) {
@@ -323,12 +345,8 @@ void RunValues::add_deck(const Workspace& ws, const Subcircuit& sub, const ArcBe
                             row.failure;
             for (const auto& message : row.messages) entry.failure += "\n    " + message;
         }
-        // The reader holds every pass to the bench's order, so the bench gives exact values.
-        const std::size_t pass = static_cast<std::size_t>(row.pass);
-        const std::size_t per_point = bench.slews_ns.size() * bench.loads_pf.size();
-        const std::string key = place_key(bench.points.at(pass / per_point).coded,
-                                          bench.slews_ns.at((pass % per_point) / bench.loads_pf.size()),
-                                          bench.loads_pf.at(pass % bench.loads_pf.size()));
+        // The reader holds every pass to the bench's order, so the row's place is exact.
+        const std::string key = place_key(row.coded, row.slew_ns, row.load_pf);
         // A good pass of another deck at the same place is kept over a failed one.
         const auto found = entries_.find(key);
         if (found == entries_.end() || (!found->second.ok && entry.ok)) entries_[key] = entry;

@@ -50,11 +50,11 @@ StateResult empty_state(const Grid& grid, const std::string& label);
 Table2 pick(const Table2& refined, const Grid& index);
 Grid refined_grid(const Grid& index);
 
-// Fills one state's tables, in ns, from every deck of the list that belongs to
-// the group and state; design_point below 0 takes every point. A failed row
-// at a needed point stops with the deck and the row.
+// Fills one state's tables, in ns, from the nominal-point passes of every deck
+// of the list that belongs to the group and state. A failed row at a needed
+// place stops with the deck and the row.
 void fill_state(const Workspace& ws, const Subcircuit& sub, const ArcBench& base, const FactorTable& factors,
-                const nlohmann::json& decks, int group_index, int state_index, StateResult& state, int design_point);
+                const nlohmann::json& decks, int group_index, int state_index, StateResult& state);
 
 // tables of every state of a group on its settled index, nominal point
 std::vector<StateResult> nominal_states(const Workspace& ws, const Subcircuit& sub, const std::string& cell,
@@ -85,8 +85,9 @@ inline const char* table_names[4] = {"cell_rise", "rise_transition", "cell_fall"
 // deck and the simulator's messages.
 class RunValues {
 public:
+    // every pass of the deck, or of its blocks of one kind when kind is given
     void add_deck(const Workspace& ws, const Subcircuit& sub, const ArcBench& base, const FactorTable& factors,
-                  const nlohmann::json& deck);
+                  const nlohmann::json& deck, const std::string& kind = "");
     const Figures& at(const std::array<double, 4>& x, double slew_ns, double load_pf) const;
 
 private:
@@ -104,13 +105,20 @@ private:
 Figures slowest_of(const std::vector<RunValues>& states, const std::array<double, 4>& x, double slew_ns,
                    double load_pf);
 
-// deck records of a stage file
-nlohmann::json deck_record(const std::string& hash, std::size_t group, int state, const std::string& kind,
-                           const std::vector<std::array<double, 4>>& points, const std::vector<double>& slews_ns,
-                           const std::vector<double>& loads_pf);
+// One block of a step: the kind of its passes and their bench.
+struct StepBlock {
+    std::string kind;
+    ArcBench bench;
+};
 
-// Bench of a recorded deck.
-ArcBench recorded_bench(const ArcBench& base, const nlohmann::json& deck);
+// Writes a step's blocks of one group and state as decks of at most
+// deck_pass_limit passes and returns the record of each deck: its hash,
+// group, state and blocks, each with its kind, points, slews and loads.
+std::vector<nlohmann::json> emit_step_decks(const Workspace& ws, const Subcircuit& sub, const FactorTable& factors,
+                                            std::size_t group, int state, const std::vector<StepBlock>& blocks);
+
+// Benches of a recorded deck's blocks, for reading its results.
+std::vector<ArcBench> recorded_blocks(const ArcBench& base, const nlohmann::json& deck);
 
 }  // namespace approxeffort
 
@@ -122,9 +130,11 @@ std::string surface_path(const Workspace& ws, const std::string& cell, const std
 // the time-step study's worst shift share, from reports/time_step.json
 double time_step_shift_share(const Workspace& ws);
 
-// runs of the given states of one group, from every recorded deck of the group
+// runs of the given states of one group, from every recorded deck of the
+// group, or from its blocks of one kind when kind is given
 std::vector<RunValues> state_runs(const Workspace& ws, const Subcircuit& sub, const std::string& cell,
                                   const TimingGroup& group, std::size_t g, const std::vector<int>& states,
-                                  const FactorTable& factors, const nlohmann::json& decks);
+                                  const FactorTable& factors, const nlohmann::json& decks,
+                                  const std::string& kind = "");
 
 }  // namespace approxeffort

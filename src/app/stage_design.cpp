@@ -60,14 +60,14 @@ double time_step_shift_share(const Workspace& ws) {
 
 std::vector<RunValues> state_runs(const Workspace& ws, const Subcircuit& sub, const std::string& cell,
                                   const TimingGroup& group, std::size_t g, const std::vector<int>& states,
-                                  const FactorTable& factors, const json& decks) {
+                                  const FactorTable& factors, const json& decks, const std::string& kind) {
     std::vector<RunValues> runs;
     for (int s : states) {
         RunValues values;
         const ArcBench base = make_bench(cell, group, group.states.at(static_cast<std::size_t>(s)));
         for (const auto& deck : decks)
             if (deck.at("group").get<std::size_t>() == g && deck.at("state").get<int>() == s)
-                values.add_deck(ws, sub, base, factors, deck);
+                values.add_deck(ws, sub, base, factors, deck, kind);
         runs.push_back(values);
     }
     return runs;
@@ -115,32 +115,33 @@ bool stage_surface(const Workspace& ws, const std::string& cell, const std::stri
         while (!record.at("settled").get<bool>()) {
             const Grid grid = grid_from(record.at("sub_grid"));
 
-            // decks for places not yet run
+            // One deck per state holds every place of the round not yet run.
             bool waiting = false;
-            auto need = [&](int s, const std::string& kind, const std::vector<Coded>& points,
-                            const std::vector<double>& slews, const std::vector<double>& loads) {
-                std::vector<DeckSpan> covered;
-                for (const auto& deck : state["decks"])
-                    if (deck.at("group").get<std::size_t>() == g && deck.at("state").get<int>() == s &&
-                        deck.at("kind").get<std::string>() == kind)
-                        covered.push_back({deck.at("slews_ns").get<std::vector<double>>(),
-                                           deck.at("loads_pf").get<std::vector<double>>()});
-                for (const auto& span : missing_spans(slews, loads, covered)) {
-                    ArcBench bench = make_bench(cell, group, group.states.at(static_cast<std::size_t>(s)));
-                    for (const auto& point : points) bench.points.push_back({point});
-                    bench.slews_ns = span.slews_ns;
-                    bench.loads_pf = span.loads_pf;
-                    apply_windows(ws, cell, g, static_cast<std::size_t>(s), bench);
-                    const std::string hash = ws.emit_deck(
-                        write_arc_deck(ws.deck_template("arc.sp"), sub, bench, factors, ws.deck_context(), ws.conditions));
-                    state["decks"].push_back(deck_record(hash, g, s, kind, points, span.slews_ns, span.loads_pf));
-                }
-            };
             for (int s : states) {
-                need(s, "design", design.points, grid.slews_ns, grid.loads_pf);
-                need(s, "shift_slew_middles", axial, middles(grid.slews_ns), grid.loads_pf);
-                need(s, "shift_load_middles", axial, grid.slews_ns, middles(grid.loads_pf));
-                if (!design_has_axial) need(s, "shift_nodes", axial, grid.slews_ns, grid.loads_pf);
+                std::vector<StepBlock> blocks;
+                auto need = [&](const std::string& kind, const std::vector<Coded>& points,
+                                const std::vector<double>& slews, const std::vector<double>& loads) {
+                    std::vector<DeckSpan> covered;
+                    for (const auto& deck : state["decks"])
+                        if (deck.at("group").get<std::size_t>() == g && deck.at("state").get<int>() == s)
+                            for (const auto& block : deck.at("blocks"))
+                                if (block.at("kind").get<std::string>() == kind)
+                                    covered.push_back({block.at("slews_ns").get<std::vector<double>>(),
+                                                       block.at("loads_pf").get<std::vector<double>>()});
+                    for (const auto& span : missing_spans(slews, loads, covered)) {
+                        ArcBench bench = make_bench(cell, group, group.states.at(static_cast<std::size_t>(s)));
+                        for (const auto& point : points) bench.points.push_back({point});
+                        bench.slews_ns = span.slews_ns;
+                        bench.loads_pf = span.loads_pf;
+                        apply_windows(ws, cell, g, static_cast<std::size_t>(s), bench);
+                        blocks.push_back({kind, bench});
+                    }
+                };
+                need("design", design.points, grid.slews_ns, grid.loads_pf);
+                need("shift_slew_middles", axial, middles(grid.slews_ns), grid.loads_pf);
+                need("shift_load_middles", axial, grid.slews_ns, middles(grid.loads_pf));
+                if (!design_has_axial) need("shift_nodes", axial, grid.slews_ns, grid.loads_pf);
+                for (auto& deck : emit_step_decks(ws, sub, factors, g, s, blocks)) state["decks"].push_back(deck);
             }
             for (const auto& deck : state["decks"])
                 if (deck.at("group").get<std::size_t>() == g && !ws.has_results(deck.at("hash").get<std::string>())) {

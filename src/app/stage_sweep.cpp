@@ -56,7 +56,6 @@ bool stage_sweep(const Workspace& ws, const std::string& cell, int max_rounds) {
                                        {"settled", false}});
         }
     }
-    const json nominal_point = json::array({json::array({0, 0, 0, 0})});
 
     std::vector<std::string> runs;
     for (std::size_t g = 0; g < recognition.groups.size(); ++g) {
@@ -73,13 +72,16 @@ bool stage_sweep(const Workspace& ws, const std::string& cell, int max_rounds) {
             const Grid kit = grid_from(state_of_group.at("kit_index"));
             for (std::size_t s = 0; s < group.states.size(); ++s) {
                 const ArcBench base = make_bench(cell, group, group.states[s]);
+                // one deck per state and window holds every place not yet run
                 auto emit = [&](const Grid& wanted, const char* window) {
                     std::vector<DeckSpan> covered;
                     for (const auto& deck : sweep["decks"])
                         if (deck.at("group").get<std::size_t>() == g && deck.at("state").get<std::size_t>() == s &&
                             deck.at("window").get<std::string>() == window)
-                            covered.push_back({deck.at("slews_ns").get<std::vector<double>>(),
-                                               deck.at("loads_pf").get<std::vector<double>>()});
+                            for (const auto& block : deck.at("blocks"))
+                                covered.push_back({block.at("slews_ns").get<std::vector<double>>(),
+                                                   block.at("loads_pf").get<std::vector<double>>()});
+                    std::vector<StepBlock> blocks;
                     for (const auto& span : missing_spans(wanted.slews_ns, wanted.loads_pf, covered)) {
                         ArcBench bench = base;
                         bench.points = {FactorPoint{{0, 0, 0, 0}}};
@@ -87,15 +89,11 @@ bool stage_sweep(const Workspace& ws, const std::string& cell, int max_rounds) {
                         bench.loads_pf = span.loads_pf;
                         if (std::string(window) == "edges")
                             bench.edges = edges_from(state_of_group.at("edges").at(s));
-                        const std::string hash = ws.emit_deck(write_arc_deck(ws.deck_template("arc.sp"), sub, bench,
-                                                                             factors, ws.deck_context(), ws.conditions));
-                        sweep["decks"].push_back({{"hash", hash},
-                                                  {"group", g},
-                                                  {"state", s},
-                                                  {"window", window},
-                                                  {"points", nominal_point},
-                                                  {"slews_ns", span.slews_ns},
-                                                  {"loads_pf", span.loads_pf}});
+                        blocks.push_back({window, bench});
+                    }
+                    for (auto& deck : emit_step_decks(ws, sub, factors, g, static_cast<int>(s), blocks)) {
+                        deck["window"] = window;
+                        sweep["decks"].push_back(deck);
                     }
                 };
                 auto unrun = [&]() {
@@ -125,7 +123,7 @@ bool stage_sweep(const Workspace& ws, const std::string& cell, int max_rounds) {
             for (std::size_t s = 0; s < group.states.size(); ++s) {
                 StateResult state = empty_state(refined, state_label(group.states[s]));
                 fill_state(ws, sub, make_bench(cell, group, group.states[s]), factors, windowed_decks(sweep),
-                           static_cast<int>(g), static_cast<int>(s), state, 0);
+                           static_cast<int>(g), static_cast<int>(s), state);
                 states.push_back(state);
             }
             const Slowest slowest = slowest_state(states);

@@ -43,11 +43,11 @@ bool stage_windows(const Workspace& ws, const std::string& cell) {
     const FactorTable factors = load_factors(ws);
     const json sweep = ws.read_json(ws.work(cell) + "/sweep.json");
 
-    // one fixed and one windowed deck per group, on its slowest state
+    // one deck per group, on its slowest state, with a fixed and a windowed block
     struct Place {
         std::size_t group;
         int state;
-        json fixed, windowed;
+        std::vector<json> decks;
     };
     std::vector<Place> places;
     std::vector<std::string> runs;
@@ -61,19 +61,14 @@ bool stage_windows(const Workspace& ws, const std::string& cell) {
         for (const auto& point : window_points) bench.points.push_back({point});
         bench.slews_ns = window_places(kit.slews_ns);
         bench.loads_pf = window_places(kit.loads_pf);
-        Place place{g, s, {}, {}};
-        for (const bool windowed : {false, true}) {
-            ArcBench deck_bench = bench;
-            if (windowed) apply_windows(ws, cell, g, static_cast<std::size_t>(s), deck_bench);
-            else deck_bench.fixed_settle_scale = reference_settle_scale;
-            const std::string hash = ws.emit_deck(
-                write_arc_deck(ws.deck_template("arc.sp"), sub, deck_bench, factors, ws.deck_context(), ws.conditions));
-            json record = deck_record(hash, g, s, windowed ? "windowed" : "fixed", window_points, bench.slews_ns,
-                                      bench.loads_pf);
-            (windowed ? place.windowed : place.fixed) = record;
-            if (!ws.has_results(hash)) runs.push_back(hash);
-        }
-        places.push_back(place);
+        ArcBench fixed = bench;
+        fixed.fixed_settle_scale = reference_settle_scale;
+        ArcBench windowed = bench;
+        apply_windows(ws, cell, g, static_cast<std::size_t>(s), windowed);
+        const auto records = emit_step_decks(ws, sub, factors, g, s, {{"fixed", fixed}, {"windowed", windowed}});
+        for (const auto& record : records)
+            if (!ws.has_results(record.at("hash").get<std::string>())) runs.push_back(record.at("hash").get<std::string>());
+        places.push_back({g, s, records});
     }
     ws.write_runs(ws.work(cell) + "/windows.runs", runs);
     if (!runs.empty()) {
@@ -85,13 +80,15 @@ bool stage_windows(const Workspace& ws, const std::string& cell) {
     json cases = json::array();
     for (const auto& place : places) {
         const TimingGroup& group = recognition.groups[place.group];
-        const auto fixed =
-            state_runs(ws, sub, cell, group, place.group, {place.state}, factors, json::array({place.fixed}));
-        const auto windowed =
-            state_runs(ws, sub, cell, group, place.group, {place.state}, factors, json::array({place.windowed}));
+        const json decks(place.decks);
+        const auto fixed = state_runs(ws, sub, cell, group, place.group, {place.state}, factors, decks, "fixed");
+        const auto windowed = state_runs(ws, sub, cell, group, place.group, {place.state}, factors, decks, "windowed");
+        json hashes = json::array();
+        for (const auto& deck : place.decks) hashes.push_back(deck.at("hash"));
+        const Grid kit = grid_from(sweep.at("groups").at(place.group).at("kit_index"));
         for (const auto& point : window_points)
-        for (double slew : place.fixed.at("slews_ns").get<std::vector<double>>())
-            for (double load : place.fixed.at("loads_pf").get<std::vector<double>>()) {
+        for (double slew : window_places(kit.slews_ns))
+            for (double load : window_places(kit.loads_pf)) {
                 const Figures& a = fixed.front().at(point, slew, load);
                 const Figures& b = windowed.front().at(point, slew, load);
                 json figures_fixed = json::array(), figures_windowed = json::array();
@@ -107,7 +104,7 @@ bool stage_windows(const Workspace& ws, const std::string& cell) {
                                  {"load_pf", load},
                                  {"fixed_s", figures_fixed},
                                  {"windowed_s", figures_windowed},
-                                 {"decks", {place.fixed.at("hash"), place.windowed.at("hash")}}});
+                                 {"decks", hashes}});
             }
     }
     ws.write_json(ws.work(cell) + "/windows.json", {{"cell", cell}, {"cases", cases}});

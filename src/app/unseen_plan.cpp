@@ -60,21 +60,23 @@ UnseenDecks write_unseen_decks(const Workspace& ws, const std::string& cell, con
     UnseenDecks decks;
     for (std::size_t g = 0; g < recognition.groups.size(); ++g) {
         const TimingGroup& group = recognition.groups[g];
-        for (int s : plan.groups[g].states)
+        for (int s : plan.groups[g].states) {
+            std::vector<StepBlock> blocks;
             for (const auto& span : plan.groups[g].spans) {
                 ArcBench bench = make_bench(cell, group, group.states.at(static_cast<std::size_t>(s)));
-                std::vector<Coded> span_points;
-                for (int k : span.points) span_points.push_back(plan.points[static_cast<std::size_t>(k)]);
-                for (const auto& point : span_points) bench.points.push_back({point});
+                for (int k : span.points) bench.points.push_back({plan.points[static_cast<std::size_t>(k)]});
                 bench.slews_ns = span.slews_ns;
                 bench.loads_pf = span.loads_pf;
                 apply_windows(ws, cell, g, static_cast<std::size_t>(s), bench);
-                const std::string hash = ws.emit_deck(
-                    write_arc_deck(ws.deck_template("arc.sp"), sub, bench, factors, ws.deck_context(), ws.conditions));
-                decks.records.push_back(deck_record(hash, g, s, span.kind, span_points, span.slews_ns, span.loads_pf));
+                blocks.push_back({span.kind, bench});
+            }
+            for (auto& record : emit_step_decks(ws, sub, factors, g, s, blocks)) {
+                const std::string hash = record.at("hash").get<std::string>();
+                decks.records.push_back(record);
                 decks.hashes.push_back(hash);
                 if (!ws.has_results(hash)) decks.missing.push_back(hash);
             }
+        }
     }
     std::sort(decks.missing.begin(), decks.missing.end());
     decks.missing.erase(std::unique(decks.missing.begin(), decks.missing.end()), decks.missing.end());

@@ -128,8 +128,31 @@ std::map<std::string, std::string> deck_header(const DeckContext& context, const
 // SPICE path of the BSIM4 device inside the kit's device subcircuit
 std::string device_path(const Device& device);
 
+// A deck holds one or more blocks of one timing group and side state. Each
+// block is a bench with its own window, run over every point, slew and load
+// in that order, and points are numbered through the deck block by block.
+std::string write_arc_deck(const std::string& template_text, const Subcircuit& cell,
+                           const std::vector<ArcBench>& blocks, const FactorTable& factors,
+                           const DeckContext& context, const Conditions& conditions);
 std::string write_arc_deck(const std::string& template_text, const Subcircuit& cell, const ArcBench& bench,
                            const FactorTable& factors, const DeckContext& context, const Conditions& conditions);
+
+std::size_t pass_count(const ArcBench& bench);
+
+// Passes of one deck at the most. A step writes one deck per timing group and
+// side state, split only at this count.
+constexpr std::size_t deck_pass_limit = 1000;
+
+// One block of a split deck and the step block it came from.
+struct DeckPart {
+    std::size_t block = 0;
+    ArcBench bench;
+};
+
+// A step's blocks in decks of at most max_passes passes, in order. A block is
+// cut between whole points, and a point between whole slews, where a deck
+// fills up.
+std::vector<std::vector<DeckPart>> split_deck(const std::vector<ArcBench>& blocks, std::size_t max_passes);
 
 // Replaces every {{KEY}}; a key left in the text, or one not used, throws.
 std::string fill_template(const std::string& template_text, const std::map<std::string, std::string>& values);

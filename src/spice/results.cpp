@@ -71,13 +71,45 @@ std::map<std::string, std::string> parse_fields(const std::string& line) {
     return fields;
 }
 
+namespace {
+
+// the pass that the deck runs at each index
+struct PassPlace {
+    std::size_t block;
+    int point;
+    std::array<double, 4> coded;
+    double slew_ns, load_pf;
+};
+
+std::vector<PassPlace> pass_places(const std::vector<ArcBench>& blocks) {
+    std::vector<PassPlace> places;
+    int point = 0;
+    for (std::size_t b = 0; b < blocks.size(); ++b)
+        for (const auto& x : blocks[b].points) {
+            for (double slew : blocks[b].slews_ns)
+                for (double load : blocks[b].loads_pf) places.push_back({b, point, x.coded, slew, load});
+            ++point;
+        }
+    return places;
+}
+
+}  // namespace
+
 ArcResults read_arc_results(std::istream& in, const std::string& source, const Subcircuit& cell,
                             const ArcBench& bench, const FactorTable& factors, const Conditions& conditions) {
+    return read_arc_results(in, source, cell, std::vector<ArcBench>{bench}, factors, conditions);
+}
+
+ArcResults read_arc_results(std::istream& in, const std::string& source, const Subcircuit& cell,
+                            const std::vector<ArcBench>& blocks, const FactorTable& factors,
+                            const Conditions& conditions) {
+    if (blocks.empty()) throw std::runtime_error(source + ": the deck's bench has no blocks");
     ArcResults results;
     results.source = source;
     const double vdd = conditions.vdd;
-    const std::size_t expected =
-        bench.points.size() * bench.slews_ns.size() * bench.loads_pf.size();
+    const bool positive = blocks.front().positive;
+    const std::vector<PassPlace> places = pass_places(blocks);
+    const std::size_t expected = places.size();
 
     std::map<std::string, Nominal> nominal;
     std::map<int, std::map<std::string, std::pair<double, double>>> readback;
@@ -163,12 +195,15 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
 
         // the pass must be the one the bench asks for at this place
         const std::size_t index = results.rows.size();
-        const std::size_t per_point = bench.slews_ns.size() * bench.loads_pf.size();
-        if (index >= expected || row.pass != static_cast<int>(index) ||
-            row.point != static_cast<int>(index / per_point) ||
-            !close(row.slew_ns, bench.slews_ns[(index % per_point) / bench.loads_pf.size()], 0.0, 1e-9) ||
-            !close(row.load_pf, bench.loads_pf[index % bench.loads_pf.size()], 0.0, 1e-9))
+        if (index >= expected || row.pass != static_cast<int>(index) || row.point != places[index].point ||
+            !close(row.slew_ns, places[index].slew_ns, 0.0, 1e-9) ||
+            !close(row.load_pf, places[index].load_pf, 0.0, 1e-9))
             throw std::runtime_error(source + ":" + std::to_string(line_number) + ": pass out of order: " + line);
+        // the bench's own values, which the deck prints to ten digits
+        row.block = places[index].block;
+        row.coded = places[index].coded;
+        row.slew_ns = places[index].slew_ns;
+        row.load_pf = places[index].load_pf;
 
         auto fail = [&row](const std::string& reason) {
             if (row.failure.empty()) row.failure = reason;
@@ -210,8 +245,7 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
                     fail("device " + id + " has no nominal or read-back value");
                     continue;
                 }
-                const DeviceSetting want =
-                    device_setting(factors, bench.points.at(static_cast<std::size_t>(row.point)), device.polarity);
+                const DeviceSetting want = device_setting(factors, FactorPoint{row.coded}, device.polarity);
                 if (!close(value->second.first, nom->second.delvto + want.delvto_shift, 1e-7, 1e-5) ||
                     !close(value->second.second, want.mulu0, 0.0, 1e-5))
                     fail("device " + id + " holds delvto " + std::to_string(value->second.first) + ", mulu0 " +
@@ -247,7 +281,7 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
             const double second_delay = times["dl2"];
             const double first_transition = times["tr1"];
             const double second_transition = times["tr2"];
-            if (bench.positive) {
+            if (positive) {
                 row.rise_delay_s = first_delay;
                 row.rise_transition_s = first_transition;
                 row.fall_delay_s = second_delay;
@@ -283,11 +317,16 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
     return results;
 }
 
-ArcResults read_arc_results_file(const std::string& path, const Subcircuit& cell, const ArcBench& bench,
+ArcResults read_arc_results_file(const std::string& path, const Subcircuit& cell, const std::vector<ArcBench>& blocks,
                                  const FactorTable& factors, const Conditions& conditions) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error("cannot read results file " + path);
-    return read_arc_results(in, path, cell, bench, factors, conditions);
+    return read_arc_results(in, path, cell, blocks, factors, conditions);
+}
+
+ArcResults read_arc_results_file(const std::string& path, const Subcircuit& cell, const ArcBench& bench,
+                                 const FactorTable& factors, const Conditions& conditions) {
+    return read_arc_results_file(path, cell, std::vector<ArcBench>{bench}, factors, conditions);
 }
 
 }  // namespace approxeffort

@@ -3,6 +3,7 @@
 // ============================================================================
 #pragma once
 
+#include <array>
 #include <istream>
 #include <map>
 #include <optional>
@@ -18,7 +19,9 @@ namespace approxeffort {
 // simulator's messages and carries no figures.
 struct ArcRow {
     int pass = -1;
-    int point = -1;
+    int point = -1;                  // through the deck
+    std::size_t block = 0;
+    std::array<double, 4> coded{};   // the point's factors
     double slew_ns = 0.0;
     double load_pf = 0.0;
     bool ok = false;
@@ -43,8 +46,13 @@ struct ArcResults {
 // Throws on a truncated file (no completion line), a pass count or order that
 // differs from the bench, or a nominal device value that is missing.
 ArcResults read_arc_results(std::istream& in, const std::string& source, const Subcircuit& cell,
+                            const std::vector<ArcBench>& blocks, const FactorTable& factors,
+                            const Conditions& conditions);
+ArcResults read_arc_results(std::istream& in, const std::string& source, const Subcircuit& cell,
                             const ArcBench& bench, const FactorTable& factors, const Conditions& conditions);
 
+ArcResults read_arc_results_file(const std::string& path, const Subcircuit& cell, const std::vector<ArcBench>& blocks,
+                                 const FactorTable& factors, const Conditions& conditions);
 ArcResults read_arc_results_file(const std::string& path, const Subcircuit& cell, const ArcBench& bench,
                                  const FactorTable& factors, const Conditions& conditions);
 

@@ -56,16 +56,20 @@ SurfaceRuns surface_runs(const json& surface) {
     std::set<std::string> seen;
     for (const json& deck : array_of(surface, "decks", context)) {
         const std::string hash = text_of(deck, "hash", context + " deck");
-        const std::string kind = text_of(deck, "kind", context + " deck " + hash);
-        long passes = 1;
-        for (const char* axis : {"points", "slews_ns", "loads_pf"}) {
-            const json& values = array_of(deck, axis, context + " deck " + hash);
-            if (values.empty()) throw std::runtime_error(context + " deck " + hash + " has no " + axis);
-            passes *= static_cast<long>(values.size());
-        }
+        const json& blocks = array_of(deck, "blocks", context + " deck " + hash);
+        if (blocks.empty()) throw std::runtime_error(context + " deck " + hash + " has no blocks");
         // a deck recorded twice is run once
-        if (!seen.insert(hash).second) continue;
-        (kind == "design" ? runs.design : runs.shift) += transients_per_pass * passes;
+        const bool fresh = seen.insert(hash).second;
+        for (const json& block : blocks) {
+            const std::string kind = text_of(block, "kind", context + " deck " + hash);
+            long passes = 1;
+            for (const char* axis : {"points", "slews_ns", "loads_pf"}) {
+                const json& values = array_of(block, axis, context + " deck " + hash);
+                if (values.empty()) throw std::runtime_error(context + " deck " + hash + " has no " + axis);
+                passes *= static_cast<long>(values.size());
+            }
+            if (fresh) (kind == "design" ? runs.design : runs.shift) += transients_per_pass * passes;
+        }
     }
     for (const json& group : array_of(surface, "groups", context)) {
         const json& states = array_of(group, "states", context + " group");

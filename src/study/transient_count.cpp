@@ -110,15 +110,6 @@ DeckCount read_deck_count(const json& record, const std::string& stage,
     count.hash = hash.get<std::string>();
     const std::string named = where + " " + count.hash.substr(0, 8);
 
-    if (stage == "sweep") {
-        count.kind = "sweep";
-    } else {
-        const json& kind = field(record, "kind", named);
-        const char* mapped = kind.is_string() ? stage_kind(kind.get<std::string>()) : nullptr;
-        if (!mapped) throw std::runtime_error(named + ": kind " + kind.dump() + " is no design or shift-check kind");
-        count.kind = mapped;
-    }
-
     count.group = index_field(record, "group", named);
     count.state = index_field(record, "state", named);
     if (count.group >= states_per_group.size())
@@ -127,9 +118,23 @@ DeckCount read_deck_count(const json& record, const std::string& stage,
         throw std::runtime_error(named + ": state " + std::to_string(count.state) + " is not in group " +
                                  std::to_string(count.group));
 
-    count.transients = transients_per_pass * static_cast<long>(point_count(record, named) *
-                                                               axis_length(record, "slews_ns", named) *
-                                                               axis_length(record, "loads_pf", named));
+    const json& blocks = field(record, "blocks", named);
+    if (!blocks.is_array() || blocks.empty()) throw std::runtime_error(named + ": blocks is not a list of blocks");
+    for (const json& block : blocks) {
+        const char* mapped = "sweep";
+        if (stage != "sweep") {
+            const json& kind = field(block, "kind", named);
+            mapped = kind.is_string() ? stage_kind(kind.get<std::string>()) : nullptr;
+            if (!mapped) throw std::runtime_error(named + ": kind " + kind.dump() + " is no design or shift-check kind");
+        }
+        const long transients = transients_per_pass * static_cast<long>(point_count(block, named) *
+                                                                         axis_length(block, "slews_ns", named) *
+                                                                         axis_length(block, "loads_pf", named));
+        if (count.kind.empty()) count.kind = mapped;
+        count.transients += transients;
+        (std::string(mapped) == "sweep" ? count.sweep : std::string(mapped) == "design" ? count.design : count.shift) +=
+            transients;
+    }
     return count;
 }
 
@@ -218,9 +223,9 @@ CellCount count_transients(const json& sweep, const json& surface, const std::ve
                 throw std::runtime_error(stage + " deck " + deck.hash.substr(0, 8) + " runs state " +
                                          std::to_string(deck.state) + " of group " + std::to_string(deck.group) +
                                          ", which is no design state");
-            if (deck.kind == "sweep") state.sweep += deck.transients;
-            else if (deck.kind == "design") state.design += deck.transients;
-            else state.shift += deck.transients;
+            state.sweep += deck.sweep;
+            state.design += deck.design;
+            state.shift += deck.shift;
         }
     };
     add(decks_of(sweep, "sweep"), "sweep", count.sweep_decks);

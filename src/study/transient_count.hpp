@@ -16,17 +16,20 @@ constexpr int brute_force_samples = 100;
 // A pass runs one transient per output edge, each from its DC state.
 constexpr int transients_per_pass = 2;
 
-// One recorded deck: points x slews x loads passes, each giving both output
-// edges of one table entry.
+// One recorded deck: blocks of points x slews x loads passes, each pass
+// giving both output edges of one table entry. The deck's kind is that of
+// its first block, "sweep" for the nominal sweep.
 struct DeckCount {
-    std::string hash, kind;   // kind is "sweep" for the nominal sweep
+    std::string hash, kind;
     std::size_t group = 0, state = 0;
     long transients = 0;
+    long sweep = 0, design = 0, shift = 0;   // transients by kind
 };
 
 // Reads one deck record of a stage file. A record that lacks a field, holds
-// a field of the wrong type, an empty or unordered axis, a point without four
-// coordinates, or a group or state outside recognition throws.
+// a field of the wrong type, no block, an empty or unordered axis, a point
+// without four coordinates, a kind of another stage, or a group or state
+// outside recognition throws.
 DeckCount read_deck_count(const nlohmann::json& record, const std::string& stage,
                           const std::vector<std::size_t>& states_per_group);
 
