@@ -33,6 +33,11 @@ void stage_predict(const Workspace& ws, const std::string& cell, const std::vect
 
     const std::string path = ws.build + "/model/" + cell + ".json";
     const json model = read_model_file(path);
+    try {
+        require_in_range(*x, factor_range(model));
+    } catch (const std::runtime_error& error) {
+        throw std::runtime_error(path + ": " + error.what());
+    }
     std::printf("%s at x = (%g, %g, %g, %g), design %s\n", cell.c_str(), (*x)[0], (*x)[1], (*x)[2], (*x)[3],
                 model.at("design").at("name").get<std::string>().c_str());
     try {

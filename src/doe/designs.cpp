@@ -3,6 +3,7 @@
 // ============================================================================
 #include "doe/designs.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <numeric>
 #include <random>
@@ -172,6 +173,16 @@ bool inside_range(const Coded& x) {
     for (double value : x)
         if (!(std::fabs(value) <= 1.0 + 1e-12)) return false;
     return true;
+}
+
+double design_reach(const Design& design) {
+    if (design.points.empty()) throw std::runtime_error("design " + design.name + " has no point");
+    double reach = 0.0;
+    for (const Coded& point : design.points) {
+        require_finite(point, "design " + design.name);
+        for (double value : point) reach = std::max(reach, std::fabs(value));
+    }
+    return reach;
 }
 
 double coded_distance(const Coded& a, const Coded& b) {

@@ -40,6 +40,11 @@ std::vector<double> term_row(Terms terms, const Coded& x);
 // every |x_k| <= 1, with 1e-12 slack
 bool inside_range(const Coded& x);
 
+// The largest |x_k| over the design's points, so the box the design spans is
+// -reach to reach on every factor. A design with no point or a non-finite
+// coordinate throws.
+double design_reach(const Design& design);
+
 // Euclidean distance in coded units
 double coded_distance(const Coded& a, const Coded& b);
 

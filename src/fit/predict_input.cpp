@@ -8,6 +8,8 @@
 #include <stdexcept>
 #include <vector>
 
+#include "common/text.hpp"
+
 namespace approxeffort {
 
 double parse_number(const std::string& text, const std::string& what) {
@@ -44,6 +46,29 @@ nlohmann::json read_model_file(const std::string& path) {
     } catch (const nlohmann::json::exception& error) {
         throw std::runtime_error(path + ": " + error.what());
     }
+}
+
+FactorRange factor_range(const nlohmann::json& model) {
+    std::string name;
+    std::vector<Coded> stored;
+    try {
+        name = model.at("design").at("name").get<std::string>();
+        stored = model.at("design").at("points").get<std::vector<Coded>>();
+    } catch (const nlohmann::json::exception& error) {
+        throw std::runtime_error(std::string("model design: ") + error.what());
+    }
+    const Design design = make_design(name);
+    if (stored != design.points)
+        throw std::runtime_error("model of design " + name + " holds other points than the design");
+    return {name, design_reach(design)};
+}
+
+void require_in_range(const Coded& x, const FactorRange& range) {
+    for (std::size_t k = 0; k < x.size(); ++k)
+        if (!(std::fabs(x[k]) <= range.reach))
+            throw std::runtime_error("factor x" + std::to_string(k + 1) + " = " + exact_number(x[k]) +
+                                     " is outside the coded range " + exact_number(-range.reach) + " to " +
+                                     exact_number(range.reach) + " of design " + range.design);
 }
 
 }  // namespace approxeffort

@@ -7,6 +7,7 @@
 #include <limits>
 #include <stdexcept>
 
+#include "common/text.hpp"
 #include "common/units.hpp"
 #include "fit/logical_effort.hpp"
 #include "fit/shift_interpolation.hpp"
@@ -52,13 +53,13 @@ double TableSurrogate::predict(const Coded& x, double slew_ns, double load_pf) c
     for (double value : x)
         if (!std::isfinite(value)) throw std::runtime_error(name + ": factor point holds a value that is no number");
     if (!within(nominal.grid.slews_ns, slew_ns))
-        throw std::runtime_error(name + ": slew " + std::to_string(slew_ns) + " ns is outside the index " +
-                                 std::to_string(nominal.grid.slews_ns.front()) + " to " +
-                                 std::to_string(nominal.grid.slews_ns.back()) + " ns");
+        throw std::runtime_error(name + ": slew " + exact_number(slew_ns) + " ns is outside the index " +
+                                 exact_number(nominal.grid.slews_ns.front()) + " to " +
+                                 exact_number(nominal.grid.slews_ns.back()) + " ns");
     if (!within(nominal.grid.loads_pf, load_pf))
-        throw std::runtime_error(name + ": load " + std::to_string(load_pf) + " pF is outside the index " +
-                                 std::to_string(nominal.grid.loads_pf.front()) + " to " +
-                                 std::to_string(nominal.grid.loads_pf.back()) + " pF");
+        throw std::runtime_error(name + ": load " + exact_number(load_pf) + " pF is outside the index " +
+                                 exact_number(nominal.grid.loads_pf.front()) + " to " +
+                                 exact_number(nominal.grid.loads_pf.back()) + " pF");
 
     // The nominal part keeps Liberty's bilinear interpolation. The shift bends
     // along the slew axis, so it is interpolated by monotone cubic instead.

@@ -6,6 +6,7 @@
 #include <limits>
 #include <map>
 #include <stdexcept>
+#include <string>
 #include <vector>
 
 #include <Eigen/Dense>
@@ -212,6 +213,32 @@ TEST(DoeDesigns, UnknownNameThrowsWithTheChoices) {
     for (const std::string& name : design_names()) expect_throw_with([] { make_design("box-behnken"); }, name);
     expect_throw_with([] { make_design(""); }, "choose one of full3, full2, axial, circumscribed, inscribed, on-cube");
     expect_throw_with([] { make_design("On-Cube"); }, "unknown design");
+}
+
+// ----------------------------------------------------------------------------
+// reach
+// ----------------------------------------------------------------------------
+
+TEST(DoeDesigns, ReachOfEveryDesign) {
+    const std::map<std::string, double> expected{{"full3", 1.0},         {"full2", 1.0},     {"axial", 1.0},
+                                                 {"circumscribed", 2.0}, {"inscribed", 1.0}, {"on-cube", 1.0}};
+    for (const std::string& name : design_names())
+        EXPECT_EQ(design_reach(make_design(name)), expected.at(name)) << name;
+}
+
+TEST(DoeDesigns, ReachIsTheLargestMagnitudeInBothOrders) {
+    const Coded low{0.5, 0, 0, 1.2};
+    const Coded high{0, 0, -1.5, 0};
+    EXPECT_EQ(design_reach(Design{"made", {low, high}, Terms::linear}), 1.5);
+    EXPECT_EQ(design_reach(Design{"made", {high, low}, Terms::linear}), 1.5);
+    EXPECT_EQ(design_reach(Design{"made", {Coded{0, 0.25, 0, 0}, Coded{0, -0.75, 0, 0}}, Terms::linear}), 0.75);
+    EXPECT_EQ(design_reach(Design{"made", {Coded{0, -0.75, 0, 0}, Coded{0, 0.25, 0, 0}}, Terms::linear}), 0.75);
+}
+
+TEST(DoeDesigns, ReachOfAnEmptyOrGarbledDesignThrows) {
+    expect_throw_with([] { design_reach(Design{"empty", {}, Terms::linear}); }, "design empty has no point");
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    expect_throw_with([&] { design_reach(Design{"garbled", {Coded{0, 0, nan, 0}}, Terms::linear}); }, "non-finite");
 }
 
 // ----------------------------------------------------------------------------

@@ -332,12 +332,25 @@ TEST(FitSurrogate, IndexEdgesArePredicted) {
 
 TEST(FitSurrogate, SlewJustAboveIndexThrows) {
     const TableSurrogate table = fit_of(line_ps);
-    expect_throw_with([&] { table.predict(off_design, 1.5 + 1e-6, 0.02); }, "outside the index");
+    expect_throw_with([&] { table.predict(off_design, 1.5 + 1e-6, 0.02); },
+                      "slew 1.500001 ns is outside the index 0.01 to 1.5 ns");
+}
+
+TEST(FitSurrogate, SlewJustBelowIndexThrows) {
+    const TableSurrogate table = fit_of(line_ps);
+    expect_throw_with([&] { table.predict(off_design, 0.009999, 0.02); },
+                      "slew 0.009999 ns is outside the index 0.01 to 1.5 ns");
 }
 
 TEST(FitSurrogate, LoadJustBelowIndexThrows) {
     const TableSurrogate table = fit_of(line_ps);
     expect_throw_with([&] { table.predict(off_design, 0.4, 0.0005 - 1e-7); }, "outside the index");
+}
+
+TEST(FitSurrogate, LoadJustAboveIndexThrows) {
+    const TableSurrogate table = fit_of(line_ps);
+    expect_throw_with([&] { table.predict(off_design, 0.4, 0.0500001); },
+                      "load 0.0500001 pF is outside the index 0.0005 to 0.05 pF");
 }
 
 TEST(FitSurrogate, GarbledFactorOrPositionThrows) {
