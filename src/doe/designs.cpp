@@ -7,6 +7,7 @@
 #include <cmath>
 #include <numeric>
 #include <random>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <utility>
@@ -183,6 +184,68 @@ double design_reach(const Design& design) {
         for (double value : point) reach = std::max(reach, std::fabs(value));
     }
     return reach;
+}
+
+int full_factorial_levels(const Design& design) {
+    if (design.points.empty()) return 0;
+    std::array<std::set<double>, factor_count> levels;
+    for (const Coded& point : design.points) {
+        require_finite(point, "design " + design.name);
+        for (int factor = 0; factor < factor_count; ++factor) levels[factor].insert(point[factor]);
+    }
+    for (int factor = 1; factor < factor_count; ++factor)
+        if (levels[factor] != levels[0]) return 0;
+
+    const std::size_t count = levels[0].size();
+    const std::set<Coded> distinct(design.points.begin(), design.points.end());
+    if (count < 2 || distinct.size() != design.points.size() || design.points.size() != count * count * count * count)
+        return 0;
+    return static_cast<int>(count);
+}
+
+std::string describe_design(const Design& design) {
+    if (const int levels = full_factorial_levels(design))
+        return "full factorial, " + std::to_string(levels) + " levels";
+
+    // centre, axial and cube points
+    std::set<double> axial_distances, cube_widths;
+    int centres = 0, axials = 0, cubes = 0, others = 0;
+    for (const Coded& point : design.points) {
+        require_finite(point, "design " + design.name);
+        int nonzero = 0;
+        std::set<double> widths;
+        for (double value : point)
+            if (value != 0.0) {
+                ++nonzero;
+                widths.insert(std::fabs(value));
+            }
+        if (nonzero == 0) {
+            ++centres;
+        } else if (nonzero == 1) {
+            ++axials;
+            axial_distances.insert(*widths.begin());
+        } else if (nonzero == factor_count && widths.size() == 1) {
+            ++cubes;
+            cube_widths.insert(*widths.begin());
+        } else {
+            ++others;
+        }
+    }
+    const std::set<Coded> distinct(design.points.begin(), design.points.end());
+    const bool composed = others == 0 && axials == 2 * factor_count && axial_distances.size() == 1 &&
+                          (cubes == 0 || (cubes == 16 && cube_widths.size() == 1)) &&
+                          distinct.size() == design.points.size();
+    if (!composed)
+        throw std::runtime_error("design " + design.name +
+                                 " is neither a full factorial nor made of a centre, axial points and a cube");
+
+    std::ostringstream words;
+    if (cubes == 0)
+        words << (centres > 0 ? "centre and axial points at " : "axial points at ") << *axial_distances.begin();
+    else
+        words << "central composite, axial points at " << *axial_distances.begin() << ", cube at "
+              << *cube_widths.begin();
+    return words.str();
 }
 
 double coded_distance(const Coded& a, const Coded& b) {

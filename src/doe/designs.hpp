@@ -45,6 +45,15 @@ bool inside_range(const Coded& x);
 // coordinate throws.
 double design_reach(const Design& design);
 
+// L when the points are every one of the L^4 combinations of the same L
+// levels on each factor, once each, else 0.
+int full_factorial_levels(const Design& design);
+
+// Words for the design read from its points, such as "full factorial,
+// 3 levels" or "central composite, axial points at 2, cube at 1". A design of
+// no such form throws.
+std::string describe_design(const Design& design);
+
 // Euclidean distance in coded units
 double coded_distance(const Coded& a, const Coded& b);
 

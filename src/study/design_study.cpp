@@ -10,6 +10,7 @@
 #include <stdexcept>
 
 #include "common/text.hpp"
+#include "doe/designs.hpp"
 #include "fit/surrogate.hpp"
 #include "study/transient_count.hpp"
 
@@ -232,6 +233,12 @@ std::string format_study_table(const std::vector<StudyRow>& rows) {
                       row.figures.worst_r2_press ? format_number_as("%.4f", *row.figures.worst_r2_press).c_str()
                                                  : "none",
                       row.figures.press_undefined, row.figures.f_below_critical, row.figures.fits);
+        text += line;
+    }
+    text += "\n";
+    for (const StudyRow& row : rows) {
+        std::snprintf(line, sizeof line, "  %-14s %s\n", row.design.c_str(),
+                      describe_design(make_design(row.design)).c_str());
         text += line;
     }
     text += "\n";

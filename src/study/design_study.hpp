@@ -77,8 +77,9 @@ struct StudyChoice {
 
 StudyChoice choose_design(const std::vector<StudyRow>& rows);
 
-// The table, with a legend of the group columns. Every row must hold the
-// same cells, groups and edges in the same order.
+// The table, with the form of every design and a legend of the group
+// columns. Every row must hold the same cells, groups and edges in the same
+// order, and an unknown design throws.
 std::string format_study_table(const std::vector<StudyRow>& rows);
 
 nlohmann::json study_row_json(const StudyRow& row);

@@ -216,7 +216,7 @@ TEST(DoeDesigns, UnknownNameThrowsWithTheChoices) {
 }
 
 // ----------------------------------------------------------------------------
-// reach
+// reach and form
 // ----------------------------------------------------------------------------
 
 TEST(DoeDesigns, ReachOfEveryDesign) {
@@ -239,6 +239,54 @@ TEST(DoeDesigns, ReachOfAnEmptyOrGarbledDesignThrows) {
     expect_throw_with([] { design_reach(Design{"empty", {}, Terms::linear}); }, "design empty has no point");
     const double nan = std::numeric_limits<double>::quiet_NaN();
     expect_throw_with([&] { design_reach(Design{"garbled", {Coded{0, 0, nan, 0}}, Terms::linear}); }, "non-finite");
+}
+
+TEST(DoeDesigns, FullFactorialLevels) {
+    const std::map<std::string, int> expected{{"full3", 3},         {"full2", 2},     {"axial", 0},
+                                              {"circumscribed", 0}, {"inscribed", 0}, {"on-cube", 0}};
+    for (const std::string& name : design_names())
+        EXPECT_EQ(full_factorial_levels(make_design(name)), expected.at(name)) << name;
+}
+
+TEST(DoeDesigns, FactorialWithAPointMissingOrRepeatedIsNone) {
+    Design missing = make_design("full2");
+    missing.points.pop_back();
+    EXPECT_EQ(full_factorial_levels(missing), 0);
+    Design repeated = make_design("full2");
+    repeated.points.back() = repeated.points.front();
+    EXPECT_EQ(full_factorial_levels(repeated), 0);
+    Design uneven = make_design("full2");
+    for (Coded& point : uneven.points) point[3] *= 2.0;
+    EXPECT_EQ(full_factorial_levels(uneven), 0);
+    EXPECT_EQ(full_factorial_levels(Design{"empty", {}, Terms::linear}), 0);
+    Design garbled = make_design("full3");
+    garbled.points[40][1] = std::numeric_limits<double>::infinity();
+    expect_throw_with([&] { full_factorial_levels(garbled); }, "non-finite");
+}
+
+TEST(DoeDesigns, FormOfEveryDesign) {
+    const std::map<std::string, std::string> expected{
+        {"full3", "full factorial, 3 levels"},
+        {"full2", "full factorial, 2 levels"},
+        {"axial", "centre and axial points at 1"},
+        {"circumscribed", "central composite, axial points at 2, cube at 1"},
+        {"inscribed", "central composite, axial points at 1, cube at 0.5"},
+        {"on-cube", "central composite, axial points at 1, cube at 1"}};
+    for (const std::string& name : design_names()) EXPECT_EQ(describe_design(make_design(name)), expected.at(name));
+}
+
+TEST(DoeDesigns, DesignOfNoKnownFormThrows) {
+    expect_throw_with([] { describe_design(Design{"odd", {Coded{0.3, 0.3, 0, 0}}, Terms::linear}); },
+                      "design odd is neither a full factorial");
+    Design repeated = make_design("on-cube");
+    repeated.points.push_back(repeated.points[1]);
+    expect_throw_with([&] { describe_design(repeated); }, "neither a full factorial");
+    Design two_distances = make_design("axial");
+    two_distances.points[1][0] = 2.0;
+    expect_throw_with([&] { describe_design(two_distances); }, "neither a full factorial");
+    Design garbled = make_design("on-cube");
+    garbled.points[3][1] = std::numeric_limits<double>::quiet_NaN();
+    expect_throw_with([&] { describe_design(garbled); }, "non-finite");
 }
 
 // ----------------------------------------------------------------------------

@@ -409,6 +409,26 @@ TEST(DesignStudy, TableHoldsEveryDesignAndTheLegend) {
     EXPECT_NE(text.find("G1  inv_1 A->Y negative_unate"), std::string::npos);
 }
 
+TEST(DesignStudy, TableNamesTheFormOfEveryDesign) {
+    std::vector<StudyRow> rows;
+    for (const std::string& design : design_names()) rows.push_back(row_of(design, 0.5, 100));
+    const std::string text = format_study_table(rows);
+    EXPECT_NE(text.find("  full3          full factorial, 3 levels\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("  full2          full factorial, 2 levels\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("  axial          centre and axial points at 1\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("  circumscribed  central composite, axial points at 2, cube at 1\n"), std::string::npos)
+        << text;
+    EXPECT_NE(text.find("  inscribed      central composite, axial points at 1, cube at 0.5\n"), std::string::npos)
+        << text;
+    EXPECT_NE(text.find("  on-cube        central composite, axial points at 1, cube at 1\n"), std::string::npos)
+        << text;
+}
+
+TEST(DesignStudy, TableRefusesAnUnknownDesign) {
+    expect_throw_with([] { format_study_table({row_of("axial", 0.9, 100), row_of("full4", 0.4, 300)}); },
+                      "unknown design 'full4'");
+}
+
 TEST(DesignStudy, TableRefusesRowsWithOtherColumns) {
     StudyRow other = row_of("on-cube", 0.4, 300);
     other.shares[1].edge = "rise";
