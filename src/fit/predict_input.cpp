@@ -54,6 +54,11 @@ FactorRange factor_range(const nlohmann::json& model) {
     try {
         name = model.at("design").at("name").get<std::string>();
         stored = model.at("design").at("points").get<std::vector<Coded>>();
+
+        // The json reader fills a Coded from the first four entries and drops the rest.
+        for (const auto& point : model.at("design").at("points"))
+            if (point.size() != std::tuple_size<Coded>::value)
+                throw std::runtime_error("model design: a point holds " + std::to_string(point.size()) + " factors");
     } catch (const nlohmann::json::exception& error) {
         throw std::runtime_error(std::string("model design: ") + error.what());
     }

@@ -150,6 +150,12 @@ TEST(FitPredictInput, ModelWithoutADesignThrows) {
     nlohmann::json garbled = model_of("on-cube");
     garbled["design"]["points"][3] = "x";
     expect_throw_with([&] { factor_range(garbled); }, "model design");
+    nlohmann::json five = model_of("on-cube");
+    five["design"]["points"][7].push_back(0.0);
+    expect_throw_with([&] { factor_range(five); }, "model design: a point holds 5 factors");
+    nlohmann::json three = model_of("on-cube");
+    three["design"]["points"][7].erase(3);
+    expect_throw_with([&] { factor_range(three); }, "model design");
 }
 
 TEST(FitPredictInput, ModelWhosePointsAreNotItsDesignsThrows) {
