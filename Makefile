@@ -6,9 +6,13 @@
 # make models   nominal sweep, design, shift check and fit of CELLS
 # make gate     unseen-point gate of CELLS
 # make windows  windowed against fixed-window passes of CELLS
+# make library  every characterised cell, into build/lib/ and the committed samples
 # make test     build and run the unit tests
 
 CELLS     ?= inv_1 bufinv_8 a21oi_1
+# every characterised cell; CI builds the fixed sample above and judges the
+# others from their committed files
+LIBRARY_CELLS := inv_1 bufinv_8 a21oi_1
 LIBRARY   := sky130_fd_sc_hd
 BUILD     := build
 JOBS      ?= $(shell nproc)
@@ -30,7 +34,7 @@ full      = $(LIBRARY)__$(1)
 FULL      := $(foreach cell,$(CELLS),$(call full,$(cell)))
 TAU_CELL  := $(call full,inv_1)
 
-.PHONY: all models gate windows deps build test clean-runs reports
+.PHONY: all models gate windows deps build test clean-runs reports library
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/lib/tt/approxeffort_tt.lib
@@ -142,6 +146,9 @@ reports: all windows
 	  else rm -f liberty/tt/$$cell.lib; fi; \
 	  cp $(BUILD)/reports/$$cell.txt reports/$$cell.txt; \
 	  cp $(BUILD)/reports/$$cell.unseen.txt reports/$$cell.unseen.txt; done
+
+library:
+	@$(MAKE) --no-print-directory reports CELLS="$(LIBRARY_CELLS)"
 
 clean-runs:
 	rm -rf $(BUILD)/decks $(BUILD)/runs $(BUILD)/work $(BUILD)/model $(BUILD)/cells $(BUILD)/lib

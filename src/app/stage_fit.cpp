@@ -372,6 +372,14 @@ CellFit fit_cell(const Workspace& ws, const std::string& cell, const std::string
     model["design_decks"] = design_runs.size();
     report << "\n";
     for (const auto& line : transient_count_report(recognition, sweep, surface)) report << line << "\n";
+    std::vector<StepRecords> steps{{"nominal sweep, kit index, fixed", {}},
+                                   {"nominal sweep, windowed", {}},
+                                   {"design and shift check", {}}};
+    for (const auto& deck : sweep.at("decks"))
+        steps[deck.at("window").get<std::string>() == "fixed" ? 0 : 1].decks.push_back(deck);
+    for (const auto& deck : surface.at("decks")) steps[2].decks.push_back(deck);
+    report << "\n";
+    for (const auto& line : step_load_report(ws, cell, steps)) report << line << "\n";
     report << "\nRuns: nominal sweep " << sweep_runs.size() << " decks (digest " << model["sweep_run"].get<std::string>()
            << "), design and shift check " << design_runs.size() << " decks (digest "
            << model["design_run"].get<std::string>() << "), " << ws.deck_context().ngspice << ", kit digest "

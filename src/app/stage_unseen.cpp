@@ -9,6 +9,7 @@
 #include <stdexcept>
 
 #include "app/stages.hpp"
+#include "app/transient_report.hpp"
 #include "app/unseen_plan.hpp"
 #include "spice/cache.hpp"
 
@@ -79,6 +80,9 @@ bool stage_unseen(const Workspace& ws, const std::string& cell) {
     for (std::size_t k = 0; k < points.size(); ++k)
         report << "  " << k << ": " << format_number_as("%+.4f", points[k][0]) << " " << format_number_as("%+.4f", points[k][1]) << " "
                << format_number_as("%+.4f", points[k][2]) << " " << format_number_as("%+.4f", points[k][3]) << "\n";
+    report << "\n";
+    for (const auto& line : step_load_report(ws, cell, {{"unseen-point gate", decks.records.get<std::vector<json>>()}}))
+        report << line << "\n";
     report << "\nWorst error per group and edge\n" << format_verdict(verdict) << "\n"
            << "Gate: " << (verdict.pass ? "PASS" : "MISS") << ", worst share " << format_number_as("%.3f", verdict.worst_share)
            << " of the bound\n";

@@ -4,6 +4,10 @@
 #include "app/transient_report.hpp"
 
 #include "app/flow.hpp"
+#include <set>
+
+#include "study/ci_cost.hpp"
+#include "study/deck_load.hpp"
 #include "study/transient_count.hpp"
 
 namespace approxeffort {
@@ -20,6 +24,35 @@ std::vector<std::string> transient_count_report(const Recognition& recognition, 
         for (const auto& state : group.states) state_labels.back().push_back(state_label(state));
     }
     return transient_count_lines(count_transients(sweep, surface, states_per_group), group_labels, state_labels);
+}
+
+std::vector<std::string> step_load_report(const Workspace& ws, const std::string& cell,
+                                          const std::vector<StepRecords>& steps) {
+    auto cpu_of = [&](const std::string& hash) { return read_cpu_file(ws.build + "/runs/" + hash + "/cpu.txt").cpu_s(); };
+    const auto truth = ws.read_runs(ws.work(cell) + "/truth.runs");
+    if (truth.empty()) throw std::runtime_error(cell + ": no truth-table deck to measure the model load");
+    double load_s = 0;
+    for (const auto& hash : truth) load_s += cpu_of(hash);
+    load_s /= static_cast<double>(truth.size());
+
+    std::vector<StepDecks> table;
+    for (const auto& step : steps) {
+        StepDecks row;
+        row.step = step.step;
+        std::set<std::string> seen;
+        for (const auto& deck : step.decks) {
+            const std::string hash = deck.at("hash").get<std::string>();
+            if (!seen.insert(hash).second) continue;
+            ++row.decks;
+            row.cpu_s += cpu_of(hash);
+            for (const auto& block : deck.at("blocks"))
+                row.transients += transients_per_pass * static_cast<long>(block.at("points").size() *
+                                                                          block.at("slews_ns").size() *
+                                                                          block.at("loads_pf").size());
+        }
+        table.push_back(row);
+    }
+    return step_load_lines(table, load_s, "the CPU of the cell's truth-table deck");
 }
 
 }  // namespace approxeffort

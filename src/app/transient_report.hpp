@@ -8,6 +8,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "app/workspace.hpp"
 #include "cell/recognise.hpp"
 
 namespace approxeffort {
@@ -16,5 +17,17 @@ namespace approxeffort {
 // labelled by recognition's groups and side states.
 std::vector<std::string> transient_count_report(const Recognition& recognition, const nlohmann::json& sweep,
                                                 const nlohmann::json& surface);
+
+// deck records of one step
+struct StepRecords {
+    std::string step;
+    std::vector<nlohmann::json> decks;
+};
+
+// Decks, transients and the model-load share of each step from the cpu.txt of
+// its decks; the model load is the CPU of the cell's truth-table deck, which
+// loads the same models and runs only DC points. A missing cpu.txt throws.
+std::vector<std::string> step_load_report(const Workspace& ws, const std::string& cell,
+                                          const std::vector<StepRecords>& steps);
 
 }  // namespace approxeffort
