@@ -12,6 +12,7 @@
 #include <limits>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "cell/kit.hpp"
 #include "cell/netlist.hpp"
@@ -568,4 +569,158 @@ TEST(SpiceDeck, NonPositiveMaxStepThrows) {
     ArcBench bench = a1_bench();
     bench.max_step_s = 1e-15;
     EXPECT_NO_THROW(write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}));
+}
+
+// ============================================================================
+// decks of several blocks
+// ============================================================================
+
+namespace {
+
+// a windowed block at one point and a fixed block stretched three times at
+// another, both at 0.6 ns and 0.01 pF
+std::vector<ArcBench> window_blocks() {
+    ArcBench windowed = a1_bench();
+    windowed.points = {coded(1, 1, 1, 1)};
+    windowed.slews_ns = {0.6};
+    windowed.loads_pf = {0.01};
+    windowed.edges = edge_times();
+    ArcBench fixed = windowed;
+    fixed.points = {coded(0, 0, 0, 0)};
+    fixed.edges.reset();
+    fixed.fixed_settle_scale = 3.0;
+    return {windowed, fixed};
+}
+
+std::string write_blocks(const std::vector<ArcBench>& blocks) {
+    return write_arc_deck(arc_template(), a21oi_1(), blocks, factors(), context(), Conditions{});
+}
+
+}  // namespace
+
+TEST(SpiceDeck, BlocksShareOneCompletionLine) {
+    ArcBench second = a1_bench();
+    second.points = {coded(0, 0, 0, 0)};
+    second.slews_ns = {0.2};
+    second.loads_pf = {0.001, 0.002, 0.004};
+    const std::string deck = write_blocks({a1_bench(), second});
+    EXPECT_EQ(count(deck, "approxeffort-complete"), 1u);
+    EXPECT_NE(deck.find("echo \"approxeffort-complete passes=11\"\nquit\n"), std::string::npos);
+    EXPECT_EQ(count(deck, "\ntran "), 22u);
+    EXPECT_EQ(count(deck, "echo \"ROW pass="), 11u);
+}
+
+TEST(SpiceDeck, PointsNumberedThroughTheDeck) {
+    ArcBench second = a1_bench();
+    second.points = {coded(0, 0, 0, 0)};
+    second.slews_ns = {0.2};
+    second.loads_pf = {0.001, 0.002, 0.004};
+    const std::string deck = write_blocks({a1_bench(), second});
+    EXPECT_EQ(count(deck, "echo \"RB point="), 3u);
+    for (const char* point : {"0", "1", "2"}) EXPECT_EQ(count(deck, std::string("echo \"RB point=") + point + " "), 1u);
+    EXPECT_NE(deck.find("* design point 2 coded 0 0 0 0\n"), std::string::npos);
+    EXPECT_NE(deck.find("echo \"ROW pass=7 point=1 slew_ns=0.5 load_pf=0.1 "), std::string::npos);
+    EXPECT_NE(deck.find("echo \"EDGE pass=8 point=2 slew_ns=0.2 load_pf=0.001 "), std::string::npos);
+    EXPECT_NE(deck.find("echo \"ROW pass=10 point=2 slew_ns=0.2 load_pf=0.004 "), std::string::npos);
+    // the second block's point comes after the first block's passes
+    EXPECT_LT(deck.find("echo \"ROW pass=7 "), deck.find("echo \"RB point=2 "));
+}
+
+TEST(SpiceDeck, EachBlockRunsItsOwnWindow) {
+    const std::vector<ArcBench> blocks = window_blocks();
+    const std::string deck = write_blocks(blocks);
+    const PassWindow windowed = windowed_pass(0.6, 0.01, edge_times(), Conditions{});
+    const double fixed_stop = 4.92e-09;   // 20 ps lead, 1 ns ramp, three times 1.3 ns
+    ASSERT_GT(std::fabs(windowed.second_stop() - fixed_stop), 1e-12);
+    EXPECT_NE(deck.find("ROW pass=0 point=0 slew_ns=0.6 load_pf=0.01 tstop=" + format_number(windowed.second_stop()) +
+                        " "),
+              std::string::npos);
+    EXPECT_NE(deck.find("EDGE pass=0 point=0 slew_ns=0.6 load_pf=0.01 tstop1=" +
+                        format_number(windowed.first_stop()) + " "),
+              std::string::npos);
+    EXPECT_NE(deck.find("ROW pass=1 point=1 slew_ns=0.6 load_pf=0.01 tstop=4.92e-09 "), std::string::npos);
+    EXPECT_NE(deck.find("EDGE pass=1 point=1 slew_ns=0.6 load_pf=0.01 tstop1=4.92e-09 "), std::string::npos);
+    EXPECT_EQ(count(deck, "\ntran 1e-11 4.92e-09\n"), 2u);
+    EXPECT_EQ(count(deck, "\ntran 1e-11 " + format_number(windowed.second_stop()) + "\n") +
+                  count(deck, "\ntran 1e-11 " + format_number(windowed.first_stop()) + "\n"),
+              2u);
+
+    // the same blocks in the other order swap the windows with the passes
+    const std::string other = write_blocks({blocks[1], blocks[0]});
+    EXPECT_NE(other.find("ROW pass=0 point=0 slew_ns=0.6 load_pf=0.01 tstop=4.92e-09 "), std::string::npos);
+    EXPECT_NE(other.find("ROW pass=1 point=1 slew_ns=0.6 load_pf=0.01 tstop=" + format_number(windowed.second_stop()) +
+                         " "),
+              std::string::npos);
+}
+
+TEST(SpiceDeck, EachBlockKeepsItsOwnMaxStep) {
+    std::vector<ArcBench> blocks = window_blocks();
+    blocks[1].max_step_s = 0.25e-12;
+    const std::string deck = write_blocks(blocks);
+    EXPECT_EQ(count(deck, "\ntran 2.5e-13 "), 2u);
+    EXPECT_EQ(count(deck, "\ntran 1e-11 "), 2u);
+}
+
+TEST(SpiceDeck, BlocksOfAnotherGroupOrStateThrow) {
+    std::vector<std::function<void(ArcBench&)>> changes = {
+        [](ArcBench& b) { b.label = "a2->y"; },
+        [](ArcBench& b) { b.related_pin = "A2"; },
+        [](ArcBench& b) { b.side = {{"A1", true}, {"B1", false}}; },
+        [](ArcBench& b) { b.side["B1"] = true; },
+        [](ArcBench& b) { b.output = "A2"; },
+        [](ArcBench& b) { b.positive = true; },
+        [](ArcBench& b) { b.cell = "sky130_fd_sc_hd__a21oi_2"; }};
+    for (std::size_t c = 0; c < changes.size(); ++c) {
+        std::vector<ArcBench> blocks = window_blocks();
+        changes[c](blocks[1]);
+        SCOPED_TRACE("change " + std::to_string(c));
+        expect_throw_with([&] { write_blocks(blocks); }, "mixes blocks of another group or state");
+        std::swap(blocks[0], blocks[1]);
+        expect_throw_with([&] { write_blocks(blocks); }, "mixes blocks of another group or state");
+    }
+}
+
+TEST(SpiceDeck, EmptyOrGarbledBlockThrows) {
+    expect_throw_with([] { write_blocks({}); }, "no blocks");
+
+    std::vector<ArcBench> no_loads = window_blocks();
+    no_loads[1].loads_pf.clear();
+    expect_throw_with([&] { write_blocks(no_loads); }, "no points, slews or loads");
+
+    std::vector<ArcBench> scale = window_blocks();
+    scale[1].fixed_settle_scale = 0.99;
+    expect_throw_with([&] { write_blocks(scale); }, "settle scale below 1");
+
+    std::vector<ArcBench> step = window_blocks();
+    step[1].max_step_s = 0.0;
+    expect_throw_with([&] { write_blocks(step); }, "maximum step");
+}
+
+TEST(SpiceDeck, SingleBenchTextEqualsTheListOfOne) {
+    const ArcBench bench = a1_bench();
+    const std::string single = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    EXPECT_EQ(write_blocks({bench}), single);
+    EXPECT_EQ(sha256_hex(write_blocks({bench})), "2c5e9322f22becd62445e9016d6547334076232ad5e1c6e9e22ee67e096f2a5f");
+
+    const std::vector<ArcBench> windowed = window_blocks();
+    EXPECT_EQ(write_arc_deck(arc_template(), a21oi_1(), windowed[0], factors(), context(), Conditions{}),
+              write_blocks({windowed[0]}));
+}
+
+// A bench cut between its points into blocks runs the same passes with the
+// same numbers, so its deck text does not change.
+TEST(SpiceDeck, BlocksCutBetweenPointsWriteTheBenchText) {
+    const ArcBench bench = a1_bench();
+    const std::string whole = write_blocks({bench});
+    ArcBench first = bench;
+    first.points = {bench.points[0]};
+    ArcBench second = bench;
+    second.points = {bench.points[1]};
+    EXPECT_EQ(write_blocks({first, second}), whole);
+
+    std::vector<ArcBench> parts;
+    for (const auto& deck : split_deck({bench}, 4))
+        for (const DeckPart& part : deck) parts.push_back(part.bench);
+    EXPECT_EQ(parts.size(), 2u);
+    EXPECT_EQ(write_blocks(parts), whole);
 }

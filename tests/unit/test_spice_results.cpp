@@ -5,6 +5,7 @@
 
 #include "test_support.hpp"
 
+#include <array>
 #include <cstdio>
 #include <functional>
 #include <map>
@@ -582,4 +583,179 @@ TEST(SpiceResults, MissingFileThrows) {
     expect_throw_with(
         [] { read_arc_results_file("no/such/results.txt", inverter(), bench(false), factors(), Conditions{}); },
         "cannot read results file");
+}
+
+// ============================================================================
+// decks of several blocks
+// ============================================================================
+
+namespace {
+
+// A settled pass at any place of the deck, on the negative bench.
+std::map<std::string, std::string> pass_row(int pass, int point, double slew_ns, double load_pf) {
+    auto fields = good_row(pass, false, load_pf);
+    const PassWindow window = pass_window(slew_ns, load_pf, Conditions{});
+    fields["point"] = std::to_string(point);
+    fields["slew_ns"] = number(slew_ns);
+    fields["tstop1"] = fields["tend1"] = number(window.first_stop());
+    fields["tstop"] = fields["tend"] = number(window.second_stop());
+    fields["rb_rise"] = fields["rb_fall"] = number(window.ramp_s);
+    return fields;
+}
+
+// The two-load bench, then a block at the nominal point over two slews and one load.
+std::vector<ArcBench> two_blocks() {
+    ArcBench second = bench(false);
+    second.points = {FactorPoint{{0, 0, 0, 0}}};
+    second.slews_ns = {0.1, 0.3};
+    second.loads_pf = {0.002};
+    return {bench(false), second};
+}
+
+// both devices at their nominal values
+std::map<std::string, std::string> nominal_readback() {
+    return {{"x0", "0,1"}, {"x1", number(pfet_nominal) + ",1"}};
+}
+
+std::vector<std::map<std::string, std::string>> block_rows() {
+    return {pass_row(0, 0, 0.03, 0.0005), pass_row(1, 0, 0.03, 0.01), pass_row(2, 1, 0.1, 0.002),
+            pass_row(3, 1, 0.3, 0.002)};
+}
+
+std::string block_text(const std::vector<std::map<std::string, std::string>>& rows, int passes = 4,
+                       const std::map<std::string, std::string>& second_readback = nominal_readback()) {
+    std::string text = nominal_lines() + readback_line(readback_fields(), 0);
+    for (std::size_t r = 0; r < rows.size(); ++r) {
+        if (r == 2) text += readback_line(second_readback, 1);
+        text += row_line(rows[r]);
+    }
+    return text + "approxeffort-complete passes=" + std::to_string(passes) + "\n";
+}
+
+ArcResults read_blocks(const std::string& text, const std::vector<ArcBench>& blocks = two_blocks()) {
+    std::istringstream in(text);
+    return read_arc_results(in, "case.txt", inverter(), blocks, factors(), Conditions{});
+}
+
+}  // namespace
+
+TEST(SpiceResults, RowsCarryTheirBlockAndPoint) {
+    const ArcResults results = read_blocks(block_text(block_rows()));
+    ASSERT_EQ(results.rows.size(), 4u);
+    EXPECT_EQ(results.failed(), 0);
+    const std::array<double, 4> slow_n{1, -1, 1, -1};
+    const std::array<double, 4> nominal{0, 0, 0, 0};
+    const std::vector<std::size_t> blocks = {0, 0, 1, 1};
+    const std::vector<int> points = {0, 0, 1, 1};
+    const std::vector<double> slews = {0.03, 0.03, 0.1, 0.3};
+    const std::vector<double> loads = {0.0005, 0.01, 0.002, 0.002};
+    for (std::size_t r = 0; r < 4; ++r) {
+        const ArcRow& row = results.rows[r];
+        EXPECT_TRUE(row.ok) << r << ": " << row.failure;
+        EXPECT_EQ(row.pass, static_cast<int>(r));
+        EXPECT_EQ(row.block, blocks[r]) << r;
+        EXPECT_EQ(row.point, points[r]) << r;
+        EXPECT_EQ(row.coded, r < 2 ? slow_n : nominal) << r;
+        EXPECT_DOUBLE_EQ(row.slew_ns, slews[r]) << r;
+        EXPECT_DOUBLE_EQ(row.load_pf, loads[r]) << r;
+    }
+}
+
+// The deck prints ten digits, so a row a part in 1e10 off takes the bench's value.
+TEST(SpiceResults, RowTakesTheBenchPlace) {
+    auto rows = block_rows();
+    rows[3]["slew_ns"] = "0.3000000001";
+    rows[3]["load_pf"] = "0.002000000001";
+    const ArcRow row = read_blocks(block_text(rows)).rows.at(3);
+    EXPECT_TRUE(row.ok) << row.failure;
+    EXPECT_EQ(row.slew_ns, 0.3);
+    EXPECT_EQ(row.load_pf, 0.002);
+
+    rows[3]["slew_ns"] = "0.3000000004";
+    expect_throw_with([&] { read_blocks(block_text(rows)); }, "out of order");
+}
+
+// Each block's point is held to its own read-back.
+TEST(SpiceResults, ReadBackOfEachBlockPoint) {
+    const ArcResults other = read_blocks(block_text(block_rows(), 4, readback_fields()));
+    EXPECT_TRUE(other.rows.at(0).ok) << other.rows.at(0).failure;
+    EXPECT_TRUE(other.rows.at(1).ok) << other.rows.at(1).failure;
+    expect_refused(other.rows.at(2), "device x0");
+    expect_refused(other.rows.at(3), "device x0");
+
+    std::string text = block_text(block_rows());
+    const std::string second = readback_line(nominal_readback(), 1);
+    text.erase(text.find(second), second.size());
+    const ArcResults missing = read_blocks(text);
+    EXPECT_TRUE(missing.rows.at(1).ok) << missing.rows.at(1).failure;
+    expect_refused(missing.rows.at(2), "no device read-back for design point 1");
+}
+
+TEST(SpiceResults, PassOutOfOrderAcrossBlocksThrows) {
+    // points numbered again from 0 in the second block
+    auto restarted = block_rows();
+    restarted[2]["point"] = "0";
+    restarted[3]["point"] = "0";
+    expect_throw_with([&] { read_blocks(block_text(restarted)); }, "out of order");
+
+    // passes numbered again from 0 in the second block
+    auto renumbered = block_rows();
+    renumbered[2]["pass"] = "0";
+    renumbered[3]["pass"] = "1";
+    expect_throw_with([&] { read_blocks(block_text(renumbered)); }, "out of order");
+
+    // the last pass of the first block after the first of the second
+    auto swapped = block_rows();
+    std::swap(swapped[1], swapped[2]);
+    expect_throw_with([&] { read_blocks(block_text(swapped)); }, "out of order");
+
+    // the second block's first pass at the first block's place
+    auto first_place = block_rows();
+    first_place[2] = pass_row(2, 1, 0.03, 0.01);
+    expect_throw_with([&] { read_blocks(block_text(first_place)); }, "out of order");
+
+    // the blocks in the other order
+    const std::vector<ArcBench> blocks = two_blocks();
+    expect_throw_with([&] { read_blocks(block_text(block_rows()), {blocks[1], blocks[0]}); }, "out of order");
+}
+
+TEST(SpiceResults, TotalOtherThanTheBlocksThrows) {
+    // the first block's count alone, and one pass more
+    expect_throw_with([] { read_blocks(block_text(block_rows(), 2)); }, "bench has 4 passes");
+    expect_throw_with([] { read_blocks(block_text(block_rows(), 5)); }, "bench has 4 passes");
+
+    auto short_rows = block_rows();
+    short_rows.pop_back();
+    expect_throw_with([&] { read_blocks(block_text(short_rows)); }, "3 passes, bench has 4");
+
+    // a fifth pass is past the last place of the blocks
+    auto long_rows = block_rows();
+    long_rows.push_back(pass_row(4, 1, 0.3, 0.002));
+    expect_throw_with([&] { read_blocks(block_text(long_rows, 5)); }, "out of order");
+    expect_throw_with([] { read_blocks(block_text(block_rows()), {two_blocks()[0]}); }, "out of order");
+}
+
+TEST(SpiceResults, NoBlocksThrows) {
+    expect_throw_with([] { read_blocks(block_text(block_rows()), {}); }, "no blocks");
+    expect_throw_with(
+        [] { read_arc_results_file("no/such/results.txt", inverter(), two_blocks(), factors(), Conditions{}); },
+        "cannot read results file");
+}
+
+TEST(SpiceResults, SingleBenchReadsAsTheListOfOne) {
+    const std::string text = two_passes(false, good_row(1, false, 0.01, 40e-12, 25e-12));
+    std::istringstream in(text);
+    const ArcResults list = read_arc_results(in, "case.txt", inverter(), std::vector<ArcBench>{bench(false)}, factors(),
+                                             Conditions{});
+    const ArcResults single = read(text);
+    ASSERT_EQ(list.rows.size(), single.rows.size());
+    for (std::size_t r = 0; r < list.rows.size(); ++r) {
+        EXPECT_EQ(list.rows[r].ok, single.rows[r].ok);
+        EXPECT_EQ(list.rows[r].block, 0u);
+        EXPECT_EQ(single.rows[r].block, 0u);
+        EXPECT_EQ(list.rows[r].coded, bench(false).points[0].coded);
+        EXPECT_EQ(list.rows[r].point, single.rows[r].point);
+        EXPECT_EQ(list.rows[r].fall_delay_s, single.rows[r].fall_delay_s);
+        EXPECT_EQ(list.rows[r].rise_delay_s, single.rows[r].rise_delay_s);
+    }
 }

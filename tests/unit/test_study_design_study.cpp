@@ -77,14 +77,19 @@ json model_of(const std::string& design, std::vector<FitFigures> first = {}) {
             {"groups", json::array({{{"surrogate", surrogate}}})}};
 }
 
-json deck(const std::string& hash, const std::string& kind, int points, int slews, int loads) {
-    return {{"hash", hash},
-            {"group", 0},
-            {"state", 0},
-            {"kind", kind},
+json block(const std::string& kind, int points, int slews, int loads) {
+    return {{"kind", kind},
             {"points", std::vector<Coded>(static_cast<std::size_t>(points), Coded{0, 0, 0, 0})},
             {"slews_ns", std::vector<double>(static_cast<std::size_t>(slews), 0.1)},
             {"loads_pf", std::vector<double>(static_cast<std::size_t>(loads), 0.01)}};
+}
+
+json deck_of(const std::string& hash, const json& blocks) {
+    return {{"hash", hash}, {"group", 0}, {"state", 0}, {"blocks", blocks}};
+}
+
+json deck(const std::string& hash, const std::string& kind, int points, int slews, int loads) {
+    return deck_of(hash, json::array({block(kind, points, slews, loads)}));
 }
 
 json surface_of(const std::string& design) {
@@ -149,11 +154,11 @@ TEST(DesignStudy, SurfaceRunsCountARecordedDeckOnce) {
 
 TEST(DesignStudy, SurfaceRunsRefuseMissingOrGarbledDecks) {
     json no_loads = surface_of("axial");
-    no_loads["decks"][0].erase("loads_pf");
+    no_loads["decks"][0]["blocks"][0].erase("loads_pf");
     expect_throw_with([&] { surface_runs(no_loads); }, "loads_pf");
 
     json no_points = surface_of("axial");
-    no_points["decks"][0]["points"] = json::array();
+    no_points["decks"][0]["blocks"][0]["points"] = json::array();
     expect_throw_with([&] { surface_runs(no_points); }, "has no points");
 
     json no_design = surface_of("axial");
@@ -167,6 +172,63 @@ TEST(DesignStudy, SurfaceRunsRefuseMissingOrGarbledDecks) {
     json no_states = surface_of("axial");
     no_states["groups"][0]["states"] = json::array();
     expect_throw_with([&] { surface_runs(no_states); }, "no design state");
+}
+
+TEST(DesignStudy, SurfaceRunsCountAMixedDeckPerKind) {
+    const json design = block("design", 9, 2, 3);
+    const json shift = block("shift_load_middles", 9, 2, 2);
+    for (const json& blocks : {json::array({design, shift}), json::array({shift, design})}) {
+        json surface = surface_of("axial");
+        surface["decks"] = json::array({deck_of("m1", blocks), deck("s1", "shift_nodes", 4, 1, 3)});
+        const SurfaceRuns runs = surface_runs(surface);
+        EXPECT_EQ(runs.design, 2 * 54);
+        EXPECT_EQ(runs.shift, 2 * (36 + 12));
+    }
+}
+
+TEST(DesignStudy, SurfaceRunsCountARecordedMixedDeckOnce) {
+    json surface = surface_of("axial");
+    const json mixed = deck_of("m1", json::array({block("design", 9, 1, 3), block("shift_nodes", 9, 1, 1)}));
+    surface["decks"].push_back(mixed);
+    surface["decks"].push_back(mixed);
+    const SurfaceRuns runs = surface_runs(surface);
+    EXPECT_EQ(runs.design, 2 * (54 + 27));
+    EXPECT_EQ(runs.shift, 2 * (27 + 9));
+}
+
+TEST(DesignStudy, SurfaceRunsRefuseADeckWithoutBlocks) {
+    json no_blocks = surface_of("axial");
+    no_blocks["decks"][1].erase("blocks");
+    expect_throw_with([&] { surface_runs(no_blocks); }, "'blocks'");
+
+    json empty = surface_of("axial");
+    empty["decks"][1]["blocks"] = json::array();
+    expect_throw_with([&] { surface_runs(empty); }, "s1 has no blocks");
+
+    json garbled = surface_of("axial");
+    garbled["decks"][1]["blocks"] = json::object();
+    expect_throw_with([&] { surface_runs(garbled); }, "is no array");
+}
+
+TEST(DesignStudy, SurfaceRunsRefuseABlockWithoutKind) {
+    json no_kind = surface_of("axial");
+    no_kind["decks"][0]["blocks"][0].erase("kind");
+    expect_throw_with([&] { surface_runs(no_kind); }, "'kind'");
+
+    json later = surface_of("axial");
+    later["decks"][0]["blocks"].push_back(block("shift_nodes", 9, 1, 1));
+    later["decks"][0]["blocks"][1].erase("kind");
+    expect_throw_with([&] { surface_runs(later); }, "'kind'");
+
+    json number = surface_of("axial");
+    number["decks"][1]["blocks"][0]["kind"] = 3;
+    expect_throw_with([&] { surface_runs(number); }, "is no string");
+}
+
+TEST(DesignStudy, SurfaceRunsRefuseAnEmptyLaterBlock) {
+    json surface = surface_of("axial");
+    surface["decks"][0]["blocks"].push_back(block("shift_nodes", 9, 0, 3));
+    expect_throw_with([&] { surface_runs(surface); }, "has no slews_ns");
 }
 
 // ============================================================================

@@ -103,6 +103,91 @@ TEST(FitTransientCount, SamplesScaleTheBruteForceOnly) {
 }
 
 // ============================================================================
+// decks of several blocks
+// ============================================================================
+
+namespace {
+
+// the surface case with the three decks of group 0, state 0 as one deck, its
+// blocks in the given order of the recorded decks
+json surface_with_one_deck(const std::vector<std::size_t>& order) {
+    json surface = surface_case();
+    json merged = surface["decks"][order.front()];
+    merged["blocks"] = json::array();
+    for (std::size_t d : order) merged["blocks"].push_back(surface["decks"][d]["blocks"][0]);
+    json decks = json::array({merged});
+    for (std::size_t d = 3; d < surface["decks"].size(); ++d) decks.push_back(surface["decks"][d]);
+    surface["decks"] = decks;
+    return surface;
+}
+
+}  // namespace
+
+TEST(FitTransientCount, MixedDeckCountsEachBlockByItsKind) {
+    for (const auto& order : {std::vector<std::size_t>{0, 1, 2}, std::vector<std::size_t>{2, 0, 1}}) {
+        const CellCount count = count_transients(sweep_case(), surface_with_one_deck(order), states_per_group);
+        const StateCount& state = state_of(count, 0, 0);
+        EXPECT_EQ(state.design, 36);
+        EXPECT_EQ(state.shift, 28);
+        EXPECT_EQ(state.sweep, 30);
+        EXPECT_EQ(count.design(), 72);
+        EXPECT_EQ(count.shift(), 52);
+        EXPECT_EQ(count.surrogate(), 214);
+        EXPECT_EQ(count.surface_decks, 3u);
+    }
+}
+
+TEST(FitTransientCount, DeckCountByKindInBothOrders) {
+    const json surface = surface_case();
+    json record = surface["decks"][0];
+    record["blocks"].push_back(surface["decks"][1]["blocks"][0]);
+    const DeckCount design_first = read_deck_count(record, "surface", states_per_group);
+    EXPECT_EQ(design_first.kind, "design");
+    EXPECT_EQ(design_first.design, 36);
+    EXPECT_EQ(design_first.shift, 16);
+    EXPECT_EQ(design_first.sweep, 0);
+    EXPECT_EQ(design_first.transients, 52);
+
+    std::swap(record["blocks"][0], record["blocks"][1]);
+    const DeckCount shift_first = read_deck_count(record, "surface", states_per_group);
+    EXPECT_EQ(shift_first.kind, "shift");
+    EXPECT_EQ(shift_first.design, 36);
+    EXPECT_EQ(shift_first.shift, 16);
+    EXPECT_EQ(shift_first.transients, 52);
+}
+
+TEST(FitTransientCount, SweepDeckOfTwoBlocks) {
+    // the two windowed decks of group 0, state 0 as one deck
+    json sweep = sweep_case();
+    sweep["decks"][1]["blocks"].push_back(sweep["decks"][2]["blocks"][0]);
+    sweep["decks"].erase(2);
+    const CellCount count = count_transients(sweep, surface_case(), states_per_group);
+    EXPECT_EQ(state_of(count, 0, 0).sweep, 30);
+    EXPECT_EQ(count.sweep(), 90);
+    EXPECT_EQ(count.sweep_decks, 4u);
+
+    const DeckCount deck = read_deck_count(sweep["decks"][1], "sweep", states_per_group);
+    EXPECT_EQ(deck.kind, "sweep");
+    EXPECT_EQ(deck.sweep, 18);
+    EXPECT_EQ(deck.design + deck.shift, 0);
+}
+
+TEST(FitTransientCount, MixedDeckOfAStateOutsideTheDesignThrows) {
+    json surface = surface_with_one_deck({1, 0, 2});
+    surface["decks"][0]["group"] = 1;
+    expect_throw_with([&] { count_transients(sweep_case(), surface, states_per_group); }, "no design state");
+}
+
+TEST(FitTransientCount, GarbledLaterBlockThrows) {
+    json surface = surface_with_one_deck({0, 1, 2});
+    surface["decks"][0]["blocks"][2]["loads_pf"] = json::array({0.01, 0.001});
+    EXPECT_NE(message_of([&] { count_transients(sweep_case(), surface, states_per_group); }), "");
+    json no_kind = surface_with_one_deck({0, 1, 2});
+    no_kind["decks"][0]["blocks"][1].erase("kind");
+    expect_throw_with([&] { count_transients(sweep_case(), no_kind, states_per_group); }, "kind");
+}
+
+// ============================================================================
 // ratio
 // ============================================================================
 
@@ -118,13 +203,18 @@ TEST(FitTransientCount, Ratio) {
 // ============================================================================
 
 TEST(FitTransientCount, MissingFieldThrows) {
-    for (const char* name : {"hash", "group", "state", "points", "slews_ns", "loads_pf"}) {
+    for (const char* name : {"hash", "group", "state", "blocks"}) {
         json sweep = sweep_case();
         sweep["decks"][1].erase(name);
         expect_throw_with([&] { count_transients(sweep, surface_case(), states_per_group); }, name);
     }
+    for (const char* name : {"points", "slews_ns", "loads_pf"}) {
+        json sweep = sweep_case();
+        sweep["decks"][1]["blocks"][0].erase(name);
+        expect_throw_with([&] { count_transients(sweep, surface_case(), states_per_group); }, name);
+    }
     json surface = surface_case();
-    surface["decks"][0].erase("kind");
+    surface["decks"][0]["blocks"][0].erase("kind");
     expect_throw_with([&] { count_transients(sweep_case(), surface, states_per_group); }, "kind");
 }
 
@@ -134,7 +224,17 @@ TEST(FitTransientCount, GarbledRecordThrows) {
         {"group", -1},
         {"group", 2},
         {"group", "0"},
-        {"state", 1},
+        {"state", 1}};
+    for (const auto& [name, value] : garbled) {
+        json sweep = sweep_case();
+        sweep["decks"][1][name] = value;
+        EXPECT_NE(message_of([&] { count_transients(sweep, surface_case(), states_per_group); }), "")
+            << name << " = " << value.dump();
+    }
+}
+
+TEST(FitTransientCount, GarbledBlockThrows) {
+    const std::vector<std::pair<std::string, json>> garbled = {
         {"points", json::array()},
         {"points", json::array({json::array({0, 0, 0})})},
         {"points", json::array({json::array({0, 0, "x", 0})})},
@@ -144,16 +244,49 @@ TEST(FitTransientCount, GarbledRecordThrows) {
         {"loads_pf", "0.001"}};
     for (const auto& [name, value] : garbled) {
         json sweep = sweep_case();
-        sweep["decks"][1][name] = value;
+        sweep["decks"][1]["blocks"][0][name] = value;
         EXPECT_NE(message_of([&] { count_transients(sweep, surface_case(), states_per_group); }), "")
             << name << " = " << value.dump();
     }
 }
 
+TEST(FitTransientCount, DeckWithoutBlocksThrows) {
+    for (const json& blocks : {json::array(), json("blocks"), json::object()}) {
+        json sweep = sweep_case();
+        sweep["decks"][1]["blocks"] = blocks;
+        SCOPED_TRACE(blocks.dump());
+        expect_throw_with([&] { count_transients(sweep, surface_case(), states_per_group); }, "blocks");
+        json surface = surface_case();
+        surface["decks"][3]["blocks"] = blocks;
+        expect_throw_with([&] { count_transients(sweep_case(), surface, states_per_group); }, "blocks");
+    }
+}
+
 TEST(FitTransientCount, UnknownSurfaceKindThrows) {
     json surface = surface_case();
-    surface["decks"][2]["kind"] = "unseen_edges";
+    surface["decks"][2]["blocks"][0]["kind"] = "unseen_edges";
     expect_throw_with([&] { count_transients(sweep_case(), surface, states_per_group); }, "unseen_edges");
+}
+
+// The sweep's window kinds and the window check's kinds belong to other stages.
+TEST(FitTransientCount, SurfaceBlockOfAnotherStageThrows) {
+    for (const char* kind : {"fixed", "edges", "windowed", "sweep"}) {
+        json surface = surface_case();
+        surface["decks"][0]["blocks"][0]["kind"] = kind;
+        expect_throw_with([&] { count_transients(sweep_case(), surface, states_per_group); }, kind);
+    }
+    json number = surface_case();
+    number["decks"][0]["blocks"][0]["kind"] = 1;
+    expect_throw_with([&] { count_transients(sweep_case(), number, states_per_group); }, "kind");
+}
+
+// A later block of another stage is refused like the first.
+TEST(FitTransientCount, SecondBlockOfAnotherStageThrows) {
+    json surface = surface_case();
+    json block = surface["decks"][1]["blocks"][0];
+    block["kind"] = "windowed";
+    surface["decks"][0]["blocks"].push_back(block);
+    expect_throw_with([&] { count_transients(sweep_case(), surface, states_per_group); }, "windowed");
 }
 
 TEST(FitTransientCount, SurfaceDeckOfAStateOutsideTheDesignThrows) {
@@ -164,8 +297,12 @@ TEST(FitTransientCount, SurfaceDeckOfAStateOutsideTheDesignThrows) {
 
 TEST(FitTransientCount, RepeatedHashWithOtherContentThrows) {
     json sweep = sweep_case();
-    sweep["decks"][5]["loads_pf"] = json::array({0.001});
+    sweep["decks"][5]["blocks"][0]["loads_pf"] = json::array({0.001});
     expect_throw_with([&] { count_transients(sweep, surface_case(), states_per_group); }, "recorded twice");
+
+    json extra = sweep_case();
+    extra["decks"][5]["blocks"].push_back(extra["decks"][1]["blocks"][0]);
+    expect_throw_with([&] { count_transients(extra, surface_case(), states_per_group); }, "recorded twice");
 }
 
 TEST(FitTransientCount, UnsettledOrMismatchedFilesThrow) {
