@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <map>
 #include <set>
 #include <stdexcept>
 
@@ -54,15 +55,21 @@ std::string column_key(const StudyShare& share) { return share.cell + "\n" + sha
 SurfaceRuns surface_runs(const json& surface) {
     const std::string context = "surface state";
     SurfaceRuns runs;
-    std::set<std::string> seen;
+    std::map<std::string, json> recorded;
     for (const json& deck : array_of(surface, "decks", context)) {
         const std::string hash = text_of(deck, "hash", context + " deck");
         const json& blocks = array_of(deck, "blocks", context + " deck " + hash);
         if (blocks.empty()) throw std::runtime_error(context + " deck " + hash + " has no blocks");
-        // a deck recorded twice is run once
-        const bool fresh = seen.insert(hash).second;
+        // a deck recorded twice is run once, and must be the same deck
+        const auto [at, fresh] = recorded.emplace(hash, blocks);
+        if (!fresh && at->second != blocks)
+            throw std::runtime_error(context + " deck " + hash + " is recorded twice with different blocks");
         for (const json& block : blocks) {
             const std::string kind = text_of(block, "kind", context + " deck " + hash);
+            if (kind != "design" && kind != "shift_slew_middles" && kind != "shift_load_middles" &&
+                kind != "shift_nodes")
+                throw std::runtime_error(context + " deck " + hash + " holds a block of kind " + kind +
+                                         ", which is no design or shift-check kind");
             long passes = 1;
             for (const char* axis : {"points", "slews_ns", "loads_pf"}) {
                 const json& values = array_of(block, axis, context + " deck " + hash);

@@ -121,12 +121,16 @@ DeckCount read_deck_count(const json& record, const std::string& stage,
     const json& blocks = field(record, "blocks", named);
     if (!blocks.is_array() || blocks.empty()) throw std::runtime_error(named + ": blocks is not a list of blocks");
     for (const json& block : blocks) {
-        const char* mapped = "sweep";
-        if (stage != "sweep") {
-            const json& kind = field(block, "kind", named);
+        const json& kind = field(block, "kind", named);
+        const char* mapped = nullptr;
+        if (stage == "sweep")
+            mapped = kind.is_string() && (kind.get<std::string>() == "fixed" || kind.get<std::string>() == "edges")
+                         ? "sweep"
+                         : nullptr;
+        else
             mapped = kind.is_string() ? stage_kind(kind.get<std::string>()) : nullptr;
-            if (!mapped) throw std::runtime_error(named + ": kind " + kind.dump() + " is no design or shift-check kind");
-        }
+        if (!mapped)
+            throw std::runtime_error(named + ": kind " + kind.dump() + " is no kind of the " + stage + " stage");
         const long transients = transients_per_pass * static_cast<long>(point_count(block, named) *
                                                                          axis_length(block, "slews_ns", named) *
                                                                          axis_length(block, "loads_pf", named));

@@ -759,3 +759,18 @@ TEST(SpiceResults, SingleBenchReadsAsTheListOfOne) {
         EXPECT_EQ(list.rows[r].rise_delay_s, single.rows[r].rise_delay_s);
     }
 }
+
+// The deck writer refuses blocks of two groups or states, and so does the reader.
+TEST(SpiceResults, BlocksOfAnotherGroupOrStateThrow) {
+    std::vector<ArcBench> sense = two_blocks();
+    sense[1].positive = !sense[1].positive;
+    expect_throw_with([&] { read_blocks(block_text(block_rows()), sense); }, "more than one group or state");
+
+    std::vector<ArcBench> label = two_blocks();
+    label[1].label = label[1].label + " other";
+    expect_throw_with([&] { read_blocks(block_text(block_rows()), label); }, "more than one group or state");
+
+    std::vector<ArcBench> side = two_blocks();
+    side[1].side["B"] = true;
+    expect_throw_with([&] { read_blocks(block_text(block_rows()), side); }, "more than one group or state");
+}

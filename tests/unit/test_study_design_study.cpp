@@ -499,3 +499,17 @@ TEST(DesignStudy, TableRefusesRowsWithOtherColumns) {
     fewer.shares.pop_back();
     expect_throw_with([&] { format_study_table({row_of("axial", 0.9, 100), fewer}); }, "other groups or edges");
 }
+
+TEST(DesignStudy, SurfaceRunsRefuseAKindOfAnotherStage) {
+    for (const char* kind : {"fixed", "edges", "windowed", "unseen_interior", "sweep"}) {
+        json surface = surface_of("axial");
+        surface["decks"].push_back(deck("s9", kind, 9, 2, 2));
+        expect_throw_with([&] { surface_runs(surface); }, kind);
+    }
+}
+
+TEST(DesignStudy, SurfaceRunsRefuseARepeatedHashWithOtherBlocks) {
+    json surface = surface_of("axial");
+    surface["decks"].push_back(deck("d1", "design", 9, 2, 4));
+    expect_throw_with([&] { surface_runs(surface); }, "recorded twice");
+}

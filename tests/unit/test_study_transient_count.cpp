@@ -361,3 +361,17 @@ TEST(FitTransientCount, ReportWithoutALabelThrows) {
     EXPECT_NE(message_of([] { transient_count_lines(count_case(), group_labels, {{"none"}, {"A=0"}}); }), "");
     EXPECT_NE(message_of([] { transient_count_lines(count_case(), {"A->Y negative_unate"}, state_labels); }), "");
 }
+
+// A sweep deck holds only the sweep's own window kinds.
+TEST(FitTransientCount, SweepBlockOfAnotherStageThrows) {
+    for (const char* kind : {"design", "shift_slew_middles", "windowed", "unseen_interior"}) {
+        json sweep = sweep_case();
+        json block = sweep["decks"][1]["blocks"][0];
+        block["kind"] = kind;
+        sweep["decks"][1]["blocks"].push_back(block);
+        expect_throw_with([&] { count_transients(sweep, surface_case(), states_per_group); }, kind);
+    }
+    json no_kind = sweep_case();
+    no_kind["decks"][1]["blocks"][0].erase("kind");
+    expect_throw_with([&] { count_transients(no_kind, surface_case(), states_per_group); }, "kind");
+}
