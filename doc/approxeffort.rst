@@ -80,7 +80,7 @@ fa_1         6     9              18           from its truth table
 4. Arc bench
 ============
 
-One deck is written from decks/arc.sp for each timing group and side state. Its control script loads the models once, reads each device's nominal delvto and mulu0, and then runs one block of literal alter lines per design point, followed by one pass per slew and load. Each pass alters the load capacitor and runs two transients, one for the rising and one for the falling input edge, so both output edges are measured. Each transient starts from the DC state of its input's starting level, because a stack node left behind by an earlier edge relaxes over nanoseconds (section 4.1). The input is a linear ramp from rail to rail over slew/0.6, which is the kit's normalized driver waveform between its 20% and 80% thresholds. Delay is taken from 50% of the input to 50% of the output and transition from 20% to 80% of the output.
+Each step that runs ngspice (the nominal sweep's rounds, the design with each round of the shift check, the unseen-point gate and the window check) writes one deck from decks/arc.sp for each timing group and side state, holding every pass of that step. A deck is a list of blocks, and each block runs its factor points over its slews and loads with its own window, so the design, the slew middles and the load middles of a round, or the fixed and the windowed runs of the window check, share one deck and one model load. Its control script loads the models once, reads each device's nominal delvto and mulu0, and then runs one block of literal alter lines per factor point, followed by one pass per slew and load. Points are numbered through the deck, block after block. A deck holds at most 1000 passes, and a longer step is cut into decks at that count alone, between whole points and, where a deck fills up within a point, between whole slews, so the grouping never depends on the cores or the time a run takes. Each pass alters the load capacitor and runs two transients, one for the rising and one for the falling input edge, so both output edges are measured. Each transient starts from the DC state of its input's starting level, because a stack node left behind by an earlier edge relaxes over nanoseconds (section 4.1). The input is a linear ramp from rail to rail over slew/0.6, which is the kit's normalized driver waveform between its 20% and 80% thresholds. Delay is taken from 50% of the input to 50% of the output and transition from 20% to 80% of the output.
 
 Each pass writes two lines, one after each transient, with the design point, slew and load asked for, the values that the devices and sources hold after the alters, each plot's length and last time, the output voltage before the edge and at the end of each transient, and the measurements. The reader marks a pass as failed, with ngspice's messages since the previous pass, when either plot is incomplete, the first edge's line is missing or belongs to another pass, a read-back value differs from the design table, the output is not within 0.5% of its rail before the first edge or at the end of either transient, a measure fails, or a trigger or target time is 0. A failed row is kept and never given a value, and a failed row at a point that the fit needs stops the flow with the deck and the row. The results file is the deck's ngspice output, named by the SHA-256 of the deck text, and it ends with the completion line, followed only by ngspice's closing banner. A results file that does not end so is removed and rerun by mk/runs.mk, and the reader refuses a file without the completion line. The deck's title line holds the ngspice release and the SHA-256 of the kit's model files and netlist, so a change to any of them gives a new hash. mk/runs.mk keeps each run's user, system and elapsed seconds in cpu.txt beside its results.
 
@@ -228,7 +228,7 @@ The table supports the inscribed design: it meets the bound with 7054 transients
 9. Sub-grid and shift check
 ===========================
 
-The design runs on a sub-grid of each timing group, which starts as the kit's own 7 x 7 index of the cell. Every state that the nominal sweep found slowest at any entry of the written index is run, one deck per group, state and span of slews and loads, with the design points as literal alter blocks. The eight axial points and the centre also run at the middle of every sub-grid segment in both axes (84 middles on 7 x 7). At each middle the direct shift T(x) - T(0) of each axial point and table is compared with the shift interpolated from the nodes, with the slowest state taken at each place as in the nominal sweep. A middle whose error is over 0.20 of the bound plus the time-step study's shift share (0.0397, so 0.2397 in all) adds its coordinate to the sub-grid, together with every written index point inside its segment, because the nominal sweep has already found where each table bends. Added points are run and checked again, for at most two rounds. A group still over after the second round misses (section 14).
+The design runs on a sub-grid of each timing group, which starts as the kit's own 7 x 7 index of the cell. Every state that the nominal sweep found slowest at any entry of the written index is run, with the design points as literal alter blocks, in one deck per group and state for each round (section 4). The eight axial points and the centre also run at the middle of every sub-grid segment in both axes (84 middles on 7 x 7). At each middle the direct shift T(x) - T(0) of each axial point and table is compared with the shift interpolated from the nodes, with the slowest state taken at each place as in the nominal sweep. A middle whose error is over 0.20 of the bound plus the time-step study's shift share (0.0397, so 0.2397 in all) adds its coordinate to the sub-grid, together with every written index point inside its segment, because the nominal sweep has already found where each table bends. Added points are run and checked again, for at most two rounds. A group still over after the second round misses (section 14).
 
 The shift is interpolated between nodes by a monotone piecewise cubic, first along loads at each node slew and then along slews. The interior slopes are the weighted harmonic mean of the neighbouring secants, zero where they change sign, and the end slopes are the end secants. On the runs of inv_1 and a21oi_1 this cut the middles over 0.20 of the bound from 18 and 31 (bilinear) to 9 and 6 (doc/design_review.rst, D1 and F4). A term proportional to the input ramp adds nothing here, because linear interpolation along the slew axis already carries a shift that is linear in the ramp.
 
