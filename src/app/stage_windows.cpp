@@ -19,24 +19,6 @@ namespace approxeffort {
 
 using nlohmann::json;
 
-namespace {
-
-// The farthest reach of any design (coded 2): every factor slow, and the
-// nfets against the pfets both ways, whose edges can end later still.
-const std::vector<std::array<double, 4>> window_points{{2, 2, 2, 2}, {2, -2, 2, -2}, {-2, 2, -2, 2}};
-
-// The fixed rule leaves some outputs short of their rail at coded 2 (mux2i_1
-// A0 and A1 at 0.01 ns and 0.5 fF are 1.76% off), so the reference settles
-// three times as long.
-constexpr double reference_settle_scale = 3.0;
-
-// first point and the middle of the last interval of an axis
-std::vector<double> window_places(const std::vector<double>& axis) {
-    return {axis.front(), 0.5 * (axis[axis.size() - 2] + axis.back())};
-}
-
-}  // namespace
-
 bool stage_windows(const Workspace& ws, const std::string& cell) {
     const Recognition recognition = load_recognition(ws, cell);
     const Subcircuit sub = read_subcircuit(ws.kit.netlist, cell);
@@ -58,11 +40,11 @@ bool stage_windows(const Workspace& ws, const std::string& cell) {
         const int s = states_used(slowest_state(states)).front();
         const Grid kit = grid_from(sweep.at("groups").at(g).at("kit_index"));
         ArcBench bench = make_bench(cell, group, group.states.at(static_cast<std::size_t>(s)));
-        for (const auto& point : window_points) bench.points.push_back({point});
-        bench.slews_ns = window_places(kit.slews_ns);
-        bench.loads_pf = window_places(kit.loads_pf);
+        for (const auto& point : window_check_points()) bench.points.push_back({point});
+        bench.slews_ns = window_check_places(kit.slews_ns);
+        bench.loads_pf = window_check_places(kit.loads_pf);
         ArcBench fixed = bench;
-        fixed.fixed_settle_scale = reference_settle_scale;
+        fixed.fixed_settle_scale = window_reference_settle;
         ArcBench windowed = bench;
         apply_windows(ws, cell, g, static_cast<std::size_t>(s), windowed);
         const auto records = emit_step_decks(ws, sub, factors, g, s, {{"fixed", fixed}, {"windowed", windowed}});
@@ -86,9 +68,9 @@ bool stage_windows(const Workspace& ws, const std::string& cell) {
         json hashes = json::array();
         for (const auto& deck : place.decks) hashes.push_back(deck.at("hash"));
         const Grid kit = grid_from(sweep.at("groups").at(place.group).at("kit_index"));
-        for (const auto& point : window_points)
-        for (double slew : window_places(kit.slews_ns))
-            for (double load : window_places(kit.loads_pf)) {
+        for (const auto& point : window_check_points())
+        for (double slew : window_check_places(kit.slews_ns))
+            for (double load : window_check_places(kit.loads_pf)) {
                 const Figures& a = fixed.front().at(point, slew, load);
                 const Figures& b = windowed.front().at(point, slew, load);
                 json figures_fixed = json::array(), figures_windowed = json::array();

@@ -8,6 +8,16 @@
 
 namespace approxeffort {
 
+const std::vector<std::array<double, 4>>& window_check_points() {
+    static const std::vector<std::array<double, 4>> points{{2, 2, 2, 2}, {2, -2, 2, -2}, {-2, 2, -2, 2}};
+    return points;
+}
+
+std::vector<double> window_check_places(const std::vector<double>& axis) {
+    if (axis.size() < 2) throw std::runtime_error("window check places need an axis of at least two values");
+    return {axis.front(), 0.5 * (axis[axis.size() - 2] + axis.back())};
+}
+
 WindowCheck check_windows(const std::vector<WindowCase>& cases, double limit, const AccuracyBound& bound) {
     if (cases.empty()) throw std::runtime_error("window check has no cases");
     if (!(limit > 0.0) || !std::isfinite(limit)) throw std::runtime_error("window check limit must be positive");

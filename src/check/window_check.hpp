@@ -11,6 +11,28 @@
 
 namespace approxeffort {
 
+// ============================================================================
+// places
+// ============================================================================
+
+// The farthest reach of any design (coded 2): every factor slow, and the
+// nfets against the pfets both ways, whose edges can end later still.
+const std::vector<std::array<double, 4>>& window_check_points();
+
+// The fixed rule leaves some outputs short of their rail at coded 2 (mux2i_1
+// A0 and A1 at 0.01 ns and 0.5 fF are 1.76% off), so the reference settles
+// three times as long.
+constexpr double window_reference_settle = 3.0;
+
+// the first point and the middle of the last interval of an axis; an axis of
+// fewer than two values throws
+constexpr std::size_t window_check_places_per_axis = 2;
+std::vector<double> window_check_places(const std::vector<double>& axis);
+
+// ============================================================================
+// verdict
+// ============================================================================
+
 // One place run twice, with the fixed window and with the windowed rule.
 // Figures are rise delay, rise transition, fall delay, fall transition, in s.
 struct WindowCase {

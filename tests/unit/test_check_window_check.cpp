@@ -119,3 +119,16 @@ TEST(FitWindowCheck, MissingOrGarbledFiguresThrow) {
     EXPECT_THROW(check_windows({even_case("inv_1")}, 0.0), std::runtime_error);
     EXPECT_THROW(check_windows({even_case("inv_1")}, std::nan("")), std::runtime_error);
 }
+
+TEST(FitWindowCheck, PlacesAreTheFirstPointAndTheLastMiddle) {
+    const std::vector<double> places = window_check_places({0.01, 0.1, 0.5, 1.5});
+    ASSERT_EQ(places.size(), window_check_places_per_axis);
+    EXPECT_DOUBLE_EQ(places[0], 0.01);
+    EXPECT_DOUBLE_EQ(places[1], 1.0);
+    const std::vector<double> two = window_check_places({0.2, 0.4});
+    EXPECT_DOUBLE_EQ(two[0], 0.2);
+    EXPECT_NEAR(two[1], 0.3, 1e-15);
+    expect_throw_with([] { window_check_places({0.2}); }, "at least two");
+    expect_throw_with([] { window_check_places({}); }, "at least two");
+    EXPECT_EQ(window_check_points().size(), 3u);
+}
