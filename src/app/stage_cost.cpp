@@ -1,10 +1,11 @@
 // ============================================================================
-// stage_cost.cpp : CI stage costs of a sample from its runs
+// stage_cost.cpp : CI stage costs of the sample from its runs
 // ============================================================================
 #include "app/flow.hpp"
 
 #include <algorithm>
 #include <cstdio>
+#include <filesystem>
 #include <iostream>
 #include <map>
 #include <set>
@@ -17,6 +18,7 @@
 #include "study/ci_cost.hpp"
 #include "study/transient_count.hpp"
 #include "check/unseen.hpp"
+#include "check/window_check.hpp"
 #include "spice/cache.hpp"
 
 namespace approxeffort {
@@ -29,22 +31,37 @@ namespace {
 // measured figures of named runs
 // ----------------------------------------------------------------------------
 
-// bash .ci/run on a fresh clone of commit 3872f99, pinned to 2 cores. Its
-// signoff runs judged two cell libraries in each configuration.
-const char* ci_run = "CI run, 3872f99";
-constexpr double build_cpu_s         = 474;
-constexpr double build_elapsed_s     = 247;
-constexpr double signoff_cpu_s       = 16;
-constexpr double signoff_elapsed_s   = 12;
+// bash .ci/run on a fresh clone of commit aed7f9c, pinned to 2 cores. Its
+// signoff runs judged two cell libraries in each configuration. The run
+// gives signoff's elapsed time only, so that time stands for its CPU.
+const char* ci_run = "CI run, aed7f9c";
+constexpr double build_cpu_s         = 536;
+constexpr double build_elapsed_s     = 278;
+constexpr double signoff_cpu_s       = 13;
+constexpr double signoff_elapsed_s   = 13;
 constexpr int    signoff_libraries   = 4;
 constexpr double pending_cpu_s       = 0;
 constexpr double pending_elapsed_s   = 0;
 
-// make check-second at commit 55f1b97 on the models of the phase-4 sample,
-// with the build of its program
+// The same run's second and third stages, at the deck rule before 535187a.
+// They are printed beside the costing and enter no budget.
+constexpr double models_cpu_s        = 2306;
+constexpr double models_elapsed_s    = 1213;
+constexpr double checks_cpu_s        = 764;
+constexpr double checks_elapsed_s    = 395;
+
+// make check-second at commit 55f1b97, with the build of its program. The CI
+// run gives check-second no time of its own.
 const char* second_run = "check-second, 55f1b97";
 constexpr double second_cpu_s        = 47;
 constexpr double second_elapsed_s    = 28;
+
+// The make check-second compile of tests/second/second_checks.cpp alone at
+// commit 535187a, mean of two runs on a shared 8-core machine under a load of
+// 14. It stands for the build of one small check program in a fault's copy.
+const char* check_build_run = "g++ second_checks, 535187a";
+constexpr double check_build_cpu_s     = 15.0;
+constexpr double check_build_elapsed_s = 15.2;
 
 // ----------------------------------------------------------------------------
 // plan
@@ -55,32 +72,41 @@ constexpr int    ci_minutes          = 60;
 constexpr int    least_margin_min    = 5;
 constexpr double budget_headroom     = 0.25;
 
-// the two circuits of the spread section, by their cells
-const std::vector<std::pair<const char*, std::vector<std::string>>> chain_circuits = {
-    {"series", {"bufinv_8", "a21oi_1", "mux2i_1"}},
-    {"reconvergent", {"bufinv_8", "inv_1", "a21oi_1"}}};
-
 std::string short_name(const std::string& cell) {
     const auto at = cell.rfind("__");
     return at == std::string::npos ? cell : cell.substr(at + 2);
 }
 
+// ----------------------------------------------------------------------------
+// recorded runs of one cell
+// ----------------------------------------------------------------------------
+
 struct CellRuns {
-    std::string label;
+    std::string cell, label;
     Recognition recognition;
-    json sweep, surface;
+    json sweep, surface, model;
     CellCount count;
     std::vector<DeckCount> decks;        // each hash once
+    std::vector<std::string> fixed;      // hashes of the kit-index decks with the fixed window
     std::vector<double> bench_cpu_s;     // truth and pin capacitance decks
     std::vector<std::vector<int>> design_states;
+    std::vector<std::string> window_decks;   // recorded window check, when it has run
 };
+
+bool only_fixed_blocks(const json& record) {
+    for (const auto& block : record.at("blocks"))
+        if (block.at("kind") != "fixed") return false;
+    return true;
+}
 
 CellRuns read_cell(const Workspace& ws, const std::string& cell, const std::string& design) {
     CellRuns runs;
+    runs.cell = cell;
     runs.label = short_name(cell);
     runs.recognition = load_recognition(ws, cell);
     runs.sweep = ws.read_json(ws.work(cell) + "/sweep.json");
     runs.surface = ws.read_json(surface_path(ws, cell, design));
+    runs.model = ws.read_json(ws.build + "/model/" + cell + ".json");
     std::vector<std::size_t> states;
     for (const auto& group : runs.recognition.groups) states.push_back(group.states.size());
     try {
@@ -94,61 +120,101 @@ CellRuns read_cell(const Workspace& ws, const std::string& cell, const std::stri
                                       std::pair<std::string, const json*>{"surface", &runs.surface}})
         for (const auto& record : file->at("decks")) {
             const DeckCount deck = read_deck_count(record, stage, states);
-            if (seen.insert(deck.hash).second) runs.decks.push_back(deck);
+            if (!seen.insert(deck.hash).second) continue;
+            runs.decks.push_back(deck);
+            if (stage == "sweep" && only_fixed_blocks(record)) runs.fixed.push_back(deck.hash);
         }
     for (const auto& group : runs.surface.at("groups")) runs.design_states.push_back(group.at("states").get<std::vector<int>>());
 
     for (const char* list : {"/truth.runs", "/pincap.runs"})
         for (const auto& hash : ws.read_runs(ws.work(cell) + list))
             runs.bench_cpu_s.push_back(read_cpu_file(ws.build + "/runs/" + hash + "/cpu.txt").cpu_s());
+
+    const std::string windows = ws.work(cell) + "/windows.json";
+    if (std::filesystem::exists(windows)) {
+        std::set<std::string> hashes;
+        for (const auto& item : ws.read_json(windows).at("cases"))
+            for (const auto& hash : item.at("decks")) hashes.insert(hash.get<std::string>());
+        runs.window_decks.assign(hashes.begin(), hashes.end());
+    }
     return runs;
 }
 
-// gate positions and decks of one group, by the gate's own span rule
-struct GateCount {
-    long transients = 0, decks = 0, longest = 0, positions = 0, nodes = 0;
+// ----------------------------------------------------------------------------
+// counts of one cell's checks
+// ----------------------------------------------------------------------------
+
+// decks of one part, summed over group states
+struct PartCount {
+    long transients = 0, decks = 0, longest = 0;
+    void add(const StepCount& step, long times) {
+        transients += times * step.transients;
+        decks += times * step.decks;
+        if (times > 0) longest = std::max(longest, step.longest);
+    }
 };
 
-GateCount gate_count(const json& sweep_group, const json& surface_group) {
-    const Grid sub_grid = grid_from(surface_group.at("sub_grid"));
-    const Grid index = grid_from(sweep_group.at("index"));
-    const auto edges = edge_positions(sub_grid, index);
-    const auto interior = interior_positions(sub_grid, index);
-    GateCount count;
-    for (const auto& span : unseen_spans(sub_grid, edges, interior, unseen_count)) {
-        const long passes = static_cast<long>(span.points.size() * span.slews_ns.size() * span.loads_pf.size());
-        count.transients += passes;
-        count.longest = std::max(count.longest, passes);
-        ++count.decks;
+struct CheckCounts {
+    PartCount gate, playback, sigma, monte_carlo;
+    long design_states = 0;
+};
+
+// The gate's own plan from the model, one step per design state, and the
+// later checks on the same states.
+CheckCounts check_counts(const CellRuns& runs) {
+    const UnseenPlan plan = plan_unseen(runs.model);
+    if (plan.groups.size() != runs.design_states.size())
+        throw std::runtime_error(runs.cell + ": model and surface file differ in their timing groups");
+    CheckCounts counts;
+    for (std::size_t g = 0; g < plan.groups.size(); ++g) {
+        const UnseenGroup& group = plan.groups[g];
+        if (group.states != runs.design_states[g])
+            throw std::runtime_error(runs.cell + ": model and surface file differ in the design states of group " +
+                                     std::to_string(g));
+        std::vector<BlockShape> blocks;
+        for (const auto& span : group.spans) blocks.push_back({span.points.size(), span.slews_ns.size(), span.loads_pf.size()});
+        const Grid sub_grid = grid_from(runs.model.at("groups").at(g).at("sub_grid"));
+        const long nodes = static_cast<long>(sub_grid.slews_ns.size() * sub_grid.loads_pf.size());
+        const LaterCounts later = later_counts(nodes, static_cast<long>(group.edges.size() + group.interior.size()));
+        const long states = static_cast<long>(group.states.size());
+        counts.gate.add(step_count(blocks), states);
+        counts.playback.add(later.playback, states);
+        counts.sigma.add(later.sigma, states);
+        counts.monte_carlo.add(later.monte_carlo, states);
+        counts.design_states += states;
     }
-    count.positions = static_cast<long>(edges.size() + interior.size());
-    count.nodes = static_cast<long>(sub_grid.slews_ns.size() * sub_grid.loads_pf.size());
-    return count;
+    return counts;
+}
+
+struct CommittedCell {
+    std::string label;
+    long groups = 0, states = 0;
+};
+
+std::string joined(const std::vector<std::string>& names, const char* separator = " ") {
+    std::string text;
+    for (const auto& name : names) text += (text.empty() ? "" : separator) + name;
+    return text;
 }
 
 }  // namespace
 
 bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, const std::string& command) {
-    // [--design NAME] [--committed CELL,...] CELL...
+    // [--design NAME] CELL...
     std::string design = default_design;
-    std::vector<std::string> cells, committed;
+    std::vector<std::string> labels;
     for (std::size_t i = 0; i < arguments.size(); ++i) {
         if (arguments[i] == "--design" && i + 1 < arguments.size()) {
             design = make_design(arguments[++i]).name;
-        } else if (arguments[i] == "--committed" && i + 1 < arguments.size()) {
-            std::istringstream list(arguments[++i]);
-            std::string cell;
-            while (std::getline(list, cell, ','))
-                if (!cell.empty()) committed.push_back(full_cell_name(cell));
         } else if (arguments[i].rfind("--", 0) == 0) {
             throw std::runtime_error("cost: unknown option " + arguments[i]);
         } else {
-            cells.push_back(full_cell_name(arguments[i]));
+            labels.push_back(short_name(full_cell_name(arguments[i])));
         }
     }
-    if (cells.empty()) throw std::runtime_error("cost takes one or more cells");
+    check_ci_sample(labels);
     std::vector<CellRuns> sample;
-    for (const auto& cell : cells) sample.push_back(read_cell(ws, cell, design));
+    for (const auto& label : labels) sample.push_back(read_cell(ws, full_cell_name(label), design));
 
     // rates from every recorded arc deck
     std::vector<TimedDeck> timed;
@@ -156,13 +222,32 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
     for (const auto& runs : sample)
         for (const auto& deck : runs.decks) {
             const CpuTimes times = read_cpu_file(ws.build + "/runs/" + deck.hash + "/cpu.txt");
-            timed.push_back({deck.hash, runs.label, deck.kind, deck.transients, times.cpu_s()});
+            timed.push_back({deck.hash, runs.label, deck.sweep > 0 ? "sweep" : "surface", deck.transients, times.cpu_s()});
             measured_arc_cpu += times.cpu_s();
         }
     const RateFit fit = fit_rates(timed);
     const double load = fit.load_s;
-    double slowest_rate = 0;
-    for (const auto& entry : fit.cells) slowest_rate = std::max(slowest_rate, entry.second.per_transient_s);
+
+    // the fixed window's cost a transient, from each cell's kit-index decks
+    std::map<std::string, double> fixed_rate;
+    double greatest_fixed_rate = 0;
+    std::string greatest_fixed_cell;
+    for (const auto& runs : sample) {
+        std::vector<TimedDeck> fixed;
+        for (const auto& timed_deck : timed)
+            if (timed_deck.cell == runs.label &&
+                std::find(runs.fixed.begin(), runs.fixed.end(), timed_deck.hash) != runs.fixed.end())
+                fixed.push_back(timed_deck);
+        try {
+            fixed_rate[runs.label] = fixed_window_rate(fixed, load);
+        } catch (const std::exception& error) {
+            throw std::runtime_error(runs.cell + ": " + error.what());
+        }
+        if (fixed_rate[runs.label] > greatest_fixed_rate) {
+            greatest_fixed_rate = fixed_rate[runs.label];
+            greatest_fixed_cell = runs.label;
+        }
+    }
 
     // stage 1
     std::vector<CostStage> stages;
@@ -171,117 +256,141 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
 
     // stage 2
     CostStage models{"nominal sweep, design, shift check, fit for the sample", {}};
+    double sample_stage_cpu = 0;
     for (const auto& runs : sample) {
-        for (const char* kind : {"sweep", "design", "shift"}) {
-            long transients = 0, decks = 0, longest = 0;
+        // A deck of the surface stage can hold design and shift-check blocks
+        // together, so the two are one part.
+        for (const bool sweep : {true, false}) {
+            std::vector<double> cpu;
+            long transients = 0;
             for (const auto& deck : runs.decks)
-                if (deck.kind == kind) {
+                if ((deck.sweep > 0) == sweep) {
                     transients += deck.transients;
-                    longest = std::max(longest, deck.transients);
-                    ++decks;
+                    for (const auto& timed_deck : timed)
+                        if (timed_deck.hash == deck.hash) cpu.push_back(timed_deck.cpu_s);
                 }
-            const std::string name = std::string(kind) == "sweep"    ? "nominal sweep"
-                                     : std::string(kind) == "design" ? "design"
-                                                                     : "shift check";
-            models.parts.push_back(simulated_part(name, runs.label, "recorded", transients, decks, longest,
-                                                  fit.rate(runs.label).per_transient_s, load));
+            CostPart part = recorded_part(sweep ? "nominal sweep" : "design and shift check", runs.label, "recorded", cpu);
+            part.transients = transients;
+            models.parts.push_back(part);
         }
-        models.parts.push_back(recorded_part("truth table, pin capacitance", runs.label, "measured", runs.bench_cpu_s));
+        models.parts.push_back(recorded_part("truth table, pin capacitance", runs.label, "recorded", runs.bench_cpu_s));
     }
     std::vector<double> device_cpu;
     for (const auto& hash : ws.read_runs(ws.build + "/work/vth.runs"))
         device_cpu.push_back(read_cpu_file(ws.build + "/runs/" + hash + "/cpu.txt").cpu_s());
-    models.parts.push_back(recorded_part("device bench", "", "measured", device_cpu));
+    models.parts.push_back(recorded_part("device bench", "", "recorded", device_cpu));
+    sample_stage_cpu = models.cpu_s();
     stages.push_back(models);
 
-    // stage 3: the gate now, later checks as estimates
-    CostStage checks{"unseen points, Liberty, second computations, playback, Monte Carlo, chains", {}};
+    // stage 3
+    CostStage checks{"window check, unseen points, Liberty, second computations, playback, Monte Carlo, chains", {}};
+    checks.steps_in_turn = true;
     std::map<std::string, long> design_state_count;
+    const WindowCount window = window_count();
     for (const auto& runs : sample) {
-        GateCount gate;
-        LaterCounts later, longest;
-        long states = 0;
-        for (std::size_t g = 0; g < runs.design_states.size(); ++g) {
-            const GateCount group = gate_count(runs.sweep.at("groups").at(g), runs.surface.at("groups").at(g));
-            const LaterCounts per_state = later_counts(group.nodes, group.positions);
-            for (std::size_t s = 0; s < runs.design_states[g].size(); ++s) {
-                gate.transients += group.transients;
-                gate.decks += group.decks;
-                gate.longest = std::max(gate.longest, group.longest);
-                later.playback += per_state.playback;
-                later.playback_decks += per_state.playback_decks;
-                later.sigma += per_state.sigma;
-                later.sigma_decks += per_state.sigma_decks;
-                later.committed += per_state.committed;
-                later.committed_decks += per_state.committed_decks;
-                later.monte_carlo += per_state.monte_carlo;
-                later.monte_carlo_decks += per_state.monte_carlo_decks;
-                longest.playback = std::max(longest.playback, per_state.playback);
-                longest.sigma = per_state.sigma;
-                longest.committed = per_state.committed;
-                longest.monte_carlo = per_state.monte_carlo;
-                ++states;
-            }
-        }
-        design_state_count[runs.label] = states;
         const double rate = fit.rate(runs.label).per_transient_s;
-        checks.parts.push_back(
-            simulated_part("unseen points", runs.label, "span rule", gate.transients, gate.decks, gate.longest, rate, load));
-        checks.parts.push_back(simulated_part("slow3s playback", runs.label, "estimate", later.playback,
-                                              later.playback_decks, longest.playback, rate, load));
-        checks.parts.push_back(simulated_part("slow3s sigma", runs.label, "estimate", later.sigma, later.sigma_decks,
-                                              longest.sigma, rate, load));
-        checks.parts.push_back(simulated_part("committed points", runs.label, "estimate", later.committed,
-                                              later.committed_decks, longest.committed, rate, load));
-        checks.parts.push_back(simulated_part("Monte Carlo", runs.label, "estimate", later.monte_carlo,
-                                              later.monte_carlo_decks, longest.monte_carlo, rate, load));
-    }
-    // committed cells outside the sample: every side state, at the slowest rate
-    for (const auto& cell : committed) {
-        const Recognition recognition = load_recognition(ws, cell);
-        long states = 0;
-        for (const auto& group : recognition.groups) states += static_cast<long>(group.states.size());
-        const LaterCounts one = later_counts(4, 0);
-        checks.parts.push_back(simulated_part("committed points", short_name(cell), "estimate", states * one.committed,
-                                              states * one.committed_decks, one.committed, slowest_rate, load));
-    }
-    for (const auto& [circuit, members] : chain_circuits) {
-        double rate = 0;
-        for (const auto& member : members) {
-            if (std::none_of(sample.begin(), sample.end(), [&](const CellRuns& runs) { return runs.label == member; }))
-                throw std::runtime_error(std::string("the ") + circuit + " chain needs " + member + " in the sample");
-            rate += fit.rate(member).per_transient_s;
+        const long groups = static_cast<long>(runs.recognition.groups.size());
+        if (runs.window_decks.empty()) {
+            // The fixed block settles three times as long, and its tail is
+            // stepped at the maximum step, so it is priced at three times the
+            // fixed window's cost a transient.
+            const double fixed_cpu = static_cast<double>(window.fixed_transients) * window_reference_settle * fixed_rate[runs.label];
+            const double windowed_cpu = static_cast<double>(window.windowed_transients) * rate;
+            const double blended = (fixed_cpu + windowed_cpu) / static_cast<double>(window.step.transients);
+            checks.parts.push_back(simulated_part("window check", runs.label, "deck rule", groups * window.step.transients,
+                                                  groups * window.step.decks, window.step.longest, blended, load));
+        } else {
+            if (static_cast<long>(runs.window_decks.size()) != groups * window.step.decks)
+                throw std::runtime_error(runs.cell + ": the window check recorded " +
+                                         std::to_string(runs.window_decks.size()) + " decks, the deck rule gives " +
+                                         std::to_string(groups * window.step.decks));
+            std::vector<double> cpu;
+            for (const auto& hash : runs.window_decks)
+                cpu.push_back(read_cpu_file(ws.build + "/runs/" + hash + "/cpu.txt").cpu_s());
+            CostPart part = recorded_part("window check", runs.label, "recorded", cpu);
+            part.transients = groups * window.step.transients;
+            checks.parts.push_back(part);
         }
-        const ChainCounts chain = chain_counts(1);
-        checks.parts.push_back(simulated_part("chains", circuit, "estimate", chain.transients, chain.decks,
-                                              monte_carlo_samples, rate, load));
+
+        // a gate that has run must have written the decks that the rule counts
+        const CheckCounts counts = check_counts(runs);
+        design_state_count[runs.label] = counts.design_states;
+        const std::string unseen = ws.work(runs.cell) + "/unseen.json";
+        if (std::filesystem::exists(unseen)) {
+            const long recorded = ws.read_json(unseen).at("decks").get<long>();
+            if (recorded != counts.gate.decks)
+                throw std::runtime_error(runs.cell + ": the gate recorded " + std::to_string(recorded) +
+                                         " decks, the deck rule gives " + std::to_string(counts.gate.decks));
+        }
+        checks.parts.push_back(simulated_part("unseen points", runs.label, "deck rule", counts.gate.transients,
+                                              counts.gate.decks, counts.gate.longest, rate, load));
+        checks.parts.push_back(simulated_part("slow3s playback", runs.label, "estimate", counts.playback.transients,
+                                              counts.playback.decks, counts.playback.longest, rate, load));
+        checks.parts.push_back(simulated_part("slow3s sigma", runs.label, "estimate", counts.sigma.transients,
+                                              counts.sigma.decks, counts.sigma.longest, rate, load));
+        checks.parts.push_back(simulated_part("Monte Carlo", runs.label, "estimate", counts.monte_carlo.transients,
+                                              counts.monte_carlo.decks, counts.monte_carlo.longest, rate, load));
+    }
+
+    // committed points of the cells outside the sample, one recorded state a group
+    std::vector<CommittedCell> committed;
+    const StepCount committed_step = committed_count();
+    const double committed_rate = window_reference_settle * greatest_fixed_rate;
+    long committed_decks = 0, every_state_decks = 0;
+    for (const auto& label : committed_cells()) {
+        Recognition recognition;
+        try {
+            recognition = load_recognition(ws, full_cell_name(label));
+        } catch (const std::exception& error) {
+            throw std::runtime_error("committed cell " + label + " has no recognition (make " + ws.work(full_cell_name(label)) +
+                                     "/recognition.json CELLS=" + label + "): " + error.what());
+        }
+        CommittedCell cell{label, static_cast<long>(recognition.groups.size()), 0};
+        for (const auto& group : recognition.groups) cell.states += static_cast<long>(group.states.size());
+        committed.push_back(cell);
+        committed_decks += cell.groups * committed_step.decks;
+        every_state_decks += cell.states * committed_step.decks;
+        checks.parts.push_back(simulated_part("committed points", label, "estimate",
+                                              cell.groups * committed_step.transients, cell.groups * committed_step.decks,
+                                              committed_step.longest, committed_rate, load));
+    }
+
+    // chains
+    const StepCount chain = chain_count();
+    for (const auto& circuit : chain_circuits()) {
+        check_chain_members(circuit, labels);
+        double rate = 0;
+        for (const auto& member : circuit.cells) rate += fit.rate(member).per_transient_s;
+        checks.parts.push_back(
+            simulated_part("chains", circuit.name, "estimate", chain.transients, chain.decks, chain.longest, rate, load));
     }
     checks.parts.push_back(measured_part("second computations", second_run, second_cpu_s, second_elapsed_s));
     stages.push_back(checks);
 
-    // stage 4: signoff grows with the libraries it judges, and each planted
-    // fault runs the check that catches it once more
-    const int libraries = static_cast<int>(2 * cells.size() + committed.size());
+    // stage 4: signoff grows with the libraries it judges
+    const int libraries = static_cast<int>(2 * sample.size() + committed.size());
     const double scale = static_cast<double>(libraries) / signoff_libraries;
-    const double device_deck_cpu = device_cpu.front();
+    double device_bench_cpu = 0;
+    for (double cpu : device_cpu) device_bench_cpu += cpu;
     stages.push_back({"both signoff runs with their faults",
                       {measured_part("signoff, " + std::to_string(libraries) + " libraries", "estimate",
                                      signoff_cpu_s * scale, signoff_elapsed_s * scale),
-                       measured_part("planted faults", "estimate", device_deck_cpu + second_cpu_s,
-                                     device_deck_cpu + second_elapsed_s)}});
+                       measured_part("fault build, factor mapping", check_build_run, check_build_cpu_s,
+                                     check_build_elapsed_s),
+                       measured_part("fault rerun, device bench", "recorded", device_bench_cpu, device_bench_cpu),
+                       measured_part("fault build and rerun, second", second_run, second_cpu_s, second_elapsed_s)}});
     stages.push_back({"pending list", {measured_part("pending list", ci_run, pending_cpu_s, pending_elapsed_s)}});
 
     const CostPlan plan = plan_budgets(stages, ci_cores, ci_minutes, least_margin_min, budget_headroom);
 
     // report
     std::ostringstream text;
-    std::string names;
-    for (const auto& runs : sample) names += (names.empty() ? "" : " ") + runs.label;
-    text << "approxeffort CI cost of the sample " << names << " on " << ci_cores << " cores\n"
+    text << "approxeffort CI cost of the fixed CI sample " << joined(labels) << " on " << ci_cores << " cores\n"
          << "Generated file, do not edit: written by " << command << ".\n"
          << ws.deck_context().ngspice << ", kit models and netlist sha256 " << ws.deck_context().kit_digest << "\n\n";
 
-    text << "Sample from recognition and the design's stage files (design " << design << ")\n";
+    text << "The CI sample is fixed and builds its models afresh in CI. The sample's counts come from recognition\n"
+         << "and the design's stage files (design " << design << ").\n";
     char line[256];
     std::snprintf(line, sizeof line, "  %-10s %7s %12s %14s %10s %10s %10s\n", "cell", "groups", "side states",
                   "design states", "sweep", "design", "shift");
@@ -294,42 +403,80 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
                       runs.count.design(), runs.count.shift());
         text << line;
     }
+    text << "\nEvery other cell is built outside CI, and CI judges it from its committed files. The cells that the\n"
+         << "plan builds are listed with their recognition counts.\n";
+    std::snprintf(line, sizeof line, "  %-10s %7s %12s %16s %16s\n", "cell", "groups", "side states",
+                  "committed decks", "every state");
+    text << line;
+    for (const auto& cell : committed) {
+        std::snprintf(line, sizeof line, "  %-10s %7ld %12ld %16ld %16ld\n", cell.label.c_str(), cell.groups,
+                      cell.states, cell.groups * committed_step.decks, cell.states * committed_step.decks);
+        text << line;
+    }
     text << "\n";
 
     text << "Rates from the cpu.txt of " << fit.decks << " nominal sweep, design and shift-check decks, "
          << format_number_as("%.0f", measured_arc_cpu) << " s of CPU\n"
          << "(run sha256 " << fit.run << "), fitted as\n"
          << "CPU = load + transients x rate of the cell: model load " << format_number_as("%.2f", load)
-         << " s a deck, RMS residual " << format_number_as("%.2f", fit.rms_residual_s) << " s.\n";
-    std::snprintf(line, sizeof line, "  %-10s %7s %11s %9s %11s\n", "cell", "decks", "transients", "CPU s", "rate s");
+         << " s a deck, RMS residual " << format_number_as("%.2f", fit.rms_residual_s) << " s. The fixed-window\n"
+         << "cost is the mean past the load of each cell's kit-index decks, which run the fixed window.\n";
+    std::snprintf(line, sizeof line, "  %-10s %7s %11s %9s %11s %13s\n", "cell", "decks", "transients", "CPU s",
+                  "rate s", "fixed rate s");
     text << line;
-    for (const auto& [cell, rate] : fit.cells) {
-        std::snprintf(line, sizeof line, "  %-10s %7d %11ld %9.0f %11.4f\n", cell.c_str(), rate.decks, rate.transients,
-                      rate.cpu_s, rate.per_transient_s);
+    for (const auto& label : labels) {
+        const CellRate& rate = fit.rate(label);
+        std::snprintf(line, sizeof line, "  %-10s %7d %11ld %9.0f %11.4f %13.4f\n", label.c_str(), rate.decks,
+                      rate.transients, rate.cpu_s, rate.per_transient_s, fixed_rate[label]);
         text << line;
     }
     text << "  Residual by deck kind, mean and worst:";
     for (const auto& [kind, residual] : fit.kinds)
-        text << " " << kind << " " << format_number_as("%+.2f", residual.mean_s) << " and " << format_number_as("%+.2f", residual.worst_s)
-             << " s (" << residual.decks << ")";
+        text << " " << kind << " " << format_number_as("%+.2f", residual.mean_s) << " and "
+             << format_number_as("%+.2f", residual.worst_s) << " s (" << residual.decks << ")";
     text << "\n\n";
 
-    text << "Recorded counts are the decks of each cell's stage files, and the unseen points follow the gate's span\n"
-         << "rule on the settled sub-grids. Measured parts are the cpu.txt of their decks or the named run. The\n"
-         << "estimates run one deck per design state and check. The slow3s playback takes one transient per edge at\n"
-         << "every sub-grid node and gate position, the sigma check 9 points at 2 entries, the committed points 4\n"
-         << "entries per edge (every side state of a committed cell outside the sample, at the slowest rate) and\n"
-         << "the Monte Carlo " << monte_carlo_samples << " samples at " << monte_carlo_entries
-         << " entries. Each chain runs " << monte_carlo_samples << " samples with independent and with shared\n"
-         << "factors and one timed path, at the sum of its cells' rates. Signoff is scaled by the libraries it\n"
-         << "judges, and the planted faults run the device bench and the second computations again. The fit,\n"
-         << "Liberty and merge steps run no ngspice and are not costed. The sigma check, the Monte Carlo and the\n"
-         << "chains run two transients a pass, one per output edge. Not yet costed: the window check of stage 3\n"
-         << "(two decks a group) and the build of the program in each planted-fault copy.\n\n";
+    text << "Every step that runs ngspice writes one deck per timing group and side state, split only at "
+         << deck_pass_limit << " passes,\n"
+         << "and every pass runs " << transients_per_pass << " transients, one per output edge.\n"
+         << "The recorded parts are the decks of each cell's stage files, each at the CPU time in its cpu.txt.\n"
+         << "The unseen points follow the gate's own plan on the fitted model, one step per design state.\n"
+         << "The window check is one deck per group on its slowest state, with a fixed and a windowed block of\n"
+         << window_check_points().size() << " points x " << window_check_places_per_axis << " slews x "
+         << window_check_places_per_axis << " loads each. A recorded window check is taken at its cpu.txt, and otherwise the\n"
+         << "fixed block is priced at " << format_number_as("%.0f", window_reference_settle)
+         << " times the cell's fixed-window cost a transient, because it settles that much longer.\n"
+         << "The checks that phases 3 to 7 add are estimates, one step per design state and check.\n"
+         << "The slow3s playback runs " << tables_per_group
+         << " points, one per table, at every sub-grid node and gate position.\n"
+         << "The sigma check runs " << sigma_points << " points at " << sigma_entries << " entries, and the Monte Carlo "
+         << monte_carlo_samples << " samples at " << monte_carlo_entries << " entries.\n"
+         << "The committed points of a cell outside the sample run one deck per group in its recorded slowest state,\n"
+         << "with " << tables_per_group << " points, one per table, at " << committed_entries
+         << " entries, at " << format_number_as("%.0f", window_reference_settle) << " times the greatest fixed-window cost ("
+         << greatest_fixed_cell << "), because they use the\n"
+         << "long fixed window and no cell outside the sample has a measured rate. If every side state ran, they\n"
+         << "would take " << every_state_decks << " decks instead of " << committed_decks << ".\n"
+         << "Each chain circuit is one deck of " << monte_carlo_samples << " draws with independent factors, "
+         << monte_carlo_samples << " with shared ones and one timed path,\n"
+         << "at the sum of its cells' rates. The circuits are";
+    for (const auto& circuit : chain_circuits()) text << " " << circuit.name << " (" << joined(circuit.cells, ", ") << ")";
+    text << ".\n"
+         << "Signoff is scaled by the libraries that it judges, " << libraries << " against " << signoff_libraries
+         << " in the named run.\n"
+         << "Each planted fault builds its check program in its copy, taken as one build of the second computations'\n"
+         << "program, and runs its check again: the device bench for the mapping fault, and the second computations,\n"
+         << "whose time holds the build of their program, for the h fault.\n"
+         << "The fit, Liberty and merge steps run no ngspice and are not costed.\n\n";
 
     for (const auto& row : cost_lines(plan)) text << row << "\n";
     const std::size_t slowest = slowest_stage(plan);
-    text << "The longest stage is " << plan.stages[slowest].name << ".\n";
+    text << "The longest stage is " << plan.stages[slowest].name << ".\n"
+         << "The " << ci_run << " measured the second stage at " << format_number_as("%.0f", models_elapsed_s) << " s ("
+         << format_number_as("%.0f", models_cpu_s) << " s of CPU) and the third at "
+         << format_number_as("%.0f", checks_elapsed_s) << " s (" << format_number_as("%.0f", checks_cpu_s)
+         << " s of CPU),\nat the deck rule before 535187a. The recorded second stage here is "
+         << format_number_as("%.0f", sample_stage_cpu) << " s of CPU.\n";
 
     write_text(ws.root + "/reports/ci_cost.txt", text.str());
     std::cout << text.str();

@@ -48,9 +48,10 @@ bool stage_windows_report(const Workspace& ws, const std::vector<std::string>& c
 // design study: every design of every cell fitted from its own surface state
 // and compared at the gate's unseen points; true once every run is read
 bool stage_design_study(const Workspace& ws, const std::vector<std::string>& cells, const std::string& tau_cell);
-// CI stage costs of a sample from its runs, written to reports/ci_cost.txt;
-// arguments are [--design NAME] [--committed CELL,...] CELL..., and the result
-// is true when the budgets fit the CI time with their margin
+// CI stage costs of the fixed CI sample from its runs and of the committed
+// cells from their recognition, written to reports/ci_cost.txt; arguments
+// are [--design NAME] CELL..., and the result is true when the budgets fit
+// the CI time with their margin
 bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, const std::string& command);
 void stage_merge(const std::string& output, const std::string& library_name,
                  const std::vector<std::string>& inputs, const std::string& command);

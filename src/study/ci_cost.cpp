@@ -13,6 +13,7 @@
 
 #include <Eigen/Dense>
 
+#include "check/window_check.hpp"
 #include "study/transient_count.hpp"
 #include "spice/cache.hpp"
 
@@ -216,16 +217,23 @@ double CostStage::cpu_s() const {
 
 double CostStage::wall_s(int cores) const {
     if (cores < 1) throw std::runtime_error("a stage needs at least one core");
-    double measured = 0, simulated = 0, longest = 0;
+    double measured = 0;
+    std::vector<std::string> steps;
+    std::map<std::string, std::pair<double, double>> simulated;   // CPU and longest deck of each step
     for (const auto& part : parts) {
         if (part.measured) {
             measured += part.elapsed_s;
-        } else {
-            simulated += part.cpu_s;
-            longest = std::max(longest, part.longest_deck_s);
+            continue;
         }
+        const std::string step = steps_in_turn ? part.name : "";
+        if (simulated.find(step) == simulated.end()) steps.push_back(step);
+        auto& [cpu, longest] = simulated[step];
+        cpu += part.cpu_s;
+        longest = std::max(longest, part.longest_deck_s);
     }
-    return measured + std::max(simulated / cores, longest);
+    double wall = measured;
+    for (const auto& step : steps) wall += std::max(simulated[step].first / cores, simulated[step].second);
+    return wall;
 }
 
 CostPlan plan_budgets(std::vector<CostStage> stages, int cores, int total_min, int least_margin_min,
@@ -310,30 +318,123 @@ std::vector<std::string> cost_lines(const CostPlan& plan) {
 }
 
 // ============================================================================
+// deck rule
+// ============================================================================
+
+StepCount step_count(const std::vector<BlockShape>& blocks, std::size_t max_passes) {
+    if (blocks.empty()) throw std::runtime_error("a step has no blocks");
+
+    // Only the axis lengths matter to the split, so the benches carry
+    // placeholder values.
+    std::vector<ArcBench> benches;
+    for (const auto& shape : blocks) {
+        if (shape.points == 0 || shape.slews == 0 || shape.loads == 0)
+            throw std::runtime_error("a step block has no passes");
+        ArcBench bench;
+        bench.label = "block " + std::to_string(benches.size());
+        bench.points.resize(shape.points);
+        for (std::size_t i = 0; i < shape.slews; ++i) bench.slews_ns.push_back(static_cast<double>(i + 1));
+        for (std::size_t j = 0; j < shape.loads; ++j) bench.loads_pf.push_back(static_cast<double>(j + 1));
+        benches.push_back(bench);
+    }
+
+    StepCount count;
+    for (const auto& deck : split_deck(benches, max_passes)) {
+        long passes = 0;
+        for (const auto& part : deck) passes += static_cast<long>(pass_count(part.bench));
+        count.passes += passes;
+        count.longest = std::max(count.longest, transients_per_pass * passes);
+        ++count.decks;
+    }
+    count.transients = transients_per_pass * count.passes;
+    return count;
+}
+
+// ============================================================================
+// window check
+// ============================================================================
+
+WindowCount window_count() {
+    const BlockShape block{window_check_points().size(), window_check_places_per_axis, window_check_places_per_axis};
+    WindowCount count;
+    count.step = step_count({block, block});
+    count.fixed_transients = transients_per_pass * static_cast<long>(block.points * block.slews * block.loads);
+    count.windowed_transients = count.step.transients - count.fixed_transients;
+    return count;
+}
+
+double fixed_window_rate(const std::vector<TimedDeck>& fixed_decks, double load_s) {
+    if (fixed_decks.empty()) throw std::runtime_error("no fixed-window deck to price the window check's fixed block");
+    double sum = 0;
+    for (const auto& deck : fixed_decks) {
+        if (deck.transients < 1) throw std::runtime_error("fixed-window deck " + deck.hash + " has no transients");
+        sum += (deck.cpu_s - load_s) / static_cast<double>(deck.transients);
+    }
+    const double rate = sum / static_cast<double>(fixed_decks.size());
+    if (!(rate > 0))
+        throw std::runtime_error("the fixed-window decks give " + seconds_text(rate, "%.3g") +
+                                 " s a transient past the model load, which is not positive");
+    return rate;
+}
+
+// ============================================================================
 // later checks
 // ============================================================================
 
 LaterCounts later_counts(long sub_grid_nodes, long gate_positions) {
     if (sub_grid_nodes < 4 || gate_positions < 0)
         throw std::runtime_error("a sub-grid has at least 4 nodes and no negative count of gate positions");
+    const std::size_t positions = static_cast<std::size_t>(sub_grid_nodes + gate_positions);
     LaterCounts counts;
-    counts.playback = 2 * (sub_grid_nodes + gate_positions);
-    counts.playback_decks = 1;
-    counts.sigma = transients_per_pass * 2 * 9;
-    counts.sigma_decks = 1;
-    counts.committed = 2 * committed_entries;
-    counts.committed_decks = 1;
-    counts.monte_carlo = transients_per_pass * static_cast<long>(monte_carlo_samples) * monte_carlo_entries;
-    counts.monte_carlo_decks = 1;
+    counts.playback = step_count({{tables_per_group * positions, 1, 1}});
+    counts.sigma = step_count({{sigma_points, sigma_entries, 1}});
+    counts.monte_carlo = step_count({{monte_carlo_samples, monte_carlo_entries, 1}});
     return counts;
 }
 
-ChainCounts chain_counts(int circuits) {
-    if (circuits < 1) throw std::runtime_error("no chain circuits to count");
-    ChainCounts counts;
-    counts.transients = transients_per_pass * static_cast<long>(circuits) * (2L * monte_carlo_samples + 1);
-    counts.decks = static_cast<long>(circuits) * 3;
-    return counts;
+StepCount committed_count() { return step_count({{tables_per_group * committed_entries, 1, 1}}); }
+
+// ============================================================================
+// sample and chains
+// ============================================================================
+
+const std::vector<std::string>& ci_sample() {
+    static const std::vector<std::string> cells{"inv_1", "bufinv_8", "a21oi_1"};
+    return cells;
+}
+
+const std::vector<std::string>& committed_cells() {
+    static const std::vector<std::string> cells{"buf_1", "nand2_1", "mux2i_1", "nand3b_4", "o2bb2ai_2", "fa_1"};
+    return cells;
+}
+
+void check_ci_sample(const std::vector<std::string>& cells) {
+    std::vector<std::string> given = cells, fixed = ci_sample();
+    std::sort(given.begin(), given.end());
+    std::sort(fixed.begin(), fixed.end());
+    if (given != fixed) {
+        std::string named;
+        for (const auto& cell : ci_sample()) named += (named.empty() ? "" : ", ") + cell;
+        throw std::runtime_error("the CI sample is fixed at " + named + ", each given once");
+    }
+}
+
+const std::vector<ChainCircuit>& chain_circuits() {
+    static const std::vector<ChainCircuit> circuits{{"series", {"bufinv_8", "a21oi_1", "inv_1"}},
+                                                    {"reconvergent", {"bufinv_8", "inv_1", "a21oi_1"}}};
+    return circuits;
+}
+
+void check_chain_members(const ChainCircuit& circuit, const std::vector<std::string>& sample) {
+    if (circuit.cells.empty()) throw std::runtime_error("the " + circuit.name + " chain has no cells");
+    for (const auto& cell : circuit.cells)
+        if (std::find(sample.begin(), sample.end(), cell) == sample.end())
+            throw std::runtime_error("the " + circuit.name + " chain holds " + cell +
+                                     ", which is not in the sample, so CI builds no model of it");
+}
+
+StepCount chain_count() {
+    return step_count({{monte_carlo_samples, 1, 1}, {monte_carlo_samples, 1, 1}, {1, 1, 1}});
 }
 
 }  // namespace approxeffort

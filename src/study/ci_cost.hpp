@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include "spice/arc_deck.hpp"
+
 namespace approxeffort {
 
 // ============================================================================
@@ -105,12 +107,15 @@ struct CostStage {
     std::string name;
     std::vector<CostPart> parts;
     int budget_min = 0;
+    // When set, the simulated parts of one name form a step, and the steps
+    // run one after another, each ending with its longest deck.
+    bool steps_in_turn = false;
 
     long transients() const;
     long decks() const;
     double cpu_s() const;
     // The measured parts take their own elapsed time. The simulated parts
-    // share the cores, and no stage ends before its longest deck.
+    // share the cores, and no stage or step ends before its longest deck.
     double wall_s(int cores) const;
 };
 
@@ -137,35 +142,97 @@ std::size_t slowest_stage(const CostPlan& plan);
 std::vector<std::string> cost_lines(const CostPlan& plan);
 
 // ============================================================================
+// deck rule
+// ============================================================================
+
+// One block of a step: factor points over a product of slews and loads.
+struct BlockShape {
+    std::size_t points = 0, slews = 0, loads = 0;
+};
+
+// One step of one group state as the deck writer splits it: its blocks in
+// decks of at most max_passes passes, two transients a pass.
+struct StepCount {
+    long passes = 0, transients = 0, decks = 0;
+    long longest = 0;   // transients of the fullest deck
+};
+
+// A step without blocks, or a block without passes, throws.
+StepCount step_count(const std::vector<BlockShape>& blocks, std::size_t max_passes = deck_pass_limit);
+
+// ============================================================================
+// window check
+// ============================================================================
+
+// One deck per group on its slowest state: a fixed block, whose settling is
+// window_reference_settle times the fixed rule, and a windowed block, each at
+// the window check's points and places.
+struct WindowCount {
+    StepCount step;
+    long fixed_transients = 0, windowed_transients = 0;
+};
+WindowCount window_count();
+
+// CPU a transient of a fixed-window pass, the mean over decks that hold only
+// fixed-window blocks of (CPU - load) / transients. No deck, or a figure that
+// is not positive, throws.
+double fixed_window_rate(const std::vector<TimedDeck>& fixed_decks, double load_s);
+
+// ============================================================================
 // later checks
 // ============================================================================
 
 // Counts per design state of the checks that phases 3 to 7 add to the third
-// stage, each in one deck that lists its passes. The checks are not built
-// yet, so every figure is an estimate:
-//   slow3s playback    each edge has its own slow point, so one transient per
-//                      edge at every sub-grid node and every gate position
-//   sigma check        the nominal and eight axial points at two entries
-//   committed points   four entries per edge
+// stage, each a step of its own. The checks are not built yet, so every
+// figure is an estimate. Each table (delay and transition of each edge) has
+// its own slow point, and the bench runs both edges in every pass:
+//   slow3s playback    four points at every sub-grid node and gate position
+//   slow3s sigma       the nominal and eight axial points at two entries
 //   Monte Carlo        100 samples at three entries
 struct LaterCounts {
-    long playback = 0, playback_decks = 0;
-    long sigma = 0, sigma_decks = 0;
-    long committed = 0, committed_decks = 0;
-    long monte_carlo = 0, monte_carlo_decks = 0;
+    StepCount playback, sigma, monte_carlo;
 };
 
-constexpr int monte_carlo_samples = 100;
-constexpr int monte_carlo_entries = 3;
-constexpr int committed_entries = 4;
+constexpr std::size_t tables_per_group = 4;
+constexpr std::size_t sigma_points = 9;
+constexpr std::size_t sigma_entries = 2;
+constexpr std::size_t monte_carlo_samples = 100;
+constexpr std::size_t monte_carlo_entries = 3;
+constexpr std::size_t committed_entries = 4;
 
+// Throws for fewer than 4 sub-grid nodes or a negative count of positions.
 LaterCounts later_counts(long sub_grid_nodes, long gate_positions);
 
-// Each chain circuit runs monte_carlo_samples with independent factors and
-// again with shared ones, one deck each, and one nominal timed-path deck.
-struct ChainCounts {
-    long transients = 0, decks = 0;
+// Committed points of one group of a cell outside the sample, in the side
+// state recorded as slowest: each table's point at committed_entries entries.
+StepCount committed_count();
+
+// ============================================================================
+// sample and chains
+// ============================================================================
+
+// The CI sample is fixed, and every other characterised cell is built
+// outside CI and judged from its committed files. Short names, in report
+// order.
+const std::vector<std::string>& ci_sample();
+const std::vector<std::string>& committed_cells();
+
+// Throws unless cells are exactly the CI sample, in any order.
+void check_ci_sample(const std::vector<std::string>& cells);
+
+struct ChainCircuit {
+    std::string name;
+    std::vector<std::string> cells;   // short names
 };
-ChainCounts chain_counts(int circuits);
+
+// series bufinv_8, a21oi_1, inv_1; reconvergent bufinv_8 and inv_1 into a21oi_1
+const std::vector<ChainCircuit>& chain_circuits();
+
+// Throws naming the first member that is not in the sample.
+void check_chain_members(const ChainCircuit& circuit, const std::vector<std::string>& sample);
+
+// One circuit's step: monte_carlo_samples draws with independent factors,
+// the same with shared ones, and one nominal timed path, both edges a pass.
+StepCount chain_count();
 
 }  // namespace approxeffort

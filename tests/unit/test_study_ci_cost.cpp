@@ -215,6 +215,26 @@ TEST(FitCiCost, WallSharesCoresOrWaitsForTheLongestDeck) {
     EXPECT_NE(message_of([] { measured_part("b", "run", -1, 25); }), "");
 }
 
+TEST(FitCiCost, StepsInTurnEachWaitForTheirLongestDeck) {
+    // step a: two decks of 100 s; step b: one deck of 100 s
+    CostStage stage = stage_of("s", {simulated_part("a", "x", "r", 1910, 2, 955, 0.1, 4.5),
+                                     simulated_part("b", "x", "r", 955, 1, 955, 0.1, 4.5)});
+    EXPECT_NEAR(stage.wall_s(2), 150.0, 1e-9);
+    stage.steps_in_turn = true;
+    EXPECT_NEAR(stage.wall_s(2), 200.0, 1e-9);
+    // the same parts in the other order, and a measured part between them
+    CostStage turned = stage_of("s", {simulated_part("b", "x", "r", 955, 1, 955, 0.1, 4.5),
+                                      measured_part("m", "run", 5, 7),
+                                      simulated_part("a", "x", "r", 1910, 2, 955, 0.1, 4.5)});
+    turned.steps_in_turn = true;
+    EXPECT_NEAR(turned.wall_s(2), 207.0, 1e-9);
+    // parts of one name in different cells are one step
+    CostStage cells = stage_of("s", {simulated_part("a", "x", "r", 955, 1, 955, 0.1, 4.5),
+                                     simulated_part("a", "y", "r", 955, 1, 955, 0.1, 4.5)});
+    cells.steps_in_turn = true;
+    EXPECT_NEAR(cells.wall_s(2), 100.0, 1e-9);
+}
+
 // ============================================================================
 // budgets
 // ============================================================================
@@ -269,25 +289,157 @@ TEST(FitCiCost, CostLinesHoldEveryStage) {
 }
 
 // ============================================================================
+// deck rule
+// ============================================================================
+
+TEST(FitCiCost, StateJustAtTheLimitIsOneDeck) {
+    // 10 points x 10 slews x 10 loads is exactly 1000 passes
+    const StepCount at = step_count({{10, 10, 10}});
+    EXPECT_EQ(deck_pass_limit, 1000u);
+    EXPECT_EQ(at.passes, 1000);
+    EXPECT_EQ(at.transients, 2000);
+    EXPECT_EQ(at.decks, 1);
+    EXPECT_EQ(at.longest, 2000);
+}
+
+TEST(FitCiCost, StateOnePassPastTheLimitIsTwoDecks) {
+    // a block of one pass after the full one
+    const StepCount after = step_count({{10, 10, 10}, {1, 1, 1}});
+    EXPECT_EQ(after.passes, 1001);
+    EXPECT_EQ(after.transients, 2002);
+    EXPECT_EQ(after.decks, 2);
+    EXPECT_EQ(after.longest, 2000);
+
+    // The same blocks in the other order: the first deck takes the one pass,
+    // nine whole points and nine slews of the tenth, 991 passes.
+    const StepCount before = step_count({{1, 1, 1}, {10, 10, 10}});
+    EXPECT_EQ(before.passes, 1001);
+    EXPECT_EQ(before.decks, 2);
+    EXPECT_EQ(before.longest, 1982);
+
+    const StepCount one_block = step_count({{1001, 1, 1}});
+    EXPECT_EQ(one_block.decks, 2);
+    EXPECT_EQ(one_block.longest, 2000);
+}
+
+TEST(FitCiCost, StepCountSplitsAtAGivenLimit) {
+    // 3 points x 2 slews x 5 loads at 12 passes a deck: a point is 10
+    // passes and two would overfill a deck, so each point takes its own
+    const StepCount step = step_count({{3, 2, 5}}, 12);
+    EXPECT_EQ(step.passes, 30);
+    EXPECT_EQ(step.decks, 3);
+    EXPECT_EQ(step.longest, 20);
+}
+
+TEST(FitCiCost, EmptyStepsFail) {
+    expect_throw_with([] { step_count({}); }, "no blocks");
+    expect_throw_with([] { step_count({{10, 10, 10}, {0, 1, 1}}); }, "no passes");
+    expect_throw_with([] { step_count({{1, 0, 1}}); }, "no passes");
+    expect_throw_with([] { step_count({{1, 1, 0}}); }, "no passes");
+    EXPECT_NE(message_of([] { step_count({{1, 1, 1}}, 0); }), "");
+}
+
+TEST(FitCiCost, GateSpansOfOneStateShareADeck) {
+    // two edge products of 8 points, the last position and eight interior
+    // blocks of one point, which the earlier rule wrote as 11 decks
+    const StepCount gate = step_count({{8, 2, 12}, {8, 9, 2}, {8, 1, 1}, {1, 3, 3}, {1, 3, 3}, {1, 3, 2}, {1, 3, 2},
+                                       {1, 3, 3}, {1, 3, 3}, {1, 3, 2}, {1, 3, 2}});
+    EXPECT_EQ(gate.passes, 192 + 144 + 8 + 4 * 9 + 4 * 6);
+    EXPECT_EQ(gate.transients, 2 * gate.passes);
+    EXPECT_EQ(gate.decks, 1);
+}
+
+// ============================================================================
+// window check
+// ============================================================================
+
+TEST(FitCiCost, WindowCheckIsOneDeckAGroup) {
+    const WindowCount window = window_count();
+    EXPECT_EQ(window.step.passes, 24);
+    EXPECT_EQ(window.step.decks, 1);
+    EXPECT_EQ(window.fixed_transients, 24);
+    EXPECT_EQ(window.windowed_transients, 24);
+    EXPECT_EQ(window.step.longest, 48);
+}
+
+TEST(FitCiCost, FixedWindowRate) {
+    // 2 s and 4 s past a load of 8 s over 100 transients
+    const std::vector<TimedDeck> decks = {{"a", "inv", "sweep", 100, 10.0}, {"b", "inv", "sweep", 100, 12.0}};
+    EXPECT_NEAR(fixed_window_rate(decks, 8.0), 0.03, 1e-12);
+    expect_throw_with([] { fixed_window_rate({}, 8.0); }, "no fixed-window deck");
+    // just below and just above the load
+    expect_throw_with([] { fixed_window_rate({{"a", "inv", "sweep", 100, 7.99}}, 8.0); }, "not positive");
+    EXPECT_NEAR(fixed_window_rate({{"a", "inv", "sweep", 100, 8.01}}, 8.0), 0.0001, 1e-12);
+    expect_throw_with([] { fixed_window_rate({{"a", "inv", "sweep", 0, 9.0}}, 8.0); }, "no transients");
+}
+
+// ============================================================================
 // later checks
 // ============================================================================
 
 TEST(FitCiCost, LaterCounts) {
     // a 7 x 7 sub-grid with 61 gate positions
     const LaterCounts counts = later_counts(49, 61);
-    EXPECT_EQ(counts.playback, 220);
-    EXPECT_EQ(counts.sigma, 36);   // nine points at two entries, both edges
-    EXPECT_EQ(counts.committed, 8);
-    EXPECT_EQ(counts.monte_carlo, 600);   // 100 samples at three entries, both edges
-    EXPECT_EQ(counts.playback_decks + counts.sigma_decks + counts.committed_decks + counts.monte_carlo_decks, 4);
+    EXPECT_EQ(counts.playback.passes, 440);   // four tables at 110 positions
+    EXPECT_EQ(counts.playback.transients, 880);
+    EXPECT_EQ(counts.sigma.transients, 36);   // nine points at two entries, both edges
+    EXPECT_EQ(counts.monte_carlo.transients, 600);   // 100 samples at three entries, both edges
+    EXPECT_EQ(counts.playback.decks + counts.sigma.decks + counts.monte_carlo.decks, 3);
     EXPECT_NO_THROW(later_counts(4, 0));
     EXPECT_NE(message_of([] { later_counts(3, 0); }), "");
     EXPECT_NE(message_of([] { later_counts(49, -1); }), "");
 }
 
-TEST(FitCiCost, ChainCounts) {
-    const ChainCounts counts = chain_counts(2);
-    EXPECT_EQ(counts.transients, 804);   // 2 x 2 x (2 x 100 + 1)
-    EXPECT_EQ(counts.decks, 6);
-    EXPECT_NE(message_of([] { chain_counts(0); }), "");
+TEST(FitCiCost, PlaybackPastTheLimitSplits) {
+    // 250 positions are exactly 1000 passes, 251 are past them
+    EXPECT_EQ(later_counts(49, 201).playback.decks, 1);
+    EXPECT_EQ(later_counts(49, 202).playback.decks, 2);
+}
+
+TEST(FitCiCost, CommittedCount) {
+    const StepCount counts = committed_count();
+    EXPECT_EQ(counts.passes, 16);   // four tables at four entries
+    EXPECT_EQ(counts.transients, 32);
+    EXPECT_EQ(counts.decks, 1);
+}
+
+// ============================================================================
+// sample and chains
+// ============================================================================
+
+TEST(FitCiCost, FixedSampleInAnyOrder) {
+    EXPECT_NO_THROW(check_ci_sample({"inv_1", "bufinv_8", "a21oi_1"}));
+    EXPECT_NO_THROW(check_ci_sample({"a21oi_1", "inv_1", "bufinv_8"}));
+    expect_throw_with([] { check_ci_sample({"inv_1", "bufinv_8"}); }, "fixed at inv_1, bufinv_8, a21oi_1");
+    expect_throw_with([] { check_ci_sample({"inv_1", "bufinv_8", "a21oi_1", "mux2i_1"}); }, "fixed");
+    expect_throw_with([] { check_ci_sample({"inv_1", "bufinv_8", "bufinv_8"}); }, "fixed");
+    expect_throw_with([] { check_ci_sample({}); }, "fixed");
+}
+
+TEST(FitCiCost, CommittedCellsAreOutsideTheSample) {
+    EXPECT_EQ(committed_cells().size(), 6u);
+    for (const auto& cell : committed_cells())
+        EXPECT_EQ(std::count(ci_sample().begin(), ci_sample().end(), cell), 0) << cell;
+}
+
+TEST(FitCiCost, ChainsHoldOnlySampleCells) {
+    ASSERT_EQ(chain_circuits().size(), 2u);
+    EXPECT_EQ(chain_circuits()[0].cells, (std::vector<std::string>{"bufinv_8", "a21oi_1", "inv_1"}));
+    EXPECT_EQ(chain_circuits()[1].cells, (std::vector<std::string>{"bufinv_8", "inv_1", "a21oi_1"}));
+    for (const auto& circuit : chain_circuits()) EXPECT_NO_THROW(check_chain_members(circuit, ci_sample()));
+}
+
+TEST(FitCiCost, ChainMemberOutsideTheSampleIsRefused) {
+    const ChainCircuit old_series{"series", {"bufinv_8", "a21oi_1", "mux2i_1"}};
+    expect_throw_with([&] { check_chain_members(old_series, ci_sample()); }, "holds mux2i_1, which is not in the sample");
+    const ChainCircuit first{"series", {"mux2i_1", "a21oi_1", "inv_1"}};
+    expect_throw_with([&] { check_chain_members(first, ci_sample()); }, "mux2i_1");
+    expect_throw_with([] { check_chain_members({"empty", {}}, ci_sample()); }, "no cells");
+}
+
+TEST(FitCiCost, ChainCount) {
+    const StepCount counts = chain_count();
+    EXPECT_EQ(counts.passes, 201);   // 100 independent, 100 shared, one timed path
+    EXPECT_EQ(counts.transients, 402);
+    EXPECT_EQ(counts.decks, 1);
 }
