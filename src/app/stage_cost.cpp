@@ -15,6 +15,7 @@
 #include "app/stages.hpp"
 #include "app/unseen_plan.hpp"
 #include "doe/designs.hpp"
+#include "liberty/header.hpp"
 #include "study/ci_cost.hpp"
 #include "study/transient_count.hpp"
 #include "check/unseen.hpp"
@@ -34,7 +35,8 @@ namespace {
 // bash .ci/run on a fresh clone of commit aed7f9c, pinned to 2 cores. Its
 // signoff runs judged two cell libraries in each configuration. The run
 // gives signoff's elapsed time only, so that time stands for its CPU.
-const char* ci_run = "CI run, aed7f9c";
+const std::string ci_commit = "aed7f9c";
+const std::string ci_run = "CI run, " + ci_commit;
 constexpr double build_cpu_s         = 536;
 constexpr double build_elapsed_s     = 278;
 constexpr double signoff_cpu_s       = 13;
@@ -189,7 +191,20 @@ CheckCounts check_counts(const CellRuns& runs) {
 struct CommittedCell {
     std::string label;
     long groups = 0, states = 0;
+    double largest_load_pf = 0;
+    std::string priced_as;
 };
+
+// largest load of the kit's index over every output of the cell
+double largest_kit_load(const Workspace& ws, const std::string& cell, const Recognition& recognition) {
+    double largest = 0;
+    for (const auto& group : recognition.groups) {
+        const CellIndex index = read_cell_index(ws.kit.liberty_tt, cell, group.output);
+        if (index.loads_pf.empty()) throw std::runtime_error(cell + ": the kit's index of " + group.output + " has no loads");
+        largest = std::max(largest, index.loads_pf.back());
+    }
+    return largest;
+}
 
 std::string joined(const std::vector<std::string>& names, const char* separator = " ") {
     std::string text;
@@ -230,8 +245,6 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
 
     // the fixed window's cost a transient, from each cell's kit-index decks
     std::map<std::string, double> fixed_rate;
-    double greatest_fixed_rate = 0;
-    std::string greatest_fixed_cell;
     for (const auto& runs : sample) {
         std::vector<TimedDeck> fixed;
         for (const auto& timed_deck : timed)
@@ -239,13 +252,9 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
                 std::find(runs.fixed.begin(), runs.fixed.end(), timed_deck.hash) != runs.fixed.end())
                 fixed.push_back(timed_deck);
         try {
-            fixed_rate[runs.label] = fixed_window_rate(fixed, load);
+            fixed_rate[runs.label] = fixed_window_rate(fixed);
         } catch (const std::exception& error) {
             throw std::runtime_error(runs.cell + ": " + error.what());
-        }
-        if (fixed_rate[runs.label] > greatest_fixed_rate) {
-            greatest_fixed_rate = fixed_rate[runs.label];
-            greatest_fixed_cell = runs.label;
         }
     }
 
@@ -335,7 +344,8 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
     // committed points of the cells outside the sample, one recorded state a group
     std::vector<CommittedCell> committed;
     const StepCount committed_step = committed_count();
-    const double committed_rate = window_reference_settle * greatest_fixed_rate;
+    std::vector<double> sample_loads;
+    for (const auto& runs : sample) sample_loads.push_back(largest_kit_load(ws, runs.cell, runs.recognition));
     long committed_decks = 0, every_state_decks = 0;
     for (const auto& label : committed_cells()) {
         Recognition recognition;
@@ -345,14 +355,17 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
             throw std::runtime_error("committed cell " + label + " has no recognition (make " + ws.work(full_cell_name(label)) +
                                      "/recognition.json CELLS=" + label + "): " + error.what());
         }
-        CommittedCell cell{label, static_cast<long>(recognition.groups.size()), 0};
+        CommittedCell cell{label, static_cast<long>(recognition.groups.size()), 0, 0, ""};
         for (const auto& group : recognition.groups) cell.states += static_cast<long>(group.states.size());
+        cell.largest_load_pf = largest_kit_load(ws, full_cell_name(label), recognition);
+        cell.priced_as = sample[nearest_load_range(cell.largest_load_pf, sample_loads)].label;
         committed.push_back(cell);
         committed_decks += cell.groups * committed_step.decks;
         every_state_decks += cell.states * committed_step.decks;
-        checks.parts.push_back(simulated_part("committed points", label, "estimate",
+        checks.parts.push_back(simulated_part("committed points", label, "estimate, as " + cell.priced_as,
                                               cell.groups * committed_step.transients, cell.groups * committed_step.decks,
-                                              committed_step.longest, committed_rate, load));
+                                              committed_step.longest, window_reference_settle * fixed_rate[cell.priced_as],
+                                              load));
     }
 
     // chains
@@ -405,12 +418,13 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
     }
     text << "\nEvery other cell is built outside CI, and CI judges it from its committed files. The cells that the\n"
          << "plan builds are listed with their recognition counts.\n";
-    std::snprintf(line, sizeof line, "  %-10s %7s %12s %16s %16s\n", "cell", "groups", "side states",
-                  "committed decks", "every state");
+    std::snprintf(line, sizeof line, "  %-10s %7s %12s %16s %12s %14s %10s\n", "cell", "groups", "side states",
+                  "committed decks", "every state", "largest load", "priced as");
     text << line;
     for (const auto& cell : committed) {
-        std::snprintf(line, sizeof line, "  %-10s %7ld %12ld %16ld %16ld\n", cell.label.c_str(), cell.groups,
-                      cell.states, cell.groups * committed_step.decks, cell.states * committed_step.decks);
+        std::snprintf(line, sizeof line, "  %-10s %7ld %12ld %16ld %12ld %11.4f pF %10s\n", cell.label.c_str(),
+                      cell.groups, cell.states, cell.groups * committed_step.decks, cell.states * committed_step.decks,
+                      cell.largest_load_pf, cell.priced_as.c_str());
         text << line;
     }
     text << "\n";
@@ -420,7 +434,8 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
          << "(run sha256 " << fit.run << "), fitted as\n"
          << "CPU = load + transients x rate of the cell: model load " << format_number_as("%.2f", load)
          << " s a deck, RMS residual " << format_number_as("%.2f", fit.rms_residual_s) << " s. The fixed-window\n"
-         << "cost is the mean past the load of each cell's kit-index decks, which run the fixed window.\n";
+         << "cost is the CPU a transient of each cell's kit-index decks, which run the fixed window, with the load\n"
+         << "left in, because these short decks cannot part it from the transients.\n";
     std::snprintf(line, sizeof line, "  %-10s %7s %11s %9s %11s %13s\n", "cell", "decks", "transients", "CPU s",
                   "rate s", "fixed rate s");
     text << line;
@@ -443,36 +458,44 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
          << "The unseen points follow the gate's own plan on the fitted model, one step per design state.\n"
          << "The window check is one deck per group on its slowest state, with a fixed and a windowed block of\n"
          << window_check_points().size() << " points x " << window_check_places_per_axis << " slews x "
-         << window_check_places_per_axis << " loads each. A recorded window check is taken at its cpu.txt, and otherwise the\n"
-         << "fixed block is priced at " << format_number_as("%.0f", window_reference_settle)
-         << " times the cell's fixed-window cost a transient, because it settles that much longer.\n"
+         << window_check_places_per_axis << " loads each. A recorded window check is taken at its cpu.txt.\n"
+         << "Otherwise the fixed block is priced at " << format_number_as("%.0f", window_reference_settle)
+         << " times the cell's fixed-window cost, because it settles that much longer.\n"
          << "The checks that phases 3 to 7 add are estimates, one step per design state and check.\n"
-         << "The slow3s playback runs " << tables_per_group
-         << " points, one per table, at every sub-grid node and gate position.\n"
+         << "Each table has its own slow point, so the slow3s playback runs " << tables_per_group
+         << " passes at every sub-grid node and gate position.\n"
          << "The sigma check runs " << sigma_points << " points at " << sigma_entries << " entries, and the Monte Carlo "
          << monte_carlo_samples << " samples at " << monte_carlo_entries << " entries.\n"
          << "The committed points of a cell outside the sample run one deck per group in its recorded slowest state,\n"
-         << "with " << tables_per_group << " points, one per table, at " << committed_entries
-         << " entries, at " << format_number_as("%.0f", window_reference_settle) << " times the greatest fixed-window cost ("
-         << greatest_fixed_cell << "), because they use the\n"
-         << "long fixed window and no cell outside the sample has a measured rate. If every side state ran, they\n"
-         << "would take " << every_state_decks << " decks instead of " << committed_decks << ".\n"
+         << "one pass per table at each of " << committed_entries << " entries.\n"
+         << "They use the long fixed window, and no cell outside the sample has a measured rate, so each is priced\n"
+         << "at " << format_number_as("%.0f", window_reference_settle)
+         << " times the fixed-window cost of the sample cell whose largest kit load is nearest its own.\n"
+         << "If every side state ran, the committed points would take " << every_state_decks << " decks instead of "
+         << committed_decks << ".\n"
          << "Each chain circuit is one deck of " << monte_carlo_samples << " draws with independent factors, "
          << monte_carlo_samples << " with shared ones and one timed path,\n"
-         << "at the sum of its cells' rates. The circuits are";
-    for (const auto& circuit : chain_circuits()) text << " " << circuit.name << " (" << joined(circuit.cells, ", ") << ")";
-    text << ".\n"
+         << "at the sum of its cells' rates. The circuits are series (" << joined(chain_circuits().at(0).cells, ", ")
+         << ") and reconvergent (" << joined(chain_circuits().at(1).cells, ", ") << ").\n"
+         << "A stage's simulated parts share the " << ci_cores << " cores, and no stage ends before its longest deck.\n"
+         << "The steps of the third stage run one after another, and each waits for its own longest deck.\n"
+         << "The build, signoff and pending figures come from the CI run of " << ci_commit
+         << ", which gives signoff's elapsed time only,\n"
+         << "so that time stands for its CPU. The second computations come from make check-second at 55f1b97,\n"
+         << "because the CI run gives them no time of their own.\n"
          << "Signoff is scaled by the libraries that it judges, " << libraries << " against " << signoff_libraries
-         << " in the named run.\n"
+         << " in the CI run.\n"
          << "Each planted fault builds its check program in its copy, taken as one build of the second computations'\n"
-         << "program, and runs its check again: the device bench for the mapping fault, and the second computations,\n"
-         << "whose time holds the build of their program, for the h fault.\n"
+         << "program, and runs its check again. The mapping fault runs the device bench, and the h fault the second\n"
+         << "computations, whose time holds the build of their program. If the h fault's copy has to build the\n"
+         << "product's fit to remake its model files, that build takes about 313 s of CPU instead (design review of\n"
+         << "the architecture, round 3, T3).\n"
          << "The fit, Liberty and merge steps run no ngspice and are not costed.\n\n";
 
-    for (const auto& row : cost_lines(plan)) text << row << "\n";
+    for (const auto& row : cost_lines(plan, load)) text << row << "\n";
     const std::size_t slowest = slowest_stage(plan);
     text << "The longest stage is " << plan.stages[slowest].name << ".\n"
-         << "The " << ci_run << " measured the second stage at " << format_number_as("%.0f", models_elapsed_s) << " s ("
+         << "The 2-core CI run of " << ci_commit << " measured the second stage at " << format_number_as("%.0f", models_elapsed_s) << " s ("
          << format_number_as("%.0f", models_cpu_s) << " s of CPU) and the third at "
          << format_number_as("%.0f", checks_elapsed_s) << " s (" << format_number_as("%.0f", checks_cpu_s)
          << " s of CPU),\nat the deck rule before 535187a. The recorded second stage here is "

@@ -266,23 +266,39 @@ std::size_t slowest_stage(const CostPlan& plan) {
     return slowest;
 }
 
-std::vector<std::string> cost_lines(const CostPlan& plan) {
+double load_share(const std::vector<CostPart>& parts, double load_s) {
+    double loads = 0, cpu = 0;
+    for (const auto& part : parts)
+        if (part.decks > 0) {
+            loads += static_cast<double>(part.decks) * load_s;
+            cpu += part.cpu_s;
+        }
+    if (!(cpu > 0)) return -1;
+    return std::min(1.0, loads / cpu);
+}
+
+std::vector<std::string> cost_lines(const CostPlan& plan, double load_s) {
     std::vector<std::string> lines;
     char line[256];
     const std::string cores = std::to_string(plan.cores);
+    auto share_text = [&](const std::vector<CostPart>& parts) {
+        const double share = load_share(parts, load_s);
+        return share < 0 ? std::string("-") : seconds_text(100 * share) + "%";
+    };
     for (std::size_t s = 0; s < plan.stages.size(); ++s) {
         const CostStage& stage = plan.stages[s];
         lines.push_back("Stage " + std::to_string(s + 1) + ": " + stage.name);
-        std::snprintf(line, sizeof line, "  %-30s %-12s %-24s %10s %6s %8s", "part", "cell", "basis", "transients",
-                      "decks", "CPU s");
+        std::snprintf(line, sizeof line, "  %-30s %-12s %-26s %10s %6s %8s %6s", "part", "cell", "basis", "transients",
+                      "decks", "CPU s", "load");
         lines.push_back(line);
         for (const auto& part : stage.parts) {
-            std::snprintf(line, sizeof line, "  %-30s %-12s %-24s %10ld %6ld %8.0f", part.name.c_str(),
-                          part.cell.c_str(), part.basis.c_str(), part.transients, part.decks, part.cpu_s);
+            std::snprintf(line, sizeof line, "  %-30s %-12s %-26s %10ld %6ld %8.0f %6s", part.name.c_str(),
+                          part.cell.c_str(), part.basis.c_str(), part.transients, part.decks, part.cpu_s,
+                          share_text({part}).c_str());
             lines.push_back(line);
         }
-        std::snprintf(line, sizeof line, "  %-30s %-12s %-24s %10ld %6ld %8.0f", "stage total", "", "",
-                      stage.transients(), stage.decks(), stage.cpu_s());
+        std::snprintf(line, sizeof line, "  %-30s %-12s %-26s %10ld %6ld %8.0f %6s", "stage total", "", "",
+                      stage.transients(), stage.decks(), stage.cpu_s(), share_text(stage.parts).c_str());
         lines.push_back(line);
         lines.push_back("  wall on " + cores + " cores " + seconds_text(stage.wall_s(plan.cores)) +
                         " s, proposed budget " + std::to_string(stage.budget_min) + " min");
@@ -363,17 +379,17 @@ WindowCount window_count() {
     return count;
 }
 
-double fixed_window_rate(const std::vector<TimedDeck>& fixed_decks, double load_s) {
+double fixed_window_rate(const std::vector<TimedDeck>& fixed_decks) {
     if (fixed_decks.empty()) throw std::runtime_error("no fixed-window deck to price the window check's fixed block");
     double sum = 0;
     for (const auto& deck : fixed_decks) {
         if (deck.transients < 1) throw std::runtime_error("fixed-window deck " + deck.hash + " has no transients");
-        sum += (deck.cpu_s - load_s) / static_cast<double>(deck.transients);
+        sum += deck.cpu_s / static_cast<double>(deck.transients);
     }
     const double rate = sum / static_cast<double>(fixed_decks.size());
     if (!(rate > 0))
         throw std::runtime_error("the fixed-window decks give " + seconds_text(rate, "%.3g") +
-                                 " s a transient past the model load, which is not positive");
+                                 " s a transient, which is not positive");
     return rate;
 }
 
@@ -393,6 +409,27 @@ LaterCounts later_counts(long sub_grid_nodes, long gate_positions) {
 }
 
 StepCount committed_count() { return step_count({{tables_per_group * committed_entries, 1, 1}}); }
+
+std::size_t nearest_load_range(double largest_load_pf, const std::vector<double>& sample_largest_loads_pf) {
+    if (sample_largest_loads_pf.empty()) throw std::runtime_error("no sample cell to price a committed cell by");
+    if (!(largest_load_pf > 0) || !std::isfinite(largest_load_pf))
+        throw std::runtime_error("a committed cell's largest load is not a positive capacitance");
+    std::size_t nearest = 0;
+    double best = 0;
+    for (std::size_t i = 0; i < sample_largest_loads_pf.size(); ++i) {
+        const double load = sample_largest_loads_pf[i];
+        if (!(load > 0) || !std::isfinite(load))
+            throw std::runtime_error("a sample cell's largest load is not a positive capacitance");
+        const double distance = std::fabs(std::log(load / largest_load_pf));
+        const double tolerance = 1e-12;
+        if (i == 0 || distance < best - tolerance ||
+            (distance < best + tolerance && load > sample_largest_loads_pf[nearest])) {
+            nearest = i;
+            best = distance;
+        }
+    }
+    return nearest;
+}
 
 // ============================================================================
 // sample and chains

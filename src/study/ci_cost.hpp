@@ -138,8 +138,13 @@ CostPlan plan_budgets(std::vector<CostStage> stages, int cores, int total_min, i
 // the stage with the greatest wall time; ties keep the earlier stage
 std::size_t slowest_stage(const CostPlan& plan);
 
-// one table per stage, then the summary of budgets
-std::vector<std::string> cost_lines(const CostPlan& plan);
+// Model-load share of parts that run decks: decks x load over their CPU.
+// Parts without decks are left out, and none left gives a negative share.
+double load_share(const std::vector<CostPart>& parts, double load_s);
+
+// one table per stage with the load share of each part that runs decks,
+// then the summary of budgets
+std::vector<std::string> cost_lines(const CostPlan& plan, double load_s);
 
 // ============================================================================
 // deck rule
@@ -174,9 +179,11 @@ struct WindowCount {
 WindowCount window_count();
 
 // CPU a transient of a fixed-window pass, the mean over decks that hold only
-// fixed-window blocks of (CPU - load) / transients. No deck, or a figure that
-// is not positive, throws.
-double fixed_window_rate(const std::vector<TimedDeck>& fixed_decks, double load_s);
+// fixed-window blocks of CPU / transients. The model load is left in, because
+// these short decks cannot part it from the transients, so the figure bounds
+// the rate from above. No deck, a deck without transients, or a figure that
+// is not positive throws.
+double fixed_window_rate(const std::vector<TimedDeck>& fixed_decks);
 
 // ============================================================================
 // later checks
@@ -206,6 +213,12 @@ LaterCounts later_counts(long sub_grid_nodes, long gate_positions);
 // Committed points of one group of a cell outside the sample, in the side
 // state recorded as slowest: each table's point at committed_entries entries.
 StepCount committed_count();
+
+// A cell outside the sample has no measured rate, and the long fixed window
+// of its committed points grows with the load. It is priced as the sample
+// cell whose largest kit load is nearest its own on a log scale; a tie takes
+// the larger load. No candidate, or a load that is not positive, throws.
+std::size_t nearest_load_range(double largest_load_pf, const std::vector<double>& sample_largest_loads_pf);
 
 // ============================================================================
 // sample and chains

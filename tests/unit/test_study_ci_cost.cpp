@@ -257,8 +257,8 @@ TEST(FitCiCost, MarginAtAndJustPastItsLimit) {
     const CostPlan past = plan_budgets({stage_of("s", {measured_part("a", "run", 0, 44 * 60 + 1)})}, 2, 60, 5, 0.25);
     EXPECT_EQ(past.margin_min, 4);
     EXPECT_FALSE(past.fits);
-    EXPECT_TRUE(holds(cost_lines(at), "Fits: the budgets leave 5 min of 60"));
-    EXPECT_TRUE(holds(cost_lines(past), "Does not fit: the budgets leave 4 min of 60"));
+    EXPECT_TRUE(holds(cost_lines(at, 4.5), "Fits: the budgets leave 5 min of 60"));
+    EXPECT_TRUE(holds(cost_lines(past, 4.5), "Does not fit: the budgets leave 4 min of 60"));
 }
 
 TEST(FitCiCost, BadPlansFail) {
@@ -281,11 +281,24 @@ TEST(FitCiCost, CostLinesHoldEveryStage) {
     const CostPlan plan = plan_budgets({stage_of("deps, build, unit tests", {measured_part("build", "run", 474, 247)}),
                                         stage_of("models", {simulated_part("design", "inv", "recorded", 1225, 1, 1225, 0.1, 4.5)})},
                                        2, 60, 5, 0.25);
-    const auto lines = cost_lines(plan);
+    const auto lines = cost_lines(plan, 4.5);
     EXPECT_TRUE(holds(lines, "Stage 1: deps, build, unit tests"));
     EXPECT_TRUE(holds(lines, "Stage 2: models"));
     EXPECT_TRUE(holds(lines, "wall on 2 cores 127 s, proposed budget 3 min"));
     EXPECT_TRUE(holds(lines, "margin"));
+    // one load of 4.5 s in 127 s of CPU
+    EXPECT_TRUE(holds(lines, "127     4%"));
+}
+
+TEST(FitCiCost, LoadShareOfPartsWithDecks) {
+    // 2 decks of 4.5 s load in 29 s of CPU, the measured part left out
+    const std::vector<CostPart> parts = {simulated_part("a", "x", "r", 200, 2, 100, 0.1, 4.5),
+                                         measured_part("b", "run", 40, 25)};
+    EXPECT_NEAR(load_share(parts, 4.5), 9.0 / 29.0, 1e-12);
+    EXPECT_NEAR(load_share({parts[1]}, 4.5), -1.0, 0.0);
+    EXPECT_NEAR(load_share({}, 4.5), -1.0, 0.0);
+    // recorded decks that took less than their load count as all load
+    EXPECT_NEAR(load_share({recorded_part("c", "x", "r", {3.0, 4.0})}, 4.5), 1.0, 0.0);
 }
 
 // ============================================================================
@@ -363,14 +376,17 @@ TEST(FitCiCost, WindowCheckIsOneDeckAGroup) {
 }
 
 TEST(FitCiCost, FixedWindowRate) {
-    // 2 s and 4 s past a load of 8 s over 100 transients
+    // 10 s and 12 s over 100 transients each, load included
     const std::vector<TimedDeck> decks = {{"a", "inv", "sweep", 100, 10.0}, {"b", "inv", "sweep", 100, 12.0}};
-    EXPECT_NEAR(fixed_window_rate(decks, 8.0), 0.03, 1e-12);
-    expect_throw_with([] { fixed_window_rate({}, 8.0); }, "no fixed-window deck");
-    // just below and just above the load
-    expect_throw_with([] { fixed_window_rate({{"a", "inv", "sweep", 100, 7.99}}, 8.0); }, "not positive");
-    EXPECT_NEAR(fixed_window_rate({{"a", "inv", "sweep", 100, 8.01}}, 8.0), 0.0001, 1e-12);
-    expect_throw_with([] { fixed_window_rate({{"a", "inv", "sweep", 0, 9.0}}, 8.0); }, "no transients");
+    EXPECT_NEAR(fixed_window_rate(decks), 0.11, 1e-12);
+    // the mean of the decks' own figures, in both orders
+    const std::vector<TimedDeck> unequal = {{"a", "inv", "sweep", 100, 10.0}, {"b", "inv", "sweep", 50, 10.0}};
+    EXPECT_NEAR(fixed_window_rate(unequal), 0.15, 1e-12);
+    EXPECT_NEAR(fixed_window_rate({unequal[1], unequal[0]}), 0.15, 1e-12);
+    expect_throw_with([] { fixed_window_rate({}); }, "no fixed-window deck");
+    expect_throw_with([] { fixed_window_rate({{"a", "inv", "sweep", 100, 0.0}}); }, "not positive");
+    EXPECT_NEAR(fixed_window_rate({{"a", "inv", "sweep", 100, 0.01}}), 0.0001, 1e-12);
+    expect_throw_with([] { fixed_window_rate({{"a", "inv", "sweep", 0, 9.0}}); }, "no transients");
 }
 
 // ============================================================================
@@ -401,6 +417,24 @@ TEST(FitCiCost, CommittedCount) {
     EXPECT_EQ(counts.passes, 16);   // four tables at four entries
     EXPECT_EQ(counts.transients, 32);
     EXPECT_EQ(counts.decks, 1);
+}
+
+TEST(FitCiCost, NearestLoadRangeInBothOrders) {
+    // 0.13 pF lies nearer 0.18 (x 1.39) than 0.074 (x 1.76) on a log scale
+    EXPECT_EQ(nearest_load_range(0.13, {0.18, 0.074, 0.94}), 0u);
+    EXPECT_EQ(nearest_load_range(0.13, {0.94, 0.074, 0.18}), 2u);
+    // 0.48 pF: 0.94 is x 1.96 away, 0.18 is x 2.67
+    EXPECT_EQ(nearest_load_range(0.48, {0.18, 0.94}), 1u);
+    EXPECT_EQ(nearest_load_range(0.48, {0.94, 0.18}), 0u);
+    // a tie on the log scale takes the larger load, in both orders
+    EXPECT_EQ(nearest_load_range(0.2, {0.1, 0.4}), 1u);
+    EXPECT_EQ(nearest_load_range(0.2, {0.4, 0.1}), 0u);
+    // just past the tie either way
+    EXPECT_EQ(nearest_load_range(0.2 * 0.999, {0.1, 0.4}), 0u);
+    EXPECT_EQ(nearest_load_range(0.2 * 1.001, {0.1, 0.4}), 1u);
+    expect_throw_with([] { nearest_load_range(0.1, {}); }, "no sample cell");
+    expect_throw_with([] { nearest_load_range(0.0, {0.1}); }, "not a positive");
+    expect_throw_with([] { nearest_load_range(0.1, {0.2, -0.1}); }, "not a positive");
 }
 
 // ============================================================================
