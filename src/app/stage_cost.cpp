@@ -134,8 +134,9 @@ CellRuns read_cell(const Workspace& ws, const std::string& cell, const std::stri
 
     const std::string windows = ws.work(cell) + "/windows.json";
     if (std::filesystem::exists(windows)) {
+        const json record = ws.read_json(windows);
         std::set<std::string> hashes;
-        for (const auto& item : ws.read_json(windows).at("cases"))
+        for (const auto& item : record.at("cases"))
             for (const auto& hash : item.at("decks")) hashes.insert(hash.get<std::string>());
         runs.window_decks.assign(hashes.begin(), hashes.end());
     }
@@ -455,7 +456,8 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
          << deck_pass_limit << " passes,\n"
          << "and every pass runs " << transients_per_pass << " transients, one per output edge.\n"
          << "The recorded parts are the decks of each cell's stage files, each at the CPU time in its cpu.txt.\n"
-         << "The unseen points follow the gate's own plan on the fitted model, one step per design state.\n"
+         << "The unseen points follow the gate's own plan on the fitted model, one step per design state, and a\n"
+         << "gate that has run must have written as many decks.\n"
          << "The window check is one deck per group on its slowest state, with a fixed and a windowed block of\n"
          << window_check_points().size() << " points x " << window_check_places_per_axis << " slews x "
          << window_check_places_per_axis << " loads each. A recorded window check is taken at its cpu.txt.\n"
