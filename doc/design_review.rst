@@ -351,3 +351,38 @@ The findings are listed in the following table with the fix made in this phase. 
      - low
      - Corrected.
      - Sections 15 and 18.
+
+8. Third round of the architecture review
+=========================================
+
+A third reviewer read the requirements, the whole architecture and the work items drawn from it for phases 3 and 3b, and ran short probes against the built project. Its nominal a21oi_1 runs matched the committed tt tables (319.14 against 319.12 ps). The findings are listed in the following table with the fix taken into the architecture and what covers each one here. A fix whose part belongs to phase 3 or 3b names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Through the product's own mapping on decks/vth.sp, x1 = +1 and -1 moved Vth,n by +68.93 and -68.68 mV (68.08 mV asked), but x2 = +1 and -1 moved Vth,p by -81.48 and +80.23 mV, 6.5% and 8.0% short of 87.17 mV, and mulu0 at 0.9 and 1.1 moved the linear current by 71% to 77% of the factor. A physical 5% bound fails a correct build.
+     - serious
+     - The factor-mapping check compares the product's mapping with a reference bench in the same session whose alter lines are written by the check, to 0.1 mV and 0.1%, and the other polarity with nominal. The physical shifts are printed, not gated.
+     - Phase 3b, row unbuilt:check:factor_mapping.
+   * - T2
+     - a21oi_1 A1 rise at 1.5 ns and 0.5 fF: at its delay's slow point x* = (-0.265, 0.950, -0.023, 0.164) the transition is 167.38 ps, below nominal (171.02 ps) and 1.21 of the bound under nominal plus its own 3 sigma (178.12 ps).
+     - serious
+     - Each table of each entry gets its own point along its own gradient, recorded in the points file and played back there. The sigma check prints the share that curvature takes.
+     - Phase 3, rows unbuilt:slow3s:gradient_point and unbuilt:gate:slow3s_sigma.
+   * - T3
+     - In a copy of the project, make build stops on the CMake cache's other path and cmake --build compiles the original tree, so a planted patch is never built, and the copied model files leave tau at 10.888 ps under the h fault.
+     - serious
+     - Each fault's build compiles only what its check links, in a fresh folder of the copy, and remakes the model files its check reads. The signoff stage is measured with both faults before its budget is set.
+     - Phase 3b, rows unbuilt:fault:swapped_delvto and unbuilt:fault:h_mixed_units. reports/ci_cost.txt prices the fault builds from a compile of the second-computation program.
+   * - T4
+     - A cell that misses a slow3s gate leaves slow3s but stays in tt, so arc coverage fails CI for a listed miss. abc stopped without nand2_1 (status 6) and without buf_1 (status B), so a listed miss of either cell stops the mapping.
+     - medium
+     - Coverage accepts a cell missing from one corner when signoff/pending lists it for that corner with its figure. A corner whose library lacks a cell that abc needs, because it is a listed miss, has its mapping listed as miss:mapping:CORNER.
+     - Phases 3 and 3b, rows unbuilt:check:arc_coverage and unbuilt:check:mapping.
