@@ -96,7 +96,7 @@ $(WORK)/$(1)/sweep.done: $(WORK)/$(1)/recognition.json $(WORK)/factors.json deck
 	@touch $$@
 
 # The design runs on the sub-grid, and the shift check adds sub-grid points
-# for at most two rounds.
+# for at most three rounds, the third for one segment in each axis.
 $(WORK)/$(1)/surface.done: $(WORK)/$(1)/sweep.done reports/time_step.json
 	@for round in $$$$(seq 1 $(ROUNDS)); do \
 	  $(AE) surface $(1) --design $(DESIGN) && exit 0; status=$$$$?; [ $$$$status -eq 3 ] || exit $$$$status; \

@@ -109,7 +109,7 @@ int main(int argc, char** argv) {
             else throw std::runtime_error("factors takes FILE or --write FILE");
         } else if (command == "pincap") stage_pincap(ws, cell_arg());
         else if (command == "sweep") return stage_sweep(ws, cell_arg(), 3) ? 0 : 3;
-        else if (command == "surface") return stage_surface(ws, design_cell(), design_arg(), 2) ? 0 : 3;
+        else if (command == "surface") return stage_surface(ws, design_cell(), design_arg(), 3) ? 0 : 3;
         else if (command == "fit") stage_fit(ws, design_cell(), full_cell_name("inv_1"), design_arg());
         else if (command == "unseen") return stage_unseen(ws, cell_arg()) ? 0 : 3;
         else if (command == "liberty") stage_liberty(ws, cell_arg(), "tt", joined_command(argc, argv));

@@ -23,7 +23,7 @@ using nlohmann::json;
 
 namespace {
 
-// share of the bound allowed to the shift interpolation before the time-step error is added
+// share of the bound allowed to the shift interpolation, and the share the sub-grid is refined to
 constexpr double shift_share = 0.20;
 
 std::vector<double> middles(const std::vector<double>& axis) {
@@ -83,15 +83,18 @@ bool stage_surface(const Workspace& ws, const std::string& cell, const std::stri
     const bool design_has_axial = holds_every(design.points, axial);
     const std::string path = surface_path(ws, cell, design_name);
 
-    // A new time-step figure moves the threshold, so the check starts again;
-    // its decks are cached by their text.
+    // A new time-step figure, share or round limit changes the check, so it
+    // starts again; its decks are cached by their text.
     const double time_step_share = time_step_shift_share(ws);
     json state;
     if (fs::exists(path)) state = ws.read_json(path);
-    if (state.is_null() || state.at("time_step_shift_share").get<double>() != time_step_share) {
+    if (state.is_null() || state.at("time_step_shift_share").get<double>() != time_step_share ||
+        state.value("share", 0.0) != shift_share || state.value("max_rounds", -1) != max_rounds) {
         state = {{"design", design.name},
                  {"points", design.points},
                  {"time_step_shift_share", time_step_share},
+                 {"share", shift_share},
+                 {"max_rounds", max_rounds},
                  {"decks", json::array()},
                  {"groups", json::array()}};
         state["threshold"] = shift_share + state["time_step_shift_share"].get<double>();
@@ -179,26 +182,22 @@ bool stage_surface(const Workspace& ws, const std::string& cell, const std::stri
                                            slowest_of(values, centre, place.slew_ns, place.load_pf).of(table)});
                 }
             }
-            const ShiftCheck check = check_shift(grid, samples, threshold);
-
-            const int refinements = static_cast<int>(record["rounds"].size());
-            const bool over = !check.added_slews_ns.empty() || !check.added_loads_pf.empty();
-            const bool adding = over && refinements < max_rounds;
+            const ShiftCheck check = check_shift(grid, samples, shift_share);
             const Grid index = grid_from(sweep.at("groups").at(g).at("index"));
-            const std::vector<double> added_slews = with_index_points(grid.slews_ns, check.added_slews_ns, index.slews_ns);
-            const std::vector<double> added_loads = with_index_points(grid.loads_pf, check.added_loads_pf, index.loads_pf);
+            const ShiftStep step = next_shift_step(check, grid, index, static_cast<int>(record["rounds"].size()),
+                                                   max_rounds, threshold);
             record["rounds"].push_back({{"sub_grid", grid_json(grid)},
                                         {"worst_share", check.worst_share},
                                         {"worst_at", check.worst_at},
                                         {"samples", check.samples},
-                                        {"added_slews_ns", adding ? json(added_slews) : json::array()},
-                                        {"added_loads_pf", adding ? json(added_loads) : json::array()}});
-            if (adding) {
-                record["sub_grid"] = grid_json(merge_points(grid, added_slews, added_loads));
+                                        {"added_slews_ns", step.slews_ns},
+                                        {"added_loads_pf", step.loads_pf}});
+            if (!step.settled) {
+                record["sub_grid"] = grid_json(merge_points(grid, step.slews_ns, step.loads_pf));
             } else {
                 record["settled"] = true;
                 record["worst_share"] = check.worst_share;
-                record["within_threshold"] = !over;
+                record["within_threshold"] = step.within;
             }
         }
     }

@@ -77,15 +77,16 @@ std::vector<ShiftMiddle> shift_middles(const Grid& sub_grid) {
     return middles;
 }
 
-ShiftCheck check_shift(const Grid& sub_grid, const std::vector<ShiftSample>& samples, double threshold) {
+ShiftCheck check_shift(const Grid& sub_grid, const std::vector<ShiftSample>& samples, double share) {
     validate_grid(sub_grid);
-    if (!std::isfinite(threshold) || !(threshold > 0))
-        throw std::invalid_argument("shift threshold must be a positive share of the bound, got " + number(threshold));
+    if (!std::isfinite(share) || !(share > 0))
+        throw std::invalid_argument("shift share must be a positive share of the bound, got " + number(share));
     if (samples.empty())
         throw std::invalid_argument("shift check has no samples");
 
     const AccuracyBound bound;
     ShiftCheck check;
+    check.share = share;
     std::set<double> added_slews, added_loads;
 
     for (const ShiftSample& sample : samples) {
@@ -103,15 +104,15 @@ ShiftCheck check_shift(const Grid& sub_grid, const std::vector<ShiftSample>& sam
         const double interpolated = shift_at(*sample.node_shift, middle.slew_ns, middle.load_pf);
         const double direct = sample.direct_ns - sample.nominal_ns;
         const double limit = bound.at(Time::nanoseconds(sample.direct_ns)).in_nanoseconds();
-        const double share = std::fabs(interpolated - direct) / limit;
+        const double error_share = std::fabs(interpolated - direct) / limit;
 
-        if (check.samples == 0 || share > check.worst_share) {
-            check.worst_share = share;
+        if (check.samples == 0 || error_share > check.worst_share) {
+            check.worst_share = error_share;
             check.worst_at = where(sample.label, middle.slew_ns, middle.load_pf);
         }
         ++check.samples;
 
-        if (!(share > threshold))
+        if (!(error_share > share))
             continue;
         if (middle.slew_middle)
             added_slews.insert(middle.slew_ns);
@@ -122,6 +123,35 @@ ShiftCheck check_shift(const Grid& sub_grid, const std::vector<ShiftSample>& sam
     check.added_slews_ns.assign(added_slews.begin(), added_slews.end());
     check.added_loads_pf.assign(added_loads.begin(), added_loads.end());
     return check;
+}
+
+ShiftStep next_shift_step(const ShiftCheck& check, const Grid& sub_grid, const Grid& index, int rounds_done,
+                          int max_rounds, double threshold) {
+    validate_grid(sub_grid);
+    validate_grid(index);
+    if (!std::isfinite(threshold) || !(threshold > 0))
+        throw std::invalid_argument("shift threshold must be a positive share of the bound, got " + number(threshold));
+    if (check.samples < 1 || !std::isfinite(check.worst_share) || !(check.worst_share >= 0))
+        throw std::invalid_argument("shift check holds no result");
+    if (!std::isfinite(check.share) || !(check.share > 0) || check.share > threshold)
+        throw std::invalid_argument("shift share " + number(check.share) + " must be positive and within the threshold " +
+                                    number(threshold));
+    if (rounds_done < 0 || max_rounds < 0 || rounds_done > max_rounds)
+        throw std::invalid_argument("shift check round " + std::to_string(rounds_done) + " of at most " +
+                                    std::to_string(max_rounds) + " rounds");
+
+    ShiftStep step;
+    step.within = !(check.worst_share > threshold);
+    const bool asks = !check.added_slews_ns.empty() || !check.added_loads_pf.empty();
+    const bool narrow = check.added_slews_ns.size() <= 1 && check.added_loads_pf.size() <= 1;
+    const bool allowed = rounds_done < max_rounds && (rounds_done < shift_full_rounds || narrow);
+    if (!asks || !allowed) {
+        step.settled = true;
+        return step;
+    }
+    step.slews_ns = with_index_points(sub_grid.slews_ns, check.added_slews_ns, index.slews_ns);
+    step.loads_pf = with_index_points(sub_grid.loads_pf, check.added_loads_pf, index.loads_pf);
+    return step;
 }
 
 std::vector<double> with_index_points(const std::vector<double>& axis, const std::vector<double>& middles,

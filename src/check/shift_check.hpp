@@ -31,6 +31,7 @@ struct ShiftSample {
 };
 
 struct ShiftCheck {
+    double share = 0;
     double worst_share = 0;
     std::string worst_at;
     std::vector<double> added_slews_ns, added_loads_pf;
@@ -39,9 +40,28 @@ struct ShiftCheck {
 
 // Compares the shift interpolated by shift_at (monotone cubic) with the
 // direct one at every sample. The share is taken of the bound at the direct
-// value, and a middle whose share is over the threshold adds its coordinate
-// in the axis of its segment.
-ShiftCheck check_shift(const Grid& sub_grid, const std::vector<ShiftSample>& samples, double threshold);
+// value, and a middle whose share is over the given share adds its
+// coordinate in the axis of its segment.
+ShiftCheck check_shift(const Grid& sub_grid, const std::vector<ShiftSample>& samples, double share);
+
+// Outcome of one round of the check
+struct ShiftStep {
+    std::vector<double> slews_ns, loads_pf;
+    bool settled = false;
+    bool within = false;
+};
+
+// rounds that add every segment over the share
+constexpr int shift_full_rounds = 2;
+
+// The sub-grid is refined to the check's share, and the worst share is judged
+// against the threshold, which also holds the time-step error. Each segment
+// over the share gains its middle and the index points inside it. After
+// shift_full_rounds rounds, a round adds points only while the segments over
+// the share are at most one in each axis, because a narrow ridge needs one
+// segment more and a wider failure would cost whole rows and columns.
+ShiftStep next_shift_step(const ShiftCheck& check, const Grid& sub_grid, const Grid& index, int rounds_done,
+                          int max_rounds, double threshold);
 
 // A segment whose middle misses gains the middle and every written index
 // point inside it, because two rounds of halving cannot follow a bend that

@@ -3,6 +3,7 @@
 // ============================================================================
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -328,4 +329,126 @@ TEST(FitShiftCheck, MiddleOutsideAxisThrows) {
     // the last node is past the last segment, a hair below it is not
     expect_throw_with([] { with_index_points(sub_axis, {1.5}, index_axis); }, "outside the sub-grid");
     expect_points(with_index_points(sub_axis, {1.5 * (1 - 1e-6)}, index_axis), {1.0, 1.5 * (1 - 1e-6)});
+}
+
+// ============================================================================
+// refinement to the share, verdict at the threshold
+// ============================================================================
+
+namespace {
+
+const Grid refined_index{{0.1, 0.2, 0.25, 0.3, 0.5, 0.7}, {0.002, 0.004, 0.010}};
+
+// The action must throw an invalid_argument whose message holds part.
+void expect_invalid_with(const std::function<void()>& action, const std::string& part) {
+    try {
+        action();
+        FAIL() << "expected an exception naming '" << part << "'";
+    } catch (const std::invalid_argument& error) {
+        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+    }
+}
+
+// 200 ps delay, bound 10 ps
+ShiftCheck checked_at(const std::vector<std::pair<ShiftMiddle, double>>& shares, double share = 0.20) {
+    std::vector<ShiftSample> samples;
+    for (const auto& [middle, error_share] : shares)
+        samples.push_back(sample_off("cell_fall x2=+1", middle, 0.200, 0.010 * error_share));
+    return check_shift(three_by_two, samples, share);
+}
+
+}  // namespace
+
+TEST(FitShiftCheck, MiddleJustOverShareAddsSegmentWithinThreshold) {
+    const ShiftCheck over = checked_at({{{0.2, 0.010, true}, 0.20 * 1.001}});
+    EXPECT_DOUBLE_EQ(over.share, 0.20);
+    const ShiftStep step = next_shift_step(over, three_by_two, refined_index, 0, 3, 0.24);
+    EXPECT_FALSE(step.settled);
+    EXPECT_TRUE(step.within);
+    expect_points(step.slews_ns, {0.2, 0.25});
+    EXPECT_TRUE(step.loads_pf.empty());
+
+    const ShiftCheck under = checked_at({{{0.2, 0.010, true}, 0.20 * 0.999}});
+    const ShiftStep settled = next_shift_step(under, three_by_two, refined_index, 0, 3, 0.24);
+    EXPECT_TRUE(settled.settled);
+    EXPECT_TRUE(settled.within);
+    EXPECT_TRUE(settled.slews_ns.empty());
+    EXPECT_TRUE(settled.loads_pf.empty());
+}
+
+TEST(FitShiftCheck, LastRoundJudgedAtThreshold) {
+    const ShiftMiddle middle{0.3, 0.006, false};
+    const ShiftStep over = next_shift_step(checked_at({{middle, 0.24 * 1.001}}), three_by_two, refined_index, 3, 3, 0.24);
+    EXPECT_TRUE(over.settled);
+    EXPECT_FALSE(over.within);
+    EXPECT_TRUE(over.loads_pf.empty());
+
+    const ShiftStep under = next_shift_step(checked_at({{middle, 0.24 * 0.999}}), three_by_two, refined_index, 3, 3, 0.24);
+    EXPECT_TRUE(under.settled);
+    EXPECT_TRUE(under.within);
+    EXPECT_TRUE(under.loads_pf.empty());
+}
+
+TEST(FitShiftCheck, FullRoundsAddEverySegment) {
+    const ShiftCheck check = checked_at({{{0.2, 0.002, true}, 0.5}, {{0.5, 0.010, true}, 0.3}, {{0.7, 0.006, false}, 0.25}});
+    for (int rounds_done : {0, 1}) {
+        const ShiftStep step = next_shift_step(check, three_by_two, refined_index, rounds_done, 3, 0.24);
+        EXPECT_FALSE(step.settled) << rounds_done;
+        EXPECT_FALSE(step.within) << rounds_done;
+        expect_points(step.slews_ns, {0.2, 0.25, 0.5});
+        expect_points(step.loads_pf, {0.004, 0.006});
+    }
+}
+
+TEST(FitShiftCheck, LaterRoundAddsOneSegmentPerAxisOnly) {
+    // one slew segment and one load segment, in both orders
+    const std::pair<ShiftMiddle, double> slew{{0.2, 0.002, true}, 0.26};
+    const std::pair<ShiftMiddle, double> load{{0.1, 0.006, false}, 0.21};
+    for (const auto& shares : {std::vector{slew, load}, std::vector{load, slew}}) {
+        const ShiftStep step = next_shift_step(checked_at(shares), three_by_two, refined_index, 2, 3, 0.24);
+        EXPECT_FALSE(step.settled);
+        EXPECT_FALSE(step.within);
+        expect_points(step.slews_ns, {0.2, 0.25});
+        expect_points(step.loads_pf, {0.004, 0.006});
+    }
+
+    // two slew segments over the share end the refinement, judged at the threshold
+    const std::pair<ShiftMiddle, double> second{{0.5, 0.010, true}, 0.22};
+    for (const auto& shares : {std::vector{slew, second}, std::vector{second, slew}}) {
+        const ShiftStep step = next_shift_step(checked_at(shares), three_by_two, refined_index, 2, 3, 0.24);
+        EXPECT_TRUE(step.settled);
+        EXPECT_FALSE(step.within);
+        EXPECT_TRUE(step.slews_ns.empty());
+        EXPECT_TRUE(step.loads_pf.empty());
+    }
+    const std::pair<ShiftMiddle, double> second_within{{0.5, 0.010, true}, 0.22};
+    const std::pair<ShiftMiddle, double> slew_within{{0.2, 0.002, true}, 0.23};
+    const ShiftStep within = next_shift_step(checked_at({slew_within, second_within}), three_by_two, refined_index, 2, 3, 0.24);
+    EXPECT_TRUE(within.settled);
+    EXPECT_TRUE(within.within);
+
+    // with the round limit reached, one segment adds nothing
+    const ShiftStep limit = next_shift_step(checked_at({slew}), three_by_two, refined_index, 2, 2, 0.24);
+    EXPECT_TRUE(limit.settled);
+    EXPECT_TRUE(limit.slews_ns.empty());
+}
+
+TEST(FitShiftCheck, StepRefusesGarbledInput) {
+    const ShiftCheck check = checked_at({{{0.2, 0.002, true}, 0.1}});
+    expect_invalid_with([&] { next_shift_step(ShiftCheck{}, three_by_two, refined_index, 0, 3, 0.24); }, "no result");
+    expect_invalid_with([&] { next_shift_step(check, three_by_two, refined_index, 0, 3, 0.0); }, "threshold");
+    expect_invalid_with([&] { next_shift_step(check, three_by_two, refined_index, 0, 3, std::nan("")); }, "threshold");
+
+    // a share above the threshold would judge before it refines
+    expect_invalid_with([&] { next_shift_step(check, three_by_two, refined_index, 0, 3, 0.19); }, "within the threshold");
+
+    expect_invalid_with([&] { next_shift_step(check, three_by_two, refined_index, 4, 3, 0.24); }, "round 4 of at most 3");
+    expect_invalid_with([&] { next_shift_step(check, three_by_two, refined_index, -1, 3, 0.24); }, "round -1");
+
+    ShiftCheck garbled = check;
+    garbled.worst_share = std::nan("");
+    expect_invalid_with([&] { next_shift_step(garbled, three_by_two, refined_index, 0, 3, 0.24); }, "no result");
+
+    const Grid unsorted{{0.1, 0.3, 0.2}, {0.002, 0.010}};
+    EXPECT_THROW(next_shift_step(check, three_by_two, unsorted, 0, 3, 0.24), std::invalid_argument);
 }
