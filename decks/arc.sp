@@ -7,7 +7,7 @@
 .temp {{TEMP}}
 .option num_threads=1
 * step set by charge and relative tolerance, checked against a 0.25 ps step
-.option reltol=1e-5 chgtol=1e-17
+.option reltol=1e-6 chgtol=1e-17
 
 * supplies, input ramp and side inputs
 {{SOURCES}}
