@@ -157,14 +157,32 @@ std::string fill_template(const std::string& template_text, const std::map<std::
     return text;
 }
 
+std::size_t pass_count(const ArcBench& bench) {
+    return bench.points.size() * bench.slews_ns.size() * bench.loads_pf.size();
+}
+
 std::string write_arc_deck(const std::string& template_text, const Subcircuit& cell, const ArcBench& bench,
                            const FactorTable& factors, const DeckContext& context, const Conditions& conditions) {
-    if (bench.points.empty() || bench.slews_ns.empty() || bench.loads_pf.empty())
-        throw std::runtime_error("arc bench " + bench.label + " has no points, slews or loads");
-    if (!(std::isfinite(bench.fixed_settle_scale) && bench.fixed_settle_scale >= 1.0))
-        throw std::runtime_error("arc bench " + bench.label + " has a fixed settle scale below 1");
-    if (bench.max_step_s && !(std::isfinite(*bench.max_step_s) && *bench.max_step_s > 0.0))
-        throw std::runtime_error("arc bench " + bench.label + " has a maximum step that is not a positive time");
+    return write_arc_deck(template_text, cell, std::vector<ArcBench>{bench}, factors, context, conditions);
+}
+
+std::string write_arc_deck(const std::string& template_text, const Subcircuit& cell,
+                           const std::vector<ArcBench>& blocks, const FactorTable& factors,
+                           const DeckContext& context, const Conditions& conditions) {
+    if (blocks.empty()) throw std::runtime_error("arc deck has no blocks");
+    const ArcBench& bench = blocks.front();
+    for (const ArcBench& block : blocks) {
+        if (block.points.empty() || block.slews_ns.empty() || block.loads_pf.empty())
+            throw std::runtime_error("arc bench " + block.label + " has no points, slews or loads");
+        if (!(std::isfinite(block.fixed_settle_scale) && block.fixed_settle_scale >= 1.0))
+            throw std::runtime_error("arc bench " + block.label + " has a fixed settle scale below 1");
+        if (block.max_step_s && !(std::isfinite(*block.max_step_s) && *block.max_step_s > 0.0))
+            throw std::runtime_error("arc bench " + block.label + " has a maximum step that is not a positive time");
+        if (block.cell != bench.cell || block.label != bench.label || block.related_pin != bench.related_pin ||
+            block.output != bench.output || block.positive != bench.positive || block.side != bench.side)
+            throw std::runtime_error("arc deck " + bench.label + " mixes blocks of another group or state (" +
+                                     block.label + ")");
+    }
     const double vdd = conditions.vdd;
 
     // sources and instance
@@ -204,8 +222,10 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
     const double second_rail = bench.positive ? 0.0 : vdd;
     std::ostringstream passes;
     int pass = 0;
-    for (std::size_t p = 0; p < bench.points.size(); ++p) {
-        const FactorPoint& point = bench.points[p];
+    std::size_t p = 0;
+    for (const ArcBench& block : blocks)
+    for (std::size_t k = 0; k < block.points.size(); ++k, ++p) {
+        const FactorPoint& point = block.points[k];
         passes << "* design point " << p << " coded";
         for (double x : point.coded) passes << " " << format_number(x);
         passes << "\n";
@@ -223,17 +243,17 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
         }
         passes << readback.str() << "\"\n";
 
-        for (double slew : bench.slews_ns) {
-            for (double load : bench.loads_pf) {
-                PassWindow window = bench.edges ? windowed_pass(slew, load, *bench.edges, conditions)
+        for (double slew : block.slews_ns) {
+            for (double load : block.loads_pf) {
+                PassWindow window = block.edges ? windowed_pass(slew, load, *block.edges, conditions)
                                                 : pass_window(slew, load, conditions);
-                if (!bench.edges) {
-                    window.settle_first_s *= bench.fixed_settle_scale;
-                    window.settle_second_s *= bench.fixed_settle_scale;
+                if (!block.edges) {
+                    window.settle_first_s *= block.fixed_settle_scale;
+                    window.settle_second_s *= block.fixed_settle_scale;
                 }
                 // Without tmax, ngspice bounds its step by the smaller of tstep
                 // and a fiftieth of the stop time, so tstep alone sets it.
-                if (bench.max_step_s) window.max_step_s = *bench.max_step_s;
+                if (block.max_step_s) window.max_step_s = *block.max_step_s;
                 const std::string v = format_number(vdd);
                 const std::string lead = format_number(window.edge_start());
                 const std::string ramp_end = format_number(window.edge_end());
@@ -298,6 +318,55 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
                    {"PASSES", passes.str()},
                    {"PASS_COUNT", std::to_string(pass)}});
     return fill_template(template_text, fields);
+}
+
+std::vector<std::vector<DeckPart>> split_deck(const std::vector<ArcBench>& blocks, std::size_t max_passes) {
+    if (max_passes == 0) throw std::runtime_error("a deck must hold at least one pass");
+    std::vector<std::vector<DeckPart>> decks(1);
+    std::size_t room = max_passes;
+    auto next_deck = [&]() {
+        decks.emplace_back();
+        room = max_passes;
+    };
+    for (std::size_t b = 0; b < blocks.size(); ++b) {
+        const ArcBench& block = blocks[b];
+        if (pass_count(block) == 0) throw std::runtime_error("arc bench " + block.label + " has no passes");
+        const std::size_t loads = block.loads_pf.size();
+        const std::size_t per_point = block.slews_ns.size() * loads;
+        if (loads > max_passes)
+            throw std::runtime_error("arc bench " + block.label + " has more loads than a deck holds passes");
+
+        // whole points while they fit, then the slews of one point
+        std::size_t point = 0;
+        while (point < block.points.size()) {
+            if (room < loads) next_deck();
+            DeckPart part{b, block};
+            if (room >= per_point) {
+                const std::size_t count = std::min(room / per_point, block.points.size() - point);
+                part.bench.points.assign(block.points.begin() + static_cast<long>(point),
+                                         block.points.begin() + static_cast<long>(point + count));
+                point += count;
+                room -= count * per_point;
+                decks.back().push_back(part);
+                continue;
+            }
+            part.bench.points = {block.points[point]};
+            std::size_t slew = 0;
+            while (slew < block.slews_ns.size()) {
+                if (room < loads) next_deck();
+                const std::size_t count = std::min(room / loads, block.slews_ns.size() - slew);
+                DeckPart rows = part;
+                rows.bench.slews_ns.assign(block.slews_ns.begin() + static_cast<long>(slew),
+                                           block.slews_ns.begin() + static_cast<long>(slew + count));
+                slew += count;
+                room -= count * loads;
+                decks.back().push_back(rows);
+            }
+            ++point;
+        }
+    }
+    if (decks.back().empty()) decks.pop_back();
+    return decks;
 }
 
 }  // namespace approxeffort
