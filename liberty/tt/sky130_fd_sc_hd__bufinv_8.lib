@@ -2,11 +2,11 @@
  * Generated file, do not edit: written by approxeffort liberty under make, copied here by make reports.
  * Command: approxeffort liberty sky130_fd_sc_hd__bufinv_8
  * Corner tt, factor point x = (0, 0, 0, 0): nominal delvto and mulu0, 25 C, 1.8 V.
- * Tables: nominal sweep, 3 ngspice decks, run digest 6f253b8722ce13f40200fe727a7572a84c74d4b8f1962d377b539dc9ca715554.
+ * Tables: nominal sweep, 3 ngspice decks, run digest cfbefae7edc30b11a5d4f46bcefa8732f65591274c291e887010f20eb6ed752e.
  * Simulator ngspice-45, kit models and netlist sha256 70fc1e3b241467e3e1dc87e5835469b5fba71debd2b218587012f5fd786e2b6e.
  * Header attributes and starting index points from the kit tt Liberty, with index points added where
  * the nominal sweep showed interpolation error over its share; every table value from the runs above.
- * Process surrogate (build/model): design on-cube, unseen-point gate worst 0.299 of the bound (5% or 2 ps), gate run digest 308dde59a5ab7cc6d6739e661017f950da57a5674e2c99373be26b24fe1b26b1.
+ * Process surrogate (build/model): design on-cube, unseen-point gate worst 0.294 of the bound (5% or 2 ps), gate run digest 87779cc9fa6b64b26b8c7e192189b9f7717a39512e1936abe7c4291371d14015.
  */
 library ("approxeffort_tt_x0_0_0_0") {
     define ("driver_model", "library", "string");
@@ -125,58 +125,58 @@ library ("approxeffort_tt_x0_0_0_0") {
                 cell_rise ("delay_template_10x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00175721, 0.00617557, 0.0217035, 0.0762753, 0.268063, 0.942087");
-                    values ("0.126743, 0.12875, 0.134677, 0.151333, 0.203379, 0.381157, 1.00149", \
-                        "0.132069, 0.134077, 0.140002, 0.156659, 0.208714, 0.386494, 1.00687", \
-                        "0.14529, 0.147296, 0.153224, 0.169877, 0.221933, 0.399679, 1.02009", \
-                        "0.177227, 0.179234, 0.185159, 0.201815, 0.253858, 0.431585, 1.05198", \
-                        "0.213939, 0.21595, 0.22188, 0.238532, 0.290536, 0.468349, 1.08871", \
-                        "0.247855, 0.249887, 0.255851, 0.27251, 0.324497, 0.50214, 1.12265", \
-                        "0.313977, 0.316083, 0.322186, 0.338965, 0.390916, 0.568619, 1.18921", \
-                        "0.369903, 0.372097, 0.378368, 0.395311, 0.447261, 0.624968, 1.24562", \
-                        "0.477489, 0.479916, 0.48666, 0.50408, 0.556114, 0.733794, 1.35453", \
-                        "0.568312, 0.570948, 0.578184, 0.596131, 0.648254, 0.82595, 1.44671");
+                    values ("0.126742, 0.128747, 0.134668, 0.151325, 0.203373, 0.381074, 1.00154", \
+                        "0.13207, 0.134075, 0.139996, 0.156654, 0.208701, 0.386393, 1.00687", \
+                        "0.145288, 0.147294, 0.153214, 0.169872, 0.221917, 0.399617, 1.02007", \
+                        "0.177221, 0.179227, 0.185148, 0.201805, 0.253843, 0.431538, 1.05201", \
+                        "0.213938, 0.215947, 0.221873, 0.238524, 0.290532, 0.468219, 1.0887", \
+                        "0.247857, 0.249886, 0.255844, 0.272508, 0.324484, 0.502135, 1.12266", \
+                        "0.313981, 0.316083, 0.32218, 0.338966, 0.39092, 0.56862, 1.18921", \
+                        "0.36991, 0.372101, 0.378365, 0.395307, 0.447268, 0.624966, 1.24563", \
+                        "0.477497, 0.479921, 0.486657, 0.504071, 0.556099, 0.7338, 1.35454", \
+                        "0.56832, 0.570955, 0.578177, 0.596121, 0.648257, 0.825946, 1.44671");
                 }
                 rise_transition ("delay_template_10x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00175721, 0.00617557, 0.0217035, 0.0762753, 0.268063, 0.942087");
-                    values ("0.0116326, 0.0132095, 0.0185634, 0.0374715, 0.107815, 0.359162, 1.24284", \
-                        "0.0116323, 0.0132085, 0.0185604, 0.0374717, 0.107779, 0.359335, 1.24297", \
-                        "0.0116181, 0.0132033, 0.0185677, 0.0374731, 0.107765, 0.359147, 1.24298", \
-                        "0.0116309, 0.013217, 0.0185672, 0.0374726, 0.107792, 0.359171, 1.24286", \
-                        "0.0116871, 0.013269, 0.0186119, 0.0374986, 0.107845, 0.359218, 1.24289", \
-                        "0.0119272, 0.0135102, 0.0188139, 0.0376133, 0.107777, 0.358967, 1.24259", \
-                        "0.0127132, 0.0142453, 0.0194465, 0.0379992, 0.107963, 0.35897, 1.24259", \
-                        "0.0135578, 0.0150691, 0.0201329, 0.0384244, 0.108077, 0.358997, 1.24258", \
-                        "0.015511, 0.016999, 0.021898, 0.039514, 0.108399, 0.359017, 1.24259", \
-                        "0.017205, 0.018774, 0.02361, 0.040643, 0.10874, 0.359085, 1.24259");
+                    values ("0.0116048, 0.0131832, 0.0185282, 0.0374468, 0.107723, 0.358997, 1.2429", \
+                        "0.0116028, 0.0131832, 0.018528, 0.0374464, 0.107725, 0.35898, 1.24286", \
+                        "0.011607, 0.0131863, 0.0185294, 0.0374487, 0.107726, 0.358998, 1.24277", \
+                        "0.0116147, 0.013192, 0.0185369, 0.0374508, 0.107724, 0.358988, 1.24289", \
+                        "0.0116626, 0.0132373, 0.0185729, 0.0374749, 0.107707, 0.358943, 1.24284", \
+                        "0.0119204, 0.013479, 0.0187729, 0.037583, 0.107738, 0.358962, 1.24259", \
+                        "0.0126785, 0.0142103, 0.0194091, 0.0379746, 0.107861, 0.358954, 1.24259", \
+                        "0.0135259, 0.0150274, 0.0201122, 0.0383968, 0.107983, 0.358995, 1.24259", \
+                        "0.015479, 0.016972, 0.021866, 0.039483, 0.108296, 0.359025, 1.24259", \
+                        "0.017174, 0.018722, 0.02355, 0.040601, 0.108638, 0.359096, 1.24259");
                 }
                 cell_fall ("delay_template_10x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00175721, 0.00617557, 0.0217035, 0.0762753, 0.268063, 0.942087");
-                    values ("0.104689, 0.106591, 0.111909, 0.124465, 0.153257, 0.233214, 0.504096", \
-                        "0.109418, 0.111319, 0.116635, 0.129188, 0.157976, 0.237938, 0.508889", \
-                        "0.120437, 0.122336, 0.127659, 0.14019, 0.168966, 0.248928, 0.519758", \
-                        "0.143128, 0.145028, 0.150336, 0.162856, 0.191618, 0.271589, 0.542537", \
-                        "0.161591, 0.163499, 0.168832, 0.181369, 0.210162, 0.29015, 0.561084", \
-                        "0.175415, 0.177328, 0.182653, 0.195212, 0.224026, 0.304059, 0.574883", \
-                        "0.198028, 0.199951, 0.205309, 0.217909, 0.246786, 0.32687, 0.597722", \
-                        "0.213136, 0.215082, 0.220482, 0.233144, 0.262099, 0.342255, 0.613106", \
-                        "0.23264, 0.234653, 0.240205, 0.25311, 0.282304, 0.362625, 0.633479", \
-                        "0.239732, 0.241822, 0.247604, 0.260858, 0.290381, 0.370892, 0.641752");
+                    values ("0.104695, 0.106598, 0.111916, 0.124471, 0.153252, 0.233215, 0.504143", \
+                        "0.109425, 0.111328, 0.116644, 0.129194, 0.157972, 0.237937, 0.508846", \
+                        "0.120441, 0.122343, 0.127655, 0.140194, 0.168962, 0.248925, 0.519878", \
+                        "0.143132, 0.145032, 0.150339, 0.162858, 0.191617, 0.271584, 0.542537", \
+                        "0.161591, 0.163499, 0.168825, 0.181367, 0.210153, 0.290139, 0.561031", \
+                        "0.175412, 0.177324, 0.182655, 0.195204, 0.224017, 0.304046, 0.574883", \
+                        "0.198022, 0.199949, 0.205311, 0.217904, 0.246773, 0.326862, 0.597714", \
+                        "0.213131, 0.215076, 0.220485, 0.233143, 0.262087, 0.342243, 0.613103", \
+                        "0.232643, 0.234652, 0.240217, 0.253113, 0.282295, 0.362614, 0.633484", \
+                        "0.239739, 0.241831, 0.247609, 0.260863, 0.290374, 0.370884, 0.641757");
                 }
                 fall_transition ("delay_template_10x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2 ("0.0005, 0.00175721, 0.00617557, 0.0217035, 0.0762753, 0.268063, 0.942087");
-                    values ("0.0123198, 0.0134417, 0.0165848, 0.0252041, 0.0521346, 0.148871, 0.50382", \
-                        "0.0123215, 0.0134426, 0.0165935, 0.0252089, 0.0521268, 0.14881, 0.503689", \
-                        "0.0123176, 0.0134363, 0.0165835, 0.0252051, 0.0521071, 0.14881, 0.503794", \
-                        "0.0123258, 0.0134489, 0.0165917, 0.0252207, 0.0521195, 0.14883, 0.503761", \
-                        "0.0124347, 0.0135548, 0.0167236, 0.0253218, 0.0521749, 0.148843, 0.50384", \
-                        "0.0124986, 0.0136202, 0.0167821, 0.0253689, 0.0522483, 0.148886, 0.503223", \
-                        "0.0127019, 0.013826, 0.0169884, 0.0255528, 0.052375, 0.148905, 0.503251", \
-                        "0.0129583, 0.0140773, 0.0172471, 0.0258116, 0.0525393, 0.149011, 0.503258", \
-                        "0.01373, 0.014861, 0.018041, 0.026505, 0.05298, 0.149155, 0.503225", \
-                        "0.014691, 0.015834, 0.019034, 0.027373, 0.053552, 0.149365, 0.50324");
+                    values ("0.0123089, 0.0134215, 0.0165693, 0.0251528, 0.0520666, 0.148768, 0.503268", \
+                        "0.0123087, 0.0134209, 0.0165691, 0.0251526, 0.0520667, 0.148777, 0.503334", \
+                        "0.0123089, 0.0134215, 0.0165697, 0.0251533, 0.052068, 0.148776, 0.503325", \
+                        "0.0123183, 0.0134306, 0.0165805, 0.0251706, 0.0520765, 0.148768, 0.503306", \
+                        "0.012422, 0.0135367, 0.0166938, 0.0252846, 0.0521327, 0.148786, 0.503306", \
+                        "0.0124876, 0.0136039, 0.0167622, 0.0253475, 0.0522009, 0.148814, 0.503247", \
+                        "0.0126894, 0.0138076, 0.0169663, 0.0255333, 0.0523292, 0.148856, 0.503253", \
+                        "0.0129457, 0.0140663, 0.0172311, 0.0257667, 0.0524757, 0.14892, 0.503258", \
+                        "0.013711, 0.014842, 0.018015, 0.026455, 0.05291, 0.149078, 0.503225", \
+                        "0.014673, 0.015822, 0.019016, 0.027341, 0.053478, 0.149281, 0.50324");
                 }
             }
         }
