@@ -84,7 +84,7 @@ Each step that runs ngspice (the nominal sweep's rounds, the design with each ro
 
 Each pass writes two lines, one after each transient, with the design point, slew and load asked for, the values that the devices and sources hold after the alters, each plot's length and last time, the output voltage before the edge and at the end of each transient, and the measurements. The reader marks a pass as failed, with ngspice's messages since the previous pass, when either plot is incomplete, the first edge's line is missing or belongs to another pass, a read-back value differs from the design table, the output is not within 0.5% of its rail before the first edge or at the end of either transient, a measure fails, or a trigger or target time is 0. A failed row is kept and never given a value, and a failed row at a point that the fit needs stops the flow with the deck and the row. The results file is the deck's ngspice output, named by the SHA-256 of the deck text, and it ends with the completion line, followed only by ngspice's closing banner. A results file that does not end so is removed and rerun by mk/runs.mk, and the reader refuses a file without the completion line. The deck's title line holds the ngspice release and the SHA-256 of the kit's model files and netlist, so a change to any of them gives a new hash. mk/runs.mk keeps each run's user, system and elapsed seconds in cpu.txt beside its results.
 
-The step is left to ngspice's truncation-error control with reltol 1e-5 and chgtol 1e-17, and the maximum step is 50 ps below 0.25 ns of slew and 10 ps from 0.25 ns up, as the time-step study of section 5 requires. ngspice also bounds the step by a fiftieth of the stop time. ngspice exits 0 after its quit whatever failed before it, and mk/runs.mk keeps a results file that ends with the completion line even after a non-zero exit, printing the status as a note, so a failed pass in the last position of a deck is read as a failed row like any other (planted cases in tests/cases/spice/, suites SpiceRuns and SpicePlantedLast).
+The step is left to ngspice's truncation-error control with reltol 1e-6 and chgtol 1e-17, and the maximum step is 50 ps below 0.25 ns of slew and 10 ps from 0.25 ns up, as the time-step study of section 5 requires. reltol was 1e-5 until the study reached the cube points of the design, where it gave 0.103 of the bound (section 5). ngspice also bounds the step by a fiftieth of the stop time. ngspice exits 0 after its quit whatever failed before it, and mk/runs.mk keeps a results file that ends with the completion line even after a non-zero exit, printing the status as a note, so a failed pass in the last position of a deck is read as a failed row like any other (planted cases in tests/cases/spice/, suites SpiceRuns and SpicePlantedLast).
 
 4.1 Windows
 -----------
@@ -228,23 +228,25 @@ The table supports the inscribed design: it meets the bound with 7054 transients
 9. Sub-grid and shift check
 ===========================
 
-The design runs on a sub-grid of each timing group, which starts as the kit's own 7 x 7 index of the cell. Every state that the nominal sweep found slowest at any entry of the written index is run, with the design points as literal alter blocks, in one deck per group and state for each round (section 4). The eight axial points and the centre also run at the middle of every sub-grid segment in both axes (84 middles on 7 x 7). At each middle the direct shift T(x) - T(0) of each axial point and table is compared with the shift interpolated from the nodes, with the slowest state taken at each place as in the nominal sweep. A middle whose error is over 0.20 of the bound plus the time-step study's shift share (0.0397, so 0.2397 in all) adds its coordinate to the sub-grid, together with every written index point inside its segment, because the nominal sweep has already found where each table bends. Added points are run and checked again, for at most two rounds. A group still over after the second round misses (section 14).
+The design runs on a sub-grid of each timing group, which starts as the kit's own 7 x 7 index of the cell. Every state that the nominal sweep found slowest at any entry of the written index is run, with the design points as literal alter blocks, in one deck per group and state for each round (section 4). The eight axial points and the centre also run at the middle of every sub-grid segment in both axes (84 middles on 7 x 7). At each middle the direct shift T(x) - T(0) of each axial point and table is compared with the shift interpolated from the nodes, with the slowest state taken at each place as in the nominal sweep. The sub-grid is refined to 0.20 of the bound, the shift interpolation's own share, and the group is judged at that share plus the time-step study's shift share (0.0109 at x1 = +1 and x2 = +1, so 0.2109 in all). Refining to the share alone keeps the places that are added independent of the time-step figure, in the way the index points of section 6 are refined to 0.27 and judged at 0.30. A middle whose error is over 0.20 adds its coordinate to the sub-grid, together with every written index point inside its segment, because the nominal sweep has already found where each table bends. Added points are run and checked again. The first two rounds add every segment over 0.20, and a third round is allowed only where the middles over 0.20 lie in at most one segment of each axis, which bounds its cost. A group still over the threshold after that misses (section 14).
 
 The shift is interpolated between nodes by a monotone piecewise cubic, first along loads at each node slew and then along slews. The interior slopes are the weighted harmonic mean of the neighbouring secants, zero where they change sign, and the end slopes are the end secants. On the runs of inv_1 and a21oi_1 this cut the middles over 0.20 of the bound from 18 and 31 (bilinear) to 9 and 6 (doc/design_review.rst, D1 and F4). A term proportional to the input ramp adds nothing here, because linear interpolation along the slew axis already carries a shift that is linear in the ramp.
 
-The shift check of the CI sample is given in the following table, from the surface step of the windowed bench (the design runs that each cell's report in reports/ names).
+The shift check of the CI sample is given in the following table, from the surface step of the rebuild at reltol 1e-6 (the design runs that each cell's report in reports/ names). A round is one check, and every round but the last added points.
 
 =========  ===================  ============  ======  =====================================  ==========
 cell       group                sub-grid      rounds  worst share by round                   result
 =========  ===================  ============  ======  =====================================  ==========
-inv_1      A to Y, negative     7x7 to 13x10  3       0.394, 0.302, 0.273                    miss
-bufinv_8   A to Y, negative     7x7           1       0.050                                  within
-a21oi_1    A1 to Y, negative    7x7 to 8x7    2       0.259, 0.235                           within
-a21oi_1    A2 to Y, negative    7x7           1       0.192                                  within
-a21oi_1    B1 to Y, negative    7x7 to 16x8   3       0.514, 0.384, 0.227                    within
+inv_1      A to Y, negative     7x7 to 17x17  3       0.362, 0.291, 0.199                    within
+bufinv_8   A to Y, negative     7x7           1       0.038                                  within
+a21oi_1    A1 to Y, negative    7x7 to 9x7    3       0.285, 0.244, 0.189                    within
+a21oi_1    A2 to Y, negative    7x7 to 9x7    3       0.201, 0.203, 0.186                    within
+a21oi_1    B1 to Y, negative    7x7 to 19x10  4       0.545, 0.377, 0.233, 0.185             within
 =========  ===================  ============  ======  =====================================  ==========
 
-inv_1 misses by 0.033 of the bound. Its worst sample is the rise transition at x2 = +1, 0.0705 ns and 0.92 fF, where the shift of the rise transition dips between 0.5 and 1.6 fF at fast slews. A phase-2 run of the same passes at a 0.25 ps step, with both edges in one transient, gave the same dip (0.39, 0.25 and 0.56 ps at 0.5, 1.34 and 1.61 fF, against 0.41, 0.21 and 0.65 ps from the flow), so it is the circuit's and not the time step's. Each round of added points uncovers new middles on the same ridge. inv_1 is therefore left out of the tt library and listed in signoff/pending with its figure, although its unseen-point gate passes (section 12).
+inv_1 missed in phase 2b at 0.273 against 0.240 after two rounds at the threshold, on a dip of the rise-transition shift between 0.5 and 1.6 fF at fast slews, which a phase-2 run at a 0.25 ps step confirmed as the circuit's. Other interpolants did not follow the dip on the same runs. On inv_1's 13 x 10 sub-grid of that phase, load on a log axis and both axes on a log axis gave 0.333, Akima 0.273, modified Akima 0.244 and a natural spline 0.334, and the shift over the nominal value failed where the fall delay crosses zero. Every middle lies on a row or column of nodes, where any tensor interpolant reduces to a curve along that line, so the dip is seen only from the neighbouring rows. Refining to 0.20 adds the rows that the threshold alone left out, and inv_1 settles at 0.199 on 17 x 17 nodes, so it is back in the tt library. The cost is in section 18. The A2 group of a21oi_1 is refined although it was within the threshold, because its middles were over 0.20.
+
+The check judges the interpolation at segment middles only. On the phase-2b runs, sub-grids of inv_1 that passed at their middles reached 0.29 to 0.33 of the bound between them (at places that finer grids ran), so the unseen-point gate of section 12, with one position inside every sub-grid cell, is what bounds the error away from the middles.
 
 10. Response surfaces
 =====================
@@ -285,19 +287,19 @@ The worst error per group and edge of the CI sample is given in the following ta
 =========  =================  ======  ==========  ====================================  ========
 cell       group and edge     share   error ps    where (quantity, point, slew, load)   kind
 =========  =================  ======  ==========  ====================================  ========
-inv_1      A, rise            0.178   +0.356      transition, 7, 0.032 ns, 0.50 fF      edge
-inv_1      A, fall            0.441   -0.882      delay, 1, 1.5 ns, 2.06 fF             edge
-bufinv_8   A, rise            0.299   +0.835      transition, 5, 1.5 ns, 38.1 fF        edge
-bufinv_8   A, fall            0.239   -3.308      delay, 6, 0.906 ns, 38.1 fF           interior
-a21oi_1    A1, rise           0.201   +0.446      transition, 5, 0.170 ns, 0.50 fF      edge
-a21oi_1    A1, fall           0.384   -0.768      delay, 1, 1.5 ns, 0.70 fF             edge
-a21oi_1    A2, rise           0.275   +0.792      transition, 7, 0.170 ns, 0.50 fF      edge
-a21oi_1    A2, fall           0.342   -0.685      delay, 1, 1.5 ns, 0.70 fF             edge
-a21oi_1    B1, rise           0.273   +0.718      transition, 7, 0.074 ns, 0.50 fF      edge
-a21oi_1    B1, fall           0.338   -0.677      delay, 5, 1.5 ns, 0.60 fF             edge
+inv_1      A, rise            0.241   +2.039      transition, 6, 0.393 ns, 10.7 fF      interior
+inv_1      A, fall            0.516   -1.031      delay, 1, 1.5 ns, 4.01 fF             edge
+bufinv_8   A, rise            0.294   +0.818      transition, 5, 1.5 ns, 38.1 fF        edge
+bufinv_8   A, fall            0.239   -3.296      delay, 6, 0.906 ns, 38.1 fF           interior
+a21oi_1    A1, rise           0.257   +0.513      transition, 6, 0.076 ns, 0.50 fF      edge
+a21oi_1    A1, fall           0.384   -0.769      delay, 1, 1.5 ns, 0.70 fF             edge
+a21oi_1    A2, rise           0.164   -2.492      delay, 0, 0.906 ns, 0.50 fF           edge
+a21oi_1    A2, fall           0.343   -0.687      delay, 1, 1.5 ns, 0.70 fF             edge
+a21oi_1    B1, rise           0.230   -0.716      transition, 0, 0.174 ns, 0.60 fF      interior
+a21oi_1    B1, fall           0.387   -0.774      delay, 1, 1.5 ns, 2.12 fF             edge
 =========  =================  ======  ==========  ====================================  ========
 
-Every group of the sample is within the bound after windowing, the worst at 0.441 (inv_1 fall delay at the slowest slew and a light load, where the delay is near zero and the bound is the 2 ps floor). The gate compared 452 positions and points on inv_1, 236 on bufinv_8 and 959 on a21oi_1, each for four figures, in 11, 11 and 33 decks (gate runs 79f1a6a8, 308dde59 and 7d891521). Before windowing the worst was 0.560 at the same kind of place (phase 2 runs 26a405f2, b2621b94 and 9808c6ea).
+Every group of the sample is within the bound, the worst at 0.516 (inv_1 fall delay at the slowest slew and a light load, where the delay is near zero and the bound is the 2 ps floor). The gate compared 776 positions and points on inv_1, 236 on bufinv_8 and 1162 on a21oi_1, each for four figures, in 1, 1 and 3 decks (gate runs 6794a4af, 87779cc9 and ceda89df, at reltol 1e-6). The finer sub-grids of section 9 add gate positions, one inside every sub-grid cell, and the new positions of inv_1 hold its worst. In phase 2b the worst was 0.441 over 452 places of inv_1 (gate run 79f1a6a8, reltol 1e-5, 7 x 7 to 13 x 10 nodes).
 
 13. Factor effects
 ==================
@@ -324,7 +326,7 @@ Each output edge responds to the factors of the network that drives it, and ever
 
 The header is built from the kit tt Liberty's units, thresholds, slew derate, operating conditions, voltage map, default attributes and normalized driver waveform. Area comes from the kit LEF. Each per-cell file in build/cells/tt/ is a whole library named approxeffort_tt_x0_0_0_0, whose header comments give the command, the factor point, the digest of the nominal sweep decks, the ngspice release, the digest of the kit's model files and netlist, and the unseen-point gate's worst share with its run digest. make merges them into build/lib/tt/approxeffort_tt.lib. ``make reports`` copies the per-cell files to liberty/tt/ and the reports to reports/.
 
-The Liberty step runs after the unseen-point gate. A timing group that misses its interpolation share, its shift check after the last round or the gate takes its whole cell out of the library, because a cell kept without one of its arcs would end every path at that pin in OpenSTA and let abc read the pin as one that the output does not depend on, with no warning. Such a cell must be listed in signoff/pending as miss:CELL:PIN-OUTPUT:SENSE with its figures, and make then writes build/cells/tt/CELL.left_out with the reason instead of the cell's library. An unlisted miss stops the step, and so does a listed group that meets every limit, so the row must go once the group passes. In this phase inv_1 is left out on its shift check (section 9).
+The Liberty step runs after the unseen-point gate. A timing group that misses its interpolation share, its shift check after the last round or the gate takes its whole cell out of the library, because a cell kept without one of its arcs would end every path at that pin in OpenSTA and let abc read the pin as one that the output does not depend on, with no warning. Such a cell must be listed in signoff/pending as miss:CELL:PIN-OUTPUT:SENSE with its figures, and make then writes build/cells/tt/CELL.left_out with the reason instead of the cell's library. An unlisted miss stops the step, and so does a listed group that meets every limit, so the row must go once the group passes. inv_1, left out on its shift check in phase 2b, is written again since the check refines to 0.20 (section 9), so no cell of the CI sample is left out.
 
 15. Sign-off and checks
 =======================

@@ -277,7 +277,9 @@ CellFit fit_cell(const Workspace& ws, const std::string& cell, const std::string
     // sub-grid and shift check
     report << "Sub-grid and shift check (design " << design.name << ", " << design.points.size()
            << " points; threshold " << format_number_as("%.3f", surface.at("threshold").get<double>()) << " of the bound, 0.20 plus "
-           << format_number_as("%.3f", surface.at("time_step_shift_share").get<double>()) << " from the time-step study)\n";
+           << format_number_as("%.3f", surface.at("time_step_shift_share").get<double>())
+           << " from the time-step study; refined to " << format_number_as("%.2f", surface.at("share").get<double>())
+           << ")\n";
     for (std::size_t g = 0; g < recognition.groups.size(); ++g) {
         const json& record = surface.at("groups").at(g);
         const json& rounds = record.at("rounds");

@@ -9,7 +9,7 @@ On a fresh machine, from the project's root and as root:
     make
     make test
 
-`make` installs the Debian packages the project uses (`make deps`), builds the program, and characterises the default cells (inv_1, bufinv_8, a21oi_1) into build/lib/tt/approxeffort_tt.lib, running decks on every core (`JOBS=N` sets the count). It runs the nominal sweep, the on-cube design on each cell's sub-grid with its shift check, the response-surface fit and the unseen-point gate before it writes Liberty. A cell with a timing group that misses a share or the gate is left out of the library and must be listed in signoff/pending with its figures (inv_1 is at present, on its shift check). `make test` builds and runs the unit tests.
+`make` installs the Debian packages the project uses (`make deps`), builds the program, and characterises the default cells (inv_1, bufinv_8, a21oi_1) into build/lib/tt/approxeffort_tt.lib, running decks on every core (`JOBS=N` sets the count). It runs the nominal sweep, the on-cube design on each cell's sub-grid with its shift check, the response-surface fit and the unseen-point gate before it writes Liberty. A cell with a timing group that misses a share or the gate is left out of the library and must be listed in signoff/pending with its figures. `make test` builds and runs the unit tests.
 
 Other targets and commands:
 
