@@ -97,7 +97,7 @@ Only the windowed sweep runs give table values, so the nominal tables and the sh
 
 The window check (``make windows``, run in CI) runs every group's slowest state of the CI sample at three factor points, (2, 2, 2, 2), (2, -2, 2, -2) and (-2, 2, -2, 2), each at the kit's smallest slew and load and at the middles of the last slew and load intervals, 60 places in all. Each place runs windowed and with a long fixed window of three times the fixed rule, because the fixed rule itself leaves mux2i_1 A0 to Y 1.76% short of its rail at (2, 2, 2, 2), 0.01 ns and 0.5 fF (review W1). Each figure's difference over the bound at the long run must be within the time-step share of 0.10.
 
-The window check of run dafdcbfe (10 decks, 60 places) gave a worst of 0.0137 of the bound (a21oi_1 A1 rise transition at (-2, 2, -2, 2), 0.01 ns and 0.5 fF, 51.644 ps long against 51.609 ps windowed), and the next was 0.0106 (a21oi_1 A2 at the same place). Its report is committed as reports/windows.txt.
+The window check of the rebuild at reltol 1e-6, run 6ba9e8ab (5 decks, 60 places), gave a worst of 0.0020 of the bound (a21oi_1 A1 rise transition at (2, 2, 2, 2), 0.01 ns and 0.5 fF, 51.576 ps long against 51.581 ps windowed). a21oi_1 A2 also gave 0.0020 at that place, and no other place exceeded 0.0019. Its report is committed as reports/windows.txt. The earlier check of phase 2b at reltol 1e-5, run dafdcbfe (10 decks), gave a worst of 0.0137 at a21oi_1 A1 rise transition at (-2, 2, -2, 2), 0.01 ns and 0.5 fF (51.644 ps long against 51.609 ps windowed), where the rebuild gives 0.0011.
 
 The cost of the change was timed side by side. ``make models`` of the CI sample ran from an empty run folder at commit 55f1b97 (fixed windows, both edges in one transient, 25 ps from 0.5 ns) and with this phase's bench (windowed, one transient per edge, 10 ps from 0.25 ns, the kit index run twice), in turn and pinned to the same three cores, one run each on a machine that ran other ngspice jobs on its other cores. The figures are whole-process user plus system seconds, given in the following table.
 
@@ -145,16 +145,16 @@ Every side state of every timing group is run at nominal over a refined grid tha
 
 The middles are refined to 0.27 rather than to the share of 0.30, because a review probe of inv_1 measured errors up to 1.08 times the middle's error at a quarter and three quarters of a segment (doc/design_review.rst, finding P3). Each group is still judged at 0.30. A group over 0.30 stops the Liberty step unless signoff/pending lists it as miss:CELL:PIN-OUTPUT:SENSE with its figure, and then it is left out of the library.
 
-The index points of the CI sample are given in the following table, from the windowed nominal sweep of this phase (each cell's report in reports/ names its runs and lists the added points).
+The index points of the CI sample are given in the following table, from the windowed nominal sweep of the rebuild at reltol 1e-6 (runs 04c2f378, cfbefae7 and 06835d7f of inv_1, bufinv_8 and a21oi_1, whose reports in reports/ list the added points). The rounds column counts the rounds that added points. The rebuild added the same points as the phase-2b sweep at reltol 1e-5.
 
 =========  ===================  ==========  ======  ================  ===================
 cell       group                kit index   rounds  worst share, kit  worst share, written
 =========  ===================  ==========  ======  ================  ===================
-inv_1      A to Y, negative     7 x 7       3       3.295             0.255 (18 x 21)
+inv_1      A to Y, negative     7 x 7       3       3.282             0.262 (18 x 21)
 bufinv_8   A to Y, negative     7 x 7       1       0.555             0.256 (10 x 7)
-a21oi_1    A1 to Y, negative    7 x 7       2       1.311             0.239 (16 x 13)
-a21oi_1    A2 to Y, negative    7 x 7       2       1.187             0.223 (14 x 12)
-a21oi_1    B1 to Y, negative    7 x 7       2       2.539             0.264 (18 x 18)
+a21oi_1    A1 to Y, negative    7 x 7       2       1.315             0.246 (16 x 13)
+a21oi_1    A2 to Y, negative    7 x 7       2       1.188             0.223 (14 x 12)
+a21oi_1    B1 to Y, negative    7 x 7       2       2.539             0.266 (18 x 18)
 =========  ===================  ==========  ======  ================  ===================
 
 7. Logical effort
@@ -162,17 +162,17 @@ a21oi_1    B1 to Y, negative    7 x 7       2       2.539             0.264 (18 
 
 Delay is modelled as D = tau (g h + p), where h is the load over the input pin's capacitance. The capacitance type carries its unit, so a pF figure and an fF figure cannot be mixed. tau is the least-squares slope of the mean of the rise and fall delay of inv_1 against h at the smallest slew, so that the inverter's mean g is 1. For each timing group, output edge and slew, g and p are fitted as one line where every load lies within 0.15 of the bound, and otherwise each load segment gets its own g and p through its two end points. Output transition uses the same form. Pin capacitance is the charge delivered by the input source over the swing, on a 10 ps ramp with the first side state of the pin's first timing group.
 
-The figures of the CI sample are given in the following table, from the same run as section 6. The reports in reports/ give g and p for every group and edge at the smallest slew.
+The figures of the CI sample are given in the following table with the runs that made them. The reports in reports/ give g and p for every group and edge at the smallest slew.
 
-=========  ======================  =============================================
-cell       figure                  value
-=========  ======================  =============================================
-inv_1      tau                     10.888 ps
-inv_1      A capacitance           2.056 fF rise and fall
-a21oi_1    A1, A2, B1 capacitance  2.02, 1.99, 2.06 fF rise
-=========  ======================  =============================================
+=========  ======================  =============================  ========================
+cell       figure                  value                          run
+=========  ======================  =============================  ========================
+inv_1      tau                     10.8875 ps                     nominal sweep 04c2f378
+inv_1      A capacitance           2.056 fF rise and fall         pin capacitance af7c549c
+a21oi_1    A1, A2, B1 capacitance  2.02, 1.99, 2.06 fF rise       pin capacitance 50280bdb
+=========  ======================  =============================  ========================
 
-At the smallest slew every delay fit of the sample needs load segments. The transition fits of inv_1 and the fall transitions of a21oi_1's A1 and A2 are single lines with R^2 above 0.9999.
+At the smallest slew every delay fit of the sample needs load segments, and so does every transition fit of bufinv_8. The transition fits of inv_1, the rise and fall transitions of a21oi_1's A1 and the fall transition of its A2 are single lines with R^2 above 0.9999. The line of a21oi_1's A1 rise transition has the largest error of these, 0.114 of the bound, within the 0.15 that a line is allowed.
 
 8. Designs of experiments
 =========================
@@ -253,24 +253,24 @@ The check judges the interpolation at segment middles only. On the phase-2b runs
 
 At every design point the logical effort of section 7 is fitted for each timing group, output edge, quantity and sub-grid slew. Where one line fits every design point within 0.15 of the bound, g and p are each fitted as a response surface over the design. Otherwise the value at every sub-grid load is fitted as a response surface, which is the same as a g and p per load segment. Each surface is a least-squares fit by Eigen's column-pivoting QR with the terms of the design. A design matrix whose rank is below its term count is refused with the design and the terms that could not be estimated. Every fit keeps its residual RMS, R^2, adjusted R^2, R^2 press (PRESS by leaving each run out, through its leverage, with a run of leverage 1 reported as not predictable), F and the 95% critical F from Boost.Math, as the thesis reports them (section 4.2). The unit tests hold one fit against a hand calculation of the coefficients, SSE, R^2, adjusted R^2, PRESS and F, and the critical F of F(4, 20) at 2.866 (suite FitResponseSurface).
 
-The worst figure over the fits of each group and edge of the CI sample is given in the following table, from the fits of the windowed bench in each cell's report in reports/. Delay and transition are taken together, and a fit of a segment end value has its RMS in ps.
+The worst figure over the fits of each group and edge of the CI sample is given in the following table, from the fits of the rebuild at reltol 1e-6 in each cell's report in reports/ (design runs 9923b5fb, 592b4d24 and 3866760a of inv_1, bufinv_8 and a21oi_1). Delay and transition are taken together, and a fit of a segment end value has its RMS in ps.
 
 =========  =================  ====  =====  ====  ========  ========  ==========  ========  ======  ======
 cell       group and edge     fits  lines  segs  RMS max   R^2 min   adj R^2     R^2 prs   F min   F<crit
 =========  =================  ====  =====  ====  ========  ========  ==========  ========  ======  ======
-inv_1      A, rise            252   1      25    1.26      0.99634   0.99121     0.9812    194.4   0
-inv_1      A, fall            252   1      25    0.357     0.99699   0.99277     0.9825    236.3   0
-bufinv_8   A, rise            98    0      14    0.819     0.99906   0.99774     0.9946    757     0
-bufinv_8   A, fall            98    0      14    0.202     0.99980   0.99952     0.9986    3566    0
-a21oi_1    A1, rise           112   0      16    1.21      0.99647   0.99152     0.9772    201.4   0
-a21oi_1    A1, fall           107   1      15    0.394     0.99616   0.99079     0.9786    185.4   0
-a21oi_1    A2, rise           98    0      14    1.22      0.99695   0.99267     0.9797    233.1   0
-a21oi_1    A2, fall           88    2      12    0.273     0.98952   0.97484     0.9423    67.4    0
-a21oi_1    B1, rise           256   0      32    1.35      0.99677   0.99225     0.9814    220.4   0
-a21oi_1    B1, fall           256   0      32    0.295     0.99774   0.99457     0.9869    315.1   0
+inv_1      A, rise            563   1      33    1.247     0.989108  0.973859    0.944721  64.86   0
+inv_1      A, fall            563   1      33    0.3568    0.991993  0.980784    0.959626  88.5    0
+bufinv_8   A, rise            98    0      14    0.8343    0.999187  0.998048    0.995363  877.5   0
+bufinv_8   A, fall            98    0      14    0.2027    0.999796  0.999510    0.998620  3496    0
+a21oi_1    A1, rise           111   3      15    1.209     0.996574  0.991777    0.978188  207.8   0
+a21oi_1    A1, fall           121   1      17    0.3924    0.996160  0.990784    0.978913  185.3   0
+a21oi_1    A2, rise           126   0      18    1.22      0.997059  0.992941    0.980278  242.1   0
+a21oi_1    A2, fall           116   2      16    0.274     0.990034  0.976082    0.943891  70.96   0
+a21oi_1    B1, rise           380   0      38    1.348     0.996640  0.991935    0.980240  211.8   0
+a21oi_1    B1, fall           380   0      38    0.2965    0.997916  0.994999    0.988070  342.1   0
 =========  =================  ====  =====  ====  ========  ========  ==========  ========  ======  ======
 
-The critical F of the on-cube fits, F(14, 10) at 95%, is 2.86, so every fit is significant by a wide margin. Few slews fit one line over the kit's load ranges (150 to 1 for a21oi_1, 360 to 1 for inv_1 and 1900 to 1 for bufinv_8), so most tables are fitted by their segment end values. The largest residual RMS, 1.35 ps, belongs to rise transitions at the largest sub-grid load, where the transition is over 1 ns. The least R^2 press, 0.942, is a21oi_1 A2 fall.
+The critical F of the on-cube fits, F(14, 10) at 95%, is 2.86, so every fit is significant by a wide margin, the least being inv_1's rise transition at 64.86. Few slews fit one line over the kit's load ranges (150 to 1 for a21oi_1, 360 to 1 for inv_1 and 1900 to 1 for bufinv_8), so most tables are fitted by their segment end values. The largest residual RMS, 1.35 ps, belongs to rise transitions at the largest sub-grid load, where the transition is over 1 ns. The least R^2 press, 0.9439, is a21oi_1 A2 fall, and inv_1 rise follows at 0.9447. Both are transition fits.
 
 11. Process shift and predict
 =============================
@@ -304,22 +304,22 @@ Every group of the sample is within the bound, the worst at 0.516 (inv_1 fall de
 13. Factor effects
 ==================
 
-The on-cube design holds the eight axial points, each factor at +1 and -1 with the others at 0. The effect of a factor is half the difference between its +1 and -1 runs, taken from the direct runs at the middle node of each group's sub-grid, with the slowest design state. The effects on delay are given in the following table, in ps, from the design runs of the windowed bench in each cell's report in reports/.
+The on-cube design holds the eight axial points, each factor at +1 and -1 with the others at 0. The effect of a factor is half the difference between its +1 and -1 runs, taken from the direct runs at the middle node of each group's sub-grid, with the slowest design state. The effects on delay are given in the following table, in ps, from the design runs of the rebuild at reltol 1e-6 in each cell's report in reports/ (runs 9923b5fb, 592b4d24 and 3866760a of inv_1, bufinv_8 and a21oi_1).
 
 =========  =================  =========  ==========  =========  ======  ======  ======  ======
 cell       group and edge     slew ns    load pF     nominal    x1      x2      x3      x4
 =========  =================  =========  ==========  =========  ======  ======  ======  ======
-inv_1      A, rise delay      0.282      0.00357     145.7      -0.8    19.3    -0.0    5.5
-inv_1      A, fall delay      0.282      0.00357     64.8       18.0    -0.7    3.5     0.0
-bufinv_8   A, rise delay      0.122      0.0217      201.8      5.3     16.8    2.3     8.0
-bufinv_8   A, fall delay      0.122      0.0217      162.9      12.1    8.0     4.0     4.6
-a21oi_1    A1, rise delay     0.122      0.00609     181.9      0.3     24.2    0.2     10.6
-a21oi_1    A1, fall delay     0.122      0.00609     94.1       9.9     -0.8    3.6     -0.1
-a21oi_1    B1, rise delay     0.374      0.00609     291.2      -1.3    32.5    -0.1    11.6
-a21oi_1    B1, fall delay     0.374      0.00609     100.5      23.7    -0.7    4.9     0.1
+inv_1      A, rise delay      0.1624     0.005054    121.2      -0.1    12.3    0.0     4.3
+inv_1      A, fall delay      0.1624     0.005054    65.7       10.8    -0.2    2.6     0.1
+bufinv_8   A, rise delay      0.1225     0.0217      201.8      5.3     16.8    2.3     8.0
+bufinv_8   A, fall delay      0.1225     0.0217      162.9      12.1    8.0     4.0     4.6
+a21oi_1    A1, rise delay     0.0878     0.00609     168.8      0.2     22.9    0.2     10.5
+a21oi_1    A1, fall delay     0.0878     0.00609     82.0       8.2     -0.7    3.3     -0.1
+a21oi_1    B1, rise delay     0.2424     0.002647    181.0      -1.0    20.7    -0.0    7.3
+a21oi_1    B1, fall delay     0.2424     0.002647    56.8       15.1    -0.6    3.0     0.1
 =========  =================  =========  ==========  =========  ======  ======  ======  ======
 
-Each output edge responds to the factors of the network that drives it, and every effect of a driving factor is positive, as coded +1 is slow. bufinv_8 responds to both polarities on each edge because its three stages alternate. The middle node moves with the sub-grid, so a21oi_1's groups are taken at different slews.
+Each output edge responds to the factors of the network that drives it, and every effect of a driving factor is positive, as coded +1 is slow. bufinv_8 responds to both polarities on each edge because its three stages alternate. The middle node moves with the sub-grid, so a21oi_1's groups are taken at different slews and loads.
 
 14. Liberty
 ===========
@@ -387,20 +387,20 @@ The rules are given in the following table.
 17. Transient counts
 ====================
 
-The surrogate's speed is counted in transients, two for each table entry, one per output edge. The surrogate runs every side state over the refined grid of the nominal sweep, the kit index twice (section 4.1), and its design states at the design points on the sub-grid and in the shift check. A brute-force Monte Carlo of the same written tables runs 100 samples at every entry of the written index and every side state of the group, because without the nominal sweep no state of the group's sense can be ruled out as slowest at a sample. A state that is no design state therefore costs the surrogate its nominal sweep alone and costs the brute force in full, and the nominal sweep is counted against the surrogate although the tt tables need it in either flow. Each fit report ends with the count table of its cell, taken from the deck records of sweep.json and surface-DESIGN.json. A deck recorded twice under one hash is counted once, and a record that does not fit recognition stops the fit.
+The surrogate's speed is counted in transients, two for each table entry, one per output edge. The surrogate runs every side state over the refined grid of the nominal sweep, the kit index twice (section 4.1), and its design states at the design points on the sub-grid and in the shift check. A brute-force Monte Carlo of the same written tables runs 100 samples at every entry of the written index and every side state of the group, because without the nominal sweep no state of the group's sense can be ruled out as slowest at a sample. A state that is no design state therefore costs the surrogate its nominal sweep alone and costs the brute force in full, and the nominal sweep is counted against the surrogate although the tt tables need it in either flow. Each fit report gives the count table of its cell, taken from the deck records of sweep.json and surface-DESIGN.json. A deck recorded twice under one hash is counted once, and a record that does not fit recognition stops the fit.
 
-The counts of the phase-4 sample on the windowed bench with the on-cube design are given in the following table, where a state marked * is a design state. The CI sample's cells are those of reports/, and mux2i_1, buf_1 and nand2_1 come from a run of the same commit outside CI. As a check at one entry, bufinv_8's brute force is 2 x 100 x 70 = 14000 transients on its 10 x 7 index, and its sweep is 2 x (49 + 247) = 592 transients, the kit index with the fixed window and the 19 x 13 refined grid windowed.
+The counts of the phase-4 sample with the on-cube design are given in the following table, where a state marked * is a design state. The rows of inv_1, bufinv_8 and a21oi_1 come from the rebuild of the CI sample at reltol 1e-6 with the shift check refined to 0.20 (reports/). The rows of mux2i_1, buf_1 and nand2_1 come from the phase-2b run outside CI at reltol 1e-5, whose shift check added points only over 0.2397 and for at most two rounds, and these cells have not been run again. As a check at one entry, bufinv_8's brute force is 2 x 100 x 70 = 14000 transients on its 10 x 7 index, and its sweep is 2 x (49 + 247) = 592 transients, the kit index with the fixed window and the 19 x 13 refined grid windowed. inv_1's design is 2 x 25 x 289 = 14450 transients on its 17 x 17 sub-grid.
 
 =========  =================  ============  =======  =====  ======  =====  =========  ===========  =====
 cell       group              state         index    sweep  design  shift  surrogate  brute force  ratio
 =========  =================  ============  =======  =====  ======  =====  =========  ===========  =====
-inv_1      A to Y, negative   none *        18 x 21  2968   6500    4824   14292      75600        5.3
+inv_1      A to Y, negative   none *        18 x 21  2968   14450   11592  29010      75600        2.6
 bufinv_8   A to Y, negative   none *        10 x 7   592    2450    1512   4554       14000        3.1
-a21oi_1    A1 to Y, negative  A2=1 B1=0 *   16 x 13  1648   2800    1872   6320       41600        6.6
-a21oi_1    A2 to Y, negative  A1=1 B1=0 *   14 x 12  1340   2450    1512   5302       33600        6.3
+a21oi_1    A1 to Y, negative  A2=1 B1=0 *   16 x 13  1648   3150    2232   7030       41600        5.9
+a21oi_1    A2 to Y, negative  A1=1 B1=0 *   14 x 12  1340   3150    2232   6722       33600        5.0
 a21oi_1    B1 to Y, negative  A1=0 A2=0     18 x 18  2548   0       0      2548       64800        25.4
 a21oi_1    B1 to Y, negative  A1=0 A2=1     18 x 18  2548   0       0      2548       64800        25.4
-a21oi_1    B1 to Y, negative  A1=1 A2=0 *   18 x 18  2548   6400    4950   13898      64800        4.7
+a21oi_1    B1 to Y, negative  A1=1 A2=0 *   18 x 18  2548   9500    7596   19644      64800        3.3
 mux2i_1    A0 to Y, negative  A1=0 S=0 *    16 x 12  1524   6400    4950   12874      38400        3.0
 mux2i_1    A0 to Y, negative  A1=1 S=0 *    16 x 12  1524   6400    4950   12874      38400        3.0
 mux2i_1    A1 to Y, negative  A0=0 S=1 *    16 x 12  1524   6400    4950   12874      38400        3.0
@@ -412,21 +412,25 @@ nand2_1    A to Y, negative   B=1 *         18 x 19  2688   6600    4842   14130
 nand2_1    B to Y, negative   A=1 *         17 x 17  2276   4900    3528   10704      57800        5.4
 =========  =================  ============  =======  =====  ======  =====  =========  ===========  =====
 
-The totals of each cell are given in the following table with the digests of the sweep and design runs. The column for design states only is the ratio of a brute force that runs only the design states, which assumes that a state slowest nowhere at nominal stays so at every sample.
+The totals of each cell are given in the following table with the digests of the sweep and design runs. The CI sample's cells are given twice, from the rebuild and from phase 2b, and the phase-4 sample's total is that of phase 2b, because three of its cells have only phase-2b runs. The column for design states only is the ratio of a brute force that runs only the design states, which assumes that a state slowest nowhere at nominal stays so at every sample.
 
-=========  =========  ===========  =====  ==================  =====================
-cell       surrogate  brute force  ratio  design states only  sweep and design runs
-=========  =========  ===========  =====  ==================  =====================
-inv_1      14292      75600        5.3    5.3                 6b5359b7, 21e56d0d
-bufinv_8   4554       14000        3.1    3.1                 6f253b87, acb7dffb
-a21oi_1    30616      269600       8.8    4.6                 481a64cd, 29bf9eca
-mux2i_1    61244      198400       3.2    3.2                 a7bac4a2, 79d61832
-buf_1      5010       26000        5.2    5.2                 2faa6ede, 8cf339d3
-nand2_1    24834      126200       5.1    5.1                 4026e0d2, d81d955f
-sample     140550     709800       5.1    4.1
-=========  =========  ===========  =====  ==================  =====================
+=========  ========  =========  ===========  =====  ==================  =====================
+cell       run       surrogate  brute force  ratio  design states only  sweep and design runs
+=========  ========  =========  ===========  =====  ==================  =====================
+inv_1      rebuild   29010      75600        2.6    2.6                 04c2f378, 9923b5fb
+bufinv_8   rebuild   4554       14000        3.1    3.1                 cfbefae7, 592b4d24
+a21oi_1    rebuild   38492      269600       7.0    3.6                 06835d7f, 3866760a
+CI sample  rebuild   72056      359200       5.0    3.2
+inv_1      phase 2b  14292      75600        5.3    5.3                 6b5359b7, 21e56d0d
+bufinv_8   phase 2b  4554       14000        3.1    3.1                 6f253b87, acb7dffb
+a21oi_1    phase 2b  30616      269600       8.8    4.6                 481a64cd, 29bf9eca
+mux2i_1    phase 2b  61244      198400       3.2    3.2                 a7bac4a2, 79d61832
+buf_1      phase 2b  5010       26000        5.2    5.2                 2faa6ede, 8cf339d3
+nand2_1    phase 2b  24834      126200       5.1    5.1                 4026e0d2, d81d955f
+sample     phase 2b  140550     709800       5.1    4.1
+=========  ========  =========  ===========  =====  ==================  =====================
 
-The surrogate runs about five times fewer transients than the brute force over the sample. The ratio is lowest where the shift check refined the sub-grid, because the design then runs its 25 points at nearly as many nodes as the brute force runs samples at written entries (mux2i_1's A0 and A1 groups, bufinv_8 with its small written index). a21oi_1 gains most, because two of its five states run only in the nominal sweep.
+The surrogate runs about five times fewer transients than the brute force, over the CI sample in the rebuild and over the phase-4 sample in phase 2b. The ratio is lowest where the sub-grid comes close to the written index, because the design runs its 25 points at every node, against the brute force's 100 samples at every written entry. In the rebuild that is inv_1 at 2.6, with 289 nodes against 378 written entries, and bufinv_8 at 3.1, with 49 nodes against 70 entries. In phase 2b it was mux2i_1's A0 and A1 groups and bufinv_8. The 17 x 17 sub-grid of inv_1 doubles its surrogate's count over phase 2b. a21oi_1 gains most, because two of its five states run only in the nominal sweep, although its finer sub-grids raise its count by a quarter over phase 2b.
 
 18. CI cost of the phase-4 sample
 =================================
