@@ -532,7 +532,13 @@ TEST(SpiceDeck, WindowedBenchWritesItsStopTime) {
 // hash changes with decks/arc.sp on purpose, and must then be written anew.
 TEST(SpiceDeck, UnsetMaxStepKeepsTheDeckText) {
     const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), context(), Conditions{});
-    EXPECT_EQ(sha256_hex(deck), "2c5e9322f22becd62445e9016d6547334076232ad5e1c6e9e22ee67e096f2a5f");
+    EXPECT_EQ(sha256_hex(deck), "fe4b41b14f254a086fb1d91ecc1cbfb48b69b08269d29a7d53f30556a4e1004f");
+    // The tolerance line alone moved from the phase-2b text (reltol 1e-5).
+    std::string earlier = deck;
+    const std::string tolerance = ".option reltol=1e-6 ";
+    ASSERT_NE(earlier.find(tolerance), std::string::npos);
+    earlier.replace(earlier.find(tolerance), tolerance.size(), ".option reltol=1e-5 ");
+    EXPECT_EQ(sha256_hex(earlier), "2c5e9322f22becd62445e9016d6547334076232ad5e1c6e9e22ee67e096f2a5f");
     EXPECT_EQ(count(deck, "\ntran 5e-11 "), 8u);
     EXPECT_EQ(count(deck, "\ntran 1e-11 "), 8u);
 }
@@ -700,7 +706,7 @@ TEST(SpiceDeck, SingleBenchTextEqualsTheListOfOne) {
     const ArcBench bench = a1_bench();
     const std::string single = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
     EXPECT_EQ(write_blocks({bench}), single);
-    EXPECT_EQ(sha256_hex(write_blocks({bench})), "2c5e9322f22becd62445e9016d6547334076232ad5e1c6e9e22ee67e096f2a5f");
+    EXPECT_EQ(sha256_hex(write_blocks({bench})), "fe4b41b14f254a086fb1d91ecc1cbfb48b69b08269d29a7d53f30556a4e1004f");
 
     const std::vector<ArcBench> windowed = window_blocks();
     EXPECT_EQ(write_arc_deck(arc_template(), a21oi_1(), windowed[0], factors(), context(), Conditions{}),
