@@ -144,7 +144,10 @@ bool stage_surface(const Workspace& ws, const std::string& cell, const std::stri
                 need("shift_slew_middles", axial, middles(grid.slews_ns), grid.loads_pf);
                 need("shift_load_middles", axial, grid.slews_ns, middles(grid.loads_pf));
                 if (!design_has_axial) need("shift_nodes", axial, grid.slews_ns, grid.loads_pf);
-                for (auto& deck : emit_step_decks(ws, sub, factors, g, s, blocks)) state["decks"].push_back(deck);
+                for (auto& deck : emit_step_decks(ws, sub, factors, g, s, blocks)) {
+                    deck["round"] = record["rounds"].size();
+                    state["decks"].push_back(deck);
+                }
             }
             for (const auto& deck : state["decks"])
                 if (deck.at("group").get<std::size_t>() == g && !ws.has_results(deck.at("hash").get<std::string>())) {

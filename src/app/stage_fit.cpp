@@ -374,14 +374,29 @@ CellFit fit_cell(const Workspace& ws, const std::string& cell, const std::string
     model["design_decks"] = design_runs.size();
     report << "\n";
     for (const auto& line : transient_count_report(recognition, sweep, surface)) report << line << "\n";
-    std::vector<StepRecords> steps{{"nominal sweep, kit index, fixed", {}},
-                                   {"nominal sweep, windowed", {}},
-                                   {"design and shift check", {}}};
-    for (const auto& deck : sweep.at("decks"))
-        steps[deck.at("window").get<std::string>() == "fixed" ? 0 : 1].decks.push_back(deck);
-    for (const auto& deck : surface.at("decks")) steps[2].decks.push_back(deck);
+    // one row per round of each step, in the order they ran
+    std::map<std::pair<int, std::size_t>, StepRecords> by_step;
+    auto add_step = [&](int order, std::size_t round, const std::string& name, const json& deck) {
+        auto& step = by_step[{order, round}];
+        step.step = name;
+        step.decks.push_back(deck);
+    };
+    for (const auto& deck : sweep.at("decks")) {
+        const auto round = deck.at("round").get<std::size_t>() + 1;
+        if (deck.at("window").get<std::string>() == "fixed")
+            add_step(0, 0, "nominal sweep, kit index, fixed", deck);
+        else
+            add_step(1, round, "nominal sweep, round " + std::to_string(round), deck);
+    }
+    for (const auto& deck : surface.at("decks")) {
+        const auto round = deck.at("round").get<std::size_t>() + 1;
+        add_step(2, round, round == 1 ? "design and shift check, round 1" : "shift check, round " + std::to_string(round),
+                 deck);
+    }
+    std::vector<StepRecords> steps;
+    for (const auto& [key, step] : by_step) steps.push_back(step);
     report << "\n";
-    for (const auto& line : step_load_report(ws, cell, steps)) report << line << "\n";
+    for (const auto& line : step_load_report(ws, steps)) report << line << "\n";
     report << "\nRuns: nominal sweep " << sweep_runs.size() << " decks (digest " << model["sweep_run"].get<std::string>()
            << "), design and shift check " << design_runs.size() << " decks (digest "
            << model["design_run"].get<std::string>() << "), " << ws.deck_context().ngspice << ", kit digest "

@@ -93,6 +93,7 @@ bool stage_sweep(const Workspace& ws, const std::string& cell, int max_rounds) {
                     }
                     for (auto& deck : emit_step_decks(ws, sub, factors, g, static_cast<int>(s), blocks)) {
                         deck["window"] = window;
+                        deck["round"] = state_of_group["rounds"].size();
                         sweep["decks"].push_back(deck);
                     }
                 };

@@ -10,6 +10,7 @@
 #include <stdexcept>
 
 #include "app/stages.hpp"
+#include "app/transient_report.hpp"
 #include "fit/states.hpp"
 #include "study/time_step.hpp"
 #include "check/window_check.hpp"
@@ -89,7 +90,10 @@ bool stage_windows(const Workspace& ws, const std::string& cell) {
                                  {"decks", hashes}});
             }
     }
-    ws.write_json(ws.work(cell) + "/windows.json", {{"cell", cell}, {"cases", cases}});
+    json decks = json::array();
+    for (const auto& place : places)
+        for (const auto& deck : place.decks) decks.push_back(deck);
+    ws.write_json(ws.work(cell) + "/windows.json", {{"cell", cell}, {"cases", cases}, {"decks", decks}});
     std::cout << cell << ": " << cases.size() << " window-check places read\n";
     return true;
 }
@@ -97,8 +101,11 @@ bool stage_windows(const Workspace& ws, const std::string& cell) {
 bool stage_windows_report(const Workspace& ws, const std::vector<std::string>& cells) {
     std::vector<WindowCase> cases;
     std::vector<std::string> hashes;
+    std::vector<StepRecords> steps;
     for (const auto& cell : cells) {
         const json record = ws.read_json(ws.work(cell) + "/windows.json");
+        steps.push_back({"window check, " + cell.substr(cell.rfind("__") == std::string::npos ? 0 : cell.rfind("__") + 2),
+                         record.at("decks").get<std::vector<json>>()});
         for (const auto& item : record.at("cases")) {
             WindowCase place;
             place.cell = item.at("cell").get<std::string>();
@@ -143,6 +150,8 @@ bool stage_windows_report(const Workspace& ws, const std::vector<std::string>& c
                       check.cases[item].share, table_names[check.cases[item].figure]);
         report << line;
     }
+    report << "\n";
+    for (const auto& row : step_load_report(ws, steps)) report << row << "\n";
     const WindowCase& worst = cases[check.worst.item];
     report << "\nPlaces: " << cases.size() << ", at x = (2, 2, 2, 2), (2, -2, 2, -2) and (-2, 2, -2, 2)\n"
            << "Worst: " << format_number_as("%.4f", check.worst.share) << " of the bound, "

@@ -26,14 +26,11 @@ std::vector<std::string> transient_count_report(const Recognition& recognition, 
     return transient_count_lines(count_transients(sweep, surface, states_per_group), group_labels, state_labels);
 }
 
-std::vector<std::string> step_load_report(const Workspace& ws, const std::string& cell,
-                                          const std::vector<StepRecords>& steps) {
+std::vector<std::string> step_load_report(const Workspace& ws, const std::vector<StepRecords>& steps) {
     auto cpu_of = [&](const std::string& hash) { return read_cpu_file(ws.build + "/runs/" + hash + "/cpu.txt").cpu_s(); };
-    const auto truth = ws.read_runs(ws.work(cell) + "/truth.runs");
-    if (truth.empty()) throw std::runtime_error(cell + ": no truth-table deck to measure the model load");
-    double load_s = 0;
-    for (const auto& hash : truth) load_s += cpu_of(hash);
-    load_s /= static_cast<double>(truth.size());
+    const auto bench = ws.read_runs(ws.build + "/work/vth.runs");
+    if (bench.size() != 1) throw std::runtime_error("the device bench has no single deck to measure the model load");
+    const double load_s = cpu_of(bench.front());
 
     std::vector<StepDecks> table;
     for (const auto& step : steps) {
@@ -52,7 +49,7 @@ std::vector<std::string> step_load_report(const Workspace& ws, const std::string
         }
         table.push_back(row);
     }
-    return step_load_lines(table, load_s, "the CPU of the cell's truth-table deck");
+    return step_load_lines(table, load_s, "the CPU of the device bench deck");
 }
 
 }  // namespace approxeffort

@@ -25,9 +25,9 @@ struct StepRecords {
 };
 
 // Decks, transients and the model-load share of each step from the cpu.txt of
-// its decks; the model load is the CPU of the cell's truth-table deck, which
-// loads the same models and runs only DC points. A missing cpu.txt throws.
-std::vector<std::string> step_load_report(const Workspace& ws, const std::string& cell,
-                                          const std::vector<StepRecords>& steps);
+// its decks. The model load is the CPU of the device bench's deck, which loads
+// the same models for every cell and runs only DC sweeps of two devices. A
+// missing cpu.txt throws.
+std::vector<std::string> step_load_report(const Workspace& ws, const std::vector<StepRecords>& steps);
 
 }  // namespace approxeffort
