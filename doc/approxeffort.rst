@@ -275,7 +275,7 @@ The critical F of the on-cube fits, F(14, 10) at 95%, is 2.86, so every fit is s
 11. Process shift and predict
 =============================
 
-The surrogate of each table is T(s, C, x) = Tnom(s, C) + D(s, C, x) - D(s, C, 0), where Tnom is Liberty's bilinear interpolation of the nominal sweep on the written index and the shift is interpolated over the sub-grid as in section 9. At x = 0 the surrogate therefore equals the nominal sweep at every index point (unit test FitSurrogate). build/model/CELL.json holds the factor table, tau, pin capacitances, the written index and the sub-grid, the nominal tables, and every coefficient and fit figure. ``approxeffort predict CELL --point x1,x2,x3,x4 [--slew NS --load PF]`` prints the delay and transition of each group and edge from that file alone, at one position or over the written index. A missing or garbled model file, a point with the wrong number of factors, a value that is no number and a position outside the index each stop it with a message. A factor outside the coded range that the model's design spans also stops it, with a message that names the range, because a quadratic surface says nothing beyond its design. The range is the largest coordinate of the design's own points, which is 2 for the circumscribed design and 1 for every other, and a model that names an unknown design or holds other points than its design is refused (unit tests FitPredictInput and FitSurrogate).
+The surrogate of each table is T(s, C, x) = Tnom(s, C) + D(s, C, x) - D(s, C, 0), where Tnom is Liberty's bilinear interpolation of the nominal sweep on the written index and the shift is interpolated over the sub-grid as in section 9. At x = 0 the surrogate therefore equals the nominal sweep at every index point (unit test FitSurrogate). build/model/CELL.json holds the factor table, tau, pin capacitances, the written index and the sub-grid, the nominal tables, and every coefficient and fit figure. ``approxeffort predict CELL --point x1,x2,x3,x4 [--slew NS --load PF]`` prints the delay and transition of each group and edge from that file alone, at one position or over the written index. A missing or garbled model file, a point with the wrong number of factors, a value that is no number and a position outside the index each stop it with a message. A factor outside the coded range that the model's design spans also stops it, with a message that names the range, because a quadratic surface says nothing beyond its design. The range is the largest coordinate of the design's own points, which is 2 for the circumscribed design and 1 for every other, and a model that names an unknown design or holds other points than its design is refused (unit tests FitPredictInput and FitSurrogate). The range is a box, one factor at a time, so the corners of the box lie outside the sphere of a circumscribed or inscribed design (a circumscribed model accepts (2, 2, 2, 2) at a distance of 4), while the default on-cube design spans the whole box.
 
 12. Unseen-point gate
 =====================

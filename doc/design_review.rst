@@ -386,3 +386,74 @@ A third reviewer read the requirements, the whole architecture and the work item
      - medium
      - Coverage accepts a cell missing from one corner when signoff/pending lists it for that corner with its figure. A corner whose library lacks a cell that abc needs, because it is a listed miss, has its mapping listed as miss:mapping:CORNER.
      - Phases 3 and 3b, rows unbuilt:check:arc_coverage and unbuilt:check:mapping.
+   * - T5
+     - Both chains of phase 7 need inv_1, which missed its shift check (0.273 against 0.240 after two rounds), so OpenSTA could not link either circuit and the timed-path gate could not run.
+     - medium
+     - The sub-grid is refined to 0.20 of the bound and judged at the threshold, with a third round for one segment in each axis (section 9 below and doc/approxeffort.rst section 9). inv_1 settles at 0.199 against 0.2109 and is back in the tt library.
+     - reports/sky130_fd_sc_hd__inv_1.txt (design runs 9923b5fb), liberty/tt/sky130_fd_sc_hd__inv_1.lib, both sign-off configurations, unit tests CheckShiftCheck (next_shift_step). The chains themselves are phase 7: rows unbuilt:spread:chain and unbuilt:gate:timed_paths.
+
+The smaller points were taken as follows. A load share under a tenth of every step cannot be met by short steps, so each cell's report gives the share of every round of every step, and the datasheet gives it per CI stage (reports/CELL.txt, reports/windows.txt, doc/approxeffort.rst section 18). The committed points of cells outside the sample compare the factor table's digest, run the slowest recorded state and use the long fixed window, and the sigma check's entries lie off the sub-grid's nodes. These belong to phase 3 (rows unbuilt:ci:slow3s_committed_playback and unbuilt:gate:slow3s_sigma).
+
+9. Review of the repairs after phase 2b
+=======================================
+
+The repairs change the design in four places: each step writes one deck per timing group and side state, a list of blocks split only at 1000 passes (doc/approxeffort.rst section 4); the arc deck's tolerance is reltol 1e-6 after the time-step study reached the cube and coded-2 points (section 5); the sub-grid is refined to 0.20 of the bound and judged at the threshold, with a third round bounded to one segment in each axis (section 9); and predict refuses a factor point outside the range of the model's design (section 11). The changed design was reviewed by a reviewer with only the requirements and the changed design, who rebuilt the CI sample and ran probes of the project's own decks.
+
+The findings are listed in the following table with the fix made in this phase. The fixes were made after the review and were not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Two unit tests pin the digest of the arc deck's text, and the tolerance change left them failing (758 of 760 passed), so CI's first stage would fail.
+     - serious
+     - The digests were updated, and the test now also shows that putting the phase-2b tolerance line back gives the phase-2b digest, so the tolerance line is the only change of the text.
+     - Unit tests SpiceDeck.UnsetMaxStepKeepsTheDeckText and SpiceDeck.SingleBenchTextEqualsTheListOfOne.
+   * - V2
+     - With reltol 1e-6 and the finer sub-grids the CI cost grew: the reviewer's cost run gave the second stage 3325 s of CPU, 1662 s on 2 cores, and a plan that did not fit 60 minutes with the estimates of the later checks, while .ci/run kept the earlier budgets.
+     - serious
+     - The sample was costed again from a clean-clone CI run pinned to 2 cores, and the budgets of .ci/run follow that report (doc/approxeffort.rst sections 15 and 18).
+     - reports/ci_cost.txt and the CI run that it names.
+   * - V3
+     - The committed Liberty and reports predated the rebuild, while both sign-off cell lists already named inv_1, so the rebuilt-file comparison would fail.
+     - serious
+     - The CI sample was rebuilt at the final step control and shift-check rule, and liberty/tt/, reports/, the sign-off lists and signoff/pending were committed from that rebuild.
+     - signoff/approxeffort.toml's [[rebuilt]] entry in CI.
+   * - V4
+     - The committed time-step report had ten factor points, while the study's generator on main still wrote three, so make study-timestep would have dropped the cube-point figures.
+     - medium
+     - The study's generator with its tests was merged.
+     - Unit tests StudyTimeStep, reports/time_step.txt.
+   * - V5
+     - When a segment middle becomes a node, the design block runs the axial points and the centre there again, although they ran there as shift-check middles: 900 of 13021 passes of inv_1 (6.9%) and 891 of 13930 of a21oi_1.
+     - low
+     - Not changed in this phase. The repeated passes cost about 90 s of CPU on the CI sample, and leaving them out would cut each design block's tensor of points, slews and loads.
+     - None. Named in the closing note of this phase.
+   * - V6
+     - predict's range is per factor, so a circumscribed model accepts (2, 2, 2, 2) at radius 4, twice the farthest design point, and an inscribed model accepts (1, 1, 1, 1).
+     - medium
+     - Not changed: the range follows the architecture's per-factor rule (section 5.5). Section 11 of the datasheet says that a corner of the box lies outside a spherical design. The default on-cube design spans the whole box.
+     - Unit tests FitPredictInput (each factor just past its range on both sides).
+   * - V7
+     - The threshold's time-step share comes from x1 = +1 and x2 = +1 only, while the shift check compares all eight axial points. A probe at 352 sub-grid places of inv_1 gave 0.0111 at x2 = +1 against the 0.0109 used.
+     - low
+     - Not changed in this phase. The gap is 0.0002 of the bound, and inv_1's worst is 0.199 against 0.2109.
+     - None. Named in the closing note of this phase.
+   * - V8
+     - The datasheet, README and reports still described reltol 1e-5, two rounds at the threshold and inv_1 left out, and the cell report gave one row for the whole design step and no row for the window check.
+     - low
+     - Sections 4 to 18 of the datasheet and the README were brought up to the rebuild, and each cell's report gives a row for every round of every step, with the window check's decks per cell in reports/windows.txt.
+     - reports/, doc/approxeffort.rst.
+   * - V9
+     - The model load was taken from each cell's truth-table deck, 8.78, 9.24 and 11.07 s for one and the same load, so the shares of the cells could not be compared, and a cheap deck's share could pass 1.
+     - low
+     - The load is now the CPU of the device bench's deck, one figure for every cell in a build. A share can still pass 1 on a deck shorter than the bench.
+     - reports/CELL.txt and reports/windows.txt.
+
+The reviewer confirmed that every group of the sample passes the shift check and the gate at the new step control, that decks cut at 1000 passes read back in order (one deck held 20 points and 2 slews of the next point, 994 passes), that no module below src/app/ includes a fit, check or study header outside its own layer, and that the 0.25 ps reference is converged (its reltol 1e-6 and 1e-7 runs agree within 0.0011 of the bound). At 352 places of inv_1 on the sub-grid the flow's single share was 0.0996 at reltol 1e-5, 0.0221 at 1e-6 and 0.0047 at 1e-7, for 15.8, 20.1 and 23.7 s of CPU.
