@@ -15,7 +15,7 @@ Other targets and commands:
 
 | command | what it does |
 |---|---|
-| `make library` | every characterised cell (today inv_1, bufinv_8 and a21oi_1, the same as the CI sample) into build/lib/tt/, and its per-cell Liberty and reports copied into liberty/tt/ and reports/ for committing |
+| `make library` | every characterised cell (today inv_1, bufinv_8 and a21oi_1, the same as the CI sample) into build/lib/tt/, and its per-cell Liberty and reports copied into liberty/tt/ and reports/ for committing; from an empty run folder it ran 78 decks in 3907 CPU seconds of ngspice (the rebuild whose runs reports/ names), about 33 minutes on 2 cores |
 | `make models` | sweep, design, shift check and fit, up to build/model/CELL.json |
 | `make gate` | the unseen-point gate; reports in build/reports/CELL.unseen.txt |
 | `make windows` | windowed against long fixed-window passes at 60 places; build/reports/windows.txt |
