@@ -10,7 +10,6 @@
 #include <map>
 #include <sstream>
 #include <stdexcept>
-#include <tuple>
 
 #include "fit/states.hpp"
 #include "study/time_step.hpp"
@@ -23,16 +22,17 @@ using nlohmann::json;
 
 namespace {
 
-const std::array<double, 4> nominal_point{0, 0, 0, 0};
-const std::array<double, 4> x1_point{1, 0, 0, 0};
-const std::array<double, 4> x2_point{0, 1, 0, 0};
-
-StepPoint step_point(const std::array<double, 4>& coded) {
-    if (coded == nominal_point) return StepPoint::nominal;
-    if (coded == x1_point) return StepPoint::x1;
-    if (coded == x2_point) return StepPoint::x2;
-    throw std::runtime_error("time-step deck holds a factor point outside the study");
-}
+// Places off the study's grid where a review measured the flow step over its
+// share. They stay in the study, so the step control is judged on them too.
+struct ListedPlace {
+    const char* cell;
+    const char* group;
+    double slew_ns, load_pf;
+};
+const ListedPlace listed_places[] = {
+    // design review section 6, W2: rise transition at (1, 1, -1, -1), 0.114 of the bound
+    {"sky130_fd_sc_hd__inv_1", "A->Y negative_unate", 0.162, 0.00356533},
+};
 
 // smallest, middle and largest load of the kit's index
 std::vector<double> study_loads(const Grid& kit_index) {
@@ -55,7 +55,11 @@ ArcBench deck_bench(const std::string& cell, const Recognition& recognition, con
     return bench;
 }
 
-std::string share_text(double share) { return format_number_as("%.4f", share); }
+std::string share_text(double share) { return share < 0.0 ? "     -" : format_number_as("%.4f", share); }
+
+std::string padded(const std::string& text, std::size_t width) {
+    return text.size() < width ? text + std::string(width - text.size(), ' ') : text + " ";
+}
 
 }  // namespace
 
@@ -68,18 +72,22 @@ void stage_timestep(const Workspace& ws, const std::string& cell) {
     const Subcircuit sub = read_subcircuit(ws.kit.netlist, cell);
     const FactorTable factors = load_factors(ws);
     const json sweep = ws.read_json(ws.work(cell) + "/sweep.json");
-    const std::string deck_template = ws.deck_template("arc.sp");
-    const std::vector<std::array<double, 4>> points{nominal_point, x1_point, x2_point};
+    const std::string flow_template = ws.deck_template("arc.sp");
+    const std::string reference_template = with_step_options(flow_template, reference_options);
+    std::vector<std::array<double, 4>> points;
+    for (const StudyPoint& point : study_points()) points.push_back(point.coded);
 
-    json study = {{"cell", cell}, {"reference_step_s", reference_step_s}, {"points", points},
-                  {"groups", json::array()}, {"decks", json::array()}};
+    json study = {{"cell", cell},       {"reference_step_s", reference_step_s}, {"reference_options", reference_options},
+                  {"points", points},   {"groups", json::array()},              {"decks", json::array()}};
     std::vector<std::string> runs;
     auto emit = [&](const ArcBench& bench, std::size_t g, int s, const char* step) {
-        const std::string hash =
-            ws.emit_deck(write_arc_deck(deck_template, sub, bench, factors, ws.deck_context(), ws.conditions));
+        const bool reference = std::string(step) == "reference";
+        const std::string hash = ws.emit_deck(write_arc_deck(reference ? reference_template : flow_template, sub, bench,
+                                                             factors, ws.deck_context(), ws.conditions));
         json points_json = json::array();
         for (const auto& point : bench.points) points_json.push_back(point.coded);
         study["decks"].push_back({{"hash", hash}, {"group", g}, {"state", s}, {"step", step},
+                                  {"window", bench.edges ? "windowed" : "fixed"},
                                   {"max_step_s", bench.max_step_s ? json(*bench.max_step_s) : json(nullptr)},
                                   {"points", points_json}, {"slews_ns", bench.slews_ns},
                                   {"loads_pf", bench.loads_pf}});
@@ -99,16 +107,20 @@ void stage_timestep(const Workspace& ws, const std::string& cell) {
         for (int s : used) {
             const ArcBench base = make_bench(cell, group, group.states.at(static_cast<std::size_t>(s)));
 
-            // flow step, one deck per state
+            // flow step, windowed as the table runs are, one deck per state
             ArcBench flow = base;
             for (const auto& point : points) flow.points.push_back({point});
             flow.slews_ns = kit_index.slews_ns;
             flow.loads_pf = loads;
+            apply_windows(ws, cell, g, static_cast<std::size_t>(s), flow);
             emit(flow, g, s, "flow");
 
-            // The reference decks hold one point and as many slews as keep a
-            // deck to a few minutes. At 0.25 ps one pass at the largest kit
-            // load of bufinv_8 (0.94 pF, a 190 ns window) takes three minutes.
+            // The reference runs the fixed window, because the windowed rule
+            // follows the nominal sweep, whose edge times move with the flow's
+            // step control; so its decks stay cached whatever that control.
+            // Each holds one point and as many slews as keep it to a few
+            // minutes: at 0.25 ps one pass at the largest kit load of bufinv_8
+            // (0.94 pF, a 190 ns window) takes three minutes.
             for (const auto& point : points)
                 for (const auto& slews : slew_groups(kit_index.slews_ns, loads, ws.conditions)) {
                     ArcBench reference = base;
@@ -118,6 +130,21 @@ void stage_timestep(const Workspace& ws, const std::string& cell) {
                     reference.max_step_s = reference_step_s;
                     emit(reference, g, s, "reference");
                 }
+
+            // listed places, every point in one deck of each step
+            for (const ListedPlace& place : listed_places) {
+                if (cell != place.cell || group_label(group) != place.group) continue;
+                ArcBench listed = flow;
+                listed.slews_ns = {place.slew_ns};
+                listed.loads_pf = {place.load_pf};
+                emit(listed, g, s, "flow");
+                ArcBench reference = base;
+                reference.points = flow.points;
+                reference.slews_ns = listed.slews_ns;
+                reference.loads_pf = listed.loads_pf;
+                reference.max_step_s = reference_step_s;
+                emit(reference, g, s, "reference");
+            }
         }
     }
 
@@ -133,7 +160,6 @@ void stage_timestep(const Workspace& ws, const std::string& cell) {
 // ----------------------------------------------------------------------------
 
 void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& cells) {
-    using Key = std::tuple<std::size_t, std::size_t, std::size_t, std::size_t>;  // group, state, slew, load
     std::vector<StepCase> cases;
     std::vector<std::string> hashes;
     std::string command = "approxeffort timestep-report";
@@ -145,8 +171,10 @@ void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& 
         const FactorTable factors = load_factors(ws);
         const json study = ws.read_json(ws.work(cell) + "/timestep.json");
         if (study.at("decks").empty()) throw std::runtime_error(cell + ": time-step study has no decks");
+        if (study.at("reference_options").get<std::string>() != reference_options)
+            throw std::runtime_error(cell + ": time-step decks were written with reference options '" +
+                                     study.at("reference_options").get<std::string>() + "'; write them again");
 
-        std::map<Key, StepCase> positions;
         for (const auto& deck : study.at("decks")) {
             const std::string hash = deck.at("hash").get<std::string>();
             const std::string step = deck.at("step").get<std::string>();
@@ -157,44 +185,34 @@ void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& 
             hashes.push_back(hash);
 
             const TimingGroup& group = recognition.groups[deck.at("group").get<std::size_t>()];
-            const auto state_index = deck.at("state").get<std::size_t>();
-            const std::size_t per_point = bench.slews_ns.size() * bench.loads_pf.size();
-            for (const ArcRow& row : results.rows) {
-                if (!row.ok) {
-                    std::string messages;
-                    for (const auto& message : row.messages) messages += "\n    " + message;
-                    throw std::runtime_error("deck " + hash + " (" + bench.label + ") pass " +
-                                             std::to_string(row.pass) + " at " + format_number_as("%g", row.slew_ns) + " ns, " +
-                                             format_number_as("%g", row.load_pf) + " pF failed: " + row.failure + messages);
-                }
-
-                // position from the pass order, which the reader has checked
-                const auto pass = static_cast<std::size_t>(row.pass);
-                const StepPoint point = step_point(bench.points[pass / per_point].coded);
-                const double slew = bench.slews_ns[(pass % per_point) / bench.loads_pf.size()];
-                const double load = bench.loads_pf[pass % bench.loads_pf.size()];
-                const auto& group_entry = study.at("groups").at(deck.at("group").get<std::size_t>());
-                const Key key{deck.at("group").get<std::size_t>(), state_index,
-                              position(group_entry.at("slews_ns").get<std::vector<double>>(), slew),
-                              position(group_entry.at("loads_pf").get<std::vector<double>>(), load)};
-
-                StepCase& item = positions[key];
-                item.cell = cell;
-                item.group = group_label(group);
-                item.state = state_label(group.states[state_index]);
-                item.slew_ns = slew;
-                item.load_pf = load;
-                auto& side = step == "flow" ? item.flow : item.reference;
-                if (side.count(point))
-                    throw std::runtime_error("deck " + hash + " (" + bench.label + ") repeats " + point_name(point) +
-                                             " at " + format_number_as("%g", slew) + " ns, " + format_number_as("%g", load) + " pF");
-                side[point] = {row.rise_delay_s, row.rise_transition_s, row.fall_delay_s, row.fall_transition_s};
-            }
+            StepDeck rows_of;
+            rows_of.hash = hash;
+            rows_of.cell = cell;
+            rows_of.group = group_label(group);
+            rows_of.state = state_label(group.states[deck.at("state").get<std::size_t>()]);
+            rows_of.reference = step == "reference";
+            for (const FactorPoint& point : bench.points) rows_of.points.push_back(point.coded);
+            rows_of.slews_ns = bench.slews_ns;
+            rows_of.loads_pf = bench.loads_pf;
+            add_step_rows(cases, rows_of, results.rows);
         }
-        for (auto& [key, item] : positions) cases.push_back(item);
     }
 
     const StepStudy result = study_time_step(cases);
+    const std::vector<std::size_t> over = points_over(result);
+    std::vector<double> slews_over;
+    for (std::size_t s = 0; s < result.slews_ns.size(); ++s)
+        if (result.single_per_slew[s].share > time_step_share) slews_over.push_back(result.slews_ns[s]);
+
+    // flow step control
+    std::string flow_options;
+    {
+        std::istringstream deck(ws.deck_template("arc.sp"));
+        for (std::string line; std::getline(deck, line);)
+            if (line.rfind(".option", 0) == 0 && line.find("reltol=") != std::string::npos) flow_options = line;
+    }
+    std::vector<double> max_steps;
+    for (double slew : result.slews_ns) max_steps.push_back(pass_window(slew, 1e-3, ws.conditions).max_step_s);
 
     // run digest
     std::sort(hashes.begin(), hashes.end());
@@ -210,40 +228,112 @@ void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& 
          << "Generated file, do not edit: written by " << command << " under make study-timestep.\n"
          << context.ngspice << ", kit models and netlist sha256 " << context.kit_digest << "\n"
          << "run sha256 " << run << " over " << hashes.size() << " decks, " << result.cases
-         << " bench positions\n\n"
+         << " bench positions, " << result.points.size() << " factor points\n\n"
+         << "Flow step: " << flow_options << ", maximum step per slew as listed below, windowed passes.\n"
+         << "Reference: " << reference_options << ", maximum step " << format_number_as("%g", reference_step_s * 1e12)
+         << " ps, fixed window. Its options are its own, so a\n"
+         << "change of the flow's step control leaves the reference decks and their results as they are.\n\n"
          << "Shares are of the bound (5% or 2 ps, whichever is larger) at the reference. A single share compares\n"
-         << "one figure of one run; a shift share compares the shift from nominal to x1 = +1 or x2 = +1.\n"
-         << "The time step may use " << share_text(time_step_share) << " of the bound in a single run.\n";
-    for (const auto& [title, single] : {std::pair<const char*, bool>{"Worst single share per slew", true},
-                                        std::pair<const char*, bool>{"Worst shift share per slew", false}}) {
-        text << "\n" << title << "\n"
-             << "  slew ns     share   where\n";
-        for (const StepSlew& slew : result.per_slew) {
-            const StepWorst& worst = single ? slew.single : slew.shift;
-            text << "  " << format_number_as("%-10.6g", slew.slew_ns) << "  " << share_text(worst.share) << "  " << worst.where()
-                 << "\n";
+         << "one figure of one run; a shift share compares T(x) - T(0) from nominal to the point x.\n"
+         << "The time step may use " << share_text(time_step_share) << " of the bound in a single run.\n"
+         << "The shift-check threshold (0.20 plus the shift share) takes the worst shift share at x1=+1 and\n"
+         << "x2=+1, the axial points the shift check compares; the cube and coded-2 shift shares are given\n"
+         << "beside it, because no shift check compares those points.\n"
+         << "Each group runs the kit's seven slews at its smallest, middle and largest kit load. Places that a\n"
+         << "review found over the share run beside them:";
+    for (const ListedPlace& place : listed_places)
+        text << "\n  " << place.cell << " " << place.group << " at " << format_number_as("%g", place.slew_ns) << " ns, "
+             << format_number_as("%g", place.load_pf) << " pF";
+    text << "\n";
+
+    text << "\nWorst single share per point\n"
+         << "  point              kind      share   where\n";
+    for (std::size_t p = 0; p < result.points.size(); ++p)
+        text << "  " << padded(point_name(result.points[p].coded), 19) << padded(kind_name(result.points[p].kind), 10)
+             << share_text(result.single_per_point[p].share) << "  " << result.single_per_point[p].where() << "\n";
+    text << "\nWorst shift share per point, from nominal\n"
+         << "  point              kind      share   where\n";
+    for (std::size_t p = 1; p < result.points.size(); ++p)
+        text << "  " << padded(point_name(result.points[p].coded), 19) << padded(kind_name(result.points[p].kind), 10)
+             << share_text(result.shift_per_point[p].share) << "  " << result.shift_per_point[p].where() << "\n";
+
+    for (const bool single : {true, false}) {
+        text << "\n" << (single ? "Single share per slew and point" : "Shift share per slew and point") << "\n"
+             << "  slew ns   ";
+        for (std::size_t p = single ? 0 : 1; p < result.points.size(); ++p)
+            text << "  " << padded("p" + std::to_string(p), 6);
+        text << "\n";
+        for (std::size_t s = 0; s < result.slews_ns.size(); ++s) {
+            text << "  " << format_number_as("%-10.6g", result.slews_ns[s]);
+            for (std::size_t p = single ? 0 : 1; p < result.points.size(); ++p)
+                text << "  " << share_text((single ? result.single_table : result.shift_table)[s][p].share);
+            text << "\n";
         }
     }
-    std::vector<std::string> over;
-    for (const StepSlew& slew : result.per_slew)
-        if (slew.single.share > time_step_share) over.push_back(format_number_as("%g ns", slew.slew_ns));
-    text << "\nWorst single share  " << share_text(result.single.share) << "  " << result.single.where() << "\n"
-         << "Worst shift share   " << share_text(result.shift.share) << "  " << result.shift.where() << "\n"
-         << "Slews over the single share of " << share_text(time_step_share) << ": ";
+    text << "  points:";
+    for (std::size_t p = 0; p < result.points.size(); ++p)
+        text << (p % 5 == 0 && p ? "\n         " : "") << " p" << p << " " << point_name(result.points[p].coded)
+             << (p + 1 < result.points.size() ? "," : "\n");
+
+    for (const bool single : {true, false}) {
+        text << "\n" << (single ? "Worst single share per slew, over every point" : "Worst shift share per slew, over every point")
+             << "\n"
+             << "  slew ns     max step ps  share   where\n";
+        for (std::size_t s = 0; s < result.slews_ns.size(); ++s) {
+            const StepWorst& worst = single ? result.single_per_slew[s] : result.shift_per_slew[s];
+            text << "  " << format_number_as("%-10.6g", result.slews_ns[s]) << "  "
+                 << format_number_as("%11g", max_steps[s] * 1e12) << "  " << share_text(worst.share) << "  "
+                 << worst.where() << "\n";
+        }
+    }
+
+    text << "\nWorst single share            " << share_text(result.single.share) << "  " << result.single.where() << "\n"
+         << "Shift share of the threshold  " << share_text(result.shift_axial.share) << "  " << result.shift_axial.where()
+         << "\n"
+         << "Shift share at cube points    " << share_text(result.shift_cube.share) << "  " << result.shift_cube.where()
+         << "\n"
+         << "Shift share at coded 2        " << share_text(result.shift_coded_2.share) << "  "
+         << result.shift_coded_2.where() << "\n"
+         << "Points over the single share of " << share_text(time_step_share) << ": ";
     if (over.empty()) text << "none";
-    for (std::size_t i = 0; i < over.size(); ++i) text << (i ? ", " : "") << over[i];
+    for (std::size_t i = 0; i < over.size(); ++i) text << (i ? ", " : "") << point_name(result.points[over[i]].coded);
+    text << "\nSlews over the single share of " << share_text(time_step_share) << ": ";
+    if (slews_over.empty()) text << "none";
+    for (std::size_t i = 0; i < slews_over.size(); ++i) text << (i ? ", " : "") << format_number_as("%g ns", slews_over[i]);
     text << "\n";
     write_text(ws.root + "/reports/time_step.txt", text.str());
 
     // json report
+    json per_point = json::array();
+    for (std::size_t p = 0; p < result.points.size(); ++p)
+        per_point.push_back({{"point", result.points[p].coded},
+                             {"name", point_name(result.points[p].coded)},
+                             {"kind", kind_name(result.points[p].kind)},
+                             {"single_share", result.single_per_point[p].share},
+                             {"single_at", result.single_per_point[p].where()},
+                             {"shift_share", p ? json(result.shift_per_point[p].share) : json(nullptr)},
+                             {"shift_at", p ? json(result.shift_per_point[p].where()) : json(nullptr)},
+                             {"within_share", result.single_per_point[p].share <= time_step_share}});
     json per_slew = json::array();
-    for (const StepSlew& slew : result.per_slew)
-        per_slew.push_back({{"slew_ns", slew.slew_ns},
-                            {"single_share", slew.single.share},
-                            {"single_at", slew.single.where()},
-                            {"shift_share", slew.shift.share},
-                            {"shift_at", slew.shift.where()},
-                            {"within_share", slew.single.share <= time_step_share}});
+    for (std::size_t s = 0; s < result.slews_ns.size(); ++s) {
+        json points = json::array();
+        for (std::size_t p = 0; p < result.points.size(); ++p)
+            points.push_back({{"name", point_name(result.points[p].coded)},
+                              {"single_share", result.single_table[s][p].share},
+                              {"single_at", result.single_table[s][p].where()},
+                              {"shift_share", p ? json(result.shift_table[s][p].share) : json(nullptr)},
+                              {"shift_at", p ? json(result.shift_table[s][p].where()) : json(nullptr)}});
+        per_slew.push_back({{"slew_ns", result.slews_ns[s]},
+                            {"max_step_s", max_steps[s]},
+                            {"single_share", result.single_per_slew[s].share},
+                            {"single_at", result.single_per_slew[s].where()},
+                            {"shift_share", result.shift_per_slew[s].share},
+                            {"shift_at", result.shift_per_slew[s].where()},
+                            {"within_share", result.single_per_slew[s].share <= time_step_share},
+                            {"points", points}});
+    }
+    json names_over = json::array();
+    for (std::size_t p : over) names_over.push_back(point_name(result.points[p].coded));
     const json report = {{"generated_by", command},
                          {"run", run},
                          {"ngspice", context.ngspice},
@@ -251,17 +341,27 @@ void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& 
                          {"cells", cells},
                          {"decks", hashes.size()},
                          {"positions", result.cases},
+                         {"flow_options", flow_options},
+                         {"reference_options", reference_options},
                          {"reference_step_s", reference_step_s},
                          {"share_limit", time_step_share},
                          {"single_share_worst", result.single.share},
                          {"single_at", result.single.where()},
-                         {"shift_share_worst", result.shift.share},
-                         {"shift_at", result.shift.where()},
+                         {"within_share", over.empty()},
+                         {"points_over", names_over},
+                         {"shift_share_worst", result.shift_axial.share},
+                         {"shift_at", result.shift_axial.where()},
+                         {"shift_share_points", {"x1=+1", "x2=+1"}},
+                         {"shift_share_cube_worst", result.shift_cube.share},
+                         {"shift_cube_at", result.shift_cube.where()},
+                         {"shift_share_coded_2_worst", result.shift_coded_2.share},
+                         {"shift_coded_2_at", result.shift_coded_2.where()},
+                         {"per_point", per_point},
                          {"per_slew", per_slew}};
     ws.write_json(ws.root + "/reports/time_step.json", report);
-    std::cout << "time-step study: worst single share " << share_text(result.single.share) << ", worst shift share "
-              << share_text(result.shift.share) << ", slews over " << share_text(time_step_share) << ": "
-              << over.size() << "\n";
+    std::cout << "time-step study: worst single share " << share_text(result.single.share)
+              << ", shift share of the threshold " << share_text(result.shift_axial.share) << ", points over "
+              << share_text(time_step_share) << ": " << over.size() << "\n";
 }
 
 }  // namespace approxeffort
