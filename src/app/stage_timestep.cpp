@@ -77,8 +77,20 @@ void stage_timestep(const Workspace& ws, const std::string& cell) {
     std::vector<std::array<double, 4>> points;
     for (const StudyPoint& point : study_points()) points.push_back(point.coded);
 
-    json study = {{"cell", cell},       {"reference_step_s", reference_step_s}, {"reference_options", reference_options},
-                  {"points", points},   {"groups", json::array()},              {"decks", json::array()}};
+    std::string flow_options;
+    {
+        std::istringstream deck(flow_template);
+        for (std::string line; std::getline(deck, line);)
+            if (line.rfind(".option", 0) == 0 && line.find("reltol=") != std::string::npos) flow_options = line;
+    }
+
+    json study = {{"cell", cell},
+                  {"flow_options", flow_options},
+                  {"reference_step_s", reference_step_s},
+                  {"reference_options", reference_options},
+                  {"points", points},
+                  {"groups", json::array()},
+                  {"decks", json::array()}};
     std::vector<std::string> runs;
     auto emit = [&](const ArcBench& bench, std::size_t g, int s, const char* step) {
         const bool reference = std::string(step) == "reference";
@@ -101,8 +113,10 @@ void stage_timestep(const Workspace& ws, const std::string& cell) {
         const std::vector<int> used = states_used(slowest_state(states));
         const Grid kit_index = grid_from(sweep.at("groups").at(g).at("kit_index"));
         const std::vector<double> loads = study_loads(kit_index);
-        study["groups"].push_back({{"label", group_label(group)}, {"states", used},
-                                   {"slews_ns", kit_index.slews_ns}, {"loads_pf", loads}});
+        std::vector<double> max_steps;
+        for (double slew : kit_index.slews_ns) max_steps.push_back(pass_window(slew, loads.front(), ws.conditions).max_step_s);
+        study["groups"].push_back({{"label", group_label(group)}, {"states", used}, {"slews_ns", kit_index.slews_ns},
+                                   {"max_step_s", max_steps}, {"loads_pf", loads}});
 
         for (int s : used) {
             const ArcBench base = make_bench(cell, group, group.states.at(static_cast<std::size_t>(s)));
@@ -117,7 +131,7 @@ void stage_timestep(const Workspace& ws, const std::string& cell) {
 
             // The reference runs the fixed window, because the windowed rule
             // follows the nominal sweep, whose edge times move with the flow's
-            // step control; so its decks stay cached whatever that control.
+            // step control. Its decks then stay cached when that control changes.
             // Each holds one point and as many slews as keep it to a few
             // minutes: at 0.25 ps one pass at the largest kit load of bufinv_8
             // (0.94 pF, a 190 ns window) takes three minutes.
@@ -162,6 +176,8 @@ void stage_timestep(const Workspace& ws, const std::string& cell) {
 void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& cells) {
     std::vector<StepCase> cases;
     std::vector<std::string> hashes;
+    std::string flow_options;
+    std::map<double, double> max_step_of_slew;
     std::string command = "approxeffort timestep-report";
     for (const auto& cell : cells) command += " " + cell;
 
@@ -174,6 +190,27 @@ void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& 
         if (study.at("reference_options").get<std::string>() != reference_options)
             throw std::runtime_error(cell + ": time-step decks were written with reference options '" +
                                      study.at("reference_options").get<std::string>() + "'; write them again");
+
+        // one flow step control over every cell
+        const std::string options = study.at("flow_options").get<std::string>();
+        if (flow_options.empty()) flow_options = options;
+        if (options != flow_options)
+            throw std::runtime_error(cell + ": time-step flow decks ran with '" + options + "', other cells with '" +
+                                     flow_options + "'");
+        for (const auto& group : study.at("groups")) {
+            const auto slews = group.at("slews_ns").get<std::vector<double>>();
+            const auto steps = group.at("max_step_s").get<std::vector<double>>();
+            if (slews.size() != steps.size())
+                throw std::runtime_error(cell + ": time-step groups give " + std::to_string(steps.size()) +
+                                         " maximum steps for " + std::to_string(slews.size()) + " slews");
+            for (std::size_t i = 0; i < slews.size(); ++i) {
+                const auto known = max_step_of_slew.find(slews[i]);
+                if (known != max_step_of_slew.end() && known->second != steps[i])
+                    throw std::runtime_error(cell + ": time-step flow decks ran another maximum step at " +
+                                             format_number_as("%g", slews[i]) + " ns");
+                max_step_of_slew[slews[i]] = steps[i];
+            }
+        }
 
         for (const auto& deck : study.at("decks")) {
             const std::string hash = deck.at("hash").get<std::string>();
@@ -204,15 +241,13 @@ void stage_timestep_report(const Workspace& ws, const std::vector<std::string>& 
     for (std::size_t s = 0; s < result.slews_ns.size(); ++s)
         if (result.single_per_slew[s].share > time_step_share) slews_over.push_back(result.slews_ns[s]);
 
-    // flow step control
-    std::string flow_options;
-    {
-        std::istringstream deck(ws.deck_template("arc.sp"));
-        for (std::string line; std::getline(deck, line);)
-            if (line.rfind(".option", 0) == 0 && line.find("reltol=") != std::string::npos) flow_options = line;
-    }
+    // maximum step of each slew, from pass_window at a listed place's slew
     std::vector<double> max_steps;
-    for (double slew : result.slews_ns) max_steps.push_back(pass_window(slew, 1e-3, ws.conditions).max_step_s);
+    for (double slew : result.slews_ns) {
+        const auto known = max_step_of_slew.find(slew);
+        max_steps.push_back(known != max_step_of_slew.end() ? known->second
+                                                            : pass_window(slew, 1e-3, ws.conditions).max_step_s);
+    }
 
     // run digest
     std::sort(hashes.begin(), hashes.end());
