@@ -120,9 +120,13 @@ The first window check, with two edges in one transient, found a21oi_1 A1 rise a
 5. Time-step study
 ==================
 
-The study compares the flow's step control with a fixed 0.25 ps maximum step on the same deck text. For each cell of the CI sample, each timing group and each side state that the nominal sweep found slowest at any entry, it runs the kit's seven slews at the smallest, middle and largest load of the kit index, at the nominal point, at x1 = +1 and at x2 = +1. A single share is the error of one figure of one run over the bound at the reference. A shift share is the error of T(x) - T(0) against the same difference at the reference, over the bound at the reference at x. ``make study-timestep`` writes the decks from decks/arc.sp, runs them and writes reports/time_step.txt and reports/time_step.json. The shift check of section 9 reads its threshold from the json file.
+The study compares the flow's step control with a 0.25 ps maximum step. For each cell of the CI sample, each timing group and each side state that the nominal sweep found slowest at any entry, it runs the kit's seven slews at the smallest, middle and largest load of the kit index. Each position runs at ten factor points: nominal, x1 = +1 and x2 = +1, the cube points (1, 1, -1, -1), (-1, -1, 1, 1), (1, 1, 1, 1) and (-1, -1, -1, -1), and the coded-2 points of the window check, (2, 2, 2, 2), (2, -2, 2, -2) and (-2, 2, -2, 2). A place where a review found the step over its share is run beside the grid at every point (inv_1 A to Y at 0.162 ns and 3.57 fF, finding W2 of the design review, section 6), which gives 106 bench positions in 127 decks. A single share is the error of one figure of one run over the bound at the reference. A shift share is the error of T(x) - T(0) against the same difference at the reference, over the bound at the reference at x. ``make study-timestep`` writes the decks from decks/arc.sp, runs them and writes reports/time_step.txt and reports/time_step.json.
 
-The first run, with a 50 ps maximum step at every slew and both edges in one transient, gave 0.1022 of the bound at 0.65 ns (inv_1 rise transition at 9.5 fF, x1 = +1, run 5d330e8d), over the time-step share of 0.10, so the maximum step was tightened to 25 ps from 0.5 ns (run 0f2fa89d, worst 0.0911). Once each edge ran as its own transient (section 4), the study was run again. The shorter transients gave 0.1037 at 0.28 ns (inv_1 rise transition at 9.5 fF, x1 = +1, 131.87 ps against 131.19 ps, run 16eeb0e9), and 25 ps from 0.25 ns gave the same figure (run 7f16501f), because the truncation-error control already held the step on that edge below 25 ps. A probe of that pass gave 131.48 ps at 10 ps and 131.25 ps at 5 ps, so the maximum step is 10 ps from 0.25 ns of slew. The worst shares are given in the following table. Each run has 41 decks and 105 bench positions, and the committed run is e5308a0b (reports/time_step.txt).
+The flow decks are windowed, as every table run is (section 4.1). The reference decks run the fixed window with their own tolerances, reltol 1e-6 and chgtol 1e-17, because the windows follow the nominal sweep's edge times, which move with the flow's step control. A change of the flow's reltol or maximum step therefore reruns only the flow decks, while an edit anywhere else in decks/arc.sp reruns the reference too. The reference itself was probed on 144 inv_1 passes (the 16 cube points at 0.122, 0.162 and 0.282 ns and 1.34, 3.57 and 9.52 fF). Against it, reltol 1e-5 and 1e-7 moved no figure by more than 0.0003 of the bound, a 0.125 ps step by 0.0005, and the windowed rule by less than 0.0001.
+
+The shift check of section 9 compares the axial points, so its threshold is 0.20 plus the worst shift share at x1 = +1 and x2 = +1, which the json file gives as shift_share_worst. The shift shares of the cube and coded-2 points are reported beside it, because no shift check compares those points.
+
+The first run, with a 50 ps maximum step at every slew and both edges in one transient, gave 0.1022 of the bound at 0.65 ns (inv_1 rise transition at 9.5 fF, x1 = +1, run 5d330e8d), over the time-step share of 0.10, so the maximum step was tightened to 25 ps from 0.5 ns (run 0f2fa89d, worst 0.0911). Once each edge ran as its own transient (section 4), the study was run again. The shorter transients gave 0.1037 at 0.28 ns (inv_1 rise transition at 9.5 fF, x1 = +1, 131.87 ps against 131.19 ps, run 16eeb0e9), and 25 ps from 0.25 ns gave the same figure (run 7f16501f), because the truncation-error control already held the step on that edge below 25 ps. A probe of that pass gave 131.48 ps at 10 ps and 131.25 ps at 5 ps, so the maximum step is 10 ps from 0.25 ns of slew. These runs had the nominal point, x1 and x2 alone, the fixed window in the flow decks and reltol 1e-5 in the reference, 41 decks and 105 bench positions each. Their worst shares are given in the following table.
 
 ==========  ==================  ==================  ==================  ==================
 slew ns     single, 0f2fa89d    single, 7f16501f    single, e5308a0b    shift, e5308a0b
@@ -136,7 +140,37 @@ slew ns     single, 0f2fa89d    single, 7f16501f    single, e5308a0b    shift, e
 1.500       0.0664              0.0561              0.0351              0.0295
 ==========  ==================  ==================  ==================  ==================
 
-Nearly every worst case is an output transition of inv_1, where the 20% and 80% crossings fall between steps on a slow edge. The worst shift share, 0.0397, sets the shift-check threshold to 0.2397 of the bound. The study's reference decks take about 3900 CPU seconds, most of it in bufinv_8, so it runs outside CI. The study runs the fixed window of section 4.1, and the window check of that section compares the windowed passes with it.
+With the cube and coded-2 points and windowed flow decks, reltol 1e-5 gave 0.1030 of the bound at (1, 1, -1, -1), the review's place, with the inv_1 rise transition at 62.749 ps against 62.427 ps (run 9695a801). Over the grid alone its worst was 0.0782, and the 144-pass probe above found 0.1055, so at reltol 1e-5 the error comes near the share at many places. reltol 3e-6 gives 0.0390 at worst (run 69211363) and 0.0490 on the probe, and reltol 1e-6 gives 0.0215 (run c42db410) and 0.0245, while 5e-6 and 2e-6 gave 0.0673 and 0.0339 in flow decks windowed from the reltol 1e-6 sweep. The flow runs at reltol 1e-6, which keeps every figure within 0.022 of the bound. reltol 3e-6 would keep them within 0.04 for about half the CPU that 1e-6 adds (24% against 52% over the three design decks below), but it was measured after the CI sample had been rebuilt and checked at 1e-6, and at 3e-6 the threshold falls to 0.2230, where a21oi_1 B1 missed the earlier two-round shift check at 0.237. The sample has not been run at 3e-6 with the shift check of section 9, so the cheaper tolerance is left to a later phase. The three runs share the reference decks, and each flow deck is windowed from a nominal sweep made at its own reltol. The worst share of each point is given in the following table.
+
+================  ========  ===========  ===========  ===========  ===========  ===========  ===========
+point             kind      single 1e-5  shift 1e-5   single 3e-6  shift 3e-6   single 1e-6  shift 1e-6
+================  ========  ===========  ===========  ===========  ===========  ===========  ===========
+nominal           nominal   0.0721                    0.0332                    0.0185
+x1 = +1           axial     0.0689       0.0512       0.0336       0.0230       0.0158       0.0103
+x2 = +1           axial     0.0809       0.0397       0.0376       0.0200       0.0205       0.0109
+(1, 1, -1, -1)    cube      0.1030       0.0338       0.0384       0.0208       0.0161       0.0089
+(-1, -1, 1, 1)    cube      0.0882       0.0278       0.0345       0.0168       0.0181       0.0085
+(1, 1, 1, 1)      cube      0.0781       0.0295       0.0346       0.0198       0.0215       0.0122
+(-1, -1, -1, -1)  cube      0.0802       0.0449       0.0360       0.0176       0.0189       0.0108
+(2, 2, 2, 2)      coded 2   0.0782       0.0386       0.0390       0.0240       0.0184       0.0133
+(2, -2, 2, -2)    coded 2   0.0910       0.0342       0.0312       0.0202       0.0181       0.0100
+(-2, 2, -2, 2)    coded 2   0.0689       0.0483       0.0273       0.0163       0.0179       0.0125
+================  ========  ===========  ===========  ===========  ===========  ===========  ===========
+
+At reltol 1e-6 the shift share at x1 and x2 is 0.0109 (inv_1 rise transition at x2 = +1, 0.162 ns, 3.57 fF), so the shift-check threshold is 0.2109 of the bound. The cube points give 0.0122 and the coded-2 points 0.0133. reports/time_step.txt and .json are the run at 1e-6 (c42db410). Nearly every worst case is an output transition of inv_1, where the 20% and 80% crossings fall between steps on a slow edge.
+
+The CPU cost of the tolerance was measured on the same decks, each deck run at reltol 1e-5 and at the new value side by side, four decks at a time on a machine that ran other jobs. The figures are the user plus system seconds of mk/runs.mk's cpu.txt, summed over three rounds for the design decks and two for the flow decks, each comparison with its own reltol 1e-5 runs. The design decks are the on-cube design decks of group 0 (25 points on the 7 x 7 kit index), and the flow decks are the study's six. The figures are given in the following table.
+
+=================  ===========  ===========  =====  ===========  ===========  =====
+decks              reltol 1e-5  reltol 3e-6  ratio  reltol 1e-5  reltol 1e-6  ratio
+=================  ===========  ===========  =====  ===========  ===========  =====
+inv_1 design       112.3        127.3        1.13   122.6        150.4        1.23
+a21oi_1 design     211.7        250.7        1.18   230.5        308.3        1.34
+bufinv_8 design    806.2        1029.1       1.28   842.7        1363.7       1.62
+study flow decks   278.3        309.2        1.11   289.6        371.0        1.28
+=================  ===========  ===========  =====  ===========  ===========  =====
+
+Each deck includes its 8 s model load, so the ratio of the transients alone is higher. The study takes about 12,200 CPU seconds, of which 12,025 are the reference decks and 10,027 those of bufinv_8, whose largest kit load has a 190 ns fixed window, so it runs outside CI. A windowed reference would simulate about a tenth of that time for bufinv_8, but it would run again whenever the nominal sweep changes.
 
 6. Nominal sweep and index points
 =================================

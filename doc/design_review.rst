@@ -281,7 +281,7 @@ The reviewer's findings are listed in the following table with the fix made in t
      - Passing the window check does not hold a windowed run within the time-step share, because the fixed run may already use it. At the cube point (1, 1, -1, -1), inv_1 rise transition at 0.162 ns and 3.57 fF is 0.114 of the bound from the 0.25 ps reference (windowed 62.872 ps, fixed 62.812 ps, reference 62.516 ps), while the check sees 0.019. The time-step study runs only the nominal point, x1 and x2.
      - medium
      - Not fixed in this phase. Over 144 cube-point passes the reviewer measured 0.022 at worst with reltol 1e-6 for 25% more CPU, and 0.070 with a 5 ps maximum step for 24% more. The study with cube points and the tolerance it needs are listed in signoff/pending with this figure.
-     - Row miss:study:time_step_cube_points.
+     - Row miss:study:time_step_cube_points until the repairs after phase 2b, whose time-step study runs the cube and coded-2 points and set reltol 1e-6 (doc/approxeffort.rst section 5, run c42db410, worst 0.0215). The row has left signoff/pending.
    * - W3
      - With one transient per edge, the 25 ps maximum step from 0.5 ns gave 0.1037 of the bound at the study's own point (inv_1 rise transition, x1 = +1, 0.282 ns, 9.52 fF).
      - medium
@@ -429,7 +429,7 @@ The findings are listed in the following table with the fix made in this phase. 
      - The committed time-step report had ten factor points, while the study's generator on main still wrote three, so make study-timestep would have dropped the cube-point figures.
      - medium
      - The study's generator with its tests was merged.
-     - Unit tests StudyTimeStep, reports/time_step.txt.
+     - Unit tests FitTimeStep (src/study/time_step), reports/time_step.txt (run c42db410).
    * - V5
      - When a segment middle becomes a node, the design block runs the axial points and the centre there again, although they ran there as shift-check middles: 900 of 13021 passes of inv_1 (6.9%) and 891 of 13930 of a21oi_1.
      - low
