@@ -429,7 +429,7 @@ The findings are listed in the following table with the fix made in this phase. 
      - The committed time-step report had ten factor points, while the study's generator on main still wrote three, so make study-timestep would have dropped the cube-point figures.
      - medium
      - The study's generator with its tests was merged.
-     - Unit tests FitTimeStep (src/study/time_step), reports/time_step.txt (run c42db410).
+     - Unit tests TimeStep (src/study/time_step), reports/time_step.txt (run c42db410).
    * - V5
      - When a segment middle becomes a node, the design block runs the axial points and the centre there again, although they ran there as shift-check middles: 900 of 13021 passes of inv_1 (6.9%) and 891 of 13930 of a21oi_1.
      - low
