@@ -32,25 +32,25 @@ namespace {
 // measured figures of named runs
 // ----------------------------------------------------------------------------
 
-// bash .ci/run on a fresh clone of commit aed7f9c, pinned to 2 cores. Its
-// signoff runs judged two cell libraries in each configuration. The run
-// gives signoff's elapsed time only, so that time stands for its CPU.
-const std::string ci_commit = "aed7f9c";
+// bash .ci/run on a fresh clone of commit 61bc084, pinned to 2 cores with an
+// empty HOME while other jobs ran on the machine's other cores. Its signoff
+// runs judged three cell libraries in each configuration.
+const std::string ci_commit = "61bc084";
 const std::string ci_run = "CI run, " + ci_commit;
-constexpr double build_cpu_s         = 536;
-constexpr double build_elapsed_s     = 278;
-constexpr double signoff_cpu_s       = 13;
+constexpr double build_cpu_s         = 607;
+constexpr double build_elapsed_s     = 345;
+constexpr double signoff_cpu_s       = 19;
 constexpr double signoff_elapsed_s   = 13;
-constexpr int    signoff_libraries   = 4;
+constexpr int    signoff_libraries   = 6;
 constexpr double pending_cpu_s       = 0;
 constexpr double pending_elapsed_s   = 0;
 
-// The same run's second and third stages, at the deck rule before 535187a.
-// They are printed beside the costing and enter no budget.
-constexpr double models_cpu_s        = 2306;
-constexpr double models_elapsed_s    = 1213;
-constexpr double checks_cpu_s        = 764;
-constexpr double checks_elapsed_s    = 395;
+// The same run's second and third stages, printed beside the costing; they
+// enter no budget.
+constexpr double models_cpu_s        = 3015;
+constexpr double models_elapsed_s    = 1606;
+constexpr double checks_cpu_s        = 325;
+constexpr double checks_elapsed_s    = 196;
 
 // make check-second at commit 55f1b97, with the build of its program. The CI
 // run gives check-second no time of its own.
@@ -482,8 +482,7 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
          << "A stage's simulated parts share the " << ci_cores << " cores, and no stage ends before its longest deck.\n"
          << "The steps of the third stage run one after another, and each waits for its own longest deck.\n"
          << "The build, signoff and pending figures come from the CI run of " << ci_commit
-         << ", which gives signoff's elapsed time only,\n"
-         << "so that time stands for its CPU. The second computations come from make check-second at 55f1b97,\n"
+         << ". The second computations come from make check-second at 55f1b97,\n"
          << "because the CI run gives them no time of their own.\n"
          << "Signoff is scaled by the libraries that it judges, " << libraries << " against " << signoff_libraries
          << " in the CI run.\n"
@@ -500,7 +499,7 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
          << "The 2-core CI run of " << ci_commit << " measured the second stage at " << format_number_as("%.0f", models_elapsed_s) << " s ("
          << format_number_as("%.0f", models_cpu_s) << " s of CPU) and the third at "
          << format_number_as("%.0f", checks_elapsed_s) << " s (" << format_number_as("%.0f", checks_cpu_s)
-         << " s of CPU),\nat the deck rule before 535187a. The recorded second stage here is "
+         << " s of CPU),\nthe third without the checks still to come. The recorded second stage here is "
          << format_number_as("%.0f", sample_stage_cpu) << " s of CPU.\n";
 
     write_text(ws.root + "/reports/ci_cost.txt", text.str());
