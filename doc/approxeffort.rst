@@ -84,6 +84,8 @@ Each step that runs ngspice (the nominal sweep's rounds, the design with each ro
 
 Each pass writes two lines, one after each transient, with the design point, slew and load asked for, the values that the devices and sources hold after the alters, each plot's length and last time, the output voltage before the edge and at the end of each transient, and the measurements. The reader marks a pass as failed, with ngspice's messages since the previous pass, when either plot is incomplete, the first edge's line is missing or belongs to another pass, a read-back value differs from the design table, the output is not within 0.5% of its rail before the first edge or at the end of either transient, a measure fails, or a trigger or target time is 0. A failed row is kept and never given a value, and a failed row at a point that the fit needs stops the flow with the deck and the row. The results file is the deck's ngspice output, named by the SHA-256 of the deck text, and it ends with the completion line, followed only by ngspice's closing banner. A results file that does not end so is removed and rerun by mk/runs.mk, and the reader refuses a file without the completion line. The deck's title line holds the ngspice release and the SHA-256 of the kit's model files and netlist, so a change to any of them gives a new hash. mk/runs.mk keeps each run's user, system and elapsed seconds in cpu.txt beside its results.
 
+The grouping of passes into decks was checked by a rebuild. ``make models`` of the CI sample ran from an empty run folder at commit aed7f9c (one deck per span of a step) and at commit 535187a (one deck per step, group and state), side by side on three cores each while other jobs shared the machine, at the tolerance of phase 2b. Every model file came out equal but for its run digests and deck counts, and the Liberty tables, the gate's shares and the window check's figures were equal to the digit. The stage ran 56 decks instead of 83 and took 2202 s of CPU (1952 s of wall) against 2465 s (2050 s). The gate went from 11, 11 and 33 decks to 1, 1 and 3, and the window check from 10 decks to 5. Each cell's report gives the decks, transients and model-load share of every round of every step, with the load taken as the CPU of the device bench's deck.
+
 The step is left to ngspice's truncation-error control with reltol 1e-6 and chgtol 1e-17, and the maximum step is 50 ps below 0.25 ns of slew and 10 ps from 0.25 ns up, as the time-step study of section 5 requires. reltol was 1e-5 until the study reached the cube points of the design, where it gave 0.103 of the bound (section 5). ngspice also bounds the step by a fiftieth of the stop time. ngspice exits 0 after its quit whatever failed before it, and mk/runs.mk keeps a results file that ends with the completion line even after a non-zero exit, printing the status as a note, so a failed pass in the last position of a deck is read as a failed row like any other (planted cases in tests/cases/spice/, suites SpiceRuns and SpicePlantedLast).
 
 4.1 Windows
@@ -367,30 +369,29 @@ The Liberty step runs after the unseen-point gate. A timing group that misses it
 
 signoff/approxeffort.toml judges the library built by CI, with a [[rebuilt]] entry that holds liberty/tt/ equal to build/cells/tt/, and signoff/library.toml judges liberty/tt/. Both include the locked limits of kind models, kit sky130hd, corner tt. Only a run whose last line is SIGNOFF PASS is signed off.
 
-The results of both runs on the CI sample, without inv_1 (section 9), are given in the following table. They were run by CI on the libraries built at commit 9795367.
+The results of both runs on the CI sample, now with inv_1, are given in the following table. They were run by ``bash .ci/run`` on a fresh clone of commit 61bc084.
 
 ==========================  ===================================================
 figure                      value
 ==========================  ===================================================
 verdict, approxeffort.toml  SIGNOFF PASS (lock, rebuilt, liberty, logic, arcs, reference)
 verdict, library.toml       SIGNOFF PASS (lock, liberty, logic, arcs, reference)
-arcs items                  36 of 36 within 5% or 2 ps, on and between grid points
-kit median error            5.69% over 3080 entries (limit 25%), 5.66% before windowing
+arcs items                  45 of 45 within 5% or 2 ps, on and between grid points
 ==========================  ===================================================
 
-CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit 9795367, pinned to 2 cores with an empty HOME, 28.2 minutes in all. The build took 89% of its 5 minutes, so its budget is 6 minutes, taken from the margin, which falls from 7 to 6 minutes. Signoff keeps its 5 minutes although both runs took 10 s, because the planted faults of phase 3 each rebuild the program in a copy of the project, about 280 s on 2 cores for the two of them (design review section 7, B1). The phase-4 sample does not fit these budgets or any others within 60 minutes (section 18).
+CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit 61bc084, pinned to 2 cores with an empty HOME and a copy of shared/ beside it, while other ngspice jobs ran on the machine's other six cores, 36.0 minutes in all (that run had wider budgets, so that every stage was measured). The budgets that .ci/run holds now are given beside the times. The build stage has grown to 345 s with the unit tests of this phase, so its budget is 8 minutes. The models stage took 1606 s, 0.84 of its 32 minutes. The third stage keeps 8 minutes while its later checks are not built, and signoff keeps 5 minutes for the planted faults of phase 3b. The margin is 6 minutes. reports/ci_cost.txt prices the same sample with the checks still to come at 62 of the 60 minutes (section 18), so signoff/pending lists the plan as unmet.
 
 =======================================================  ==========  =========  ========
 stage                                                    elapsed s   CPU s      budget s
 =======================================================  ==========  =========  ========
-deps, build, unit tests (673 tests)                      267         518        360
-nominal sweep, design, shift check, fit for the sample   1067        2051       1800
-window check, unseen points, Liberty, second checks      345         665        720
-both signoff runs                                        10          15         300
+deps, build, unit tests (760 tests)                      345         607        480
+nominal sweep, design, shift check, fit for the sample   1606        3015       1920
+window check, unseen points, Liberty, second checks      196         325        480
+both signoff runs                                        13          19         300
 pending list                                             0           0          60
 =======================================================  ==========  =========  ========
 
-The build fits its budget on 2 cores because the core library and the tests share precompiled headers and the tests build at -O1. bufinv_8 has the longest deck of the sweep stage. Windowed, its 1225-pass design deck took 300 s of CPU in the timed run of section 4.1, against 556 s with the fixed rule, whose windows at 0.94 pF were about 190 ns long. a21oi_1, with five side states and three groups, costs the stage most CPU.
+The build fits its budget on 2 cores because the core library and the tests share precompiled headers and the tests build at -O1. bufinv_8 has the longest decks of the models stage, two design and shift-check decks of about 990 passes that took 633 s of CPU together. a21oi_1, with five side states and three groups, costs the stage most CPU, 1582 s.
 
 The figures in reports/ that signoff does not simulate again (the thresholds, tau, g and p and the factor effects) are each compared at one point with a second simulation by ``make check-second`` (doc/second_checks.rst), and all 9 rows agree. The surrogate's own predictions are compared with direct ngspice by the unseen-point gate, and the fit figures with a hand calculation in the unit tests. Parts of later phases are listed in signoff/pending under the project's own keys.
 
@@ -466,35 +467,33 @@ sample     phase 2b  140550     709800       5.1    4.1
 
 The surrogate runs about five times fewer transients than the brute force, over the CI sample in the rebuild and over the phase-4 sample in phase 2b. The ratio is lowest where the sub-grid comes close to the written index, because the design runs its 25 points at every node, against the brute force's 100 samples at every written entry. In the rebuild that is inv_1 at 2.6, with 289 nodes against 378 written entries, and bufinv_8 at 3.1, with 49 nodes against 70 entries. In phase 2b it was mux2i_1's A0 and A1 groups and bufinv_8. The 17 x 17 sub-grid of inv_1 doubles its surrogate's count over phase 2b. a21oi_1 gains most, because two of its five states run only in the nominal sweep, although its finer sub-grids raise its count by a quarter over phase 2b.
 
-18. CI cost of the phase-4 sample
-=================================
+18. CI cost of the fixed sample
+===============================
 
-``approxeffort cost CELL...`` costs every CI stage of a sample from its recorded runs and writes reports/ci_cost.txt. The counts of the nominal sweep, the design and the shift check are the deck records of each cell's stage files, and the unseen-point gate is counted by its own span rule on the settled sub-grids. The CPU time of a deck is fitted by least squares as one model load shared by all decks plus the deck's transients times a rate of its cell, from the cpu.txt of every recorded deck, and a missing or unreadable cpu.txt stops the command. A stage's wall time on 2 cores is its simulated CPU time over 2, but no less than its longest deck, plus the elapsed time of its measured steps. A budget is the wall time plus 25%, rounded up to whole minutes, and the budgets must leave at least 5 of the 60 minutes. The checks that phases 3 to 7 add to the third stage are not built, so their counts are estimates from the architecture, each in one deck per design state that lists its passes (reports/ci_cost.txt gives the rule of each).
+``approxeffort cost inv_1 bufinv_8 a21oi_1`` costs every CI stage of the fixed CI sample from its recorded runs and writes reports/ci_cost.txt. The counts of the nominal sweep, the design and the shift check are the deck records of each cell's stage files, and every step writes one deck per timing group and side state, split only at 1000 passes (section 4). The unseen-point gate is counted by its own plan on the fitted model, and the window check from its recorded runs. The CPU time of a deck is fitted by least squares as one model load shared by all decks plus the deck's transients times a rate of its cell, from the cpu.txt of every recorded deck, and a missing or unreadable cpu.txt stops the command. A stage's wall time on 2 cores is its simulated CPU time over 2, but no less than its longest deck, plus the elapsed time of its measured steps, and the steps of the third stage run one after another. A budget is the wall time plus 25%, rounded up to whole minutes, and the budgets must leave at least 5 of the 60 minutes. The checks that phases 3 to 7 add to the third stage are not built, so their counts are estimates from the architecture, one step per design state and check (reports/ci_cost.txt gives the rule of each). The cells outside the sample enter only as the committed-point playback of their slowest recorded state.
 
-The rates of the windowed bench are given in the following table (run 638c48d3, 199 decks of the phase-4 sample, 6335 s of CPU, a model load of 7.99 s a deck and an RMS residual of 5.84 s). The decks ran while other jobs shared the machine. The fixed stages are taken from the 2-core CI run of commit 3872f99 (section 15) and the second computations from ``make check-second`` on commit 55f1b97.
+The rates come from the cpu.txt of the 61 sweep, design and shift-check decks of the 2-core CI run of commit 61bc084 (section 15; the same deck digests as the rebuild whose runs reports/ names, 2931 s of CPU, a model load of 9.42 s a deck and an RMS residual of 5.82 s). They are given in the following table.
 
 =========  =====  ==========  ======  =============
 cell       decks  transients  CPU s   s a transient
 =========  =====  ==========  ======  =============
-inv_1      19     14292       328     0.0119
-bufinv_8   6      4554        669     0.1295
-a21oi_1    51     30616       1357    0.0299
-mux2i_1    86     61244       3137    0.0407
-buf_1      8      5010        176     0.0219
-nand2_1    29     24834       667     0.0187
+inv_1      19     29010       572     0.0137
+bufinv_8   5      4554        777     0.1552
+a21oi_1    37     38492       1582    0.0325
 =========  =====  ==========  ======  =============
 
-The stages of the phase-4 sample at these rates are given in the following table (reports/ci_cost.txt, written by ``approxeffort cost --committed nand3b_4,o2bb2ai_2`` with the six cells).
+The stages at these rates are given in the following table, with the share of each stage's CPU that goes to model loads.
 
-========================================================================  ==========  =====  ======  ======  ==========
-stage                                                                     transients  decks  CPU s   wall s  budget min
-========================================================================  ==========  =====  ======  ======  ==========
-deps, build, unit tests                                                   0           0      474     247     6
-nominal sweep, design, shift check, fit                                   140550      212    6461    3231    68
-unseen points, Liberty, second computations, playback and spread checks   20691       231    2781    1395    30
-both signoff runs with their faults                                       0           0      114     81      2
+========================================================================  ==========  =====  ======  ======  ==========  =====
+stage                                                                     transients  decks  CPU s   wall s  budget min  loads
+========================================================================  ==========  =====  ======  ======  ==========  =====
+deps, build, unit tests                                                   0           0      607     345     8
+nominal sweep, design, shift check, fit                                   72056       68     2992    1496    32          21%
+window check, gate, Liberty, second computations and the later checks    20564       53     1801    905     19          28%
+both signoff runs with their faults                                       0           0      109     78      2
 pending list                                                              0           0      0       0       1
-========================================================================  ==========  =====  ======  ======  ==========
+========================================================================  ==========  =====  ======  ======  ==========  =====
 
-The phase-4 sample does not fit. Its stages take 4954 s of wall time on 2 cores, 82.6 minutes, and their budgets 107 of the 60 minutes, so signoff/pending lists the cost as unmet. The model loads alone take 443 decks times 8 s, about 59 minutes of CPU and 30 minutes of wall time on 2 cores, because every span of the sweep, the design, the shift check and the gate is a deck of its own, and the transients take about 5600 s of CPU. The rates were fitted while other jobs shared the machine. For the three cells of the CI sample they give 2351 s of CPU for the second stage, where the clean 2-core CI run of section 15 measured 2051 s, so scaled to that run the stages would take about 4300 s and budgets of about 94 minutes, which does not fit either. Two parts are not costed yet: the window check of the third stage, about 290 s of CPU for the sample's 12 groups at run dafdcbfe's cost a deck pair, and the build of the program in each planted-fault copy, about 280 s on 2 cores (design review section 7, B1 and B2). Windowing halves bufinv_8's passes but makes the small cells' passes dearer (section 4.1), so the second stage costs about what it did at the fixed-window rates of the first costing (6447 s of CPU at commit 55f1b97, run b2db4626). The sample fits only when the deck count falls, for example by decks that take a list of passes with their own factor points, which would put each design state's gate in one deck and each state's sweep rounds in a few, and when the shift check's refinement of mux2i_1's A0 and A1 sub-grids to 16 x 8 nodes is bounded.
+The proposed budgets add up to 62 of the 60 minutes, and to 65 with signoff's 5 minutes kept for the builds of the planted faults, so the plan with every later check does not fit and signoff/pending lists it (miss:ci:sample_budget). The phase-4 sample of the earlier costing (107 minutes at run 638c48d3) no longer stands, because the CI sample is fixed and every other cell is judged from its committed files. Of the third stage, the built parts (window check 71 s, gate 218 s and the second computations 47 s of CPU) take about 3 minutes on 2 cores, and the estimates of the slow3s playback (457 s), the committed points of the six cells outside the sample (564 s), the Monte Carlo (208 s), the sigma check (57 s) and the chains (180 s) the rest. The committed points are priced at three times the fixed-window cost of a sample cell with the model load left in, which is an upper bound.
 
+The stage grew for two reasons measured in this phase. reltol 1e-6 costs 1.23 to 1.62 times the CPU of 1e-5 on the same design decks (section 5), and the shift check refined to 0.20 runs inv_1 on 17 x 17 nodes instead of 13 x 10 and a21oi_1 B1 on 19 x 10 instead of 16 x 8 (section 9), so the design and shift-check transients of inv_1 rose from 11324 to 26042 and those of a21oi_1 from 19984 to 27860. Decks that hold a step's passes work against this: the models stage of the rebuild that kept every figure of phase 2b ran 56 decks instead of 83 and took 2202 s of CPU against 2465 s at the old grouping, on the same machine at the same time (section 4). Two measured candidates would bring the plan closer: reltol 3e-6, about 20% less CPU in the models stage (section 5), which has not been run with the refined shift check, and leaving out the design passes that repeat the axial points at former middles, about 6% of the design and shift-check passes (doc/design_review.rst, V5).
