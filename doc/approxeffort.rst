@@ -231,35 +231,35 @@ The centre is run once, because the simulator is deterministic. In the circumscr
 8.1 Comparison of the designs
 -----------------------------
 
-The comparison fits every design of this section on the CI sample (inv_1, bufinv_8 and a21oi_1) and plays each surrogate back against the direct runs of the unseen-point gate. Each design goes through its own surface step and fit, with its own shift check (section 9), and its model is written under build/study/designs/, so the default flow's model files are not touched. The factor points and table positions are those that the gate of the default design computes (section 12), so every design is judged on the same 1647 comparisons of four figures per design, and the direct runs come from the run cache. ``make study-designs`` runs the study outside CI, and ``approxeffort design-study`` writes reports/design_study.txt and reports/design_study.json with the run that made them. The study checks that its on-cube models equal the default flow's and that its on-cube shares equal the gate's.
+The comparison fits every design of this section on the CI sample (inv_1, bufinv_8 and a21oi_1) and plays each surrogate back against the direct runs of the unseen-point gate. Each design goes through its own surface step and fit, with its own shift check (section 9), and its model is written under build/study/designs/, so the default flow's model files are not touched. The factor points and table positions are those that the gate of the default design computes (section 12), so every design is judged on the same 2174 comparisons of four figures per design, and the direct runs come from the run cache. ``make study-designs`` runs the study outside CI, and ``approxeffort design-study`` writes reports/design_study.txt and reports/design_study.json with the run that made them. The study checks that its on-cube models equal the default flow's and that its on-cube shares equal the gate's.
 
-Transients are those of a design's own surface-step decks, two a pass, divided by the five group states of the sample, and each design is counted as if it ran alone. The shift check runs the axial points at every sub-grid segment middle, and a design without them (full2 and circumscribed) also runs them at the sub-grid nodes. A share is the unseen-point error over the bound. The figures of run 9b378f60 (154 decks) are given in the following table, each share being the worst over the unseen points of one timing group and output edge.
+Transients are those of a design's own surface-step decks, two a pass, divided by the five group states of the sample, and each design is counted as if it ran alone. The shift check runs the axial points at every sub-grid segment middle, and a design without them (full2 and circumscribed) also runs them at the sub-grid nodes. A share is the unseen-point error over the bound. The figures of run 7aaf6166 (235 decks, reltol 1e-6 and the shift check of section 9) are given in the following table, each share being the worst over the unseen points of one timing group and output edge. The report names full3 and full2 as full factorials at 3 and 2 levels and every other design by its form.
 
 ========================  =======  =======  =======  =============  =========  =======
 figure                    full3    full2    axial    circumscribed  inscribed  on-cube
 ========================  =======  =======  =======  =============  =========  =======
 points                    81       16       9        25             25         25
 terms                     15       11       5        15             15         15
-design transients         13349    2637     1483     4120           4120       4120
-shift-check transients    2934     4417     2934     4417           2934       2934
-inv_1 A, rise             0.171    0.472    0.482    0.198          0.207      0.178
-inv_1 A, fall             0.373    1.648    2.478    0.498          0.221      0.441
-bufinv_8 A, rise          0.307    0.350    0.336    0.312          0.325      0.299
-bufinv_8 A, fall          0.239    0.433    0.612    0.237          0.238      0.239
-a21oi_1 A1, rise          0.199    0.620    0.648    0.220          0.273      0.201
-a21oi_1 A1, fall          0.351    1.648    2.633    0.376          0.211      0.384
-a21oi_1 A2, rise          0.266    0.414    0.510    0.327          0.234      0.275
-a21oi_1 A2, fall          0.325    1.715    2.718    0.285          0.217      0.342
-a21oi_1 B1, rise          0.277    0.569    0.504    0.302          0.258      0.273
-a21oi_1 B1, fall          0.282    1.616    2.211    0.365          0.183      0.338
-worst share               0.373    1.715    2.718    0.498          0.325      0.441
-least R^2 press           0.9705   0.9831   -0.1787  none           none       0.9423
-fits with F below crit.   0/1617   0/1617   2/1612   0/1617         0/1612     0/1617
+design transients         21190    4186     2354     6540           6540       6540
+shift-check transients    5033     7387     5033     7387           5033       5033
+inv_1 A, rise             0.236    0.480    0.468    0.259          0.208      0.241
+inv_1 A, fall             0.493    1.752    2.670    0.498          0.373      0.516
+bufinv_8 A, rise          0.299    0.342    0.330    0.303          0.323      0.294
+bufinv_8 A, fall          0.238    0.432    0.611    0.237          0.238      0.239
+a21oi_1 A1, rise          0.247    0.620    0.648    0.291          0.242      0.257
+a21oi_1 A1, fall          0.351    1.649    2.634    0.379          0.238      0.384
+a21oi_1 A2, rise          0.152    0.414    0.510    0.204          0.143      0.164
+a21oi_1 A2, fall          0.326    1.716    2.721    0.285          0.213      0.343
+a21oi_1 B1, rise          0.214    0.425    0.437    0.243          0.188      0.230
+a21oi_1 B1, fall          0.326    1.834    2.354    0.397          0.210      0.387
+worst share               0.493    1.834    2.721    0.498          0.373      0.516
+least R^2 press           0.9590   0.9808   -0.1614  none           none       0.9439
+fits with F below crit.   0/2556   0/2556   4/2556   0/2561         0/2556     0/2556
 ========================  =======  =======  =======  =============  =========  =======
 
-full2 and axial miss the bound on every fall edge of inv_1 and a21oi_1, at the fall delay at 1.5 ns of slew and a light load, where the delay is under 20 ps and the bound is the 2 ps floor. Neither design has squared terms, and the four designs that have them meet the bound everywhere. The sub-grids and shift-check results came out the same for all six designs, because the check uses direct axial runs only. Every circumscribed pass, out to coded 2, passed the settle check.
+full2 and axial miss the bound on every fall edge of inv_1 and a21oi_1, at the fall delay at 1.5 ns of slew and a light load, where the delay is under 20 ps and the bound is the 2 ps floor. Neither design has squared terms, and the four designs that have them meet the bound everywhere. The sub-grids and shift-check results came out the same for all six designs, because the check uses direct axial runs only. Every circumscribed pass, out to coded 2, passed the settle check. Each design now runs its own shift-check passes, because the middles of a round share a deck with the design points (section 4) and no longer a cached deck of their own, so the study ran 235 decks against 154 in phase 2b (run 9b378f60, reltol 1e-5, whose figures section 8.1 of that phase gave).
 
-The table supports the inscribed design: it meets the bound with 7054 transients per group state, as few as on-cube and full2, and its worst share, 0.325, is the smallest of the six. The default stays on-cube for the following reasons. Every inscribed point but the centre lies on one sphere, so the centre has a leverage of 1 and none of the 1612 inscribed fits has an R^2 press, which removes the leave-one-out figure that every fit report gives (section 10). The margin over on-cube (0.325 against 0.441, both inside the bound) rests on eight Latin-hypercube points drawn away from the on-cube and axial points only, and the nearest of them lies 0.295 coded from an inscribed point against 0.505 from an on-cube point. A change of the default is a change of the architecture and needs its own review, so it is left to phase 3, which adds the slow 3-sigma points.
+The table supports the inscribed design: it meets the bound with 11573 transients per group state, as few as on-cube and full2, and its worst share, 0.373, is the smallest of the six. The default stays on-cube for the following reasons. Every inscribed point but the centre lies on one sphere, so the centre has a leverage of 1 and none of the 2556 inscribed fits has an R^2 press, which removes the leave-one-out figure that every fit report gives (section 10). The margin over on-cube (0.373 against 0.516, both inside the bound) rests on eight Latin-hypercube points drawn away from the on-cube and axial points only, and the nearest of them lies 0.295 coded from an inscribed point against 0.505 from an on-cube point. A change of the default is a change of the architecture and needs its own review, so it is left to phase 3, which adds the slow 3-sigma points.
 
 9. Sub-grid and shift check
 ===========================
