@@ -418,8 +418,8 @@ The findings are listed in the following table with the fix made in this phase. 
    * - V2
      - With reltol 1e-6 and the finer sub-grids the CI cost grew: the reviewer's cost run gave the second stage 3325 s of CPU, 1662 s on 2 cores, and a plan that did not fit 60 minutes with the estimates of the later checks, while .ci/run kept the earlier budgets.
      - serious
-     - The sample was costed again from a clean-clone CI run pinned to 2 cores, and the budgets of .ci/run follow that report (doc/approxeffort.rst sections 15 and 18).
-     - reports/ci_cost.txt and the CI run that it names.
+     - The sample was costed again from the rates of a clean-clone CI run pinned to 2 cores (commit 61bc084). The stages built today took 36 minutes there and keep budgets of 8, 32, 8, 5 and 1 minutes. With the estimates of the later checks the plan needs 62 of the 60 minutes, so it stands in signoff/pending as unmet (doc/approxeffort.rst sections 15 and 18).
+     - reports/ci_cost.txt, row miss:ci:sample_budget.
    * - V3
      - The committed Liberty and reports predated the rebuild, while both sign-off cell lists already named inv_1, so the rebuilt-file comparison would fail.
      - serious
