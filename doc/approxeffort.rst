@@ -369,7 +369,7 @@ The Liberty step runs after the unseen-point gate. A timing group that misses it
 
 signoff/approxeffort.toml judges the library built by CI, with a [[rebuilt]] entry that holds liberty/tt/ equal to build/cells/tt/, and signoff/library.toml judges liberty/tt/. Both include the locked limits of kind models, kit sky130hd, corner tt. Only a run whose last line is SIGNOFF PASS is signed off.
 
-The results of both runs on the CI sample, now with inv_1, are given in the following table. They were run by ``bash .ci/run`` on a fresh clone of commit 61bc084.
+The results of both runs on the CI sample, now with inv_1, are given in the following table. They were run by ``bash .ci/run`` on a fresh clone of commit 173e1bf, and the second computations gave 9 rows with none failed.
 
 ==========================  ===================================================
 figure                      value
@@ -379,15 +379,15 @@ verdict, library.toml       SIGNOFF PASS (lock, liberty, logic, arcs, reference)
 arcs items                  45 of 45 within 5% or 2 ps, on and between grid points
 ==========================  ===================================================
 
-CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit 61bc084, pinned to 2 cores with an empty HOME and a copy of shared/ beside it, while other ngspice jobs ran on the machine's other six cores, 36.0 minutes in all (that run had wider budgets, so that every stage was measured). The budgets that .ci/run holds now are given beside the times. The build stage has grown to 345 s with the unit tests of this phase, so its budget is 8 minutes. The models stage took 1606 s, 0.84 of its 32 minutes. The third stage keeps 8 minutes while its later checks are not built, and signoff keeps 5 minutes for the planted faults of phase 3b. The margin is 6 minutes. reports/ci_cost.txt prices the same sample with the checks still to come at 62 of the 60 minutes (section 18), so signoff/pending lists the plan as unmet.
+CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit 173e1bf, pinned to 2 cores with an empty HOME and a copy of shared/ beside it, on an otherwise idle machine, 32.8 minutes in all, with the budgets that .ci/run holds now. An earlier run of commit 61bc084, with wider budgets and other ngspice jobs on the machine's other six cores, took 345, 1606, 196, 13 and 0 s (36.0 minutes), and its decks give the rates of section 18. The build stage has grown with the unit tests of this phase, so its budget is 8 minutes. The models stage took 1467 s, 0.76 of its 32 minutes. The third stage keeps 8 minutes while its later checks are not built, and signoff keeps 5 minutes for the planted faults of phase 3b. The margin is 6 minutes. reports/ci_cost.txt prices the same sample with the checks still to come at 62 of the 60 minutes (section 18), so signoff/pending lists the plan as unmet.
 
 =======================================================  ==========  =========  ========
 stage                                                    elapsed s   CPU s      budget s
 =======================================================  ==========  =========  ========
-deps, build, unit tests (760 tests)                      345         607        480
-nominal sweep, design, shift check, fit for the sample   1606        3015       1920
-window check, unseen points, Liberty, second checks      196         325        480
-both signoff runs                                        13          19         300
+deps, build, unit tests (778 tests)                      322         619        480
+nominal sweep, design, shift check, fit for the sample   1467        2796       1920
+window check, unseen points, Liberty, second checks      168         279        480
+both signoff runs                                        10          13         300
 pending list                                             0           0          60
 =======================================================  ==========  =========  ========
 
