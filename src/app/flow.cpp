@@ -313,6 +313,17 @@ std::vector<nlohmann::json> emit_step_decks(const Workspace& ws, const Subcircui
     return records;
 }
 
+std::vector<DeckSpan> covered_spans(const json& decks, std::size_t group, std::size_t state, const std::string& kind) {
+    std::vector<DeckSpan> covered;
+    for (const auto& deck : decks)
+        if (deck.at("group").get<std::size_t>() == group && deck.at("state").get<std::size_t>() == state)
+            for (const auto& block : deck.at("blocks"))
+                if (block.at("kind").get<std::string>() == kind)
+                    covered.push_back({block.at("slews_ns").get<std::vector<double>>(),
+                                       block.at("loads_pf").get<std::vector<double>>()});
+    return covered;
+}
+
 std::vector<ArcBench> recorded_blocks(const ArcBench& base, const json& deck) {
     std::vector<ArcBench> blocks;
     for (const auto& block : deck.at("blocks")) {

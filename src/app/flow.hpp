@@ -18,6 +18,7 @@
 #include "common/table.hpp"
 #include "spice/arc_deck.hpp"
 #include "spice/device_deck.hpp"
+#include "spice/sweep_plan.hpp"
 
 namespace approxeffort {
 
@@ -116,6 +117,11 @@ struct StepBlock {
 // group, state and blocks, each with its kind, points, slews and loads.
 std::vector<nlohmann::json> emit_step_decks(const Workspace& ws, const Subcircuit& sub, const FactorTable& factors,
                                             std::size_t group, int state, const std::vector<StepBlock>& blocks);
+
+// Slew and load spans already recorded for one group and state in blocks of
+// one kind.
+std::vector<DeckSpan> covered_spans(const nlohmann::json& decks, std::size_t group, std::size_t state,
+                                    const std::string& kind);
 
 // Benches of a recorded deck's blocks, for reading its results.
 std::vector<ArcBench> recorded_blocks(const ArcBench& base, const nlohmann::json& deck);

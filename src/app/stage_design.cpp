@@ -124,13 +124,7 @@ bool stage_surface(const Workspace& ws, const std::string& cell, const std::stri
                 std::vector<StepBlock> blocks;
                 auto need = [&](const std::string& kind, const std::vector<Coded>& points,
                                 const std::vector<double>& slews, const std::vector<double>& loads) {
-                    std::vector<DeckSpan> covered;
-                    for (const auto& deck : state["decks"])
-                        if (deck.at("group").get<std::size_t>() == g && deck.at("state").get<int>() == s)
-                            for (const auto& block : deck.at("blocks"))
-                                if (block.at("kind").get<std::string>() == kind)
-                                    covered.push_back({block.at("slews_ns").get<std::vector<double>>(),
-                                                       block.at("loads_pf").get<std::vector<double>>()});
+                    const auto covered = covered_spans(state["decks"], g, static_cast<std::size_t>(s), kind);
                     for (const auto& span : missing_spans(slews, loads, covered)) {
                         ArcBench bench = make_bench(cell, group, group.states.at(static_cast<std::size_t>(s)));
                         for (const auto& point : points) bench.points.push_back({point});

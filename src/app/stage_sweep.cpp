@@ -74,13 +74,8 @@ bool stage_sweep(const Workspace& ws, const std::string& cell, int max_rounds) {
                 const ArcBench base = make_bench(cell, group, group.states[s]);
                 // one deck per state and window holds every place not yet run
                 auto emit = [&](const Grid& wanted, const char* window) {
-                    std::vector<DeckSpan> covered;
-                    for (const auto& deck : sweep["decks"])
-                        if (deck.at("group").get<std::size_t>() == g && deck.at("state").get<std::size_t>() == s &&
-                            deck.at("window").get<std::string>() == window)
-                            for (const auto& block : deck.at("blocks"))
-                                covered.push_back({block.at("slews_ns").get<std::vector<double>>(),
-                                                   block.at("loads_pf").get<std::vector<double>>()});
+                    // a sweep block's kind is its window
+                    const auto covered = covered_spans(sweep["decks"], g, s, window);
                     std::vector<StepBlock> blocks;
                     for (const auto& span : missing_spans(wanted.slews_ns, wanted.loads_pf, covered)) {
                         ArcBench bench = base;

@@ -161,6 +161,16 @@ std::size_t pass_count(const ArcBench& bench) {
     return bench.points.size() * bench.slews_ns.size() * bench.loads_pf.size();
 }
 
+const ArcBench* block_of_other_bench(const std::vector<ArcBench>& blocks) {
+    for (const ArcBench& block : blocks) {
+        const ArcBench& first = blocks.front();
+        if (block.cell != first.cell || block.label != first.label || block.related_pin != first.related_pin ||
+            block.output != first.output || block.positive != first.positive || block.side != first.side)
+            return &block;
+    }
+    return nullptr;
+}
+
 std::string write_arc_deck(const std::string& template_text, const Subcircuit& cell, const ArcBench& bench,
                            const FactorTable& factors, const DeckContext& context, const Conditions& conditions) {
     return write_arc_deck(template_text, cell, std::vector<ArcBench>{bench}, factors, context, conditions);
@@ -178,11 +188,10 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
             throw std::runtime_error("arc bench " + block.label + " has a fixed settle scale below 1");
         if (block.max_step_s && !(std::isfinite(*block.max_step_s) && *block.max_step_s > 0.0))
             throw std::runtime_error("arc bench " + block.label + " has a maximum step that is not a positive time");
-        if (block.cell != bench.cell || block.label != bench.label || block.related_pin != bench.related_pin ||
-            block.output != bench.output || block.positive != bench.positive || block.side != bench.side)
-            throw std::runtime_error("arc deck " + bench.label + " mixes blocks of another group or state (" +
-                                     block.label + ")");
     }
+    if (const ArcBench* other = block_of_other_bench(blocks))
+        throw std::runtime_error("arc deck " + bench.label + " mixes blocks of another group or state (" +
+                                 other->label + ")");
     const double vdd = conditions.vdd;
 
     // sources and instance

@@ -139,6 +139,10 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
 
 std::size_t pass_count(const ArcBench& bench);
 
+// The first block of another cell, group or state than the first block, or
+// nullptr when every block belongs to one deck.
+const ArcBench* block_of_other_bench(const std::vector<ArcBench>& blocks);
+
 // Passes of one deck at the most. A step writes one deck per timing group and
 // side state, split only at this count.
 constexpr std::size_t deck_pass_limit = 1000;

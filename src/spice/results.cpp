@@ -104,12 +104,9 @@ ArcResults read_arc_results(std::istream& in, const std::string& source, const S
                             const std::vector<ArcBench>& blocks, const FactorTable& factors,
                             const Conditions& conditions) {
     if (blocks.empty()) throw std::runtime_error(source + ": the deck's bench has no blocks");
-    for (const ArcBench& block : blocks)
-        if (block.label != blocks.front().label || block.related_pin != blocks.front().related_pin ||
-            block.output != blocks.front().output || block.positive != blocks.front().positive ||
-            block.side != blocks.front().side)
-            throw std::runtime_error(source + ": the deck's blocks belong to more than one group or state (" +
-                                     blocks.front().label + ", " + block.label + ")");
+    if (const ArcBench* other = block_of_other_bench(blocks))
+        throw std::runtime_error(source + ": the deck's blocks belong to more than one group or state (" +
+                                 blocks.front().label + ", " + other->label + ")");
     ArcResults results;
     results.source = source;
     const double vdd = conditions.vdd;
