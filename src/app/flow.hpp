@@ -4,6 +4,7 @@
 #pragma once
 
 #include <array>
+#include <functional>
 #include <map>
 #include <set>
 #include <string>
@@ -16,6 +17,7 @@
 #include "cell/recognise.hpp"
 #include "fit/states.hpp"
 #include "common/table.hpp"
+#include "liberty/writer.hpp"
 #include "spice/arc_deck.hpp"
 #include "spice/device_deck.hpp"
 #include "spice/sweep_plan.hpp"
@@ -65,6 +67,12 @@ std::vector<StateResult> nominal_states(const Workspace& ws, const Subcircuit& s
 // text
 const char* edge_of(const std::string& table);
 const char* quantity_of(const std::string& table);
+
+// Liberty cell of a model: inputs and area from the model and the kit, every
+// timing group's tables from table_of(group, table name)
+CellModel liberty_cell(const Workspace& ws, const std::string& cell, const nlohmann::json& model,
+                       const Recognition& recognition,
+                       const std::function<Table(const nlohmann::json&, const char*)>& table_of);
 
 // keys of signoff/pending rows that start with prefix
 std::set<std::string> pending_keys(const std::string& path, const std::string& prefix);

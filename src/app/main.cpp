@@ -30,7 +30,10 @@ const char* usage =
     "  unseen CELL         unseen-point gate; exit 0 once every run is read, 3 while runs remain\n"
     "  predict CELL --point x1,x2,x3,x4 [--slew NS --load PF]\n"
     "                      delay and transition from build/model/CELL.json alone\n"
+    "  predict CELL --slow3s [--slew NS --load PF]\n"
+    "                      slow 3-sigma value and point of every table from the model file alone\n"
     "  liberty CELL        write build/cells/tt/CELL.lib\n"
+    "  liberty CELL --corner slow3s  write the slow3s candidate and its points under build/work/CELL/\n"
     "  merge OUT NAME LIB...  merge per-cell libraries\n"
     "  timestep CELL       write the time-step study decks\n"
     "  timestep-report CELL...  write the time-step study report\n"
@@ -113,7 +116,12 @@ int main(int argc, char** argv) {
         else if (command == "surface") return stage_surface(ws, design_cell(), design_arg(), 3) ? 0 : 3;
         else if (command == "fit") stage_fit(ws, design_cell(), full_cell_name("inv_1"), design_arg());
         else if (command == "unseen") return stage_unseen(ws, cell_arg()) ? 0 : 3;
-        else if (command == "liberty") stage_liberty(ws, cell_arg(), "tt", joined_command(argc, argv));
+        else if (command == "liberty") {
+            if (rest.size() == 1) stage_liberty(ws, full_cell_name(rest[0]), "tt", joined_command(argc, argv));
+            else if (rest.size() == 3 && rest[1] == "--corner" && rest[2] == "slow3s")
+                stage_liberty_slow3s(ws, full_cell_name(rest[0]), joined_command(argc, argv));
+            else throw std::runtime_error("liberty takes one cell name and optionally --corner slow3s");
+        }
         else if (command == "merge") {
             if (rest.size() < 3) throw std::runtime_error("merge takes OUT NAME LIB...");
             stage_merge(rest[0], rest[1], std::vector<std::string>(rest.begin() + 2, rest.end()),

@@ -149,7 +149,8 @@ CellFit fit_cell(const Workspace& ws, const std::string& cell, const std::string
                            {"cell_rise", table_json(groups[g].rise.delay)},
                            {"cell_fall", table_json(groups[g].fall.delay)},
                            {"rise_transition", table_json(groups[g].rise.transition)},
-                           {"fall_transition", table_json(groups[g].fall.transition)}};
+                           {"fall_transition", table_json(groups[g].fall.transition)},
+                           {"slowest_state", {{"rise", groups[g].rise_state}, {"fall", groups[g].fall_state}}}};
         const std::pair<const char*, const Table2*> quantities[] = {{"cell_rise", &groups[g].rise.delay},
                                                                     {"rise_transition", &groups[g].rise.transition},
                                                                     {"cell_fall", &groups[g].fall.delay},

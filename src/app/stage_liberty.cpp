@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <functional>
 #include <fstream>
 #include <iostream>
 #include <map>
@@ -35,12 +36,8 @@ namespace approxeffort {
 namespace fs = std::filesystem;
 using nlohmann::json;
 
-void stage_liberty(const Workspace& ws, const std::string& cell, const std::string& corner,
-                   const std::string& command) {
-    const json model = ws.read_json(ws.build + "/model/" + cell + ".json");
-    const LibraryHeader header = read_header(ws.kit.liberty_tt);
-    const Recognition recognition = load_recognition(ws, cell);
-
+CellModel liberty_cell(const Workspace& ws, const std::string& cell, const json& model,
+                       const Recognition& recognition, const std::function<Table(const json&, const char*)>& table_of) {
     CellModel cell_model;
     cell_model.name = cell;
     cell_model.area_um2 = read_lef_area_um2(ws.kit.lef, cell);
@@ -49,14 +46,38 @@ void stage_liberty(const Workspace& ws, const std::string& cell, const std::stri
         cell_model.inputs.push_back({pin, Capacitance::picofarads(c.at("rise_pf").get<double>()),
                                      Capacitance::picofarads(c.at("fall_pf").get<double>())});
     }
-    auto liberty_table = [](const json& value) {
-        const Table2 table = table_from(value);
-        return Table{table.grid.slews_ns, table.grid.loads_pf, table.values};
-    };
+    for (const auto& output : recognition.ports.outputs) {
+        OutputPin pin;
+        pin.name = output;
+        pin.function = recognition.functions.at(output);
+        for (const auto& group : model.at("groups")) {
+            if (group.at("output").get<std::string>() != output) continue;
+            TimingArc arc;
+            arc.related_pin = group.at("related_pin").get<std::string>();
+            arc.timing_sense = group.at("timing_sense").get<std::string>();
+            arc.cell_rise = table_of(group, "cell_rise");
+            arc.cell_fall = table_of(group, "cell_fall");
+            arc.rise_transition = table_of(group, "rise_transition");
+            arc.fall_transition = table_of(group, "fall_transition");
+            pin.arcs.push_back(arc);
+        }
+        cell_model.outputs.push_back(pin);
+    }
+    return cell_model;
+}
+
+void stage_liberty(const Workspace& ws, const std::string& cell, const std::string& corner,
+                   const std::string& command) {
+    const json model = ws.read_json(ws.build + "/model/" + cell + ".json");
+    const LibraryHeader header = read_header(ws.kit.liberty_tt);
+    const Recognition recognition = load_recognition(ws, cell);
+
     // A group that misses any share or gate takes its whole cell out of the
     // library, because a cell kept without one of its arcs ends every path at
-    // that pin with no warning.
-    const auto misses = pending_keys(ws.root + "/signoff/pending", "miss:" + cell + ":");
+    // that pin with no warning. Rows of the slow3s library are its own.
+    std::set<std::string> misses;
+    for (const auto& key : pending_keys(ws.root + "/signoff/pending", "miss:" + cell + ":"))
+        if (key.rfind("miss:" + cell + ":slow3s:", 0) != 0) misses.insert(key);
     const json unseen = ws.read_json(ws.work(cell) + "/unseen.json");
     std::vector<std::string> listed, reasons;
     for (const auto& group : model.at("groups")) {
@@ -94,23 +115,10 @@ void stage_liberty(const Workspace& ws, const std::string& cell, const std::stri
     }
     fs::remove(left_out_path);
 
-    for (const auto& output : recognition.ports.outputs) {
-        OutputPin pin;
-        pin.name = output;
-        pin.function = recognition.functions.at(output);
-        for (const auto& group : model.at("groups")) {
-            if (group.at("output").get<std::string>() != output) continue;
-            TimingArc arc;
-            arc.related_pin = group.at("related_pin").get<std::string>();
-            arc.timing_sense = group.at("timing_sense").get<std::string>();
-            arc.cell_rise = liberty_table(group.at("cell_rise"));
-            arc.cell_fall = liberty_table(group.at("cell_fall"));
-            arc.rise_transition = liberty_table(group.at("rise_transition"));
-            arc.fall_transition = liberty_table(group.at("fall_transition"));
-            pin.arcs.push_back(arc);
-        }
-        cell_model.outputs.push_back(pin);
-    }
+    const CellModel cell_model = liberty_cell(ws, cell, model, recognition, [](const json& group, const char* name) {
+        const Table2 table = table_from(group.at(name));
+        return Table{table.grid.slews_ns, table.grid.loads_pf, table.values};
+    });
     LibraryInfo info;
     info.library_name = "approxeffort_" + corner + "_x0_0_0_0";
     info.comments = {

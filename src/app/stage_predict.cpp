@@ -12,24 +12,81 @@
 
 #include "app/stages.hpp"
 #include "fit/predict_input.hpp"
+#include "fit/slow_point.hpp"
 #include "fit/surrogate.hpp"
 
 namespace approxeffort {
 
 using nlohmann::json;
 
+namespace {
+
+// Slow 3-sigma value, point and figures of every table at one position, or
+// the value of every entry of the written index.
+void predict_slow3s(const Workspace& ws, const std::string& cell, std::optional<double> slew,
+                    std::optional<double> load) {
+    const std::string path = ws.build + "/model/" + cell + ".json";
+    const json model = read_model_file(path);
+    std::printf("%s slow 3-sigma, each entry at the unit vector along its gradient at x = 0, design %s\n",
+                cell.c_str(), model.at("design").at("name").get<std::string>().c_str());
+    try {
+        for (const auto& group : model.at("groups")) {
+            const std::string label = group.at("related_pin").get<std::string>() + "->" +
+                                      group.at("output").get<std::string>() + " " +
+                                      group.at("timing_sense").get<std::string>();
+            for (const char* name : table_names) {
+                const TableSurrogate table = surrogate_from_json(group.at("surrogate").at(name));
+                if (slew) {
+                    const SlowPoint point = slow_point(table, *slew, *load);
+                    std::printf("  %-26s %-16s %10.6g ns at %g ns, %g pF; x = (%.6f, %.6f, %.6f, %.6f), "
+                                "nominal %.6g ns, 3 sigma %.6g ns\n",
+                                label.c_str(), name, point.value_ns, *slew, *load, point.x[0], point.x[1],
+                                point.x[2], point.x[3], point.nominal_ns, point.three_sigma_ns);
+                    continue;
+                }
+                std::printf("  %-26s %-16s ns; rows slew ns, columns load pF\n  %10s", label.c_str(), name, "");
+                for (double column : table.nominal.grid.loads_pf) std::printf(" %10.4g", column);
+                std::printf("\n");
+                for (double row : table.nominal.grid.slews_ns) {
+                    std::printf("  %10.4g", row);
+                    for (double column : table.nominal.grid.loads_pf)
+                        std::printf(" %10.6g", slow_point(table, row, column).value_ns);
+                    std::printf("\n");
+                }
+            }
+        }
+    } catch (const json::exception& error) {
+        throw std::runtime_error(path + ": " + error.what());
+    }
+}
+
+}  // namespace
+
 void stage_predict(const Workspace& ws, const std::string& cell, const std::vector<std::string>& options) {
     std::optional<Coded> x;
     std::optional<double> slew, load;
-    for (std::size_t i = 0; i < options.size(); i += 2) {
+    bool slow3s = false;
+    std::size_t i = 0;
+    while (i < options.size()) {
+        if (options[i] == "--slow3s") {
+            slow3s = true;
+            ++i;
+            continue;
+        }
         if (i + 1 >= options.size()) throw std::runtime_error("option " + options[i] + " needs a value");
         if (options[i] == "--point") x = parse_point(options[i + 1]);
         else if (options[i] == "--slew") slew = parse_number(options[i + 1], "slew");
         else if (options[i] == "--load") load = parse_number(options[i + 1], "load");
-        else throw std::runtime_error("unknown option " + options[i] + "; predict takes --point, --slew and --load");
+        else throw std::runtime_error("unknown option " + options[i] + "; predict takes --point or --slow3s, --slew and --load");
+        i += 2;
     }
-    if (!x) throw std::runtime_error("predict needs --point x1,x2,x3,x4");
+    if (slow3s && x) throw std::runtime_error("--slow3s takes each entry's own point, so it goes without --point");
+    if (!x && !slow3s) throw std::runtime_error("predict needs --point x1,x2,x3,x4 or --slow3s");
     if (slew.has_value() != load.has_value()) throw std::runtime_error("--slew and --load go together");
+    if (slow3s) {
+        predict_slow3s(ws, cell, slew, load);
+        return;
+    }
 
     const std::string path = ws.build + "/model/" + cell + ".json";
     const json model = read_model_file(path);

@@ -53,6 +53,13 @@ bool stage_design_study(const Workspace& ws, const std::vector<std::string>& cel
 // are [--design NAME] CELL..., and the result is true when the budgets fit
 // the CI time with their margin
 bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, const std::string& command);
+// slow3s candidate Liberty and points of one cell under build/work/CELL/,
+// after slow not faster against its tt file
+void stage_liberty_slow3s(const Workspace& ws, const std::string& cell, const std::string& command);
+// build/work/CELL/slow3s plus suffix
+std::string slow3s_candidate(const Workspace& ws, const std::string& cell, const std::string& suffix);
+// SHA-256 of reports/factor_table.json
+std::string factor_table_digest(const Workspace& ws);
 void stage_merge(const std::string& output, const std::string& library_name,
                  const std::vector<std::string>& inputs, const std::string& command);
 

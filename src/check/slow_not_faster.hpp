@@ -1,0 +1,29 @@
+// ============================================================================
+// slow_not_faster.hpp : slow3s entries against their tt entries
+// ============================================================================
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "liberty/parser.hpp"
+
+namespace approxeffort {
+
+// One slow3s entry below its tt entry, in the libraries' own units.
+struct FasterEntry {
+    std::string cell, related_pin, output, timing_sense, table;
+    double index_1 = 0, index_2 = 0;
+    double tt = 0, slow = 0;
+};
+
+// Compares every table entry of every timing group of the slow library with
+// the same entry of the tt library. Throws when the two differ in their
+// units, cells, output pins, timing groups, tables or indexes, or when a
+// value is no number, because then no entry can be judged.
+std::vector<FasterEntry> slow_not_faster(const LibertyGroup& tt, const LibertyGroup& slow);
+
+// one line per entry, with its place and both values
+std::string format_faster(const FasterEntry& entry);
+
+}  // namespace approxeffort
