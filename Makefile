@@ -6,6 +6,9 @@
 # make models   nominal sweep, design, shift check and fit of CELLS
 # make gate     unseen-point gate of CELLS
 # make windows  windowed against fixed-window passes of CELLS
+# make committed-points  committed slow3s files against direct ngspice at their points
+# make read-check  OpenSTA and Yosys read every slow3s file and merge
+# make coverage    arcs of every written library against recognition
 # make library  every characterised cell, into build/lib/ and the committed samples
 # make test     build and run the unit tests
 
@@ -34,10 +37,10 @@ full      = $(LIBRARY)__$(1)
 FULL      := $(foreach cell,$(CELLS),$(call full,$(cell)))
 TAU_CELL  := $(call full,inv_1)
 
-.PHONY: all models gate windows deps build test clean-runs reports library
+.PHONY: all models gate windows deps build test clean-runs reports library committed-points read-check coverage
 .DELETE_ON_ERROR:
 
-all: $(BUILD)/lib/tt/approxeffort_tt.lib
+all: $(BUILD)/lib/tt/approxeffort_tt.lib $(BUILD)/lib/slow3s/approxeffort_slow3s.lib
 
 models: $(foreach cell,$(FULL),$(BUILD)/model/$(cell).json)
 
@@ -125,6 +128,26 @@ $(WORK)/$(1)/windows.json: $(WORK)/$(1)/sweep.done
 $(BUILD)/cells/tt/$(1).done: $(WORK)/$(1)/unseen.json signoff/pending
 	@$(AE) liberty $(1)
 	@touch $$@
+
+# slow3s: a candidate at each entry's slow point, its playback through
+# OpenSTA and its sigma check, then the whole-cell rule
+$(WORK)/$(1)/slow3s.done: $(BUILD)/cells/tt/$(1).done
+	@$(AE) liberty $(1) --corner slow3s
+	@touch $$@
+
+$(WORK)/$(1)/playback.json: $(WORK)/slow3s/approxeffort_slow3s.lib
+	@$(AE) playback $(1) > /dev/null; status=$$$$?; [ $$$$status -eq 3 ] || exit $$$$status; \
+	  $(RUN) RUNS="$$$$(cat $(WORK)/$(1)/playback.runs)" || exit 1; \
+	  $(AE) playback $(1)
+
+$(WORK)/$(1)/sigma.json: $(WORK)/$(1)/slow3s.done
+	@$(AE) sigma $(1) > /dev/null; status=$$$$?; [ $$$$status -eq 3 ] || exit $$$$status; \
+	  $(RUN) RUNS="$$$$(cat $(WORK)/$(1)/sigma.runs)" || exit 1; \
+	  $(AE) sigma $(1)
+
+$(BUILD)/cells/slow3s/$(1).done: $(WORK)/$(1)/playback.json $(WORK)/$(1)/sigma.json signoff/pending
+	@$(AE) slow3s-use $(1)
+	@touch $$@
 endef
 
 $(foreach cell,$(sort $(FULL) $(TAU_CELL)),$(eval $(call cell_rules,$(cell))))
@@ -134,18 +157,51 @@ $(BUILD)/lib/tt/approxeffort_tt.lib: $(foreach cell,$(FULL),$(BUILD)/cells/tt/$(
 	@$(AE) merge $@ approxeffort_tt_x0_0_0_0 $(foreach cell,$(FULL),$$([ -f $(BUILD)/cells/tt/$(cell).lib ] && echo $(BUILD)/cells/tt/$(cell).lib))
 	@echo "library $@"
 
+# The playback reads the merge of the candidates, which is the slow3s library
+# when no cell misses.
+$(WORK)/slow3s/approxeffort_slow3s.lib: $(foreach cell,$(FULL),$(WORK)/$(cell)/slow3s.done)
+	@mkdir -p $(@D)
+	@$(AE) merge $@ approxeffort_slow3s $(foreach cell,$(FULL),$$([ -f $(WORK)/$(cell)/slow3s.lib ] && echo $(WORK)/$(cell)/slow3s.lib))
+
+$(BUILD)/lib/slow3s/approxeffort_slow3s.lib: $(foreach cell,$(FULL),$(BUILD)/cells/slow3s/$(cell).done)
+	@mkdir -p $(@D)
+	@$(AE) merge $@ approxeffort_slow3s $(foreach cell,$(FULL),$$([ -f $(BUILD)/cells/slow3s/$(cell).lib ] && echo $(BUILD)/cells/slow3s/$(cell).lib))
+	@echo "library $@"
+
+# ----------------------------------------------------------------------------
+# checks of the written and committed libraries
+# ----------------------------------------------------------------------------
+
+committed-points: $(WORK)/factors.json | build
+	@$(AE) committed-points > /dev/null; status=$$?; [ $$status -eq 3 ] || exit $$status; \
+	  $(RUN) RUNS="$$(cat $(WORK)/committed-points.runs)" || exit 1; \
+	  $(AE) committed-points
+
+read-check: all
+	@$(AE) read-check $(wildcard liberty/slow3s/*.lib) $(wildcard $(BUILD)/cells/slow3s/*.lib) \
+	  $(BUILD)/lib/slow3s/approxeffort_slow3s.lib
+
+# The built merges and the committed per-cell files are judged apart, so that
+# a cell dropped from one merge is not hidden by its per-cell file.
+coverage: all $(foreach cell,$(LIBRARY_CELLS),$(WORK)/$(call full,$(cell))/recognition.json)
+	@$(AE) coverage --tt $(BUILD)/lib/tt/approxeffort_tt.lib --slow3s $(BUILD)/lib/slow3s/approxeffort_slow3s.lib
+	@$(AE) coverage --tt $(wildcard liberty/tt/*.lib) --slow3s $(wildcard liberty/slow3s/*.lib)
+
 # ----------------------------------------------------------------------------
 # committed samples and reports
 # ----------------------------------------------------------------------------
 
 reports: all windows
 	@cp $(BUILD)/reports/windows.txt reports/windows.txt
-	@mkdir -p liberty/tt
+	@mkdir -p liberty/tt liberty/slow3s
 	@for cell in $(FULL); do \
 	  if [ -f $(BUILD)/cells/tt/$$cell.lib ]; then cp $(BUILD)/cells/tt/$$cell.lib liberty/tt/$$cell.lib; \
 	  else rm -f liberty/tt/$$cell.lib; fi; \
-	  cp $(BUILD)/reports/$$cell.txt reports/$$cell.txt; \
-	  cp $(BUILD)/reports/$$cell.unseen.txt reports/$$cell.unseen.txt; done
+	  if [ -f $(BUILD)/cells/slow3s/$$cell.lib ]; then \
+	    cp $(BUILD)/cells/slow3s/$$cell.lib $(BUILD)/cells/slow3s/$$cell.points.json liberty/slow3s/ && \
+	    cp $(BUILD)/reports/$$cell.playback.txt $(BUILD)/reports/$$cell.sigma.txt reports/ || exit 1; \
+	  else rm -f liberty/slow3s/$$cell.lib liberty/slow3s/$$cell.points.json; fi; \
+	  cp $(BUILD)/reports/$$cell.txt $(BUILD)/reports/$$cell.unseen.txt reports/ || exit 1; done
 
 library:
 	@$(MAKE) --no-print-directory reports CELLS="$(LIBRARY_CELLS)"

@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "app/stage_coverage.hpp"
+#include "app/stage_read.hpp"
 #include "app/stages.hpp"
 #include "cell/kit.hpp"
 #include "doe/designs.hpp"
@@ -34,7 +36,15 @@ const char* usage =
     "                      slow 3-sigma value and point of every table from the model file alone\n"
     "  liberty CELL        write build/cells/tt/CELL.lib\n"
     "  liberty CELL --corner slow3s  write the slow3s candidate and its points under build/work/CELL/\n"
+    "  playback CELL       slow3s playback through OpenSTA against direct ngspice; exit 0 once read, 3 while\n"
+    "                      runs remain\n"
+    "  sigma CELL          slow3s entries against direct nominal plus 3 sigma; exit 0 once read, 3 while runs\n"
+    "                      remain\n"
+    "  slow3s-use CELL     whole-cell rule of slow3s; build/cells/slow3s/CELL.lib or CELL.left_out\n"
     "  merge OUT NAME LIB...  merge per-cell libraries\n"
+    "  read-check LIB...   OpenSTA and Yosys read each Liberty file; exit 1 on any warning, error or missing file\n"
+    "  coverage --tt LIB... --slow3s LIB...  timing arcs of the written libraries against recognition and\n"
+    "                      tt against slow3s; exit 1 on a fault\n"
     "  timestep CELL       write the time-step study decks\n"
     "  timestep-report CELL...  write the time-step study report\n"
     "  cost [--design NAME] CELL...  CI stage costs of the fixed CI sample from its runs and the\n"
@@ -126,7 +136,14 @@ int main(int argc, char** argv) {
             if (rest.size() < 3) throw std::runtime_error("merge takes OUT NAME LIB...");
             stage_merge(rest[0], rest[1], std::vector<std::string>(rest.begin() + 2, rest.end()),
                         joined_command(argc, argv));
-        } else if (command == "cost") return stage_cost(ws, rest, joined_command(argc, argv)) ? 0 : 1;
+        } else if (command == "playback") return stage_playback(ws, cell_arg()) ? 0 : 3;
+        else if (command == "sigma") return stage_sigma(ws, cell_arg()) ? 0 : 3;
+        else if (command == "slow3s-use") stage_slow3s_use(ws, cell_arg());
+        else if (command == "read-check") {
+            if (rest.empty()) throw std::runtime_error("read-check takes one or more Liberty files");
+            return stage_read_check(ws, rest) ? 0 : 1;
+        } else if (command == "coverage") return stage_coverage(ws, rest) ? 0 : 1;
+        else if (command == "cost") return stage_cost(ws, rest, joined_command(argc, argv)) ? 0 : 1;
         else if (command == "timestep") stage_timestep(ws, cell_arg());
         else if (command == "windows") return stage_windows(ws, cell_arg()) ? 0 : 3;
         else if (command == "windows-report") {

@@ -58,6 +58,13 @@ bool stage_cost(const Workspace& ws, const std::vector<std::string>& arguments, 
 void stage_liberty_slow3s(const Workspace& ws, const std::string& cell, const std::string& command);
 // build/work/CELL/slow3s plus suffix
 std::string slow3s_candidate(const Workspace& ws, const std::string& cell, const std::string& suffix);
+// slow3s playback and sigma check of one cell; true once every run is read
+bool stage_playback(const Workspace& ws, const std::string& cell);
+bool stage_sigma(const Workspace& ws, const std::string& cell);
+// The whole-cell rule of slow3s: a group that misses playback or the sigma
+// check takes its cell out, listed in signoff/pending; otherwise the
+// candidate and its points go to build/cells/slow3s/.
+void stage_slow3s_use(const Workspace& ws, const std::string& cell);
 // SHA-256 of reports/factor_table.json
 std::string factor_table_digest(const Workspace& ws);
 void stage_merge(const std::string& output, const std::string& library_name,

@@ -1,0 +1,90 @@
+// ============================================================================
+// test_check_slow3s_sigma.cpp : tests of the direct 3-sigma figure
+// ============================================================================
+#include <cmath>
+#include <limits>
+
+#include <gtest/gtest.h>
+
+#include "check/slow3s_sigma.hpp"
+#include "test_support.hpp"
+
+using namespace approxeffort;
+
+// half differences 3, -4, 12 and 0 ps give 13 ps
+TEST(CheckSlow3sSigma, RootSumOfHalfDifferences) {
+    AxialRuns runs;
+    runs.nominal_ns = 0.100;
+    runs.plus_ns = {0.104, 0.096, 0.125, 0.101};
+    runs.minus_ns = {0.098, 0.104, 0.101, 0.101};
+    const SigmaFigure figure = sigma_from_axial(runs);
+    EXPECT_NEAR(figure.half_differences_ns[0], 0.003, 1e-15);
+    EXPECT_NEAR(figure.half_differences_ns[1], -0.004, 1e-15);
+    EXPECT_NEAR(figure.half_differences_ns[2], 0.012, 1e-15);
+    EXPECT_NEAR(figure.half_differences_ns[3], 0.0, 1e-15);
+    EXPECT_NEAR(figure.three_sigma_ns, 0.013, 1e-15);
+    EXPECT_NEAR(figure.reference_ns, 0.113, 1e-15);
+}
+
+// A sigma convention off by 2 (full instead of half differences) would give 26 ps.
+TEST(CheckSlow3sSigma, SwappedPlusAndMinusGiveTheSameSigma) {
+    AxialRuns runs;
+    runs.nominal_ns = 0.1;
+    runs.plus_ns = {0.104, 0.096, 0.125, 0.101};
+    runs.minus_ns = {0.098, 0.104, 0.101, 0.101};
+    AxialRuns swapped = runs;
+    std::swap(swapped.plus_ns, swapped.minus_ns);
+    EXPECT_NEAR(sigma_from_axial(swapped).three_sigma_ns, sigma_from_axial(runs).three_sigma_ns, 1e-15);
+    EXPECT_NEAR(sigma_from_axial(swapped).half_differences_ns[2], -0.012, 1e-15);
+}
+
+TEST(CheckSlow3sSigma, RunThatIsNoNumberThrows) {
+    AxialRuns runs;
+    runs.nominal_ns = 0.1;
+    runs.plus_ns = {0.1, 0.1, 0.1, 0.1};
+    runs.minus_ns = {0.1, 0.1, std::numeric_limits<double>::quiet_NaN(), 0.1};
+    expect_throw_with([&] { sigma_from_axial(runs); }, "x3");
+    runs.minus_ns[2] = 0.1;
+    runs.nominal_ns = std::numeric_limits<double>::infinity();
+    expect_throw_with([&] { sigma_from_axial(runs); }, "nominal");
+}
+
+// ============================================================================
+// entries
+// ============================================================================
+
+namespace {
+const Grid written{{0.01, 0.05, 0.1, 0.3, 0.6, 1.0, 1.5}, {0.001, 0.002, 0.004, 0.008, 0.016}};
+}
+
+TEST(CheckSlow3sSigma, EntriesAvoidNodes) {
+    // the sub-grid holds every written point but the load 0.004 and the slew 0.3
+    const Grid sub{{0.01, 0.05, 0.1, 0.6, 1.0, 1.5}, {0.001, 0.002, 0.008, 0.016}};
+    const SigmaEntries entries = sigma_entries(written, sub);
+    EXPECT_EQ(entries.middle, std::make_pair(std::size_t{3}, std::size_t{2}));
+    EXPECT_EQ(entries.slowest_slew, std::make_pair(std::size_t{6}, std::size_t{2}));
+}
+
+// the middle entry (3, 2) is a node, so the nearest off-node entry is taken;
+// ties go to the smaller slew, then the smaller load
+TEST(CheckSlow3sSigma, MiddleNodeMovesToNearestEntry) {
+    const Grid sub{{0.01, 0.1, 0.3, 1.5}, {0.001, 0.004, 0.016}};
+    const SigmaEntries entries = sigma_entries(written, sub);
+    EXPECT_EQ(entries.middle, std::make_pair(std::size_t{3}, std::size_t{1}));
+    EXPECT_EQ(entries.slowest_slew, std::make_pair(std::size_t{6}, std::size_t{1}));
+}
+
+TEST(CheckSlow3sSigma, EveryEntryANodeThrows) {
+    expect_throw_with([&] { sigma_entries(written, written); }, "sub-grid node");
+}
+
+// only the largest slew's row is all nodes
+TEST(CheckSlow3sSigma, LargestSlewAllNodesThrows) {
+    const Grid sub{{0.01, 1.5}, {0.001, 0.002, 0.004, 0.008, 0.016}};
+    expect_throw_with([&] { sigma_entries(written, sub); }, "at the largest slew");
+}
+
+TEST(CheckSlow3sSigma, GarbledGridThrows) {
+    const Grid bad{{0.01, 0.01}, {0.001, 0.002}};
+    EXPECT_ANY_THROW(sigma_entries(bad, written));
+}
