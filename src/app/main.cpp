@@ -40,6 +40,8 @@ const char* usage =
     "                      runs remain\n"
     "  sigma CELL          slow3s entries against direct nominal plus 3 sigma; exit 0 once read, 3 while runs\n"
     "                      remain\n"
+    "  committed-points    every committed slow3s file against direct ngspice at its recorded points; exit 0\n"
+    "                      once read (exit 1 on a miss), 3 while runs remain\n"
     "  slow3s-use CELL     whole-cell rule of slow3s; build/cells/slow3s/CELL.lib or CELL.left_out\n"
     "  merge OUT NAME LIB...  merge per-cell libraries\n"
     "  read-check LIB...   OpenSTA and Yosys read each Liberty file; exit 1 on any warning, error or missing file\n"
@@ -139,6 +141,11 @@ int main(int argc, char** argv) {
         } else if (command == "playback") return stage_playback(ws, cell_arg()) ? 0 : 3;
         else if (command == "sigma") return stage_sigma(ws, cell_arg()) ? 0 : 3;
         else if (command == "slow3s-use") stage_slow3s_use(ws, cell_arg());
+        else if (command == "committed-points") {
+            if (!rest.empty()) throw std::runtime_error("committed-points takes no argument");
+            if (!stage_committed_points(ws)) return 3;
+            return ws.read_json(build + "/work/committed-points.json").at("pass").get<bool>() ? 0 : 1;
+        }
         else if (command == "read-check") {
             if (rest.empty()) throw std::runtime_error("read-check takes one or more Liberty files");
             return stage_read_check(ws, rest) ? 0 : 1;

@@ -26,9 +26,36 @@ using nlohmann::json;
 
 namespace {
 
-// Points are written to six decimals, which moves an entry by well under a
-// femtosecond at the gradients of the sample.
-double rounded(double value) { return std::round(value * 1e6) / 1e6; }
+// Points are written to four decimals: at the largest gradient of the sample
+// (bufinv_8 cell_rise, 3 sigma 110 ps) that moves an entry by 0.011 ps.
+double rounded(double value) { return std::round(value * 1e4) / 1e4; }
+
+// The points file keeps one slew row of a table on a line, so that it stays
+// short enough to commit and to read.
+std::string points_text(const json& file) {
+    std::string text = "{\n";
+    for (const auto& [key, value] : file.items())
+        if (key != "groups") text += " \"" + key + "\": " + value.dump() + ",\n";
+    text += " \"groups\": [\n";
+    for (std::size_t g = 0; g < file.at("groups").size(); ++g) {
+        const json& group = file.at("groups")[g];
+        text += "  {\n";
+        for (const auto& [key, value] : group.items())
+            if (key != "tables") text += "   \"" + key + "\": " + value.dump() + ",\n";
+        text += "   \"tables\": {\n";
+        std::size_t count = 0;
+        for (const auto& [name, table] : group.at("tables").items()) {
+            text += "    \"" + name + "\": {\n     \"points\": [\n";
+            const json& points = table.at("points");
+            for (std::size_t i = 0; i < points.size(); ++i)
+                text += "      " + points[i].dump() + (i + 1 < points.size() ? ",\n" : "\n");
+            text += "     ],\n     \"states\": " + table.at("states").dump() + "\n    }" +
+                    (++count < group.at("tables").size() ? ",\n" : "\n");
+        }
+        text += "   }\n  }" + std::string(g + 1 < file.at("groups").size() ? ",\n" : "\n");
+    }
+    return text + " ]\n}\n";
+}
 
 std::string group_key(const json& group) {
     return group.at("related_pin").get<std::string>() + "-" + group.at("output").get<std::string>() + ":" +
@@ -158,7 +185,9 @@ void stage_liberty_slow3s(const Workspace& ws, const std::string& cell, const st
                                   {"kit_digest", ws.deck_context().kit_digest}}},
                         {"coded_sigma", 1.0 / 3.0},
                         {"groups", groups}};
-    ws.write_json(points_path, points_file);
+    const std::string text_of_points = points_text(points_file);
+    if (json::parse(text_of_points) != points_file) throw std::runtime_error(cell + ": points file does not read back");
+    write_text(points_path, text_of_points);
     std::cout << cell << ": " << candidate << "\n";
 }
 

@@ -65,6 +65,9 @@ bool stage_sigma(const Workspace& ws, const std::string& cell);
 // check takes its cell out, listed in signoff/pending; otherwise the
 // candidate and its points go to build/cells/slow3s/.
 void stage_slow3s_use(const Workspace& ws, const std::string& cell);
+// every committed slow3s file against direct ngspice at its recorded points;
+// true once every run is read
+bool stage_committed_points(const Workspace& ws);
 // SHA-256 of reports/factor_table.json
 std::string factor_table_digest(const Workspace& ws);
 void stage_merge(const std::string& output, const std::string& library_name,

@@ -45,11 +45,11 @@ SigmaEntries sigma_entries(const Grid& index, const Grid& sub_grid) {
     const double middle_slew = (index.slews_ns.size() - 1) / 2.0;
     const double middle_load = (index.loads_pf.size() - 1) / 2.0;
 
-    // nearest off-node entry to a target position in index steps
-    auto nearest = [&](std::size_t first_slew, double slew_target) {
+    // nearest off-node entry to the target in index steps, in the given rows
+    auto nearest = [&](std::size_t first_slew, std::size_t last_slew, double slew_target) {
         std::pair<std::size_t, std::size_t> best{0, 0};
         double best_distance = std::numeric_limits<double>::infinity();
-        for (std::size_t i = first_slew; i < index.slews_ns.size(); ++i)
+        for (std::size_t i = first_slew; i <= last_slew; ++i)
             for (std::size_t j = 0; j < index.loads_pf.size(); ++j) {
                 if (is_node(index, sub_grid, i, j)) continue;
                 const double distance = std::hypot(i - slew_target, j - middle_load);
@@ -58,15 +58,22 @@ SigmaEntries sigma_entries(const Grid& index, const Grid& sub_grid) {
                     best = {i, j};
                 }
             }
-        if (!std::isfinite(best_distance))
-            throw std::runtime_error("sigma check: every entry " +
-                                     std::string(first_slew > 0 ? "at the largest slew " : "") +
-                                     "of the written index is a sub-grid node");
-        return best;
+        return std::make_pair(best, std::isfinite(best_distance));
     };
+    const std::size_t last = index.slews_ns.size() - 1;
+    const auto middle = nearest(0, last, middle_slew);
+    if (!middle.second) throw std::runtime_error("sigma check: every entry of the written index is a sub-grid node");
+
+    // the largest slew with an entry off the nodes
     SigmaEntries entries;
-    entries.middle = nearest(0, middle_slew);
-    entries.slowest_slew = nearest(index.slews_ns.size() - 1, static_cast<double>(index.slews_ns.size() - 1));
+    entries.middle = middle.first;
+    for (std::size_t row = last + 1; row-- > 0;) {
+        const auto found = nearest(row, row, static_cast<double>(row));
+        if (found.second) {
+            entries.slowest_slew = found.first;
+            break;
+        }
+    }
     return entries;
 }
 

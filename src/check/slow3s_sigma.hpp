@@ -31,8 +31,9 @@ SigmaFigure sigma_from_axial(const AxialRuns& runs);
 
 // Entries of the written index that lie off the sub-grid's nodes, so that no
 // design run is reused: the one nearest the middle of the index, and the one
-// nearest the middle load at the largest slew. Ties take the smaller slew,
-// then the smaller load. Throws when the written index has no such entry.
+// nearest the middle load at the largest slew that has such an entry. Ties
+// take the smaller slew, then the smaller load. Throws when the written index
+// has no such entry.
 struct SigmaEntries {
     std::pair<std::size_t, std::size_t> middle, slowest_slew;
 };

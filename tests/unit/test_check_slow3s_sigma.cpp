@@ -78,10 +78,13 @@ TEST(CheckSlow3sSigma, EveryEntryANodeThrows) {
     expect_throw_with([&] { sigma_entries(written, written); }, "sub-grid node");
 }
 
-// only the largest slew's row is all nodes
-TEST(CheckSlow3sSigma, LargestSlewAllNodesThrows) {
-    const Grid sub{{0.01, 1.5}, {0.001, 0.002, 0.004, 0.008, 0.016}};
-    expect_throw_with([&] { sigma_entries(written, sub); }, "at the largest slew");
+// The largest slew's row is all nodes, as in a sub-grid that holds every
+// written load, so the next slew down that is no sub-grid slew is taken.
+TEST(CheckSlow3sSigma, LargestSlewAllNodesTakesTheNextRow) {
+    const Grid sub{{0.01, 0.6, 1.5}, {0.001, 0.002, 0.004, 0.008, 0.016}};
+    const SigmaEntries entries = sigma_entries(written, sub);
+    EXPECT_EQ(entries.slowest_slew, std::make_pair(std::size_t{5}, std::size_t{2}));
+    EXPECT_EQ(entries.middle, std::make_pair(std::size_t{3}, std::size_t{2}));
 }
 
 TEST(CheckSlow3sSigma, GarbledGridThrows) {
