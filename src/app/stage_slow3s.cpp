@@ -81,6 +81,7 @@ void stage_liberty_slow3s(const Workspace& ws, const std::string& cell, const st
     fs::remove(candidate);
     fs::remove(points_path);
     fs::remove(left_out);
+    fs::remove(slow3s_candidate(ws, cell, ".faster.json"));
 
     // A cell out of tt has no model that passed, so it is out of slow3s too.
     const std::string tt_lib = ws.build + "/cells/tt/" + cell + ".lib";
@@ -165,13 +166,28 @@ void stage_liberty_slow3s(const Workspace& ws, const std::string& cell, const st
     };
     const std::string text = write_library(read_header(ws.kit.liberty_tt), info, {cell_model});
 
-    // slow not faster, against the written tt file
+    // Slow not faster, against the written tt file. A faster entry stops the
+    // step unless its group is listed as a slow3s miss, which then leaves the
+    // cell out of slow3s.
     const auto faster = slow_not_faster(parse_liberty_file(tt_lib), parse_liberty(text, candidate));
-    if (!faster.empty()) {
-        std::string message = cell + ": " + std::to_string(faster.size()) + " slow3s entries are faster than tt:\n";
-        for (std::size_t k = 0; k < faster.size() && k < 20; ++k) message += "  " + format_faster(faster[k]) + "\n";
-        throw std::runtime_error(message);
+    const auto listed = pending_keys(ws.root + "/signoff/pending", "miss:" + cell + ":slow3s:");
+    std::map<std::string, std::vector<FasterEntry>> faster_groups;
+    for (const FasterEntry& entry : faster)
+        faster_groups[entry.related_pin + "-" + entry.output + ":" + entry.timing_sense].push_back(entry);
+    json faster_json = json::object();
+    std::string message;
+    for (const auto& [key, entries] : faster_groups) {
+        const FasterEntry* worst = &entries.front();
+        for (const FasterEntry& entry : entries)
+            if (entry.tt - entry.slow > worst->tt - worst->slow) worst = &entry;
+        faster_json[key] = std::to_string(entries.size()) + " entries faster than tt, worst " + format_faster(*worst);
+        if (!listed.count("miss:" + cell + ":slow3s:" + key)) {
+            message += "  " + key + ": " + std::to_string(entries.size()) + " entries faster than tt\n";
+            for (std::size_t k = 0; k < entries.size() && k < 10; ++k) message += "    " + format_faster(entries[k]) + "\n";
+        }
     }
+    if (!message.empty()) throw std::runtime_error(cell + ": slow3s entries faster than tt:\n" + message);
+    ws.write_json(slow3s_candidate(ws, cell, ".faster.json"), faster_json);
     write_text(candidate, text);
 
     json points_file = {{"generated_by", "approxeffort liberty --corner slow3s; do not edit"},

@@ -17,7 +17,9 @@
 
 #include "app/transient_report.hpp"
 #include "check/dcalc.hpp"
+#include "check/playback.hpp"
 #include "check/slow3s_sigma.hpp"
+#include "check/slow3s_use.hpp"
 #include "check/unseen.hpp"
 #include "common/units.hpp"
 #include "fit/slow_point.hpp"
@@ -104,28 +106,6 @@ bool left_out_of_slow3s(const Workspace& ws, const std::string& cell, const std:
     ws.write_json(ws.work(cell) + "/" + step + ".json", {{"cell", cell}, {"left_out", true}});
     std::cout << cell << ": no slow3s candidate (" << read_text(slow3s_candidate(ws, cell, ".left_out")) << ")";
     return true;
-}
-
-// Playback places of one group: five index entries (the four corners and the
-// middle) and four off the index (off in slew, off in load, off in both, and
-// in the last interval of both axes).
-std::vector<GatePosition> playback_positions(const Grid& index) {
-    const auto& slews = index.slews_ns;
-    const auto& loads = index.loads_pf;
-    const std::size_t n = slews.size(), m = loads.size();
-    if (n < 3 || m < 3) throw std::runtime_error("playback needs an index of at least 3 x 3");
-    auto inside = [](const std::vector<double>& axis, std::size_t k, double fraction) {
-        return axis[k] + fraction * (axis[k + 1] - axis[k]);
-    };
-    return {{slews[0], loads[0], "grid"},
-            {slews[0], loads[m - 1], "grid"},
-            {slews[n - 1], loads[0], "grid"},
-            {slews[n - 1], loads[m - 1], "grid"},
-            {slews[n / 2], loads[m / 2], "grid"},
-            {inside(slews, n / 2 - 1, 0.37), loads[m / 2], "off_slew"},
-            {slews[n / 2], inside(loads, m / 2 - 1, 0.37), "off_load"},
-            {inside(slews, n / 3, 0.37), inside(loads, m / 3, 0.37), "off_both"},
-            {inside(slews, n - 2, 0.63), inside(loads, m - 2, 0.63), "last"}};
 }
 
 std::string position_text(const GatePosition& position) {
@@ -319,18 +299,19 @@ bool stage_sigma(const Workspace& ws, const std::string& cell) {
                 const double slow = table_entry(liberty_table(slow_library, cell, group.output, group.related_pin,
                                                               sense_name(group.sense), table_names[q]),
                                                 entry.slew_ns, entry.load_pf);
+                // the model's point and the share that curvature takes in the slow3s entry
+                const SlowPoint point = slow_point(surrogate_from_json(group_json.at("surrogate").at(table_names[q])),
+                                                   entry.slew_ns, entry.load_pf);
                 GateSample sample;
                 sample.group = group_label(group);
                 sample.edge = edges_of[q];
                 sample.quantity = quantities_of[q];
+                sample.x = point.x;
                 sample.position = entry;
                 sample.predicted_ns = slow;
                 sample.direct_ns = figure.reference_ns;
                 samples.push_back(sample);
 
-                // the share that curvature takes in the slow3s entry, from the model
-                const SlowPoint point = slow_point(surrogate_from_json(group_json.at("surrogate").at(table_names[q])),
-                                                   entry.slew_ns, entry.load_pf);
                 const double curvature_ns = point.value_ns - point.nominal_ns - point.three_sigma_ns;
                 const double limit = bound.at(Time::nanoseconds(figure.reference_ns)).in_nanoseconds();
                 std::snprintf(line, sizeof line,
@@ -389,46 +370,25 @@ void stage_slow3s_use(const Workspace& ws, const std::string& cell) {
         return;
     }
 
-    // worst share of each group over both gates
+    // worst share of each group and edge in both gates
     const Recognition recognition = load_recognition(ws, cell);
-    std::map<std::string, std::vector<std::string>> misses;
-    for (const char* step : {"playback", "sigma"}) {
-        const json verdict = ws.read_json(ws.work(cell) + "/" + step + ".json");
-        std::set<std::string> judged;
-        for (const json& worst : verdict.at("groups")) {
-            const std::string key = worst.at("key").get<std::string>();
-            judged.insert(key);
-            const double share = worst.at("share").get<double>();
-            if (!std::isfinite(share)) throw std::runtime_error(cell + " " + step + ": share of " + key + " is no number");
-            if (share > 1.0)
-                misses[key].push_back(std::string(step) + " " + worst.at("edge").get<std::string>() + " " +
-                                      worst.at("quantity").get<std::string>() + " " +
-                                      format_number_as("%.3f", share) + " of the bound");
-        }
-        for (const TimingGroup& group : recognition.groups)
-            if (!judged.count(key_of(group)))
-                throw std::runtime_error(cell + ": the slow3s " + std::string(step) + " has no figure for " + key_of(group));
-    }
-
+    const std::vector<std::string> steps{"playback", "sigma"};
+    std::vector<Slow3sFigure> figures;
+    for (const std::string& step : steps)
+        for (const json& worst : ws.read_json(ws.work(cell) + "/" + step + ".json").at("groups"))
+            figures.push_back({step, worst.at("key").get<std::string>(), worst.at("edge").get<std::string>(),
+                               worst.at("quantity").get<std::string>(), worst.at("share").get<double>()});
+    std::vector<std::string> keys;
+    for (const TimingGroup& group : recognition.groups) keys.push_back(key_of(group));
+    std::set<std::string> listed_keys;
+    for (const auto& key : listed) listed_keys.insert(key.substr(prefix.size()));
     std::vector<std::string> reasons;
-    for (const TimingGroup& group : recognition.groups) {
-        const std::string key = key_of(group);
-        const bool missed = misses.count(key) > 0;
-        const bool is_listed = listed.count(prefix + key) > 0;
-        std::string figures;
-        for (const auto& text : misses[key]) figures += (figures.empty() ? "" : ", ") + text;
-        if (missed && !is_listed)
-            throw std::runtime_error(cell + " " + key + " misses a slow3s gate (" + figures +
-                                     ") and signoff/pending does not list " + prefix + key);
-        if (!missed && is_listed)
-            throw std::runtime_error("signoff/pending row " + prefix + key + " names a group that passes every slow3s gate");
-        if (missed) reasons.push_back(key + ": " + figures);
-    }
-    for (const auto& key : listed) {
-        const auto group = std::find_if(recognition.groups.begin(), recognition.groups.end(),
-                                        [&](const TimingGroup& candidate) { return prefix + key_of(candidate) == key; });
-        if (group == recognition.groups.end())
-            throw std::runtime_error("signoff/pending row " + key + " names no timing group of " + cell);
+    try {
+        const auto faster =
+            ws.read_json(slow3s_candidate(ws, cell, ".faster.json")).get<std::map<std::string, std::string>>();
+        reasons = slow3s_misses(keys, steps, figures, faster, listed_keys);
+    } catch (const std::runtime_error& error) {
+        throw std::runtime_error(cell + ": " + error.what());
     }
 
     if (!reasons.empty()) {
