@@ -49,7 +49,7 @@ struct StepDecks {
     std::string run;
 };
 
-StepDecks emit_for_states(const Workspace& ws, const std::string& cell, const Recognition& recognition,
+StepDecks emit_for_states(const Workspace& ws, const Recognition& recognition,
                           const Subcircuit& sub, const FactorTable& factors, const json& model,
                           const std::function<std::vector<StepBlock>(std::size_t, int)>& blocks_of) {
     StepDecks decks;
@@ -158,7 +158,7 @@ bool stage_playback(const Workspace& ws, const std::string& cell) {
     }
 
     // decks: one block per place, with the points of its four tables
-    const StepDecks decks = emit_for_states(ws, cell, recognition, sub, factors, model, [&](std::size_t g, int s) {
+    const StepDecks decks = emit_for_states(ws, recognition, sub, factors, model, [&](std::size_t g, int s) {
         std::vector<StepBlock> blocks;
         for (const Place& place : places[g]) {
             std::vector<Coded> distinct;
@@ -261,7 +261,7 @@ bool stage_sigma(const Workspace& ws, const std::string& cell) {
                            {index.slews_ns[chosen.slowest_slew.first], index.loads_pf[chosen.slowest_slew.second],
                             "slowest_slew"}});
     }
-    const StepDecks decks = emit_for_states(ws, cell, recognition, sub, factors, model, [&](std::size_t g, int s) {
+    const StepDecks decks = emit_for_states(ws, recognition, sub, factors, model, [&](std::size_t g, int s) {
         std::vector<StepBlock> blocks;
         for (const GatePosition& entry : entries[g])
             blocks.push_back({"slow3s_sigma", one_place(ws, cell, recognition.groups[g], g, s, points, entry.slew_ns,
@@ -374,10 +374,12 @@ void stage_slow3s_use(const Workspace& ws, const std::string& cell) {
     const Recognition recognition = load_recognition(ws, cell);
     const std::vector<std::string> steps{"playback", "sigma"};
     std::vector<Slow3sFigure> figures;
-    for (const std::string& step : steps)
-        for (const json& worst : ws.read_json(ws.work(cell) + "/" + step + ".json").at("groups"))
+    for (const std::string& step : steps) {
+        const json verdict = ws.read_json(ws.work(cell) + "/" + step + ".json");
+        for (const json& worst : verdict.at("groups"))
             figures.push_back({step, worst.at("key").get<std::string>(), worst.at("edge").get<std::string>(),
                                worst.at("quantity").get<std::string>(), worst.at("share").get<double>()});
+    }
     std::vector<std::string> keys;
     for (const TimingGroup& group : recognition.groups) keys.push_back(key_of(group));
     std::set<std::string> listed_keys;

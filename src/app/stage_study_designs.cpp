@@ -121,8 +121,8 @@ bool stage_design_study(const Workspace& ws, const std::vector<std::string>& cel
     for (const StudyCell& item : study) {
         const auto runs = unseen_runs(ws, item.cell, item.recognition, item.sub, factors, item.plan, item.decks);
         hashes.insert(item.decks.hashes.begin(), item.decks.hashes.end());
-        for (const auto& deck : ws.read_json(ws.work(item.cell) + "/sweep.json").at("decks"))
-            hashes.insert(deck.at("hash").get<std::string>());
+        const json sweep = ws.read_json(ws.work(item.cell) + "/sweep.json");
+        for (const auto& deck : sweep.at("decks")) hashes.insert(deck.at("hash").get<std::string>());
         for (const auto& hash : ws.read_runs(ws.work(item.cell) + "/pincap.runs")) hashes.insert(hash);
 
         for (const auto& design : design_names()) {
