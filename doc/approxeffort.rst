@@ -2,9 +2,9 @@
 .. approxeffort.rst : characteriser datasheet
 .. ============================================================================
 
-===========================================
-approxeffort characteriser, tt datasheet
-===========================================
+====================================================
+approxeffort characteriser, tt and slow3s datasheet
+====================================================
 
 1. Design
 =========
@@ -26,9 +26,14 @@ step    command                     deck                                output
 8       approxeffort unseen         decks/arc.sp, unseen points         gate verdict, build/reports/CELL.unseen.txt
 9       approxeffort liberty        none                                build/cells/tt/CELL.lib
 10      approxeffort merge          none                                build/lib/tt/approxeffort_tt.lib
+11      approxeffort liberty        none                                slow3s candidate and points (section 19)
+12      approxeffort playback       decks/arc.sp, slow points           build/reports/CELL.playback.txt
+13      approxeffort sigma          decks/arc.sp, nominal and axial     build/reports/CELL.sigma.txt
+14      approxeffort slow3s-use     none                                build/cells/slow3s/CELL.lib
+15      approxeffort merge          none                                build/lib/slow3s/approxeffort_slow3s.lib
 ======  ==========================  ==================================  ==========================================
 
-Each step has its own source file in src/app/ (stage_recognise.cpp, stage_device.cpp, stage_pincap.cpp, stage_sweep.cpp, stage_design.cpp, stage_fit.cpp, stage_unseen.cpp, stage_liberty.cpp), and the method's code lies in src/doe/ and src/fit/. The project's own checks (unseen points, window check, shift check, group use) lie in src/check/, the studies and the CI cost in src/study/, and the index grid with its two-axis table in src/common/. ``approxeffort predict`` prints delay and transition at any factor point from the model file alone. Outside the flow, ``approxeffort timestep`` writes the decks of the time-step study (section 5), ``approxeffort windows`` those of the window check (section 4.1), ``approxeffort design-study`` compares the designs (section 8.1), and ``approxeffort cost`` prices the CI stages of a sample (section 18).
+Each step has its own source file in src/app/ (stage_recognise.cpp, stage_device.cpp, stage_pincap.cpp, stage_sweep.cpp, stage_design.cpp, stage_fit.cpp, stage_unseen.cpp, stage_liberty.cpp), and the method's code lies in src/doe/ and src/fit/. The project's own checks (unseen points, window check, shift check, group use, and the slow3s checks of section 20) lie in src/check/, the studies and the CI cost in src/study/, and the index grid with its two-axis table in src/common/. ``approxeffort predict`` prints delay and transition at any factor point from the model file alone. Outside the flow, ``approxeffort timestep`` writes the decks of the time-step study (section 5), ``approxeffort windows`` those of the window check (section 4.1), ``approxeffort design-study`` compares the designs (section 8.1), and ``approxeffort cost`` prices the CI stages of a sample (section 18).
 
 2. Process factors
 ==================
@@ -398,9 +403,7 @@ The figures in reports/ that signoff does not simulate again (the thresholds, ta
 16. Rules for later phases
 ==========================
 
-The second review of the plan raised three cases that this phase's runs confirm (doc/design_review.rst section 2). The parts they concern are not built yet, and each stands in signoff/pending. The rules below bind those parts when they are built.
-
-The rules are given in the following table.
+The second review of the plan raised three cases that the phase-1 runs confirm (doc/design_review.rst section 2). Cases 1 and 3 are built in the slow3s library (sections 19 and 20). The part that case 2 concerns is not built yet and stands in signoff/pending. The rule below binds it when it is built.
 
 .. list-table::
    :header-rows: 1
@@ -409,15 +412,9 @@ The rules are given in the following table.
    * - Part
      - Rule
      - Pending row
-   * - slow 3-sigma library (phase 3)
-     - The slow point is chosen for each timing group, edge and entry along the fitted delay gradient on the 3-sigma sphere, played back there, and gated against the direct mean plus 3 sigma. x = (0.5, 0.5, 0.5, 0.5) measured 1.72 to 2.47 sigma.
-     - unbuilt:slow3s:gradient_point
    * - reconvergent circuit (phase 7)
      - inv_1's output is loaded until the two branch arrivals lie within one sigma, and Clark's max and min are compared with each sample's later and earlier arrival at A1 and A2.
      - unbuilt:chain:balanced_reconvergent
-   * - committed slow3s files (phase 3)
-     - CI plays back every committed slow3s file against direct ngspice at the current slow point, at a short fixed list of entries for each timing group and edge.
-     - unbuilt:ci:slow3s_committed_playback
 
 17. Transient counts
 ====================
@@ -497,3 +494,76 @@ pending list                                                              0     
 The proposed budgets add up to 62 of the 60 minutes, and to 65 with signoff's 5 minutes kept for the builds of the planted faults, so the plan with every later check does not fit and signoff/pending lists it (miss:ci:sample_budget). The phase-4 sample of the earlier costing (107 minutes at run 638c48d3) no longer stands, because the CI sample is fixed and every other cell is judged from its committed files. Of the third stage, the built parts (window check 71 s, gate 218 s and the second computations 47 s of CPU) take about 3 minutes on 2 cores, and the estimates of the slow3s playback (457 s), the committed points of the six cells outside the sample (564 s), the Monte Carlo (208 s), the sigma check (57 s) and the chains (180 s) the rest. The committed points are priced at three times the fixed-window cost of a sample cell with the model load left in, which is an upper bound.
 
 The stage grew for two reasons measured in this phase. reltol 1e-6 costs 1.23 to 1.62 times the CPU of 1e-5 on the same design decks (section 5), and the shift check refined to 0.20 runs inv_1 on 17 x 17 nodes instead of 13 x 10 and a21oi_1 B1 on 19 x 10 instead of 16 x 8 (section 9), so the design and shift-check transients of inv_1 rose from 11324 to 26042 and those of a21oi_1 from 19984 to 27860. Decks that hold a step's passes work against this: the models stage of the rebuild that kept every figure of phase 2b ran 56 decks instead of 83 and took 2202 s of CPU against 2465 s at the old grouping, on the same machine at the same time (section 4). Two measured candidates would bring the plan closer: reltol 3e-6, about 20% less CPU in the models stage (section 5), which has not been run with the refined shift check, and leaving out the design passes that repeat the axial points at former middles, about 6% of the design and shift-check passes (doc/design_review.rst, V5).
+
+19. Slow 3-sigma library
+========================
+
+The slow3s library gives every table entry at its own slow 3-sigma point. With each factor a normal variable of sigma 1/3 coded, a linear response T(x) = T(0) + g . x has a sigma of |g| / 3, so the point x* = g / |g| on the 3-sigma sphere gives T(0) + |g|, the mean plus 3 sigma of that entry, which is what an LVF library states per table. The gradient g is taken at x = 0 for every table (cell_rise, rise_transition, cell_fall and fall_transition) of every timing group and every entry of the written index, so each table has its own point. The value written is the surrogate at x*, which adds the curvature of the response surfaces to the linear figure. An entry whose gradient is not finite or shorter than 1e-9 ns stops the step with its group, table and entry (src/fit/slow_point).
+
+The gradient of an entry comes from the model file alone. At each sub-grid node the derivative along factor k is the x_k coefficient of the node's surfaces, tau (g_k h + p_k) for a single line and the end value's coefficient for load segments. The node derivatives of each factor are interpolated to the entry by the same monotone cubic as the shift (section 9). That interpolant is odd and of degree one in its node values, so the result is the surrogate's own derivative along each factor (unit test FitSlowPoint.OffGridGradientFollowsTheSurrogate compares it with central differences off the grid in both axes and in the last interval). ``approxeffort predict CELL --slow3s [--slew NS --load PF]`` prints the slow3s value, its point, the nominal value and 3 sigma of every table from the model file.
+
+The points of one entry differ between its tables, as the following table shows for a21oi_1 A1 to Y at 1.5 ns and 0.5 fF (predict --slow3s on the model of this build). The delay of the rising output moves with x2, the pfet threshold, and its transition mostly with x1 and x4. At the delay's point the direct transition is 167.38 ps, below nominal (design review T2), while its own point gives 178.02 ps.
+
+=================  ===========================================  ==========  ==========  ==========
+table              slow point (x1, x2, x3, x4)                  nominal ps  3 sigma ps  slow3s ps
+=================  ===========================================  ==========  ==========  ==========
+cell_rise          (-0.2541, 0.9522, -0.0245, 0.1678)           319.14      90.35       415.95
+rise_transition    (0.7423, -0.3842, 0.1012, 0.5396)            171.09      6.72        178.02
+cell_fall          (0.9536, -0.2640, 0.1409, -0.0342)           43.21       87.68       132.03
+fall_transition    (0.7703, -0.3602, 0.5115, 0.1239)            139.98      5.46        145.82
+=================  ===========================================  ==========  ==========  ==========
+
+``approxeffort liberty CELL --corner slow3s`` writes a candidate library and its points under build/work/CELL/, with the header of the tt library and the library name approxeffort_slow3s, which names no factor point. The points file CELL.points.json holds, for every group and table, the coded point of every entry to four decimals (at the largest gradient of the sample, 110 ps of 3 sigma, a step of 1e-4 moves an entry by 0.011 ps), the index of the side state that is slowest there at nominal with every state of the group, the SHA-256 of reports/factor_table.json and of the model file, the digests of the nominal sweep and design runs, and the command. The candidate must then pass the checks of section 20. ``approxeffort slow3s-use CELL`` applies the whole-cell rule: a group that misses the playback or the sigma check, or holds an entry faster than tt, takes its cell out of slow3s, listed in signoff/pending as miss:CELL:slow3s:PIN-OUTPUT:SENSE with its figures. An unlisted miss stops the step, and so does a listed group that passes. A cell left out of tt is left out of slow3s as well, since its model missed. Otherwise the candidate goes to build/cells/slow3s/, and make merges those files into build/lib/slow3s/approxeffort_slow3s.lib. ``make reports`` copies the per-cell files and their points to liberty/slow3s/.
+
+The committed slow3s files of the CI sample are given in the following table, from the models of the build whose runs reports/ names, with the least and the largest amount by which a slow3s entry exceeds its tt entry.
+
+=========  ======  ======  =======  ===================
+cell       groups  tables  entries  slow3s minus tt, ps
+=========  ======  ======  =======  ===================
+inv_1      1       4       378      0.16 to 347.57
+bufinv_8   1       4       70       0.69 to 257.89
+a21oi_1    3       12      700      0.40 to 305.09
+=========  ======  ======  =======  ===================
+
+Each slow3s entry must be at least its tt entry, delay and transition alike. The check compares the two written Liberty files entry by entry (src/check/slow_not_faster) and stops the step with the place and both values of every faster entry, unless the group is listed as a slow3s miss. No entry of the sample is faster.
+
+20. Checks of the slow3s library
+================================
+
+Six checks judge the slow3s library. Every one runs in CI on the sample, and each prints its worst per group and edge with its place and run. The bound of the accuracy checks is 5% or 2 ps of the direct value, whichever is larger.
+
+=========================  ====================================================================================  ==================
+check                      compares                                                                              command
+=========================  ====================================================================================  ==================
+playback                   OpenSTA report_dcalc on the merged candidate library against direct ngspice            approxeffort playback
+sigma check                slow3s entry against direct nominal plus the root sum of the axial half differences    approxeffort sigma
+committed points           every committed slow3s file against direct ngspice at its recorded points              make committed-points
+slow not faster            every slow3s entry against its tt entry                                                liberty --corner slow3s
+slow3s read                OpenSTA and Yosys read every slow3s file and the merge with no error or warning        make read-check
+arc coverage               every written cell has an arc from each input in each recognised sense                 make coverage
+=========================  ====================================================================================  ==================
+
+The playback reads the merge of the candidates through OpenSTA, with one instance per place, the input transition set on the related pin's port and the load on the output port, and takes delay and slew from report_dcalc in the library's own units (src/check/dcalc). Each group is played back at nine places: the four corners and the middle of its written index, at the point recorded for that entry and table, and four places off the index (0.37 of a slew segment at an index load, 0.37 of a load segment at an index slew, 0.37 of both, and 0.63 of the last interval of both axes), at the point that the model's gradient gives there, which is what a table of per-entry points stands for between its entries. Every design state runs at each place and point in windowed passes, and the slowest is taken as in the unseen-point gate.
+
+The sigma check shares no code with the gradient step. At two entries of each group, the written index entry nearest the middle and the one nearest the middle load at the largest slew, each off the sub-grid's nodes so that no design run is reused, it runs nominal and the eight axial points directly, takes each factor's half difference, and holds the slow3s entry, read from the candidate Liberty file, to nominal plus their root sum of squares (src/check/slow3s_sigma). A sigma convention off by 2 moves that figure by half of 3 sigma, 12 to 55 ps at these entries against a bound of 2 to 39 ps. bufinv_8's sub-grid holds every index load, so no entry at 1.5 ns is off the nodes, and its second entry lies at 1.075 ns, the largest slew that has one. The report prints the model's own 3 sigma beside the direct one and the share of the bound that the surfaces' curvature adds.
+
+The committed-point playback reads every liberty/slow3s/CELL.points.json, stops when its factor-table digest differs from that of the current reports/factor_table.json, and runs the first, middle and last entry of every table in the recorded slowest state at the recorded point, through the current factor mapping, with the long fixed window of the window check (three times the fixed rule's settling), because CI has no nominal sweep of a cell outside the sample. The committed value is read from liberty/slow3s/CELL.lib.
+
+The worst errors per group and edge are given in the following table as shares of the bound, from the runs of this build: playback runs ce859aa0, 8ae15815 and 29a2bfb1, sigma-check runs dc99d4d9, b0c0e9d5 and 3fc4739a (inv_1, bufinv_8 and a21oi_1), and committed-point run c8f6e3f7.
+
+=========  =================  ========  =====  =========
+cell       group and edge     playback  sigma  committed
+=========  =================  ========  =====  =========
+inv_1      A, rise            0.279     0.325  0.279
+inv_1      A, fall            0.308     0.033  0.017
+bufinv_8   A, rise            0.093     0.398  0.031
+bufinv_8   A, fall            0.142     0.126  0.027
+a21oi_1    A1, rise           0.080     0.504  0.062
+a21oi_1    A1, fall           0.182     0.297  0.034
+a21oi_1    A2, rise           0.084     0.519  0.055
+a21oi_1    A2, fall           0.145     0.198  0.041
+a21oi_1    B1, rise           0.087     0.478  0.041
+a21oi_1    B1, fall           0.218     0.162  0.003
+=========  =================  ========  =====  =========
+
+Every group is within the bound. The sigma check's worst lies in the rise transitions at middle entries, where curvature adds 0.37 to 0.47 of the bound to the slow3s entry beyond the linear figure (a21oi_1 A2 at 0.282 ns and 10.1 fF: 293.10 ps against 285.69 ps, with 6.73 ps of curvature). The direct 3 sigma and the model's agree to within 1 ps at every delay entry. The slow3s read check and the arc coverage found no fault on the built merges and on the committed per-cell files.

@@ -94,7 +94,7 @@ Three cases were raised by reading the plan. Each was checked against this phase
      - The slow point x = (0.5, 0.5, 0.5, 0.5) moves inv_1 fall delay at 374 ps and 6.5 fF by 14.1 ps, against a sigma of 8.2 ps, so it is 1.7 sigma slow, not 3. The other delays of the sample lie between 1.72 and 2.47 sigma.
      - high
      - The slow point is chosen for each timing group, edge and entry along the fitted delay gradient on the 3-sigma sphere, played back there, and gated against the direct mean plus 3 sigma.
-     - Not built yet (phase 3): row unbuilt:slow3s:gradient_point.
+     - Built in phase 3. Each table of each entry takes its own point along its gradient (unit tests FitSlowPoint.*), the playback runs there, and the sigma check holds the slow3s entry to the direct nominal plus 3 sigma (doc/approxeffort.rst sections 19 and 20; sigma-check runs dc99d4d9, b0c0e9d5 and 3fc4739a, worst 0.519 of the bound). At inv_1 fall, 0.374 ns and 6.5 fF, the point is (0.980, -0.033, 0.198, 0.000) and the slow3s entry 125.80 ps against a nominal of 100.91 ps and a 3 sigma of 24.58 ps.
    * - 2
      - With a21oi_1's pins as loads and a 53 ps input, bufinv_8 rises in 147.6 ps and inv_1 in 48.3 ps. The gap of 99 ps is many times either branch's sigma (3% to 6% of its delay), so Clark's max always equals the bufinv_8 branch.
      - high
@@ -104,7 +104,7 @@ Three cases were raised by reading the plan. Each was checked against this phase
      - CI rebuilds only the CI sample, and tt tables do not move when the factor table or slow point changes, so committed slow3s files of other cells could keep old factors.
      - medium
      - CI plays back every committed slow3s file against direct ngspice at the current slow point, at a short fixed list of entries for each timing group and edge.
-     - Not built yet (phase 3): row unbuilt:ci:slow3s_committed_playback.
+     - Built in phase 3: ``make committed-points`` in CI plays every liberty/slow3s file back at its recorded points through the current factor mapping and stops on a changed factor-table digest (committed-point run c8f6e3f7, worst 0.279 of the bound).
 
 3. Review of the phase 1 design
 ===============================
@@ -163,12 +163,12 @@ A second reviewer read the requirements, the sections of the architecture change
      - inv_1 at 374 ps and 6.5 fF has its slow rise point near (0, 0.96, 0, 0.29) and its fall point near (0.98, 0, 0.20, 0), so an 18 x 23 slow3s file stands for 828 points that no library name can carry, and the model file that holds them is not committed.
      - serious
      - Every entry's coded point goes into a committed liberty/slow3s/CELL.points.json with the digests of the factor table and model, and CI plays every committed file back at its recorded points.
-     - Not built yet (phase 3): rows unbuilt:liberty:slow3s and unbuilt:ci:slow3s_committed_playback.
+     - liberty/slow3s/CELL.points.json of every cell (doc/approxeffort.rst section 19); CI compares the sample's points files with the committed ones and signoff's [[rebuilt]] holds the slow3s Liberty equal; ``make committed-points`` in CI (run c8f6e3f7).
    * - S2
      - Playback simulates the point that the product chose, so a wrong choice passes. A factor-of-2 error in the sigma convention puts 113.2 ps into inv_1 fall where 125.5 ps belongs, 12.3 ps short against a 6.3 ps bound, and passes playback, read and slow-not-faster.
      - serious
      - A slow3s sigma check runs nominal and the eight axial points directly at two entries per group and edge and holds the slow3s entry to nominal plus the root sum of squares of the half differences.
-     - Not built yet (phase 3): row unbuilt:gate:slow3s_sigma.
+     - ``approxeffort sigma`` in CI on the sample (src/check/slow3s_sigma, unit tests CheckSlow3sSigma.*; runs dc99d4d9, b0c0e9d5 and 3fc4739a, worst 0.519 of the bound). A factor of 2 in the convention moves 3 sigma by 12 to 55 ps at its entries against bounds of 2 to 39 ps.
    * - S3
      - A shift is a difference of two runs, so the compared figure can carry 4 x 0.067 = 0.27 of the bound from the time step alone against a shift-check threshold of 0.20, and refinement need not converge.
      - serious
@@ -178,7 +178,7 @@ A second reviewer read the requirements, the sections of the architecture change
      - With a21oi_1 B1 to Y left out and the cell kept, OpenSTA builds no arc from B1 and abc reads B1 as a pin that Y does not depend on, with no warning.
      - serious
      - A group that misses any share or gate takes its whole cell out of that corner's library, listed by name with the group and its figures. The arc-coverage check is phase 3.
-     - Unit tests FitGroupFigures.* (each figure just past its limit, listed and unlisted). The Liberty step reads the gate's verdict. Arc coverage: row unbuilt:check:arc_coverage.
+     - Unit tests FitGroupFigures.* (each figure just past its limit, listed and unlisted) and CheckSlow3sUse.* for slow3s. The Liberty step reads the gate's verdict. ``make coverage`` in CI on the built merges and the committed per-cell files (unit tests CheckArcCoverage.*).
    * - S5
      - The gate's positions lay on the four edges of a 4 x 4 sub-grid and in the last cell, so the interior nodes that feed eight of the nine cells were never tested away from the design points.
      - serious
@@ -375,7 +375,7 @@ A third reviewer read the requirements, the whole architecture and the work item
      - a21oi_1 A1 rise at 1.5 ns and 0.5 fF: at its delay's slow point x* = (-0.265, 0.950, -0.023, 0.164) the transition is 167.38 ps, below nominal (171.02 ps) and 1.21 of the bound under nominal plus its own 3 sigma (178.12 ps).
      - serious
      - Each table of each entry gets its own point along its own gradient, recorded in the points file and played back there. The sigma check prints the share that curvature takes.
-     - Phase 3, rows unbuilt:slow3s:gradient_point and unbuilt:gate:slow3s_sigma.
+     - Unit test FitSlowPoint.EachTableTakesItsOwnPoint. At that entry the transition's own point (0.742, -0.384, 0.101, 0.540) gives 178.02 ps, and the playback and sigma check judge each table at its own point (doc/approxeffort.rst sections 19 and 20). The sigma report prints the curvature's share, up to 0.47 of the bound.
    * - T3
      - In a copy of the project, make build stops on the CMake cache's other path and cmake --build compiles the original tree, so a planted patch is never built, and the copied model files leave tau at 10.888 ps under the h fault.
      - serious
@@ -385,7 +385,7 @@ A third reviewer read the requirements, the whole architecture and the work item
      - A cell that misses a slow3s gate leaves slow3s but stays in tt, so arc coverage fails CI for a listed miss. abc stopped without nand2_1 (status 6) and without buf_1 (status B), so a listed miss of either cell stops the mapping.
      - medium
      - Coverage accepts a cell missing from one corner when signoff/pending lists it for that corner with its figure. A corner whose library lacks a cell that abc needs, because it is a listed miss, has its mapping listed as miss:mapping:CORNER.
-     - Phases 3 and 3b, rows unbuilt:check:arc_coverage and unbuilt:check:mapping.
+     - Coverage: unit tests CheckArcCoverage.* (a tt cell absent from slow3s with and without a pending row that gives a figure). Mapping: phase 3b, row unbuilt:check:mapping.
    * - T5
      - Both chains of phase 7 need inv_1, which missed its shift check (0.273 against 0.240 after two rounds), so OpenSTA could not link either circuit and the timed-path gate could not run.
      - medium
