@@ -206,6 +206,28 @@ const char* quantity_of(const std::string& table) {
     return table.find("transition") != std::string::npos ? "transition" : "delay";
 }
 
+GateSample table_sample(const std::string& group, int table, const Coded& x, const GatePosition& position,
+                        double predicted_ns, double direct_ns) {
+    GateSample sample;
+    sample.group = group;
+    sample.edge = edge_of(table_names[table]);
+    sample.quantity = quantity_of(table_names[table]);
+    sample.x = x;
+    sample.position = position;
+    sample.predicted_ns = predicted_ns;
+    sample.direct_ns = direct_ns;
+    return sample;
+}
+
+std::string gate_report_tail(const Workspace& ws, const std::vector<StepRecords>& steps, const GateVerdict& verdict,
+                             const std::string& name) {
+    std::string text;
+    for (const auto& line : step_load_report(ws, steps)) text += line + "\n";
+    return text + "\nWorst error per group and edge\n" + format_verdict(verdict) + "\n" + name + ": " +
+           (verdict.pass ? "PASS" : "MISS") + ", worst share " + format_number_as("%.3f", verdict.worst_share) +
+           " of the bound\n";
+}
+
 // keys of signoff/pending rows that start with prefix
 std::set<std::string> pending_keys(const std::string& path, const std::string& prefix) {
     std::ifstream in(path);

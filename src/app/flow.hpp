@@ -12,7 +12,9 @@
 
 #include <nlohmann/json.hpp>
 
+#include "app/transient_report.hpp"
 #include "app/workspace.hpp"
+#include "check/unseen.hpp"
 #include "common/text.hpp"
 #include "cell/recognise.hpp"
 #include "fit/states.hpp"
@@ -88,6 +90,15 @@ struct Figures {
 };
 
 inline const char* table_names[4] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+
+// one comparison of table q, in table_names order, at a place
+GateSample table_sample(const std::string& group, int table, const Coded& x, const GatePosition& position,
+                        double predicted_ns, double direct_ns);
+
+// The end of a gate's report: decks and model loads of its steps, the worst
+// error per group and edge, and the verdict line under its name.
+std::string gate_report_tail(const Workspace& ws, const std::vector<StepRecords>& steps, const GateVerdict& verdict,
+                             const std::string& name);
 
 // Every pass of a set of decks of one state, looked up by factor point, slew
 // and load. A failed or missing pass throws when it is asked for, with its

@@ -24,9 +24,6 @@ using nlohmann::json;
 
 namespace {
 
-const char* edges_of[4] = {"rise", "rise", "fall", "fall"};
-const char* quantities_of[4] = {"delay", "transition", "delay", "transition"};
-
 // the fixed entries of every table: the first, the middle and the last
 std::vector<std::pair<std::size_t, std::size_t>> committed_entries(const Grid& index) {
     const std::size_t n = index.slews_ns.size(), m = index.loads_pf.size();
@@ -166,15 +163,10 @@ bool stage_committed_points(const Workspace& ws) {
                 const double slew = group.index.slews_ns[entry.slew], load = group.index.loads_pf[entry.load];
                 const Table2 table = liberty_table(library, committed.cell, group.group.output, group.group.related_pin,
                                                    sense_name(group.group.sense), table_names[entry.table]);
-                GateSample sample;
-                sample.group = short_name + " " + group_label(group.group);
-                sample.edge = edges_of[entry.table];
-                sample.quantity = quantities_of[entry.table];
-                sample.x = entry.x;
-                sample.position = {slew, load, "grid"};
-                sample.predicted_ns = table_entry(table, slew, load);
-                sample.direct_ns = runs.at(static_cast<std::size_t>(entry.state)).at(entry.x, slew, load).of(entry.table);
-                samples.push_back(sample);
+                samples.push_back(table_sample(
+                    short_name + " " + group_label(group.group), entry.table, entry.x, {slew, load, "grid"},
+                    table_entry(table, slew, load),
+                    runs.at(static_cast<std::size_t>(entry.state)).at(entry.x, slew, load).of(entry.table)));
             }
         }
     }
@@ -196,10 +188,7 @@ bool stage_committed_points(const Workspace& ws) {
            << "every table. Factor table digest " << digest << " equal to every file's.\n"
            << files.size() << " cells, " << samples.size() << " comparisons, " << hashes.size() << " decks (digest "
            << run << "), " << ws.deck_context().ngspice << ". Bound 5% or 2 ps, whichever is larger.\n\n";
-    for (const auto& line : step_load_report(ws, steps)) report << line << "\n";
-    report << "\nWorst error per group and edge\n" << format_verdict(verdict) << "\n"
-           << "Committed points: " << (verdict.pass ? "PASS" : "MISS") << ", worst share "
-           << format_number_as("%.3f", verdict.worst_share) << " of the bound\n";
+    report << gate_report_tail(ws, steps, verdict, "Committed points");
     write_text(ws.build + "/reports/committed_points.txt", report.str());
     std::cout << report.str();
     return true;

@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <functional>
 #include <iostream>
 #include <optional>
 #include <stdexcept>
@@ -21,14 +22,13 @@ using nlohmann::json;
 
 namespace {
 
-// Slow 3-sigma value, point and figures of every table at one position, or
-// the value of every entry of the written index.
-void predict_slow3s(const Workspace& ws, const std::string& cell, std::optional<double> slew,
-                    std::optional<double> load) {
-    const std::string path = ws.build + "/model/" + cell + ".json";
-    const json model = read_model_file(path);
-    std::printf("%s slow 3-sigma, each entry at the unit vector along its gradient at x = 0, design %s\n",
-                cell.c_str(), model.at("design").at("name").get<std::string>().c_str());
+using PositionPrinter = std::function<void(const std::string& label, const char* name, const TableSurrogate&)>;
+using EntryValue = std::function<double(const TableSurrogate&, double slew_ns, double load_pf)>;
+
+// Every table of every group at one position, or the value of every entry of
+// the written index.
+void print_tables(const std::string& path, const json& model, bool at_position, const PositionPrinter& print_position,
+                  const EntryValue& value) {
     try {
         for (const auto& group : model.at("groups")) {
             const std::string label = group.at("related_pin").get<std::string>() + "->" +
@@ -36,12 +36,8 @@ void predict_slow3s(const Workspace& ws, const std::string& cell, std::optional<
                                       group.at("timing_sense").get<std::string>();
             for (const char* name : table_names) {
                 const TableSurrogate table = surrogate_from_json(group.at("surrogate").at(name));
-                if (slew) {
-                    const SlowPoint point = slow_point(table, *slew, *load);
-                    std::printf("  %-26s %-16s %10.6g ns at %g ns, %g pF; x = (%.6f, %.6f, %.6f, %.6f), "
-                                "nominal %.6g ns, 3 sigma %.6g ns\n",
-                                label.c_str(), name, point.value_ns, *slew, *load, point.x[0], point.x[1],
-                                point.x[2], point.x[3], point.nominal_ns, point.three_sigma_ns);
+                if (at_position) {
+                    print_position(label, name, table);
                     continue;
                 }
                 std::printf("  %-26s %-16s ns; rows slew ns, columns load pF\n  %10s", label.c_str(), name, "");
@@ -49,8 +45,7 @@ void predict_slow3s(const Workspace& ws, const std::string& cell, std::optional<
                 std::printf("\n");
                 for (double row : table.nominal.grid.slews_ns) {
                     std::printf("  %10.4g", row);
-                    for (double column : table.nominal.grid.loads_pf)
-                        std::printf(" %10.6g", slow_point(table, row, column).value_ns);
+                    for (double column : table.nominal.grid.loads_pf) std::printf(" %10.6g", value(table, row, column));
                     std::printf("\n");
                 }
             }
@@ -83,46 +78,45 @@ void stage_predict(const Workspace& ws, const std::string& cell, const std::vect
     if (slow3s && x) throw std::runtime_error("--slow3s takes each entry's own point, so it goes without --point");
     if (!x && !slow3s) throw std::runtime_error("predict needs --point x1,x2,x3,x4 or --slow3s");
     if (slew.has_value() != load.has_value()) throw std::runtime_error("--slew and --load go together");
-    if (slow3s) {
-        predict_slow3s(ws, cell, slew, load);
-        return;
-    }
 
     const std::string path = ws.build + "/model/" + cell + ".json";
     const json model = read_model_file(path);
+    const std::string design = model.at("design").at("name").get<std::string>();
+
+    // each entry at its own slow 3-sigma point
+    if (slow3s) {
+        std::printf("%s slow 3-sigma, each entry at the unit vector along its gradient at x = 0, design %s\n",
+                    cell.c_str(), design.c_str());
+        print_tables(
+            path, model, slew.has_value(),
+            [&](const std::string& label, const char* name, const TableSurrogate& table) {
+                const SlowPoint point = slow_point(table, *slew, *load);
+                std::printf("  %-26s %-16s %10.6g ns at %g ns, %g pF; x = (%.6f, %.6f, %.6f, %.6f), "
+                            "nominal %.6g ns, 3 sigma %.6g ns\n",
+                            label.c_str(), name, point.value_ns, *slew, *load, point.x[0], point.x[1], point.x[2],
+                            point.x[3], point.nominal_ns, point.three_sigma_ns);
+            },
+            [](const TableSurrogate& table, double row, double column) {
+                return slow_point(table, row, column).value_ns;
+            });
+        return;
+    }
+
+    // one factor point
     try {
         require_in_range(*x, factor_range(model));
     } catch (const std::runtime_error& error) {
         throw std::runtime_error(path + ": " + error.what());
     }
     std::printf("%s at x = (%g, %g, %g, %g), design %s\n", cell.c_str(), (*x)[0], (*x)[1], (*x)[2], (*x)[3],
-                model.at("design").at("name").get<std::string>().c_str());
-    try {
-        for (const auto& group : model.at("groups")) {
-            const std::string label = group.at("related_pin").get<std::string>() + "->" +
-                                      group.at("output").get<std::string>() + " " +
-                                      group.at("timing_sense").get<std::string>();
-            for (const char* name : table_names) {
-                const TableSurrogate table = surrogate_from_json(group.at("surrogate").at(name));
-                if (slew) {
-                    std::printf("  %-26s %-16s %10.6g ns at %g ns, %g pF\n", label.c_str(), name,
-                                table.predict(*x, *slew, *load), *slew, *load);
-                    continue;
-                }
-                std::printf("  %-26s %-16s ns; rows slew ns, columns load pF\n  %10s", label.c_str(), name, "");
-                for (double column : table.nominal.grid.loads_pf) std::printf(" %10.4g", column);
-                std::printf("\n");
-                for (double row : table.nominal.grid.slews_ns) {
-                    std::printf("  %10.4g", row);
-                    for (double column : table.nominal.grid.loads_pf)
-                        std::printf(" %10.6g", table.predict(*x, row, column));
-                    std::printf("\n");
-                }
-            }
-        }
-    } catch (const json::exception& error) {
-        throw std::runtime_error(path + ": " + error.what());
-    }
+                design.c_str());
+    print_tables(
+        path, model, slew.has_value(),
+        [&](const std::string& label, const char* name, const TableSurrogate& table) {
+            std::printf("  %-26s %-16s %10.6g ns at %g ns, %g pF\n", label.c_str(), name,
+                        table.predict(*x, *slew, *load), *slew, *load);
+        },
+        [&](const TableSurrogate& table, double row, double column) { return table.predict(*x, row, column); });
 }
 
 }  // namespace approxeffort

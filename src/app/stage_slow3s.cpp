@@ -62,8 +62,6 @@ std::string group_key(const json& group) {
            group.at("timing_sense").get<std::string>();
 }
 
-const char* state_edge(const char* table) { return std::string(table).find("rise") != std::string::npos ? "rise" : "fall"; }
-
 }  // namespace
 
 std::string slow3s_candidate(const Workspace& ws, const std::string& cell, const std::string& suffix) {
@@ -119,7 +117,7 @@ void stage_liberty_slow3s(const Workspace& ws, const std::string& cell, const st
             const Grid& index = surrogate.nominal.grid;
             if (index != grid_from(group.at("index")))
                 throw std::runtime_error(cell + " " + group_key(group) + " " + name + ": surrogate and written index differ");
-            const auto slowest = group.at("slowest_state").at(state_edge(name)).get<std::vector<std::vector<int>>>();
+            const auto slowest = group.at("slowest_state").at(edge_of(name)).get<std::vector<std::vector<int>>>();
             Table table{index.slews_ns, index.loads_pf, {}};
             json points = json::array();
             for (std::size_t i = 0; i < index.slews_ns.size(); ++i) {

@@ -35,9 +35,6 @@ using nlohmann::json;
 
 namespace {
 
-const char* edges_of[4] = {"rise", "rise", "fall", "fall"};
-const char* quantities_of[4] = {"delay", "transition", "delay", "transition"};
-
 std::string key_of(const TimingGroup& group) {
     return group.related_pin + "-" + group.output + ":" + sense_name(group.sense);
 }
@@ -195,17 +192,10 @@ bool stage_playback(const Workspace& ws, const std::string& cell) {
             const DcalcValues& values = sta.at(query++);
             const double table_values[4] = {values.rise_delay_ns, values.rise_slew_ns, values.fall_delay_ns,
                                             values.fall_slew_ns};
-            for (int q = 0; q < 4; ++q) {
-                GateSample sample;
-                sample.group = group_label(group);
-                sample.edge = edges_of[q];
-                sample.quantity = quantities_of[q];
-                sample.x = place.x[q];
-                sample.position = place.position;
-                sample.predicted_ns = table_values[q];
-                sample.direct_ns = slowest_of(runs, place.x[q], place.position.slew_ns, place.position.load_pf).of(q);
-                samples.push_back(sample);
-            }
+            for (int q = 0; q < 4; ++q)
+                samples.push_back(table_sample(
+                    group_label(group), q, place.x[q], place.position, table_values[q],
+                    slowest_of(runs, place.x[q], place.position.slew_ns, place.position.load_pf).of(q)));
         }
     }
     const GateVerdict verdict = judge_unseen(samples);
@@ -220,12 +210,8 @@ bool stage_playback(const Workspace& ws, const std::string& cell) {
            << ws.deck_context().ngspice << ".\n\n"
            << "Places of every group: index corners and middle; off in slew, off in load, off in both, last interval\n";
     for (const auto& place : places.front()) report << "  " << place.position.kind << "  " << position_text(place.position) << "\n";
-    report << "\n";
-    for (const auto& line : step_load_report(ws, {{"slow3s playback", decks.records.get<std::vector<json>>()}}))
-        report << line << "\n";
-    report << "\nWorst error per group and edge\n" << format_verdict(verdict) << "\n"
-           << "Playback: " << (verdict.pass ? "PASS" : "MISS") << ", worst share "
-           << format_number_as("%.3f", verdict.worst_share) << " of the bound\n";
+    report << "\n"
+           << gate_report_tail(ws, {{"slow3s playback", decks.records.get<std::vector<json>>()}}, verdict, "Playback");
     write_text(ws.build + "/reports/" + cell + ".playback.txt", report.str());
     std::cout << report.str();
     return true;
@@ -302,15 +288,7 @@ bool stage_sigma(const Workspace& ws, const std::string& cell) {
                 // the model's point and the share that curvature takes in the slow3s entry
                 const SlowPoint point = slow_point(surrogate_from_json(group_json.at("surrogate").at(table_names[q])),
                                                    entry.slew_ns, entry.load_pf);
-                GateSample sample;
-                sample.group = group_label(group);
-                sample.edge = edges_of[q];
-                sample.quantity = quantities_of[q];
-                sample.x = point.x;
-                sample.position = entry;
-                sample.predicted_ns = slow;
-                sample.direct_ns = figure.reference_ns;
-                samples.push_back(sample);
+                samples.push_back(table_sample(group_label(group), q, point.x, entry, slow, figure.reference_ns));
 
                 const double curvature_ns = point.value_ns - point.nominal_ns - point.three_sigma_ns;
                 const double limit = bound.at(Time::nanoseconds(figure.reference_ns)).in_nanoseconds();
@@ -338,11 +316,7 @@ bool stage_sigma(const Workspace& ws, const std::string& cell) {
            << ws.deck_context().ngspice << ".\n\n"
            << "Entries (ps)\n"
            << lines.str() << "\n";
-    for (const auto& text : step_load_report(ws, {{"slow3s sigma", decks.records.get<std::vector<json>>()}}))
-        report << text << "\n";
-    report << "\nWorst error per group and edge\n" << format_verdict(verdict) << "\n"
-           << "Sigma check: " << (verdict.pass ? "PASS" : "MISS") << ", worst share "
-           << format_number_as("%.3f", verdict.worst_share) << " of the bound\n";
+    report << gate_report_tail(ws, {{"slow3s sigma", decks.records.get<std::vector<json>>()}}, verdict, "Sigma check");
     write_text(ws.build + "/reports/" + cell + ".sigma.txt", report.str());
     std::cout << report.str();
     return true;

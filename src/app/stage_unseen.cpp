@@ -81,11 +81,7 @@ bool stage_unseen(const Workspace& ws, const std::string& cell) {
         report << "  " << k << ": " << format_number_as("%+.4f", points[k][0]) << " " << format_number_as("%+.4f", points[k][1]) << " "
                << format_number_as("%+.4f", points[k][2]) << " " << format_number_as("%+.4f", points[k][3]) << "\n";
     report << "\n";
-    for (const auto& line : step_load_report(ws, {{"unseen-point gate", decks.records.get<std::vector<json>>()}}))
-        report << line << "\n";
-    report << "\nWorst error per group and edge\n" << format_verdict(verdict) << "\n"
-           << "Gate: " << (verdict.pass ? "PASS" : "MISS") << ", worst share " << format_number_as("%.3f", verdict.worst_share)
-           << " of the bound\n";
+    report << gate_report_tail(ws, {{"unseen-point gate", decks.records.get<std::vector<json>>()}}, verdict, "Gate");
     write_text(ws.build + "/reports/" + cell + ".unseen.txt", report.str());
     std::cout << report.str();
     return true;

@@ -102,8 +102,6 @@ std::vector<std::vector<RunValues>> unseen_runs(const Workspace& ws, const std::
 
 UnseenEvaluation evaluate_unseen(const Recognition& recognition, const UnseenPlan& plan,
                                  const std::vector<std::vector<RunValues>>& runs, const json& model) {
-    const char* edges_of[4] = {"rise", "rise", "fall", "fall"};
-    const char* quantities_of[4] = {"delay", "transition", "delay", "transition"};
     const json& groups = model.at("groups");
     if (groups.size() != recognition.groups.size() || plan.groups.size() != recognition.groups.size() ||
         runs.size() != recognition.groups.size())
@@ -120,16 +118,10 @@ UnseenEvaluation evaluate_unseen(const Recognition& recognition, const UnseenPla
                 const Coded& x = plan.points[static_cast<std::size_t>(k)];
                 const Figures direct = slowest_of(runs[g], x, position.slew_ns, position.load_pf);
                 for (int q = 0; q < 4; ++q) {
-                    GateSample sample;
-                    sample.group = group_label(group);
-                    sample.edge = edges_of[q];
-                    sample.quantity = quantities_of[q];
+                    GateSample sample = table_sample(
+                        group_label(group), q, x, position,
+                        tables[static_cast<std::size_t>(q)].predict(x, position.slew_ns, position.load_pf), direct.of(q));
                     sample.point = k;
-                    sample.x = x;
-                    sample.position = position;
-                    sample.predicted_ns =
-                        tables[static_cast<std::size_t>(q)].predict(x, position.slew_ns, position.load_pf);
-                    sample.direct_ns = direct.of(q);
                     evaluation.samples.push_back(sample);
                 }
             }
