@@ -11,6 +11,7 @@
 #include <stdexcept>
 
 #include "app/transient_report.hpp"
+#include "check/committed_points.hpp"
 #include "check/unseen.hpp"
 #include "check/window_check.hpp"
 #include "liberty/entries.hpp"
@@ -24,71 +25,11 @@ using nlohmann::json;
 
 namespace {
 
-// the fixed entries of every table: the first, the middle and the last
-std::vector<std::pair<std::size_t, std::size_t>> committed_entries(const Grid& index) {
-    const std::size_t n = index.slews_ns.size(), m = index.loads_pf.size();
-    return {{0, 0}, {n / 2, m / 2}, {n - 1, m - 1}};
-}
-
-struct Entry {
-    int table;
-    std::size_t slew, load;
-    int state;
-    Coded x;
-};
-
-struct CommittedGroup {
-    TimingGroup group;
-    Grid index;
-    std::vector<Entry> entries;
-};
-
 struct CommittedCell {
     std::string cell, library;
     std::vector<CommittedGroup> groups;
     std::vector<json> decks;
 };
-
-CommittedCell read_points(const std::string& points_path, const std::string& digest) {
-    const json points = json::parse(read_text(points_path), nullptr, true);
-    CommittedCell committed;
-    try {
-        committed.cell = points.at("cell").get<std::string>();
-        if (fs::path(points_path).filename().string() != committed.cell + ".points.json")
-            throw std::runtime_error("the file names another cell than " + committed.cell);
-        const std::string recorded = points.at("factor_table_sha256").get<std::string>();
-        if (recorded != digest)
-            throw std::runtime_error("factor table digest " + recorded + " differs from the current " + digest);
-        for (const json& record : points.at("groups")) {
-            CommittedGroup group;
-            group.group.related_pin = record.at("related_pin").get<std::string>();
-            group.group.output = record.at("output").get<std::string>();
-            group.group.sense = sense_from_name(record.at("timing_sense").get<std::string>());
-            for (const json& state : record.at("states")) {
-                SideState side;
-                side.inputs = state.at("side").get<std::map<std::string, bool>>();
-                group.group.states.push_back(side);
-            }
-            group.index = grid_from(record.at("index"));
-            for (int q = 0; q < 4; ++q) {
-                const json& table = record.at("tables").at(table_names[q]);
-                for (const auto& [i, j] : committed_entries(group.index)) {
-                    const int state = table.at("states").at(i).at(j).get<int>();
-                    if (state < 0 || static_cast<std::size_t>(state) >= group.group.states.size())
-                        throw std::runtime_error("state " + std::to_string(state) + " is no state of its group");
-                    group.entries.push_back({q, i, j, state, table.at("points").at(i).at(j).get<Coded>()});
-                }
-            }
-            committed.groups.push_back(group);
-        }
-    } catch (const json::exception& error) {
-        throw std::runtime_error(points_path + ": " + error.what());
-    } catch (const std::runtime_error& error) {
-        throw std::runtime_error(points_path + ": " + error.what());
-    }
-    if (committed.groups.empty()) throw std::runtime_error(points_path + ": no timing group");
-    return committed;
-}
 
 }  // namespace
 
@@ -108,7 +49,14 @@ bool stage_committed_points(const Workspace& ws) {
     std::vector<CommittedCell> cells;
     std::vector<std::string> missing, hashes;
     for (const auto& file : files) {
-        CommittedCell committed = read_points(file, digest);
+        CommittedCell committed;
+        committed.cell = fs::path(file).filename().string();
+        committed.cell = committed.cell.substr(0, committed.cell.size() - 12);
+        try {
+            committed.groups = read_committed_points(read_text(file), committed.cell, digest);
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error(file + ": " + error.what());
+        }
         committed.library = folder + "/" + committed.cell + ".lib";
         const Subcircuit sub = read_subcircuit(ws.kit.netlist, committed.cell);
 
@@ -117,7 +65,7 @@ bool stage_committed_points(const Workspace& ws) {
             const CommittedGroup& group = committed.groups[g];
             for (int s = 0; s < static_cast<int>(group.group.states.size()); ++s) {
                 std::vector<StepBlock> blocks;
-                for (const Entry& entry : group.entries) {
+                for (const CommittedEntry& entry : group.entries) {
                     if (entry.state != s) continue;
                     ArcBench bench = make_bench(committed.cell, group.group, group.group.states.at(s));
                     bench.points = {{entry.x}};
@@ -159,7 +107,7 @@ bool stage_committed_points(const Workspace& ws) {
             std::vector<int> states(group.group.states.size());
             for (std::size_t s = 0; s < states.size(); ++s) states[s] = static_cast<int>(s);
             const auto runs = state_runs(ws, sub, committed.cell, group.group, g, states, factors, decks);
-            for (const Entry& entry : group.entries) {
+            for (const CommittedEntry& entry : group.entries) {
                 const double slew = group.index.slews_ns[entry.slew], load = group.index.loads_pf[entry.load];
                 const Table2 table = liberty_table(library, committed.cell, group.group.output, group.group.related_pin,
                                                    sense_name(group.group.sense), table_names[entry.table]);
