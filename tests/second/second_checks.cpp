@@ -41,6 +41,9 @@ int main(int argc, char** argv) {
         inputs.factors = load_json(inputs.root + "/reports/factor_table.json");
         inputs.inverter = load_json(build + "/model/sky130_fd_sc_hd__inv_1.json");
         inputs.gate = load_json(build + "/model/sky130_fd_sc_hd__a21oi_1.json");
+        inputs.inverter_points = load_json(build + "/cells/slow3s/sky130_fd_sc_hd__inv_1.points.json");
+        inputs.inverter_slow_liberty = read_file(build + "/cells/slow3s/sky130_fd_sc_hd__inv_1.lib");
+        inputs.inverter_typical_liberty = read_file(build + "/cells/tt/sky130_fd_sc_hd__inv_1.lib");
     } catch (const std::exception& error) {
         std::cerr << "second_checks: " << error.what() << "\n";
         return 1;
@@ -59,7 +62,8 @@ int main(int argc, char** argv) {
     auto inverter = std::async(std::launch::async, guarded, "2", "inv_1 bench", check_inverter);
     auto effort = std::async(std::launch::async, guarded, "4", "a21oi_1 logical effort", check_effort);
 
-    std::vector<Row> rows = threshold.get();
+    std::vector<Row> rows = guarded("6", "slow 3-sigma point of inv_1", check_slow_point);
+    for (const Row& row : threshold.get()) rows.push_back(row);
     for (auto* part : {&inverter, &effort}) {
         const std::vector<Row> more = part->get();
         rows.insert(rows.end(), more.begin(), more.end());

@@ -6,14 +6,18 @@
 #include <nlohmann/json.hpp>
 
 #include <algorithm>
+#include <array>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <tuple>
 #include <utility>
 #include <vector>
 
@@ -56,6 +60,9 @@ inline constexpr double p_limit_floor     = 0.05;
 inline constexpr double p_limit_fraction  = 0.02;
 inline constexpr double edges_apart_limit = 0.20;
 inline constexpr double shift_tolerance_v = 1e-6;
+inline constexpr double point_limit       = 2e-4;
+inline constexpr double slow_limit_ps     = 0.01;
+inline constexpr double slow_limit_share  = 0.01;
 
 // ----------------------------------------------------------------------------
 // files and JSON
@@ -261,6 +268,265 @@ inline double delay_of(const Values& values, const std::string& label, bool outp
 }
 
 // ----------------------------------------------------------------------------
+// Liberty tables
+// ----------------------------------------------------------------------------
+
+struct LibertyGroup {
+    std::string kind;
+    std::vector<std::string> arguments;
+    std::vector<std::pair<std::string, std::string>> simple;
+    std::vector<std::pair<std::string, std::vector<std::string>>> complex;
+    std::vector<LibertyGroup> groups;
+};
+
+struct LibertyToken {
+    enum Kind { word, quoted, mark, end } kind = end;
+    std::string text;
+    int line = 0;
+};
+
+class LibertyLexer {
+public:
+    LibertyLexer(const std::string& text, const std::string& where) : text_(text), where_(where) {}
+
+    LibertyToken next() {
+        skip();
+        LibertyToken token;
+        token.line = line_;
+        if (at_ >= text_.size()) return token;
+        const char first = text_[at_];
+        if (first == '"') {
+            const std::size_t close = text_.find('"', at_ + 1);
+            if (close == std::string::npos) fail("an unterminated string");
+            token.kind = LibertyToken::quoted;
+            token.text = text_.substr(at_ + 1, close - at_ - 1);
+            line_ += static_cast<int>(std::count(token.text.begin(), token.text.end(), '\n'));
+            at_ = close + 1;
+            return token;
+        }
+        if (std::string("(){}:;,").find(first) != std::string::npos) {
+            token.kind = LibertyToken::mark;
+            token.text = std::string(1, first);
+            ++at_;
+            return token;
+        }
+        const std::size_t start = at_;
+        while (at_ < text_.size() && !std::isspace(static_cast<unsigned char>(text_[at_])) &&
+               std::string("(){}:;,\"\\").find(text_[at_]) == std::string::npos)
+            ++at_;
+        if (at_ == start) fail("a stray \"" + std::string(1, first) + "\"");
+        token.kind = LibertyToken::word;
+        token.text = text_.substr(start, at_ - start);
+        return token;
+    }
+
+    [[noreturn]] void fail(const std::string& what) const {
+        throw std::runtime_error(where_ + " line " + std::to_string(line_) + ": " + what);
+    }
+
+private:
+    // A backslash joins lines inside a value list, so it is read as space.
+    void skip() {
+        while (at_ < text_.size()) {
+            const char here = text_[at_];
+            if (here == '\n') {
+                ++line_;
+                ++at_;
+            } else if (std::isspace(static_cast<unsigned char>(here)) || here == '\\') {
+                ++at_;
+            } else if (text_.compare(at_, 2, "/*") == 0) {
+                const std::size_t close = text_.find("*/", at_ + 2);
+                if (close == std::string::npos) fail("an unterminated comment");
+                line_ += static_cast<int>(std::count(text_.begin() + at_, text_.begin() + close, '\n'));
+                at_ = close + 2;
+            } else {
+                return;
+            }
+        }
+    }
+
+    const std::string& text_;
+    std::string where_;
+    std::size_t at_ = 0;
+    int line_ = 1;
+};
+
+inline bool is_mark(const LibertyToken& token, char mark) {
+    return token.kind == LibertyToken::mark && token.text[0] == mark;
+}
+
+// the statements of one group, up to its closing brace or the end of the text
+inline void parse_statements(LibertyLexer& lexer, LibertyGroup& group, bool nested) {
+    for (LibertyToken name = lexer.next();; name = lexer.next()) {
+        if (name.kind == LibertyToken::end) {
+            if (nested) lexer.fail("group " + group.kind + " is not closed");
+            return;
+        }
+        if (is_mark(name, '}')) {
+            if (!nested) lexer.fail("a \"}\" without its group");
+            return;
+        }
+        if (name.kind != LibertyToken::word) lexer.fail("\"" + name.text + "\" where a name was expected");
+
+        LibertyToken next = lexer.next();
+        if (is_mark(next, ':')) {
+            std::string value;
+            for (LibertyToken part = lexer.next(); !is_mark(part, ';'); part = lexer.next()) {
+                if (part.kind == LibertyToken::end || part.kind == LibertyToken::mark)
+                    lexer.fail("attribute " + name.text + " does not end with \";\"");
+                value += (value.empty() ? "" : " ") + part.text;
+            }
+            if (value.empty()) lexer.fail("attribute " + name.text + " has no value");
+            group.simple.emplace_back(name.text, value);
+            continue;
+        }
+        if (!is_mark(next, '(')) lexer.fail("\"" + next.text + "\" after " + name.text);
+
+        std::vector<std::string> arguments;
+        LibertyToken part = lexer.next();
+        if (!is_mark(part, ')')) {
+            for (;; part = lexer.next()) {
+                if (part.kind != LibertyToken::word && part.kind != LibertyToken::quoted)
+                    lexer.fail(name.text + " has a garbled argument list");
+                arguments.push_back(part.text);
+                part = lexer.next();
+                if (is_mark(part, ')')) break;
+                if (!is_mark(part, ',')) lexer.fail(name.text + " has a garbled argument list");
+            }
+        }
+
+        next = lexer.next();
+        if (is_mark(next, ';')) {
+            group.complex.emplace_back(name.text, arguments);
+        } else if (is_mark(next, '{')) {
+            LibertyGroup child;
+            child.kind = name.text;
+            child.arguments = arguments;
+            parse_statements(lexer, child, true);
+            group.groups.push_back(std::move(child));
+        } else {
+            lexer.fail(name.text + " (...) is followed by neither \";\" nor \"{\"");
+        }
+    }
+}
+
+inline LibertyGroup parse_liberty(const std::string& text, const std::string& where) {
+    LibertyLexer lexer(text, where);
+    LibertyGroup top;
+    parse_statements(lexer, top, false);
+    if (top.groups.size() != 1 || top.groups[0].kind != "library" || !top.simple.empty() || !top.complex.empty())
+        throw std::runtime_error(where + " is not one library group");
+    return top.groups[0];
+}
+
+// the one child group of a kind whose first argument is name, or of any name
+// when name is empty
+inline const LibertyGroup& liberty_child(const LibertyGroup& parent, const std::string& kind, const std::string& name,
+                                         const std::string& where) {
+    const LibertyGroup* found = nullptr;
+    for (const LibertyGroup& group : parent.groups) {
+        if (group.kind != kind) continue;
+        if (!name.empty() && (group.arguments.empty() || group.arguments[0] != name)) continue;
+        if (found) throw std::runtime_error(where + " has more than one " + kind + " " + name);
+        found = &group;
+    }
+    if (!found) throw std::runtime_error(where + " has no " + kind + " " + name);
+    return *found;
+}
+
+inline std::string liberty_simple(const LibertyGroup& group, const std::string& name, const std::string& where) {
+    const std::string* found = nullptr;
+    for (const auto& [key, value] : group.simple) {
+        if (key != name) continue;
+        if (found) throw std::runtime_error(where + " has " + name + " twice");
+        found = &value;
+    }
+    if (!found) throw std::runtime_error(where + " has no " + name);
+    return *found;
+}
+
+inline const std::vector<std::string>& liberty_complex(const LibertyGroup& group, const std::string& name,
+                                                       const std::string& where) {
+    const std::vector<std::string>* found = nullptr;
+    for (const auto& [key, arguments] : group.complex) {
+        if (key != name) continue;
+        if (found) throw std::runtime_error(where + " has " + name + " twice");
+        found = &arguments;
+    }
+    if (!found || found->empty()) throw std::runtime_error(where + " has no " + name);
+    return *found;
+}
+
+inline std::vector<double> liberty_numbers(const std::string& list, const std::string& where) {
+    std::vector<double> numbers;
+    std::size_t start = 0;
+    while (true) {
+        const std::size_t comma = list.find(',', start);
+        std::string item = list.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
+        item.erase(0, item.find_first_not_of(" \t\r\n"));
+        item.erase(item.find_last_not_of(" \t\r\n") + 1);
+        numbers.push_back(parse_number(item, where));
+        if (comma == std::string::npos) return numbers;
+        start = comma + 1;
+    }
+}
+
+struct LibertyTable {
+    std::vector<double> index_1;
+    std::vector<double> index_2;
+    std::vector<std::vector<double>> values;
+};
+
+// one table of the timing group of pin from related, in the file's own units
+inline LibertyTable liberty_table(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                                  const std::string& related, const std::string& name, const std::string& where) {
+    const LibertyGroup& cell_group = liberty_child(library, "cell", cell, where);
+    const std::string at_cell = where + " cell " + cell;
+    const LibertyGroup& pin_group = liberty_child(cell_group, "pin", pin, at_cell);
+    const std::string at_pin = at_cell + " pin " + pin;
+
+    const LibertyGroup* timing = nullptr;
+    for (const LibertyGroup& group : pin_group.groups) {
+        if (group.kind != "timing" || liberty_simple(group, "related_pin", at_pin + " timing") != related) continue;
+        if (timing) throw std::runtime_error(at_pin + " has more than one timing group from " + related);
+        timing = &group;
+    }
+    if (!timing) throw std::runtime_error(at_pin + " has no timing group from " + related);
+    const std::string at = at_pin + " from " + related + " " + name;
+    const LibertyGroup& table_group = liberty_child(*timing, name, "", at_pin + " from " + related);
+
+    LibertyTable table;
+    const std::vector<std::string>& index_1 = liberty_complex(table_group, "index_1", at);
+    const std::vector<std::string>& index_2 = liberty_complex(table_group, "index_2", at);
+    if (index_1.size() != 1 || index_2.size() != 1) throw std::runtime_error(at + " has an index of several lists");
+    table.index_1 = liberty_numbers(index_1[0], at + " index_1");
+    table.index_2 = liberty_numbers(index_2[0], at + " index_2");
+    for (const std::string& row : liberty_complex(table_group, "values", at))
+        table.values.push_back(liberty_numbers(row, at + " values"));
+    if (table.values.size() != table.index_1.size())
+        throw std::runtime_error(at + " has " + std::to_string(table.values.size()) + " rows for " +
+                                 std::to_string(table.index_1.size()) + " index_1 points");
+    for (const std::vector<double>& row : table.values)
+        if (row.size() != table.index_2.size())
+            throw std::runtime_error(at + " has a row of " + std::to_string(row.size()) + " values for " +
+                                     std::to_string(table.index_2.size()) + " index_2 points");
+    return table;
+}
+
+// position of value on an axis, unique within a relative tolerance
+inline std::size_t axis_position(const std::vector<double>& axis, double value, double tolerance,
+                                 const std::string& where) {
+    std::size_t found = axis.size();
+    for (std::size_t k = 0; k < axis.size(); ++k) {
+        if (std::fabs(axis[k] - value) > tolerance * std::fabs(value)) continue;
+        if (found != axis.size()) throw std::runtime_error(where + " holds " + si(value) + " twice");
+        found = k;
+    }
+    if (found == axis.size()) throw std::runtime_error(where + " has no point at " + si(value));
+    return found;
+}
+
+// ----------------------------------------------------------------------------
 // result rows
 // ----------------------------------------------------------------------------
 
@@ -274,6 +540,7 @@ struct Row {
     std::string limit;
     bool pass = false;
     std::string failure;
+    std::vector<std::string> notes;
 };
 
 inline std::string percent(double value) {
@@ -350,6 +617,7 @@ inline void print(const Row& row) {
     std::printf("%-4s %-34s %-4s %12.6g %12.6g %12s %10s  %s\n", row.id.c_str(), row.figure.c_str(),
                 row.unit.c_str(), row.flow, row.second, row.difference.c_str(), row.limit.c_str(),
                 row.pass ? "PASS" : "FAIL");
+    for (const std::string& note : row.notes) std::printf("     %s\n", note.c_str());
 }
 
 // ----------------------------------------------------------------------------
@@ -363,6 +631,9 @@ struct Inputs {
     json factors;
     json inverter;
     json gate;
+    json inverter_points;
+    std::string inverter_slow_liberty;
+    std::string inverter_typical_liberty;
 };
 
 inline double mean_pin(const json& model, const std::string& pin, const std::string& where) {
@@ -676,6 +947,362 @@ inline std::vector<Row> check_effort(const Inputs& inputs) {
     std::snprintf(span, sizeof span, " %.3g-%.3g fF", low_pf * 1e3, high_pf * 1e3);
     return effort_rows(span, number(fall_segment, "g", where), number(fall_segment, "p", where),
                        number(rise_segment, "g", where), second);
+}
+
+// ----------------------------------------------------------------------------
+// check 6 : slow 3-sigma point of inv_1
+// ----------------------------------------------------------------------------
+
+using Coded = std::array<double, 4>;
+
+inline constexpr double node_tolerance  = 1e-9;
+inline constexpr double print_tolerance = 1e-7;
+
+struct Entry {
+    std::size_t slew = 0;
+    std::size_t load = 0;
+    double slew_ns = 0;
+    double load_pf = 0;
+};
+
+inline std::vector<double> numbers_of(const json& node, const std::string& key, const std::string& where) {
+    std::vector<double> values;
+    for (const json& value : array_of(node, key, where)) {
+        if (!value.is_number() || !std::isfinite(value.get<double>()))
+            throw std::runtime_error(where + "." + key + " holds something other than a finite number");
+        values.push_back(value.get<double>());
+    }
+    return values;
+}
+
+inline bool on_axis(const std::vector<double>& axis, double value) {
+    for (double point : axis)
+        if (std::fabs(point - value) <= node_tolerance * std::fabs(value)) return true;
+    return false;
+}
+
+// The entry of the written index that is also a sub-grid node, nearest the
+// middle of the index counted in index positions, the first on a tie.
+inline Entry middle_node(const json& index, const json& sub_grid, const std::string& where) {
+    const std::vector<double> slews = numbers_of(index, "slews_ns", where + ".index");
+    const std::vector<double> loads = numbers_of(index, "loads_pf", where + ".index");
+    const std::vector<double> node_slews = numbers_of(sub_grid, "slews_ns", where + ".sub_grid");
+    const std::vector<double> node_loads = numbers_of(sub_grid, "loads_pf", where + ".sub_grid");
+    const double middle_slew = 0.5 * static_cast<double>(slews.size() - 1);
+    const double middle_load = 0.5 * static_cast<double>(loads.size() - 1);
+
+    Entry best;
+    double nearest = -1;
+    for (std::size_t i = 0; i < slews.size(); ++i) {
+        if (!on_axis(node_slews, slews[i])) continue;
+        for (std::size_t j = 0; j < loads.size(); ++j) {
+            if (!on_axis(node_loads, loads[j])) continue;
+            const double distance = std::pow(static_cast<double>(i) - middle_slew, 2) +
+                                    std::pow(static_cast<double>(j) - middle_load, 2);
+            if (nearest >= 0 && distance >= nearest) continue;
+            nearest = distance;
+            best = {i, j, slews[i], loads[j]};
+        }
+    }
+    if (nearest < 0) throw std::runtime_error(where + " has no index entry on the sub-grid");
+    return best;
+}
+
+// A term name is "1" or a product of factors "xk" or "xk^2", k from 1 to 4.
+inline double term_value(const std::string& name, const Coded& x, const std::string& where) {
+    if (name == "1") return 1.0;
+    double value = 1.0;
+    std::size_t start = 0;
+    while (true) {
+        const std::size_t star = name.find('*', start);
+        const std::string factor = name.substr(start, star == std::string::npos ? std::string::npos : star - start);
+        const bool squared = factor.size() == 4 && factor.compare(2, 2, "^2") == 0;
+        if ((factor.size() != 2 && !squared) || factor[0] != 'x' || factor[1] < '1' || factor[1] > '4')
+            throw std::runtime_error(where + " has an unknown term \"" + name + "\"");
+        const double coded = x[static_cast<std::size_t>(factor[1] - '1')];
+        value *= squared ? coded * coded : coded;
+        if (star == std::string::npos) return value;
+        start = star + 1;
+    }
+}
+
+struct Surface {
+    std::vector<std::string> names;
+    std::vector<double> coefficients;
+};
+
+inline Surface surface_of(const json& node, const std::string& where) {
+    Surface surface;
+    surface.coefficients = numbers_of(node, "coefficients", where);
+    for (const json& name : array_of(node, "term_names", where)) {
+        if (!name.is_string()) throw std::runtime_error(where + ".term_names holds something other than text");
+        surface.names.push_back(name.get<std::string>());
+    }
+    if (surface.names.size() != surface.coefficients.size())
+        throw std::runtime_error(where + " has " + std::to_string(surface.coefficients.size()) +
+                                 " coefficients for " + std::to_string(surface.names.size()) + " terms");
+    for (std::size_t k = 0; k < surface.names.size(); ++k) {
+        term_value(surface.names[k], Coded{}, where);
+        if (std::count(surface.names.begin(), surface.names.end(), surface.names[k]) != 1)
+            throw std::runtime_error(where + " has the term " + surface.names[k] + " twice");
+    }
+    for (const std::string name : {"1", "x1", "x2", "x3", "x4"})
+        if (std::find(surface.names.begin(), surface.names.end(), name) == surface.names.end())
+            throw std::runtime_error(where + " has no term " + name);
+    return surface;
+}
+
+// coefficients of x1 to x4, the gradient at x = 0
+inline Coded linear_part(const Surface& surface) {
+    Coded gradient{};
+    for (std::size_t k = 0; k < 4; ++k) {
+        const std::string name = "x" + std::to_string(k + 1);
+        const auto found = std::find(surface.names.begin(), surface.names.end(), name);
+        gradient[k] = surface.coefficients[static_cast<std::size_t>(found - surface.names.begin())];
+    }
+    return gradient;
+}
+
+// S(x) - S(0) with every term
+inline double change_at(const Surface& surface, const Coded& x, const std::string& where) {
+    double change = 0;
+    for (std::size_t k = 0; k < surface.names.size(); ++k)
+        if (surface.names[k] != "1") change += surface.coefficients[k] * term_value(surface.names[k], x, where);
+    return change;
+}
+
+struct SlowPoint {
+    Coded gradient_ps{};
+    double three_sigma_ps = 0;
+    Coded point{};
+    double linear_ps = 0;
+    double shift_ps = 0;
+    double curvature_ps = 0;
+};
+
+// slow point of one table at a sub-grid node, from the surfaces of that node
+inline SlowPoint slow_point_at(const json& surrogate, double slew_ns, double load_pf, const std::string& where) {
+    const json& sub_grid = member(surrogate, "sub_grid", where);
+    const std::vector<double> node_loads = numbers_of(sub_grid, "loads_pf", where + ".sub_grid");
+    const std::size_t load = axis_position(node_loads, load_pf, node_tolerance, where + ".sub_grid.loads_pf");
+
+    const json* slew = nullptr;
+    for (const json& entry : array_of(surrogate, "slews", where)) {
+        if (std::fabs(number(entry, "slew_ns", where + ".slews") - slew_ns) > node_tolerance * slew_ns) continue;
+        if (slew) throw std::runtime_error(where + " has two sub-grid slews at " + si(slew_ns) + " ns");
+        slew = &entry;
+    }
+    if (!slew) throw std::runtime_error(where + " has no sub-grid slew at " + si(slew_ns) + " ns");
+    const std::string at = where + " at " + si(slew_ns) + " ns";
+    const json& single = member(*slew, "single_line", at);
+    if (!single.is_boolean()) throw std::runtime_error(at + ".single_line is not true or false");
+
+    std::function<double(const Coded&)> change;
+    SlowPoint result;
+    if (single.get<bool>()) {
+        // D = tau (g h + p) in ps
+        const double tau_ps = number(surrogate, "tau_ps", where);
+        const double input_pf = number(surrogate, "input_pf", where);
+        if (tau_ps <= 0 || input_pf <= 0) throw std::runtime_error(where + " has a tau or input pF not positive");
+        const double h = load_pf / input_pf;
+        const Surface g = surface_of(member(*slew, "g", at), at + ".g");
+        const Surface p = surface_of(member(*slew, "p", at), at + ".p");
+        const Coded g_linear = linear_part(g);
+        const Coded p_linear = linear_part(p);
+        for (std::size_t k = 0; k < 4; ++k) result.gradient_ps[k] = tau_ps * (g_linear[k] * h + p_linear[k]);
+        change = [=](const Coded& x) { return tau_ps * (change_at(g, x, at + ".g") * h + change_at(p, x, at + ".p")); };
+    } else {
+        const json& ends = array_of(*slew, "ends_ps", at);
+        if (ends.size() != node_loads.size())
+            throw std::runtime_error(at + " has " + std::to_string(ends.size()) + " ends for " +
+                                     std::to_string(node_loads.size()) + " sub-grid loads");
+        const std::string at_end = at + ".ends_ps[" + std::to_string(load) + "]";
+        const Surface end = surface_of(ends.at(load), at_end);
+        result.gradient_ps = linear_part(end);
+        change = [=](const Coded& x) { return change_at(end, x, at_end); };
+    }
+
+    double squares = 0;
+    for (double component : result.gradient_ps) squares += component * component;
+    result.three_sigma_ps = std::sqrt(squares);
+    if (!(result.three_sigma_ps > 0) || !std::isfinite(result.three_sigma_ps))
+        throw std::runtime_error(at + ": the gradient is zero or not finite, so there is no slow point");
+    for (std::size_t k = 0; k < 4; ++k) {
+        result.point[k] = result.gradient_ps[k] / result.three_sigma_ps;
+        result.linear_ps += result.gradient_ps[k] * result.point[k];
+    }
+    result.shift_ps = change(result.point);
+    result.curvature_ps = result.shift_ps - result.linear_ps;
+    return result;
+}
+
+inline std::string coded_text(const Coded& x) {
+    char text[80];
+    std::snprintf(text, sizeof text, "(%.6f, %.6f, %.6f, %.6f)", x[0], x[1], x[2], x[3]);
+    return text;
+}
+
+// the component furthest from the flow's, the first on a tie
+inline Row point_row(const std::string& id, const std::string& figure, const Coded& flow, const Coded& second) {
+    std::size_t worst = 0;
+    bool finite = true;
+    for (std::size_t k = 0; k < 4; ++k) {
+        finite = finite && std::isfinite(flow[k]) && std::isfinite(second[k]);
+        if (std::fabs(second[k] - flow[k]) > std::fabs(second[worst] - flow[worst])) worst = k;
+    }
+    Row row = figure_row(id, figure, "", flow[worst], second[worst]);
+    char text[40];
+    std::snprintf(text, sizeof text, "%+.1e x%zu", second[worst] - flow[worst], worst + 1);
+    row.difference = text;
+    std::snprintf(text, sizeof text, "%.1e", point_limit);
+    row.limit = text;
+    row.pass = finite && std::fabs(second[worst] - flow[worst]) <= point_limit;
+    row.notes.push_back("x* flow   " + coded_text(flow));
+    row.notes.push_back("x* second " + coded_text(second));
+    return row;
+}
+
+// The limit is the smaller of 0.01 ps and 1 % of the second figure.
+inline Row slow_shift_row(const std::string& id, const std::string& figure, double flow_ps, double second_ps) {
+    Row row = figure_row(id, figure, "ps", flow_ps, second_ps);
+    const double limit = std::min(slow_limit_ps, slow_limit_share * std::fabs(second_ps));
+    char text[40];
+    std::snprintf(text, sizeof text, "%+.4f", second_ps - flow_ps);
+    row.difference = text;
+    std::snprintf(text, sizeof text, "%.4f", limit);
+    row.limit = text;
+    row.pass = std::isfinite(flow_ps) && std::isfinite(second_ps) && std::fabs(second_ps - flow_ps) <= limit;
+    return row;
+}
+
+inline Coded flow_point(const json& table, std::size_t slew, std::size_t load, const std::string& where) {
+    const json& rows = array_of(table, "points", where);
+    if (slew >= rows.size() || !rows.at(slew).is_array() || load >= rows.at(slew).size())
+        throw std::runtime_error(where + ".points has no entry [" + std::to_string(slew) + "][" +
+                                 std::to_string(load) + "]");
+    const json& point = rows.at(slew).at(load);
+    if (!point.is_array() || point.size() != 4) throw std::runtime_error(where + " point is not four numbers");
+    Coded x{};
+    for (std::size_t k = 0; k < 4; ++k) {
+        if (!point.at(k).is_number() || !std::isfinite(point.at(k).get<double>()))
+            throw std::runtime_error(where + " point is not four numbers");
+        x[k] = point.at(k).get<double>();
+    }
+    return x;
+}
+
+inline int flow_state(const json& table, std::size_t slew, std::size_t load, const std::string& where) {
+    const json& rows = array_of(table, "states", where);
+    if (slew >= rows.size() || !rows.at(slew).is_array() || load >= rows.at(slew).size() ||
+        !rows.at(slew).at(load).is_number_integer())
+        throw std::runtime_error(where + ".states has no entry [" + std::to_string(slew) + "][" +
+                                 std::to_string(load) + "]");
+    return rows.at(slew).at(load).get<int>();
+}
+
+// The surrogate holds the design state only, so the points must name it.
+inline int design_state(const json& group, const std::string& where) {
+    const json& states = array_of(group, "design_states", where);
+    if (states.size() != 1 || !states.at(0).is_number_integer())
+        throw std::runtime_error(where + ".design_states is not one state");
+    return states.at(0).get<int>();
+}
+
+inline const json& points_group(const json& points, const std::string& related, const std::string& output,
+                                const std::string& where) {
+    const json& group = only_group(points, related, where);
+    if (text_of(group, "output", where) != output)
+        throw std::runtime_error(where + " group from " + related + " does not drive " + output);
+    return group;
+}
+
+struct SlowCase {
+    std::string point_id;
+    std::string shift_id;
+    std::string table;
+};
+
+inline const std::vector<SlowCase> slow_cases = {
+    {"6a", "6c", "cell_fall"},
+    {"6b", "6d", "rise_transition"},
+};
+
+inline std::vector<Row> slow_point_rows(const json& model, const json& points, const std::string& slow_liberty,
+                                        const std::string& typical_liberty, const std::string& cell) {
+    const std::string where = "build/model/" + cell + ".json";
+    const std::string points_where = "build/cells/slow3s/" + cell + ".points.json";
+    const std::string slow_where = "build/cells/slow3s/" + cell + ".lib";
+    const std::string typical_where = "build/cells/tt/" + cell + ".lib";
+
+    const json& group = only_group(model, "A", where);
+    if (text_of(group, "output", where) != "Y") throw std::runtime_error(where + " A group does not drive Y");
+    const Entry entry = middle_node(member(group, "index", where), member(group, "sub_grid", where), where);
+    const int state = design_state(group, where);
+
+    const json& flow_group = points_group(points, "A", "Y", points_where);
+    const json& flow_index = member(flow_group, "index", points_where);
+    const std::size_t point_slew = axis_position(numbers_of(flow_index, "slews_ns", points_where + ".index"),
+                                                 entry.slew_ns, node_tolerance, points_where + " slews");
+    const std::size_t point_load = axis_position(numbers_of(flow_index, "loads_pf", points_where + ".index"),
+                                                 entry.load_pf, node_tolerance, points_where + " loads");
+    const LibertyGroup slow_library = parse_liberty(slow_liberty, slow_where);
+    const LibertyGroup typical_library = parse_liberty(typical_liberty, typical_where);
+
+    char place[120];
+    std::snprintf(place, sizeof place, "entry [%zu][%zu] of the index, %.10g ns and %.10g pF", entry.slew, entry.load,
+                  entry.slew_ns, entry.load_pf);
+    std::vector<Row> rows;
+    for (const SlowCase& item : slow_cases) {
+        const std::string point_figure = "inv_1 " + item.table + " x*";
+        const std::string shift_figure = "inv_1 " + item.table + " slow3s - tt";
+        try {
+            const std::string at = where + " " + item.table;
+            const SlowPoint second =
+                slow_point_at(member(member(group, "surrogate", where), item.table, where + ".surrogate"),
+                              entry.slew_ns, entry.load_pf, at);
+
+            const std::string flow_where = points_where + " " + item.table;
+            const json& flow_table = member(member(flow_group, "tables", points_where), item.table, points_where);
+            const Coded flow = flow_point(flow_table, point_slew, point_load, flow_where);
+            const int flow_state_index = flow_state(flow_table, point_slew, point_load, flow_where);
+            if (flow_state_index != state)
+                throw std::runtime_error(flow_where + " names state " + std::to_string(flow_state_index) +
+                                         ", the surrogate is of state " + std::to_string(state));
+
+            double shift_ns = 0;
+            for (const auto& [library, sign, file] : {std::tuple{&slow_library, 1.0, slow_where},
+                                                      std::tuple{&typical_library, -1.0, typical_where}}) {
+                const LibertyTable table = liberty_table(*library, cell, "Y", "A", item.table, file);
+                const std::size_t i = axis_position(table.index_1, entry.slew_ns, print_tolerance, file + " index_1");
+                const std::size_t j = axis_position(table.index_2, entry.load_pf, print_tolerance, file + " index_2");
+                shift_ns += sign * table.values[i][j];
+            }
+
+            Row point = point_row(item.point_id, point_figure, flow, second.point);
+            point.notes.insert(point.notes.begin(), place);
+            char text[160];
+            std::snprintf(text, sizeof text, "gradient (%.4f, %.4f, %.4f, %.4f) ps, 3 sigma %.4f ps",
+                          second.gradient_ps[0], second.gradient_ps[1], second.gradient_ps[2], second.gradient_ps[3],
+                          second.three_sigma_ps);
+            point.notes.push_back(text);
+            rows.push_back(point);
+
+            Row shift = slow_shift_row(item.shift_id, shift_figure, shift_ns * 1e3, second.shift_ps);
+            std::snprintf(text, sizeof text, "linear part %.4f ps, curvature part %+.4f ps", second.linear_ps,
+                          second.curvature_ps);
+            shift.notes.push_back(text);
+            rows.push_back(shift);
+        } catch (const std::exception& error) {
+            rows.push_back(failed_row(item.point_id, point_figure, error.what()));
+            rows.push_back(failed_row(item.shift_id, shift_figure, error.what()));
+        }
+    }
+    return rows;
+}
+
+inline std::vector<Row> check_slow_point(const Inputs& inputs) {
+    return slow_point_rows(inputs.inverter, inputs.inverter_points, inputs.inverter_slow_liberty,
+                           inputs.inverter_typical_liberty, "sky130_fd_sc_hd__inv_1");
 }
 
 }  // namespace second_checks
