@@ -452,3 +452,256 @@ TEST(SecondChecksDeck, EdgeDirectionStatedOnBothSignals) {
     EXPECT_NE(falling.find("v(a)=0.9 fall=1"), std::string::npos);
     EXPECT_NE(falling.find("v(y)=0.9 rise=1"), std::string::npos);
 }
+
+// ----------------------------------------------------------------------------
+// Liberty reader of check 6
+// ----------------------------------------------------------------------------
+
+namespace {
+
+const char* small_liberty = R"(/* header { with braces } */
+library ("small") {
+    time_unit : "1ns";
+    capacitive_load_unit (1, "pf");
+    cell ("inv") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            function : "!A";
+            timing () {
+                related_pin : "A";
+                cell_fall ("t2x3") {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01, 0.1");
+                    values ("0.011, 0.012, 0.013", \
+                        "0.021, 0.022, 0.023");
+                }
+            }
+        }
+    }
+}
+)";
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+    const std::size_t at = text.find(from);
+    if (at == std::string::npos) throw std::logic_error("test text lacks " + from);
+    return text.replace(at, from.size(), to);
+}
+
+LibertyTable small_table(const std::string& text, const std::string& name = "cell_fall") {
+    return liberty_table(parse_liberty(text, "s.lib"), "inv", "Y", "A", name, "s.lib");
+}
+
+}  // namespace
+
+TEST(SecondChecksLiberty, TableRead) {
+    const LibertyTable table = small_table(small_liberty);
+    EXPECT_EQ(table.index_1, (std::vector<double>{0.01, 0.5}));
+    EXPECT_EQ(table.index_2, (std::vector<double>{0.001, 0.01, 0.1}));
+    ASSERT_EQ(table.values.size(), 2u);
+    EXPECT_DOUBLE_EQ(table.values[1][2], 0.023);
+}
+
+TEST(SecondChecksLiberty, MissingTablePinOrArcThrows) {
+    EXPECT_THROW(small_table(small_liberty, "rise_transition"), std::runtime_error);
+    EXPECT_THROW(small_table(replaced(small_liberty, "pin (\"Y\")", "pin (\"Z\")")), std::runtime_error);
+    EXPECT_THROW(small_table(replaced(small_liberty, "related_pin : \"A\"", "related_pin : \"B\"")),
+                 std::runtime_error);
+    EXPECT_THROW(small_table(replaced(small_liberty, "cell (\"inv\")", "cell (\"buf\")")), std::runtime_error);
+    EXPECT_THROW(small_table(replaced(small_liberty, "index_2 (\"0.001, 0.01, 0.1\");", "")), std::runtime_error);
+}
+
+TEST(SecondChecksLiberty, GarbledRowThrows) {
+    EXPECT_THROW(small_table(replaced(small_liberty, "0.022", "0.02x")), std::runtime_error);
+    EXPECT_THROW(small_table(replaced(small_liberty, "0.022, ", "")), std::runtime_error);
+    EXPECT_THROW(small_table(replaced(small_liberty, "0.022, ", "0.022, , ")), std::runtime_error);
+    EXPECT_THROW(small_table(replaced(small_liberty, ", \\\n                        \"0.021, 0.022, 0.023\"", "")),
+                 std::runtime_error);
+}
+
+TEST(SecondChecksLiberty, GarbledSyntaxThrows) {
+    EXPECT_THROW(parse_liberty(replaced(small_liberty, "function : \"!A\";", "function : \"!A\""), "s"),
+                 std::runtime_error);
+    EXPECT_THROW(parse_liberty(replaced(small_liberty, "\"0.01, 0.5\"", "\"0.01, 0.5"), "s"), std::runtime_error);
+    EXPECT_THROW(parse_liberty(replaced(small_liberty, "/* header", "/ header"), "s"), std::runtime_error);
+    EXPECT_THROW(parse_liberty(std::string(small_liberty) + "}\n", "s"), std::runtime_error);
+    EXPECT_THROW(parse_liberty(std::string(small_liberty).substr(0, std::string(small_liberty).size() - 3), "s"),
+                 std::runtime_error);
+    EXPECT_THROW(parse_liberty("", "s"), std::runtime_error);
+}
+
+TEST(SecondChecksLiberty, TwoArcsFromOnePinThrow) {
+    const std::string arc = "            timing () {\n                related_pin : \"A\";\n            }\n";
+    EXPECT_THROW(small_table(replaced(small_liberty, "            timing () {", arc + "            timing () {")),
+                 std::runtime_error);
+}
+
+TEST(SecondChecksLiberty, AxisPositionWithinPrintTolerance) {
+    const std::vector<double> axis = {0.0050541525, 0.0080317975};
+    EXPECT_EQ(axis_position(axis, 0.0080317975 * (1 + 0.9e-7), print_tolerance, "a"), 1u);
+    EXPECT_THROW(axis_position(axis, 0.0080317975 * (1 + 1.1e-7), print_tolerance, "a"), std::runtime_error);
+    EXPECT_THROW(axis_position({0.01, 0.01}, 0.01, print_tolerance, "a"), std::runtime_error);
+}
+
+// ----------------------------------------------------------------------------
+// check 6 : slow 3-sigma point
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// index 5 x 5, whose middle [2][2] is not a node
+json grid_with_nodes(const char* node_slews, const char* node_loads) {
+    json grid = parsed(R"({"index": {"slews_ns": [0.1, 0.2, 0.3, 0.4, 0.5],
+                                    "loads_pf": [1, 2, 3, 4, 5]}})");
+    grid["sub_grid"] = {{"slews_ns", parsed(node_slews)}, {"loads_pf", parsed(node_loads)}};
+    return grid;
+}
+
+// gradient (3, 0, 4, 0) ps with the terms out of their usual order
+json ends_surrogate(const char* terms, const char* coefficients) {
+    json surrogate = parsed(R"({"tau_ps": 10, "input_pf": 0.002,
+        "sub_grid": {"slews_ns": [0.1], "loads_pf": [0.001, 0.004]},
+        "slews": [{"slew_ns": 0.1, "single_line": false, "ends_ps": [
+            {"term_names": ["1", "x1", "x2", "x3", "x4"], "coefficients": [9, 9, 9, 9, 9]}, {}]}]})");
+    surrogate["slews"][0]["ends_ps"][1] = {{"term_names", parsed(terms)}, {"coefficients", parsed(coefficients)}};
+    return surrogate;
+}
+
+}  // namespace
+
+TEST(SecondChecksSlowPoint, MiddleNodePickedFromEitherSide) {
+    const json below = grid_with_nodes("[0.1, 0.2, 0.5]", "[3]");
+    const json above = grid_with_nodes("[0.1, 0.4, 0.5]", "[3]");
+    const Entry low = middle_node(below["index"], below["sub_grid"], "b");
+    const Entry high = middle_node(above["index"], above["sub_grid"], "a");
+    EXPECT_EQ(low.slew, 1u);
+    EXPECT_EQ(high.slew, 3u);
+    EXPECT_EQ(high.load, 2u);
+    EXPECT_DOUBLE_EQ(high.load_pf, 3.0);
+}
+
+TEST(SecondChecksSlowPoint, MiddleNodeNearerWinsInBothOrders) {
+    const json first = grid_with_nodes("[0.1, 0.4]", "[1, 3]");
+    const json second = grid_with_nodes("[0.2, 0.5]", "[3, 5]");
+    EXPECT_EQ(middle_node(first["index"], first["sub_grid"], "f").slew, 3u);
+    EXPECT_EQ(middle_node(second["index"], second["sub_grid"], "s").slew, 1u);
+    const json tie = grid_with_nodes("[0.2, 0.4]", "[3]");
+    EXPECT_EQ(middle_node(tie["index"], tie["sub_grid"], "t").slew, 1u);
+}
+
+TEST(SecondChecksSlowPoint, NoNodeOnTheIndexThrows) {
+    const json none = grid_with_nodes("[0.15]", "[3]");
+    EXPECT_THROW(middle_node(none["index"], none["sub_grid"], "n"), std::runtime_error);
+    const json garbled = grid_with_nodes("[0.1, \"0.2\"]", "[3]");
+    EXPECT_THROW(middle_node(garbled["index"], garbled["sub_grid"], "g"), std::runtime_error);
+}
+
+TEST(SecondChecksSlowPoint, EndSurfaceByTermName) {
+    const SlowPoint point = slow_point_at(
+        ends_surrogate(R"(["x3", "1", "x2", "x1^2", "x4", "x1*x3", "x1"])", "[4, 50, 0, 1, 0, 2, 3]"), 0.1, 0.004, "e");
+    EXPECT_NEAR(point.gradient_ps[0], 3.0, 1e-12);
+    EXPECT_NEAR(point.gradient_ps[2], 4.0, 1e-12);
+    EXPECT_NEAR(point.three_sigma_ps, 5.0, 1e-12);
+    EXPECT_NEAR(point.point[0], 0.6, 1e-12);
+    EXPECT_NEAR(point.point[2], 0.8, 1e-12);
+    EXPECT_NEAR(point.linear_ps, 5.0, 1e-12);
+    // x1^2 0.36 plus 2 x1 x3 0.96
+    EXPECT_NEAR(point.curvature_ps, 0.36 + 0.96, 1e-12);
+    EXPECT_NEAR(point.shift_ps, 5.0 + 1.32, 1e-12);
+}
+
+TEST(SecondChecksSlowPoint, SingleLineFromGAndP) {
+    json surrogate = ends_surrogate("[\"1\"]", "[0]");
+    surrogate["slews"][0] = parsed(R"({"slew_ns": 0.1, "single_line": true,
+        "g": {"term_names": ["1", "x1", "x2", "x3", "x4"], "coefficients": [1, 0.1, 0, 0, 0]},
+        "p": {"term_names": ["1", "x1", "x2", "x3", "x4", "x2^2"], "coefficients": [2, 0, 0, 0.8, 0, 0.5]}})");
+    // h = 2, so the gradient is 10 (0.2, 0, 0.8, 0) ps
+    const SlowPoint point = slow_point_at(surrogate, 0.1, 0.004, "l");
+    EXPECT_NEAR(point.gradient_ps[0], 2.0, 1e-12);
+    EXPECT_NEAR(point.gradient_ps[2], 8.0, 1e-12);
+    EXPECT_NEAR(point.curvature_ps, 0.0, 1e-12);
+    EXPECT_NEAR(point.shift_ps, std::sqrt(68.0), 1e-12);
+}
+
+TEST(SecondChecksSlowPoint, GarbledSurfaceThrows) {
+    const double slew = 0.1, load = 0.004;
+    EXPECT_THROW(slow_point_at(ends_surrogate(R"(["1", "x1", "x2", "x3"])", "[0, 1, 1, 1]"), slew, load, "m"),
+                 std::runtime_error);
+    EXPECT_THROW(slow_point_at(ends_surrogate(R"(["1", "x1", "x2", "x3", "x4"])", "[0, 1, 1, 1]"), slew, load, "c"),
+                 std::runtime_error);
+    EXPECT_THROW(slow_point_at(ends_surrogate(R"(["1", "x1", "x2", "x3", "x5"])", "[0, 1, 1, 1, 1]"), slew, load,
+                               "u"),
+                 std::runtime_error);
+    EXPECT_THROW(slow_point_at(ends_surrogate(R"(["1", "x1", "x2", "x3", "x4", "x1"])", "[0, 1, 1, 1, 1, 1]"), slew,
+                               load, "d"),
+                 std::runtime_error);
+    EXPECT_THROW(slow_point_at(ends_surrogate(R"(["1", "x1", "x2", "x3", "x4", "x1^3"])", "[0, 1, 1, 1, 1, 1]"),
+                               slew, load, "p"),
+                 std::runtime_error);
+    EXPECT_THROW(slow_point_at(ends_surrogate(R"(["1", "x1", "x2", "x3", "x4"])", "[0, 0, 0, 0, 0]"), slew, load,
+                               "z"),
+                 std::runtime_error);
+}
+
+TEST(SecondChecksSlowPoint, NodeMissingThrows) {
+    const json surrogate = ends_surrogate(R"(["1", "x1", "x2", "x3", "x4"])", "[0, 1, 1, 1, 1]");
+    EXPECT_NO_THROW(slow_point_at(surrogate, 0.1, 0.004, "n"));
+    EXPECT_THROW(slow_point_at(surrogate, 0.2, 0.004, "n"), std::runtime_error);
+    EXPECT_THROW(slow_point_at(surrogate, 0.1, 0.003, "n"), std::runtime_error);
+    json flagless = surrogate;
+    flagless["slews"][0].erase("single_line");
+    EXPECT_THROW(slow_point_at(flagless, 0.1, 0.004, "n"), std::runtime_error);
+}
+
+TEST(SecondChecksSlowPoint, PointJustInsideAndPast) {
+    const Coded flow = {0.9747, -0.0186, 0.2228, 0.0025};
+    EXPECT_TRUE(point_row("6a", "", flow, {0.9747 + 1.99e-4, -0.0186, 0.2228, 0.0025}).pass);
+    EXPECT_FALSE(point_row("6a", "", flow, {0.9747 + 2.01e-4, -0.0186, 0.2228, 0.0025}).pass);
+    EXPECT_FALSE(point_row("6a", "", flow, {0.9747, -0.0186, 0.2228, 0.0025 - 2.01e-4}).pass);
+    EXPECT_FALSE(point_row("6a", "", flow, {0.9747, std::nan(""), 0.2228, 0.0025}).pass);
+}
+
+TEST(SecondChecksSlowPoint, WorstComponentInBothOrders) {
+    const Coded flow = {0.5, 0.5, 0.5, 0.5};
+    const Row first = point_row("6a", "", flow, {0.5003, 0.5001, 0.5, 0.5});
+    const Row last = point_row("6a", "", flow, {0.5001, 0.5, 0.5, 0.4997});
+    EXPECT_DOUBLE_EQ(first.second, 0.5003);
+    EXPECT_NE(first.difference.find("x1"), std::string::npos);
+    EXPECT_DOUBLE_EQ(last.second, 0.4997);
+    EXPECT_NE(last.difference.find("x4"), std::string::npos);
+}
+
+TEST(SecondChecksSlowPoint, ShiftAbsoluteLimitJustInsideAndPast) {
+    EXPECT_TRUE(slow_shift_row("6c", "", 19.3238, 19.3238 + 0.0099).pass);
+    EXPECT_TRUE(slow_shift_row("6c", "", 19.3238, 19.3238 - 0.0099).pass);
+    EXPECT_FALSE(slow_shift_row("6c", "", 19.3238, 19.3238 + 0.0101).pass);
+    EXPECT_FALSE(slow_shift_row("6c", "", 19.3238, 19.3238 - 0.0101).pass);
+    EXPECT_EQ(slow_shift_row("6c", "", 19.3238, 19.3238).limit, "0.0100");
+}
+
+TEST(SecondChecksSlowPoint, ShiftRelativeLimitJustInsideAndPast) {
+    // 1 % of 0.5 ps is 0.005 ps, below the 0.01 ps floor
+    EXPECT_TRUE(slow_shift_row("6d", "", 0.5 + 0.0049, 0.5).pass);
+    EXPECT_FALSE(slow_shift_row("6d", "", 0.5 + 0.0051, 0.5).pass);
+    EXPECT_FALSE(slow_shift_row("6d", "", 0.5 - 0.0051, 0.5).pass);
+    EXPECT_FALSE(slow_shift_row("6d", "", std::nan(""), 0.5).pass);
+}
+
+TEST(SecondChecksSlowPoint, FlowPointAndStateRead) {
+    const json table = parsed(R"({"points": [[[0.1, 0.2, 0.3, 0.4]], [[1, 0, 0, 0], [0, 1, 0, 0]]],
+                                  "states": [[0], [0, 2]]})");
+    EXPECT_DOUBLE_EQ(flow_point(table, 1, 1, "t")[1], 1.0);
+    EXPECT_EQ(flow_state(table, 1, 1, "t"), 2);
+    EXPECT_THROW(flow_point(table, 0, 1, "t"), std::runtime_error);
+    EXPECT_THROW(flow_state(table, 2, 0, "t"), std::runtime_error);
+    EXPECT_THROW(flow_point(parsed(R"({"points": [[[0.1, 0.2, 0.3]]]})"), 0, 0, "t"), std::runtime_error);
+    EXPECT_THROW(flow_point(parsed(R"({"points": [[[0.1, 0.2, "0.3", 0.4]]]})"), 0, 0, "t"), std::runtime_error);
+    EXPECT_THROW(flow_state(parsed(R"({"states": [[0.5]]})"), 0, 0, "t"), std::runtime_error);
+}
+
+TEST(SecondChecksSlowPoint, DesignStateMustBeOne) {
+    EXPECT_EQ(design_state(parsed(R"({"design_states": [2]})"), "g"), 2);
+    EXPECT_THROW(design_state(parsed(R"({"design_states": [0, 1]})"), "g"), std::runtime_error);
+    EXPECT_THROW(design_state(parsed(R"({"design_states": []})"), "g"), std::runtime_error);
+}
