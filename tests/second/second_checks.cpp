@@ -1,5 +1,5 @@
 // ============================================================================
-// second_checks.cpp : own ngspice runs against the reported figures
+// second_checks.cpp : second computations of the reported figures
 // ============================================================================
 #include "second_lib.hpp"
 
