@@ -3,6 +3,7 @@
 // ============================================================================
 #include "fit/slow_point.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -16,8 +17,14 @@ Coded surface_gradient(const SurfaceFit& fit) {
         throw std::runtime_error("surface of design " + fit.design + " has " +
                                  std::to_string(fit.coefficients.size()) + " coefficients for " +
                                  std::to_string(term_count(fit.terms)) + " terms");
+    // coefficients by name, so that another term order cannot pick a wrong one
+    const std::vector<std::string> names = term_names(fit.terms);
     Coded gradient{};
-    for (std::size_t k = 0; k < gradient.size(); ++k) gradient[k] = fit.coefficients[k + 1];
+    for (std::size_t k = 0; k < gradient.size(); ++k) {
+        const auto found = std::find(names.begin(), names.end(), "x" + std::to_string(k + 1));
+        if (found == names.end()) throw std::runtime_error("surface of design " + fit.design + " has no x" + std::to_string(k + 1) + " term");
+        gradient[k] = fit.coefficients[static_cast<std::size_t>(found - names.begin())];
+    }
     return gradient;
 }
 
