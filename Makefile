@@ -199,7 +199,8 @@ reports: all windows
 	  else rm -f liberty/tt/$$cell.lib; fi; \
 	  if [ -f $(BUILD)/cells/slow3s/$$cell.lib ]; then \
 	    cp $(BUILD)/cells/slow3s/$$cell.lib $(BUILD)/cells/slow3s/$$cell.points.json liberty/slow3s/ && \
-	    cp $(BUILD)/reports/$$cell.playback.txt $(BUILD)/reports/$$cell.sigma.txt reports/ || exit 1; \
+	    cp $(BUILD)/reports/$$cell.playback.txt $(BUILD)/reports/$$cell.sigma.txt \
+	      $(BUILD)/reports/$$cell.slow_not_faster.txt reports/ || exit 1; \
 	  else rm -f liberty/slow3s/$$cell.lib liberty/slow3s/$$cell.points.json; fi; \
 	  cp $(BUILD)/reports/$$cell.txt $(BUILD)/reports/$$cell.unseen.txt reports/ || exit 1; done
 

@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <optional>
 #include <stdexcept>
 
 namespace approxeffort {
@@ -74,13 +75,13 @@ void require_same_keys(const std::map<std::string, const LibertyGroup*>& tt,
 
 }  // namespace
 
-std::vector<FasterEntry> slow_not_faster(const LibertyGroup& tt, const LibertyGroup& slow) {
+SlowComparison slow_not_faster(const LibertyGroup& tt, const LibertyGroup& slow) {
     if (simple_value(tt, "time_unit") != simple_value(slow, "time_unit"))
         throw std::runtime_error("the tt and slow libraries differ in time_unit");
     if (complex_args(tt, "capacitive_load_unit") != complex_args(slow, "capacitive_load_unit"))
         throw std::runtime_error("the tt and slow libraries differ in capacitive_load_unit");
 
-    std::vector<FasterEntry> faster;
+    SlowComparison result;
     const auto tt_cells = by_name(tt, "cell", "tt library");
     const auto slow_cells = by_name(slow, "cell", "slow library");
     if (slow_cells.empty()) throw std::runtime_error("the slow library holds no cell");
@@ -100,24 +101,28 @@ std::vector<FasterEntry> slow_not_faster(const LibertyGroup& tt, const LibertyGr
                     const Values b = table_values(*slow_group, kind, "slow " + where);
                     if (a.index_1 != b.index_1 || a.index_2 != b.index_2)
                         throw std::runtime_error(where + ": " + kind + " indexes differ between tt and slow");
+                    std::optional<FasterEntry> least;
                     for (std::size_t i = 0; i < a.rows.size(); ++i)
-                        for (std::size_t j = 0; j < a.rows[i].size(); ++j)
-                            if (b.rows[i][j] < a.rows[i][j])
-                                faster.push_back({cell, simple_value(*slow_group, "related_pin"), pin,
-                                                  simple_value(*slow_group, "timing_sense"), kind, a.index_1[i],
-                                                  a.index_2[j], a.rows[i][j], b.rows[i][j]});
+                        for (std::size_t j = 0; j < a.rows[i].size(); ++j) {
+                            const FasterEntry entry{cell, simple_value(*slow_group, "related_pin"), pin,
+                                                    simple_value(*slow_group, "timing_sense"), kind, a.index_1[i],
+                                                    a.index_2[j], a.rows[i][j], b.rows[i][j]};
+                            if (entry.slow < entry.tt) result.faster.push_back(entry);
+                            if (!least || entry.slow - entry.tt < least->slow - least->tt) least = entry;
+                        }
+                    result.least.push_back(*least);
                 }
             }
         }
     }
-    return faster;
+    return result;
 }
 
 std::string format_faster(const FasterEntry& entry) {
     char line[320];
-    std::snprintf(line, sizeof line, "%s %s -> %s %s %s at %.6g, %.6g: slow3s %.6g below tt %.6g by %.3g",
+    std::snprintf(line, sizeof line, "%s %s -> %s %s %s at %.6g, %.6g: slow3s %.6g, tt %.6g, slow3s minus tt %.4g",
                   entry.cell.c_str(), entry.related_pin.c_str(), entry.output.c_str(), entry.timing_sense.c_str(),
-                  entry.table.c_str(), entry.index_1, entry.index_2, entry.slow, entry.tt, entry.tt - entry.slow);
+                  entry.table.c_str(), entry.index_1, entry.index_2, entry.slow, entry.tt, entry.slow - entry.tt);
     return line;
 }
 

@@ -17,13 +17,19 @@ struct FasterEntry {
     double tt = 0, slow = 0;
 };
 
+// Every faster entry, and the entry of least margin (slow minus tt) of each
+// timing group and table, ties keeping the first entry in index order.
+struct SlowComparison {
+    std::vector<FasterEntry> faster, least;
+};
+
 // Compares every table entry of every timing group of the slow library with
 // the same entry of the tt library. Throws when the two differ in their
 // units, cells, output pins, timing groups, tables or indexes, or when a
 // value is no number, because then no entry can be judged.
-std::vector<FasterEntry> slow_not_faster(const LibertyGroup& tt, const LibertyGroup& slow);
+SlowComparison slow_not_faster(const LibertyGroup& tt, const LibertyGroup& slow);
 
-// one line per entry, with its place and both values
+// one line per entry, with its place, both values and their difference
 std::string format_faster(const FasterEntry& entry);
 
 }  // namespace approxeffort

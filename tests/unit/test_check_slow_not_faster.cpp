@@ -29,7 +29,7 @@ std::string library(const std::string& cell_rise, const std::string& sense = "ne
 const std::string tt_rise = "\"0.01, 0.02\", \"0.03, 0.04\"";
 
 std::vector<FasterEntry> compare(const std::string& tt, const std::string& slow) {
-    return slow_not_faster(parse_liberty(tt, "tt"), parse_liberty(slow, "slow"));
+    return slow_not_faster(parse_liberty(tt, "tt"), parse_liberty(slow, "slow")).faster;
 }
 
 }  // namespace
@@ -49,7 +49,8 @@ TEST(CheckSlowNotFaster, EntryJustBelowTtIsFound) {
     EXPECT_DOUBLE_EQ(faster[0].index_2, 0.004);
     EXPECT_DOUBLE_EQ(faster[0].tt, 0.04);
     EXPECT_DOUBLE_EQ(faster[0].slow, 0.0399999);
-    EXPECT_NE(format_faster(faster[0]).find("cell_rise at 0.5, 0.004: slow3s 0.0399999 below tt 0.04"), std::string::npos);
+    EXPECT_NE(format_faster(faster[0]).find("cell_rise at 0.5, 0.004: slow3s 0.0399999, tt 0.04, slow3s minus tt -1e-07"),
+              std::string::npos);
 }
 
 // the libraries swapped: the tt entry is now the lower one, so nothing is faster
@@ -75,4 +76,20 @@ TEST(CheckSlowNotFaster, GarbledRowThrows) {
 TEST(CheckSlowNotFaster, EmptySlowLibraryThrows) {
     const std::string empty = "library (\"l\") {\n time_unit : \"1ns\";\n capacitive_load_unit (1, \"pf\");\n}\n";
     expect_throw_with([&] { compare(library(tt_rise), empty); }, "holds no cell");
+}
+
+// The least margin of each table is found whichever entry holds it, here
+// the first and then the last.
+TEST(CheckSlowNotFaster, LeastMarginInBothOrders) {
+    const auto first = slow_not_faster(parse_liberty(library(tt_rise), "tt"),
+                                       parse_liberty(library("\"0.0101, 0.03\", \"0.05, 0.06\""), "slow"));
+    const auto last = slow_not_faster(parse_liberty(library(tt_rise), "tt"),
+                                      parse_liberty(library("\"0.03, 0.04\", \"0.05, 0.0401\""), "slow"));
+    ASSERT_EQ(first.least.size(), 4u);
+    EXPECT_EQ(first.least[0].table, "cell_rise");
+    EXPECT_DOUBLE_EQ(first.least[0].slow, 0.0101);
+    EXPECT_DOUBLE_EQ(first.least[0].index_1, 0.01);
+    EXPECT_DOUBLE_EQ(last.least[0].slow, 0.0401);
+    EXPECT_DOUBLE_EQ(last.least[0].index_2, 0.004);
+    EXPECT_TRUE(first.faster.empty() && last.faster.empty());
 }
