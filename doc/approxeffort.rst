@@ -525,7 +525,7 @@ bufinv_8   1       4       70       0.69 to 257.89
 a21oi_1    3       12      700      0.40 to 305.09
 =========  ======  ======  =======  ===================
 
-Each slow3s entry must be at least its tt entry, delay and transition alike. The check compares the two written Liberty files entry by entry (src/check/slow_not_faster) and stops the step with the place and both values of every faster entry, unless the group is listed as a slow3s miss. No entry of the sample is faster.
+Each slow3s entry must be at least its tt entry, delay and transition alike. The check compares the two written Liberty files entry by entry (src/check/slow_not_faster) and stops the step with the place and both values of every faster entry, unless the group is listed as a slow3s miss. It writes the least margin of every group and table to build/reports/CELL.slow_not_faster.txt, which CI prints. No entry of the sample is faster, and the least margin is 0.40 ps (a21oi_1 B1 fall_transition at 0.023 ns and 0.83 fF).
 
 20. Checks of the slow3s library
 ================================
@@ -545,7 +545,7 @@ arc coverage               every written cell has an arc from each input in each
 
 The playback reads the merge of the candidates through OpenSTA, with one instance per place, the input transition set on the related pin's port and the load on the output port, and takes delay and slew from report_dcalc in the library's own units (src/check/dcalc). Each group is played back at nine places: the four corners and the middle of its written index, at the point recorded for that entry and table, and four places off the index (0.37 of a slew segment at an index load, 0.37 of a load segment at an index slew, 0.37 of both, and 0.63 of the last interval of both axes), at the point that the model's gradient gives there, which is what a table of per-entry points stands for between its entries. Every design state runs at each place and point in windowed passes, and the slowest is taken as in the unseen-point gate.
 
-The sigma check shares no code with the gradient step. At two entries of each group, the written index entry nearest the middle and the one nearest the middle load at the largest slew, each off the sub-grid's nodes so that no design run is reused, it runs nominal and the eight axial points directly, takes each factor's half difference, and holds the slow3s entry, read from the candidate Liberty file, to nominal plus their root sum of squares (src/check/slow3s_sigma). A sigma convention off by 2 moves that figure by half of 3 sigma, 12 to 55 ps at these entries against a bound of 2 to 39 ps. bufinv_8's sub-grid holds every index load, so no entry at 1.5 ns is off the nodes, and its second entry lies at 1.075 ns, the largest slew that has one. The report prints the model's own 3 sigma beside the direct one and the share of the bound that the surfaces' curvature adds.
+The sigma check shares no code with the gradient step. At two entries of each group, the written index entry nearest the middle and the one nearest the middle load at the largest slew, each off the sub-grid's nodes so that no design run is reused, it runs nominal and the eight axial points directly, takes each factor's half difference, and holds the slow3s entry, read from the candidate Liberty file, to nominal plus their root sum of squares (src/check/slow3s_sigma). A sigma convention off by 2 leaves out half of 3 sigma, which at the worst table of each group is 1.79 (inv_1), 2.15 (bufinv_8) and 2.72 to 3.71 (a21oi_1) of the bound, so the check would catch it in every group of the sample. bufinv_8's sub-grid holds every index load, so no entry at 1.5 ns is off the nodes, and its second entry lies at 1.075 ns, the largest slew that has one. The report prints the model's own 3 sigma beside the direct one and the share of the bound that the surfaces' curvature adds.
 
 The committed-point playback reads every liberty/slow3s/CELL.points.json, stops when its factor-table digest differs from that of the current reports/factor_table.json, and runs the first, middle and last entry of every table in the recorded slowest state at the recorded point, through the current factor mapping, with the long fixed window of the window check (three times the fixed rule's settling), because CI has no nominal sweep of a cell outside the sample. The committed value is read from liberty/slow3s/CELL.lib.
 

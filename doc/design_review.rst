@@ -168,7 +168,7 @@ A second reviewer read the requirements, the sections of the architecture change
      - Playback simulates the point that the product chose, so a wrong choice passes. A factor-of-2 error in the sigma convention puts 113.2 ps into inv_1 fall where 125.5 ps belongs, 12.3 ps short against a 6.3 ps bound, and passes playback, read and slow-not-faster.
      - serious
      - A slow3s sigma check runs nominal and the eight axial points directly at two entries per group and edge and holds the slow3s entry to nominal plus the root sum of squares of the half differences.
-     - ``approxeffort sigma`` in CI on the sample (src/check/slow3s_sigma, unit tests CheckSlow3sSigma.*; runs dc99d4d9, b0c0e9d5 and 3fc4739a, worst 0.519 of the bound). A factor of 2 in the convention moves 3 sigma by 12 to 55 ps at its entries against bounds of 2 to 39 ps.
+     - ``approxeffort sigma`` in CI on the sample (src/check/slow3s_sigma, unit tests CheckSlow3sSigma.*; runs dc99d4d9, b0c0e9d5 and 3fc4739a, worst 0.519 of the bound). A factor of 2 in the convention leaves out half of 3 sigma, 1.79 to 3.71 of the bound at the worst table of each group.
    * - S3
      - A shift is a difference of two runs, so the compared figure can carry 4 x 0.067 = 0.27 of the bound from the time step alone against a shift-check threshold of 0.20, and refinement need not converge.
      - serious
