@@ -6,6 +6,7 @@
  * Values from the process surrogate (build/model): design on-cube, nominal sweep run digest cfbefae7edc30b11a5d4f46bcefa8732f65591274c291e887010f20eb6ed752e, design run digest 592b4d24c2b0cec68f455643a8bb44fa0bfab6f809c7d26e3bab89142fb14fb2.
  * Simulator ngspice-45, kit models and netlist sha256 70fc1e3b241467e3e1dc87e5835469b5fba71debd2b218587012f5fd786e2b6e.
  * Header attributes and index points as in the tt library of the same cell.
+ * Model file sha256 f8cb657c93b2661e195e708ed9b350e9b98942e10b6d4902b52c19c36da7253f, as recorded in the points file.
  */
 library ("approxeffort_slow3s") {
     define ("driver_model", "library", "string");

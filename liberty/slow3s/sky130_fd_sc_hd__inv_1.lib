@@ -6,6 +6,7 @@
  * Values from the process surrogate (build/model): design on-cube, nominal sweep run digest 04c2f378d32f1d0e71db2357e552a610d4ec38f03f2e7657483f6032daf9d399, design run digest 9923b5fb827922be44c1a4917dc712202de9e8f57f6eaed73daa2d41eebba671.
  * Simulator ngspice-45, kit models and netlist sha256 70fc1e3b241467e3e1dc87e5835469b5fba71debd2b218587012f5fd786e2b6e.
  * Header attributes and index points as in the tt library of the same cell.
+ * Model file sha256 daf49bdd783b82a4070a737b1068f2476fb400f7a1a91d838c256b930fa3da87, as recorded in the points file.
  */
 library ("approxeffort_slow3s") {
     define ("driver_model", "library", "string");

@@ -161,6 +161,7 @@ void stage_liberty_slow3s(const Workspace& ws, const std::string& cell, const st
         "Simulator " + ws.deck_context().ngspice + ", kit models and netlist sha256 " + ws.deck_context().kit_digest +
             ".",
         "Header attributes and index points as in the tt library of the same cell.",
+        "Model file sha256 " + sha256_hex(model_text) + ", as recorded in the points file.",
     };
     const std::string text = write_library(read_header(ws.kit.liberty_tt), info, {cell_model});
 

@@ -5,6 +5,7 @@
 
 #include <cmath>
 #include <map>
+#include <regex>
 #include <stdexcept>
 
 #include <nlohmann/json.hpp>
@@ -26,8 +27,19 @@ std::vector<std::pair<std::size_t, std::size_t>> committed_entries(const Grid& i
     return {{0, 0}, {n / 2, m / 2}, {n - 1, m - 1}};
 }
 
+std::string liberty_model_digest(const std::string& liberty_text) {
+    static const std::regex statement("Model file sha256 ([0-9a-f]{64})");
+    std::vector<std::string> found;
+    for (auto match = std::sregex_iterator(liberty_text.begin(), liberty_text.end(), statement);
+         match != std::sregex_iterator(); ++match)
+        found.push_back((*match)[1]);
+    if (found.size() != 1)
+        throw std::runtime_error("the Liberty text states " + std::to_string(found.size()) + " model digests, one expected");
+    return found.front();
+}
+
 std::vector<CommittedGroup> read_committed_points(const std::string& text, const std::string& cell,
-                                                  const std::string& factor_digest) {
+                                                  const std::string& factor_digest, const std::string& model_digest) {
     using nlohmann::json;
     std::vector<CommittedGroup> groups;
     try {
@@ -37,6 +49,9 @@ std::vector<CommittedGroup> read_committed_points(const std::string& text, const
         const std::string recorded = points.at("factor_table_sha256").get<std::string>();
         if (recorded != factor_digest)
             throw std::runtime_error("factor table digest " + recorded + " differs from the current " + factor_digest);
+        const std::string model = points.at("model_sha256").get<std::string>();
+        if (model != model_digest)
+            throw std::runtime_error("model digest " + model + " differs from " + model_digest + " of its Liberty file");
         for (const json& record : points.at("groups")) {
             CommittedGroup group;
             group.group.related_pin = record.at("related_pin").get<std::string>();

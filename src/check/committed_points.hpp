@@ -32,11 +32,16 @@ struct CommittedGroup {
     std::vector<CommittedEntry> entries;
 };
 
+// The model digest that a slow3s Liberty text states in its header comment
+// ("Model file sha256 HEX"); throws when it states none or more than one.
+std::string liberty_model_digest(const std::string& liberty_text);
+
 // Reads the text of CELL.points.json and keeps the committed entries of every
 // table. Throws for garbled text, another cell, a factor-table digest other
-// than the current one, a point that is no unit vector within its rounding,
-// a state that is no state of its group, and a missing table or entry.
+// than the current one, a model digest other than the one its Liberty file
+// states, a point that is no unit vector within its rounding, a state that is
+// no state of its group, and a missing table or entry.
 std::vector<CommittedGroup> read_committed_points(const std::string& text, const std::string& cell,
-                                                  const std::string& factor_digest);
+                                                  const std::string& factor_digest, const std::string& model_digest);
 
 }  // namespace approxeffort

@@ -39,6 +39,23 @@ SigmaFigure sigma_from_axial(const AxialRuns& runs) {
     return figure;
 }
 
+DirectionFigure slow_point_direction(const SigmaFigure& figure, const std::array<double, 4>& recorded) {
+    double length = 0, dot = 0;
+    for (std::size_t k = 0; k < 4; ++k) {
+        if (!std::isfinite(recorded[k]) || !std::isfinite(figure.half_differences_ns[k]))
+            throw std::runtime_error("direction check: a point or half difference is no number");
+        length += recorded[k] * recorded[k];
+        dot += recorded[k] * figure.half_differences_ns[k];
+    }
+    if (!(std::fabs(std::sqrt(length) - 1.0) <= 2e-4))
+        throw std::runtime_error("direction check: the recorded point is no unit vector");
+    DirectionFigure direction;
+    direction.judged = figure.three_sigma_ns >= direction_floor_ns;
+    direction.cosine = figure.three_sigma_ns > 0 ? dot / figure.three_sigma_ns : 0.0;
+    if (direction.judged) direction.share = (1.0 - direction.cosine) / (1.0 - direction_limit);
+    return direction;
+}
+
 SigmaEntries sigma_entries(const Grid& index, const Grid& sub_grid) {
     validate_grid(index);
     validate_grid(sub_grid);

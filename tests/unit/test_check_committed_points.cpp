@@ -15,6 +15,7 @@ using nlohmann::json;
 namespace {
 
 const std::string digest = "f9e3";
+const std::string model = "0a1b";
 
 // a 3 x 4 index of one group with two states; every point differs
 json points_file() {
@@ -36,6 +37,7 @@ json points_file() {
     }
     return {{"cell", "c"},
             {"factor_table_sha256", digest},
+            {"model_sha256", model},
             {"groups",
              {{{"related_pin", "A1"},
                {"output", "Y"},
@@ -48,7 +50,7 @@ json points_file() {
 }  // namespace
 
 TEST(CheckCommittedPoints, FirstMiddleAndLastOfEveryTable) {
-    const auto groups = read_committed_points(points_file().dump(), "c", digest);
+    const auto groups = read_committed_points(points_file().dump(), "c", digest, model);
     ASSERT_EQ(groups.size(), 1u);
     const CommittedGroup& group = groups[0];
     EXPECT_EQ(group.group.related_pin, "A1");
@@ -74,39 +76,53 @@ TEST(CheckCommittedPoints, FirstMiddleAndLastOfEveryTable) {
 }
 
 TEST(CheckCommittedPoints, OtherFactorDigestStops) {
-    expect_throw_with([] { read_committed_points(points_file().dump(), "c", "f9e4"); }, "differs from the current f9e4");
+    expect_throw_with([] { read_committed_points(points_file().dump(), "c", "f9e4", model); }, "differs from the current f9e4");
 }
 
 TEST(CheckCommittedPoints, OtherCellStops) {
-    expect_throw_with([] { read_committed_points(points_file().dump(), "d", digest); }, "not d");
+    expect_throw_with([] { read_committed_points(points_file().dump(), "d", digest, model); }, "not d");
 }
 
 TEST(CheckCommittedPoints, StateOutsideItsGroupStops) {
     json file = points_file();
     file["groups"][0]["tables"]["cell_fall"]["states"][1][2] = 2;
-    expect_throw_with([&] { read_committed_points(file.dump(), "c", digest); }, "state 2 is no state");
+    expect_throw_with([&] { read_committed_points(file.dump(), "c", digest, model); }, "state 2 is no state");
     file["groups"][0]["tables"]["cell_fall"]["states"][1][2] = -1;
-    expect_throw_with([&] { read_committed_points(file.dump(), "c", digest); }, "state -1 is no state");
+    expect_throw_with([&] { read_committed_points(file.dump(), "c", digest, model); }, "state -1 is no state");
 }
 
 // a point just inside and just past the rounding of a unit vector
 TEST(CheckCommittedPoints, PointOffTheSphereStops) {
     json file = points_file();
     file["groups"][0]["tables"]["rise_transition"]["points"][0][0] = {1.00019, 0.0, 0.0, 0.0};
-    EXPECT_NO_THROW(read_committed_points(file.dump(), "c", digest));
+    EXPECT_NO_THROW(read_committed_points(file.dump(), "c", digest, model));
     file["groups"][0]["tables"]["rise_transition"]["points"][0][0] = {1.00021, 0.0, 0.0, 0.0};
-    expect_throw_with([&] { read_committed_points(file.dump(), "c", digest); }, "no unit vector");
+    expect_throw_with([&] { read_committed_points(file.dump(), "c", digest, model); }, "no unit vector");
 }
 
 TEST(CheckCommittedPoints, MissingOrGarbledInputStops) {
     json file = points_file();
     file["groups"][0]["tables"].erase("cell_fall");
-    EXPECT_THROW(read_committed_points(file.dump(), "c", digest), std::runtime_error);
+    EXPECT_THROW(read_committed_points(file.dump(), "c", digest, model), std::runtime_error);
     json short_row = points_file();
     short_row["groups"][0]["tables"]["cell_rise"]["points"][2] = json::array();
-    EXPECT_THROW(read_committed_points(short_row.dump(), "c", digest), std::runtime_error);
-    EXPECT_THROW(read_committed_points("{\"cell\": \"c\", ", "c", digest), std::runtime_error);
+    EXPECT_THROW(read_committed_points(short_row.dump(), "c", digest, model), std::runtime_error);
+    EXPECT_THROW(read_committed_points("{\"cell\": \"c\", ", "c", digest, model), std::runtime_error);
     json empty = points_file();
     empty["groups"] = json::array();
-    expect_throw_with([&] { read_committed_points(empty.dump(), "c", digest); }, "no timing group");
+    expect_throw_with([&] { read_committed_points(empty.dump(), "c", digest, model); }, "no timing group");
+}
+
+TEST(CheckCommittedPoints, OtherModelThanItsLibertyStops) {
+    expect_throw_with([] { read_committed_points(points_file().dump(), "c", digest, "0a1c"); },
+                      "model digest 0a1b differs from 0a1c of its Liberty file");
+}
+
+TEST(CheckCommittedPoints, LibertyStatesOneModelDigest) {
+    const std::string hex(64, 'e');
+    EXPECT_EQ(liberty_model_digest("/* Model file sha256 " + hex + ", as recorded in the points file. */"), hex);
+    expect_throw_with([] { liberty_model_digest("/* no digest */"); }, "states 0 model digests");
+    expect_throw_with([&] { liberty_model_digest("Model file sha256 " + hex + "\nModel file sha256 " + hex); },
+                      "states 2 model digests");
+    expect_throw_with([] { liberty_model_digest("Model file sha256 " + std::string(63, 'e') + " "); }, "states 0");
 }

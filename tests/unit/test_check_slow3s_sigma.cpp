@@ -91,3 +91,64 @@ TEST(CheckSlow3sSigma, GarbledGridThrows) {
     const Grid bad{{0.01, 0.01}, {0.001, 0.002}};
     EXPECT_ANY_THROW(sigma_entries(bad, written));
 }
+
+// ============================================================================
+// direction of the recorded point
+// ============================================================================
+
+namespace {
+
+// half differences 3, -4, 12 and 0 ps: 3 sigma 13 ps
+SigmaFigure thirteen() {
+    AxialRuns runs;
+    runs.nominal_ns = 0.1;
+    runs.plus_ns = {0.104, 0.096, 0.125, 0.101};
+    runs.minus_ns = {0.098, 0.104, 0.101, 0.101};
+    return sigma_from_axial(runs);
+}
+
+// a unit point at the given cosine from (3, -4, 12, 0) / 13, turned towards x4
+std::array<double, 4> at_cosine(double cosine) {
+    const double sine = std::sqrt(1 - cosine * cosine);
+    return {cosine * 3 / 13, cosine * -4 / 13, cosine * 12 / 13, sine};
+}
+
+}  // namespace
+
+TEST(CheckSlow3sSigma, PointAlongTheDirectGradient) {
+    const DirectionFigure direction = slow_point_direction(thirteen(), {3.0 / 13, -4.0 / 13, 12.0 / 13, 0});
+    EXPECT_TRUE(direction.judged);
+    EXPECT_NEAR(direction.cosine, 1.0, 1e-12);
+    EXPECT_NEAR(direction.share, 0.0, 1e-9);
+}
+
+TEST(CheckSlow3sSigma, CosineJustEitherSideOfTheLimit) {
+    EXPECT_LT(slow_point_direction(thirteen(), at_cosine(0.9001)).share, 1.0);
+    EXPECT_GT(slow_point_direction(thirteen(), at_cosine(0.8999)).share, 1.0);
+}
+
+// a point along the negated gradient is the fastest direction, not the slowest
+TEST(CheckSlow3sSigma, ReversedPointIsTheWorst) {
+    const DirectionFigure direction = slow_point_direction(thirteen(), {-3.0 / 13, 4.0 / 13, -12.0 / 13, 0});
+    EXPECT_NEAR(direction.cosine, -1.0, 1e-12);
+    EXPECT_NEAR(direction.share, 20.0, 1e-9);
+}
+
+// 3 sigma just under and just at the floor of 1 ps
+TEST(CheckSlow3sSigma, DirectionFloor) {
+    SigmaFigure small = thirteen();
+    const double scale = 0.999e-3 / small.three_sigma_ns;
+    for (double& value : small.half_differences_ns) value *= scale;
+    small.three_sigma_ns *= scale;
+    EXPECT_FALSE(slow_point_direction(small, at_cosine(0.5)).judged);
+    EXPECT_EQ(slow_point_direction(small, at_cosine(0.5)).share, 0.0);
+    SigmaFigure at_floor = small;
+    for (double& value : at_floor.half_differences_ns) value *= 1e-3 / small.three_sigma_ns;
+    at_floor.three_sigma_ns = 1e-3;
+    EXPECT_TRUE(slow_point_direction(at_floor, at_cosine(0.5)).judged);
+}
+
+TEST(CheckSlow3sSigma, PointOffTheSphereOrNoNumberThrows) {
+    expect_throw_with([] { slow_point_direction(thirteen(), {0.5, 0.5, 0.5, 0.4}); }, "no unit vector");
+    expect_throw_with([] { slow_point_direction(thirteen(), {std::nan(""), 0, 0, 1}); }, "no number");
+}
