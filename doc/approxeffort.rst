@@ -500,7 +500,7 @@ The stage grew for two reasons measured in this phase. reltol 1e-6 costs 1.23 to
 
 The slow3s library gives every table entry at its own slow 3-sigma point. With each factor a normal variable of sigma 1/3 coded, a linear response T(x) = T(0) + g . x has a sigma of |g| / 3, so the point x* = g / |g| on the 3-sigma sphere gives T(0) + |g|, the mean plus 3 sigma of that entry, which is what an LVF library states per table. The gradient g is taken at x = 0 for every table (cell_rise, rise_transition, cell_fall and fall_transition) of every timing group and every entry of the written index, so each table has its own point. The value written is the surrogate at x*, which adds the curvature of the response surfaces to the linear figure. An entry whose gradient is not finite or shorter than 1e-9 ns stops the step with its group, table and entry (src/fit/slow_point).
 
-The gradient of an entry comes from the model file alone. At each sub-grid node the derivative along factor k is the x_k coefficient of the node's surfaces, tau (g_k h + p_k) for a single line and the end value's coefficient for load segments. The node derivatives of each factor are interpolated to the entry by the same monotone cubic as the shift (section 9). That interpolant is odd and of degree one in its node values, so the result is the surrogate's own derivative along each factor (unit test FitSlowPoint.OffGridGradientFollowsTheSurrogate compares it with central differences off the grid in both axes and in the last interval). ``approxeffort predict CELL --slow3s [--slew NS --load PF]`` prints the slow3s value, its point, the nominal value and 3 sigma of every table from the model file.
+The gradient of an entry comes from the model file alone. At each sub-grid node the derivative along factor k is the x_k coefficient of the node's surfaces, tau (g_k h + p_k) for a single line and the end value's coefficient for load segments. The node derivatives of each factor are interpolated to the entry by the same monotone cubic as the shift (section 9). That interpolant is odd and of degree one in its node values, so the result is the surrogate's own derivative along each factor (unit test FitSlowPoint.OffGridGradientFollowsTheSurrogate compares it with central differences off the grid in both axes and in the last interval). The interpolant is not additive, because its inner slopes are harmonic means, so off the nodes the surrogate's slope along x* is not exactly |g|. Over every written entry of the sample the two differ by at most 0.29 ps (inv_1), 0.014 ps (bufinv_8) and 0.27 ps (a21oi_1), 0.034 of the bound at most, and the slowest direction on the sphere beats x* by at most 0.085 ps (design review X2). ``approxeffort predict CELL --slow3s [--slew NS --load PF]`` prints the slow3s value, its point, the nominal value and 3 sigma of every table from the model file.
 
 The points of one entry differ between its tables, as the following table shows for a21oi_1 A1 to Y at 1.5 ns and 0.5 fF (predict --slow3s on the model of this build). The delay of the rising output moves with x2, the pfet threshold, and its transition mostly with x1 and x4. At the delay's point the direct transition is 167.38 ps, below nominal (design review T2), while its own point gives 178.02 ps.
 
@@ -547,23 +547,25 @@ The playback reads the merge of the candidates through OpenSTA, with one instanc
 
 The sigma check shares no code with the gradient step. At two entries of each group, the written index entry nearest the middle and the one nearest the middle load at the largest slew, each off the sub-grid's nodes so that no design run is reused, it runs nominal and the eight axial points directly, takes each factor's half difference, and holds the slow3s entry, read from the candidate Liberty file, to nominal plus their root sum of squares (src/check/slow3s_sigma). A sigma convention off by 2 leaves out half of 3 sigma, which at the worst table of each group is 1.79 (inv_1), 2.15 (bufinv_8) and 2.72 to 3.71 (a21oi_1) of the bound, so the check would catch it in every group of the sample. bufinv_8's sub-grid holds every index load, so no entry at 1.5 ns is off the nodes, and its second entry lies at 1.075 ns, the largest slew that has one. The report prints the model's own 3 sigma beside the direct one and the share of the bound that the surfaces' curvature adds.
 
-The committed-point playback reads every liberty/slow3s/CELL.points.json, stops when its factor-table digest differs from that of the current reports/factor_table.json, and runs the first, middle and last entry of every table in the recorded slowest state at the recorded point, through the current factor mapping, with the long fixed window of the window check (three times the fixed rule's settling), because CI has no nominal sweep of a cell outside the sample. The committed value is read from liberty/slow3s/CELL.lib.
+The 5% or 2 ps bound cannot resolve the 3 sigma of most transitions, which is smaller than the bound at 12 of the 20 transition entries (design review X1), so a transition at a wrong point would pass it. The sigma check therefore also holds the direction of the recorded point. Along a direction at an angle theta from the gradient the linear figure is 3 sigma times cos(theta), so the cosine between the recorded x* and the direct half differences must be at least 0.9, which keeps that figure within 10% of 3 sigma, the bound of the Monte Carlo sigma. Below a direct 3 sigma of 1 ps the direction is time-step noise, and it is printed but not judged. A miss of the direction takes the cell out of slow3s like a miss of the bound. The size of 3 sigma is not held more tightly than the bound: the model's and the direct figures differ by up to 20% at small transitions (a21oi_1 A1 fall_transition at 0.202 ns and 8.07 fF, 4.81 against 4.00 ps), because the half differences carry the odd terms of higher order in full, and the Monte Carlo sigma of phase 6 will judge which one the spread follows.
 
-The worst errors per group and edge are given in the following table as shares of the bound, from the runs of this build: playback runs ce859aa0, 8ae15815 and 29a2bfb1, sigma-check runs dc99d4d9, b0c0e9d5 and 3fc4739a (inv_1, bufinv_8 and a21oi_1), and committed-point run c8f6e3f7.
+The committed-point playback reads every liberty/slow3s/CELL.points.json, stops when its factor-table digest differs from that of the current reports/factor_table.json, when a Liberty file lacks its points file or the reverse, or when the model digest that the Liberty header states differs from the points file's, holds every committed slow3s entry at least its liberty/tt entry, and runs the first, middle and last entry of every table in the recorded slowest state at the recorded point, through the current factor mapping, with the long fixed window of the window check (three times the fixed rule's settling), because CI has no nominal sweep of a cell outside the sample. The committed value is read from liberty/slow3s/CELL.lib.
 
-=========  =================  ========  =====  =========
-cell       group and edge     playback  sigma  committed
-=========  =================  ========  =====  =========
-inv_1      A, rise            0.279     0.325  0.279
-inv_1      A, fall            0.308     0.033  0.017
-bufinv_8   A, rise            0.093     0.398  0.031
-bufinv_8   A, fall            0.142     0.126  0.027
-a21oi_1    A1, rise           0.080     0.504  0.062
-a21oi_1    A1, fall           0.182     0.297  0.034
-a21oi_1    A2, rise           0.084     0.519  0.055
-a21oi_1    A2, fall           0.145     0.198  0.041
-a21oi_1    B1, rise           0.087     0.478  0.041
-a21oi_1    B1, fall           0.218     0.162  0.003
-=========  =================  ========  =====  =========
+The worst errors per group and edge are given in the following table as shares of the bound (the direction as a share of its limit, (1 - cosine) / 0.1), from the runs of this build: playback runs ce859aa0, 8ae15815 and 29a2bfb1, sigma-check runs dc99d4d9, b0c0e9d5 and 3fc4739a (inv_1, bufinv_8 and a21oi_1), and committed-point run c8f6e3f7.
 
-Every group is within the bound. The sigma check's worst lies in the rise transitions at middle entries, where curvature adds 0.37 to 0.47 of the bound to the slow3s entry beyond the linear figure (a21oi_1 A2 at 0.282 ns and 10.1 fF: 293.10 ps against 285.69 ps, with 6.73 ps of curvature). The direct 3 sigma and the model's agree to within 1 ps at every delay entry. The slow3s read check and the arc coverage found no fault on the built merges and on the committed per-cell files.
+=========  =================  ========  =====  =========  =========
+cell       group and edge     playback  sigma  direction  committed
+=========  =================  ========  =====  =========  =========
+inv_1      A, rise            0.279     0.325  0.074      0.279
+inv_1      A, fall            0.308     0.033  0.002      0.017
+bufinv_8   A, rise            0.093     0.398  0.001      0.031
+bufinv_8   A, fall            0.142     0.126  0.000      0.027
+a21oi_1    A1, rise           0.080     0.504  0.002      0.062
+a21oi_1    A1, fall           0.182     0.297  0.015      0.034
+a21oi_1    A2, rise           0.084     0.519  0.004      0.055
+a21oi_1    A2, fall           0.145     0.198  0.008      0.041
+a21oi_1    B1, rise           0.087     0.478  0.001      0.041
+a21oi_1    B1, fall           0.218     0.162  0.015      0.003
+=========  =================  ========  =====  =========  =========
+
+Every group is within the bound, and the least cosine is 0.9926 (inv_1 rise_transition at 0.374 ns and 8.03 fF). The sigma check's worst lies in the rise transitions at middle entries, where curvature adds 0.37 to 0.47 of the bound to the slow3s entry beyond the linear figure (a21oi_1 A2 at 0.282 ns and 10.1 fF: 293.10 ps against 285.69 ps, with 6.73 ps of curvature). The direct 3 sigma and the model's agree to within 1 ps at every delay entry. The slow3s read check and the arc coverage found no fault on the built merges and on the committed per-cell files.

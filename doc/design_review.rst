@@ -457,3 +457,41 @@ The findings are listed in the following table with the fix made in this phase. 
      - reports/CELL.txt and reports/windows.txt.
 
 The reviewer confirmed that every group of the sample passes the shift check and the gate at the new step control, that decks cut at 1000 passes read back in order (one deck held 20 points and 2 slews of the next point, 994 passes), that no module below src/app/ includes a fit, check or study header outside its own layer, and that the 0.25 ps reference is converged (its reltol 1e-6 and 1e-7 runs agree within 0.0011 of the bound). At 352 places of inv_1 on the sub-grid the flow's single share was 0.0996 at reltol 1e-5, 0.0221 at 1e-6 and 0.0047 at 1e-7, for 15.8, 20.1 and 23.7 s of CPU.
+
+10. Review of the slow 3-sigma library
+======================================
+
+The slow3s library as built (doc/approxeffort.rst sections 19 and 20) was reviewed by a reviewer with only the work item, the architecture sections it cites and those two sections. The reviewer ran the code on a copy of the CI build and recomputed the checks for planted faults, but ran no ngspice deck. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The 5% or 2 ps bound exceeds the direct 3 sigma at 12 of the 20 transition entries of the sigma check, so a slow3s transition equal to tt passes there. With every x4 term of inv_1's rise_transition set to zero the point turns by 45 degrees and the sigma-check shares fall from 0.33 and 0.24 to 0.01 and 0.06. With each transition at its delay's point (the T2 fault) only slow-not-faster fails, and not on bufinv_8.
+     - medium
+     - The sigma check also holds the recorded point's direction: the cosine with the direct half differences must be at least 0.9 where the direct 3 sigma is 1 ps or more, which keeps the linear figure within 10% of 3 sigma. Its size is not held more tightly than the bound, because the model's and the direct 3 sigma differ by up to 20% at small transitions for a real reason (the half differences carry higher odd terms); the Monte Carlo sigma of phase 6 judges it (row unbuilt:gate:monte_carlo_sigma).
+     - Unit tests CheckSlow3sSigma.CosineJustEitherSideOfTheLimit, DirectionFloor, ReversedPointIsTheWorst and PointOffTheSphereOrNoNumberThrows; CheckSlow3sUse.* for the whole-cell rule. Sigma-check runs dc99d4d9, b0c0e9d5 and 3fc4739a: least cosine 0.9926. The zeroed x4 of the probe gives a cosine of 0.61 at that entry (share 3.9).
+   * - X2
+     - Off the sub-grid nodes the shift interpolant is odd and of degree one but not additive, so the surrogate's slope along x* is not |g|: at inv_1 rise_transition, 0.467 ns and 9.52 fF, 8.15 ps against 7.86 ps. The datasheet claimed the gradient was the surrogate's own derivative.
+     - low
+     - The claim now holds per factor only, and the datasheet gives the gap over every written entry: 0.29 ps at most (0.034 of the bound); the slowest direction on the sphere beats x* by at most 0.085 ps. The gradient stays per factor.
+     - doc/approxeffort.rst section 19. No test along a mixed direction was added.
+   * - X3
+     - Committed slow3s files were played back at three entries a table, never held to liberty/tt, and not tied to their points files. inv_1's committed cell_fall at 0.023 ns and 0.709 fF set from 16.72 ps to 1 ps, below tt, passed committed-points, read-check and coverage; for a cell outside the sample nothing would catch it.
+     - medium
+     - ``make committed-points`` now requires a points file for every slow3s Liberty file and the reverse, compares the model digest that the Liberty header states with the points file's, and holds every committed slow3s entry at least its liberty/tt entry, before it simulates.
+     - Unit tests CheckCommittedPoints.OtherModelThanItsLibertyStops and LibertyStatesOneModelDigest, CheckSlowNotFaster.*. CI runs it on every landing.
+   * - X4
+     - No clean-clone CI run with the slow3s gates had been measured, and sections 15 and 18 of the datasheet gave the times of commit 173e1bf and said the phase-3 checks were not built.
+     - low
+     - A clean clone pinned to 2 cores with an empty HOME was run, and section 15 gives its stage times. Section 18, the cost report, is left to phase 3c, which prices the plan with the checks as built.
+     - doc/approxeffort.rst section 15.
+
+The reviewer also found no fault in these cases: a built file missing under signoff's [[rebuilt]] fails it; a deleted timing table passes coverage but fails the read check on OpenSTA's warning; a sigma convention off by 2 in every table is caught in every group of the sample, on inv_1's rise edge by 0.06 of the bound. Not probed: whether a side state outside the design states becomes slowest at the slow points (a21oi_1 B1 runs only its design state), and OpenSTA lookups outside the sample.
+
