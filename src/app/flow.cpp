@@ -206,6 +206,24 @@ const char* quantity_of(const std::string& table) {
     return table.find("transition") != std::string::npos ? "transition" : "delay";
 }
 
+void DeckSet::add(const Workspace& ws, const std::vector<json>& deck_records) {
+    for (const auto& record : deck_records) {
+        const std::string hash = record.at("hash").get<std::string>();
+        records.push_back(record);
+        hashes.push_back(hash);
+        if (!ws.has_results(hash)) missing.push_back(hash);
+    }
+}
+
+void DeckSet::finish() {
+    std::sort(hashes.begin(), hashes.end());
+    std::sort(missing.begin(), missing.end());
+    missing.erase(std::unique(missing.begin(), missing.end()), missing.end());
+    std::string joined;
+    for (const auto& hash : hashes) joined += hash + "\n";
+    run = sha256_hex(joined);
+}
+
 GateSample table_sample(const std::string& group, int table, const Coded& x, const GatePosition& position,
                         double predicted_ns, double direct_ns) {
     GateSample sample;

@@ -137,6 +137,18 @@ struct StepBlock {
 std::vector<nlohmann::json> emit_step_decks(const Workspace& ws, const Subcircuit& sub, const FactorTable& factors,
                                             std::size_t group, int state, const std::vector<StepBlock>& blocks);
 
+// The decks of one step: every record, the hashes sorted, those without
+// results sorted and unique, and a digest of all hashes.
+struct DeckSet {
+    nlohmann::json records = nlohmann::json::array();
+    std::vector<std::string> hashes, missing;
+    std::string run;
+
+    void add(const Workspace& ws, const std::vector<nlohmann::json>& deck_records);
+    // sorts the lists and sets the digest once every deck is added
+    void finish();
+};
+
 // Slew and load spans already recorded for one group and state in blocks of
 // one kind.
 std::vector<DeckSpan> covered_spans(const nlohmann::json& decks, std::size_t group, std::size_t state,

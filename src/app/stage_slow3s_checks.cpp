@@ -39,31 +39,15 @@ std::string key_of(const TimingGroup& group) {
     return group.related_pin + "-" + group.output + ":" + sense_name(group.sense);
 }
 
-// Decks of one step: the given blocks for every design state of every group.
-struct StepDecks {
-    json records = json::array();
-    std::vector<std::string> hashes, missing;
-    std::string run;
-};
-
-StepDecks emit_for_states(const Workspace& ws, const Recognition& recognition,
-                          const Subcircuit& sub, const FactorTable& factors, const json& model,
+// the given blocks for every design state of every group
+DeckSet emit_for_states(const Workspace& ws, const Recognition& recognition, const Subcircuit& sub,
+                          const FactorTable& factors, const json& model,
                           const std::function<std::vector<StepBlock>(std::size_t, int)>& blocks_of) {
-    StepDecks decks;
+    DeckSet decks;
     for (std::size_t g = 0; g < recognition.groups.size(); ++g)
         for (int s : model.at("groups").at(g).at("design_states").get<std::vector<int>>())
-            for (auto& record : emit_step_decks(ws, sub, factors, g, s, blocks_of(g, s))) {
-                const std::string hash = record.at("hash").get<std::string>();
-                decks.records.push_back(record);
-                decks.hashes.push_back(hash);
-                if (!ws.has_results(hash)) decks.missing.push_back(hash);
-            }
-    std::sort(decks.hashes.begin(), decks.hashes.end());
-    std::sort(decks.missing.begin(), decks.missing.end());
-    decks.missing.erase(std::unique(decks.missing.begin(), decks.missing.end()), decks.missing.end());
-    std::string joined;
-    for (const auto& hash : decks.hashes) joined += hash + "\n";
-    decks.run = sha256_hex(joined);
+            decks.add(ws, emit_step_decks(ws, sub, factors, g, s, blocks_of(g, s)));
+    decks.finish();
     return decks;
 }
 
@@ -79,7 +63,7 @@ ArcBench one_place(const Workspace& ws, const std::string& cell, const TimingGro
 
 // verdict json in the form of the unseen gate's, with each group's pending key
 json verdict_json(const std::string& cell, const Recognition& recognition, const GateVerdict& verdict,
-                  const StepDecks& decks, std::size_t samples) {
+                  const DeckSet& decks, std::size_t samples) {
     json result = {{"cell", cell},
                    {"pass", verdict.pass},
                    {"worst_share", verdict.worst_share},
@@ -155,7 +139,7 @@ bool stage_playback(const Workspace& ws, const std::string& cell) {
     }
 
     // decks: one block per place, with the points of its four tables
-    const StepDecks decks = emit_for_states(ws, recognition, sub, factors, model, [&](std::size_t g, int s) {
+    const DeckSet decks = emit_for_states(ws, recognition, sub, factors, model, [&](std::size_t g, int s) {
         std::vector<StepBlock> blocks;
         for (const Place& place : places[g]) {
             std::vector<Coded> distinct;
@@ -247,7 +231,7 @@ bool stage_sigma(const Workspace& ws, const std::string& cell) {
                            {index.slews_ns[chosen.slowest_slew.first], index.loads_pf[chosen.slowest_slew.second],
                             "slowest_slew"}});
     }
-    const StepDecks decks = emit_for_states(ws, recognition, sub, factors, model, [&](std::size_t g, int s) {
+    const DeckSet decks = emit_for_states(ws, recognition, sub, factors, model, [&](std::size_t g, int s) {
         std::vector<StepBlock> blocks;
         for (const GatePosition& entry : entries[g])
             blocks.push_back({"slow3s_sigma", one_place(ws, cell, recognition.groups[g], g, s, points, entry.slew_ns,

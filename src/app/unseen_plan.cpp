@@ -70,20 +70,10 @@ UnseenDecks write_unseen_decks(const Workspace& ws, const std::string& cell, con
                 apply_windows(ws, cell, g, static_cast<std::size_t>(s), bench);
                 blocks.push_back({span.kind, bench});
             }
-            for (auto& record : emit_step_decks(ws, sub, factors, g, s, blocks)) {
-                const std::string hash = record.at("hash").get<std::string>();
-                decks.records.push_back(record);
-                decks.hashes.push_back(hash);
-                if (!ws.has_results(hash)) decks.missing.push_back(hash);
-            }
+            decks.add(ws, emit_step_decks(ws, sub, factors, g, s, blocks));
         }
     }
-    std::sort(decks.missing.begin(), decks.missing.end());
-    decks.missing.erase(std::unique(decks.missing.begin(), decks.missing.end()), decks.missing.end());
-    std::sort(decks.hashes.begin(), decks.hashes.end());
-    std::string joined;
-    for (const auto& hash : decks.hashes) joined += hash + "\n";
-    decks.run = sha256_hex(joined);
+    decks.finish();
     return decks;
 }
 

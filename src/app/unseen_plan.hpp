@@ -40,12 +40,7 @@ struct UnseenPlan {
 // written index, and the group's design states.
 UnseenPlan plan_unseen(const nlohmann::json& model);
 
-struct UnseenDecks {
-    nlohmann::json records = nlohmann::json::array();
-    std::vector<std::string> hashes;    // every record, sorted
-    std::vector<std::string> missing;   // without results, sorted and unique
-    std::string run;                    // digest of hashes
-};
+using UnseenDecks = DeckSet;
 
 UnseenDecks write_unseen_decks(const Workspace& ws, const std::string& cell, const Recognition& recognition,
                                const Subcircuit& sub, const FactorTable& factors, const UnseenPlan& plan);
