@@ -372,9 +372,9 @@ The Liberty step runs after the unseen-point gate. A timing group that misses it
 15. Sign-off and checks
 =======================
 
-signoff/approxeffort.toml judges the library built by CI, with a [[rebuilt]] entry that holds liberty/tt/ equal to build/cells/tt/, and signoff/library.toml judges liberty/tt/. Both include the locked limits of kind models, kit sky130hd, corner tt. Only a run whose last line is SIGNOFF PASS is signed off.
+signoff/approxeffort.toml judges the library built by CI, with two [[rebuilt]] entries that hold liberty/tt/ equal to build/cells/tt/ and liberty/slow3s/ equal to build/cells/slow3s/, and signoff/library.toml judges liberty/tt/. Both include the locked limits of kind models, kit sky130hd, corner tt. Only a run whose last line is SIGNOFF PASS is signed off. signoff accepts only the kit's process corners and applies no delvto or mulu0 shift, so it cannot judge slow3s, and the project's own checks of section 20 stand in, as the 'tool:' row own:slow3s:signoff_corner in signoff/pending records.
 
-The results of both runs on the CI sample, now with inv_1, are given in the following table. They were run by ``bash .ci/run`` on a fresh clone of commit 173e1bf, and the second computations gave 9 rows with none failed.
+The results of both runs on the CI sample are given in the following table. They were run by ``bash .ci/run`` on a fresh clone of commit e5493e0, and the second computations gave 13 rows with none failed.
 
 ==========================  ===================================================
 figure                      value
@@ -384,21 +384,21 @@ verdict, library.toml       SIGNOFF PASS (lock, liberty, logic, arcs, reference)
 arcs items                  45 of 45 within 5% or 2 ps, on and between grid points
 ==========================  ===================================================
 
-CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit 173e1bf, pinned to 2 cores with an empty HOME and a copy of shared/ beside it, on an otherwise idle machine, 32.8 minutes in all, with the budgets that .ci/run holds now. An earlier run of commit 61bc084, with wider budgets and other ngspice jobs on the machine's other six cores, took 345, 1606, 196, 13 and 0 s (36.0 minutes), and its decks give the rates of section 18. The build stage has grown with the unit tests of this phase, so its budget is 8 minutes. The models stage took 1467 s, 0.76 of its 32 minutes. The third stage keeps 8 minutes while its later checks are not built, and signoff keeps 5 minutes for the planted faults of phase 3b. The margin is 6 minutes. reports/ci_cost.txt prices the same sample with the checks still to come at 62 of the 60 minutes (section 18), so signoff/pending lists the plan as unmet.
+CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit e5493e0, pinned to 2 cores with an empty HOME and a copy of shared/ beside it, 29.8 minutes in all, while the machine's other cores were mostly idle. An earlier clean clone of commit 75f5560, before the direction check and the committed pairing, took 328, 1374, 304, 10 and 0 s (33.6 minutes) while a review ran probes on three of the other cores. The third stage now holds the slow3s Liberty, its playback, sigma check and slow-not-faster check, the committed points, the read and coverage checks and the second computations, and it took 292 s of its 8 minutes. reports/ci_cost.txt (section 18), written before phase 3, prices the sample with every later check at 62 of the 60 minutes, the slow3s checks among them as estimates, so signoff/pending lists the plan as unmet. The margin is 6 minutes.
 
-=======================================================  ==========  =========  ========
-stage                                                    elapsed s   CPU s      budget s
-=======================================================  ==========  =========  ========
-deps, build, unit tests (778 tests)                      322         619        480
-nominal sweep, design, shift check, fit for the sample   1467        2796       1920
-window check, unseen points, Liberty, second checks      168         279        480
-both signoff runs                                        10          13         300
-pending list                                             0           0          60
-=======================================================  ==========  =========  ========
+====================================================================================================  ==========  =========  ========
+stage                                                                                                 elapsed s   CPU s      budget s
+====================================================================================================  ==========  =========  ========
+deps, build, unit tests (907 tests)                                                                   299         550        480
+nominal sweep, design, shift check, fit for the sample                                                1189        2240       1920
+window check, unseen points, Liberty, slow3s gates, committed points, second computations             292         458        480
+both signoff runs                                                                                     10          14         300
+pending list                                                                                          0           0          60
+====================================================================================================  ==========  =========  ========
 
-The build fits its budget on 2 cores because the core library and the tests share precompiled headers and the tests build at -O1. bufinv_8 has the longest decks of the models stage, two design and shift-check decks of about 990 passes that took 633 s of CPU together. a21oi_1, with five side states and three groups, costs the stage most CPU, 1582 s.
+The build fits its budget on 2 cores because the core library and the tests share precompiled headers and the tests build at -O1. bufinv_8 has the longest decks of the models stage, two design and shift-check decks of about 990 passes. a21oi_1, with five side states and three groups, costs the stage most CPU.
 
-The figures in reports/ that signoff does not simulate again (the thresholds, tau, g and p and the factor effects) are each compared at one point with a second simulation by ``make check-second`` (doc/second_checks.rst), and all 9 rows agree. The surrogate's own predictions are compared with direct ngspice by the unseen-point gate, and the fit figures with a hand calculation in the unit tests. Parts of later phases are listed in signoff/pending under the project's own keys.
+The figures in reports/ that signoff does not simulate again (the thresholds, tau, g and p, the factor effects and one slow 3-sigma point) are each compared at one point with a second computation by ``make check-second`` (doc/second_checks.rst), and all 13 rows agree. The slow3s tables are compared with direct ngspice by the playback and the sigma check of section 20, the surrogate's own predictions by the unseen-point gate, and the fit figures with a hand calculation in the unit tests. Parts of later phases are listed in signoff/pending under the project's own keys.
 
 16. Rules for later phases
 ==========================
@@ -492,6 +492,8 @@ pending list                                                              0     
 ========================================================================  ==========  =====  ======  ======  ==========  =====
 
 The proposed budgets add up to 62 of the 60 minutes, and to 65 with signoff's 5 minutes kept for the builds of the planted faults, so the plan with every later check does not fit and signoff/pending lists it (miss:ci:sample_budget). The phase-4 sample of the earlier costing (107 minutes at run 638c48d3) no longer stands, because the CI sample is fixed and every other cell is judged from its committed files. Of the third stage, the built parts (window check 71 s, gate 218 s and the second computations 47 s of CPU) take about 3 minutes on 2 cores, and the estimates of the slow3s playback (457 s), the committed points of the six cells outside the sample (564 s), the Monte Carlo (208 s), the sigma check (57 s) and the chains (180 s) the rest. The committed points are priced at three times the fixed-window cost of a sample cell with the model load left in, which is an upper bound.
+
+Phase 3 built the slow3s checks, and their measured CPU lies well under the estimates above. In the build whose runs reports/ names, the playback took 60.7 s (5 decks, 360 transients), the sigma check 40.1 s (5 decks, 180 transients) and the committed points of the three committed cells 71.8 s (5 decks, 120 transients), against estimates of 457 s, 57 s and 564 s, the last for six cells outside the sample that are not built yet. Model loads are 33% to 92% of each of these steps. reports/ci_cost.txt is not regenerated in phase 3, because phase 3c prices the plan again with the measured checks.
 
 The stage grew for two reasons measured in this phase. reltol 1e-6 costs 1.23 to 1.62 times the CPU of 1e-5 on the same design decks (section 5), and the shift check refined to 0.20 runs inv_1 on 17 x 17 nodes instead of 13 x 10 and a21oi_1 B1 on 19 x 10 instead of 16 x 8 (section 9), so the design and shift-check transients of inv_1 rose from 11324 to 26042 and those of a21oi_1 from 19984 to 27860. Decks that hold a step's passes work against this: the models stage of the rebuild that kept every figure of phase 2b ran 56 decks instead of 83 and took 2202 s of CPU against 2465 s at the old grouping, on the same machine at the same time (section 4). Two measured candidates would bring the plan closer: reltol 3e-6, about 20% less CPU in the models stage (section 5), which has not been run with the refined shift check, and leaving out the design passes that repeat the axial points at former middles, about 6% of the design and shift-check passes (doc/design_review.rst, V5).
 
