@@ -495,7 +495,7 @@ The proposed budgets add up to 62 of the 60 minutes, and to 65 with signoff's 5 
 
 Phase 3 built the slow3s checks, and their measured CPU lies well under the estimates above. In the build whose runs reports/ names, the playback took 60.7 s (5 decks, 360 transients), the sigma check 40.1 s (5 decks, 180 transients) and the committed points of the three committed cells 71.8 s (5 decks, 120 transients), against estimates of 457 s, 57 s and 564 s, the last for six cells outside the sample that are not built yet. Model loads are 33% to 92% of each of these steps. reports/ci_cost.txt is not regenerated in phase 3, because phase 3c prices the plan again with the measured checks.
 
-The stage grew for two reasons measured in this phase. reltol 1e-6 costs 1.23 to 1.62 times the CPU of 1e-5 on the same design decks (section 5), and the shift check refined to 0.20 runs inv_1 on 17 x 17 nodes instead of 13 x 10 and a21oi_1 B1 on 19 x 10 instead of 16 x 8 (section 9), so the design and shift-check transients of inv_1 rose from 11324 to 26042 and those of a21oi_1 from 19984 to 27860. Decks that hold a step's passes work against this: the models stage of the rebuild that kept every figure of phase 2b ran 56 decks instead of 83 and took 2202 s of CPU against 2465 s at the old grouping, on the same machine at the same time (section 4). Two measured candidates would bring the plan closer: reltol 3e-6, about 20% less CPU in the models stage (section 5), which has not been run with the refined shift check, and leaving out the design passes that repeat the axial points at former middles, about 6% of the design and shift-check passes (doc/design_review.rst, V5).
+The stage grew for two reasons measured in the repairs after phase 2b. reltol 1e-6 costs 1.23 to 1.62 times the CPU of 1e-5 on the same design decks (section 5), and the shift check refined to 0.20 runs inv_1 on 17 x 17 nodes instead of 13 x 10 and a21oi_1 B1 on 19 x 10 instead of 16 x 8 (section 9), so the design and shift-check transients of inv_1 rose from 11324 to 26042 and those of a21oi_1 from 19984 to 27860. Decks that hold a step's passes work against this: the models stage of the rebuild that kept every figure of phase 2b ran 56 decks instead of 83 and took 2202 s of CPU against 2465 s at the old grouping, on the same machine at the same time (section 4). Two measured candidates would bring the plan closer: reltol 3e-6, about 20% less CPU in the models stage (section 5), which has not been run with the refined shift check, and leaving out the design passes that repeat the axial points at former middles, about 6% of the design and shift-check passes (doc/design_review.rst, V5).
 
 19. Slow 3-sigma library
 ========================
