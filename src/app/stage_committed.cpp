@@ -28,7 +28,8 @@ using nlohmann::json;
 namespace {
 
 struct CommittedCell {
-    std::string cell, library;
+    std::string cell;
+    LibertyGroup library;
     std::vector<CommittedGroup> groups;
     std::vector<json> decks;
 };
@@ -37,7 +38,6 @@ struct CommittedCell {
 
 bool stage_committed_points(const Workspace& ws) {
     // every committed Liberty file with its points file, and no points file alone
-    std::vector<std::string> files;
     const std::string folder = ws.root + "/liberty/slow3s";
     std::set<std::string> libraries, points;
     if (fs::is_directory(folder))
@@ -54,18 +54,18 @@ bool stage_committed_points(const Workspace& ws) {
         throw std::runtime_error(folder + ": every slow3s Liberty file needs its points file and every points file its "
                                  "Liberty file");
     if (libraries.empty()) throw std::runtime_error(folder + " holds no slow3s file");
-    for (const auto& cell : libraries) files.push_back(folder + "/" + cell + ".points.json");
 
     const FactorTable factors = load_factors(ws);
     const std::string digest = factor_table_digest(ws);
     std::vector<CommittedCell> cells;
-    std::vector<std::string> missing, hashes;
-    for (const auto& file : files) {
+    DeckSet decks;
+    for (const auto& cell : libraries) {
         CommittedCell committed;
-        committed.cell = fs::path(file).filename().string();
-        committed.cell = committed.cell.substr(0, committed.cell.size() - 12);
-        committed.library = folder + "/" + committed.cell + ".lib";
-        const std::string library_text = read_text(committed.library);
+        committed.cell = cell;
+        const std::string file = folder + "/" + cell + ".points.json";
+        const std::string library_path = folder + "/" + cell + ".lib";
+        const std::string library_text = read_text(library_path);
+        committed.library = parse_liberty(library_text, library_path);
         try {
             committed.groups =
                 read_committed_points(read_text(file), committed.cell, digest, liberty_model_digest(library_text));
@@ -74,10 +74,10 @@ bool stage_committed_points(const Workspace& ws) {
         }
 
         // every committed entry at least its committed tt entry
-        const SlowComparison comparison = slow_not_faster(
-            parse_liberty_file(ws.root + "/liberty/tt/" + committed.cell + ".lib"), parse_liberty(library_text, committed.library));
+        const SlowComparison comparison =
+            slow_not_faster(parse_liberty_file(ws.root + "/liberty/tt/" + committed.cell + ".lib"), committed.library);
         if (!comparison.faster.empty())
-            throw std::runtime_error(committed.library + ": " + std::to_string(comparison.faster.size()) +
+            throw std::runtime_error(library_path + ": " + std::to_string(comparison.faster.size()) +
                                      " entries faster than liberty/tt, the first " + format_faster(comparison.faster.front()));
         const Subcircuit sub = read_subcircuit(ws.kit.netlist, committed.cell);
 
@@ -96,21 +96,17 @@ bool stage_committed_points(const Workspace& ws) {
                     blocks.push_back({"committed_points", bench});
                 }
                 if (blocks.empty()) continue;
-                for (auto& record : emit_step_decks(ws, sub, factors, g, s, blocks)) {
-                    const std::string hash = record.at("hash").get<std::string>();
-                    hashes.push_back(hash);
-                    if (!ws.has_results(hash)) missing.push_back(hash);
-                    committed.decks.push_back(record);
-                }
+                const auto records = emit_step_decks(ws, sub, factors, g, s, blocks);
+                decks.add(ws, records);
+                committed.decks.insert(committed.decks.end(), records.begin(), records.end());
             }
         }
         cells.push_back(committed);
     }
-    std::sort(missing.begin(), missing.end());
-    missing.erase(std::unique(missing.begin(), missing.end()), missing.end());
-    ws.write_runs(ws.build + "/work/committed-points.runs", missing);
-    if (!missing.empty()) {
-        std::cout << missing.size() << " committed-point decks to run\n";
+    decks.finish();
+    ws.write_runs(ws.build + "/work/committed-points.runs", decks.missing);
+    if (!decks.missing.empty()) {
+        std::cout << decks.missing.size() << " committed-point decks to run\n";
         return false;
     }
 
@@ -119,18 +115,17 @@ bool stage_committed_points(const Workspace& ws) {
     std::vector<StepRecords> steps;
     for (const CommittedCell& committed : cells) {
         const Subcircuit sub = read_subcircuit(ws.kit.netlist, committed.cell);
-        const LibertyGroup library = parse_liberty_file(committed.library);
-        const json decks(committed.decks);
+        const json cell_decks(committed.decks);
         const std::string short_name = committed.cell.substr(committed.cell.rfind("__") + 2);
         steps.push_back({"committed points, " + short_name, committed.decks});
         for (std::size_t g = 0; g < committed.groups.size(); ++g) {
             const CommittedGroup& group = committed.groups[g];
             std::vector<int> states(group.group.states.size());
             for (std::size_t s = 0; s < states.size(); ++s) states[s] = static_cast<int>(s);
-            const auto runs = state_runs(ws, sub, committed.cell, group.group, g, states, factors, decks);
+            const auto runs = state_runs(ws, sub, committed.cell, group.group, g, states, factors, cell_decks);
             for (const CommittedEntry& entry : group.entries) {
                 const double slew = group.index.slews_ns[entry.slew], load = group.index.loads_pf[entry.load];
-                const Table2 table = liberty_table(library, committed.cell, group.group.output, group.group.related_pin,
+                const Table2 table = liberty_table(committed.library, committed.cell, group.group.output, group.group.related_pin,
                                                    sense_name(group.group.sense), table_names[entry.table]);
                 samples.push_back(table_sample(
                     short_name + " " + group_label(group.group), entry.table, entry.x, {slew, load, "grid"},
@@ -141,13 +136,9 @@ bool stage_committed_points(const Workspace& ws) {
     }
     const GateVerdict verdict = judge_unseen(samples);
 
-    std::sort(hashes.begin(), hashes.end());
-    std::string joined;
-    for (const auto& hash : hashes) joined += hash + "\n";
-    const std::string run = sha256_hex(joined);
     ws.write_json(ws.build + "/work/committed-points.json",
                   {{"pass", verdict.pass}, {"worst_share", verdict.worst_share}, {"samples", samples.size()},
-                   {"cells", files.size()}, {"decks", hashes.size()}, {"run", run}, {"factor_table_sha256", digest}});
+                   {"cells", cells.size()}, {"decks", decks.hashes.size()}, {"run", decks.run}, {"factor_table_sha256", digest}});
 
     std::ostringstream report;
     report << "approxeffort committed slow3s points\n"
@@ -156,8 +147,8 @@ bool stage_committed_points(const Workspace& ws) {
            << "fixed window (" << window_reference_settle << " times the fixed rule's settling), at the first, middle and last entry of\n"
            << "every table. Factor table digest " << digest << " equal to every file's; every Liberty file paired\n"
            << "with its points file by the model digest both state, and every entry at least its liberty/tt entry.\n"
-           << files.size() << " cells, " << samples.size() << " comparisons, " << hashes.size() << " decks (digest "
-           << run << "), " << ws.deck_context().ngspice << ". Bound 5% or 2 ps, whichever is larger.\n\n";
+           << cells.size() << " cells, " << samples.size() << " comparisons, " << decks.hashes.size() << " decks (digest "
+           << decks.run << "), " << ws.deck_context().ngspice << ". Bound 5% or 2 ps, whichever is larger.\n\n";
     report << gate_report_tail(ws, steps, verdict, "Committed points");
     write_text(ws.build + "/reports/committed_points.txt", report.str());
     std::cout << report.str();
