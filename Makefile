@@ -15,7 +15,7 @@
 CELLS     ?= inv_1 bufinv_8 a21oi_1
 # every characterised cell; CI builds the fixed sample above and judges the
 # others from their committed files
-LIBRARY_CELLS := inv_1 bufinv_8 a21oi_1
+LIBRARY_CELLS := inv_1 bufinv_8 a21oi_1 buf_1 nand2_1
 LIBRARY   := sky130_fd_sc_hd
 BUILD     := build
 JOBS      ?= $(shell nproc)

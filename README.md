@@ -15,7 +15,7 @@ Other targets and commands:
 
 | command | what it does |
 |---|---|
-| `make library` | every characterised cell (today inv_1, bufinv_8 and a21oi_1, the same as the CI sample) into build/lib/, and its per-cell tt and slow3s Liberty, slow3s points and reports copied into liberty/tt/, liberty/slow3s/ and reports/ for committing; from an empty run folder it ran 78 decks in 3907 CPU seconds of ngspice (the rebuild whose runs reports/ names), about 33 minutes on 2 cores |
+| `make library` | every characterised cell (today inv_1, bufinv_8 and a21oi_1 of the CI sample, and buf_1 and nand2_1 outside it) into build/lib/, and its per-cell tt and slow3s Liberty, slow3s points and reports copied into liberty/tt/, liberty/slow3s/ and reports/ for committing; from an empty run folder the three sample cells ran 78 decks in 3907 CPU seconds of ngspice (the rebuild whose runs reports/ names), and buf_1 and nand2_1 then added 47 decks in 1000 CPU seconds (the run whose decks their reports name), 5.5 minutes with JOBS=6 |
 | `make models` | sweep, design, shift check and fit, up to build/model/CELL.json |
 | `make gate` | the unseen-point gate; reports in build/reports/CELL.unseen.txt |
 | `make windows` | windowed against long fixed-window passes at 60 places; build/reports/windows.txt |
