@@ -1,6 +1,6 @@
 * second computation, sky130_fd_sc_hd__inv_1 bench
 * ============================================================================
-* inv_1.sp : input charge, tau loads and factor effects of inv_1
+* inv_1.sp : input charge, tau, effort loads and factor effects
 * ============================================================================
 .lib "{{PDK_ROOT}}/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "{{PDK_ROOT}}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -11,7 +11,7 @@
 * supplies and input ramp
 vpwr vpwr 0 1.8
 vgnd vgnd 0 0
-vin a 0 pwl(0 0 1 0)
+va a 0 pwl(0 0 1 0)
 
 * cell and load, ports A VGND VNB VPB VPWR Y
 xdut a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_1

@@ -39,8 +39,6 @@ int main(int argc, char** argv) {
         if (std::system(("mkdir -p '" + inputs.work + "'").c_str()) != 0)
             throw std::runtime_error("cannot create " + inputs.work);
         inputs.factors = load_json(inputs.root + "/reports/factor_table.json");
-        inputs.inverter = load_json(build + "/model/sky130_fd_sc_hd__inv_1.json");
-        inputs.gate = load_json(build + "/model/sky130_fd_sc_hd__a21oi_1.json");
         inputs.inverter_points = load_json(build + "/cells/slow3s/sky130_fd_sc_hd__inv_1.points.json");
         inputs.inverter_slow_liberty = read_file(build + "/cells/slow3s/sky130_fd_sc_hd__inv_1.lib");
         inputs.inverter_typical_liberty = read_file(build + "/cells/tt/sky130_fd_sc_hd__inv_1.lib");
@@ -49,7 +47,21 @@ int main(int argc, char** argv) {
         return 1;
     }
 
-    // The three ngspice sessions are independent, so they run side by side.
+    // models
+    for (const CellBench& cell : sample_cells) {
+        try {
+            inputs.models[cell.name] = load_json(build + "/model/sky130_fd_sc_hd__" + cell.name + ".json");
+        } catch (const std::exception& error) {
+            inputs.unread_models[cell.name] = error.what();
+        }
+    }
+
+    // The ngspice sessions are independent, so they run side by side.
+    std::vector<CellPlan> plans;
+    for (const CellBench& cell : sample_cells) plans.push_back(plan_cell(inputs, cell.name));
+    std::vector<std::future<Session>> running;
+    for (const CellPlan& plan : plans)
+        running.push_back(std::async(std::launch::async, run_cell, std::cref(inputs), std::cref(plan)));
     auto guarded = [&](const std::string& id, const std::string& figure,
                        std::function<std::vector<Row>(const Inputs&)> check) {
         try {
@@ -59,15 +71,12 @@ int main(int argc, char** argv) {
         }
     };
     auto threshold = std::async(std::launch::async, guarded, "1", "threshold voltages", check_threshold);
-    auto inverter = std::async(std::launch::async, guarded, "2", "inv_1 bench", check_inverter);
-    auto effort = std::async(std::launch::async, guarded, "4", "a21oi_1 logical effort", check_effort);
 
     std::vector<Row> rows = guarded("6", "slow 3-sigma point of inv_1", check_slow_point);
     for (const Row& row : threshold.get()) rows.push_back(row);
-    for (auto* part : {&inverter, &effort}) {
-        const std::vector<Row> more = part->get();
-        rows.insert(rows.end(), more.begin(), more.end());
-    }
+    std::vector<Session> sessions;
+    for (auto& session : running) sessions.push_back(session.get());
+    for (const Row& row : cell_rows(inputs, plans, sessions)) rows.push_back(row);
     std::sort(rows.begin(), rows.end(), [](const Row& a, const Row& b) { return a.id < b.id; });
 
     std::printf("%-4s %-34s %-4s %12s %12s %12s %10s  %s\n", "id", "figure", "unit", "flow", "second",

@@ -13,6 +13,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <functional>
+#include <limits>
 #include <map>
 #include <sstream>
 #include <stdexcept>
@@ -55,10 +56,10 @@ inline const std::string pfet_model = "msky130_fd_pr__pfet_01v8_hvt";
 
 inline constexpr double current_limit     = 0.02;
 inline constexpr double figure_limit      = 0.10;
+inline constexpr double tau_limit         = 0.05;
+inline constexpr double p_limit           = 0.05;
+inline constexpr double p_floor           = 0.01;
 inline constexpr double g_limit           = 0.02;
-inline constexpr double p_limit_floor     = 0.05;
-inline constexpr double p_limit_fraction  = 0.02;
-inline constexpr double edges_apart_limit = 0.20;
 inline constexpr double shift_tolerance_v = 1e-6;
 inline constexpr double point_limit       = 2e-4;
 inline constexpr double slow_limit_ps     = 0.01;
@@ -149,6 +150,7 @@ struct EdgeRun {
     double load_f;
     std::string setup;
     std::string readback;
+    std::string input = "a";
 };
 
 inline double edge_stop(const EdgeRun& run) {
@@ -163,11 +165,12 @@ inline std::string edge_deck(const EdgeRun& run) {
     std::ostringstream deck;
     deck << "* " << run.label << "\n"
          << run.setup
-         << "alter vin pwl = [ 0 " << si(first) << " " << si(edge_start_s) << " " << si(first) << " "
-         << si(edge_start_s + run.ramp_s) << " " << si(second) << " ]\n"
+         << "alter v" << run.input << " pwl = [ 0 " << si(first) << " " << si(edge_start_s) << " " << si(first)
+         << " " << si(edge_start_s + run.ramp_s) << " " << si(second) << " ]\n"
          << "alter @cload[capacitance] = " << si(run.load_f) << "\n"
          << "tran " << si(time_step_s) << " " << si(stop) << " 0 " << si(time_step_s) << "\n"
-         << "meas tran t_in when v(a)=" << si(half) << (run.input_rises ? " rise=1" : " fall=1") << "\n"
+         << "meas tran t_in when v(" << run.input << ")=" << si(half) << (run.input_rises ? " rise=1" : " fall=1")
+         << "\n"
          << "meas tran t_out when v(y)=" << si(half) << (run.input_rises ? " fall=1" : " rise=1") << "\n"
          << "meas tran v_end find v(y) at=" << si(stop - 2 * time_step_s) << "\n"
          << "let delay = t_out - t_in\n"
@@ -176,17 +179,19 @@ inline std::string edge_deck(const EdgeRun& run) {
     return deck.str();
 }
 
-inline std::string charge_deck(const std::string& label, bool input_rises) {
+inline std::string charge_deck(const std::string& label, bool input_rises, const std::string& input = "a",
+                               const std::string& setup = "") {
     const double first = input_rises ? 0.0 : supply_volts;
     const double second = supply_volts - first;
     const double stop = edge_start_s + charge_ramp_s + 3e-9;
     std::ostringstream deck;
     deck << "* " << label << "\n"
-         << "alter vin pwl = [ 0 " << si(first) << " " << si(edge_start_s) << " " << si(first) << " "
+         << setup
+         << "alter v" << input << " pwl = [ 0 " << si(first) << " " << si(edge_start_s) << " " << si(first) << " "
          << si(edge_start_s + charge_ramp_s) << " " << si(second) << " ]\n"
          << "alter @cload[capacitance] = " << si(charge_load_f) << "\n"
          << "tran " << si(time_step_s) << " " << si(stop) << " 0 " << si(time_step_s) << "\n"
-         << "meas tran q_source integ i(vin) from=0 to=" << si(stop) << "\n"
+         << "meas tran q_source integ i(v" << input << ") from=0 to=" << si(stop) << "\n"
          << "meas tran v_end find v(y) at=" << si(stop - 2 * time_step_s) << "\n"
          << "echo \"SECOND " << label << " charge=$&q_source end=$&v_end\"\n"
          << "destroy all\n\n";
@@ -565,32 +570,23 @@ inline Row relative_row(const std::string& id, const std::string& figure, const 
     Row row = figure_row(id, figure, unit, flow, second);
     const double difference = (second - flow) / std::fabs(flow);
     row.difference = percent(difference);
-    row.limit = percent(limit).substr(1);
+    char text[40];
+    std::snprintf(text, sizeof text, "%g%%", 100 * limit);
+    row.limit = text;
     row.pass = std::isfinite(difference) && std::fabs(difference) <= limit;
     return row;
 }
 
-// intercept p, an absolute floor plus a fraction of the flow's value
+// The limit is the larger of 5 % of the flow's p and the floor.
 inline Row intercept_row(const std::string& id, const std::string& figure, double flow, double second) {
     Row row = figure_row(id, figure, "", flow, second);
-    const double limit = p_limit_floor + p_limit_fraction * std::fabs(flow);
+    const double limit = std::max(p_limit * std::fabs(flow), p_floor);
     char text[40];
     std::snprintf(text, sizeof text, "%+.4f", second - flow);
     row.difference = text;
     std::snprintf(text, sizeof text, "%.4f", limit);
     row.limit = text;
-    row.pass = std::fabs(second - flow) <= limit;
-    return row;
-}
-
-// The distance is taken relative to the fall g, because that is the figure a
-// swapped edge in the g check would be compared with.
-inline Row apart_row(const std::string& id, const std::string& figure, double fall_g, double rise_g) {
-    Row row = figure_row(id, figure, "", fall_g, rise_g);
-    const double apart = std::fabs(rise_g - fall_g) / std::fabs(fall_g);
-    row.difference = percent(apart);
-    row.limit = "> " + percent(edges_apart_limit).substr(1);
-    row.pass = apart > edges_apart_limit;
+    row.pass = std::isfinite(flow) && std::isfinite(second) && std::fabs(second - flow) <= limit;
     return row;
 }
 
@@ -609,6 +605,15 @@ inline Row failed_row(const std::string& id, const std::string& figure, const st
     return row;
 }
 
+// the line that names a row outside its limit by its values
+inline std::string outside_message(const Row& row) {
+    const std::string unit = row.unit.empty() ? "" : " " + row.unit;
+    char text[400];
+    std::snprintf(text, sizeof text, "second computation outside its limit: %s flow %.6g%s, second %.6g%s, limit %s",
+                  row.figure.c_str(), row.flow, unit.c_str(), row.second, unit.c_str(), row.limit.c_str());
+    return text;
+}
+
 inline void print(const Row& row) {
     if (!row.failure.empty()) {
         std::printf("%-4s %-34s FAIL  %s\n", row.id.c_str(), row.figure.c_str(), row.failure.c_str());
@@ -618,23 +623,52 @@ inline void print(const Row& row) {
                 row.unit.c_str(), row.flow, row.second, row.difference.c_str(), row.limit.c_str(),
                 row.pass ? "PASS" : "FAIL");
     for (const std::string& note : row.notes) std::printf("     %s\n", note.c_str());
+    if (!row.pass) std::printf("     %s\n", outside_message(row).c_str());
 }
 
 // ----------------------------------------------------------------------------
 // inputs of the flow
 // ----------------------------------------------------------------------------
 
+// A model that cannot be read keeps its reason, so that only the rows which
+// need it fail.
 struct Inputs {
     std::string root;
     std::string work;
     std::string kit;
     json factors;
-    json inverter;
-    json gate;
+    std::map<std::string, json> models;
+    std::map<std::string, std::string> unread_models;
     json inverter_points;
     std::string inverter_slow_liberty;
     std::string inverter_typical_liberty;
 };
+
+inline std::string model_path(const std::string& cell) { return "build/model/sky130_fd_sc_hd__" + cell + ".json"; }
+
+inline const json& model_of(const Inputs& inputs, const std::string& cell) {
+    const auto found = inputs.models.find(cell);
+    if (found != inputs.models.end()) return found->second;
+    const auto unread = inputs.unread_models.find(cell);
+    if (unread != inputs.unread_models.end()) throw std::runtime_error(unread->second);
+    throw std::runtime_error(model_path(cell) + " was not read");
+}
+
+inline std::vector<double> numbers_of(const json& node, const std::string& key, const std::string& where) {
+    std::vector<double> values;
+    for (const json& value : array_of(node, key, where)) {
+        if (!value.is_number() || !std::isfinite(value.get<double>()))
+            throw std::runtime_error(where + "." + key + " holds something other than a finite number");
+        values.push_back(value.get<double>());
+    }
+    return values;
+}
+
+// position of the least value, the first on a tie
+inline std::size_t least_position(const std::vector<double>& values) {
+    if (values.empty()) throw std::runtime_error("no values to take the least of");
+    return static_cast<std::size_t>(std::min_element(values.begin(), values.end()) - values.begin());
+}
 
 inline double mean_pin(const json& model, const std::string& pin, const std::string& where) {
     const json& entry = member(member(model, "pins", where), pin, where + ".pins");
@@ -665,6 +699,121 @@ inline const json& only_effect(const json& group, const std::string& edge, const
     }
     if (!found) throw std::runtime_error(where + " has no " + edge + " delay effect");
     return *found;
+}
+
+// The surrogate holds the design state only, so the points must name it.
+inline int design_state(const json& group, const std::string& where) {
+    const json& states = array_of(group, "design_states", where);
+    if (states.size() != 1 || !states.at(0).is_number_integer())
+        throw std::runtime_error(where + ".design_states is not one state");
+    return states.at(0).get<int>();
+}
+
+// ----------------------------------------------------------------------------
+// cells of the sample and their side states
+// ----------------------------------------------------------------------------
+
+using Levels = std::map<std::string, bool>;
+
+struct CellBench {
+    std::string name;
+    std::string function;
+    std::vector<std::string> inputs;
+    std::function<bool(const Levels&)> output;
+};
+
+inline const std::vector<CellBench> sample_cells = {
+    {"inv_1", "!A", {"A"}, [](const Levels& in) { return !in.at("A"); }},
+    {"bufinv_8", "!A", {"A"}, [](const Levels& in) { return !in.at("A"); }},
+    {"a21oi_1", "!((A1&A2) | B1)", {"A1", "A2", "B1"},
+     [](const Levels& in) { return !((in.at("A1") && in.at("A2")) || in.at("B1")); }},
+};
+
+inline const CellBench& cell_bench(const std::string& name) {
+    for (const CellBench& cell : sample_cells)
+        if (cell.name == name) return cell;
+    throw std::runtime_error("no bench for " + name);
+}
+
+// deck net and source suffix of a pin
+inline std::string net_of(const std::string& pin) {
+    std::string net = pin;
+    for (char& letter : net) letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
+    return net;
+}
+
+struct SideState {
+    Levels levels;
+    bool negative = true;
+};
+
+// The states of one input in the flow's numbering: ascending vector of the
+// other inputs, with the first of them in port order as the most significant
+// bit. Only states in which the output follows the input are kept.
+inline std::vector<SideState> side_states(const CellBench& cell, const std::string& related) {
+    if (std::find(cell.inputs.begin(), cell.inputs.end(), related) == cell.inputs.end())
+        throw std::runtime_error(cell.name + " has no input " + related);
+    std::vector<std::string> sides;
+    for (const std::string& pin : cell.inputs)
+        if (pin != related) sides.push_back(pin);
+
+    std::vector<SideState> states;
+    for (unsigned vector = 0; vector < (1u << sides.size()); ++vector) {
+        SideState state;
+        for (std::size_t k = 0; k < sides.size(); ++k)
+            state.levels[sides[k]] = ((vector >> (sides.size() - 1 - k)) & 1u) != 0;
+        Levels low = state.levels;
+        Levels high = state.levels;
+        low[related] = false;
+        high[related] = true;
+        if (cell.output(low) == cell.output(high)) continue;
+        state.negative = !cell.output(high);
+        states.push_back(state);
+    }
+    return states;
+}
+
+// A group holds the states of its own sense only, so a binate input counts
+// its states per group.
+inline SideState group_state(const CellBench& cell, const json& group, const std::string& related, int number,
+                             const std::string& where) {
+    const std::string sense = text_of(group, "timing_sense", where);
+    if (sense != "negative_unate" && sense != "positive_unate")
+        throw std::runtime_error(where + " has the timing sense \"" + sense + "\"");
+    std::vector<SideState> states;
+    for (const SideState& state : side_states(cell, related))
+        if (state.negative == (sense == "negative_unate")) states.push_back(state);
+    if (number < 0 || static_cast<std::size_t>(number) >= states.size())
+        throw std::runtime_error(where + " names side state " + std::to_string(number) + " of " + related +
+                                 ", outside the " + sense + " states of " + cell.name + " (count " +
+                                 std::to_string(states.size()) + ")");
+    return states[static_cast<std::size_t>(number)];
+}
+
+inline std::string levels_text(const Levels& levels) {
+    if (levels.empty()) return "no side inputs";
+    std::string text;
+    for (const auto& [pin, high] : levels) text += (text.empty() ? "" : " ") + pin + (high ? "=1" : "=0");
+    return text;
+}
+
+inline std::string side_setup(const Levels& levels) {
+    std::string setup;
+    for (const auto& [pin, high] : levels) {
+        const std::string level = si(high ? supply_volts : 0.0);
+        setup += "alter v" + net_of(pin) + " pwl = [ 0 " + level + " 1 " + level + " ]\n";
+    }
+    return setup;
+}
+
+// The model must be of the cell and function that the bench was written for.
+inline void require_cell(const json& model, const CellBench& cell, const std::string& where) {
+    const std::string name = text_of(model, "cell", where);
+    if (name != "sky130_fd_sc_hd__" + cell.name)
+        throw std::runtime_error(where + " is of " + name + ", not of " + cell.name);
+    const std::string function = text_of(member(model, "functions", where), "Y", where + ".functions");
+    if (function != cell.function)
+        throw std::runtime_error(where + " gives Y = " + function + ", the bench is for Y = " + cell.function);
 }
 
 // ----------------------------------------------------------------------------
@@ -700,7 +849,301 @@ inline std::vector<Row> check_threshold(const Inputs& inputs) {
 }
 
 // ----------------------------------------------------------------------------
-// checks 2, 3 and 5 : inv_1 input capacitance, tau and factor effects
+// check 2 : input capacitance of every related pin
+// ----------------------------------------------------------------------------
+
+struct PinCase {
+    std::string id;
+    std::string cell;
+    std::string pin;
+};
+
+inline const std::vector<PinCase> pin_cases = {
+    {"2a", "inv_1", "A"}, {"2b", "bufinv_8", "A"}, {"2c", "a21oi_1", "A1"}, {"2d", "a21oi_1", "A2"},
+    {"2e", "a21oi_1", "B1"},
+};
+
+inline std::string pin_figure(const PinCase& item) { return item.cell + " " + item.pin + " input capacitance"; }
+
+// A pin with one side state needs no model, so tau rests on no figure of the
+// flow. With several, the design state of the group is taken.
+inline SideState pin_state(const Inputs& inputs, const PinCase& item) {
+    const CellBench& cell = cell_bench(item.cell);
+    const std::vector<SideState> states = side_states(cell, item.pin);
+    if (states.empty()) throw std::runtime_error("Y of " + cell.name + " does not follow " + item.pin);
+    if (states.size() == 1) return states[0];
+
+    const std::string where = model_path(item.cell);
+    const json& model = model_of(inputs, item.cell);
+    require_cell(model, cell, where);
+    const json& group = only_group(model, item.pin, where);
+    return group_state(cell, group, item.pin, design_state(group, where), where + " " + item.pin);
+}
+
+inline std::string charge_runs(const std::string& pin, const SideState& state) {
+    const std::string setup = side_setup(state.levels);
+    return "* input charge of " + pin + ", " + levels_text(state.levels) + "\n" +
+           charge_deck("charge_" + pin + "_rise", true, net_of(pin), setup) +
+           charge_deck("charge_" + pin + "_fall", false, net_of(pin), setup);
+}
+
+// input capacitance in farads from the two slow-ramp charges
+inline double input_capacitance(const Values& values, const std::string& pin, const SideState& state,
+                                const std::string& session) {
+    const std::string label = "charge_" + pin;
+    const double rise = -value_of(values, label + "_rise.charge", session) / supply_volts;
+    const double fall = value_of(values, label + "_fall.charge", session) / supply_volts;
+    if (rise <= 0 || fall <= 0)
+        throw std::runtime_error(pin + " input charge has the wrong sign (rise " + si(rise) + " F, fall " + si(fall) +
+                                 " F)");
+    require_settled(values, label + "_rise", !state.negative, session);
+    require_settled(values, label + "_fall", state.negative, session);
+    return 0.5 * (rise + fall);
+}
+
+// ----------------------------------------------------------------------------
+// check 3 : tau
+// ----------------------------------------------------------------------------
+
+inline std::string tau_runs() {
+    const double ramp = tau_slew_s * ramp_per_slew;
+    std::string runs = "* tau loads at the smallest slew\n";
+    for (const auto& [name, load] : {std::pair{"low", tau_load_low_f}, std::pair{"high", tau_load_high_f}}) {
+        runs += edge_deck({std::string("tau_") + name + "_fall", true, ramp, load, "", ""});
+        runs += edge_deck({std::string("tau_") + name + "_rise", false, ramp, load, "", ""});
+    }
+    return runs;
+}
+
+// tau in seconds from the two loads, mean of rise and fall delay
+inline double tau_of(const Values& values, double input_f) {
+    if (!(input_f > 0) || !std::isfinite(input_f)) throw std::runtime_error("no inv_1 input capacitance from check 2");
+    auto mean_delay = [&](const std::string& name) {
+        return 0.5 * (delay_of(values, "tau_" + name + "_fall", false, "inv_1") +
+                      delay_of(values, "tau_" + name + "_rise", true, "inv_1"));
+    };
+    const double low = mean_delay("low");
+    const double high = mean_delay("high");
+    return (high - low) / ((tau_load_high_f - tau_load_low_f) / input_f);
+}
+
+// ----------------------------------------------------------------------------
+// check 4 : logical effort of every group and output edge
+// ----------------------------------------------------------------------------
+
+struct EffortCase {
+    std::string p_id;
+    std::string g_id;
+    std::string cell;
+    std::string related;
+    std::string edge;
+};
+
+inline const std::vector<EffortCase> effort_cases = {
+    {"4a", "7a", "inv_1", "A", "fall"},    {"4b", "7b", "inv_1", "A", "rise"},
+    {"4c", "7c", "bufinv_8", "A", "fall"}, {"4d", "7d", "bufinv_8", "A", "rise"},
+    {"4e", "7e", "a21oi_1", "A1", "fall"}, {"4f", "7f", "a21oi_1", "A1", "rise"},
+    {"4g", "7g", "a21oi_1", "A2", "fall"}, {"4h", "7h", "a21oi_1", "A2", "rise"},
+    {"4i", "7i", "a21oi_1", "B1", "fall"}, {"4j", "7j", "a21oi_1", "B1", "rise"},
+};
+
+inline std::string effort_figure(const EffortCase& item, const std::string& quantity) {
+    return item.cell + " " + item.related + " " + item.edge + " " + quantity;
+}
+
+inline const json& smallest_slew_entry(const json& group, const std::string& quantity, const std::string& where) {
+    const std::vector<double> slews = numbers_of(member(group, "index", where), "slews_ns", where + ".index");
+    const double smallest = slews[least_position(slews)];
+
+    const json* found = nullptr;
+    for (const json& entry : array_of(member(group, "effort", where), quantity, where + ".effort")) {
+        if (std::fabs(number(entry, "slew_ns", where) - smallest) > 1e-9 * smallest) continue;
+        if (found) throw std::runtime_error(where + " has two " + quantity + " fits at " + si(smallest) + " ns");
+        found = &entry;
+    }
+    if (!found) throw std::runtime_error(where + " has no " + quantity + " fit at " + si(smallest) + " ns");
+    return *found;
+}
+
+inline const json& segment_between(const json& entry, double low, double high, const std::string& where) {
+    if (!member(entry, "single_line", where).is_boolean() || entry.at("single_line").get<bool>())
+        throw std::runtime_error(where + " fit is not per segment");
+    for (const json& segment : array_of(entry, "segments", where)) {
+        if (std::fabs(number(segment, "low_pf", where) - low) <= 1e-9 * low &&
+            std::fabs(number(segment, "high_pf", where) - high) <= 1e-9 * high)
+            return segment;
+    }
+    throw std::runtime_error(where + " has no segment from " + si(low) + " to " + si(high) + " pF");
+}
+
+struct FittedLoads {
+    bool single_line = false;
+    std::vector<std::size_t> positions;
+    double g = 0;
+    double p = 0;
+};
+
+// The loads the flow fitted at one slew: every index load for a single line,
+// otherwise the two smallest, whose segment the fit must hold.
+inline FittedLoads fitted_loads(const json& entry, const std::vector<double>& loads, const std::string& where) {
+    const json& flag = member(entry, "single_line", where);
+    if (!flag.is_boolean()) throw std::runtime_error(where + ".single_line is not true or false");
+    if (loads.size() < 2) throw std::runtime_error(where + " has fewer than two loads");
+    FittedLoads fitted;
+    fitted.single_line = flag.get<bool>();
+    if (fitted.single_line) {
+        for (std::size_t j = 0; j < loads.size(); ++j) fitted.positions.push_back(j);
+        fitted.g = number(entry, "g", where);
+        fitted.p = number(entry, "p", where);
+        return fitted;
+    }
+
+    const std::size_t low = least_position(loads);
+    std::vector<double> rest = loads;
+    rest[low] = std::numeric_limits<double>::infinity();
+    const std::size_t high = least_position(rest);
+    if (!(loads[high] > loads[low])) throw std::runtime_error(where + " has the load " + si(loads[low]) + " pF twice");
+    const json& segment = segment_between(entry, loads[low], loads[high], where);
+    fitted.positions = {low, high};
+    fitted.g = number(segment, "g", where);
+    fitted.p = number(segment, "p", where);
+    return fitted;
+}
+
+struct EffortPlan {
+    EffortCase item;
+    bool input_rises = true;
+    double slew_ns = 0;
+    bool single_line = false;
+    std::vector<double> loads_pf;
+    std::vector<int> states;
+    std::vector<Levels> sides;
+    double flow_g = 0;
+    double flow_p = 0;
+};
+
+// Each load is run in the slowest state that the model records for it.
+inline EffortPlan plan_effort(const json& model, const EffortCase& item) {
+    const CellBench& cell = cell_bench(item.cell);
+    const std::string where = model_path(item.cell);
+    require_cell(model, cell, where);
+    const json& group = only_group(model, item.related, where);
+    if (text_of(group, "output", where) != "Y")
+        throw std::runtime_error(where + " " + item.related + " group does not drive Y");
+    const std::string at = where + " " + item.related + " cell_" + item.edge;
+
+    const json& index = member(group, "index", where);
+    const std::vector<double> slews = numbers_of(index, "slews_ns", where + ".index");
+    const std::vector<double> loads = numbers_of(index, "loads_pf", where + ".index");
+    const std::size_t slew = least_position(slews);
+    const FittedLoads fitted = fitted_loads(smallest_slew_entry(group, "cell_" + item.edge, where), loads, at);
+
+    EffortPlan plan;
+    plan.item = item;
+    plan.slew_ns = slews[slew];
+    plan.single_line = fitted.single_line;
+    plan.flow_g = fitted.g;
+    plan.flow_p = fitted.p;
+
+    const json& slowest = member(member(group, "slowest_state", where), item.edge, where + ".slowest_state");
+    if (!slowest.is_array() || slowest.size() != slews.size() || !slowest.at(slew).is_array() ||
+        slowest.at(slew).size() != loads.size())
+        throw std::runtime_error(where + ".slowest_state." + item.edge + " does not match the index");
+    for (const std::size_t j : fitted.positions) {
+        const json& state = slowest.at(slew).at(j);
+        if (!state.is_number_integer())
+            throw std::runtime_error(where + ".slowest_state." + item.edge + " holds something other than a state");
+        const SideState side = group_state(cell, group, item.related, state.get<int>(), at);
+        plan.loads_pf.push_back(loads[j]);
+        plan.states.push_back(state.get<int>());
+        plan.sides.push_back(side.levels);
+        plan.input_rises = (item.edge == "fall") == side.negative;
+    }
+    return plan;
+}
+
+inline std::string effort_label(const EffortCase& item, std::size_t k) {
+    return "effort_" + item.related + "_" + item.edge + "_" + std::to_string(k);
+}
+
+inline std::string effort_runs(const EffortPlan& plan) {
+    std::string runs = "* " + plan.item.related + " cell_" + plan.item.edge + " at " + si(plan.slew_ns) + " ns\n";
+    for (std::size_t k = 0; k < plan.loads_pf.size(); ++k)
+        runs += edge_deck({effort_label(plan.item, k), plan.input_rises, plan.slew_ns * 1e-9 * ramp_per_slew,
+                           plan.loads_pf[k] * 1e-12, side_setup(plan.sides[k]), "", net_of(plan.item.related)});
+    return runs;
+}
+
+struct SecondEffort {
+    double g = 0;
+    double p = 0;
+    std::vector<double> delays_s;
+    std::vector<double> h;
+};
+
+// g is the least-squares slope of this bench's own delays, which through two
+// loads is the segment itself, and p = D / tau - g h at the mean of the runs.
+inline SecondEffort second_effort(const Values& values, const EffortPlan& plan, double tau_s, double input_f,
+                                  const std::string& session) {
+    if (!(tau_s > 0) || !std::isfinite(tau_s)) throw std::runtime_error("no tau from check 3");
+    if (!(input_f > 0) || !std::isfinite(input_f))
+        throw std::runtime_error("no " + plan.item.related + " input capacitance from check 2");
+    if (plan.loads_pf.size() < 2)
+        throw std::runtime_error(effort_figure(plan.item, "fit") + " has fewer than two loads");
+
+    SecondEffort result;
+    double mean_delay = 0;
+    double mean_h = 0;
+    for (std::size_t k = 0; k < plan.loads_pf.size(); ++k) {
+        result.delays_s.push_back(delay_of(values, effort_label(plan.item, k), plan.item.edge == "rise", session));
+        result.h.push_back(plan.loads_pf[k] * 1e-12 / input_f);
+        mean_delay += result.delays_s.back() / static_cast<double>(plan.loads_pf.size());
+        mean_h += result.h.back() / static_cast<double>(plan.loads_pf.size());
+    }
+    double spread = 0;
+    double slope = 0;
+    for (std::size_t k = 0; k < result.h.size(); ++k) {
+        spread += (result.h[k] - mean_h) * (result.h[k] - mean_h);
+        slope += (result.h[k] - mean_h) * (result.delays_s[k] - mean_delay);
+    }
+    if (!(spread > 0)) throw std::runtime_error(effort_figure(plan.item, "fit") + " has a single load");
+    result.g = slope / spread / tau_s;
+    result.p = mean_delay / tau_s - result.g * mean_h;
+    return result;
+}
+
+inline std::string span_text(const EffortPlan& plan) {
+    const auto [low, high] = std::minmax_element(plan.loads_pf.begin(), plan.loads_pf.end());
+    char text[60];
+    std::snprintf(text, sizeof text, " %s%.3g-%.3g fF", plan.single_line ? "line " : "", *low * 1e3, *high * 1e3);
+    return text;
+}
+
+inline std::vector<Row> effort_rows(const EffortPlan& plan, const SecondEffort& second) {
+    const std::string span = span_text(plan);
+    Row p = intercept_row(plan.item.p_id, effort_figure(plan.item, "p") + span, plan.flow_p, second.p);
+    Row g = relative_row(plan.item.g_id, effort_figure(plan.item, "g") + span, "", plan.flow_g, second.g, g_limit);
+
+    std::string states;
+    for (std::size_t k = 0; k < plan.states.size(); ++k)
+        if (k == 0 || plan.states[k] != plan.states[k - 1])
+            states += (states.empty() ? "" : ", ") + std::to_string(plan.states[k]) + " (" +
+                      levels_text(plan.sides[k]) + ")";
+    std::string delays;
+    std::string ratios;
+    for (std::size_t k = 0; k < second.delays_s.size(); ++k) {
+        char text[40];
+        std::snprintf(text, sizeof text, "%s%.4f", k == 0 ? "" : " ", second.delays_s[k] * 1e12);
+        delays += text;
+        std::snprintf(text, sizeof text, "%s%.4f", k == 0 ? "" : " ", second.h[k]);
+        ratios += text;
+    }
+    p.notes.push_back(si(plan.slew_ns) + " ns, state " + states + ", D " + delays + " ps, h " + ratios);
+    return {p, g};
+}
+
+// ----------------------------------------------------------------------------
+// check 5 : factor effects on inv_1
 // ----------------------------------------------------------------------------
 
 struct FactorCase {
@@ -723,27 +1166,27 @@ inline std::string shift_setup(bool nfet, double shift) {
            "let shift = " + device + "[delvto] - " + nominal + "\n";
 }
 
-// input capacitance in farads from the two slow-ramp charges
-inline double input_capacitance(const Values& values) {
-    const double rise = -value_of(values, "charge_rise.charge", "inv_1") / supply_volts;
-    const double fall = value_of(values, "charge_fall.charge", "inv_1") / supply_volts;
-    if (rise <= 0 || fall <= 0)
-        throw std::runtime_error("input charge has the wrong sign (rise " + si(rise) + " F, fall " + si(fall) + " F)");
-    require_settled(values, "charge_rise", false, "inv_1");
-    require_settled(values, "charge_fall", true, "inv_1");
-    return 0.5 * (rise + fall);
-}
+// Each shift is read back from the device, and the nominal is restored after
+// the pair so that later runs start from the kit values.
+inline std::string factor_runs(const FactorCase& item, const json& group, const json& factors,
+                               std::map<std::string, double>& intended) {
+    const std::string where = model_path("inv_1");
+    const json& entry = only_effect(group, item.edge, where);
+    const double range = number(factors, "range", "reports/factor_table.json");
+    const double vth_n = number(factors, "vth_n_volts", "reports/factor_table.json");
+    const double vth_p = number(factors, "vth_p_volts", "reports/factor_table.json");
+    const double ramp = number(entry, "slew_ns", where) * 1e-9 * ramp_per_slew;
+    const double load = number(entry, "load_pf", where) * 1e-12;
+    const double step = item.nfet ? range * vth_n : -range * std::fabs(vth_p);
+    const bool input_rises = item.edge == "fall";
 
-// tau in seconds from the two loads, mean of rise and fall delay
-inline double tau_of(const Values& values, double input_f) {
-    if (input_f <= 0) throw std::runtime_error("no input capacitance from check 2");
-    auto mean_delay = [&](const std::string& name) {
-        return 0.5 * (delay_of(values, "tau_" + name + "_fall", false, "inv_1") +
-                      delay_of(values, "tau_" + name + "_rise", true, "inv_1"));
-    };
-    const double low = mean_delay("low");
-    const double high = mean_delay("high");
-    return (high - low) / ((tau_load_high_f - tau_load_low_f) / input_f);
+    std::string runs = "* factor " + std::to_string(item.factor + 1) + " on the " + item.edge + " delay\n";
+    for (const auto& [level, sign] : {std::pair{"plus", 1.0}, std::pair{"minus", -1.0}}) {
+        const std::string label = "factor_" + item.id + "_" + level;
+        intended[label] = sign * step;
+        runs += edge_deck({label, input_rises, ramp, load, shift_setup(item.nfet, sign * step), " shift=$&shift"});
+    }
+    return runs + shift_setup(item.nfet, 0.0) + "\n";
 }
 
 inline double reported_effect(const json& group, const FactorCase& item, const std::string& where) {
@@ -770,183 +1213,193 @@ inline double factor_effect(const Values& values, const FactorCase& item,
     return 0.5 * (delay[0] - delay[1]) * 1e12;
 }
 
-inline std::vector<Row> check_inverter(const Inputs& inputs) {
-    const std::string where = "build/model/sky130_fd_sc_hd__inv_1.json";
-    const json& group = only_group(inputs.inverter, "A", where);
-    const double range = number(inputs.factors, "range", "reports/factor_table.json");
-    const double vth_n = number(inputs.factors, "vth_n_volts", "reports/factor_table.json");
-    const double vth_p = number(inputs.factors, "vth_p_volts", "reports/factor_table.json");
+// ----------------------------------------------------------------------------
+// cell sessions of checks 2 to 5
+// ----------------------------------------------------------------------------
 
-    // runs of the deck
-    std::string runs = "* input charge, slow ramp\n" + charge_deck("charge_rise", true) +
-                       charge_deck("charge_fall", false);
-    const double tau_ramp = tau_slew_s * ramp_per_slew;
-    runs += "* tau loads at the smallest slew\n";
-    for (const auto& [name, load] : {std::pair{"low", tau_load_low_f}, std::pair{"high", tau_load_high_f}}) {
-        runs += edge_deck({std::string("tau_") + name + "_fall", true, tau_ramp, load, "", ""});
-        runs += edge_deck({std::string("tau_") + name + "_rise", false, tau_ramp, load, "", ""});
-    }
-
-    // Each shift is read back from the device, and the nominal is restored
-    // after the pair so that later runs start from the kit values.
+// The runs of one cell's session, and the reason of every row that could not
+// be planned.
+struct CellPlan {
+    std::string cell;
+    std::string runs;
+    std::map<std::string, SideState> pins;
+    std::vector<EffortPlan> efforts;
     std::map<std::string, double> intended;
-    for (const FactorCase& item : factor_cases) {
-        const json& entry = only_effect(group, item.edge, where);
-        const double ramp = number(entry, "slew_ns", where) * 1e-9 * ramp_per_slew;
-        const double load = number(entry, "load_pf", where) * 1e-12;
-        const double step = item.nfet ? range * vth_n : -range * std::fabs(vth_p);
-        const bool input_rises = item.edge == "fall";
-        runs += "* factor " + std::to_string(item.factor + 1) + " on the " + item.edge + " delay\n";
-        for (const auto& [level, sign] : {std::pair{"plus", 1.0}, std::pair{"minus", -1.0}}) {
-            const std::string label = "factor_" + item.id + "_" + level;
-            intended[label] = sign * step;
-            runs += edge_deck({label, input_rises, ramp, load, shift_setup(item.nfet, sign * step),
-                               " shift=$&shift"});
+    std::map<std::string, std::string> refused;
+};
+
+inline CellPlan plan_cell(const Inputs& inputs, const std::string& cell) {
+    CellPlan plan;
+    plan.cell = cell;
+
+    // input charges
+    for (const PinCase& item : pin_cases) {
+        if (item.cell != cell) continue;
+        try {
+            const SideState state = pin_state(inputs, item);
+            plan.runs += charge_runs(item.pin, state);
+            plan.pins[item.pin] = state;
+        } catch (const std::exception& error) {
+            plan.refused[item.id] = error.what();
         }
-        runs += shift_setup(item.nfet, 0.0) + "\n";
     }
 
-    const std::string deck = fill(read_file(inputs.root + "/tests/second/inv_1.sp"),
-                                  {{"PDK_ROOT", inputs.kit}, {"RUNS", runs}}, "inv_1.sp");
-    std::vector<Row> rows;
+    // tau and factor effects
+    if (cell == "inv_1") {
+        plan.runs += tau_runs();
+        for (const FactorCase& item : factor_cases) {
+            try {
+                const json& group = only_group(model_of(inputs, cell), "A", model_path(cell));
+                plan.runs += factor_runs(item, group, inputs.factors, plan.intended);
+            } catch (const std::exception& error) {
+                plan.refused[item.id] = error.what();
+            }
+        }
+    }
+
+    // logical effort
+    for (const EffortCase& item : effort_cases) {
+        if (item.cell != cell) continue;
+        try {
+            const EffortPlan effort = plan_effort(model_of(inputs, cell), item);
+            plan.runs += effort_runs(effort);
+            plan.efforts.push_back(effort);
+        } catch (const std::exception& error) {
+            plan.refused[item.p_id] = error.what();
+        }
+    }
+    return plan;
+}
+
+// the values of a session, or the reason it gave none
+struct Session {
     Values values;
+    std::string failure;
+};
+
+inline Session run_cell(const Inputs& inputs, const CellPlan& plan) {
+    Session session;
     try {
-        values = run_session(inputs.work, "inv_1", deck);
+        const std::string name = plan.cell + ".sp";
+        const std::string deck = fill(read_file(inputs.root + "/tests/second/" + name),
+                                      {{"PDK_ROOT", inputs.kit}, {"RUNS", plan.runs}}, name);
+        session.values = run_session(inputs.work, plan.cell, deck);
     } catch (const std::exception& error) {
-        for (const auto& [id, figure] : {std::pair{"2", "inv_1 input capacitance"}, std::pair{"3", "tau"}})
-            rows.push_back(failed_row(id, figure, error.what()));
-        for (const FactorCase& item : factor_cases) rows.push_back(failed_row(item.id, item.figure, error.what()));
-        return rows;
+        session.failure = error.what();
+    }
+    return session;
+}
+
+// A figure of one row, or the reason it has none.
+struct Figure {
+    double value = 0;
+    std::string failure;
+};
+
+template <typename Compute>
+Figure figure_of(Compute compute) {
+    Figure figure;
+    try {
+        figure.value = compute();
+    } catch (const std::exception& error) {
+        figure.failure = error.what();
+    }
+    return figure;
+}
+
+inline std::vector<Row> cell_rows(const Inputs& inputs, const std::vector<CellPlan>& plans,
+                                  const std::vector<Session>& sessions) {
+    auto session_of = [&](const std::string& cell) -> std::pair<const CellPlan&, const Session&> {
+        for (std::size_t k = 0; k < plans.size(); ++k)
+            if (plans[k].cell == cell) return {plans[k], sessions.at(k)};
+        throw std::logic_error("no session of " + cell);
+    };
+    auto values_of = [&](const std::string& cell) -> const Values& {
+        const Session& session = session_of(cell).second;
+        if (!session.failure.empty()) throw std::runtime_error(session.failure);
+        return session.values;
+    };
+    std::vector<Row> rows;
+
+    // check 2
+    std::map<std::string, Figure> inputs_f;
+    for (const PinCase& item : pin_cases) {
+        const CellPlan& plan = session_of(item.cell).first;
+        Figure& input = inputs_f[item.cell + " " + item.pin];
+        const auto refused = plan.refused.find(item.id);
+        if (refused != plan.refused.end()) {
+            input.failure = refused->second;
+            rows.push_back(failed_row(item.id, pin_figure(item), input.failure));
+            continue;
+        }
+        input = figure_of(
+            [&] { return input_capacitance(values_of(item.cell), item.pin, plan.pins.at(item.pin), item.cell); });
+        if (!input.failure.empty()) {
+            rows.push_back(failed_row(item.id, pin_figure(item), input.failure));
+            continue;
+        }
+        try {
+            const double flow = mean_pin(model_of(inputs, item.cell), item.pin, model_path(item.cell));
+            rows.push_back(
+                relative_row(item.id, pin_figure(item), "fF", flow * 1e15, input.value * 1e15, figure_limit));
+        } catch (const std::exception& error) {
+            rows.push_back(failed_row(item.id, pin_figure(item), error.what()));
+        }
     }
 
-    // check 2 : input capacitance
-    double input_f = 0;
-    try {
-        input_f = input_capacitance(values);
-        rows.push_back(relative_row("2", "inv_1 input capacitance", "fF", mean_pin(inputs.inverter, "A", where) * 1e15,
-                                    input_f * 1e15, figure_limit));
-    } catch (const std::exception& error) {
-        rows.push_back(failed_row("2", "inv_1 input capacitance", error.what()));
+    // check 3
+    const Figure& inverter_f = inputs_f.at("inv_1 A");
+    const Figure tau = figure_of([&] {
+        if (!inverter_f.failure.empty()) throw std::runtime_error("no inv_1 input capacitance: " + inverter_f.failure);
+        return tau_of(values_of("inv_1"), inverter_f.value);
+    });
+    if (!tau.failure.empty()) {
+        rows.push_back(failed_row("3", "tau", tau.failure));
+    } else {
+        try {
+            const double flow = number(model_of(inputs, "inv_1"), "tau_s", model_path("inv_1"));
+            rows.push_back(relative_row("3", "tau", "ps", flow * 1e12, tau.value * 1e12, tau_limit));
+        } catch (const std::exception& error) {
+            rows.push_back(failed_row("3", "tau", error.what()));
+        }
     }
 
-    // check 3 : tau
-    try {
-        const double tau = tau_of(values, input_f);
-        rows.push_back(relative_row("3", "tau", "ps", number(inputs.inverter, "tau_s", where) * 1e12, tau * 1e12,
-                                    figure_limit));
-    } catch (const std::exception& error) {
-        rows.push_back(failed_row("3", "tau", error.what()));
+    // checks 4 and 7
+    for (const EffortCase& item : effort_cases) {
+        const CellPlan& plan = session_of(item.cell).first;
+        const auto refused = plan.refused.find(item.p_id);
+        const auto found = std::find_if(plan.efforts.begin(), plan.efforts.end(),
+                                        [&](const EffortPlan& effort) { return effort.item.p_id == item.p_id; });
+        try {
+            if (refused != plan.refused.end()) throw std::runtime_error(refused->second);
+            if (found == plan.efforts.end()) throw std::logic_error("no plan of " + item.p_id);
+            if (!tau.failure.empty()) throw std::runtime_error("no tau from check 3: " + tau.failure);
+            const Figure& input = inputs_f.at(item.cell + " " + item.related);
+            if (!input.failure.empty())
+                throw std::runtime_error("no " + item.related + " input capacitance from check 2: " + input.failure);
+            const SecondEffort second = second_effort(values_of(item.cell), *found, tau.value, input.value, item.cell);
+            for (const Row& row : effort_rows(*found, second)) rows.push_back(row);
+        } catch (const std::exception& error) {
+            rows.push_back(failed_row(item.p_id, effort_figure(item, "p"), error.what()));
+            rows.push_back(failed_row(item.g_id, effort_figure(item, "g"), error.what()));
+        }
     }
 
-    // check 5 : factor effects
+    // check 5
+    const CellPlan& inverter = session_of("inv_1").first;
     for (const FactorCase& item : factor_cases) {
         try {
-            const double flow = reported_effect(group, item, where);
-            rows.push_back(effect_row(item.id, item.figure, flow, factor_effect(values, item, intended)));
+            const auto refused = inverter.refused.find(item.id);
+            if (refused != inverter.refused.end()) throw std::runtime_error(refused->second);
+            const json& group = only_group(model_of(inputs, "inv_1"), "A", model_path("inv_1"));
+            const double flow = reported_effect(group, item, model_path("inv_1"));
+            const double second = factor_effect(values_of("inv_1"), item, inverter.intended);
+            rows.push_back(effect_row(item.id, item.figure, flow, second));
         } catch (const std::exception& error) {
             rows.push_back(failed_row(item.id, item.figure, error.what()));
         }
     }
     return rows;
-}
-
-// ----------------------------------------------------------------------------
-// check 4 : logical effort of a21oi_1 A1 to Y
-// ----------------------------------------------------------------------------
-
-inline const json& smallest_slew_entry(const json& group, const std::string& quantity, const std::string& where) {
-    const json& slews = array_of(member(group, "index", where), "slews_ns", where + ".index");
-    double smallest = slews.at(0).get<double>();
-    for (const json& slew : slews) smallest = std::min(smallest, slew.get<double>());
-
-    const json* found = nullptr;
-    for (const json& entry : array_of(member(group, "effort", where), quantity, where + ".effort")) {
-        if (std::fabs(number(entry, "slew_ns", where) - smallest) > 1e-9 * smallest) continue;
-        if (found) throw std::runtime_error(where + " has two " + quantity + " fits at " + si(smallest) + " ns");
-        found = &entry;
-    }
-    if (!found) throw std::runtime_error(where + " has no " + quantity + " fit at " + si(smallest) + " ns");
-    return *found;
-}
-
-// The fit must be per segment, because only a segment passes exactly through
-// the two simulated points that this check repeats.
-inline const json& segment_between(const json& entry, double low, double high, const std::string& where) {
-    if (!member(entry, "single_line", where).is_boolean() || entry.at("single_line").get<bool>())
-        throw std::runtime_error(where + " fit is not per segment, so no two-point comparison applies");
-    for (const json& segment : array_of(entry, "segments", where)) {
-        if (std::fabs(number(segment, "low_pf", where) - low) <= 1e-9 * low &&
-            std::fabs(number(segment, "high_pf", where) - high) <= 1e-9 * high)
-            return segment;
-    }
-    throw std::runtime_error(where + " has no segment from " + si(low) + " to " + si(high) + " pF");
-}
-
-// index of the widest interval between adjacent loads, the first on a tie
-inline std::size_t widest_segment(const json& loads) {
-    std::size_t widest = 0;
-    for (std::size_t k = 1; k + 1 < loads.size(); ++k)
-        if (loads.at(k + 1).get<double>() - loads.at(k).get<double>() >
-            loads.at(widest + 1).get<double>() - loads.at(widest).get<double>())
-            widest = k;
-    return widest;
-}
-
-struct TwoPointEffort {
-    double g = 0;
-    double p = 0;
-};
-
-inline TwoPointEffort two_point_effort(double low_delay_s, double high_delay_s, double low_pf, double high_pf,
-                                       double tau_s, double input_f) {
-    const double low_h = low_pf * 1e-12 / input_f;
-    const double high_h = high_pf * 1e-12 / input_f;
-    TwoPointEffort fit;
-    fit.g = (high_delay_s - low_delay_s) / (tau_s * (high_h - low_h));
-    fit.p = low_delay_s / tau_s - fit.g * low_h;
-    return fit;
-}
-
-inline std::vector<Row> effort_rows(const std::string& span, double flow_fall_g, double flow_fall_p,
-                                    double flow_rise_g, const TwoPointEffort& second) {
-    return {relative_row("4a", "a21oi_1 A1 fall g" + span, "", flow_fall_g, second.g, g_limit),
-            intercept_row("4b", "a21oi_1 A1 fall p" + span, flow_fall_p, second.p),
-            apart_row("4c", "a21oi_1 A1 g, fall then rise", flow_fall_g, flow_rise_g)};
-}
-
-inline std::vector<Row> check_effort(const Inputs& inputs) {
-    const std::string where = "build/model/sky130_fd_sc_hd__a21oi_1.json";
-    const json& group = only_group(inputs.gate, "A1", where);
-    if (text_of(group, "output", where) != "Y") throw std::runtime_error(where + " A1 group does not drive Y");
-    const json& fall = smallest_slew_entry(group, "cell_fall", where);
-    const json& rise = smallest_slew_entry(group, "cell_rise", where);
-    const double slew = number(fall, "slew_ns", where) * 1e-9;
-
-    // widest segment, for the most delay difference
-    const json& loads = array_of(member(group, "index", where), "loads_pf", where + ".index");
-    const std::size_t widest = widest_segment(loads);
-    const double low_pf = loads.at(widest).get<double>();
-    const double high_pf = loads.at(widest + 1).get<double>();
-    const json& fall_segment = segment_between(fall, low_pf, high_pf, where + " cell_fall");
-    const json& rise_segment = segment_between(rise, low_pf, high_pf, where + " cell_rise");
-
-    const double ramp = slew * ramp_per_slew;
-    const std::string runs = edge_deck({"effort_low", true, ramp, low_pf * 1e-12, "", ""}) +
-                             edge_deck({"effort_high", true, ramp, high_pf * 1e-12, "", ""});
-    const std::string deck = fill(read_file(inputs.root + "/tests/second/a21oi_1.sp"),
-                                  {{"PDK_ROOT", inputs.kit}, {"RUNS", runs}}, "a21oi_1.sp");
-    const Values values = run_session(inputs.work, "a21oi_1", deck);
-
-    const double tau = number(inputs.gate, "tau_s", where);
-    const double input = mean_pin(inputs.gate, "A1", where);
-    const double low = delay_of(values, "effort_low", false, "a21oi_1");
-    const double high = delay_of(values, "effort_high", false, "a21oi_1");
-    const TwoPointEffort second = two_point_effort(low, high, low_pf, high_pf, tau, input);
-
-    char span[40];
-    std::snprintf(span, sizeof span, " %.3g-%.3g fF", low_pf * 1e3, high_pf * 1e3);
-    return effort_rows(span, number(fall_segment, "g", where), number(fall_segment, "p", where),
-                       number(rise_segment, "g", where), second);
 }
 
 // ----------------------------------------------------------------------------
@@ -964,16 +1417,6 @@ struct Entry {
     double slew_ns = 0;
     double load_pf = 0;
 };
-
-inline std::vector<double> numbers_of(const json& node, const std::string& key, const std::string& where) {
-    std::vector<double> values;
-    for (const json& value : array_of(node, key, where)) {
-        if (!value.is_number() || !std::isfinite(value.get<double>()))
-            throw std::runtime_error(where + "." + key + " holds something other than a finite number");
-        values.push_back(value.get<double>());
-    }
-    return values;
-}
 
 inline bool on_axis(const std::vector<double>& axis, double value) {
     for (double point : axis)
@@ -1200,14 +1643,6 @@ inline int flow_state(const json& table, std::size_t slew, std::size_t load, con
     return rows.at(slew).at(load).get<int>();
 }
 
-// The surrogate holds the design state only, so the points must name it.
-inline int design_state(const json& group, const std::string& where) {
-    const json& states = array_of(group, "design_states", where);
-    if (states.size() != 1 || !states.at(0).is_number_integer())
-        throw std::runtime_error(where + ".design_states is not one state");
-    return states.at(0).get<int>();
-}
-
 inline const json& points_group(const json& points, const std::string& related, const std::string& output,
                                 const std::string& where) {
     const json& group = only_group(points, related, where);
@@ -1301,7 +1736,7 @@ inline std::vector<Row> slow_point_rows(const json& model, const json& points, c
 }
 
 inline std::vector<Row> check_slow_point(const Inputs& inputs) {
-    return slow_point_rows(inputs.inverter, inputs.inverter_points, inputs.inverter_slow_liberty,
+    return slow_point_rows(model_of(inputs, "inv_1"), inputs.inverter_points, inputs.inverter_slow_liberty,
                            inputs.inverter_typical_liberty, "sky130_fd_sc_hd__inv_1");
 }
 

@@ -81,7 +81,7 @@ TEST(SecondChecksThreshold, MissingCurrentThrows) {
 }
 
 // ----------------------------------------------------------------------------
-// 10 % relative rows of checks 2, 3 and 5
+// relative rows of checks 2, 3, 5 and 7
 // ----------------------------------------------------------------------------
 
 TEST(SecondChecksRelative, TenPercentJustInsideAndPast) {
@@ -89,6 +89,23 @@ TEST(SecondChecksRelative, TenPercentJustInsideAndPast) {
     EXPECT_TRUE(relative_row("2", "", "fF", 2.0, 2.0 * 0.9001, figure_limit).pass);
     EXPECT_FALSE(relative_row("2", "", "fF", 2.0, 2.0 * 1.1001, figure_limit).pass);
     EXPECT_FALSE(relative_row("2", "", "fF", 2.0, 2.0 * 0.8999, figure_limit).pass);
+}
+
+TEST(SecondChecksRelative, TauFivePercentJustInsideAndPast) {
+    EXPECT_TRUE(relative_row("3", "tau", "ps", 10.0, 10.499, tau_limit).pass);
+    EXPECT_TRUE(relative_row("3", "tau", "ps", 10.0, 9.501, tau_limit).pass);
+    EXPECT_FALSE(relative_row("3", "tau", "ps", 10.0, 10.501, tau_limit).pass);
+    EXPECT_FALSE(relative_row("3", "tau", "ps", 10.0, 9.499, tau_limit).pass);
+    EXPECT_EQ(relative_row("3", "tau", "ps", 10.0, 10.0, tau_limit).limit, "5%");
+}
+
+TEST(SecondChecksRelative, FailedRowStatesItsValues) {
+    const Row row = relative_row("3", "tau", "ps", 0.0108875, 10.8802, tau_limit);
+    EXPECT_FALSE(row.pass);
+    EXPECT_EQ(outside_message(row),
+              "second computation outside its limit: tau flow 0.0108875 ps, second 10.8802 ps, limit 5%");
+    EXPECT_EQ(outside_message(intercept_row("4a", "p", 768.0, 0.768751)),
+              "second computation outside its limit: p flow 768, second 0.768751, limit 38.4000");
 }
 
 TEST(SecondChecksRelative, NegativeFlowValueUsesItsMagnitude) {
@@ -103,63 +120,46 @@ TEST(SecondChecksRelative, ZeroFlowOrNotANumberFails) {
 }
 
 // ----------------------------------------------------------------------------
-// check 4 : 2 % on g, 0.05 + 2 % on p, rise and fall g > 20 % apart
+// checks 4 and 7 : 5 % or 0.01 on p, 2 % on g
 // ----------------------------------------------------------------------------
 
 TEST(SecondChecksEffort, GJustInsideAndPast) {
-    EXPECT_TRUE(relative_row("4a", "", "", 1.0, 1.0199, g_limit).pass);
-    EXPECT_TRUE(relative_row("4a", "", "", 1.0, 0.9801, g_limit).pass);
-    EXPECT_FALSE(relative_row("4a", "", "", 1.0, 1.0201, g_limit).pass);
-    EXPECT_FALSE(relative_row("4a", "", "", 1.0, 0.9799, g_limit).pass);
+    EXPECT_TRUE(relative_row("7a", "", "", 1.0, 1.0199, g_limit).pass);
+    EXPECT_TRUE(relative_row("7a", "", "", 1.0, 0.9801, g_limit).pass);
+    EXPECT_FALSE(relative_row("7a", "", "", 1.0, 1.0201, g_limit).pass);
+    EXPECT_FALSE(relative_row("7a", "", "", 1.0, 0.9799, g_limit).pass);
 }
 
 TEST(SecondChecksEffort, PJustInsideAndPast) {
-    // limit 0.05 + 0.02 x 2 = 0.09
-    EXPECT_TRUE(intercept_row("4b", "", 2.0, 2.0899).pass);
-    EXPECT_TRUE(intercept_row("4b", "", 2.0, 1.9101).pass);
-    EXPECT_FALSE(intercept_row("4b", "", 2.0, 2.0901).pass);
-    EXPECT_FALSE(intercept_row("4b", "", 2.0, 1.9099).pass);
-    EXPECT_EQ(intercept_row("4b", "", 2.0, 2.0).limit, "0.0900");
+    // 5 % of 2 is 0.1
+    EXPECT_TRUE(intercept_row("4a", "", 2.0, 2.0999).pass);
+    EXPECT_TRUE(intercept_row("4a", "", 2.0, 1.9001).pass);
+    EXPECT_FALSE(intercept_row("4a", "", 2.0, 2.1001).pass);
+    EXPECT_FALSE(intercept_row("4a", "", 2.0, 1.8999).pass);
+    EXPECT_EQ(intercept_row("4a", "", 2.0, 2.0).limit, "0.1000");
 }
 
-TEST(SecondChecksEffort, PFloorHoldsAtZeroAndNegativeFlowValue) {
-    EXPECT_TRUE(intercept_row("4b", "", 0.0, 0.0499).pass);
-    EXPECT_FALSE(intercept_row("4b", "", 0.0, 0.0501).pass);
-    EXPECT_TRUE(intercept_row("4b", "", -2.0, -2.0899).pass);
-    EXPECT_FALSE(intercept_row("4b", "", -2.0, -2.0901).pass);
-    EXPECT_FALSE(intercept_row("4b", "", 2.0, std::nan("")).pass);
+TEST(SecondChecksEffort, PFloorJustInsideAndPast) {
+    // 5 % of 0.1 is 0.005, below the floor of 0.01
+    EXPECT_TRUE(intercept_row("4a", "", 0.1, 0.1099).pass);
+    EXPECT_FALSE(intercept_row("4a", "", 0.1, 0.1101).pass);
+    EXPECT_FALSE(intercept_row("4a", "", 0.1, 0.0899).pass);
+    EXPECT_TRUE(intercept_row("4a", "", 0.0, -0.0099).pass);
+    EXPECT_FALSE(intercept_row("4a", "", 0.0, 0.0101).pass);
+    EXPECT_EQ(intercept_row("4a", "", 0.1, 0.1).limit, "0.0100");
 }
 
-TEST(SecondChecksEffort, RiseAboveFallApart) {
-    EXPECT_TRUE(apart_row("4c", "", 1.0, 1.2001).pass);
-    EXPECT_FALSE(apart_row("4c", "", 1.0, 1.1999).pass);
-    EXPECT_EQ(apart_row("4c", "", 1.0, 2.8).limit, "> 20.000%");
+TEST(SecondChecksEffort, PNegativeOrNotANumber) {
+    EXPECT_TRUE(intercept_row("4a", "", -2.0, -2.0999).pass);
+    EXPECT_FALSE(intercept_row("4a", "", -2.0, -2.1001).pass);
+    EXPECT_FALSE(intercept_row("4a", "", 2.0, std::nan("")).pass);
+    EXPECT_FALSE(intercept_row("4a", "", std::nan(""), 2.0).pass);
 }
 
-TEST(SecondChecksEffort, FallAboveRiseApart) {
-    EXPECT_TRUE(apart_row("4c", "", 1.0, 0.7999).pass);
-    EXPECT_FALSE(apart_row("4c", "", 1.0, 0.8001).pass);
-}
-
-TEST(SecondChecksEffort, ApartIsRelativeToFallG) {
-    EXPECT_TRUE(apart_row("4c", "", 1.0, 1.21).pass);
-    EXPECT_FALSE(apart_row("4c", "", 1.21, 1.0).pass);
-}
-
-TEST(SecondChecksEffort, TwoPointFitRecoversLine) {
-    // D = tau (g h + p) with tau 10 ps, g 1.5, p 2.5, Cin 2 fF, h 5 and 15
-    const TwoPointEffort fit = two_point_effort(100e-12, 250e-12, 0.01, 0.03, 10e-12, 2e-15);
-    EXPECT_NEAR(fit.g, 1.5, 1e-12);
-    EXPECT_NEAR(fit.p, 2.5, 1e-12);
-}
-
-TEST(SecondChecksEffort, RowsTakeTheirOwnLimits) {
-    const std::vector<Row> rows = effort_rows(" span", 1.0, 2.0, 2.8, {1.0201, 2.0});
-    ASSERT_EQ(rows.size(), 3u);
-    EXPECT_FALSE(rows.at(0).pass);
-    EXPECT_TRUE(rows.at(1).pass);
-    EXPECT_TRUE(rows.at(2).pass);
-    EXPECT_EQ(rows.at(0).figure, "a21oi_1 A1 fall g span");
+TEST(SecondChecksEffort, PCatchesTheUnitFault) {
+    // input in pF against a load in fF: p a thousand times too large
+    EXPECT_FALSE(intercept_row("4a", "", 0.767905e3, 0.768751).pass);
+    EXPECT_FALSE(intercept_row("4a", "", 0.767905, 0.768751e3).pass);
 }
 
 TEST(SecondChecksEffort, SmallestSlewPickedInBothOrders) {
@@ -179,12 +179,6 @@ TEST(SecondChecksEffort, SmallestSlewMissingOrTwiceThrows) {
     EXPECT_THROW(smallest_slew_entry(missing, "cell_fall", "m"), std::runtime_error);
     EXPECT_THROW(smallest_slew_entry(twice, "cell_fall", "t"), std::runtime_error);
     EXPECT_THROW(smallest_slew_entry(missing, "cell_rise", "m"), std::runtime_error);
-}
-
-TEST(SecondChecksEffort, WidestSegmentPickedInBothOrders) {
-    EXPECT_EQ(widest_segment(parsed("[0.0005, 0.01, 0.04, 0.05]")), 1u);
-    EXPECT_EQ(widest_segment(parsed("[0.0005, 0.03, 0.04, 0.05]")), 0u);
-    EXPECT_EQ(widest_segment(parsed("[0.0005, 0.01, 0.02, 0.05]")), 2u);
 }
 
 TEST(SecondChecksEffort, SegmentMatchOrRefusal) {
@@ -294,17 +288,29 @@ TEST(SecondChecksSettled, MissingDelayOrEndThrows) {
 }
 
 TEST(SecondChecksSettled, InputChargeSignAndSettling) {
-    const Values good = {{"charge_rise.charge", -3.6e-15}, {"charge_rise.end", 0.0},
-                         {"charge_fall.charge", 3.6e-15}, {"charge_fall.end", 1.8}};
-    EXPECT_NEAR(input_capacitance(good), 2e-15, 1e-24);
+    const SideState inverting{};
+    const Values good = {{"charge_A_rise.charge", -3.6e-15}, {"charge_A_rise.end", 0.0},
+                         {"charge_A_fall.charge", 3.6e-15}, {"charge_A_fall.end", 1.8}};
+    EXPECT_NEAR(input_capacitance(good, "A", inverting, "s"), 2e-15, 1e-24);
 
     Values flipped = good;
-    flipped["charge_rise.charge"] = 3.6e-15;
-    EXPECT_THROW(input_capacitance(flipped), std::runtime_error);
+    flipped["charge_A_rise.charge"] = 3.6e-15;
+    EXPECT_THROW(input_capacitance(flipped, "A", inverting, "s"), std::runtime_error);
 
     Values unsettled = good;
-    unsettled["charge_fall.end"] = 1.7;
-    EXPECT_THROW(input_capacitance(unsettled), std::runtime_error);
+    unsettled["charge_A_fall.end"] = 1.7;
+    EXPECT_THROW(input_capacitance(unsettled, "A", inverting, "s"), std::runtime_error);
+
+    EXPECT_THROW(input_capacitance(good, "B1", inverting, "s"), std::runtime_error);
+}
+
+TEST(SecondChecksSettled, InputChargeOfAFollowingOutput) {
+    SideState following;
+    following.negative = false;
+    const Values good = {{"charge_A_rise.charge", -3.6e-15}, {"charge_A_rise.end", 1.8},
+                         {"charge_A_fall.charge", 3.6e-15}, {"charge_A_fall.end", 0.0}};
+    EXPECT_NEAR(input_capacitance(good, "A", following, "s"), 2e-15, 1e-24);
+    EXPECT_THROW(input_capacitance(good, "A", SideState{}, "s"), std::runtime_error);
 }
 
 TEST(SecondChecksSettled, TauFromMeanOfBothEdges) {
@@ -441,6 +447,7 @@ TEST(SecondChecksDeck, CommittedTemplatesFillCompletely) {
     const std::string folder = std::string(PROJECT_ROOT) + "/tests/second/";
     EXPECT_NO_THROW(fill(read_file(folder + "inv_1.sp"), {{"PDK_ROOT", "kit"}, {"RUNS", ""}}, "inv_1.sp"));
     EXPECT_NO_THROW(fill(read_file(folder + "a21oi_1.sp"), {{"PDK_ROOT", "kit"}, {"RUNS", ""}}, "a21oi_1.sp"));
+    EXPECT_NO_THROW(fill(read_file(folder + "bufinv_8.sp"), {{"PDK_ROOT", "kit"}, {"RUNS", ""}}, "bufinv_8.sp"));
     EXPECT_THROW(fill(read_file(folder + "device.sp"), {{"PDK_ROOT", "kit"}}, "device.sp"), std::runtime_error);
 }
 
@@ -451,6 +458,19 @@ TEST(SecondChecksDeck, EdgeDirectionStatedOnBothSignals) {
     EXPECT_NE(rising.find("v(y)=0.9 fall=1"), std::string::npos);
     EXPECT_NE(falling.find("v(a)=0.9 fall=1"), std::string::npos);
     EXPECT_NE(falling.find("v(y)=0.9 rise=1"), std::string::npos);
+}
+
+TEST(SecondChecksDeck, RunsDriveTheRelatedPinAndHoldTheSides) {
+    const std::string run = edge_deck({"r", true, 1e-11, 1e-15, side_setup({{"A2", true}, {"B1", false}}), "", "a1"});
+    EXPECT_NE(run.find("alter va1 pwl = [ 0 0 "), std::string::npos);
+    EXPECT_NE(run.find("alter va2 pwl = [ 0 1.8 1 1.8 ]"), std::string::npos);
+    EXPECT_NE(run.find("alter vb1 pwl = [ 0 0 1 0 ]"), std::string::npos);
+    EXPECT_NE(run.find("v(a1)=0.9 rise=1"), std::string::npos);
+
+    const std::string charge = charge_deck("c", false, "b1", side_setup({{"A1", true}}));
+    EXPECT_NE(charge.find("alter va1 pwl = [ 0 1.8 1 1.8 ]"), std::string::npos);
+    EXPECT_NE(charge.find("alter vb1 pwl = [ 0 1.8 "), std::string::npos);
+    EXPECT_NE(charge.find("integ i(vb1)"), std::string::npos);
 }
 
 // ----------------------------------------------------------------------------
@@ -704,4 +724,363 @@ TEST(SecondChecksSlowPoint, DesignStateMustBeOne) {
     EXPECT_EQ(design_state(parsed(R"({"design_states": [2]})"), "g"), 2);
     EXPECT_THROW(design_state(parsed(R"({"design_states": [0, 1]})"), "g"), std::runtime_error);
     EXPECT_THROW(design_state(parsed(R"({"design_states": []})"), "g"), std::runtime_error);
+}
+
+// ----------------------------------------------------------------------------
+// sample cells and side states
+// ----------------------------------------------------------------------------
+
+TEST(SecondChecksSides, InverterHasOneStateWithoutSides) {
+    const std::vector<SideState> states = side_states(cell_bench("inv_1"), "A");
+    ASSERT_EQ(states.size(), 1u);
+    EXPECT_TRUE(states[0].levels.empty());
+    EXPECT_TRUE(states[0].negative);
+}
+
+TEST(SecondChecksSides, StatesAscendWithTheFirstInputMostSignificant) {
+    const std::vector<SideState> b1 = side_states(cell_bench("a21oi_1"), "B1");
+    ASSERT_EQ(b1.size(), 3u);
+    EXPECT_EQ(levels_text(b1[0].levels), "A1=0 A2=0");
+    EXPECT_EQ(levels_text(b1[1].levels), "A1=0 A2=1");
+    EXPECT_EQ(levels_text(b1[2].levels), "A1=1 A2=0");
+    const std::vector<SideState> a2 = side_states(cell_bench("a21oi_1"), "A2");
+    ASSERT_EQ(a2.size(), 1u);
+    EXPECT_EQ(levels_text(a2[0].levels), "A1=1 B1=0");
+}
+
+TEST(SecondChecksSides, UnknownCellOrPinThrows) {
+    EXPECT_THROW(cell_bench("nokit_inv_1"), std::runtime_error);
+    EXPECT_THROW(side_states(cell_bench("a21oi_1"), "A"), std::runtime_error);
+}
+
+TEST(SecondChecksSides, GroupStateByNumberAndSense) {
+    const CellBench& cell = cell_bench("a21oi_1");
+    const json negative = parsed(R"({"timing_sense": "negative_unate"})");
+    EXPECT_EQ(levels_text(group_state(cell, negative, "B1", 2, "g").levels), "A1=1 A2=0");
+    EXPECT_EQ(levels_text(group_state(cell, negative, "B1", 0, "g").levels), "A1=0 A2=0");
+    EXPECT_THROW(group_state(cell, negative, "B1", 3, "g"), std::runtime_error);
+    EXPECT_THROW(group_state(cell, negative, "B1", -1, "g"), std::runtime_error);
+    EXPECT_THROW(group_state(cell, parsed(R"({"timing_sense": "positive_unate"})"), "B1", 0, "g"),
+                 std::runtime_error);
+    EXPECT_THROW(group_state(cell, parsed(R"({"timing_sense": "non_unate"})"), "B1", 0, "g"), std::runtime_error);
+    EXPECT_THROW(group_state(cell, parsed("{}"), "B1", 0, "g"), std::runtime_error);
+}
+
+TEST(SecondChecksSides, ModelMustBeOfTheBenchCell) {
+    const CellBench& cell = cell_bench("a21oi_1");
+    const json good = {{"cell", "sky130_fd_sc_hd__a21oi_1"}, {"functions", {{"Y", "!((A1&A2) | B1)"}}}};
+    EXPECT_NO_THROW(require_cell(good, cell, "m"));
+
+    json other_function = good;
+    other_function["functions"]["Y"] = "!(A1&A2)";
+    EXPECT_THROW(require_cell(other_function, cell, "m"), std::runtime_error);
+    json other_cell = good;
+    other_cell["cell"] = "sky130_fd_sc_hd__a21o_1";
+    EXPECT_THROW(require_cell(other_cell, cell, "m"), std::runtime_error);
+    json no_function = good;
+    no_function.erase("functions");
+    EXPECT_THROW(require_cell(no_function, cell, "m"), std::runtime_error);
+}
+
+TEST(SecondChecksSides, CasesCoverEveryInputAndEdgeOnce) {
+    for (const CellBench& cell : sample_cells) {
+        for (const std::string& pin : cell.inputs) {
+            EXPECT_EQ(std::count_if(pin_cases.begin(), pin_cases.end(),
+                                    [&](const PinCase& item) { return item.cell == cell.name && item.pin == pin; }),
+                      1)
+                << cell.name << " " << pin;
+            for (const std::string edge : {"fall", "rise"})
+                EXPECT_EQ(std::count_if(effort_cases.begin(), effort_cases.end(),
+                                        [&](const EffortCase& item) {
+                                            return item.cell == cell.name && item.related == pin && item.edge == edge;
+                                        }),
+                          1)
+                    << cell.name << " " << pin << " " << edge;
+        }
+    }
+    EXPECT_EQ(pin_cases.size(), 5u);
+    EXPECT_EQ(effort_cases.size(), 10u);
+}
+
+// ----------------------------------------------------------------------------
+// check 4 : loads, plans and the second g and p
+// ----------------------------------------------------------------------------
+
+namespace {
+
+const char* segment_fit = R"({"single_line": false, "slew_ns": 0.01, "segments": [
+    {"low_pf": 0.001, "high_pf": 0.003, "g": 1.0, "p": 2.0},
+    {"low_pf": 0.003, "high_pf": 0.009, "g": 1.1, "p": 1.8}]})";
+
+// inv_1 with tau 10 ps and 2 fF on A, fall g 1 p 2, rise g 2 p 3
+json inverter_model() {
+    return parsed(R"({"cell": "sky130_fd_sc_hd__inv_1", "functions": {"Y": "!A"}, "tau_s": 1e-11,
+        "pins": {"A": {"rise_pf": 0.002, "fall_pf": 0.002}},
+        "groups": [{"related_pin": "A", "output": "Y", "timing_sense": "negative_unate", "design_states": [0],
+            "index": {"slews_ns": [0.01, 0.1], "loads_pf": [0.001, 0.003, 0.009]},
+            "slowest_state": {"fall": [[0, 0, 0], [0, 0, 0]], "rise": [[0, 0, 0], [0, 0, 0]]},
+            "effort": {
+                "cell_fall": [{"slew_ns": 0.01, "single_line": false, "segments": [
+                    {"low_pf": 0.001, "high_pf": 0.003, "g": 1.0, "p": 2.0},
+                    {"low_pf": 0.003, "high_pf": 0.009, "g": 0.9, "p": 2.2}]},
+                    {"slew_ns": 0.1, "single_line": true, "g": 1.0, "p": 5.0}],
+                "cell_rise": [{"slew_ns": 0.01, "single_line": false, "segments": [
+                    {"low_pf": 0.001, "high_pf": 0.003, "g": 2.0, "p": 3.0},
+                    {"low_pf": 0.003, "high_pf": 0.009, "g": 1.9, "p": 3.2}]},
+                    {"slew_ns": 0.1, "single_line": true, "g": 2.0, "p": 6.0}]}}]})");
+}
+
+const EffortCase& effort_case(const std::string& id) {
+    for (const EffortCase& item : effort_cases)
+        if (item.p_id == id) return item;
+    throw std::logic_error("no case " + id);
+}
+
+const Row& row_of(const std::vector<Row>& rows, const std::string& id) {
+    for (const Row& row : rows)
+        if (row.id == id) return row;
+    throw std::logic_error("no row " + id);
+}
+
+}  // namespace
+
+TEST(SecondChecksLoads, TwoSmallestLoadsInBothOrders) {
+    const json entry = parsed(segment_fit);
+    const FittedLoads ascending = fitted_loads(entry, {0.001, 0.003, 0.009}, "a");
+    const FittedLoads descending = fitted_loads(entry, {0.009, 0.003, 0.001}, "d");
+    EXPECT_EQ(ascending.positions, (std::vector<std::size_t>{0, 1}));
+    EXPECT_EQ(descending.positions, (std::vector<std::size_t>{2, 1}));
+    EXPECT_DOUBLE_EQ(descending.g, 1.0);
+    EXPECT_DOUBLE_EQ(descending.p, 2.0);
+    EXPECT_FALSE(descending.single_line);
+}
+
+TEST(SecondChecksLoads, SingleLineTakesEveryLoad) {
+    const FittedLoads line =
+        fitted_loads(parsed(R"({"single_line": true, "g": 1.5, "p": 2.5})"), {0.001, 0.003, 0.009}, "l");
+    EXPECT_TRUE(line.single_line);
+    EXPECT_EQ(line.positions, (std::vector<std::size_t>{0, 1, 2}));
+    EXPECT_DOUBLE_EQ(line.p, 2.5);
+    EXPECT_THROW(fitted_loads(parsed(R"({"single_line": true, "g": 1.5})"), {0.001, 0.003}, "l"),
+                 std::runtime_error);
+}
+
+TEST(SecondChecksLoads, MissingSegmentOrGarbledLoadsThrow) {
+    const json entry = parsed(segment_fit);
+    EXPECT_THROW(fitted_loads(entry, {0.002, 0.003, 0.009}, "m"), std::runtime_error);
+    EXPECT_THROW(fitted_loads(entry, {0.001, 0.001, 0.003}, "t"), std::runtime_error);
+    EXPECT_THROW(fitted_loads(entry, {0.001}, "o"), std::runtime_error);
+    EXPECT_THROW(fitted_loads(parsed(R"({"single_line": "no"})"), {0.001, 0.003}, "f"), std::runtime_error);
+    EXPECT_THROW(fitted_loads(parsed(R"({"segments": []})"), {0.001, 0.003}, "f"), std::runtime_error);
+}
+
+TEST(SecondChecksLoads, LeastPositionInBothOrders) {
+    EXPECT_EQ(least_position({0.01, 0.02, 0.5}), 0u);
+    EXPECT_EQ(least_position({0.5, 0.02, 0.01}), 2u);
+    EXPECT_EQ(least_position({0.02, 0.01, 0.01}), 1u);
+    EXPECT_THROW(least_position({}), std::runtime_error);
+}
+
+TEST(SecondChecksPlan, PlanOfTheSmallestSlewAndSegment) {
+    const EffortPlan fall = plan_effort(inverter_model(), effort_case("4a"));
+    EXPECT_TRUE(fall.input_rises);
+    EXPECT_DOUBLE_EQ(fall.slew_ns, 0.01);
+    EXPECT_EQ(fall.loads_pf, (std::vector<double>{0.001, 0.003}));
+    EXPECT_EQ(fall.states, (std::vector<int>{0, 0}));
+    EXPECT_DOUBLE_EQ(fall.flow_g, 1.0);
+    EXPECT_DOUBLE_EQ(fall.flow_p, 2.0);
+    const EffortPlan rise = plan_effort(inverter_model(), effort_case("4b"));
+    EXPECT_FALSE(rise.input_rises);
+    EXPECT_DOUBLE_EQ(rise.flow_p, 3.0);
+    EXPECT_EQ(span_text(rise), " 1-3 fF");
+
+    const std::string runs = effort_runs(fall);
+    EXPECT_NE(runs.find("effort_A_fall_0"), std::string::npos);
+    EXPECT_NE(runs.find("effort_A_fall_1"), std::string::npos);
+    EXPECT_NE(runs.find("alter @cload[capacitance] = 3e-15"), std::string::npos);
+}
+
+TEST(SecondChecksPlan, SlowestStateOfEachLoad) {
+    json model = parsed(R"j({"cell": "sky130_fd_sc_hd__a21oi_1", "functions": {"Y": "!((A1&A2) | B1)"},
+        "groups": [{"related_pin": "B1", "output": "Y", "timing_sense": "negative_unate",
+            "index": {"slews_ns": [0.01], "loads_pf": [0.001, 0.003]},
+            "slowest_state": {"fall": [[2, 1]], "rise": [[0, 0]]},
+            "effort": {"cell_fall": [{"slew_ns": 0.01, "single_line": false, "segments": [
+                {"low_pf": 0.001, "high_pf": 0.003, "g": 0.7, "p": 0.9}]}]}}]})j");
+    const EffortPlan plan = plan_effort(model, effort_case("4i"));
+    EXPECT_EQ(plan.states, (std::vector<int>{2, 1}));
+    EXPECT_EQ(levels_text(plan.sides[0]), "A1=1 A2=0");
+    EXPECT_EQ(levels_text(plan.sides[1]), "A1=0 A2=1");
+    EXPECT_THROW(plan_effort(model, effort_case("4j")), std::runtime_error);
+    EXPECT_THROW(plan_effort(model, effort_case("4e")), std::runtime_error);
+
+    model["groups"][0]["slowest_state"]["fall"][0][1] = 3;
+    EXPECT_THROW(plan_effort(model, effort_case("4i")), std::runtime_error);
+    model["groups"][0]["slowest_state"]["fall"] = parsed("[[2]]");
+    EXPECT_THROW(plan_effort(model, effort_case("4i")), std::runtime_error);
+}
+
+TEST(SecondChecksPlan, WrongCellOrMissingFitThrows) {
+    EXPECT_THROW(plan_effort(inverter_model(), effort_case("4c")), std::runtime_error);
+    json model = inverter_model();
+    model["groups"][0]["effort"].erase("cell_rise");
+    EXPECT_NO_THROW(plan_effort(model, effort_case("4a")));
+    EXPECT_THROW(plan_effort(model, effort_case("4b")), std::runtime_error);
+    model["groups"][0]["output"] = "X";
+    EXPECT_THROW(plan_effort(model, effort_case("4a")), std::runtime_error);
+}
+
+TEST(SecondChecksPlan, SecondEffortRecoversTheLine) {
+    // tau 10 ps, 2 fF, so h is 0.5 and 1.5 and D = 25 and 35 ps for g 1, p 2
+    const EffortPlan plan = plan_effort(inverter_model(), effort_case("4a"));
+    Values values;
+    edge(values, "effort_A_fall_0", 25e-12, 0.0);
+    edge(values, "effort_A_fall_1", 35e-12, 0.0);
+    const SecondEffort second = second_effort(values, plan, 10e-12, 2e-15, "s");
+    EXPECT_NEAR(second.g, 1.0, 1e-12);
+    EXPECT_NEAR(second.p, 2.0, 1e-12);
+    EXPECT_NEAR(second.h[1], 1.5, 1e-12);
+
+    const std::vector<Row> rows = effort_rows(plan, second);
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[0].id, "4a");
+    EXPECT_EQ(rows[0].figure, "inv_1 A fall p 1-3 fF");
+    EXPECT_TRUE(rows[0].pass);
+    EXPECT_EQ(rows[1].id, "7a");
+    EXPECT_TRUE(rows[1].pass);
+    EXPECT_EQ(rows[0].notes.at(0), "0.01 ns, state 0 (no side inputs), D 25.0000 35.0000 ps, h 0.5000 1.5000");
+}
+
+TEST(SecondChecksPlan, SecondEffortLeastSquaresOverALine) {
+    EffortPlan plan = plan_effort(inverter_model(), effort_case("4a"));
+    plan.loads_pf = {0.001, 0.003, 0.009};
+    plan.states = {0, 0, 0};
+    plan.sides = {{}, {}, {}};
+    Values values;
+    // 25, 35 and 65 ps lie on g 1, p 2; the middle one is raised by 3 ps
+    edge(values, "effort_A_fall_0", 25e-12, 0.0);
+    edge(values, "effort_A_fall_1", 38e-12, 0.0);
+    edge(values, "effort_A_fall_2", 65e-12, 0.0);
+    const SecondEffort second = second_effort(values, plan, 10e-12, 2e-15, "s");
+    // h 0.5, 1.5 and 4.5 about a mean of 13/6, with a spread of 26/3
+    EXPECT_NEAR(second.g, 1.0 - 0.6 / 26.0, 1e-9);
+    EXPECT_NEAR(second.p, 2.15, 1e-9);
+}
+
+TEST(SecondChecksPlan, SecondEffortNeedsTauCapacitanceAndDelays) {
+    const EffortPlan plan = plan_effort(inverter_model(), effort_case("4a"));
+    Values values;
+    edge(values, "effort_A_fall_0", 25e-12, 0.0);
+    edge(values, "effort_A_fall_1", 35e-12, 0.0);
+    EXPECT_THROW(second_effort(values, plan, 0.0, 2e-15, "s"), std::runtime_error);
+    EXPECT_THROW(second_effort(values, plan, 10e-12, 0.0, "s"), std::runtime_error);
+    EXPECT_THROW(second_effort(values, plan, std::nan(""), 2e-15, "s"), std::runtime_error);
+    values.erase("effort_A_fall_1.delay");
+    EXPECT_THROW(second_effort(values, plan, 10e-12, 2e-15, "s"), std::runtime_error);
+    values["effort_A_fall_1.delay"] = 35e-12;
+    values["effort_A_fall_1.end"] = 1.8;
+    EXPECT_THROW(second_effort(values, plan, 10e-12, 2e-15, "s"), std::runtime_error);
+}
+
+// ----------------------------------------------------------------------------
+// cell rows and the planted unit fault
+// ----------------------------------------------------------------------------
+
+namespace {
+
+Inputs inverter_only(const json& inverter) {
+    Inputs inputs;
+    inputs.models["inv_1"] = inverter;
+    inputs.unread_models["bufinv_8"] = "cannot read bufinv_8";
+    inputs.unread_models["a21oi_1"] = "cannot read a21oi_1";
+    return inputs;
+}
+
+// inv_1 runs of 2 fF and tau 10 ps, fall g 1 p 2, rise g 2 p 3
+Values inverter_runs() {
+    const double step = (tau_load_high_f - tau_load_low_f) / 2e-15 * 10e-12;
+    Values values = {{"charge_A_rise.charge", -3.6e-15}, {"charge_A_rise.end", 0.0},
+                     {"charge_A_fall.charge", 3.6e-15}, {"charge_A_fall.end", 1.8}};
+    edge(values, "tau_low_fall", 20e-12, 0.0);
+    edge(values, "tau_low_rise", 40e-12, 1.8);
+    edge(values, "tau_high_fall", 20e-12 + step, 0.0);
+    edge(values, "tau_high_rise", 40e-12 + step, 1.8);
+    edge(values, "effort_A_fall_0", 25e-12, 0.0);
+    edge(values, "effort_A_fall_1", 35e-12, 0.0);
+    edge(values, "effort_A_rise_0", 40e-12, 1.8);
+    edge(values, "effort_A_rise_1", 60e-12, 1.8);
+    return values;
+}
+
+std::vector<Row> rows_of(const Inputs& inputs, const Values& inverter) {
+    std::vector<CellPlan> plans;
+    std::vector<Session> sessions;
+    for (const CellBench& cell : sample_cells) {
+        plans.push_back(plan_cell(inputs, cell.name));
+        Session session;
+        if (cell.name == "inv_1")
+            session.values = inverter;
+        else
+            session.failure = "ngspice failed on " + cell.name;
+        sessions.push_back(session);
+    }
+    return cell_rows(inputs, plans, sessions);
+}
+
+}  // namespace
+
+TEST(SecondChecksCellRows, InverterRowsPass) {
+    const std::vector<Row> rows = rows_of(inverter_only(inverter_model()), inverter_runs());
+    EXPECT_EQ(rows.size(), 28u);
+    for (const std::string id : {"2a", "3", "4a", "4b", "7a", "7b"}) EXPECT_TRUE(row_of(rows, id).pass) << id;
+    EXPECT_NEAR(row_of(rows, "3").second, 10.0, 1e-9);
+    EXPECT_NEAR(row_of(rows, "4b").second, 3.0, 1e-9);
+    EXPECT_NEAR(row_of(rows, "7b").second, 2.0, 1e-9);
+}
+
+TEST(SecondChecksCellRows, UnitFaultFailsTauAndPOnValue) {
+    json faulty = inverter_model();
+    faulty["tau_s"] = 1e-14;
+    for (const std::string edge : {"cell_fall", "cell_rise"})
+        for (json& segment : faulty["groups"][0]["effort"][edge][0]["segments"])
+            segment["p"] = segment["p"].get<double>() * 1e3;
+    const std::vector<Row> rows = rows_of(inverter_only(faulty), inverter_runs());
+    for (const std::string id : {"3", "4a", "4b"}) {
+        EXPECT_FALSE(row_of(rows, id).pass) << id;
+        EXPECT_TRUE(row_of(rows, id).failure.empty()) << id;
+    }
+    for (const std::string id : {"2a", "7a", "7b"}) EXPECT_TRUE(row_of(rows, id).pass) << id;
+    EXPECT_EQ(outside_message(row_of(rows, "3")),
+              "second computation outside its limit: tau flow 0.01 ps, second 10 ps, limit 5%");
+}
+
+TEST(SecondChecksCellRows, MissingModelOrSessionFailsEveryRowWithItsReason) {
+    const std::vector<Row> rows = rows_of(inverter_only(inverter_model()), inverter_runs());
+    for (const std::string id : {"2b", "2c", "2e", "4c", "4e", "4j", "7d", "7i", "5a", "5b"}) {
+        EXPECT_FALSE(row_of(rows, id).pass) << id;
+        EXPECT_FALSE(row_of(rows, id).failure.empty()) << id;
+    }
+    EXPECT_NE(row_of(rows, "2b").failure.find("ngspice failed on bufinv_8"), std::string::npos);
+    EXPECT_NE(row_of(rows, "4c").failure.find("cannot read bufinv_8"), std::string::npos);
+
+    Inputs none;
+    for (const CellBench& cell : sample_cells) none.unread_models[cell.name] = "cannot read " + cell.name;
+    for (const Row& row : rows_of(none, inverter_runs())) {
+        EXPECT_FALSE(row.pass) << row.id;
+        EXPECT_FALSE(row.failure.empty()) << row.id;
+    }
+}
+
+TEST(SecondChecksCellRows, MissingFigureFailsItsRows) {
+    Values runs = inverter_runs();
+    runs.erase("effort_A_rise_1.delay");
+    std::vector<Row> rows = rows_of(inverter_only(inverter_model()), runs);
+    EXPECT_TRUE(row_of(rows, "4a").pass);
+    EXPECT_FALSE(row_of(rows, "4b").pass);
+    EXPECT_FALSE(row_of(rows, "7b").pass);
+
+    runs = inverter_runs();
+    runs.erase("charge_A_fall.charge");
+    rows = rows_of(inverter_only(inverter_model()), runs);
+    for (const std::string id : {"2a", "3", "4a", "4b", "7a", "7b"}) EXPECT_FALSE(row_of(rows, id).pass) << id;
 }
