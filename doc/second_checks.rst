@@ -15,44 +15,67 @@ time at one point by ``second_checks``, which writes its own ngspice decks in
 SI units from the templates in ``tests/second/`` and compares the result with
 the flow's output. The program calls none of the flow's deck writers, result
 readers, fitting code or Liberty writer. It reads ``reports/factor_table.json``,
-``build/model/sky130_fd_sc_hd__{inv_1,a21oi_1}.json`` and, for check 6, the
-inv_1 files ``build/cells/slow3s/sky130_fd_sc_hd__inv_1.{points.json,lib}``
-and ``build/cells/tt/sky130_fd_sc_hd__inv_1.lib``, and nothing else of the
-flow. The Liberty files are read by a small parser of its own, which fails on
-any statement it cannot parse and on any group, attribute or table it cannot
-find.
+the model files ``build/model/sky130_fd_sc_hd__{inv_1,bufinv_8,a21oi_1}.json``
+of the CI sample and, for check 6, the inv_1 files
+``build/cells/slow3s/sky130_fd_sc_hd__inv_1.{points.json,lib}`` and
+``build/cells/tt/sky130_fd_sc_hd__inv_1.lib``, and nothing else of the flow.
+The Liberty files are read by a small parser of its own, which fails on any
+statement it cannot parse and on any group, attribute or table it cannot find.
 
-Three ngspice sessions are run side by side, one for the devices, one for
-inv_1 and one for a21oi_1. Every transient run starts from the settled state
-and applies a single input edge, a linear ramp over slew / 0.6 from rail to
-rail. Delay is measured from 50 % of the input to 50 % of the output, with the
+Four ngspice sessions are run side by side, one for the devices and one for
+each cell of the sample. Every transient run starts from the settled state and
+applies a single input edge, a linear ramp over slew / 0.6 from rail to rail.
+Delay is measured from 50 % of the input to 50 % of the output, with the
 crossing direction of both signals stated, so an output that moves the wrong
 way gives no delay. The output must end within 1 % of the expected rail. The
 time step is held at 1 ps or less, with ``reltol=1e-5`` and ``chgtol=1e-17``.
 Check 6 runs no simulation and is computed from the model file alone.
+
+Tau, p and g are built from this program's own runs in seconds and farads.
+Tau comes from two inv_1 runs and the inv_1 capacitance of check 2, and g and
+p of every group from runs of the group with that tau and the capacitance of
+its related pin from check 2. No tau or capacitance of the flow enters these
+rows, and a unit slip inside the flow's h therefore shows up as a difference
+of value.
+
+The program holds the function of each sample cell and numbers the side
+states of an input as the flow does. The states ascend by the vector of the
+other inputs, with the first input in port order as the most significant bit,
+and only the states in which the output follows the input with the sense of
+the group are counted. The model's cell name and function must match the
+bench, so that a state number of the model always means the same side levels.
 
 2. Checks
 =========
 
 The checks, their figures and their limits are listed below.
 
-== ============================= =================================== ===============
-ID Figure of the flow            Second computation                  Limit
-== ============================= =================================== ===============
-1a Vth,n                         ``op`` at Vgs = Vth,n, Vds = 0.1 V  2 % of 433.3 nA
-1b Vth,p                         ``op`` at Vgs = Vth,p, Vds = -0.1 V 2 % of 666.7 nA
-2  inv_1 mean pin capacitance    charge of a 1 ns ramp over 1.8 V    10 %
-3  tau                           two-load slope of the inv_1 delay   10 %
-4a g of a21oi_1 A1 cell_fall     two-load slope at the smallest slew 2 %
-4b p of the same segment         intercept of the same two runs      0.05 + 2 % of p
-4c g of cell_rise and cell_fall  ratio of the flow's own two values  apart by > 20 %
-5a x1 effect on inv_1 fall delay (D(+1) - D(-1)) / 2 at the entry    10 %, same sign
-5b x2 effect on inv_1 rise delay (D(+1) - D(-1)) / 2 at the entry    10 %, same sign
-6a x* of inv_1 cell_fall         grad / abs(grad) at one node        2e-4 each
-6b x* of inv_1 rise_transition   grad / abs(grad) at the same node   2e-4 each
-6c cell_fall slow3s - tt         D(x*) - D(0) with every term        0.01 ps and 1 %
-6d rise_transition slow3s - tt   D(x*) - D(0) with every term        0.01 ps and 1 %
-== ============================= =================================== ===============
+=========== ============================== ==================================== ====================
+ID          Figure of the flow             Second computation                   Limit
+=========== ============================== ==================================== ====================
+1a          Vth,n                          ``op`` at Vgs = Vth,n, Vds = 0.1 V   2 % of 433.3 nA
+1b          Vth,p                          ``op`` at Vgs = Vth,p, Vds = -0.1 V  2 % of 666.7 nA
+2a to 2e    mean pin capacitance           charge of a 1 ns ramp over 1.8 V     10 %
+3           tau                            two-load slope of the inv_1 delay    5 %
+4a to 4j    p of each group and edge       p = D / tau - g h from own runs      5 %, at least 0.01
+5a          x1 effect on inv_1 fall delay  (D(+1) - D(-1)) / 2 at the entry     10 %, same sign
+5b          x2 effect on inv_1 rise delay  (D(+1) - D(-1)) / 2 at the entry     10 %, same sign
+6a          x* of inv_1 cell_fall          grad / abs(grad) at one node         2e-4 each
+6b          x* of inv_1 rise_transition    grad / abs(grad) at the same node    2e-4 each
+6c          cell_fall slow3s - tt          D(x*) - D(0) with every term         0.01 ps and 1 %
+6d          rise_transition slow3s - tt    D(x*) - D(0) with every term         0.01 ps and 1 %
+7a to 7j    g of each group and edge       slope of the runs of row 4           2 %
+=========== ============================== ==================================== ====================
+
+For every row outside its limit the program prints a line that states both
+values and the limit, for example
+
+   second computation outside its limit: tau flow 0.0108875 ps, second 10.8802 ps, limit 5%
+
+so that a fault is recognised by its value. A missing model, group, edge,
+segment, state or ngspice figure fails the rows that need it, with the
+reason in place of the values. No row passes or is left out for want of an
+input.
 
 2.1 Threshold voltages
 ----------------------
@@ -68,47 +91,122 @@ leaves the pfet off.
 2.2 Input capacitance
 ---------------------
 
-The inv_1 input is ramped over 1 ns with 0.5 fF on the output, and the source
-current is integrated for 4 ns. The rise and fall charges are divided by the
-swing and averaged, and each must carry the sign of charge entering the pin on
-the rise and leaving it on the fall. A factor of 2, such as half the swing or
-one edge counted twice, is 50 % or 100 % off. Note that a slow ramp and a fast
-ramp give the same total charge when the device charges depend only on the
-node voltages, so this check catches a wrong window, swing, sign or unit but
-not a fault of the simulator's charge model. Rise and fall capacitance of
-inv_1 differ by less than 0.1 %, so a swapped edge has no effect on this
-figure.
+Every related pin of the sample is ramped over 1 ns with 0.5 fF on the
+output, and the source current is integrated for 4 ns. The rise and fall
+charges are divided by the swing and averaged, and each must carry the sign of
+charge entering the pin on the rise and leaving it on the fall. The side
+inputs are held at the levels of one side state. A pin with a single state
+(A of inv_1 and bufinv_8, A1 and A2 of a21oi_1) is run in that state without
+reading the model. Row 2a and tau therefore rest on no figure of the flow. B1 of
+a21oi_1 has three states and is run in the design state of its group
+(state 2, A1 = 1 and A2 = 0). Its capacitance changes by less than 0.01 %
+between the three.
+
+A factor of 2, such as half the swing or one edge counted twice, is 50 % or
+100 % off. Note that a slow ramp and a fast ramp give the same total charge
+when the device charges depend only on the node voltages, so this check
+catches a wrong window, swing, sign or unit but not a fault of the simulator's
+charge model.
+
+The capacitances of the run are given in the following table.
+
+== =========== ======================= ============= =========
+ID Pin         Side levels             Model (fF)    Second (fF)
+== =========== ======================= ============= =========
+2a inv_1 A     none                    2.05638       2.05640
+2b bufinv_8 A  none                    2.05638       2.05639
+2c a21oi_1 A1  A2 = 1, B1 = 0          2.02066       2.03115
+2d a21oi_1 A2  A1 = 1, B1 = 0          1.97184       1.98642
+2e a21oi_1 B1  A1 = 1, A2 = 0          2.05649       2.05637
+== =========== ======================= ============= =========
+
+A1 and A2 read 0.52 % and 0.74 % above the model. The bench of the flow is
+not repeated here, and the cause of the difference has not been traced. Note
+that the rising charge of A1 still grows after the edge (3.6405 fC at 1.5 ns,
+3.6467 fC at 4 ns and 3.6527 fC at 20 ns), and the integration window is
+therefore part of the figure for this pin. The difference is well inside the limit and
+enters rows 7e to 7h through h, but not the p rows.
 
 2.3 Tau
 -------
 
 inv_1 is run at 0.01 ns slew and at 9.52062 fF and 67.8883 fF, and the mean
-of rise and fall delay gives
+of rise and fall delay gives, in seconds,
 
    tau = (D2 - D1) / ((C2 - C1) / Cin)
 
-with Cin from check 2. A pF and fF mix is a factor of 1000. The rise and fall
+with Cin from row 2a. The flow fits the same slope by least squares over all
+21 loads of its index, and the two-point slope differs from it by 0.07 %. The
+limit is 5 %. A pF and fF mix in h is a factor of 1000. The rise and fall
 slopes of inv_1 differ by a factor of about 2.3, so a tau taken from one edge
 only is about 40 % off either way.
 
 2.4 Logical effort
 ------------------
 
-For a21oi_1 the A1 to Y cell_fall fit at the smallest slew is taken from the
-widest segment between two adjacent index loads. Both loads are run with
-A2 = 1 and B1 = 0, and with the flow's tau and A1 capacitance (mean of rise and
-fall)
+For every timing group and both output edges the fit of the flow at the
+smallest slew of the group's index is repeated. For a fit by segments the
+loads are the two smallest of the index, whose segment the fit must hold, and
+for a single line they are every load of the index. Each load is run in the
+slowest side state that the model records for that slew and load, and the
+input edge follows from the sense of the group. With tau of check 3 and the
+capacitance of the related pin from check 2
 
-   g = (D2 - D1) / (tau (C2 - C1) / Cin)
+   h = C / Cin
 
-   p = D1 / tau - g C1 / Cin
+   g = (slope of D against h over the runs) / tau
 
-The segment passes exactly through the two points the flow simulated, so the
-limits only cover the difference between two simulations of the same case.
-The rise g of the same segment is about 2.8 times the fall g, so a swapped
-edge is far outside 2 %. Check 4c confirms that margin stays above 20 %. A
-fit that is one line over all loads fails the check, because no two-point
-comparison applies to it.
+   p = D / tau - g h
+
+where D and h in the last line are the means over the runs, which for two
+loads is the same as either run. The p rows are compared with the p of the
+model's segment or line, and the g rows with its g.
+
+g is taken from the two loads of the run and not from the model. Through two
+loads the slope is the segment itself. The second p is then the zero-load
+intercept of the segment divided by tau, from which the capacitance of the
+related pin cancels. The p rows then rest on the delays and the second tau only, while the
+capacitance is checked through g in rows 7a to 7j. A g from the model would
+also be unmoved by a unit slip in h, because it is a ratio, but it would bring
+a figure of the flow into p and would move p with the 0.5 % to 0.7 %
+difference of the A1 and A2 capacitances. The two smallest loads are taken
+because p is 81 % or more of g h + p at the smaller of them, and the row then
+tests p rather than g h.
+
+The limit on p is 5 % of the flow's p, but at least 0.01. The floor applies
+below p = 0.2, where 5 % would come close to the differences that two
+simulations leave in the zero-load intercept (up to 0.01 ps in the run
+below, while 0.01 of p is 0.11 ps at tau = 10.88 ps). The second p differs
+from the flow's by 0.05 % to 0.11 %, of which 0.07 % is the difference in tau.
+The limit on g is 2 %, and the largest difference is the 0.83 % that the A2
+capacitance brings in.
+
+The figures of the run are given in the following table.
+
+===== ============ ==== =========== ===== ======= ======= ======= =======
+Rows  Group        Edge Loads (fF)  State p flow  p       g flow  g
+===== ============ ==== =========== ===== ======= ======= ======= =======
+4a 7a inv_1 A      fall 0.5, 0.709  0     0.7679  0.7688  0.7202  0.7202
+4b 7b inv_1 A      rise 0.5, 0.709  0     1.1852  1.1860  1.6345  1.6352
+4c 7c bufinv_8 A   fall 0.5, 1.76   0     9.5466  9.5527  0.2859  0.2862
+4d 7d bufinv_8 A   rise 0.5, 1.76   0     11.5678 11.5754 0.3012  0.3016
+4e 7e a21oi_1 A1   fall 0.5, 1.15   0     1.7760  1.7769  1.1972  1.2043
+4f 7f a21oi_1 A1   rise 0.5, 1.15   0     3.8032  3.8052  3.2099  3.2289
+4g 7g a21oi_1 A2   fall 0.5, 1.15   0     2.0701  2.0711  1.1628  1.1723
+4h 7h a21oi_1 A2   rise 0.5, 1.15   0     5.4608  5.4636  2.8928  2.9168
+4i 7i a21oi_1 B1   fall 0.5, 0.825  2     0.9027  0.9033  0.7050  0.7054
+4j 7j a21oi_1 B1   rise 0.5, 0.825  2     4.1100  4.1122  3.1609  3.1634
+===== ============ ==== =========== ===== ======= ======= ======= =======
+
+An input capacitance taken in pF against a load in fF inside the flow's h
+lowers tau by 1000 and raises every p by 1000, while g and every delay stay
+the same. Row 3 and rows 4a to 4j then fail by a factor of 1000 and rows 7a
+to 7j pass. This fault was planted in copies of the three model files, with
+tau_s scaled by 1e-3 and every p of the effort fits by 1e3. Row 3 failed at
++99833 %, rows 4a to 4j failed with the flow's p about 999 times the second
+(767.905 against 0.768751 in row 4a), and rows 2a to 2e and 7a to 7j passed.
+A swapped edge fails the p rows as well, because the rise and fall p of a
+group differ by 21 % (bufinv_8) or more.
 
 2.5 Factor effects
 ------------------
@@ -198,19 +296,26 @@ root with
    make check-second
 
 It builds ``build/second_checks`` from ``tests/second/second_checks.cpp`` and
-runs it. A model that is missing is characterised first, and a missing inv_1
-slow3s or tt cell file is made through the ``.done`` stamp of its folder,
-which for slow3s runs the whole slow3s library. The decks and ngspice
-logs are kept in ``build/second/``. The program prints one row per figure and
-exits non-zero when any row fails, a file or key is missing, ngspice fails or
-a number cannot be parsed. The kit is taken from ``$PDK_ROOT``, and a missing
-kit file fails the run. About 30 s of CPU time is used.
+runs it. A model named in ``SECOND_MODELS`` of ``mk/second.mk`` that is
+missing is characterised first, and any other missing model fails the rows
+that need it. A missing inv_1 slow3s or tt cell file is made through the
+``.done`` stamp of its folder, which for slow3s runs the whole slow3s library.
+The decks and ngspice logs are kept in ``build/second/``. The program prints
+one row per figure and exits non-zero when any row fails, a file or key is
+missing, ngspice fails or a number cannot be parsed. The kit is taken from
+``$PDK_ROOT``, and a missing kit file fails the run. The program uses about
+31 s of CPU time, about 6 s of it for each session to load the PDK models.
 
 The decks, readers and limits are kept in ``tests/second/second_lib.hpp``,
 apart from the program's main, so that the unit test suite ``SecondChecks``
 can run them on made-up values without ngspice. It places a case just inside
-and just past every limit of the table above, the 1 % settling rule and the
-1 uV delvto readback, and feeds missing, wrongly typed and garbled inputs,
-each of which must throw or fail its row. The Liberty parser is run on a
-small inline library, with a missing table, pin or arc, a garbled row and
-broken syntax, each of which must throw.
+and just past every limit of the table above, the floor of the p limit, the
+1 % settling rule and the 1 uV delvto readback. It numbers the side states of
+a21oi_1, picks the smallest slew and loads in both orders, and recovers g and
+p from delays made from a known line. It plants the pF and fF fault in a
+made-up inv_1 model and requires rows 3, 4a and 4b to fail on value while
+rows 2a, 7a and 7b pass. It feeds missing, wrongly typed and garbled inputs,
+a missing model and a failed session, each of which must throw or fail its
+row with a reason. The Liberty parser is run on a small inline library, with
+a missing table, pin or arc, a garbled row and broken syntax, each of which
+must throw.
