@@ -5,7 +5,8 @@
 
 BUILD         ?= build
 SECOND_CHECKS := $(BUILD)/second_checks
-SECOND_MODELS := $(BUILD)/model/sky130_fd_sc_hd__inv_1.json $(BUILD)/model/sky130_fd_sc_hd__a21oi_1.json
+SECOND_MODELS := $(BUILD)/model/sky130_fd_sc_hd__inv_1.json $(BUILD)/model/sky130_fd_sc_hd__bufinv_8.json \
+                 $(BUILD)/model/sky130_fd_sc_hd__a21oi_1.json
 SECOND_CELLS  := $(BUILD)/cells/slow3s/sky130_fd_sc_hd__inv_1.points.json \
                  $(BUILD)/cells/slow3s/sky130_fd_sc_hd__inv_1.lib \
                  $(BUILD)/cells/tt/sky130_fd_sc_hd__inv_1.lib
