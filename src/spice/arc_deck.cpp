@@ -64,6 +64,13 @@ DeviceSetting device_setting(const FactorTable& table, const FactorPoint& point,
     return setting;
 }
 
+std::string factor_alter_lines(const std::string& path, const std::string& id, const DeviceSetting& setting) {
+    return "alter " + path + "[delvto] = nom_" + id + " + " + format_number(setting.delvto_shift) + "\n" +
+           "alter " + path + "[mulu0] = " + format_number(setting.mulu0) + "\n" +
+           "let rbd_" + id + " = " + path + "[delvto]\n" +
+           "let rbm_" + id + " = " + path + "[mulu0]\n";
+}
+
 std::string format_number(double value) {
     if (!std::isfinite(value)) throw std::runtime_error("non-finite number in a deck");
     char buffer[64];
@@ -241,13 +248,8 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
         std::ostringstream readback;
         readback << "echo \"RB point=" << p;
         for (const auto& device : cell.devices) {
-            const DeviceSetting setting = device_setting(factors, point, device.polarity);
-            const std::string path = device_path(device);
             const std::string id = lower_case(device.name);
-            passes << "alter " << path << "[delvto] = nom_" << id << " + " << format_number(setting.delvto_shift) << "\n"
-                   << "alter " << path << "[mulu0] = " << format_number(setting.mulu0) << "\n"
-                   << "let rbd_" << id << " = " << path << "[delvto]\n"
-                   << "let rbm_" << id << " = " << path << "[mulu0]\n";
+            passes << factor_alter_lines(device_path(device), id, device_setting(factors, point, device.polarity));
             readback << " " << id << "=$&rbd_" << id << ",$&rbm_" << id;
         }
         passes << readback.str() << "\"\n";

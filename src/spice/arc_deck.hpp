@@ -34,6 +34,10 @@ struct DeviceSetting {
 
 DeviceSetting device_setting(const FactorTable& table, const FactorPoint& point, Polarity polarity);
 
+// Alter lines of one device at a setting, its delvto relative to the nom_ID
+// vector read before the first pass, and the rbd_ID and rbm_ID read-backs.
+std::string factor_alter_lines(const std::string& path, const std::string& id, const DeviceSetting& setting);
+
 // Thresholds and supply of the library the tables are written for.
 struct Conditions {
     double vdd = 1.8;
