@@ -326,3 +326,12 @@ TEST(CheckFactorMapping, RecordedRunPasses) {
     EXPECT_NEAR(verdict.cases[2].delvto_applied, -0.0871725, 1e-6);
     EXPECT_NEAR(verdict.cases[2].vth_shift, -0.081476, 1e-9);
 }
+
+TEST(CheckFactorMapping, RecordedSwappedDelvtoFails) {
+    const MappingVerdict verdict = judge_factor_mapping(read_case("factor_mapping_swapped.txt"));
+    EXPECT_FALSE(verdict.pass);
+    ASSERT_EQ(verdict.failures.size(), 16u);
+    EXPECT_EQ(verdict.failures[0], "x1 = +1 nfet_01v8 threshold 680.761 mV against the reference 749.693 mV, limit 0.1 mV");
+    for (const std::string& failure : verdict.failures)
+        EXPECT_TRUE(failure.rfind("x1 ", 0) == 0 || failure.rfind("x2 ", 0) == 0) << failure;
+}
