@@ -8,6 +8,7 @@
 # make windows  windowed against fixed-window passes of CELLS
 # make committed-points  committed slow3s files against direct ngspice at their points
 # make read-check  OpenSTA and Yosys read every slow3s file and merge
+# make factor-mapping  the product's factor mapping against literal alter lines
 # make coverage    arcs of every written library against recognition
 # make library  every characterised cell, into build/lib/ and the committed samples
 # make test     build and run the unit tests
@@ -37,7 +38,8 @@ full      = $(LIBRARY)__$(1)
 FULL      := $(foreach cell,$(CELLS),$(call full,$(cell)))
 TAU_CELL  := $(call full,inv_1)
 
-.PHONY: all models gate windows deps build test clean-runs reports library committed-points read-check coverage
+.PHONY: all models gate windows deps build test clean-runs reports library committed-points read-check coverage \
+        factor-mapping
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/lib/tt/approxeffort_tt.lib $(BUILD)/lib/slow3s/approxeffort_slow3s.lib
@@ -176,6 +178,12 @@ committed-points: $(WORK)/factors.json | build
 	@$(AE) committed-points > /dev/null; status=$$?; [ $$status -eq 3 ] || exit $$status; \
 	  $(RUN) RUNS="$$(cat $(WORK)/committed-points.runs)" || exit 1; \
 	  $(AE) committed-points
+
+# prints the report also when its run is cached
+factor-mapping: $(WORK)/factors.json | build
+	@$(AE) factor-mapping > /dev/null; status=$$?; [ $$status -eq 3 ] || { $(AE) factor-mapping; exit $$?; }; \
+	  $(RUN) RUNS="$$(cat $(WORK)/factor-mapping.runs)" || exit 1; \
+	  $(AE) factor-mapping
 
 read-check: all
 	@$(AE) read-check $(wildcard liberty/slow3s/*.lib) $(wildcard $(BUILD)/cells/slow3s/*.lib) \

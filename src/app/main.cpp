@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "app/stage_coverage.hpp"
+#include "app/stage_factor_mapping.hpp"
 #include "app/stage_read.hpp"
 #include "app/stages.hpp"
 #include "cell/kit.hpp"
@@ -42,6 +43,8 @@ const char* usage =
     "                      remain\n"
     "  committed-points    every committed slow3s file against direct ngspice at its recorded points; exit 0\n"
     "                      once read (exit 1 on a miss), 3 while runs remain\n"
+    "  factor-mapping      factor mapping against literal alter lines on the threshold bench; exit 0 on a\n"
+    "                      pass, 1 on a fail, 3 while the run remains\n"
     "  slow3s-use CELL     whole-cell rule of slow3s; build/cells/slow3s/CELL.lib or CELL.left_out\n"
     "  merge OUT NAME LIB...  merge per-cell libraries\n"
     "  read-check LIB...   OpenSTA and Yosys read each Liberty file; exit 1 on any warning, error or missing file\n"
@@ -145,6 +148,10 @@ int main(int argc, char** argv) {
             if (!rest.empty()) throw std::runtime_error("committed-points takes no argument");
             if (!stage_committed_points(ws)) return 3;
             return ws.read_json(build + "/work/committed-points.json").at("pass").get<bool>() ? 0 : 1;
+        }
+        else if (command == "factor-mapping") {
+            if (!rest.empty()) throw std::runtime_error("factor-mapping takes no argument");
+            return stage_factor_mapping(ws);
         }
         else if (command == "read-check") {
             if (rest.empty()) throw std::runtime_error("read-check takes one or more Liberty files");
