@@ -11,7 +11,8 @@
 # make factor-mapping  the product's factor mapping against literal alter lines
 # make coverage    arcs of every written library against recognition
 # make library  every characterised cell, into build/lib/ and the committed samples
-# make test     build and run the unit tests
+# make test     build and run the unit tests, and show that each fault patch
+#               changes its program
 
 CELLS     ?= inv_1 bufinv_8 a21oi_1
 # every characterised cell; CI builds the fixed sample above and judges the
@@ -66,8 +67,10 @@ build: deps
 
 $(AE_BIN): build
 
+# The planted-fault patches must each change the program that their check runs.
 test: build
 	@cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+	@bash tests/faults/planted.sh
 
 # ----------------------------------------------------------------------------
 # device bench and factor table
