@@ -8,14 +8,16 @@
 # make windows  windowed against fixed-window passes of CELLS
 # make committed-points  committed slow3s files against direct ngspice at their points
 # make read-check  OpenSTA and Yosys read every slow3s file and merge
+# make factor-mapping  the product's factor mapping against literal alter lines
 # make coverage    arcs of every written library against recognition
 # make library  every characterised cell, into build/lib/ and the committed samples
-# make test     build and run the unit tests
+# make test     build and run the unit tests, and show that each fault patch
+#               changes its program
 
 CELLS     ?= inv_1 bufinv_8 a21oi_1
 # every characterised cell; CI builds the fixed sample above and judges the
 # others from their committed files
-LIBRARY_CELLS := inv_1 bufinv_8 a21oi_1
+LIBRARY_CELLS := inv_1 bufinv_8 a21oi_1 buf_1 nand2_1
 LIBRARY   := sky130_fd_sc_hd
 BUILD     := build
 JOBS      ?= $(shell nproc)
@@ -37,7 +39,8 @@ full      = $(LIBRARY)__$(1)
 FULL      := $(foreach cell,$(CELLS),$(call full,$(cell)))
 TAU_CELL  := $(call full,inv_1)
 
-.PHONY: all models gate windows deps build test clean-runs reports library committed-points read-check coverage
+.PHONY: all models gate windows deps build test clean-runs reports library committed-points read-check coverage \
+        factor-mapping
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/lib/tt/approxeffort_tt.lib $(BUILD)/lib/slow3s/approxeffort_slow3s.lib
@@ -64,8 +67,10 @@ build: deps
 
 $(AE_BIN): build
 
+# The planted-fault patches must each change the program that their check runs.
 test: build
 	@cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+	@bash tests/faults/planted.sh
 
 # ----------------------------------------------------------------------------
 # device bench and factor table
@@ -176,6 +181,12 @@ committed-points: $(WORK)/factors.json | build
 	@$(AE) committed-points > /dev/null; status=$$?; [ $$status -eq 3 ] || exit $$status; \
 	  $(RUN) RUNS="$$(cat $(WORK)/committed-points.runs)" || exit 1; \
 	  $(AE) committed-points
+
+# prints the report also when its run is cached
+factor-mapping: $(WORK)/factors.json | build
+	@$(AE) factor-mapping > /dev/null; status=$$?; [ $$status -eq 3 ] || { $(AE) factor-mapping; exit $$?; }; \
+	  $(RUN) RUNS="$$(cat $(WORK)/factor-mapping.runs)" || exit 1; \
+	  $(AE) factor-mapping
 
 read-check: all
 	@$(AE) read-check $(wildcard liberty/slow3s/*.lib) $(wildcard $(BUILD)/cells/slow3s/*.lib) \
