@@ -9,6 +9,7 @@
 # make committed-points  committed slow3s files against direct ngspice at their points
 # make read-check  OpenSTA and Yosys read every slow3s file and merge
 # make factor-mapping  the product's factor mapping against literal alter lines
+# make mapping     abc maps synth/ on each merged corner library, OpenSTA times it
 # make coverage    arcs of every written library against recognition
 # make library  every characterised cell, into build/lib/ and the committed samples
 # make test     build and run the unit tests, and show that each fault patch
@@ -40,7 +41,7 @@ FULL      := $(foreach cell,$(CELLS),$(call full,$(cell)))
 TAU_CELL  := $(call full,inv_1)
 
 .PHONY: all models gate windows deps build test clean-runs reports library committed-points read-check coverage \
-        factor-mapping
+        factor-mapping mapping
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/lib/tt/approxeffort_tt.lib $(BUILD)/lib/slow3s/approxeffort_slow3s.lib
@@ -191,6 +192,27 @@ factor-mapping: $(WORK)/factors.json | build
 read-check: all
 	@$(AE) read-check $(wildcard liberty/slow3s/*.lib) $(wildcard $(BUILD)/cells/slow3s/*.lib) \
 	  $(BUILD)/lib/slow3s/approxeffort_slow3s.lib
+
+# abc maps synth/ on three merged libraries and OpenSTA times each: the
+# build's tt cells with the committed files of the cells outside the build,
+# and the committed files of each corner. abc cannot map a one-cell library,
+# so per-cell files are only read (read-check). Every library is mapped
+# before the verdict.
+MAPPING := $(WORK)/mapping
+OUTSIDE := $(filter-out $(CELLS),$(LIBRARY_CELLS))
+
+mapping: all
+	@mkdir -p $(MAPPING)
+	@$(AE) merge $(MAPPING)/tt_build.lib approxeffort_tt_x0_0_0_0 \
+	  $(wildcard $(foreach cell,$(FULL),$(BUILD)/cells/tt/$(cell).lib)) \
+	  $(wildcard $(foreach cell,$(OUTSIDE),liberty/tt/$(call full,$(cell)).lib))
+	@$(AE) merge $(MAPPING)/tt.lib approxeffort_tt_x0_0_0_0 $(wildcard liberty/tt/*.lib)
+	@$(AE) merge $(MAPPING)/slow3s.lib approxeffort_slow3s $(wildcard liberty/slow3s/*.lib)
+	@status=0; \
+	  $(AE) mapping --corner tt --label tt-build $(MAPPING)/tt_build.lib || status=1; \
+	  $(AE) mapping --corner tt $(MAPPING)/tt.lib || status=1; \
+	  $(AE) mapping --corner slow3s $(MAPPING)/slow3s.lib || status=1; \
+	  exit $$status
 
 # The built merges and the committed per-cell files are judged apart, so that
 # a cell dropped from one merge is not hidden by its per-cell file.

@@ -9,6 +9,7 @@
 
 #include "app/stage_coverage.hpp"
 #include "app/stage_factor_mapping.hpp"
+#include "app/stage_mapping.hpp"
 #include "app/stage_read.hpp"
 #include "app/stages.hpp"
 #include "cell/kit.hpp"
@@ -48,6 +49,8 @@ const char* usage =
     "  slow3s-use CELL     whole-cell rule of slow3s; build/cells/slow3s/CELL.lib or CELL.left_out\n"
     "  merge OUT NAME LIB...  merge per-cell libraries\n"
     "  read-check LIB...   OpenSTA and Yosys read each Liberty file; exit 1 on any warning, error or missing file\n"
+    "  mapping --corner CORNER [--label NAME] LIB  abc maps synth/ to LIB and OpenSTA times it; exit 0 on a\n"
+    "                      pass or a miss listed as miss:mapping:CORNER in signoff/pending, 1 otherwise\n"
     "  coverage --tt LIB... --slow3s LIB...  timing arcs of the written libraries against recognition and\n"
     "                      tt against slow3s; exit 1 on a fault\n"
     "  timestep CELL       write the time-step study decks\n"
@@ -156,6 +159,11 @@ int main(int argc, char** argv) {
         else if (command == "read-check") {
             if (rest.empty()) throw std::runtime_error("read-check takes one or more Liberty files");
             return stage_read_check(ws, rest) ? 0 : 1;
+        } else if (command == "mapping") {
+            if (!(rest.size() == 3 || (rest.size() == 5 && rest[2] == "--label")) || rest[0] != "--corner")
+                throw std::runtime_error("mapping takes --corner CORNER [--label NAME] LIB");
+            const std::string label = rest.size() == 5 ? rest[3] : rest[1];
+            return stage_mapping(ws, rest[1], rest.back(), label) ? 0 : 1;
         } else if (command == "coverage") return stage_coverage(ws, rest) ? 0 : 1;
         else if (command == "cost") return stage_cost(ws, rest, joined_command(argc, argv)) ? 0 : 1;
         else if (command == "timestep") stage_timestep(ws, cell_arg());

@@ -32,11 +32,14 @@ std::string cell_row(const std::string& label, const std::string& cell, int coun
 
 }  // namespace
 
-bool stage_mapping(const Workspace& ws, const std::string& corner, const std::string& liberty) {
+bool stage_mapping(const Workspace& ws, const std::string& corner, const std::string& liberty,
+                   const std::string& label) {
     if (corner != "tt" && corner != "slow3s")
         throw std::runtime_error("mapping corner '" + corner + "' is neither tt nor slow3s");
+    if (label.empty() || label.find_first_not_of("abcdefghijklmnopqrstuvwxyz0123456789_-") != std::string::npos)
+        throw std::runtime_error("mapping label '" + label + "' must be lower-case letters, digits, _ or -");
     const auto pending = pending_rows(read_text_file(ws.root + "/signoff/pending"));
-    const std::string folder = ws.build + "/work/mapping/" + corner;
+    const std::string folder = ws.build + "/work/mapping/" + label;
     const MappingRun run = map_and_time(liberty, project_mapping_files(ws.root), folder);
     const CornerJudgement judgement = judge_corner(corner, run.missing, run.problems, run.map.abc_failed, pending);
 
@@ -44,10 +47,10 @@ bool stage_mapping(const Workspace& ws, const std::string& corner, const std::st
     std::ostringstream report;
     report << row("Library", (run.library_name.empty() ? "?" : run.library_name) + " (" + liberty + ")");
     for (MappingNeed need : run.missing) report << row("Lacks", need_name(need));
-    std::string label = "Cells";
+    std::string heading = "Cells";
     for (const auto& [cell, count] : run.cells.counts) {
-        report << cell_row(label, cell, count);
-        label = "";
+        report << cell_row(heading, cell, count);
+        heading = "";
     }
     if (run.cells.counts.empty()) report << row("Cells", "none mapped");
     else report << cell_row("Total", "", run.cells.total);
@@ -61,7 +64,7 @@ bool stage_mapping(const Workspace& ws, const std::string& corner, const std::st
     report << row("Logs", folder);
 
     // verdict
-    report << "Mapping " << corner << ": ";
+    report << "Mapping " << corner << (label == corner ? "" : " (" + label + ")") << ": ";
     if (judgement.verdict == MappingVerdict::pass) {
         report << "PASS\n";
     } else if (judgement.verdict == MappingVerdict::listed_miss) {
