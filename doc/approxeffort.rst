@@ -481,15 +481,15 @@ a21oi_1    37     38492       1582    0.0325
 
 The stages at these rates are given in the following table, with the share of each stage's CPU that goes to model loads.
 
-========================================================================  ==========  =====  ======  ======  ==========  =====
-stage                                                                     transients  decks  CPU s   wall s  budget min  loads
-========================================================================  ==========  =====  ======  ======  ==========  =====
-deps, build, unit tests                                                   0           0      607     345     8
-nominal sweep, design, shift check, fit                                   72056       68     2992    1496    32          21%
-window check, gate, Liberty, second computations and the later checks    20564       53     1801    905     19          28%
-both signoff runs with their faults                                       0           0      109     78      2
-pending list                                                              0           0      0       0       1
-========================================================================  ==========  =====  ======  ======  ==========  =====
+================================================================================  ==========  =====  ======  ======  ==========  =====
+stage                                                                             transients  decks  CPU s   wall s  budget min  loads
+================================================================================  ==========  =====  ======  ======  ==========  =====
+deps, build, unit tests                                                           0           0      607     345     8
+nominal sweep, design, shift check, fit                                           72056       68     2992    1496    32          21%
+window check, gate, Liberty, second computations and the later checks             20564       53     1801    905     19          28%
+both signoff runs with their faults                                               0           0      109     78      2
+pending list                                                                      0           0      0       0       1
+================================================================================  ==========  =====  ======  ======  ==========  =====
 
 The proposed budgets add up to 62 of the 60 minutes, and to 65 with signoff's 5 minutes kept for the builds of the planted faults, so the plan with every later check does not fit and signoff/pending lists it (miss:ci:sample_budget). The phase-4 sample of the earlier costing (107 minutes at run 638c48d3) no longer stands, because the CI sample is fixed and every other cell is judged from its committed files. Of the third stage, the built parts (window check 71 s, gate 218 s and the second computations 47 s of CPU) take about 3 minutes on 2 cores, and the estimates of the slow3s playback (457 s), the committed points of the six cells outside the sample (564 s), the Monte Carlo (208 s), the sigma check (57 s) and the chains (180 s) the rest. The committed points are priced at three times the fixed-window cost of a sample cell with the model load left in, which is an upper bound.
 
@@ -500,9 +500,9 @@ The stage grew for two reasons measured in the repairs after phase 2b. reltol 1e
 19. Slow 3-sigma library
 ========================
 
-The slow3s library gives every table entry at its own slow 3-sigma point. With each factor a normal variable of sigma 1/3 coded, a linear response T(x) = T(0) + g . x has a sigma of |g| / 3, so the point x* = g / |g| on the 3-sigma sphere gives T(0) + |g|, the mean plus 3 sigma of that entry, which is what an LVF library states per table. The gradient g is taken at x = 0 for every table (cell_rise, rise_transition, cell_fall and fall_transition) of every timing group and every entry of the written index, so each table has its own point. The value written is the surrogate at x*, which adds the curvature of the response surfaces to the linear figure. An entry whose gradient is not finite or shorter than 1e-9 ns stops the step with its group, table and entry (src/fit/slow_point).
+The slow3s library gives every table entry at its own slow 3-sigma point. With each factor a normal variable of sigma 1/3 coded, a linear response T(x) = T(0) + g . x has a sigma of \|g\| / 3, so the point x* = g / \|g\| on the 3-sigma sphere gives T(0) + \|g\|, the mean plus 3 sigma of that entry, which is what an LVF library states per table. The gradient g is taken at x = 0 for every table (cell_rise, rise_transition, cell_fall and fall_transition) of every timing group and every entry of the written index, so each table has its own point. The value written is the surrogate at x*, which adds the curvature of the response surfaces to the linear figure. An entry whose gradient is not finite or shorter than 1e-9 ns stops the step with its group, table and entry (src/fit/slow_point).
 
-The gradient of an entry comes from the model file alone. At each sub-grid node the derivative along factor k is the x_k coefficient of the node's surfaces, tau (g_k h + p_k) for a single line and the end value's coefficient for load segments. The node derivatives of each factor are interpolated to the entry by the same monotone cubic as the shift (section 9). That interpolant is odd and of degree one in its node values, so the result is the surrogate's own derivative along each factor (unit test FitSlowPoint.OffGridGradientFollowsTheSurrogate compares it with central differences off the grid in both axes and in the last interval). The interpolant is not additive, because its inner slopes are harmonic means, so off the nodes the surrogate's slope along x* is not exactly |g|. Over every written entry of the sample the two differ by at most 0.29 ps (inv_1), 0.014 ps (bufinv_8) and 0.27 ps (a21oi_1), 0.034 of the bound at most, and the slowest direction on the sphere beats x* by at most 0.085 ps (design review X2). ``approxeffort predict CELL --slow3s [--slew NS --load PF]`` prints the slow3s value, its point, the nominal value and 3 sigma of every table from the model file.
+The gradient of an entry comes from the model file alone. At each sub-grid node the derivative along factor k is the x_k coefficient of the node's surfaces, tau (g_k h + p_k) for a single line and the end value's coefficient for load segments. The node derivatives of each factor are interpolated to the entry by the same monotone cubic as the shift (section 9). That interpolant is odd and of degree one in its node values, so the result is the surrogate's own derivative along each factor (unit test FitSlowPoint.OffGridGradientFollowsTheSurrogate compares it with central differences off the grid in both axes and in the last interval). The interpolant is not additive, because its inner slopes are harmonic means, so off the nodes the surrogate's slope along x* is not exactly \|g\|. Over every written entry of the sample the two differ by at most 0.29 ps (inv_1), 0.014 ps (bufinv_8) and 0.27 ps (a21oi_1), 0.034 of the bound at most, and the slowest direction on the sphere beats x* by at most 0.085 ps (design review X2). ``approxeffort predict CELL --slow3s [--slew NS --load PF]`` prints the slow3s value, its point, the nominal value and 3 sigma of every table from the model file.
 
 The points of one entry differ between its tables, as the following table shows for a21oi_1 A1 to Y at 1.5 ns and 0.5 fF (predict --slow3s on the model of this build). The delay of the rising output moves with x2, the pfet threshold, and its transition mostly with x1 and x4. At the delay's point the direct transition is 167.38 ps, below nominal (design review T2), while its own point gives 178.02 ps.
 
@@ -571,3 +571,86 @@ a21oi_1    B1, fall           0.218     0.162  0.015      0.003
 =========  =================  ========  =====  =========  =========
 
 Every group is within the bound, and the least cosine is 0.9926 (inv_1 rise_transition at 0.374 ns and 8.03 fF). The sigma check's worst lies in the rise transitions at middle entries, where curvature adds 0.37 to 0.47 of the bound to the slow3s entry beyond the linear figure (a21oi_1 A2 at 0.282 ns and 10.1 fF: 293.10 ps against 285.69 ps, with 6.73 ps of curvature). The direct 3 sigma and the model's agree to within 1 ps at every delay entry. The slow3s read check and the arc coverage found no fault on the built merges and on the committed per-cell files.
+
+21. Cells outside the CI sample
+===============================
+
+sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__nand2_1 are characterised by ``make library`` outside CI, through the same steps as the sample, because abc needs a buffer and a two-input gate to map a design (section 22). Their per-cell tt and slow3s files, points files and reports are committed, and CI judges them from those files on every landing: signoff/library.toml simulates their tt tables again, the committed-point playback runs their slow3s entries at the recorded points, the coverage check reads their arcs, and the mapping check merges them with the CI build. From the sample's cached runs, ``make library`` ran 47 decks for the two cells in 1000 CPU seconds of ngspice, 5.5 minutes with six jobs.
+
+The grids and transient counts of the two cells are given in the following table, from their reports (reports/CELL.txt).
+
+=========  ============  ============  ============  ================  ==========  ===========
+cell       group         kit index     written       sub-grid, rounds  transients  brute force
+=========  ============  ============  ============  ================  ==========  ===========
+buf_1      A to X        7 x 7         13 x 10       7 x 7, 1          5010        26000
+nand2_1    A to Y        7 x 7         18 x 18       14 x 13, 3        34480       122600
+nand2_1    B to Y        7 x 7         17 x 17       17 x 9, 3
+=========  ============  ============  ============  ================  ==========  ===========
+
+buf_1's shift check passed in its first round at 0.122 of the bound, so its design runs on the kit's index alone. nand2_1 needed three rounds in both groups, as inv_1 does, with the worst middles in the rise transition under x2 at the fast slews.
+
+The worst errors per group and edge are given in the following table as shares of the bound (5% or 2 ps), with the direction as a share of its limit. The runs are the unseen-point gates c383568b (buf_1) and 99c6ee64 (nand2_1), the playbacks 9236152d and 19196d15, the sigma checks a89bc57c and 8645645a, and the committed-point run 74332fb3 of all five committed cells.
+
+=========  =================  =====  ========  =====  =========  =========
+cell       group and edge     gate   playback  sigma  direction  committed
+=========  =================  =====  ========  =====  =========  =========
+buf_1      A, rise            0.612  0.084     0.414  0.001      0.038
+buf_1      A, fall            0.228  0.153     0.187  0.017      0.025
+nand2_1    A, rise            0.260  0.121     0.436  0.035      0.032
+nand2_1    A, fall            0.539  0.242     0.055  0.001      0.046
+nand2_1    B, rise            0.252  0.187     0.396  0.028      0.051
+nand2_1    B, fall            0.644  0.212     0.141  0.001      0.021
+=========  =================  =====  ========  =====  =========  =========
+
+Both gate worsts lie at 1.5 ns and the lightest loads, on the 2 ps floor, where the sample's worsts lie too. No slow3s entry is faster than tt, and the least margins are 0.35 ps (buf_1 fall_transition at 0.20 ns and 0.5 fF) and 0.56 ps (nand2_1 B fall_transition at 0.088 ns and 0.5 fF). buf_1's rise delay at the slowest slew moves mostly with x1 (79.8 ps of its 81.0 ps of 3 sigma), because the output rises after the first stage's nfet pulls its node down.
+
+22. Mapping of a small design
+=============================
+
+The mapping check shows that Yosys's abc can map a design on every merged corner library and that OpenSTA times the result. synth/adder_mux.v is a 4-bit sum or bitwise xor chosen by sel, with the carry out gated by sel. synth/map.ys reads the library as black boxes, synthesises the design flat, maps it with ``abc -liberty`` and abc's default script, checks it and writes the netlist with every cell as an instance, so that a Yosys gate left unmapped shows by its type. Yosys's cache of converted libraries is turned off, because a library that abc refuses leaves a half conversion there that adds two warnings to the next run. sta/time_mapped.tcl sets an input transition of 0.05 ns on every input and a load of 0.005 pF on every output, inside every cell's index, and reports the longest path with ``report_checks -unconstrained``, since the design has no clock.
+
+``approxeffort mapping --corner CORNER [--label NAME] LIB`` fails on any warning or error of Yosys or OpenSTA, on a missing end marker, on a netlist cell that is not a cell of the library or is a Yosys internal cell, and on a path that it cannot parse (src/check/mapping). abc's default script prints one warning on every design ("The network is combinational"), and only that exact line is let through. OpenSTA turns a cell missing from the library into a black box with a warning and reports a shorter path, so the warning check is what catches it. ``make mapping`` maps three libraries, which are given in the following table with the mapped cells of this build.
+
+==========  ==============================================================  ====================================  ==========
+label       library                                                         cells (a21oi_1, inv_1, nand2_1)       path, ns
+==========  ==============================================================  ====================================  ==========
+tt-build    build/cells/tt/ of the CI build with liberty/tt/ of the others  2, 19, 29 (50)                        0.5524
+tt          merge of liberty/tt/                                            2, 19, 29 (50)                        0.5524
+slow3s      merge of liberty/slow3s/                                        2, 19, 29 (50)                        0.6657
+==========  ==============================================================  ====================================  ==========
+
+The path runs from b[1] to cout in every library. abc uses neither buf_1 nor bufinv_8, but it needs a buffer in the library: without buf_1 (inv_1, a21oi_1 and nand2_1) abc's &nf step crashes (status B), and on the three cells of the CI sample abc refuses the library with "Library with only 2 cell classes cannot be used". A corner whose library lacks such a cell because that cell is a listed miss of that corner (miss:CELL:... for tt, miss:CELL:slow3s:... for slow3s) needs a row miss:mapping:CORNER in signoff/pending naming the cell and is reported as a listed miss. Any other failure fails CI, and so does a miss:mapping row where the mapping passes. The path delay is printed but not yet computed a second time, which signoff/pending lists (unbuilt:second:mapping_path).
+
+23. Factor mapping
+==================
+
+The factor-mapping check holds the product's mapping of the four factors onto delvto and mulu0 to a reference written without that code. The arc deck writes every device's alter lines through one function (factor_alter_lines, src/spice/arc_deck.cpp) from the setting that device_setting gives, and a unit test holds an inv_1 arc deck byte for byte equal to one recorded before that function was split out, since a changed deck reruns every transient. ``approxeffort factor-mapping`` renders decks/vth.sp exactly as the threshold bench and replaces its control block. In one ngspice session it reads the kit's nominal delvto of both bench devices, then runs a nominal pass and, for each factor at +1 and -1, a product pass, whose alter lines come from device_setting and factor_alter_lines, and a reference pass, whose alter lines the check writes from the factor table by its own arithmetic. Each pass measures the constant-current threshold of both devices and their drain current at the end of the gate sweep (about 1.8 V) at 0.1 V of drain voltage.
+
+The driven device (x1 and x3 on the nfet, x2 and x4 on the pfet) must equal the reference pass within 0.1 mV of threshold and 0.1% of drain current, and the other device must equal the nominal pass within the same. In run 0e2f4d42 every difference is 0.0000 mV and 0.0000%. The physical shifts of the driven device are printed and not judged, because the threshold does not move by exactly the delvto applied. They are given in the following table for the +1 points (run 0e2f4d42).
+
+======  =============  ==============  ==============  ================
+factor  device         delvto, mV      dVth, mV        dI / I, %
+======  =============  ==============  ==============  ================
+x1      nfet_01v8      +68.08          +68.93          -7.03
+x2      pfet_01v8_hvt  -87.17          -81.48          -9.79
+x3      nfet_01v8      0 (mulu0 0.9)   +5.25           -7.46
+x4      pfet_01v8_hvt  0 (mulu0 0.9)   -7.21           -7.61
+======  =============  ==============  ==============  ================
+
+A physical bound of 5% on the threshold would fail the correct mapping at x2, 6.5% short, which is why the reference is a second bench and not a figure (doc/design_review.rst, T1). The check sees only the two bench devices, so a fault in the instance path of a cell's device, which the arc decks build, lies outside it. The arc deck reads every device's delvto and mulu0 back after each alter, and the results reader refuses a value that differs from the intended one (section 4).
+
+24. Planted faults
+==================
+
+Two faults are planted by signoff's faults check of signoff/approxeffort.toml, each a patch under tests/faults/ whose first line says that it is a deliberate test bug. Each is caught on value by a check that does not share the code that the patch breaks, and neither moves a tt table, because every factor is 0 at nominal and g is a ratio. The two faults are listed in the following table.
+
+================  ====================================================  ====================================  ===================================================
+fault             patch                                                 caught by                             message
+================  ====================================================  ====================================  ===================================================
+swapped_delvto    device_setting gives the nfet the pfet's delvto       factor mapping (section 23)           x1 = +1 nfet_01v8 threshold 680.761 mV against the
+                  rule from x2 and the pfet the nfet's from x1                                                reference 749.693 mV, limit 0.1 mV
+h_mixed_units     the pin's input capacitance is handed on as its pF    second computation of tau and p       tau flow 0.0108875 ps, second 10.8802 ps, limit 5%
+                  figure read as fF, so h grows by 1000                 (doc/second_checks.rst)
+================  ====================================================  ====================================  ===================================================
+
+signoff copies the project and its build folder and runs each fault's command in a clean copy, where it must pass, and in a patched copy, where it must fail and print its message. A CMake build folder serves only the tree that configured it, so in a copy ``cmake --build`` would compile the original sources. Each command therefore runs tests/faults/check.sh, whose tests/faults/build.sh compiles the sources that the patch names, as they stand in the copy, with the project's flags into build/fault/, and links build/fault/approxeffort from them and every other object of the copied build. It refuses a patch that touches a header or a file outside src/, since it does not track which objects include a header. check.sh then runs the factor-mapping step with that program, whose deck changes under the swap and is run again, or refits every model file in build/model from the copied runs (inv_1 first, for tau) before ``make check-second``, so that no model survives the patch. tests/faults/planted.sh, run by ``make test``, relinks the program in a scratch copy before and after applying each patch and fails unless the two differ.

@@ -478,7 +478,7 @@ The slow3s library as built (doc/approxeffort.rst sections 19 and 20) was review
      - The sigma check also holds the recorded point's direction: the cosine with the direct half differences must be at least 0.9 where the direct 3 sigma is 1 ps or more, which keeps the linear figure within 10% of 3 sigma. Its size is not held more tightly than the bound, because the model's and the direct 3 sigma differ by up to 20% at small transitions for a real reason (the half differences carry higher odd terms); the Monte Carlo sigma of phase 6 judges it (row unbuilt:gate:monte_carlo_sigma).
      - Unit tests CheckSlow3sSigma.CosineJustEitherSideOfTheLimit, DirectionFloor, ReversedPointIsTheWorst and PointOffTheSphereOrNoNumberThrows; CheckSlow3sUse.* for the whole-cell rule. Sigma-check runs dc99d4d9, b0c0e9d5 and 3fc4739a: least cosine 0.9926. The zeroed x4 of the probe gives a cosine of 0.61 at that entry (share 3.9).
    * - X2
-     - Off the sub-grid nodes the shift interpolant is odd and of degree one but not additive, so the surrogate's slope along x* is not |g|: at inv_1 rise_transition, 0.467 ns and 9.52 fF, 8.15 ps against 7.86 ps. The datasheet claimed the gradient was the surrogate's own derivative.
+     - Off the sub-grid nodes the shift interpolant is odd and of degree one but not additive, so the surrogate's slope along x* is not \|g\|: at inv_1 rise_transition, 0.467 ns and 9.52 fF, 8.15 ps against 7.86 ps. The datasheet claimed the gradient was the surrogate's own derivative.
      - low
      - The claim now holds per factor only, and the datasheet gives the gap over every written entry: 0.29 ps at most (0.034 of the bound); the slowest direction on the sphere beats x* by at most 0.085 ps. The gradient stays per factor.
      - doc/approxeffort.rst section 19. No test along a mixed direction was added.
