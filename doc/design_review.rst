@@ -44,7 +44,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - tau comes from inv_1 through the same h code, so h in mixed units scales tau by 1/1000 and p by 1000 while g and every delay stay the same.
      - medium
      - Capacitance carries its unit in its type, and tau and p are computed a second time in SI units without the product's h code.
-     - Unit test FitLogicalEffort.UnitsMixWithoutScaleError. ``make check-second`` checks tau (10.888 ps against 10.880 ps) and g and p of a21oi_1 A1 fall (doc/second_checks.rst). The planted fault is phase 3: row unbuilt:fault:h_mixed_units.
+     - Unit test FitLogicalEffort.UnitsMixWithoutScaleError. ``make check-second`` computes tau in seconds (10.8802 ps against the flow's 10.8875 ps, 5% limit) and g and p of every group and edge of the CI sample from its own runs and pin capacitances, with no product figure in those rows (doc/second_checks.rst, rows 3, 4a to 4j and 7a to 7j). The planted fault h_mixed_units fails row 3 and every p row (datasheet section 24).
    * - R6
      - A pass whose operating point fails leaves an empty plot and a measure of 0, a later pass succeeds, and ngspice exits 0. compose reads "0 1 -1" as one subtraction.
      - high
@@ -370,7 +370,7 @@ A third reviewer read the requirements, the whole architecture and the work item
      - Through the product's own mapping on decks/vth.sp, x1 = +1 and -1 moved Vth,n by +68.93 and -68.68 mV (68.08 mV asked), but x2 = +1 and -1 moved Vth,p by -81.48 and +80.23 mV, 6.5% and 8.0% short of 87.17 mV, and mulu0 at 0.9 and 1.1 moved the linear current by 71% to 77% of the factor. A physical 5% bound fails a correct build.
      - serious
      - The factor-mapping check compares the product's mapping with a reference bench in the same session whose alter lines are written by the check, to 0.1 mV and 0.1%, and the other polarity with nominal. The physical shifts are printed, not gated.
-     - Phase 3b, row unbuilt:check:factor_mapping.
+     - ``make factor-mapping`` in CI (datasheet section 23): every difference 0.0000 mV and 0.0000% in run 0e2f4d42, with the physical shifts printed. Unit tests CheckFactorMapping.* (each limit just inside and just past, both polarities, a swapped mapping) and SpiceMapping.* (the reference pass's literal values, the arc deck unchanged). The planted fault swapped_delvto fails 16 comparisons of x1 and x2 on value.
    * - T2
      - a21oi_1 A1 rise at 1.5 ns and 0.5 fF: at its delay's slow point x* = (-0.265, 0.950, -0.023, 0.164) the transition is 167.38 ps, below nominal (171.02 ps) and 1.21 of the bound under nominal plus its own 3 sigma (178.12 ps).
      - serious
@@ -380,12 +380,17 @@ A third reviewer read the requirements, the whole architecture and the work item
      - In a copy of the project, make build stops on the CMake cache's other path and cmake --build compiles the original tree, so a planted patch is never built, and the copied model files leave tau at 10.888 ps under the h fault.
      - serious
      - Each fault's build compiles only what its check links, in a fresh folder of the copy, and remakes the model files its check reads. The signoff stage is measured with both faults before its budget is set.
-     - Phase 3b, rows unbuilt:fault:swapped_delvto and unbuilt:fault:h_mixed_units. reports/ci_cost.txt prices the fault builds from a compile of the second-computation program.
+     - tests/faults/build.sh compiles the patch's sources in the copy and relinks with the copied objects, and tests/faults/check.sh remakes every model file in build/model before the second computation (datasheet section 24). signoff's faults check catches both faults in CI. tests/faults/planted.sh, run by ``make test``, fails unless each patch changes the program.
    * - T4
      - A cell that misses a slow3s gate leaves slow3s but stays in tt, so arc coverage fails CI for a listed miss. abc stopped without nand2_1 (status 6) and without buf_1 (status B), so a listed miss of either cell stops the mapping.
      - medium
      - Coverage accepts a cell missing from one corner when signoff/pending lists it for that corner with its figure. A corner whose library lacks a cell that abc needs, because it is a listed miss, has its mapping listed as miss:mapping:CORNER.
-     - Coverage: unit tests CheckArcCoverage.* (a tt cell absent from slow3s with and without a pending row that gives a figure). Mapping: phase 3b, row unbuilt:check:mapping.
+     - Coverage: unit tests CheckArcCoverage.* (a tt cell absent from slow3s with and without a pending row that gives a figure). Mapping: ``make mapping`` in CI on three merged libraries (datasheet section 22) and unit tests CheckMapping.* (the corner rule with a listed miss, an unlisted missing cell and a stale miss:mapping row).
+   * - abc
+     - The review probe of a 4-bit adder reported that the default ``abc -liberty`` script ends with status B on the CI sample and on inv_1, a21oi_1 and nand2_1. Run again in phase 3b with Yosys 0.69, abc refuses the CI sample with "Library with only 2 cell classes cannot be used" and crashes (status B, a segfault in its &nf step) on inv_1, a21oi_1 and nand2_1, so the probe was right about the second library only.
+     - medium
+     - buf_1 and nand2_1 are characterised outside CI and merged with the CI build for the mapping check. With all five cells abc maps 50 cells (a21oi_1 2, inv_1 19, nand2_1 29) and uses no buffer.
+     - Unit tests CheckMapping.* on recorded logs of both failures (tests/cases/yosys/map_abc_classes.txt, map_abc_crash.txt) and CheckMapping.CommittedLibrariesMapAndTime on both committed corners.
    * - T5
      - Both chains of phase 7 need inv_1, which missed its shift check (0.273 against 0.240 after two rounds), so OpenSTA could not link either circuit and the timed-path gate could not run.
      - medium
