@@ -29,9 +29,7 @@ const DcalcQuery inverter_query{"sky130_fd_sc_hd__inv_1", "A", "Y", "negative_un
 std::string recorded(const std::string& name) { return read_text_file(root + "/tests/cases/sta/" + name); }
 
 std::string work_folder(const std::string& name) {
-    return (std::filesystem::temp_directory_path() /
-            ("approxeffort_dcalc_" + std::to_string(::getpid())) / name)
-        .string();
+    return (scratch_folder("approxeffort_dcalc") / name).string();
 }
 
 // The text with the first occurrence of part replaced; the part must be there.

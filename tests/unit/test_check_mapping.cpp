@@ -38,7 +38,7 @@ std::string recorded(const std::string& tool, const std::string& name) {
 }
 
 std::string work_folder(const std::string& name) {
-    return (fs::temp_directory_path() / ("approxeffort_mapping_" + std::to_string(::getpid())) / name).string();
+    return (scratch_folder("approxeffort_mapping") / name).string();
 }
 
 bool any_holds(const std::vector<std::string>& lines, const std::string& part) {

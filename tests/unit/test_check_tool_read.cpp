@@ -26,8 +26,7 @@ std::string recorded(const std::string& tool, const std::string& name) {
 }
 
 std::string work_folder(const std::string& name) {
-    return (std::filesystem::temp_directory_path() / ("approxeffort_read_" + std::to_string(::getpid())) / name)
-        .string();
+    return (scratch_folder("approxeffort_read") / name).string();
 }
 
 bool any_holds(const std::vector<std::string>& problems, const std::string& part) {

@@ -78,9 +78,7 @@ std::string replaced(std::string text, const std::string& from, const std::strin
 }
 
 std::string write_temp(const std::string& name, const std::string& text) {
-    const auto folder =
-        std::filesystem::temp_directory_path() / ("approxeffort_liberty_header_" + std::to_string(::getpid()));
-    std::filesystem::create_directories(folder);
+    const auto folder = scratch_folder("approxeffort_liberty_header");
     const std::string path = (folder / name).string();
     std::ofstream(path) << text;
     return path;

@@ -365,10 +365,7 @@ struct ToolRun {
 };
 
 std::filesystem::path tool_folder() {
-    const auto folder =
-        std::filesystem::temp_directory_path() / ("approxeffort_liberty_tools_" + std::to_string(::getpid()));
-    std::filesystem::create_directories(folder);
-    return folder;
+    return scratch_folder("approxeffort_liberty_tools");
 }
 
 ToolRun run_tool(const std::string& command, const std::filesystem::path& log) {

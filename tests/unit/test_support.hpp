@@ -1,11 +1,16 @@
 // ============================================================================
-// test_support.hpp : kit location and exception checks for the tests
+// test_support.hpp : kit location, scratch folders and exception checks
 // ============================================================================
 #pragma once
 
+#include <filesystem>
 #include <functional>
+#include <map>
 #include <stdexcept>
 #include <string>
+#include <system_error>
+
+#include <unistd.h>
 
 #include <gtest/gtest.h>
 
@@ -33,4 +38,23 @@ inline std::string message_of(const std::function<void()>& action) {
         return error.what();
     }
     return "";
+}
+
+// A scratch folder of this test process under the temp directory, named
+// PREFIX_PID and removed with everything in it when the process exits.
+inline std::filesystem::path scratch_folder(const std::string& prefix) {
+    struct Folder {
+        std::filesystem::path path;
+        ~Folder() {
+            std::error_code ignored;
+            std::filesystem::remove_all(path, ignored);
+        }
+    };
+    static std::map<std::string, Folder> folders;
+    Folder& folder = folders[prefix];
+    if (folder.path.empty()) {
+        folder.path = std::filesystem::temp_directory_path() / (prefix + "_" + std::to_string(::getpid()));
+        std::filesystem::create_directories(folder.path);
+    }
+    return folder.path;
 }
