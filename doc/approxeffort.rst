@@ -33,7 +33,7 @@ step    command                     deck                                output
 15      approxeffort merge          none                                build/lib/slow3s/approxeffort_slow3s.lib
 ======  ==========================  ==================================  ==========================================
 
-Each step has its own source file in src/app/ (stage_recognise.cpp, stage_device.cpp, stage_pincap.cpp, stage_sweep.cpp, stage_design.cpp, stage_fit.cpp, stage_unseen.cpp, stage_liberty.cpp), and the method's code lies in src/doe/ and src/fit/. The project's own checks (unseen points, window check, shift check, group use, and the slow3s checks of section 20) lie in src/check/, the studies and the CI cost in src/study/, and the index grid with its two-axis table in src/common/. ``approxeffort predict`` prints delay and transition at any factor point from the model file alone. Outside the flow, ``approxeffort timestep`` writes the decks of the time-step study (section 5), ``approxeffort windows`` those of the window check (section 4.1), ``approxeffort design-study`` compares the designs (section 8.1), and ``approxeffort cost`` prices the CI stages of a sample (section 18).
+Each step has its own source file in src/app/ (stage_recognise.cpp, stage_device.cpp, stage_pincap.cpp, stage_sweep.cpp, stage_design.cpp, stage_fit.cpp, stage_unseen.cpp, stage_liberty.cpp), and the method's code lies in src/doe/ and src/fit/. The project's own checks (unseen points, window check, shift check, group use, and the slow3s checks of section 20) lie in src/check/, the studies and the CI cost in src/study/, and the index grid with its two-axis table in src/common/. ``approxeffort predict`` prints delay and transition at any factor point from the model file alone. Outside the flow, ``approxeffort timestep`` writes the decks of the time-step study (section 5), ``approxeffort windows`` those of the window check (section 4.1), ``approxeffort design-study`` compares the designs (section 8.1), and ``approxeffort cost`` prices the CI stages of a sample (section 18). The cells outside the CI sample are described in section 21, and the checks of the written libraries and of the factor mapping, with the planted faults that they catch, in sections 22 to 24.
 
 2. Process factors
 ==================

@@ -21,6 +21,9 @@ Other targets and commands:
 | `make windows` | windowed against long fixed-window passes at 60 places; build/reports/windows.txt |
 | `make committed-points` | every committed liberty/slow3s file against direct ngspice at its recorded points; build/reports/committed_points.txt |
 | `make read-check` | OpenSTA and Yosys read every slow3s file and the merge with no error or warning |
+| `make factor-mapping` | the product's factor mapping on the threshold bench against alter lines written by the check; build/reports/factor_mapping.txt |
+| `make mapping` | Yosys abc maps synth/ on the build's tt library merged with the committed files of the other cells and on each committed corner, and OpenSTA times each mapped netlist |
+| `make check-second` | second computations of the reported figures in SI units (doc/second_checks.rst) |
 | `make coverage` | every cell of the written and committed libraries has an arc from each input in each recognised sense, and a slow3s counterpart of every tt cell |
 | `make study-timestep` | the time-step study; writes reports/time_step.txt and .json |
 | `make study-designs` | every design at the gate's unseen points; writes reports/design_study.txt and .json |
@@ -31,4 +34,4 @@ Other targets and commands:
 
 ## Tools the project needs
 
-The flow calls ngspice, OpenSTA (`sta`) and Yosys, which come with the machine, as does the sign-off command `signoff`. The project's sign-off is `signoff run signoff/approxeffort.toml` for the library just built and `signoff run signoff/library.toml` for the committed samples in liberty/tt/. Only a run whose last line is SIGNOFF PASS is signed off. signoff judges only the kit's process corners, so the slow3s library is judged by the project's own checks (doc/approxeffort.rst section 20), as a 'tool:' row in signoff/pending records. Items not yet met are listed in signoff/pending.
+The flow calls ngspice, OpenSTA (`sta`) and Yosys, which come with the machine, as does the sign-off command `signoff`. The project's sign-off is `signoff run signoff/approxeffort.toml` for the library just built and `signoff run signoff/library.toml` for the committed samples in liberty/tt/. Only a run whose last line is SIGNOFF PASS is signed off. signoff judges only the kit's process corners, so the slow3s library is judged by the project's own checks (doc/approxeffort.rst section 20), as a 'tool:' row in signoff/pending records. signoff/approxeffort.toml also plants the two faults of tests/faults/ in copies of the project and its build, and each must be caught. Items not yet met are listed in signoff/pending.
