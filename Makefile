@@ -156,7 +156,9 @@ $(BUILD)/cells/slow3s/$(1).done: $(WORK)/$(1)/playback.json $(WORK)/$(1)/sigma.j
 	@touch $$@
 endef
 
-$(foreach cell,$(sort $(FULL) $(TAU_CELL)),$(eval $(call cell_rules,$(cell))))
+# Every characterised cell has its rules, so that a check of the committed
+# files (coverage) can make the recognition of a cell outside CELLS.
+$(foreach cell,$(sort $(FULL) $(TAU_CELL) $(foreach cell,$(LIBRARY_CELLS),$(call full,$(cell)))),$(eval $(call cell_rules,$(cell))))
 
 $(BUILD)/lib/tt/approxeffort_tt.lib: $(foreach cell,$(FULL),$(BUILD)/cells/tt/$(cell).done)
 	@mkdir -p $(@D)
