@@ -1,6 +1,7 @@
 // ============================================================================
 // test_spice_deck.cpp : arc deck writing, device settings, templates
 // ============================================================================
+#include "test_deck_context.hpp"
 #include "test_support.hpp"
 #include <gtest/gtest.h>
 
@@ -69,16 +70,6 @@ ArcBench a1_bench() {
     bench.slews_ns = {0.01, 0.5};
     bench.loads_pf = {0.0005, 0.1};
     return bench;
-}
-
-DeckContext context() {
-    DeckContext deck;
-    deck.models_lib = "models/combined.lib.spice";
-    deck.section = "tt";
-    deck.netlist = "cells/cells.spice";
-    deck.ngspice = "ngspice-45";
-    deck.kit_digest = "0123abcd";
-    return deck;
 }
 
 std::string arc_template() { return read_text(std::string(PROJECT_ROOT) + "/decks/arc.sp"); }
@@ -181,7 +172,7 @@ TEST(SpiceDeck, OneAlterBlockPerPointAndDevice) {
     const Subcircuit cell = a21oi_1();
     ASSERT_EQ(cell.devices.size(), 6u);
     const ArcBench bench = a1_bench();
-    const std::string deck = write_arc_deck(arc_template(), cell, bench, factors(), context(), Conditions{});
+    const std::string deck = write_arc_deck(arc_template(), cell, bench, factors(), test_deck_context(), Conditions{});
     for (const Device& device : cell.devices) {
         const std::string path = device_path(device);
         EXPECT_EQ(count(deck, "alter " + path + "[delvto] = "), bench.points.size()) << path;
@@ -193,7 +184,7 @@ TEST(SpiceDeck, OneAlterBlockPerPointAndDevice) {
 }
 
 TEST(SpiceDeck, AlterLinesCarryLiteralNumbers) {
-    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), context(), Conditions{});
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), test_deck_context(), Conditions{});
     // X0 is an nfet and X1 a pfet of the kit's a21oi_1.
     EXPECT_NE(deck.find("alter @m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto] = nom_x0 + 0.07\n"), std::string::npos);
     EXPECT_NE(deck.find("alter @m.xdut.x0.msky130_fd_pr__nfet_01v8[mulu0] = 0.9\n"), std::string::npos);
@@ -208,7 +199,7 @@ TEST(SpiceDeck, AlterLinesCarryLiteralNumbers) {
 }
 
 TEST(SpiceDeck, ConditionsAndProvenanceInDeck) {
-    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), context(), Conditions{});
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), test_deck_context(), Conditions{});
     EXPECT_NE(deck.find("\n.temp 25\n"), std::string::npos);
     EXPECT_NE(deck.find("num_threads=1"), std::string::npos);
     EXPECT_NE(deck.find(".lib \"models/combined.lib.spice\" tt\n"), std::string::npos);
@@ -219,7 +210,7 @@ TEST(SpiceDeck, ConditionsAndProvenanceInDeck) {
 }
 
 TEST(SpiceDeck, EveryInputDriven) {
-    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), context(), Conditions{});
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), test_deck_context(), Conditions{});
     EXPECT_NE(deck.find("\nvin a1 0 pwl("), std::string::npos);
     EXPECT_NE(deck.find("\nvside_a2 a2 0 1.8\n"), std::string::npos);
     EXPECT_NE(deck.find("\nvside_b1 b1 0 0\n"), std::string::npos);
@@ -234,20 +225,20 @@ TEST(SpiceDeck, EveryInputDriven) {
 TEST(SpiceDeck, UndrivenSideInputThrows) {
     ArcBench bench = a1_bench();
     bench.side.erase("B1");
-    expect_throw_with([&] { write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}); },
+    expect_throw_with([&] { write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{}); },
                       "B1");
 }
 
 TEST(SpiceDeck, SideInputNotOnCellThrows) {
     ArcBench bench = a1_bench();
     bench.side["C1"] = true;
-    expect_throw_with([&] { write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}); },
+    expect_throw_with([&] { write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{}); },
                       "C1");
 }
 
 TEST(SpiceDeck, CompletionLineCountsEveryPass) {
     const ArcBench bench = a1_bench();
-    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{});
     EXPECT_NE(deck.find("echo \"approxeffort-complete passes=8\"\nquit\n"), std::string::npos);
     EXPECT_EQ(count(deck, "\ntran "), 16u);
     EXPECT_EQ(count(deck, "echo \"EDGE pass="), 8u);
@@ -258,10 +249,10 @@ TEST(SpiceDeck, CompletionLineCountsEveryPass) {
 
 TEST(SpiceDeck, PositiveBenchSwapsTheRails) {
     ArcBench bench = a1_bench();
-    const std::string negative = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    const std::string negative = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{});
     EXPECT_NE(negative.find(" first_rail=0 second_rail=1.8 "), std::string::npos);
     bench.positive = true;
-    const std::string positive = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    const std::string positive = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{});
     EXPECT_NE(positive.find(" first_rail=1.8 second_rail=0 "), std::string::npos);
 }
 
@@ -274,7 +265,7 @@ TEST(SpiceDeck, EmptyBenchThrows) {
     ArcBench no_loads = a1_bench();
     no_loads.loads_pf.clear();
     for (const ArcBench& bench : {no_points, no_slews, no_loads})
-        expect_throw_with([&] { write_arc_deck(arc_template(), cell, bench, factors(), context(), Conditions{}); },
+        expect_throw_with([&] { write_arc_deck(arc_template(), cell, bench, factors(), test_deck_context(), Conditions{}); },
                           "no points, slews or loads");
 }
 
@@ -331,7 +322,7 @@ TEST(SpiceDeck, EachEdgeRunsFromItsDcState) {
     bench.points = {coded(0, 0, 0, 0)};
     bench.slews_ns = {0.6};
     bench.loads_pf = {0.01};
-    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{});
     EXPECT_NE(deck.find("alter vin pwl = [ 0 0 2e-11 0 1.02e-09 1.8 2.32e-09 1.8 ]\n"), std::string::npos);
     EXPECT_NE(deck.find("alter vin pwl = [ 0 1.8 2e-11 1.8 1.02e-09 0 2.32e-09 0 ]\n"), std::string::npos);
     EXPECT_EQ(count(deck, "\ntran 1e-11 2.32e-09\n"), 2u);
@@ -494,14 +485,14 @@ TEST(SpiceDeck, FixedSettleScaleStretchesBothTransients) {
     bench.slews_ns = {0.6};
     bench.loads_pf = {0.01};
     bench.fixed_settle_scale = 3.0;
-    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{});
     // 20 ps lead, 1 ns ramp, then three times 1.3 ns
     EXPECT_EQ(count(deck, "\ntran 1e-11 4.92e-09\n"), 2u);
     bench.fixed_settle_scale = 0.99;
-    expect_throw_with([&] { write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}); },
+    expect_throw_with([&] { write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{}); },
                       "settle scale below 1");
     bench.fixed_settle_scale = std::nan("");
-    EXPECT_THROW(write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}),
+    EXPECT_THROW(write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{}),
                  std::runtime_error);
 }
 
@@ -509,9 +500,9 @@ TEST(SpiceDeck, WindowedBenchWritesItsStopTime) {
     ArcBench bench = a1_bench();
     bench.slews_ns = {0.1, 0.4};
     bench.loads_pf = {0.015, 0.04};
-    const std::string fixed = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    const std::string fixed = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{});
     bench.edges = edge_times();
-    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{});
     for (double slew : bench.slews_ns)
         for (double load : bench.loads_pf) {
             const PassWindow window = windowed_pass(slew, load, *bench.edges, Conditions{});
@@ -531,7 +522,7 @@ TEST(SpiceDeck, WindowedBenchWritesItsStopTime) {
 // without the override must keep the text that the cache was built from. The
 // hash changes with decks/arc.sp on purpose, and must then be written anew.
 TEST(SpiceDeck, UnsetMaxStepKeepsTheDeckText) {
-    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), context(), Conditions{});
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), a1_bench(), factors(), test_deck_context(), Conditions{});
     EXPECT_EQ(sha256_hex(deck), "fe4b41b14f254a086fb1d91ecc1cbfb48b69b08269d29a7d53f30556a4e1004f");
     // The tolerance line alone moved from the phase-2b text (reltol 1e-5).
     std::string earlier = deck;
@@ -546,15 +537,15 @@ TEST(SpiceDeck, UnsetMaxStepKeepsTheDeckText) {
 TEST(SpiceDeck, MaxStepOfTheWindowGivesTheSameText) {
     ArcBench bench = a1_bench();
     bench.slews_ns = {0.01, 0.2};
-    const std::string unset = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    const std::string unset = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{});
     bench.max_step_s = 50e-12;
-    EXPECT_EQ(write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}), unset);
+    EXPECT_EQ(write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{}), unset);
 }
 
 TEST(SpiceDeck, SetMaxStepInEveryTran) {
     ArcBench bench = a1_bench();
     bench.max_step_s = 0.25e-12;
-    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    const std::string deck = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{});
     EXPECT_EQ(count(deck, "\ntran "), 16u);
     EXPECT_EQ(count(deck, "\ntran 2.5e-13 "), 16u);
     EXPECT_EQ(count(deck, "5e-11"), 0u);
@@ -569,12 +560,12 @@ TEST(SpiceDeck, NonPositiveMaxStepThrows) {
     for (double step : {0.0, -0.25e-12, std::nan(""), std::numeric_limits<double>::infinity()}) {
         ArcBench bench = a1_bench();
         bench.max_step_s = step;
-        expect_throw_with([&] { write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}); },
+        expect_throw_with([&] { write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{}); },
                           "maximum step");
     }
     ArcBench bench = a1_bench();
     bench.max_step_s = 1e-15;
-    EXPECT_NO_THROW(write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{}));
+    EXPECT_NO_THROW(write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{}));
 }
 
 // ============================================================================
@@ -599,7 +590,7 @@ std::vector<ArcBench> window_blocks() {
 }
 
 std::string write_blocks(const std::vector<ArcBench>& blocks) {
-    return write_arc_deck(arc_template(), a21oi_1(), blocks, factors(), context(), Conditions{});
+    return write_arc_deck(arc_template(), a21oi_1(), blocks, factors(), test_deck_context(), Conditions{});
 }
 
 }  // namespace
@@ -704,12 +695,12 @@ TEST(SpiceDeck, EmptyOrGarbledBlockThrows) {
 
 TEST(SpiceDeck, SingleBenchTextEqualsTheListOfOne) {
     const ArcBench bench = a1_bench();
-    const std::string single = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), context(), Conditions{});
+    const std::string single = write_arc_deck(arc_template(), a21oi_1(), bench, factors(), test_deck_context(), Conditions{});
     EXPECT_EQ(write_blocks({bench}), single);
     EXPECT_EQ(sha256_hex(write_blocks({bench})), "fe4b41b14f254a086fb1d91ecc1cbfb48b69b08269d29a7d53f30556a4e1004f");
 
     const std::vector<ArcBench> windowed = window_blocks();
-    EXPECT_EQ(write_arc_deck(arc_template(), a21oi_1(), windowed[0], factors(), context(), Conditions{}),
+    EXPECT_EQ(write_arc_deck(arc_template(), a21oi_1(), windowed[0], factors(), test_deck_context(), Conditions{}),
               write_blocks({windowed[0]}));
 }
 

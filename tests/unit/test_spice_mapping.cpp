@@ -1,6 +1,7 @@
 // ============================================================================
 // test_spice_mapping.cpp : factor alter lines and the mapping bench
 // ============================================================================
+#include "test_deck_context.hpp"
 #include "test_support.hpp"
 #include <gtest/gtest.h>
 
@@ -24,16 +25,6 @@ FactorTable committed_factors() {
     table.vth_p = -0.871725;
     table.range = 0.1;
     return table;
-}
-
-DeckContext context() {
-    DeckContext deck;
-    deck.models_lib = "models/combined.lib.spice";
-    deck.section = "tt";
-    deck.netlist = "cells/cells.spice";
-    deck.ngspice = "ngspice-45";
-    deck.kit_digest = "0123abcd";
-    return deck;
 }
 
 Device fet(const std::string& name, const std::string& source, const std::string& bulk, const std::string& model,
@@ -78,7 +69,7 @@ ArcBench recorded_bench() {
 std::string project_file(const std::string& path) { return read_text(std::string(PROJECT_ROOT) + "/" + path); }
 
 std::string mapping_deck() {
-    return write_mapping_deck(project_file("decks/vth.sp"), ThresholdBench{}, committed_factors(), context(),
+    return write_mapping_deck(project_file("decks/vth.sp"), ThresholdBench{}, committed_factors(), test_deck_context(),
                               Conditions{});
 }
 
@@ -125,7 +116,7 @@ std::string without_control(const std::string& deck, const char* marker) {
 // every transient of the project.
 TEST(SpiceMapping, ArcDeckMatchesRecordedText) {
     const std::string deck = write_arc_deck(project_file("decks/arc.sp"), inverter(), recorded_bench(),
-                                            committed_factors(), context(), Conditions{});
+                                            committed_factors(), test_deck_context(), Conditions{});
     const std::string recorded = project_file("tests/cases/spice/arc_inv_record.sp");
     EXPECT_EQ(deck, recorded);
 }
@@ -196,14 +187,14 @@ TEST(SpiceMapping, ReferenceFollowsTheTable) {
     table.vth_p = -0.6;
     table.range = 0.05;
     const std::string deck =
-        write_mapping_deck(project_file("decks/vth.sp"), ThresholdBench{}, table, context(), Conditions{});
+        write_mapping_deck(project_file("decks/vth.sp"), ThresholdBench{}, table, test_deck_context(), Conditions{});
     EXPECT_NE(pass_text(deck, 2).find(alter_lines({"0.025", "1", "0", "1"})), std::string::npos);
     EXPECT_NE(pass_text(deck, 6).find(alter_lines({"0", "1", "-0.03", "1"})), std::string::npos);
     EXPECT_NE(pass_text(deck, 16).find(alter_lines({"0", "1", "0", "1.05"})), std::string::npos);
 }
 
 TEST(SpiceMapping, ThresholdBenchUnchanged) {
-    const std::string threshold = write_vth_deck(project_file("decks/vth.sp"), ThresholdBench{}, context(), Conditions{});
+    const std::string threshold = write_vth_deck(project_file("decks/vth.sp"), ThresholdBench{}, test_deck_context(), Conditions{});
     EXPECT_EQ(threshold, project_file("tests/cases/spice/vth_record.sp"));
 
     // same deck outside the control block, and its own sweep and measure lines inside
@@ -239,7 +230,7 @@ TEST(SpiceMapping, TemplateWithoutMarkersThrows) {
         expect_throw_with(
             [&] {
                 write_mapping_deck(without_control(template_text, marker), ThresholdBench{}, committed_factors(),
-                                   context(), Conditions{});
+                                   test_deck_context(), Conditions{});
             },
             "not one of each");
 }
@@ -249,6 +240,6 @@ TEST(SpiceMapping, TemplateWithoutSweepThrows) {
     const auto at = template_text.find("dc vgp ");
     template_text.erase(at, template_text.find('\n', at) + 1 - at);
     expect_throw_with(
-        [&] { write_mapping_deck(template_text, ThresholdBench{}, committed_factors(), context(), Conditions{}); },
+        [&] { write_mapping_deck(template_text, ThresholdBench{}, committed_factors(), test_deck_context(), Conditions{}); },
         "3 sweep and measure lines");
 }
