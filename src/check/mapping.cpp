@@ -46,12 +46,6 @@ bool has_line(const std::vector<std::string>& lines, const std::string& wanted) 
     return false;
 }
 
-void write_text_file(const std::string& path, const std::string& text) {
-    std::ofstream file(path);
-    file << text;
-    if (!file) throw std::runtime_error("cannot write '" + path + "'");
-}
-
 // ============================================================================
 // Liberty functions
 // ============================================================================

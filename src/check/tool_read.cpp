@@ -29,12 +29,6 @@ bool has_marker(const std::string& log) {
     return false;
 }
 
-void write_text_file(const std::string& path, const std::string& text) {
-    std::ofstream file(path);
-    file << text;
-    if (!file) throw std::runtime_error("cannot write '" + path + "'");
-}
-
 }  // namespace
 
 // ============================================================================
@@ -141,6 +135,12 @@ std::string exit_problem(const std::string& tool, int status) {
     if (status == 127) return tool + ": not found on PATH";
     if (status > 128) return tool + ": killed by signal " + std::to_string(status - 128);
     return tool + ": exit status " + std::to_string(status);
+}
+
+void write_text_file(const std::string& path, const std::string& text) {
+    std::ofstream file(path);
+    file << text;
+    if (!file) throw std::runtime_error("cannot write '" + path + "'");
 }
 
 std::string read_text_file(const std::string& path) {

@@ -41,5 +41,6 @@ int run_logged(const std::string& command, const std::string& log_path, int time
 std::string exit_problem(const std::string& tool, int status);
 
 std::string read_text_file(const std::string& path);
+void write_text_file(const std::string& path, const std::string& text);
 
 }  // namespace approxeffort
