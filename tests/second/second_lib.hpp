@@ -577,10 +577,10 @@ inline Row relative_row(const std::string& id, const std::string& figure, const 
     return row;
 }
 
-// The limit is the larger of 5 % of the flow's p and the floor.
-inline Row intercept_row(const std::string& id, const std::string& figure, double flow, double second) {
-    Row row = figure_row(id, figure, "", flow, second);
-    const double limit = std::max(p_limit * std::fabs(flow), p_floor);
+// A row judged on the absolute difference against the given limit.
+inline Row absolute_row(const std::string& id, const std::string& figure, const std::string& unit, double flow,
+                        double second, double limit) {
+    Row row = figure_row(id, figure, unit, flow, second);
     char text[40];
     std::snprintf(text, sizeof text, "%+.4f", second - flow);
     row.difference = text;
@@ -588,6 +588,11 @@ inline Row intercept_row(const std::string& id, const std::string& figure, doubl
     row.limit = text;
     row.pass = std::isfinite(flow) && std::isfinite(second) && std::fabs(second - flow) <= limit;
     return row;
+}
+
+// The limit is the larger of 5 % of the flow's p and the floor.
+inline Row intercept_row(const std::string& id, const std::string& figure, double flow, double second) {
+    return absolute_row(id, figure, "", flow, second, std::max(p_limit * std::fabs(flow), p_floor));
 }
 
 inline Row effect_row(const std::string& id, const std::string& figure, double flow, double second) {
@@ -1607,15 +1612,8 @@ inline Row point_row(const std::string& id, const std::string& figure, const Cod
 
 // The limit is the smaller of 0.01 ps and 1 % of the second figure.
 inline Row slow_shift_row(const std::string& id, const std::string& figure, double flow_ps, double second_ps) {
-    Row row = figure_row(id, figure, "ps", flow_ps, second_ps);
-    const double limit = std::min(slow_limit_ps, slow_limit_share * std::fabs(second_ps));
-    char text[40];
-    std::snprintf(text, sizeof text, "%+.4f", second_ps - flow_ps);
-    row.difference = text;
-    std::snprintf(text, sizeof text, "%.4f", limit);
-    row.limit = text;
-    row.pass = std::isfinite(flow_ps) && std::isfinite(second_ps) && std::fabs(second_ps - flow_ps) <= limit;
-    return row;
+    return absolute_row(id, figure, "ps", flow_ps, second_ps,
+                        std::min(slow_limit_ps, slow_limit_share * std::fabs(second_ps)));
 }
 
 inline Coded flow_point(const json& table, std::size_t slew, std::size_t load, const std::string& where) {
