@@ -232,6 +232,11 @@ and 0.0080317975 pF. The middle slew position 8.5 lies between 0.282311 ns and
 a sub-grid load. At a node no interpolation enters the shift, so the flow and
 the second computation must agree up to the printing of the Liberty values.
 
+The points file must name the SHA-256 of the model file that the check reads,
+or every row of check 6 fails, because a model remade after the points file
+(as the planted-fault check remakes every model) would otherwise be compared
+with points chosen from another model.
+
 The gradient is read from the coefficients of x1 to x4 of the surfaces at that
 node, each found by the term names that the model file carries. For a slew
 fitted as one line over the loads

@@ -15,11 +15,12 @@ check="$2"
 bash tests/faults/build.sh "$patch_file"
 command=(build/fault/approxeffort --build build)
 
-# runs STEP: a two-call step, with its decks run between the calls
+# runs STEP: a two-call step, with its decks run between the calls. A step
+# whose runs are cached already is called again with its report shown.
 runs() {
   local status=0
   "${command[@]}" "$1" > /dev/null || status=$?
-  [ "$status" -eq 3 ] || return "$status"
+  [ "$status" -eq 3 ] || { "${command[@]}" "$1"; return; }
   make --no-print-directory -f mk/runs.mk BUILD=build RUNS="$(cat "build/work/$1.runs")"
   "${command[@]}" "$1"
 }

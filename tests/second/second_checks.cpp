@@ -47,7 +47,11 @@ int main(int argc, char** argv) {
         return 1;
     }
 
-    // models
+    // models; a missing one fails only its rows, so check 6 finds no digest then
+    try {
+        inputs.inverter_model_sha256 = file_sha256(build + "/model/sky130_fd_sc_hd__inv_1.json");
+    } catch (const std::exception&) {
+    }
     for (const CellBench& cell : sample_cells) {
         try {
             inputs.models[cell.name] = load_json(build + "/model/sky130_fd_sc_hd__" + cell.name + ".json");

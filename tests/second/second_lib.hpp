@@ -84,6 +84,20 @@ inline void write_file(const std::string& path, const std::string& text) {
     if (!out) throw std::runtime_error("write failed on " + path);
 }
 
+// SHA-256 of a file in hex, from coreutils' sha256sum.
+inline std::string file_sha256(const std::string& path) {
+    if (!std::ifstream(path)) throw std::runtime_error("cannot read " + path);
+    FILE* pipe = ::popen(("sha256sum '" + path + "'").c_str(), "r");
+    if (pipe == nullptr) throw std::runtime_error("cannot run sha256sum on " + path);
+    char buffer[128] = {};
+    const std::size_t count = std::fread(buffer, 1, sizeof buffer - 1, pipe);
+    const int status = ::pclose(pipe);
+    const std::string digest(buffer, std::min<std::size_t>(count, 64));
+    if (status != 0 || digest.size() != 64 || digest.find_first_not_of("0123456789abcdef") != std::string::npos)
+        throw std::runtime_error("sha256sum of " + path + " failed");
+    return digest;
+}
+
 inline json load_json(const std::string& path) {
     try {
         return json::parse(read_file(path));
@@ -645,6 +659,7 @@ struct Inputs {
     std::map<std::string, json> models;
     std::map<std::string, std::string> unread_models;
     json inverter_points;
+    std::string inverter_model_sha256;
     std::string inverter_slow_liberty;
     std::string inverter_typical_liberty;
 };
@@ -1733,7 +1748,20 @@ inline std::vector<Row> slow_point_rows(const json& model, const json& points, c
     return rows;
 }
 
+// A points file must come from the model file that check 6 reads, or the
+// two would be compared across a rebuild of the model.
+inline void require_points_of_model(const json& points, const std::string& model_sha256, const std::string& where) {
+    const std::string recorded = text_of(points, "model_sha256", where);
+    if (model_sha256.size() != 64 || model_sha256.find_first_not_of("0123456789abcdef") != std::string::npos)
+        throw std::runtime_error("no SHA-256 of the model file to compare with " + where);
+    if (recorded != model_sha256)
+        throw std::runtime_error(where + " was made from model sha256 " + recorded + ", the model file is " +
+                                 model_sha256);
+}
+
 inline std::vector<Row> check_slow_point(const Inputs& inputs) {
+    require_points_of_model(inputs.inverter_points, inputs.inverter_model_sha256,
+                            "build/cells/slow3s/sky130_fd_sc_hd__inv_1.points.json");
     return slow_point_rows(model_of(inputs, "inv_1"), inputs.inverter_points, inputs.inverter_slow_liberty,
                            inputs.inverter_typical_liberty, "sky130_fd_sc_hd__inv_1");
 }

@@ -4,12 +4,14 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <fstream>
 #include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "../second/second_lib.hpp"
+#include "test_support.hpp"
 
 using namespace second_checks;
 
@@ -1083,4 +1085,24 @@ TEST(SecondChecksCellRows, MissingFigureFailsItsRows) {
     runs.erase("charge_A_fall.charge");
     rows = rows_of(inverter_only(inverter_model()), runs);
     for (const std::string id : {"2a", "3", "4a", "4b", "7a", "7b"}) EXPECT_FALSE(row_of(rows, id).pass) << id;
+}
+
+TEST(SecondChecksPoints, PointsFileMustComeFromTheModelRead) {
+    const std::string digest(64, 'a');
+    const json points = {{"model_sha256", digest}};
+    EXPECT_NO_THROW(require_points_of_model(points, digest, "points"));
+
+    std::string other = digest;
+    other.back() = 'b';
+    expect_throw_with([&] { require_points_of_model(points, other, "points"); }, "made from model sha256");
+    expect_throw_with([&] { require_points_of_model(points, "", "points"); }, "no SHA-256 of the model file");
+    expect_throw_with([&] { require_points_of_model(json::object(), digest, "points"); }, "model_sha256");
+}
+
+TEST(SecondChecksPoints, FileDigestOfAKnownText) {
+    const auto folder = scratch_folder("approxeffort_second_points");
+    const std::string path = (folder / "abc.txt").string();
+    std::ofstream(path) << "abc";
+    EXPECT_EQ(file_sha256(path), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+    expect_throw_with([&] { file_sha256((folder / "missing.txt").string()); }, "cannot read");
 }
