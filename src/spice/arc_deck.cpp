@@ -149,6 +149,36 @@ std::string device_path(const Device& device) {
     return "@m.xdut." + lower_case(device.name) + ".m" + lower_case(device.model);
 }
 
+std::string device_nominal_lines(const Subcircuit& cell) {
+    std::ostringstream lines;
+    for (const auto& device : cell.devices) {
+        const std::string path = device_path(device);
+        const std::string id = lower_case(device.name);
+        lines << "let nom_" << id << " = " << path << "[delvto]\n"
+              << "let nmu_" << id << " = " << path << "[mulu0]\n"
+              << "echo \"NOM " << id << " " << (device.polarity == Polarity::n ? "n" : "p")
+              << " delvto=$&nom_" << id << " mulu0=$&nmu_" << id << "\"\n";
+    }
+    return lines.str();
+}
+
+std::string device_alter_lines(const Subcircuit& cell, const FactorTable& factors, const FactorPoint& point) {
+    std::string lines;
+    for (const auto& device : cell.devices)
+        lines += factor_alter_lines(device_path(device), lower_case(device.name),
+                                    device_setting(factors, point, device.polarity));
+    return lines;
+}
+
+std::string device_readback_fields(const Subcircuit& cell) {
+    std::string fields;
+    for (const auto& device : cell.devices) {
+        const std::string id = lower_case(device.name);
+        fields += " " + id + "=$&rbd_" + id + ",$&rbm_" + id;
+    }
+    return fields;
+}
+
 std::string fill_template(const std::string& template_text, const std::map<std::string, std::string>& values) {
     std::string text = template_text;
     for (const auto& [key, value] : values) {
@@ -217,17 +247,6 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
     instance << " " << cell.name << "\n";
     instance << "cload " << node(bench.output) << " 0 1e-15";
 
-    // nominal device values
-    std::ostringstream nominals;
-    for (const auto& device : cell.devices) {
-        const std::string path = device_path(device);
-        const std::string id = lower_case(device.name);
-        nominals << "let nom_" << id << " = " << path << "[delvto]\n"
-                 << "let nmu_" << id << " = " << path << "[mulu0]\n"
-                 << "echo \"NOM " << id << " " << (device.polarity == Polarity::n ? "n" : "p")
-                 << " delvto=$&nom_" << id << " mulu0=$&nmu_" << id << "\"\n";
-    }
-
     // passes
     const std::string in = node(bench.related_pin);
     const std::string out = node(bench.output);
@@ -244,15 +263,9 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
         const FactorPoint& point = block.points[k];
         passes << "* design point " << p << " coded";
         for (double x : point.coded) passes << " " << format_number(x);
-        passes << "\n";
-        std::ostringstream readback;
-        readback << "echo \"RB point=" << p;
-        for (const auto& device : cell.devices) {
-            const std::string id = lower_case(device.name);
-            passes << factor_alter_lines(device_path(device), id, device_setting(factors, point, device.polarity));
-            readback << " " << id << "=$&rbd_" << id << ",$&rbm_" << id;
-        }
-        passes << readback.str() << "\"\n";
+        passes << "\n"
+               << device_alter_lines(cell, factors, point)
+               << "echo \"RB point=" << p << device_readback_fields(cell) << "\"\n";
 
         for (double slew : block.slews_ns) {
             for (double load : block.loads_pf) {
@@ -325,7 +338,7 @@ std::string write_arc_deck(const std::string& template_text, const Subcircuit& c
     auto fields = deck_header(context, conditions, title.str());
     fields.insert({{"SOURCES", sources.str()},
                    {"INSTANCE", instance.str()},
-                   {"NOMINALS", nominals.str()},
+                   {"NOMINALS", device_nominal_lines(cell)},
                    {"PASSES", passes.str()},
                    {"PASS_COUNT", std::to_string(pass)}});
     return fill_template(template_text, fields);

@@ -132,6 +132,15 @@ std::map<std::string, std::string> deck_header(const DeckContext& context, const
 // SPICE path of the BSIM4 device inside the kit's device subcircuit
 std::string device_path(const Device& device);
 
+// Per-device lines of a cell instantiated as xdut, shared by the arc decks and
+// the factor mapping bench. The nominal lines read nom_ID and nmu_ID before
+// the first pass and echo them on a NOM line. The alter lines set every device
+// at one point from its own polarity, and the read-back fields are those of
+// the point's RB line.
+std::string device_nominal_lines(const Subcircuit& cell);
+std::string device_alter_lines(const Subcircuit& cell, const FactorTable& factors, const FactorPoint& point);
+std::string device_readback_fields(const Subcircuit& cell);
+
 // A deck holds one or more blocks of one timing group and side state. Each
 // block is a bench with its own window, run over every point, slew and load
 // in that order, and points are numbered through the deck block by block.
