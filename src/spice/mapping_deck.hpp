@@ -7,14 +7,17 @@
 #include <string>
 #include <vector>
 
+#include "cell/netlist.hpp"
 #include "spice/arc_deck.hpp"
 #include "spice/device_deck.hpp"
 
 namespace approxeffort {
 
-// BSIM4 instances inside the kit subcircuits of the threshold bench
-inline const std::string mapping_nfet_path = "@m.xn.msky130_fd_pr__nfet_01v8";
-inline const std::string mapping_pfet_path = "@m.xp.msky130_fd_pr__pfet_01v8_hvt";
+// The two devices of the threshold bench, written as one cell in the kit's
+// netlist form and placed as xdut in place of its xn and xp lines.
+inline const std::string mapping_bench_cell = "approxeffort_factor_bench";
+
+std::string mapping_bench_netlist(const ThresholdBench& bench);
 
 enum class MappingBench { nominal, product, reference };
 
@@ -45,9 +48,14 @@ std::vector<MappingPass> mapping_plan();
 // each marker line occurs exactly once and in that order.
 std::string replace_control_block(const std::string& deck, const std::string& control);
 
-// The threshold bench as write_vth_deck renders it, with its control block
-// replaced by the mapping passes. Product passes take their alter lines from
-// device_setting and factor_alter_lines; reference passes write their own.
+// Alter lines of a product pass, written by the arc deck's own per-device
+// code over the bench cell as the netlist reader parsed it.
+std::string product_pass_lines(const Subcircuit& bench_cell, const FactorTable& table, int factor, int sign);
+
+// The threshold bench as write_vth_deck renders it, with its two devices read
+// back as the bench cell and its control block replaced by the mapping passes.
+// Product passes run the arc deck's per-device code on the parsed cell, and
+// reference passes take polarity, paths and numbers from the check's own list.
 std::string write_mapping_deck(const std::string& vth_template, const ThresholdBench& bench,
                                const FactorTable& table, const DeckContext& context, const Conditions& conditions);
 
