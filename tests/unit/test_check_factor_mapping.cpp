@@ -335,3 +335,19 @@ TEST(CheckFactorMapping, RecordedSwappedDelvtoFails) {
     for (const std::string& failure : verdict.failures)
         EXPECT_TRUE(failure.rfind("x1 ", 0) == 0 || failure.rfind("x2 ", 0) == 0) << failure;
 }
+
+// Recorded with parse_device reading every nfet as p and every pfet as n. The
+// deck's paths stay, but each device gets the other polarity's rules, so every
+// case fails on value.
+TEST(CheckFactorMapping, RecordedFlippedPolarityFails) {
+    const MappingVerdict verdict = judge_factor_mapping(read_case("factor_mapping_flipped.txt"));
+    EXPECT_FALSE(verdict.pass);
+    ASSERT_EQ(verdict.failures.size(), 32u);
+    EXPECT_EQ(verdict.failures[0], "x1 = +1 nfet_01v8 threshold 680.761 mV against the reference 749.693 mV, limit 0.1 mV");
+    EXPECT_EQ(verdict.failures[16],
+              "x3 = +1 nfet_01v8 threshold 680.761 mV against the reference 686.006 mV, limit 0.1 mV");
+    for (const MappingCase& item : verdict.cases) {
+        EXPECT_GT(std::fabs(item.driven_current_share), 0.05) << mapping_case_label(item.factor, item.sign);
+        EXPECT_GT(std::fabs(item.other_current_share), 0.05) << mapping_case_label(item.factor, item.sign);
+    }
+}
