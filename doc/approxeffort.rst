@@ -624,9 +624,9 @@ The path runs from b[1] to cout in every library. abc uses neither buf_1 nor buf
 23. Factor mapping
 ==================
 
-The factor-mapping check holds the product's mapping of the four factors onto delvto and mulu0 to a reference written without that code. The arc deck writes every device's alter lines through one function (factor_alter_lines, src/spice/arc_deck.cpp) from the setting that device_setting gives, and a unit test holds an inv_1 arc deck byte for byte equal to one recorded before that function was split out, since a changed deck reruns every transient. ``approxeffort factor-mapping`` renders decks/vth.sp exactly as the threshold bench and replaces its control block. In one ngspice session it reads the kit's nominal delvto of both bench devices, then runs a nominal pass and, for each factor at +1 and -1, a product pass, whose alter lines come from device_setting and factor_alter_lines, and a reference pass, whose alter lines the check writes from the factor table by its own arithmetic. Each pass measures the constant-current threshold of both devices and their drain current at the end of the gate sweep (about 1.8 V) at 0.1 V of drain voltage.
+The factor-mapping check holds the product's mapping of the four factors onto delvto and mulu0 to a reference written without that code. The arc deck writes every device's nominal read-out, alter lines and read-back through three functions of src/spice/arc_deck.cpp (device_nominal_lines, device_alter_lines and device_readback_fields), which take each device's polarity from the netlist reader and its setting from device_setting. A unit test holds an inv_1 arc deck byte for byte equal to one recorded before those functions were split out, since a changed deck reruns every transient. ``approxeffort factor-mapping`` renders decks/vth.sp as the threshold bench does, puts its two transistors into a small subcircuit in the kit's netlist form (X0 nfet_01v8, w 0.65 um, and X1 pfet_01v8_hvt, w 1.0 um, both l 0.15 um, with the bias of the bench), reads that subcircuit through the product's netlist reader as a cell, and replaces the control block. In one ngspice session it reads the kit's nominal delvto of both devices, then runs a nominal pass and, for each factor at +1 and -1, a product pass, whose lines come from the arc deck's own per-device functions, and a reference pass, whose alter lines the check writes from its own list of the two devices, with their polarity taken from the model names and its own arithmetic and number format. Each pass measures the constant-current threshold of both devices and their drain current at the end of the gate sweep (about 1.8 V) at 0.1 V of drain voltage.
 
-The driven device (x1 and x3 on the nfet, x2 and x4 on the pfet) must equal the reference pass within 0.1 mV of threshold and 0.1% of drain current, and the other device must equal the nominal pass within the same. In run 0e2f4d42 every difference is 0.0000 mV and 0.0000%. The physical shifts of the driven device are printed and not judged, because the threshold does not move by exactly the delvto applied. They are given in the following table for the +1 points (run 0e2f4d42).
+The driven device (x1 and x3 on the nfet, x2 and x4 on the pfet) must equal the reference pass within 0.1 mV of threshold and 0.1% of drain current, and the other device must equal the nominal pass within the same. In run c20aa34d every difference is 0.0000 mV and 0.0000%. The physical shifts of the driven device are printed and not judged, because the threshold does not move by exactly the delvto applied. They are given in the following table for the +1 points (run c20aa34d).
 
 ======  =============  ==============  ==============  ================
 factor  device         delvto, mV      dVth, mV        dI / I, %
@@ -637,7 +637,7 @@ x3      nfet_01v8      0 (mulu0 0.9)   +5.25           -7.46
 x4      pfet_01v8_hvt  0 (mulu0 0.9)   -7.21           -7.61
 ======  =============  ==============  ==============  ================
 
-A physical bound of 5% on the threshold would fail the correct mapping at x2, 6.5% short, which is why the reference is a second bench and not a figure (doc/design_review.rst, T1). The check sees only the two bench devices, so a fault in the instance path of a cell's device, which the arc decks build, lies outside it. The arc deck reads every device's delvto and mulu0 back after each alter, and the results reader refuses a value that differs from the intended one (section 4).
+A physical bound of 5% on the threshold would fail the correct mapping at x2, 6.5% short, which is why the reference is a second bench and not a figure (doc/design_review.rst, T1). A polarity read the wrong way by the netlist reader fails 32 comparisons of every factor (recorded run tests/cases/spice/factor_mapping_flipped.txt, unit test CheckFactorMapping.RecordedFlippedPolarityFails). The check does not read the kit's netlist file, so the reader's handling of that file (continuation lines, other device models) and the instance line of the arc deck lie outside it. The arc deck reads every device's delvto and mulu0 back after each alter, and the results reader refuses a value that differs from the intended one (section 4).
 
 24. Planted faults
 ==================

@@ -370,7 +370,7 @@ A third reviewer read the requirements, the whole architecture and the work item
      - Through the product's own mapping on decks/vth.sp, x1 = +1 and -1 moved Vth,n by +68.93 and -68.68 mV (68.08 mV asked), but x2 = +1 and -1 moved Vth,p by -81.48 and +80.23 mV, 6.5% and 8.0% short of 87.17 mV, and mulu0 at 0.9 and 1.1 moved the linear current by 71% to 77% of the factor. A physical 5% bound fails a correct build.
      - serious
      - The factor-mapping check compares the product's mapping with a reference bench in the same session whose alter lines are written by the check, to 0.1 mV and 0.1%, and the other polarity with nominal. The physical shifts are printed, not gated.
-     - ``make factor-mapping`` in CI (datasheet section 23): every difference 0.0000 mV and 0.0000% in run 0e2f4d42, with the physical shifts printed. Unit tests CheckFactorMapping.* (each limit just inside and just past, both polarities, a swapped mapping) and SpiceMapping.* (the reference pass's literal values, the arc deck unchanged). The planted fault swapped_delvto fails 16 comparisons of x1 and x2 on value.
+     - ``make factor-mapping`` in CI (datasheet section 23): every difference 0.0000 mV and 0.0000% in run c20aa34d, with the physical shifts printed. Unit tests CheckFactorMapping.* (each limit just inside and just past, both polarities, a swapped mapping) and SpiceMapping.* (the reference pass's literal values, the arc deck unchanged). The planted fault swapped_delvto fails 16 comparisons of x1 and x2 on value.
    * - T2
      - a21oi_1 A1 rise at 1.5 ns and 0.5 fF: at its delay's slow point x* = (-0.265, 0.950, -0.023, 0.164) the transition is 167.38 ps, below nominal (171.02 ps) and 1.21 of the bound under nominal plus its own 3 sigma (178.12 ps).
      - serious
@@ -500,3 +500,35 @@ The slow3s library as built (doc/approxeffort.rst sections 19 and 20) was review
 
 The reviewer also found no fault in these cases: a built file missing under signoff's [[rebuilt]] fails it; a deleted timing table passes coverage but fails the read check on OpenSTA's warning; a sigma convention off by 2 in every table is caught in every group of the sample, on inv_1's rise edge by 0.06 of the bound. Not probed: whether a side state outside the design states becomes slowest at the slow points (a21oi_1 B1 runs only its design state), and OpenSTA lookups outside the sample.
 
+
+11. Review of phase 3b
+======================
+
+The work of phase 3b as built (buf_1 and nand2_1, the mapping check, the factor mapping, the second computation of tau and p, and the two planted faults with their build in signoff's copy, doc/approxeffort.rst sections 21 to 24) was reviewed by a reviewer with only the work item, the project's rules and a description of the design as built. The reviewer ran probes on a copy of commit 6a530c8, with the fault scripts, ngspice, Yosys and OpenSTA, but no characterisation. Neither planted fault escaped, and both clean copies passed. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The factor-mapping bench fixed which device is n and which p and used fixed instance paths, so the product code that decides this for each transistor of a cell (parse_device, device_path and the per-device loop of the arc deck) never ran in the check. A patch flipping the polarity in parse_device passed it with an unchanged deck, while the arc decks applied the pfet rules to nfets.
+     - minor
+     - The bench devices are written as a subcircuit in the kit's netlist form and read by the product's netlist reader, and the product pass runs the arc deck's own per-device functions. The reference keeps its own device list, paths, polarity and number format. Rows 5a and 5b of the second computation would also have caught the flip once the models were rebuilt.
+     - Unit tests SpiceMapping.ProductPassFollowsReaderPolarity and ProductPassFollowsDevicePolarity, CheckFactorMapping.RecordedFlippedPolarityFails (32 comparisons fail on value, recorded run factor_mapping_flipped.txt). The real run c20aa34d passes.
+   * - F2
+     - The fault command sent the first call of the factor-mapping step to /dev/null and returned its status when no run was missing, so with the planted deck's results already in the copied run cache the check failed without printing its message, and signoff would report the fault as not caught.
+     - minor
+     - tests/faults/check.sh calls the step again with its report shown when its runs are cached, as the make rule does.
+     - signoff's faults check in CI (the planted deck runs afresh there); the command was run twice on a patched copy.
+   * - F3
+     - The second-computation fault command remade the model files but not the inv_1 cell files, so check 6 compared a remade model with the copied points file. A patch that put x* at minus the gradient passed all 34 rows.
+     - minor
+     - Check 6 fails when the points file's model SHA-256 differs from the model file it reads, so a model remade after its points can no longer pass it. No planted fault aims at check 6.
+     - Unit tests SecondChecksPoints.PointsFileMustComeFromTheModelRead and FileDigestOfAKnownText. A model changed in its last digit fails check 6 with both digests named.
+
+The reviewer also found no fault in these cases: the fault build links exactly the tracked sources' objects, recompiles the patched file with the project's flags and reads no path of the original tree; the mapping check fails on subsets of the committed cells that lack a buffer or a two-input gate, on internal and foreign cells and on assigned logic, and applies the corner rule per corner; the second computation includes no product header, and a tau taken from one edge or at the slowest slew fails row 3. On 2 cores signoff of approxeffort.toml took 86 s (81 s the faults) and library.toml 4 s.
