@@ -22,7 +22,11 @@ $(SECOND_CHECKS): tests/second/second_checks.cpp tests/second/second_lib.hpp
 # missing one brings in the .done stamp of its folder, which writes it.
 SECOND_MISSING := $(filter-out $(wildcard $(SECOND_MODELS) $(SECOND_CELLS)),$(SECOND_MODELS) $(SECOND_CELLS))
 
+# Check 8 reads the mapping check's tt library and OpenSTA log.
+SECOND_MAPPING := $(BUILD)/work/mapping/tt.lib $(BUILD)/work/mapping/tt/sta.log
+
 check-second: $(SECOND_CHECKS) reports/factor_table.json \
+              $(if $(filter-out $(wildcard $(SECOND_MAPPING)),$(SECOND_MAPPING)),mapping) \
               $(filter $(SECOND_MODELS),$(SECOND_MISSING)) \
               $(sort $(addsuffix .done,$(basename $(basename $(filter $(SECOND_CELLS),$(SECOND_MISSING))))))
 	@$(SECOND_CHECKS) . $(BUILD)
