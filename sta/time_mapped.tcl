@@ -17,6 +17,8 @@ set_input_transition $input_slew_ns  [all_inputs]
 set_load             $output_load_pf [all_outputs]
 
 # There is no clock, so the longest path is reported as an unconstrained one.
-report_checks -unconstrained -path_delay max -fields {slew cap} -digits 4
+# The input pin rows name the arc of each cell, which the second computation
+# of the path delay looks up.
+report_checks -unconstrained -path_delay max -fields {slew cap input_pins} -digits 4
 
 puts "approxeffort timing end"
