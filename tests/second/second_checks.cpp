@@ -25,6 +25,8 @@ int main(int argc, char** argv) {
     inputs.root = argc >= 2 ? argv[1] : ".";
     const std::string build = argc == 3 ? argv[2] : inputs.root + "/build";
     inputs.work = build + "/second";
+    inputs.mapping_liberty_path = build + "/work/mapping/tt.lib";
+    inputs.mapping_log_path = build + "/work/mapping/tt/sta.log";
     const char* kit = std::getenv("PDK_ROOT");
     if (kit == nullptr || *kit == '\0') {
         std::cerr << "second_checks: PDK_ROOT is not set\n";
@@ -77,6 +79,7 @@ int main(int argc, char** argv) {
     auto threshold = std::async(std::launch::async, guarded, "1", "threshold voltages", check_threshold);
 
     std::vector<Row> rows = guarded("6", "slow 3-sigma point of inv_1", check_slow_point);
+    for (const Row& row : guarded("8", "tt path delay", check_path_delay)) rows.push_back(row);
     for (const Row& row : threshold.get()) rows.push_back(row);
     std::vector<Session> sessions;
     for (auto& session : running) sessions.push_back(session.get());

@@ -64,6 +64,8 @@ inline constexpr double shift_tolerance_v = 1e-6;
 inline constexpr double point_limit       = 2e-4;
 inline constexpr double slow_limit_ps     = 0.01;
 inline constexpr double slow_limit_share  = 0.01;
+inline constexpr double path_print_ns     = 0.5e-4;
+inline constexpr double path_print_pf     = 0.5e-4;
 
 // ----------------------------------------------------------------------------
 // files and JSON
@@ -491,14 +493,16 @@ inline std::vector<double> liberty_numbers(const std::string& list, const std::s
 }
 
 struct LibertyTable {
+    std::string template_name;
     std::vector<double> index_1;
     std::vector<double> index_2;
     std::vector<std::vector<double>> values;
 };
 
-// one table of the timing group of pin from related, in the file's own units
-inline LibertyTable liberty_table(const LibertyGroup& library, const std::string& cell, const std::string& pin,
-                                  const std::string& related, const std::string& name, const std::string& where) {
+// the one timing group of pin from related
+inline const LibertyGroup& liberty_timing(const LibertyGroup& library, const std::string& cell,
+                                          const std::string& pin, const std::string& related,
+                                          const std::string& where) {
     const LibertyGroup& cell_group = liberty_child(library, "cell", cell, where);
     const std::string at_cell = where + " cell " + cell;
     const LibertyGroup& pin_group = liberty_child(cell_group, "pin", pin, at_cell);
@@ -511,10 +515,19 @@ inline LibertyTable liberty_table(const LibertyGroup& library, const std::string
         timing = &group;
     }
     if (!timing) throw std::runtime_error(at_pin + " has no timing group from " + related);
+    return *timing;
+}
+
+// one table of the timing group of pin from related, in the file's own units
+inline LibertyTable liberty_table(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                                  const std::string& related, const std::string& name, const std::string& where) {
+    const LibertyGroup& timing = liberty_timing(library, cell, pin, related, where);
+    const std::string at_pin = where + " cell " + cell + " pin " + pin;
     const std::string at = at_pin + " from " + related + " " + name;
-    const LibertyGroup& table_group = liberty_child(*timing, name, "", at_pin + " from " + related);
+    const LibertyGroup& table_group = liberty_child(timing, name, "", at_pin + " from " + related);
 
     LibertyTable table;
+    if (table_group.arguments.size() == 1) table.template_name = table_group.arguments[0];
     const std::vector<std::string>& index_1 = liberty_complex(table_group, "index_1", at);
     const std::vector<std::string>& index_2 = liberty_complex(table_group, "index_2", at);
     if (index_1.size() != 1 || index_2.size() != 1) throw std::runtime_error(at + " has an index of several lists");
@@ -662,6 +675,8 @@ struct Inputs {
     std::string inverter_model_sha256;
     std::string inverter_slow_liberty;
     std::string inverter_typical_liberty;
+    std::string mapping_liberty_path;
+    std::string mapping_log_path;
 };
 
 inline std::string model_path(const std::string& cell) { return "build/model/sky130_fd_sc_hd__" + cell + ".json"; }
@@ -1764,6 +1779,378 @@ inline std::vector<Row> check_slow_point(const Inputs& inputs) {
                             "build/cells/slow3s/sky130_fd_sc_hd__inv_1.points.json");
     return slow_point_rows(model_of(inputs, "inv_1"), inputs.inverter_points, inputs.inverter_slow_liberty,
                            inputs.inverter_typical_liberty, "sky130_fd_sc_hd__inv_1");
+}
+
+// ----------------------------------------------------------------------------
+// check 8 : path delay of the mapped design
+// ----------------------------------------------------------------------------
+
+// One stage of the reported path, from the input pin row and the output pin
+// row of one instance.
+struct PathStage {
+    std::string instance;
+    std::string cell;
+    std::string input;
+    std::string output;
+    bool input_rises = false;
+    bool output_rises = false;
+    double slew_ns = 0;
+    double load_pf = 0;
+    double delay_ns = 0;
+};
+
+struct ReportedPath {
+    std::string startpoint;
+    std::string endpoint;
+    std::vector<PathStage> stages;
+    double arrival_ns = 0;
+};
+
+struct PathRow {
+    std::string description;
+    bool rises = false;
+    std::map<std::string, double> fields;
+};
+
+inline std::string lower_text(std::string text) {
+    for (char& letter : text) letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
+    return text;
+}
+
+// words of a line with the column just past each
+inline std::vector<std::pair<std::string, std::size_t>> words_with_ends(const std::string& line) {
+    std::vector<std::pair<std::string, std::size_t>> words;
+    std::size_t at = 0;
+    while (true) {
+        const std::size_t start = line.find_first_not_of(" \t", at);
+        if (start == std::string::npos) return words;
+        at = line.find_first_of(" \t", start);
+        if (at == std::string::npos) at = line.size();
+        words.emplace_back(line.substr(start, at - start), at);
+    }
+}
+
+// A number belongs to the header word whose last column it ends on, so a
+// blank field never shifts the others.
+inline PathRow path_row(const std::string& line, const std::map<std::size_t, std::string>& columns,
+                        const std::string& where) {
+    const auto words = words_with_ends(line);
+    std::size_t edge = 0;
+    while (edge < words.size() && words[edge].first != "^" && words[edge].first != "v") ++edge;
+    if (edge == words.size()) throw std::runtime_error(where + ": no edge in \"" + line + "\"");
+
+    PathRow row;
+    for (std::size_t k = 0; k < edge; ++k) {
+        const auto column = columns.find(words[k].second);
+        if (column == columns.end() || row.fields.count(column->second))
+            throw std::runtime_error(where + ": \"" + words[k].first + "\" stands under no field in \"" + line + "\"");
+        row.fields[column->second] = parse_number(words[k].first, where + " " + column->second);
+    }
+    row.rises = words[edge].first == "^";
+    const std::size_t start = line.find_first_not_of(" \t", words[edge].second);
+    if (start == std::string::npos) throw std::runtime_error(where + ": no description in \"" + line + "\"");
+    row.description = line.substr(start);
+    for (const std::string field : {"Delay", "Time"})
+        if (!row.fields.count(field)) throw std::runtime_error(where + ": no " + field + " in \"" + line + "\"");
+    return row;
+}
+
+inline double row_field(const PathRow& row, const std::string& field, const std::string& where) {
+    const auto found = row.fields.find(field);
+    if (found == row.fields.end())
+        throw std::runtime_error(where + ": no " + field + " on the row of " + row.description);
+    return found->second;
+}
+
+// instance, pin and cell of "inst/PIN (cell)", empty for anything else
+inline std::tuple<std::string, std::string, std::string> cell_pin(const std::string& description) {
+    const std::size_t open = description.rfind(" (");
+    if (open == std::string::npos || description.back() != ')') return {};
+    const std::string cell = description.substr(open + 2, description.size() - open - 3);
+    const std::string name = description.substr(0, open);
+    const std::size_t slash = name.rfind('/');
+    if (cell.empty() || cell.find(' ') != std::string::npos || slash == std::string::npos || slash == 0 ||
+        slash + 1 == name.size())
+        return {};
+    return {name.substr(0, slash), name.substr(slash + 1), cell};
+}
+
+// The longest path of report_checks with the fields slew, cap and
+// input_pins. Every row other than a cell's output must have no delay,
+// because the design is timed without parasitics.
+inline ReportedPath read_sta_path(const std::string& log, const std::string& where) {
+    std::vector<std::string> lines;
+    std::istringstream stream(log);
+    for (std::string line; std::getline(stream, line);) {
+        while (!line.empty() && std::isspace(static_cast<unsigned char>(line.back()))) line.pop_back();
+        lines.push_back(line);
+    }
+
+    // whole log
+    ReportedPath path;
+    int starts = 0;
+    int ends = 0;
+    bool finished = false;
+    for (const std::string& line : lines) {
+        const std::string folded = lower_text(line);
+        if (folded.find("warning") != std::string::npos || folded.find("error") != std::string::npos)
+            throw std::runtime_error(where + ": OpenSTA reports \"" + line + "\"");
+        if (line.rfind("Startpoint: ", 0) == 0) {
+            path.startpoint = line.substr(12, line.find(" (") - 12);
+            ++starts;
+        }
+        if (line.rfind("Endpoint: ", 0) == 0) {
+            path.endpoint = line.substr(10, line.find(" (") - 10);
+            ++ends;
+        }
+        if (line == "approxeffort timing end") finished = true;
+    }
+    if (!finished) throw std::runtime_error(where + " has no end marker, so OpenSTA did not finish");
+    if (starts != 1 || ends != 1)
+        throw std::runtime_error(where + " has " + std::to_string(starts) + " startpoints and " +
+                                 std::to_string(ends) + " endpoints, not one path");
+
+    // header and its columns
+    std::size_t header = lines.size();
+    for (std::size_t k = 0; k < lines.size(); ++k) {
+        std::vector<std::string> words;
+        for (const auto& word : words_with_ends(lines[k])) words.push_back(word.first);
+        if (words != std::vector<std::string>{"Cap", "Slew", "Delay", "Time", "Description"}) continue;
+        if (header != lines.size()) throw std::runtime_error(where + " has two path headers");
+        header = k;
+    }
+    if (header == lines.size())
+        throw std::runtime_error(where + " has no header \"Cap Slew Delay Time Description\"");
+    auto is_rule = [](const std::string& line) {
+        return !line.empty() && line.find_first_not_of('-') == std::string::npos;
+    };
+    std::map<std::size_t, std::string> columns;
+    for (const auto& [word, end] : words_with_ends(lines[header]))
+        if (word != "Description") columns[end] = word;
+    if (header + 1 >= lines.size() || !is_rule(lines[header + 1]))
+        throw std::runtime_error(where + ": no rule under the path header");
+
+    // rows up to the arrival
+    std::vector<PathRow> rows;
+    std::size_t k = header + 2;
+    for (; k < lines.size() && !is_rule(lines[k]); ++k) {
+        const auto words = words_with_ends(lines[k]);
+        if (words.size() == 4 && words[1].first == "data" && words[2].first == "arrival" &&
+            words[3].first == "time") {
+            path.arrival_ns = parse_number(words[0].first, where + " arrival time");
+            break;
+        }
+        rows.push_back(path_row(lines[k], columns, where));
+    }
+    if (k == lines.size() || is_rule(lines[k])) throw std::runtime_error(where + " has no data arrival time");
+    if (!(path.arrival_ns > 0)) throw std::runtime_error(where + ": the arrival time is not positive");
+
+    // stages, one input and one output row per cell
+    for (std::size_t r = 0; r < rows.size(); ++r) {
+        const PathRow& row = rows[r];
+        const auto [instance, pin, cell] = cell_pin(row.description);
+        if (instance.empty()) {
+            const std::string& text = row.description;
+            const bool port = text == "input external delay" ||
+                              (text.size() > 5 && text.compare(text.size() - 5, 5, " (in)") == 0) ||
+                              (text.size() > 6 && text.compare(text.size() - 6, 6, " (out)") == 0);
+            if (!port) throw std::runtime_error(where + ": unread path row \"" + text + "\"");
+            if (row_field(row, "Delay", where) != 0)
+                throw std::runtime_error(where + ": " + text + " adds a delay, which the second computation lacks");
+            continue;
+        }
+        // OpenSTA prints no load on an input pin row.
+        if (row.fields.count("Cap"))
+            throw std::runtime_error(where + " names no input pin of " + instance +
+                                     " (report_checks needs the field input_pins)");
+        if (r + 1 == rows.size() || std::get<0>(cell_pin(rows[r + 1].description)) != instance)
+            throw std::runtime_error(where + ": " + row.description + " is not followed by an output of " + instance);
+        const PathRow& out = rows[r + 1];
+        const auto [out_instance, out_pin, out_cell] = cell_pin(out.description);
+        if (out_cell != cell || out_pin == pin)
+            throw std::runtime_error(where + ": the rows of " + instance + " do not form one arc");
+        if (row_field(row, "Delay", where) != 0)
+            throw std::runtime_error(where + ": " + row.description +
+                                     " adds a wire delay, which the second computation lacks");
+        PathStage stage;
+        stage.instance = instance;
+        stage.cell = cell;
+        stage.input = pin;
+        stage.output = out_pin;
+        stage.input_rises = row.rises;
+        stage.output_rises = out.rises;
+        stage.slew_ns = row_field(row, "Slew", where);
+        stage.load_pf = row_field(out, "Cap", where);
+        stage.delay_ns = row_field(out, "Delay", where);
+        path.stages.push_back(stage);
+        ++r;
+    }
+    if (path.stages.empty()) throw std::runtime_error(where + ": the path holds no cell");
+    return path;
+}
+
+// the library's units must be those the log is printed in
+inline void require_path_units(const LibertyGroup& library, const std::string& where) {
+    const std::string time = liberty_simple(library, "time_unit", where);
+    if (time != "1ns") throw std::runtime_error(where + " has the time unit " + time + ", not 1ns");
+    const std::vector<std::string>& load = liberty_complex(library, "capacitive_load_unit", where);
+    if (load.size() != 2 || load[0] != "1" || lower_text(load[1]) != "pf")
+        throw std::runtime_error(where + " has a capacitive load unit other than 1 pF");
+}
+
+// Position of the interval used for value and the fraction along it. Past
+// either end the outer interval is extended, as OpenSTA extrapolates.
+inline std::pair<std::size_t, double> axis_interval(const std::vector<double>& axis, double value,
+                                                    const std::string& where) {
+    if (axis.size() < 2) throw std::runtime_error(where + " has fewer than two points");
+    for (std::size_t k = 1; k < axis.size(); ++k)
+        if (!(axis[k] > axis[k - 1])) throw std::runtime_error(where + " does not ascend");
+    std::size_t low = 0;
+    while (low + 2 < axis.size() && value > axis[low + 1]) ++low;
+    return {low, (value - axis[low]) / (axis[low + 1] - axis[low])};
+}
+
+inline double bilinear(const LibertyTable& table, double first, double second, const std::string& where) {
+    const auto [i, u] = axis_interval(table.index_1, first, where + " index_1");
+    const auto [j, v] = axis_interval(table.index_2, second, where + " index_2");
+    const auto& values = table.values;
+    return (1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j] + (1 - u) * v * values[i][j + 1] +
+           u * v * values[i + 1][j + 1];
+}
+
+// A delay table with the axis order of its template.
+struct DelayTable {
+    LibertyTable table;
+    bool load_first = false;
+};
+
+inline DelayTable delay_table(const LibertyGroup& library, const std::string& cell, const std::string& pin,
+                              const std::string& related, const std::string& name, const std::string& where) {
+    DelayTable delay;
+    delay.table = liberty_table(library, cell, pin, related, name, where);
+    const std::string at = where + " cell " + cell + " " + related + " to " + pin + " " + name;
+    if (delay.table.template_name.empty()) throw std::runtime_error(at + " names no template");
+    const LibertyGroup& shape = liberty_child(library, "lu_table_template", delay.table.template_name, where);
+    const std::string at_shape = where + " template " + delay.table.template_name;
+    const std::string first = liberty_simple(shape, "variable_1", at_shape);
+    const std::string second = liberty_simple(shape, "variable_2", at_shape);
+    if (first == "input_net_transition" && second == "total_output_net_capacitance")
+        delay.load_first = false;
+    else if (first == "total_output_net_capacitance" && second == "input_net_transition")
+        delay.load_first = true;
+    else
+        throw std::runtime_error(at_shape + " has the variables " + first + " and " + second);
+    return delay;
+}
+
+inline double delay_at(const DelayTable& delay, double slew_ns, double load_pf, const std::string& where) {
+    return delay.load_first ? bilinear(delay.table, load_pf, slew_ns, where)
+                            : bilinear(delay.table, slew_ns, load_pf, where);
+}
+
+// Points of an axis from value - half to value + half: the two ends and
+// every index point between them.
+inline std::vector<double> box_points(const std::vector<double>& axis, double value, double half) {
+    std::vector<double> points = {value - half, value + half};
+    for (double point : axis)
+        if (point > value - half && point < value + half) points.push_back(point);
+    return points;
+}
+
+struct StageDelay {
+    std::string table;
+    double delay_ns = 0;
+    double spread_ns = 0;
+};
+
+// The delay at the printed slew and load, and its largest change over the
+// slew and load that print the same. The table is bilinear between index
+// points, so that change is found at the corners of the pieces of the box.
+inline StageDelay stage_delay(const LibertyGroup& library, const PathStage& stage, const std::string& where) {
+    const std::string arc = stage.cell + " " + stage.input + " to " + stage.output;
+    const LibertyGroup& timing = liberty_timing(library, stage.cell, stage.output, stage.input, where);
+    const std::string sense = liberty_simple(timing, "timing_sense", where + " " + arc);
+    const bool follows = stage.input_rises == stage.output_rises;
+    if ((sense == "negative_unate" && follows) || (sense == "positive_unate" && !follows))
+        throw std::runtime_error(where + " " + arc + " is " + sense + ", the log has the input " +
+                                 (stage.input_rises ? "rise" : "fall") + " and the output " +
+                                 (stage.output_rises ? "rise" : "fall"));
+
+    StageDelay result;
+    result.table = stage.output_rises ? "cell_rise" : "cell_fall";
+    const DelayTable delay = delay_table(library, stage.cell, stage.output, stage.input, result.table, where);
+    const std::string at = where + " " + arc + " " + result.table;
+    result.delay_ns = delay_at(delay, stage.slew_ns, stage.load_pf, at);
+
+    const std::vector<double>& slew_axis = delay.load_first ? delay.table.index_2 : delay.table.index_1;
+    const std::vector<double>& load_axis = delay.load_first ? delay.table.index_1 : delay.table.index_2;
+    for (double slew : box_points(slew_axis, stage.slew_ns, path_print_ns))
+        for (double load : box_points(load_axis, stage.load_pf, path_print_pf))
+            result.spread_ns =
+                std::max(result.spread_ns, std::fabs(delay_at(delay, slew, load, at) - result.delay_ns));
+    return result;
+}
+
+inline std::string stage_id(std::size_t k) {
+    std::string letters;
+    for (std::size_t rest = k + 1; rest > 0; rest = (rest - 1) / 26)
+        letters.insert(letters.begin(), static_cast<char>('a' + (rest - 1) % 26));
+    return "8" + letters;
+}
+
+inline std::string short_cell(const std::string& cell) {
+    const std::size_t prefix = cell.rfind("__");
+    return prefix == std::string::npos ? cell : cell.substr(prefix + 2);
+}
+
+// Each stage is within the printing of its delay plus the spread of its
+// lookup, and the sum within the printing of the arrival plus every spread.
+inline std::vector<Row> path_rows(const ReportedPath& path, const LibertyGroup& library, const std::string& where) {
+    std::vector<Row> rows;
+    const std::string figure = "tt path " + path.startpoint + " to " + path.endpoint;
+    double second_ns = 0;
+    double spread_ns = 0;
+    std::string missing;
+    for (std::size_t k = 0; k < path.stages.size(); ++k) {
+        const PathStage& stage = path.stages[k];
+        const std::string stage_figure = stage.instance + " " + short_cell(stage.cell) + " " + stage.input + " " +
+                                         (stage.output_rises ? "rise" : "fall");
+        try {
+            const StageDelay second = stage_delay(library, stage, where);
+            Row row = absolute_row(stage_id(k), stage_figure, "ps", stage.delay_ns * 1e3, second.delay_ns * 1e3,
+                                   (path_print_ns + second.spread_ns) * 1e3);
+            char note[160];
+            std::snprintf(note, sizeof note, "%s at %.4f ns and %.4f pF, input %s, spread %.4f ps",
+                          second.table.c_str(), stage.slew_ns, stage.load_pf, stage.input_rises ? "rise" : "fall",
+                          second.spread_ns * 1e3);
+            row.notes.push_back(note);
+            rows.push_back(row);
+            second_ns += second.delay_ns;
+            spread_ns += second.spread_ns;
+        } catch (const std::exception& error) {
+            rows.push_back(failed_row(stage_id(k), stage_figure, error.what()));
+            if (missing.empty()) missing = stage_id(k) + ": " + error.what();
+        }
+    }
+
+    if (!missing.empty()) {
+        rows.push_back(failed_row("8", figure, "no second delay of stage " + missing));
+        return rows;
+    }
+    Row sum = absolute_row("8", figure, "ps", path.arrival_ns * 1e3, second_ns * 1e3,
+                           (path_print_ns + spread_ns) * 1e3);
+    sum.notes.push_back(std::to_string(path.stages.size()) + " cells, tables of " + where);
+    rows.push_back(sum);
+    return rows;
+}
+
+inline std::vector<Row> check_path_delay(const Inputs& inputs) {
+    const std::string log_where = "build/work/mapping/tt/sta.log";
+    const std::string library_where = "build/work/mapping/tt.lib";
+    const ReportedPath path = read_sta_path(read_file(inputs.mapping_log_path), log_where);
+    const LibertyGroup library = parse_liberty(read_file(inputs.mapping_liberty_path), library_where);
+    require_path_units(library, library_where);
+    return path_rows(path, library, library_where);
 }
 
 }  // namespace second_checks
