@@ -6,6 +6,7 @@
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -1105,4 +1106,378 @@ TEST(SecondChecksPoints, FileDigestOfAKnownText) {
     std::ofstream(path) << "abc";
     EXPECT_EQ(file_sha256(path), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
     expect_throw_with([&] { file_sha256((folder / "missing.txt").string()); }, "cannot read");
+}
+
+// ----------------------------------------------------------------------------
+// check 8 : path delay of the mapped design
+// ----------------------------------------------------------------------------
+
+namespace {
+
+std::string recorded_timing(const std::string& name) {
+    return read_file(std::string(PROJECT_ROOT) + "/tests/cases/sta/" + name);
+}
+
+// fall 0.01 + 0.2 s + 5 c, rise 0.02 + 0.3 s + 8 c, in ns with s in ns and c in pF
+const char* path_liberty = R"(library ("path") {
+    time_unit : "1ns";
+    capacitive_load_unit (1, "pf");
+    lu_table_template ("t2x2") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2");
+        index_2 ("1, 2");
+    }
+    cell ("inv") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                cell_fall ("t2x2") {
+                    index_1 ("0.01, 0.1");
+                    index_2 ("0.001, 0.01");
+                    values ("0.017, 0.062", "0.035, 0.08");
+                }
+                cell_rise ("t2x2") {
+                    index_1 ("0.01, 0.1");
+                    index_2 ("0.001, 0.01");
+                    values ("0.031, 0.103", "0.058, 0.13");
+                }
+            }
+        }
+    }
+}
+)";
+
+constexpr double fall_spread_ns = (0.2 + 5) * 0.5e-4;
+constexpr double rise_spread_ns = (0.3 + 8) * 0.5e-4;
+
+LibertyGroup path_library(const std::string& text = path_liberty) { return parse_liberty(text, "path.lib"); }
+
+PathStage inverter_stage(const std::string& instance, bool input_rises, double delay_ns) {
+    PathStage stage;
+    stage.instance = instance;
+    stage.cell = "inv";
+    stage.input = "A";
+    stage.output = "Y";
+    stage.input_rises = input_rises;
+    stage.output_rises = !input_rises;
+    stage.slew_ns = 0.05;
+    stage.load_pf = 0.004;
+    stage.delay_ns = delay_ns;
+    return stage;
+}
+
+// two inverters at 0.05 ns and 0.004 pF: 0.04 ns falling, then 0.067 ns rising
+ReportedPath inverter_path(double first_ns = 0.04, double second_ns = 0.067, double arrival_ns = 0.107) {
+    ReportedPath path;
+    path.startpoint = "a";
+    path.endpoint = "y";
+    path.stages = {inverter_stage("u1", true, first_ns), inverter_stage("u2", false, second_ns)};
+    path.arrival_ns = arrival_ns;
+    return path;
+}
+
+// corners all unequal, so each interval gives its own plane
+LibertyTable corner_table() {
+    LibertyTable table;
+    table.index_1 = {0.1, 0.2, 0.4};
+    table.index_2 = {1, 2, 4};
+    table.values = {{1, 2, 5}, {3, 7, 11}, {4, 13, 20}};
+    return table;
+}
+
+std::string without_input_rows(const std::string& log) {
+    std::istringstream lines(log);
+    std::string kept;
+    for (std::string line; std::getline(lines, line);)
+        if (!(line.rfind("             0.", 0) == 0 && line.find("sky130_fd_sc_hd__") != std::string::npos))
+            kept += line + "\n";
+    return kept;
+}
+
+std::string without_line(const std::string& log, const std::string& part) {
+    const std::size_t at = log.find(part);
+    if (at == std::string::npos) throw std::logic_error("test text lacks " + part);
+    const std::size_t start = log.rfind('\n', at) + 1;
+    return log.substr(0, start) + log.substr(log.find('\n', at) + 1);
+}
+
+}  // namespace
+
+TEST(SecondChecksPath, RecordedLogGivesEveryStage) {
+    const ReportedPath path = read_sta_path(recorded_timing("time_clean.txt"), "time_clean.txt");
+    EXPECT_EQ(path.startpoint, "b[1]");
+    EXPECT_EQ(path.endpoint, "cout");
+    EXPECT_DOUBLE_EQ(path.arrival_ns, 0.5524);
+    ASSERT_EQ(path.stages.size(), 8u);
+
+    const PathStage& first = path.stages[0];
+    EXPECT_EQ(first.instance, "_48_");
+    EXPECT_EQ(first.cell, "sky130_fd_sc_hd__inv_1");
+    EXPECT_EQ(first.input, "A");
+    EXPECT_EQ(first.output, "Y");
+    EXPECT_TRUE(first.input_rises);
+    EXPECT_FALSE(first.output_rises);
+    EXPECT_DOUBLE_EQ(first.slew_ns, 0.05);
+    EXPECT_DOUBLE_EQ(first.load_pf, 0.002);
+    EXPECT_DOUBLE_EQ(first.delay_ns, 0.0276);
+
+    const PathStage& fourth = path.stages[3];
+    EXPECT_EQ(fourth.cell, "sky130_fd_sc_hd__a21oi_1");
+    EXPECT_EQ(fourth.input, "B1");
+    EXPECT_FALSE(fourth.input_rises);
+    EXPECT_TRUE(fourth.output_rises);
+    EXPECT_DOUBLE_EQ(fourth.slew_ns, 0.0253);
+    EXPECT_DOUBLE_EQ(fourth.load_pf, 0.0082);
+    EXPECT_DOUBLE_EQ(fourth.delay_ns, 0.1785);
+
+    double sum = 0;
+    for (const PathStage& stage : path.stages) sum += stage.delay_ns;
+    EXPECT_NEAR(sum, path.arrival_ns, 1e-4);
+}
+
+TEST(SecondChecksPath, LogWithoutInputPinsFails) {
+    const std::string log = without_input_rows(recorded_timing("time_clean.txt"));
+    ASSERT_EQ(log.find("_48_/A"), std::string::npos);
+    expect_throw_with([&] { read_sta_path(log, "old.log"); }, "input_pins");
+}
+
+TEST(SecondChecksPath, GarbledLogFails) {
+    const std::string log = recorded_timing("time_clean.txt");
+    expect_throw_with([&] { read_sta_path("", "s.log"); }, "no end marker");
+    expect_throw_with([&] { read_sta_path(log.substr(0, log.size() / 2), "s.log"); }, "no end marker");
+    expect_throw_with([&] { read_sta_path(replaced(log, "0.0587", "0.05x7"), "s.log"); }, "unparsed number");
+    expect_throw_with([&] { read_sta_path(replaced(log, "   0.0040    0.0580", "  0.0040    0.0580"), "s.log"); },
+                      "stands under no field");
+    expect_throw_with([&] { read_sta_path(replaced(log, "Description", "Path"), "s.log"); }, "no header");
+    expect_throw_with([&] { read_sta_path(replaced(log, "0.0276 v _48_/Y", "0.0276 _48_/Y"), "s.log"); },
+                      "no edge");
+    expect_throw_with([&] { read_sta_path(without_line(log, "data arrival time"), "s.log"); },
+                      "no data arrival time");
+    expect_throw_with([&] { read_sta_path(replaced(log, "0.5524   data arrival time", "0.0000   data arrival time"),
+                                          "s.log"); },
+                      "not positive");
+    expect_throw_with([&] { read_sta_path(replaced(log, "_57_/B (sky130_fd_sc_hd__nand2_1)", "_57_/B"), "s.log"); },
+                      "unread path row");
+    expect_throw_with([&] { read_sta_path(replaced(log, "_58_/Y (sky130", "_59_/Y (sky130"), "s.log"); },
+                      "not followed by an output of _58_");
+}
+
+TEST(SecondChecksPath, FailedTimingLogsFail) {
+    expect_throw_with([&] { read_sta_path(recorded_timing("time_no_path.txt"), "s.log"); }, "0 startpoints");
+    expect_throw_with([&] { read_sta_path(recorded_timing("time_unlinked.txt"), "s.log"); }, "OpenSTA reports");
+}
+
+TEST(SecondChecksPath, PathWithoutCellOrWithWireDelayFails) {
+    const std::string log = recorded_timing("time_clean.txt");
+    const std::size_t first = log.find("             0.0500    0.0000    0.0000 ^ _48_/A");
+    const std::size_t last = log.find("             0.0680    0.0000    0.5524 ^ cout");
+    ASSERT_NE(first, std::string::npos);
+    ASSERT_NE(last, std::string::npos);
+    expect_throw_with([&] { read_sta_path(log.substr(0, first) + log.substr(last), "s.log"); }, "holds no cell");
+    expect_throw_with([&] { read_sta_path(replaced(log, "0.0174    0.0000    0.0276 v _56_/B",
+                                                   "0.0174    0.0010    0.0286 v _56_/B"), "s.log"); },
+                      "wire delay");
+    expect_throw_with([&] { read_sta_path(replaced(log, "0.0500    0.0000    0.0000 ^ b[1] (in)",
+                                                   "0.0500    0.0010    0.0010 ^ b[1] (in)"), "s.log"); },
+                      "adds a delay");
+}
+
+TEST(SecondChecksPath, BilinearOffTheGridInEveryInterval) {
+    const LibertyTable table = corner_table();
+    EXPECT_DOUBLE_EQ(bilinear(table, 0.2, 2, "t"), 7.0);
+    EXPECT_DOUBLE_EQ(bilinear(table, 0.4, 4, "t"), 20.0);
+    EXPECT_DOUBLE_EQ(bilinear(table, 0.15, 1.5, "t"), 3.25);
+    EXPECT_DOUBLE_EQ(bilinear(table, 0.3, 3, "t"), 12.75);
+    // u 0.75 and v 0.25 in the last interval of both axes
+    EXPECT_DOUBLE_EQ(bilinear(table, 0.35, 2.5, "t"), 13.0625);
+    EXPECT_DOUBLE_EQ(bilinear(table, 0.15, 3, "t"), 0.25 * (2 + 5 + 7 + 11));
+}
+
+TEST(SecondChecksPath, BilinearExtrapolatesThroughTheOuterInterval) {
+    const LibertyTable table = corner_table();
+    EXPECT_DOUBLE_EQ(bilinear(table, 0.5, 4, "t"), -0.5 * 11 + 1.5 * 20);
+    EXPECT_DOUBLE_EQ(bilinear(table, 0.05, 1, "t"), 1.5 * 1 - 0.5 * 3);
+    EXPECT_DOUBLE_EQ(bilinear(table, 0.4, 5, "t"), -0.5 * 13 + 1.5 * 20);
+}
+
+TEST(SecondChecksPath, AxisNeedsTwoAscendingPoints) {
+    expect_throw_with([&] { axis_interval({0.1}, 0.1, "a"); }, "fewer than two");
+    expect_throw_with([&] { axis_interval({0.2, 0.1}, 0.1, "a"); }, "does not ascend");
+    expect_throw_with([&] { axis_interval({0.1, 0.1, 0.2}, 0.1, "a"); }, "does not ascend");
+}
+
+TEST(SecondChecksPath, TemplateGivesTheAxisOrder) {
+    const LibertyGroup library = path_library();
+    const DelayTable delay = delay_table(library, "inv", "Y", "A", "cell_fall", "path.lib");
+    EXPECT_FALSE(delay.load_first);
+    EXPECT_NEAR(delay_at(delay, 0.05, 0.004, "t"), 0.04, 1e-12);
+
+    // the same numbers as a load-first table
+    const std::string turned = replaced(replaced(path_liberty, "variable_1 : \"input_net_transition\"",
+                                                 "variable_1 : \"total_output_net_capacitance\""),
+                                        "variable_2 : \"total_output_net_capacitance\"",
+                                        "variable_2 : \"input_net_transition\"");
+    const DelayTable load_first = delay_table(path_library(turned), "inv", "Y", "A", "cell_fall", "path.lib");
+    EXPECT_TRUE(load_first.load_first);
+    EXPECT_NEAR(delay_at(load_first, 0.001, 0.01, "t"), 0.017, 1e-12);
+    EXPECT_NEAR(delay_at(load_first, 0.001, 0.1, "t"), 0.035, 1e-12);
+    EXPECT_NEAR(delay_at(load_first, 0.01, 0.01, "t"), 0.062, 1e-12);
+
+    expect_throw_with([&] { delay_table(path_library(replaced(path_liberty, "variable_2 : \"total_output_net_capacitance\"",
+                                                                         "variable_2 : \"related_out_total_output_net_capacitance\"")),
+                                        "inv", "Y", "A", "cell_fall", "path.lib"); },
+                      "has the variables");
+    expect_throw_with([&] { delay_table(path_library(replaced(path_liberty, "cell_fall (\"t2x2\")", "cell_fall (\"t9x9\")")),
+                                        "inv", "Y", "A", "cell_fall", "path.lib"); },
+                      "lu_table_template t9x9");
+    expect_throw_with([&] { delay_table(path_library(replaced(path_liberty, "cell_fall (\"t2x2\")", "cell_fall ()")),
+                                        "inv", "Y", "A", "cell_fall", "path.lib"); },
+                      "names no template");
+}
+
+TEST(SecondChecksPath, SpreadOfTheLookupOverThePrinting) {
+    const LibertyGroup library = path_library();
+    const StageDelay fall = stage_delay(library, inverter_stage("u1", true, 0.04), "path.lib");
+    EXPECT_EQ(fall.table, "cell_fall");
+    EXPECT_NEAR(fall.delay_ns, 0.04, 1e-12);
+    EXPECT_NEAR(fall.spread_ns, fall_spread_ns, 1e-12);
+    const StageDelay rise = stage_delay(library, inverter_stage("u2", false, 0.067), "path.lib");
+    EXPECT_EQ(rise.table, "cell_rise");
+    EXPECT_NEAR(rise.delay_ns, 0.067, 1e-12);
+    EXPECT_NEAR(rise.spread_ns, rise_spread_ns, 1e-12);
+
+    // the same spread where the delay falls with slew
+    const LibertyGroup falling = path_library(replaced(path_liberty, "values (\"0.017, 0.062\", \"0.035, 0.08\")",
+                                                       "values (\"0.053, 0.098\", \"0.035, 0.08\")"));
+    const StageDelay against = stage_delay(falling, inverter_stage("u1", true, 0.06), "path.lib");
+    EXPECT_NEAR(against.delay_ns, 0.06, 1e-12);
+    EXPECT_NEAR(against.spread_ns, fall_spread_ns, 1e-12);
+
+    const std::vector<double> across = box_points({0.1, 0.2, 0.3}, 0.2, 0.01);
+    ASSERT_EQ(across.size(), 3u);
+    EXPECT_DOUBLE_EQ(across[0], 0.19);
+    EXPECT_DOUBLE_EQ(across[1], 0.21);
+    EXPECT_DOUBLE_EQ(across[2], 0.2);
+    EXPECT_EQ(box_points({0.1, 0.3}, 0.2, 0.01).size(), 2u);
+}
+
+TEST(SecondChecksPath, StageJustInsideAndPastItsLimit) {
+    const LibertyGroup library = path_library();
+    const double limit = path_print_ns + fall_spread_ns;
+    for (const double sign : {1.0, -1.0}) {
+        const std::vector<Row> inside = path_rows(inverter_path(0.04 + sign * 0.99 * limit), library, "path.lib");
+        const std::vector<Row> past = path_rows(inverter_path(0.04 + sign * 1.01 * limit), library, "path.lib");
+        EXPECT_TRUE(row_of(inside, "8a").pass) << sign;
+        EXPECT_FALSE(row_of(past, "8a").pass) << sign;
+        EXPECT_TRUE(row_of(past, "8a").failure.empty()) << sign;
+        EXPECT_TRUE(row_of(past, "8b").pass) << sign;
+    }
+    const std::vector<Row> rows = path_rows(inverter_path(), library, "path.lib");
+    ASSERT_EQ(rows.size(), 3u);
+    EXPECT_EQ(row_of(rows, "8a").figure, "u1 inv A fall");
+    EXPECT_EQ(row_of(rows, "8b").figure, "u2 inv A rise");
+    EXPECT_NEAR(row_of(rows, "8b").second, 67.0, 1e-9);
+    EXPECT_EQ(row_of(rows, "8a").notes.at(0), "cell_fall at 0.0500 ns and 0.0040 pF, input rise, spread 0.2600 ps");
+}
+
+TEST(SecondChecksPath, SumJustInsideAndPastItsLimit) {
+    const LibertyGroup library = path_library();
+    const double limit = path_print_ns + fall_spread_ns + rise_spread_ns;
+    for (const double sign : {1.0, -1.0}) {
+        const std::vector<Row> inside =
+            path_rows(inverter_path(0.04, 0.067, 0.107 + sign * 0.99 * limit), library, "path.lib");
+        const std::vector<Row> past =
+            path_rows(inverter_path(0.04, 0.067, 0.107 + sign * 1.01 * limit), library, "path.lib");
+        EXPECT_TRUE(row_of(inside, "8").pass) << sign;
+        EXPECT_FALSE(row_of(past, "8").pass) << sign;
+        EXPECT_NE(outside_message(row_of(past, "8")).find("tt path a to y"), std::string::npos);
+    }
+}
+
+TEST(SecondChecksPath, SwappedEdgeOrFactorOfTwoFails) {
+    const LibertyGroup library = path_library();
+
+    // the rise delay reported for a fall, with edges that agree with the sense
+    std::vector<Row> rows = path_rows(inverter_path(0.067, 0.04, 0.107), library, "path.lib");
+    EXPECT_FALSE(row_of(rows, "8a").pass);
+    EXPECT_FALSE(row_of(rows, "8b").pass);
+    EXPECT_TRUE(row_of(rows, "8a").failure.empty());
+
+    // an output that follows the input of a negative_unate arc
+    ReportedPath path = inverter_path();
+    path.stages[0].output_rises = true;
+    rows = path_rows(path, library, "path.lib");
+    EXPECT_NE(row_of(rows, "8a").failure.find("negative_unate"), std::string::npos);
+    EXPECT_FALSE(row_of(rows, "8").pass);
+    EXPECT_NE(row_of(rows, "8").failure.find("8a"), std::string::npos);
+
+    rows = path_rows(inverter_path(0.08, 0.134, 0.214), library, "path.lib");
+    for (const std::string id : {"8", "8a", "8b"}) EXPECT_FALSE(row_of(rows, id).pass) << id;
+}
+
+TEST(SecondChecksPath, MissingCellPinOrTableFailsItsRows) {
+    const LibertyGroup library = path_library();
+    ReportedPath path = inverter_path();
+    path.stages[1].cell = "nand2";
+    std::vector<Row> rows = path_rows(path, library, "path.lib");
+    EXPECT_TRUE(row_of(rows, "8a").pass);
+    EXPECT_NE(row_of(rows, "8b").failure.find("no cell nand2"), std::string::npos);
+    EXPECT_NE(row_of(rows, "8").failure.find("8b"), std::string::npos);
+
+    path = inverter_path();
+    path.stages[0].input = "B";
+    rows = path_rows(path, library, "path.lib");
+    EXPECT_NE(row_of(rows, "8a").failure.find("no timing group from B"), std::string::npos);
+    EXPECT_FALSE(row_of(rows, "8").pass);
+
+    const LibertyGroup short_row = path_library(replaced(path_liberty, "\"0.031, 0.103\"", "\"0.031\""));
+    rows = path_rows(inverter_path(), short_row, "path.lib");
+    EXPECT_TRUE(row_of(rows, "8a").pass);
+    EXPECT_NE(row_of(rows, "8b").failure.find("a row of 1 values"), std::string::npos);
+    EXPECT_FALSE(row_of(rows, "8").pass);
+}
+
+TEST(SecondChecksPath, LibraryUnitsMustBeNanosecondsAndPicofarads) {
+    EXPECT_NO_THROW(require_path_units(path_library(), "path.lib"));
+    expect_throw_with([&] { require_path_units(path_library(replaced(path_liberty, "\"1ns\"", "\"1ps\"")), "p"); },
+                      "time unit 1ps");
+    expect_throw_with(
+        [&] { require_path_units(path_library(replaced(path_liberty, "(1, \"pf\")", "(1, \"ff\")")), "p"); },
+        "capacitive load unit");
+    expect_throw_with([&] { require_path_units(path_library(replaced(path_liberty, "time_unit : \"1ns\";", "")), "p"); },
+                      "no time_unit");
+}
+
+TEST(SecondChecksPath, MissingFilesFailTheCheck) {
+    const auto folder = scratch_folder("approxeffort_second_path");
+    const std::string log = (folder / "sta.log").string();
+    const std::string liberty = (folder / "tt.lib").string();
+    write_file(log, recorded_timing("time_clean.txt"));
+    Inputs inputs;
+    inputs.mapping_log_path = log;
+    inputs.mapping_liberty_path = (folder / "missing.lib").string();
+    expect_throw_with([&] { check_path_delay(inputs); }, "cannot read");
+    inputs.mapping_log_path = (folder / "missing.log").string();
+    inputs.mapping_liberty_path = liberty;
+    write_file(liberty, path_liberty);
+    expect_throw_with([&] { check_path_delay(inputs); }, "cannot read");
+
+    // every cell of the recorded path is absent from the small library
+    inputs.mapping_log_path = log;
+    const std::vector<Row> rows = check_path_delay(inputs);
+    ASSERT_EQ(rows.size(), 9u);
+    for (const Row& row : rows) EXPECT_FALSE(row.failure.empty()) << row.id;
+}
+
+TEST(SecondChecksPath, StageIdentifiers) {
+    EXPECT_EQ(stage_id(0), "8a");
+    EXPECT_EQ(stage_id(25), "8z");
+    EXPECT_EQ(stage_id(26), "8aa");
+    EXPECT_EQ(short_cell("sky130_fd_sc_hd__nand2_1"), "nand2_1");
 }
