@@ -16,9 +16,12 @@ SI units from the templates in ``tests/second/`` and compares the result with
 the flow's output. The program calls none of the flow's deck writers, result
 readers, fitting code or Liberty writer. It reads ``reports/factor_table.json``,
 the model files ``build/model/sky130_fd_sc_hd__{inv_1,bufinv_8,a21oi_1}.json``
-of the CI sample and, for check 6, the inv_1 files
+of the CI sample, for check 6 the inv_1 files
 ``build/cells/slow3s/sky130_fd_sc_hd__inv_1.{points.json,lib}`` and
-``build/cells/tt/sky130_fd_sc_hd__inv_1.lib``, and nothing else of the flow.
+``build/cells/tt/sky130_fd_sc_hd__inv_1.lib``, and for check 8 the merged tt
+library ``build/work/mapping/tt.lib`` and the OpenSTA log
+``build/work/mapping/tt/sta.log`` of the mapping check. It reads nothing else
+of the flow.
 The Liberty files are read by a small parser of its own, which fails on any
 statement it cannot parse and on any group, attribute or table it cannot find.
 
@@ -30,6 +33,7 @@ crossing direction of both signals stated, so an output that moves the wrong
 way gives no delay. The output must end within 1 % of the expected rail. The
 time step is held at 1 ps or less, with ``reltol=1e-5`` and ``chgtol=1e-17``.
 Check 6 runs no simulation and is computed from the model file alone.
+Check 8 runs none either and repeats the table lookups of OpenSTA.
 
 Tau, p and g are built from this program's own runs in seconds and farads.
 Tau comes from two inv_1 runs and the inv_1 capacitance of check 2, and g and
@@ -65,6 +69,8 @@ ID          Figure of the flow             Second computation                   
 6c          cell_fall slow3s - tt          D(x*) - D(0) with every term         0.01 ps and 1 %
 6d          rise_transition slow3s - tt    D(x*) - D(0) with every term         0.01 ps and 1 %
 7a to 7j    g of each group and edge       slope of the runs of row 4           2 %
+8           tt path delay of the mapping   sum of the delays of rows 8a to 8h   0.05 ps + spreads
+8a to 8h    delay of each cell on the path bilinear lookup at the printed point 0.05 ps + spread
 =========== ============================== ==================================== ====================
 
 For every row outside its limit the program prints a line that states both
@@ -292,6 +298,73 @@ scaled by 2 by 19.32 ps and 7.82 ps, and with a third of the shift by
 12.88 ps and 5.21 ps. With the rise and fall points swapped in the points
 file, rows 6a and 6b failed by 0.99 in x1 and 0.89 in x3.
 
+2.7 Path delay of the mapped design
+-----------------------------------
+
+The mapping check times the design mapped on the merged tt library with
+OpenSTA, without parasitics, at 0.05 ns of input transition and 0.005 pF on
+every output, and prints the longest path to four decimals in ns and pF.
+Check 8 reads that path from the log and repeats the delay of every cell on
+it from the tables of the library. The report carries an input pin row for
+each cell (the ``input_pins`` field in ``sta/time_mapped.tcl``), so the arc is
+the one OpenSTA timed and not a connection read from the netlist, which would
+be ambiguous where one net drives two pins of a cell. The input slew is read
+from the input pin row, and the load, edge and delay from the output row. The
+output edge selects cell_rise or cell_fall of the timing group from the input
+pin, and the two edges must agree with the timing_sense of that group.
+
+The table is read in the axis order of its template (input_net_transition and
+total_output_net_capacitance, in either order), interpolated bilinearly, and
+extrapolated through the outer interval as OpenSTA does. Every lookup of the
+current path lies inside its index. The library must be in ns and pF, because
+OpenSTA prints in the units of the first library it reads. Row 8 compares the
+sum of the cell delays with the arrival time. Every other row of the path must
+show no delay, because a wire or port delay has no second computation here.
+The slew and load are taken from OpenSTA, so this check repeats neither the
+load sum nor the slew propagation.
+
+The limit follows from the printing. The printed delay, input slew and load
+of a cell are each within half a unit of the fourth decimal of the values
+OpenSTA used, that is 0.05 ps, 0.05 ps and 0.05 fF. The spread of a cell is
+the largest change of its table value over the slews within 0.05 ps and the
+loads within 0.05 fF of the printed ones. Between index points the table is
+bilinear, so the spread is found at the corners of that box and where index
+lines cross it. A cell row must agree within 0.05 ps plus its spread, and
+row 8 within 0.05 ps for the printed arrival plus the spreads of every cell.
+The load dominates the spread, since 0.05 fF moves these delays by 0.26 ps to
+0.77 ps and 0.05 ps of slew by less than 0.03 ps.
+
+The figures of the run are given in the following table, with the delays and
+limits in ps.
+
+=== ============ ======= ========= ========= ======= ======== ======
+Row Cell         Arc     Slew (ns) Load (pF) OpenSTA Second   Limit
+=== ============ ======= ========= ========= ======= ======== ======
+8a  _48_ inv_1   A fall  0.0500    0.0020    27.6    27.5925  0.3190
+8b  _56_ nand2_1 B rise  0.0174    0.0040    58.7    58.4392  0.4479
+8c  _57_ nand2_1 B fall  0.0580    0.0021    41.7    42.0340  0.3784
+8d  _58_ a21oi_1 B1 rise 0.0253    0.0082    178.5   178.6183 0.8349
+8e  _85_ nand2_1 A fall  0.2072    0.0020    60.0    60.1033  0.7220
+8f  _87_ nand2_1 B rise  0.0521    0.0041    74.4    74.5874  0.4512
+8g  _88_ nand2_1 B fall  0.0583    0.0020    41.4    41.4630  0.3787
+8h  _89_ nand2_1 B rise  0.0267    0.0050    70.0    70.0187  0.4472
+8   b[1] to cout                             552.4   552.8564 3.6293
+=== ============ ======= ========= ========= ======= ======== ======
+
+A factor of 2 and a swapped edge fail by far. These faults were planted in
+copies of the library and timed against the log of the run. With every
+cell_rise and cell_fall value halved, the cell rows failed by 13.8 ps to
+89.2 ps and row 8 by 276.0 ps against a limit of 1.84 ps. With cell_rise and
+cell_fall swapped, the cell rows failed by 17.3 ps to 135.4 ps (row 8d, where
+the fall delay is 43.1 ps). Row 8 failed by only 90.5 ps, 16 % of the path,
+because rising and falling cells alternate on the path and their errors
+partly cancel, and the cell rows are kept for that reason. With the A and B
+pins of nand2_1 exchanged in a copy of the log, six of the cell rows failed by
+1.5 ps to 7.9 ps. A log whose edges contradict the timing sense of an arc fails
+that cell row and row 8 with the reason, and a log written before the input
+pin rows were added fails row 8 with a message that names the
+``input_pins`` field.
+
 3. Running
 ==========
 
@@ -305,6 +378,10 @@ runs it. A model named in ``SECOND_MODELS`` of ``mk/second.mk`` that is
 missing is characterised first, and any other missing model fails the rows
 that need it. A missing inv_1 slow3s or tt cell file is made through the
 ``.done`` stamp of its folder, which for slow3s runs the whole slow3s library.
+Check 8 needs ``build/work/mapping/tt.lib`` and
+``build/work/mapping/tt/sta.log``, which ``make mapping`` writes. A missing
+one is made first, but an existing log is read as it stands, so a log from
+before the ``input_pins`` field fails row 8 until the mapping is run again.
 The decks and ngspice logs are kept in ``build/second/``. The program prints
 one row per figure and exits non-zero when any row fails, a file or key is
 missing, ngspice fails or a number cannot be parsed. The kit is taken from
@@ -323,4 +400,11 @@ rows 2a, 7a and 7b pass. It feeds missing, wrongly typed and garbled inputs,
 a missing model and a failed session, each of which must throw or fail its
 row with a reason. The Liberty parser is run on a small inline library, with
 a missing table, pin or arc, a garbled row and broken syntax, each of which
-must throw.
+must throw. For check 8 the suite reads the recorded OpenSTA log
+``tests/cases/sta/time_clean.txt``, interpolates a table whose corners all
+differ off the grid and past its ends in both axes, and reads a template of
+either axis order. It places a cell row and row 8 just inside and just past
+their limits from both sides, and it requires a halved delay, a rise delay
+given for a fall and an edge against the timing sense to fail. A log without
+input pin rows, a garbled or shifted row, a wire delay, a missing cell, pin,
+table row, unit or file must each throw or fail its row with the reason.
