@@ -399,7 +399,7 @@ pending list                                                                    
 
 The build fits its budget on 2 cores because the core library and the tests share precompiled headers and the tests build at -O1. bufinv_8 has the longest decks of the models stage, two design and shift-check decks of about 990 passes. a21oi_1, with five side states and three groups, costs the stage most CPU.
 
-The figures in reports/ that signoff does not simulate again (the thresholds, the pin capacitances, tau, g and p of every group and edge of the sample, the factor effects and one slow 3-sigma point) are each compared at one point with a second computation by ``make check-second`` (doc/second_checks.rst), and all 34 rows agree. The slow3s tables are compared with direct ngspice by the playback and the sigma check of section 20, the surrogate's own predictions by the unseen-point gate, the factor mapping with a reference bench (section 23), and the fit figures with a hand calculation in the unit tests. The path delay of the mapping check is printed but not yet computed a second time (row unbuilt:second:mapping_path). Parts of later phases are listed in signoff/pending under the project's own keys.
+The figures in reports/ that signoff does not simulate again (the thresholds, the pin capacitances, tau, g and p of every group and edge of the sample, the factor effects, one slow 3-sigma point and the mapped design's tt path delay) are each compared at one point with a second computation by ``make check-second`` (doc/second_checks.rst). All 34 rows of the CI run of d39e8aa agree, and the nine rows of check 8, added after that run, agree on the mapping of the committed tt files (552.86 ps against OpenSTA's 552.4 ps). The slow3s tables are compared with direct ngspice by the playback and the sigma check of section 20, the surrogate's own predictions by the unseen-point gate, the factor mapping with a reference bench (section 23), and the fit figures with a hand calculation in the unit tests. The path delay of the mapping check is recomputed from the Liberty tables along its path (check 8). Parts of later phases are listed in signoff/pending under the project's own keys.
 
 16. Rules for later phases
 ==========================
@@ -608,7 +608,7 @@ Both gate worsts lie at 1.5 ns and the lightest loads, on the 2 ps floor, where 
 22. Mapping of a small design
 =============================
 
-The mapping check shows that Yosys's abc can map a design on every merged corner library and that OpenSTA times the result. synth/adder_mux.v is a 4-bit sum or bitwise xor chosen by sel, with the carry out gated by sel. synth/map.ys reads the library as black boxes, synthesises the design flat, maps it with ``abc -liberty`` and abc's default script, checks it and writes the netlist with every cell as an instance, so that a Yosys gate left unmapped shows by its type. Yosys's cache of converted libraries is turned off, because a library that abc refuses leaves a half conversion there that adds two warnings to the next run. sta/time_mapped.tcl sets an input transition of 0.05 ns on every input and a load of 0.005 pF on every output, inside every cell's index, and reports the longest path with ``report_checks -unconstrained``, since the design has no clock.
+The mapping check shows that Yosys's abc can map a design on every merged corner library and that OpenSTA times the result. synth/adder_mux.v is a 4-bit sum or bitwise xor chosen by sel, with the carry out gated by sel. synth/map.ys reads the library as black boxes, synthesises the design flat, maps it with ``abc -liberty`` and abc's default script, checks it and writes the netlist with every cell as an instance, so that a Yosys gate left unmapped shows by its type. Yosys's cache of converted libraries is turned off, because a library that abc refuses leaves a half conversion there that adds two warnings to the next run. sta/time_mapped.tcl sets an input transition of 0.05 ns on every input and a load of 0.005 pF on every output, inside every cell's index, and reports the longest path with ``report_checks -unconstrained``, since the design has no clock, with the slew, load and input pin of every cell on it.
 
 ``approxeffort mapping --corner CORNER [--label NAME] LIB`` fails on any warning or error of Yosys or OpenSTA, on a missing end marker, on a netlist cell that is not a cell of the library or is a Yosys internal cell, and on a path that it cannot parse (src/check/mapping). abc's default script prints one warning on every design ("The network is combinational"), and only that exact line is let through. OpenSTA turns a cell missing from the library into a black box with a warning and reports a shorter path, so the warning check is what catches it. ``make mapping`` maps three libraries, which are given in the following table with the mapped cells of this build.
 
@@ -620,7 +620,7 @@ tt          merge of liberty/tt/                                            2, 1
 slow3s      merge of liberty/slow3s/                                        2, 19, 29 (50)                        0.6657
 ==========  ==============================================================  ====================================  ==========
 
-The path runs from b[1] to cout in every library. abc uses neither buf_1 nor bufinv_8, but it needs a buffer in the library: without buf_1 (inv_1, a21oi_1 and nand2_1) abc's &nf step crashes (status B), and on the three cells of the CI sample abc refuses the library with "Library with only 2 cell classes cannot be used". A corner whose library lacks such a cell because that cell is a listed miss of that corner (miss:CELL:... for tt, miss:CELL:slow3s:... for slow3s) needs a row miss:mapping:CORNER in signoff/pending naming the cell and is reported as a listed miss. Any other failure fails CI, and so does a miss:mapping row where the mapping passes. The path delay is printed but not yet computed a second time, which signoff/pending lists (unbuilt:second:mapping_path).
+The path runs from b[1] to cout in every library. abc uses neither buf_1 nor bufinv_8, but it needs a buffer in the library: without buf_1 (inv_1, a21oi_1 and nand2_1) abc's &nf step crashes (status B), and on the three cells of the CI sample abc refuses the library with "Library with only 2 cell classes cannot be used". A corner whose library lacks such a cell because that cell is a listed miss of that corner (miss:CELL:... for tt, miss:CELL:slow3s:... for slow3s) needs a row miss:mapping:CORNER in signoff/pending naming the cell and is reported as a listed miss. Any other failure fails CI, and so does a miss:mapping row where the mapping passes. The tt path delay is computed a second time from the Liberty tables along the path that OpenSTA reports with its input pins (doc/second_checks.rst, check 8): each cell's table value at the printed slew and load agrees within the printing's rounding, and the sum within 0.46 ps of 552.4 ps.
 
 23. Factor mapping
 ==================

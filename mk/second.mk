@@ -22,11 +22,14 @@ $(SECOND_CHECKS): tests/second/second_checks.cpp tests/second/second_lib.hpp
 # missing one brings in the .done stamp of its folder, which writes it.
 SECOND_MISSING := $(filter-out $(wildcard $(SECOND_MODELS) $(SECOND_CELLS)),$(SECOND_MODELS) $(SECOND_CELLS))
 
-# Check 8 reads the mapping check's tt library and OpenSTA log.
-SECOND_MAPPING := $(BUILD)/work/mapping/tt.lib $(BUILD)/work/mapping/tt/sta.log
+# Check 8 reads the mapping check's tt library and OpenSTA log, which the
+# mapping writes again when they are missing or older than its scripts.
+SECOND_MAPPING := $(BUILD)/work/mapping/tt/sta.log
 
-check-second: $(SECOND_CHECKS) reports/factor_table.json \
-              $(if $(filter-out $(wildcard $(SECOND_MAPPING)),$(SECOND_MAPPING)),mapping) \
+$(SECOND_MAPPING): sta/time_mapped.tcl synth/map.ys synth/adder_mux.v
+	@$(MAKE) --no-print-directory mapping
+
+check-second: $(SECOND_CHECKS) reports/factor_table.json $(SECOND_MAPPING) \
               $(filter $(SECOND_MODELS),$(SECOND_MISSING)) \
               $(sort $(addsuffix .done,$(basename $(basename $(filter $(SECOND_CELLS),$(SECOND_MISSING))))))
 	@$(SECOND_CHECKS) . $(BUILD)
