@@ -374,7 +374,7 @@ The Liberty step runs after the unseen-point gate. A timing group that misses it
 
 signoff/approxeffort.toml judges the library built by CI, with [[rebuilt]] entries that hold the committed tt and slow3s files of each cell of the sample equal to build/cells/tt/ and build/cells/slow3s/, and two [[fault]] entries that plant the faults of section 24. signoff/library.toml judges liberty/tt/, which holds buf_1 and nand2_1 besides the sample. Both include the locked limits of kind models, kit sky130hd, corner tt. Only a run whose last line is SIGNOFF PASS is signed off. signoff accepts only the kit's process corners and applies no delvto or mulu0 shift, so it cannot judge slow3s, and the project's own checks of section 20 stand in, as the 'tool:' row own:slow3s:signoff_corner in signoff/pending records.
 
-The results of both runs are given in the following table. They were run by ``bash .ci/run`` on a fresh clone of commit d39e8aa, where the second computations gave 34 rows with none failed and the mapping check passed on all three libraries.
+The results of both runs are given in the following table. They were run by ``bash .ci/run`` on a fresh clone of commit defa79a, where the second computations gave 43 rows with none failed and the mapping check passed on all three libraries.
 
 ==========================  =============================================================
 figure                      value
@@ -385,21 +385,21 @@ arcs items                  45 of 45 (sample) and 72 of 72 (five committed cells
 faults                      2 of 2 caught: swapped_delvto printed 'mV against the reference', h_mixed_units 'second computation outside its limit: tau'
 ==========================  =============================================================
 
-CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit d39e8aa, pinned to 2 cores with an empty HOME and a copy of shared/ beside it, 33.0 minutes in all, while other jobs ran on the machine's other cores. The first stage also runs tests/faults/planted.sh, which compiles each patched source twice. The third stage holds the slow3s Liberty and its gates, the committed points of all five committed cells, the read and coverage checks, the factor mapping and the second computations. The fourth holds the mapping of three libraries and both signoff runs, with 54 s of signoff's faults check. An earlier clean clone of commit 6a530c8 took 368, 1182, 268 (stopped at coverage), 124 and 0 s, with 112 s of faults while other jobs loaded the machine. reports/ci_cost.txt (section 18), written before phase 3, prices the sample with every later check at 62 of the 60 minutes, so signoff/pending lists the plan as unmet. The margin is 6 minutes.
+CI runs the stages in the following table, prints each stage's elapsed and CPU time, and fails when a stage overruns its budget. The times were measured by ``bash .ci/run`` on a fresh clone of commit defa79a, pinned to 2 cores with an empty HOME and a copy of shared/ beside it, 33.8 minutes in all, while other jobs ran on the machine's other cores. The first stage also runs tests/faults/planted.sh, which compiles each patched source twice. The third stage holds the slow3s Liberty and its gates, the committed points of all five committed cells, the read and coverage checks, the factor mapping, the mapping of three libraries and the second computations. The fourth holds both signoff runs, with 76 s of signoff's faults check. Earlier clean clones took 369, 1250, 295, 63 and 0 s (commit d39e8aa, before check 8, with the mapping in the fourth stage and 54 s of faults) and 345, 1296, 318, 94 and 0 s (commit 3ce77cf, 82 s of faults). reports/ci_cost.txt (section 18), written before phase 3, prices the sample with every later check at 62 of the 60 minutes, so signoff/pending lists the plan as unmet. The margin is 6 minutes.
 
-==========================================================================================================  ==========  =========  ========
-stage                                                                                                       elapsed s   CPU s      budget s
-==========================================================================================================  ==========  =========  ========
-deps, build, unit tests (994 tests), planted patches                                                        369         674        480
-nominal sweep, design, shift check, fit for the sample                                                      1250        2401       1920
-window check, unseen points, Liberty, slow3s gates, committed points, factor mapping, second computations   295         487        480
-mapping, both signoff runs with their faults                                                                63          106        300
-pending list                                                                                                0           0          60
-==========================================================================================================  ==========  =========  ========
+==================================================================================================================  ==========  =========  ========
+stage                                                                                                               elapsed s   CPU s      budget s
+==================================================================================================================  ==========  =========  ========
+deps, build, unit tests (1025 tests), planted patches                                                               348         641        480
+nominal sweep, design, shift check, fit for the sample                                                              1229        2349       1920
+window check, unseen points, Liberty, slow3s gates, committed points, factor mapping, mapping, second computations  365         602        480
+both signoff runs with their faults                                                                                 87          142        300
+pending list                                                                                                        0           0          60
+==================================================================================================================  ==========  =========  ========
 
 The build fits its budget on 2 cores because the core library and the tests share precompiled headers and the tests build at -O1. bufinv_8 has the longest decks of the models stage, two design and shift-check decks of about 990 passes. a21oi_1, with five side states and three groups, costs the stage most CPU.
 
-The figures in reports/ that signoff does not simulate again (the thresholds, the pin capacitances, tau, g and p of every group and edge of the sample, the factor effects, one slow 3-sigma point and the mapped design's tt path delay) are each compared at one point with a second computation by ``make check-second`` (doc/second_checks.rst). All 34 rows of the CI run of d39e8aa agree, and the nine rows of check 8, added after that run, agree on the mapping of the committed tt files (552.86 ps against OpenSTA's 552.4 ps). The slow3s tables are compared with direct ngspice by the playback and the sigma check of section 20, the surrogate's own predictions by the unseen-point gate, the factor mapping with a reference bench (section 23), and the fit figures with a hand calculation in the unit tests. The path delay of the mapping check is recomputed from the Liberty tables along its path (check 8). Parts of later phases are listed in signoff/pending under the project's own keys.
+The figures in reports/ that signoff does not simulate again (the thresholds, the pin capacitances, tau, g and p of every group and edge of the sample, the factor effects, one slow 3-sigma point and the mapped design's tt path delay) are each compared at one point with a second computation by ``make check-second`` (doc/second_checks.rst). All 43 rows of the CI run of defa79a agree, among them the nine of check 8 on the mapping of the committed tt files (552.86 ps against OpenSTA's 552.4 ps). The slow3s tables are compared with direct ngspice by the playback and the sigma check of section 20, the surrogate's own predictions by the unseen-point gate, the factor mapping with a reference bench (section 23), and the fit figures with a hand calculation in the unit tests. The path delay of the mapping check is recomputed from the Liberty tables along its path (check 8). Parts of later phases are listed in signoff/pending under the project's own keys.
 
 16. Rules for later phases
 ==========================
