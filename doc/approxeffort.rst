@@ -528,7 +528,7 @@ bufinv_8   1       4       70       0.69 to 257.89
 a21oi_1    3       12      700      0.40 to 305.09
 =========  ======  ======  =======  ===================
 
-Each slow3s entry must be at least its tt entry, delay and transition alike. The check compares the two written Liberty files entry by entry (src/check/slow_not_faster) and stops the step with the place and both values of every faster entry, unless the group is listed as a slow3s miss. It writes the least margin of every group and table to build/reports/CELL.slow_not_faster.txt, which CI prints. No entry of the sample is faster, and the least margin is 0.40 ps (a21oi_1 B1 fall_transition at 0.023 ns and 0.83 fF).
+Each slow3s entry must be at least its tt entry, delay and transition alike. The check compares the two written Liberty files entry by entry (src/check/slow_not_faster) and stops the step with the place and both values of every faster entry, unless the group is listed as a slow3s miss. It writes the least margin of every group and table to build/reports/CELL.slow_not_faster.txt, which CI prints. No entry of the sample is faster, and the least margin is 0.16 ps (inv_1 A fall_transition at 0.023 ns and 0.71 fF).
 
 20. Checks of the slow3s library
 ================================
@@ -550,7 +550,7 @@ The playback reads the merge of the candidates through OpenSTA, with one instanc
 
 The sigma check shares no code with the gradient step. At two entries of each group, the written index entry nearest the middle and the one nearest the middle load at the largest slew, each off the sub-grid's nodes so that no design run is reused, it runs nominal and the eight axial points directly, takes each factor's half difference, and holds the slow3s entry, read from the candidate Liberty file, to nominal plus their root sum of squares (src/check/slow3s_sigma). A sigma convention off by 2 leaves out half of 3 sigma, which at the worst table of each group is 1.79 (inv_1), 2.15 (bufinv_8) and 2.72 to 3.71 (a21oi_1) of the bound, so the check would catch it in every group of the sample. bufinv_8's sub-grid holds every index load, so no entry at 1.5 ns is off the nodes, and its second entry lies at 1.075 ns, the largest slew that has one. The report prints the model's own 3 sigma beside the direct one and the share of the bound that the surfaces' curvature adds.
 
-The 5% or 2 ps bound cannot resolve the 3 sigma of most transitions, which is smaller than the bound at 12 of the 20 transition entries (design review X1), so a transition at a wrong point would pass it. The sigma check therefore also holds the direction of the recorded point. Along a direction at an angle theta from the gradient the linear figure is 3 sigma times cos(theta), so the cosine between the recorded x* and the direct half differences must be at least 0.9, which keeps that figure within 10% of 3 sigma, the bound of the Monte Carlo sigma. Below a direct 3 sigma of 1 ps the direction is time-step noise, and it is printed but not judged. A miss of the direction takes the cell out of slow3s like a miss of the bound. The size of 3 sigma is not held more tightly than the bound: the model's and the direct figures differ by up to 20% at small transitions (a21oi_1 A1 fall_transition at 0.202 ns and 8.07 fF, 4.81 against 4.00 ps), because the half differences carry the odd terms of higher order in full, and the Monte Carlo sigma of phase 6 will judge which one the spread follows.
+The 5% or 2 ps bound cannot resolve the 3 sigma of most transitions, which is smaller than the bound at 12 of the 20 transition entries (design review X1), so a transition at a wrong point would pass it. The sigma check therefore also holds the direction of the recorded point. Along a direction at an angle theta from the gradient the linear figure is 3 sigma times cos(theta), so the cosine between the recorded x* and the direct half differences must be at least 0.9, which keeps that figure within 10% of 3 sigma, the bound of the Monte Carlo sigma. Below a direct 3 sigma of 1 ps the direction is time-step noise, and it is printed but not judged. A miss of the direction takes the cell out of slow3s like a miss of the bound. The size of 3 sigma is not held more tightly than the bound: the model's and the direct figures differ by up to 20% at the entries that the check runs (a21oi_1 A1 fall_transition at 0.202 ns and 8.07 fF, 4.81 against 4.00 ps), because the half differences carry the odd terms of higher order in full, and elsewhere the surrogate's sigma of some transitions misses the 10% bound of the Monte Carlo (signoff/pending).
 
 The committed-point playback reads every liberty/slow3s/CELL.points.json, stops when its factor-table digest differs from that of the current reports/factor_table.json, when a Liberty file lacks its points file or the reverse, or when the model digest that the Liberty header states differs from the points file's, holds every committed slow3s entry at least its liberty/tt entry, and runs the first, middle and last entry of every table in the recorded slowest state at the recorded point, through the current factor mapping, with the long fixed window of the window check (three times the fixed rule's settling), because CI has no nominal sweep of a cell outside the sample. The committed value is read from liberty/slow3s/CELL.lib.
 

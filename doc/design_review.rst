@@ -532,3 +532,22 @@ The work of phase 3b as built (buf_1 and nand2_1, the mapping check, the factor 
      - Unit tests SecondChecksPoints.PointsFileMustComeFromTheModelRead and FileDigestOfAKnownText. A model changed in its last digit fails check 6 with both digests named.
 
 The reviewer also found no fault in these cases: the fault build links exactly the tracked sources' objects, recompiles the patched file with the project's flags and reads no path of the original tree; the mapping check fails on subsets of the committed cells that lack a buffer or a two-input gate, on internal and foreign cells and on assigned logic, and applies the corner rule per corner; the second computation includes no product header, and a tau taken from one edge or at the slowest slew fails row 3. On 2 cores signoff of approxeffort.toml took 86 s (81 s the faults) and library.toml 4 s.
+
+
+12. Documents after phase 3b
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 22 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Pending rows called the sigma and timed-path gates later work, though built files already miss both; section 19 gave 0.40 ps as the least margin, not 0.16 ps.
+     - minor
+     - Both rows and sections 19 and 20 reworded.
+     - signoff/pending
